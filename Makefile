@@ -1,0 +1,39 @@
+# Kuslo PLL: benches, tests and sign-off
+
+CONFIG := signoff/kuslo.toml
+BENCH ?= loop
+CORNER ?= typ
+PYTHON ?= python3
+
+.PHONY: all test signoff sim plots loop-slice dead-vco loop-second-state clean
+
+all: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# CPU of a 100 ns slice of the transistor loop
+loop-slice:
+	KUSLO_LOOP_NS=100 signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the loop bench with the VCO tail cut, which must fail
+dead-vco:
+	tests/run_dead_vco.sh $(CORNER)
+
+# the loop from another divider start state
+loop-second-state:
+	KUSLO_DIVIDER_STATE=5 signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# PNGs for doc/, from the last `make sim` of each bench
+plots:
+	$(PYTHON) benches/plot_tuning.py build/signoff/kuslo.sim.vco/spec/vco/$(CORNER)/tuning.csv --corner $(CORNER)
+	$(PYTHON) benches/plot_lock.py build/signoff/kuslo.sim.loop/spec/loop/$(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,57 @@
+* Kuslo bias testbench: unit current, Icp times R, VCO tail mirror
+.include ../cells/bias.spice
+.include ../cells/charge_pump.spice
+.include ../cells/loop_filter.spice
+.options method=trap
+
+* supply and enable
+Vdd vdd 0 {vdd}
+Ven en_src 0 {vdd}
+Ren en_src en 50
+
+* SoC reference current
+Iref 0 ibias 10u
+Rref ibias 0 1meg
+
+Xbias vdd 0 en ibias vb_tail vbn bias
+
+* unit mirror at the diode voltage
+Vunit unit_d 0 0.86
+XMU unit_d vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* VCO tail device
+Vtail tail_d 0 1
+XMT tail_d vb_tail 0 0 sky130_fd_pr__nfet_01v8 w=350 l=0.5 nf=350 ad=101.5 as=101.5 pd=903 ps=903
+
+* pump sourcing into vdd/2
+Vhi hi_src 0 {vdd}
+Rhi hi_src hi 50
+Vlo lo_src 0 0
+Rlo lo_src lo 50
+Xpump vdd 0 vbn hi lo lo hi lo vctrl charge_pump
+Vmid vctrl 0 {vdd/2}
+
+* filter resistor, 100 uA forced through it
+Irf 0 rf_a 100u
+Vrf rf_b 0 0
+Xfilter rf_a rf_b 0 loop_filter
+
+.control
+set num_threads=1
+op
+let unit_ua = -i(vunit)*1e6
+let tail_ma = -i(vtail)*1e3
+let icp_ua = i(vmid)*1e6
+let filter_r_kohm = v(rf_a)/100e-6/1e3
+let icp_r_v = icp_ua*1e-6*filter_r_kohm*1e3
+let icp_r_dev_pct = 100*(icp_r_v/(330e-6*9.4e3)-1)
+let icp_r_per_vdd_dev_pct = 100*(icp_r_v/(330e-6*9.4e3)*1.8/v(vdd)-1)
+print unit_ua
+print icp_ua
+print filter_r_kohm
+print icp_r_v
+print icp_r_dev_pct
+print icp_r_per_vdd_dev_pct
+print tail_ma
+.endc
+.end

@@ -1,0 +1,60 @@
+* Kuslo clock output buffer into the ADC clock divider input
+.include ../cells/cml_buffer.spice
+.include ../cells/bias.spice
+.include ../cells/cml_div2.spice
+
+.param fin=4.1e9
+.param amp=0.5
+
+* supplies
+vbuf vdd 0 {vdd}
+vaux vaux 0 {vdd}
+
+* bias cell from the 10 uA input, on the auxiliary supply
+ibias vaux ibias 10u
+rbias vaux ibias 1meg
+venable pll_en 0 {vdd}
+xbias vaux 0 pll_en ibias vb_tail vbn bias
+
+* tank drive
+vtp tankp0 0 dc {vdd} sin({vdd} {amp} {fin} 0 0 0)
+vtn tankn0 0 dc {vdd} sin({vdd} {amp} {fin} 0 0 180)
+rtp tankp0 tankp 50
+rtn tankn0 tankn 50
+
+* buffer and the ADC clock divider
+x1 vdd 0 vbn tankp tankn clk_out_p clk_out_n cml_buffer
+xadc vaux 0 vbn clk_out_p clk_out_n adc_p adc_n cml_div2
+
+* start state of the ADC clock divider
+.ic v(adc_p)={vdd} v(adc_n)={vdd-0.6} v(xadc.mp)={vdd} v(xadc.mn)={vdd-0.6}
+
+.options method=trap
+.control
+set num_threads=1
+tran 5p 15n 0 5p
+
+* every measure must find its event
+let vmax = -1
+let vmin = 1
+let pavg = -1
+let ta = -1
+let tb = -1
+let vout = v(clk_out_p)-v(clk_out_n)
+meas tran vmax max vout from=5n to=15n
+meas tran vmin min vout from=5n to=15n
+let pbuf = -v(vdd)*i(vbuf)
+meas tran pavg avg pbuf from=5n to=15n
+let vadc = v(adc_p)-v(adc_n)
+meas tran ta when vadc=0 rise=5
+meas tran tb when vadc=0 rise=15
+if (vmax > 0) & (vmin < 0) & (pavg > 0) & (ta > 0) & (tb > 0)
+  let buffer_swing_mv = 1e3*(vmax-vmin)/2
+  let buffer_power_mw = pavg*1e3
+  let adc_divider_mhz = 10/(tb-ta)/1e6
+  print buffer_swing_mv buffer_power_mw adc_divider_mhz
+else
+  echo "error: the buffer output or the ADC clock divider did not switch"
+end
+.endc
+.end

@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Plot the VCO tuning curves that benches/vco.py wrote to tuning.csv."""
+
+import argparse
+import csv
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def read_curves(path):
+    curves = defaultdict(list)
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            curves[int(row["band"])].append((float(row["vctrl_v"]), float(row["frequency_ghz"])))
+    if not curves:
+        raise ValueError(f"{path} holds no tuning points")
+    return {band: sorted(points) for band, points in sorted(curves.items())}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("csv", type=Path, help="tuning.csv from the VCO bench run folder")
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--output", type=Path, default=Path("doc/tuning_curves.png"))
+    args = parser.parse_args()
+
+    curves = read_curves(args.csv)
+    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
+    colours = plt.cm.viridis([band / 15 for band in curves])
+    for colour, (band, points) in zip(colours, curves.items()):
+        voltages, frequencies = zip(*points)
+        axes.plot(voltages, frequencies, marker="o", markersize=3, color=colour, label=f"{band}")
+
+    # the band the specification must cover at every corner
+    axes.axhspan(3.90, 4.10, color="grey", alpha=0.15, lw=0)
+    axes.axhline(4.0, color="grey", lw=0.8, ls="--")
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"VCO tuning by band code, VCO bench at the {args.corner} corner, schematic")
+    axes.legend(title="band", ncol=2, fontsize=7, title_fontsize=8, loc="center left", bbox_to_anchor=(1.0, 0.5))
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    args.output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(args.output)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, KeyError) as error:
+        print(f"plot_tuning failed: {error}", file=sys.stderr)
+        sys.exit(1)

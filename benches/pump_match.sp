@@ -1,0 +1,50 @@
+* Kuslo charge pump testbench: up and down current match over the vctrl range
+.include ../cells/bias.spice
+.include ../cells/charge_pump.spice
+.options method=trap
+
+* supply, enable and reference current
+Vdd vdd 0 {vdd}
+Ven en_src 0 {vdd}
+Ren en_src en 50
+Iref 0 ibias 10u
+Rref ibias 0 1meg
+Xbias vdd 0 en ibias vb_tail vbn bias
+
+* static drives through 50 ohm
+Vhi hi_src 0 {vdd}
+Rhi hi_src hi 50
+Vlo lo_src 0 0
+Rlo lo_src lo 50
+
+* vctrl from 0.4 V to vdd - 0.4 V as sweep goes 0 to 1
+Vsweep sweep 0 0
+Espan span 0 sweep 0 {vdd-0.8}
+Vfloor vctrl span 0.4
+Vup_meter vctrl up_out 0
+Vdn_meter vctrl dn_out 0
+
+* one pump sourcing, one sinking
+Xup vdd 0 vbn hi lo lo hi lo up_out charge_pump
+Xdn vdd 0 vbn lo hi hi lo lo dn_out charge_pump
+
+.control
+set num_threads=1
+dc vsweep 0 1 0.05
+let iup = -i(vup_meter)
+let idn = i(vdn_meter)
+let mismatch = 200*abs(iup-idn)/(iup+idn)
+meas dc icp_up find iup at=0.5
+meas dc icp_dn find idn at=0.5
+let icp_up_ua = icp_up*1e6
+let icp_dn_ua = icp_dn*1e6
+let pump_mismatch_pct = vecmax(mismatch)
+let icp_up_min_ua = vecmin(iup)*1e6
+let icp_dn_min_ua = vecmin(idn)*1e6
+print icp_up_ua
+print icp_dn_ua
+print icp_up_min_ua
+print icp_dn_min_ua
+print pump_mismatch_pct
+.endc
+.end

@@ -1,0 +1,51 @@
+* Kuslo bias: V/R unit current on vbn and ibias mirror on vb_tail
+.subckt bias vdd vss pll_en ibias vb_tail vbn
+
+* enable inverter
+XMIP en_b pll_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN en_b pll_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* vdd/2 divider, switched at both ends
+XMDP div_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRDT div_top vref vss sky130_fd_pr__res_high_po_0p35 l=60
+XRDB vref div_bot vss sky130_fd_pr__res_high_po_0p35 l=60
+XMDN div_bot pll_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* divider noise filter
+XCREF vref vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* error amplifier
+* Tail is a resistor rather than a vb_tail mirror, so the loop starts as soon as vref is up.
+XMAT amp_tail pll_en tail_res vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRAT tail_res vss vss sky130_fd_pr__res_high_po_0p35 l=9
+XMA1 amp_mir sense amp_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA2 vg vref amp_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA3 amp_mir amp_mir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA4 vg amp_mir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOFF vg pll_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Miller compensation
+XCC vg comp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRZ comp sense vss sky130_fd_pr__res_high_po_0p35 l=5
+
+* V/R converter
+XMP1 sense vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XRS1 sense rset_mid vss sky130_fd_pr__res_high_po_1p41 l=37.7
+XRS2 rset_mid vss vss sky130_fd_pr__res_high_po_1p41 l=37.7
+XMP2 vbn vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* unit diode and decoupling
+XMNU vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNUOFF vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCVBN1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCVBN2 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+
+* ibias input mirror
+XMTS ibias pll_en vb_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTU vb_tail vb_tail vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTOFF vb_tail en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCVBT vb_tail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* wire load estimate
+XCWG vg vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCWS sense vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.ends

@@ -1,0 +1,103 @@
+* Kuslo charge pump: cascoded current steering with a replica-held dummy node
+.subckt charge_pump vdd vss vbn up up_b dn dn_b preset vctrl
+
+* preset inverter
+XMPI preset_b preset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNI preset_b preset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Switch drives pass through matched transmission gates, and preset parks every switch towards the dummy node.
+* The gates add the same delay to up and dn, so no logic gate sits in either path.
+XTUV1 up_b preset_b sw_up_v vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTUV2 up_b preset sw_up_v vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTUV3 sw_up_v preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTUD1 up preset_b sw_up_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTUD2 up preset sw_up_d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTUD3 sw_up_d preset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTDV1 dn preset_b sw_dn_v vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTDV2 dn preset sw_dn_v vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTDV3 sw_dn_v preset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTDD1 dn_b preset_b sw_dn_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTDD2 dn_b preset sw_dn_d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTDD3 sw_dn_d preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Sink and source are four copies of the reference devices, not wider ones, because the
+* kit model shifts current by about 9 % between nf=2 and nf=8 at the same finger width.
+
+* reference branch
+XMR1 ref_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.45 l=0.5 nf=2 ad=0.96 as=0.96 pd=8.6 ps=8.6
+XMR2 vbp vcn ref_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
+XMR3 ref_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XMR4 vbp vcp ref_p vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=6 ad=1.74 as=1.74 pd=13.16 ps=13.16
+
+* sink
+XMN1a sink_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.45 l=0.5 nf=2 ad=0.96 as=0.96 pd=8.6 ps=8.6
+XMN1b sink_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.45 l=0.5 nf=2 ad=0.96 as=0.96 pd=8.6 ps=8.6
+XMN1c sink_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.45 l=0.5 nf=2 ad=0.96 as=0.96 pd=8.6 ps=8.6
+XMN1d sink_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.45 l=0.5 nf=2 ad=0.96 as=0.96 pd=8.6 ps=8.6
+XMN2a sink_c vcn sink_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
+XMN2b sink_c vcn sink_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
+XMN2c sink_c vcn sink_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
+XMN2d sink_c vcn sink_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
+XMN3 vctrl sw_dn_v sink_c vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMN4 dummy sw_dn_d sink_c vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* source
+XMP1a source_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XMP1b source_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XMP1c source_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XMP1d source_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XMP2a source_c vcp source_s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=6 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XMP2b source_c vcp source_s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=6 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XMP2c source_c vcp source_s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=6 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XMP2d source_c vcp source_s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=6 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XMP3 vctrl sw_up_v source_c vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP4 dummy sw_up_d source_c vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* cascode gate bias
+* vcn takes its current from the vcp branch, not from vbp, so the cascodes cannot latch off with vbp at vdd.
+XMCP1 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCP2 vcp vcp vcp_r vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRCP vdd vcp_r vss sky130_fd_pr__res_high_po_0p35 l=3.5
+XMCN1 vcn vcp vcn_p vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRCN1 vdd vcn_p vss sky130_fd_pr__res_high_po_0p35 l=3.5
+XMCN2 vcn vcn vcn_r vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRCN2 vcn_r vss vss sky130_fd_pr__res_high_po_0p35 l=4.5
+
+* replica amplifier, NMOS input half
+XMAT amp_n_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA1 amp_n_l vctrl amp_n_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA2 amp_n_r dummy amp_n_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA3 amp_n_l amp_n_l vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA4 amp_n_r amp_n_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA5 dummy amp_n_l vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA6 amp_n_m amp_n_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA7 amp_n_m amp_n_m vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA8 dummy amp_n_m vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* replica amplifier, PMOS input half
+XMBT amp_p_tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMB1 amp_p_l vctrl amp_p_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2 amp_p_r dummy amp_p_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB3 amp_p_l amp_p_l vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB4 amp_p_r amp_p_r vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB5 dummy amp_p_l vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB6 amp_p_m amp_p_r vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB7 amp_p_m amp_p_m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB8 dummy amp_p_m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* dummy node hold and compensation
+XCD1 dummy vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCD2 dummy vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCD3 dummy vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+XCD4 dummy vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
+
+* bias decoupling
+XCBP vdd vbp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCCN vcn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCCP vdd vcp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* wire load estimate
+XCWC vctrl vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCWN sink_c vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCWP source_c vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+.ends

@@ -1,0 +1,1 @@
+"""Kuslo bench and model code."""

@@ -1,0 +1,166 @@
+"""The closed transistor loop: its deck and its measurements."""
+
+from pathlib import Path
+
+import numpy as np
+
+from kuslo import wave
+
+REFERENCE_HZ = 125e6
+REFERENCE_PERIOD = 1 / REFERENCE_HZ
+DIVIDE = 32
+STEP = 5e-12
+LOCK_CYCLES = 32
+EDGE = 50e-12
+FIRST_EDGE_RUN = 15e-9
+KICK = 0.05
+
+PROBES = ["v(ref_in)", "v(div_clk)", "v(xpll.vctrl)", "v(xpll.vc1)", "v(up_late)", "v(dn_late)",
+          "v(vctrl_high)", "v(vctrl_low)", "i(vsupply)"]
+
+
+DIVIDER_STATE = 15
+
+
+def cml_state(positive, negative, level):
+    high, low = "{vdd}", "{vdd-0.6}"
+    return f"v({positive})={high if level > 0 else low} v({negative})={low if level > 0 else high}"
+
+
+def logic(level):
+    return "{vdd}" if level else "0"
+
+
+def start_state(state=DIVIDER_STATE):
+    """.ic lines that set every divider latch, so that the first div_clk edge comes state VCO cycles after the first.
+
+    The first cml_div2 output toggles on each falling input crossing, and each
+    later stage on the rising edge of the one before, so state is a binary
+    count: bit 0 is the first CML stage (1 when its output starts low), bit 1
+    the second (1 when it starts high), bits 2 to 4 the TSPC stages (1 when
+    the output starts high).
+    """
+    first, second, *tspc = [(state >> bit) & 1 for bit in range(5)]
+    first_level = 1 if first == 0 else -1
+    second_level = 1 if second else -1
+    second_master = -second_level if first_level > 0 else second_level
+    lines = [
+        ".ic " + cml_state("xpll.div2_p", "xpll.div2_n", first_level) + " " + cml_state("xpll.xdiv1.mp", "xpll.xdiv1.mn", first_level),
+        ".ic " + cml_state("xpll.div4_p", "xpll.div4_n", second_level) + " " + cml_state("xpll.xdiv2.mp", "xpll.xdiv2.mn", second_master),
+        # the coupling capacitors of the second stage hold the first stage's state
+        f".ic v(xpll.xdiv2.ckp)={{0.64*vdd{0.24 * first_level:+.2f}}} v(xpll.xdiv2.ckn)={{0.64*vdd{-0.24 * first_level:+.2f}}}",
+    ]
+    clock = 1 if second_level > 0 else 0
+    lines.append(f".ic v(xpll.xconvert.ai)={{0.85{0.3 * second_level:+.2f}}} v(xpll.xconvert.bi)={{0.85{-0.3 * second_level:+.2f}}}"
+                 f" v(xpll.xconvert.ao)={logic(not clock)} v(xpll.xconvert.bo)={logic(clock)}")
+    lines.append(f".ic v(xpll.xconvert.a2)={logic(clock)} v(xpll.xconvert.b2)={logic(not clock)} v(xpll.div4)={logic(clock)}")
+    for instance, output, level in (("xpll.xtspc1", "xpll.div8", tspc[0]), ("xpll.xtspc2", "xpll.div16", tspc[1]),
+                                    ("xpll.xtspc3", "div_clk", tspc[2])):
+        q = 1 - level
+        n1, n2 = (0, 1 - q) if clock else (1 - q, 1)
+        lines.append(f".ic v({instance}.q)={logic(q)} v({instance}.n1)={logic(n1)} v({instance}.n2)={logic(n2)} v({output})={logic(level)}")
+        clock = level
+    return lines
+
+
+def band_levels(band, vdd):
+    return [vdd if (band >> bit) & 1 else 0.0 for bit in range(4)]
+
+
+def deck(header, netlist, root, band, vctrl, vdd, ref_delay, stop, start_lines, output):
+    """The whole PLL at one corner, started in band with vctrl on both filter nodes."""
+    bits = band_levels(band, vdd)
+    start = "\n".join(start_lines)
+    probes = " ".join(PROBES)
+    return f"""* Kuslo closed loop on transistors
+.include {header}
+.include {netlist}
+.include {root}/cells/kuslo_pll.spice
+.options method=trap
+
+* supplies: the IP's own and the bench's
+vsupply vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* reference through 50 ohm with 50 ps edges
+vref ref_source 0 pulse(0 {vdd} {ref_delay:.6e} 50p 50p {REFERENCE_PERIOD / 2 - 50e-12:.6e} {REFERENCE_PERIOD:.6e})
+rref ref_source ref_in 50
+
+* 10 uA bias input with 1 Mohm source resistance
+ibias vdd_bench ibias 10u
+rbias vdd_bench ibias 1meg
+
+* static controls through their drivers' resistance
+vband0 band0_source 0 {bits[0]}
+vband1 band1_source 0 {bits[1]}
+vband2 band2_source 0 {bits[2]}
+vband3 band3_source 0 {bits[3]}
+rband0 band0_source band0 1k
+rband1 band1_source band1 1k
+rband2 band2_source band2 1k
+rband3 band3_source band3 1k
+venable enable_source 0 {vdd}
+renable enable_source pll_en 1k
+vpreset preset_source 0 0
+rpreset preset_source preset 1k
+
+xpll vdd 0 ref_in ibias pll_en preset band0 band1 band2 band3
++ clk_out_p clk_out_n div_clk up_late dn_late vctrl_high vctrl_low kuslo_pll
+
+* ADC clock divider input, on the bench supply with its own bias unit
+iadc vdd_bench adc_bias 50u
+xadc_bias adc_bias adc_bias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xadc vdd_bench 0 adc_bias clk_out_p clk_out_n adc_p adc_n cml_div2
+
+* start state
+.ic v(xpll.vctrl)={vctrl:.6f} v(xpll.vc1)={vctrl:.6f}
+.ic v(xpll.tank_p)={{vdd+{KICK}}} v(xpll.tank_n)={{vdd-{KICK}}}
+.ic v(xpll.xpfd.up_arm)={{vdd}} v(xpll.xpfd.up_n)={{vdd}} v(xpll.xpfd.dn_arm)={{vdd}} v(xpll.xpfd.dn_n)={{vdd}}
+.ic v(xpll.xpfd.up_master)=0 v(xpll.xpfd.up_slave)={{vdd}} v(xpll.xpfd.dn_master)=0 v(xpll.xpfd.dn_slave)={{vdd}}
+{start}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {probes}
+tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
+wrdata {output} {probes}
+quit
+.endc
+.end
+"""
+
+
+def edges(table, name, vdd):
+    return wave.crossings(table["time"], table[name], 0.5 * vdd, rising=True)
+
+
+def phase_errors(table, vdd):
+    """fb - ref at the PFD inputs, one a reference cycle, from the first paired edge."""
+    reference = edges(table, "v(ref_in)", vdd)
+    feedback = edges(table, "v(div_clk)", vdd)
+    if reference.size < 3 or feedback.size < 3:
+        raise wave.WaveformError(f"{reference.size} reference and {feedback.size} div_clk edges; the loop did not run")
+    return reference, wave.phase_errors(reference, feedback, REFERENCE_PERIOD)
+
+
+def lock_figures(table, vdd):
+    """Lock error, flags and power over the last LOCK_CYCLES reference cycles."""
+    reference, errors = phase_errors(table, vdd)
+    if errors.size < LOCK_CYCLES + 3:
+        raise wave.WaveformError(f"only {errors.size} reference cycles were run")
+    stop = reference[-1]
+    start = reference[-LOCK_CYCLES - 1]
+    time = table["time"]
+    window = (time >= start) & (time <= stop)
+    flags = {}
+    for name in ("up_late", "dn_late", "vctrl_high", "vctrl_low"):
+        flags[name] = float(np.max(table[f"v({name})"][window])) > 0.5 * vdd
+    return {
+        "errors": errors,
+        "lock_error": float(np.max(np.abs(errors[-LOCK_CYCLES:]))),
+        "flags": flags,
+        "power": -vdd * wave.average(time, table["i(vsupply)"], start, stop),
+        "vctrl": wave.average(time, table["v(xpll.vctrl)"], start, stop),
+    }

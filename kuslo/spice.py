@@ -1,0 +1,92 @@
+"""Running ngspice decks for the benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ngspice prints these and still exits 0. A singular matrix during source
+# stepping is left out, because the operating point recovers from it; a run
+# that does not recover ends in one of these.
+FATAL_PATTERNS = (
+    re.compile(r"^\s*Error\b", re.IGNORECASE | re.MULTILINE),
+    re.compile(r"simulation interrupted", re.IGNORECASE),
+    re.compile(r"no simulations run", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"could not find a valid modelname", re.IGNORECASE),
+    re.compile(r"unknown subckt", re.IGNORECASE),
+)
+
+
+def header_and_netlist():
+    """The corner's model header and cell netlist, as signoff hands them to a command bench."""
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise SimulationError(f"{missing.args[0]} is not set; run the bench through signoff") from None
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise SimulationError(f"{path} does not exist")
+    return header, netlist
+
+
+def run_folder():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/bench"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def supply():
+    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
+# The kit's models need HSPICE compatibility for nf, and it must be set before the deck is read.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+def run(deck_text, folder, name):
+    """Run one deck in batch mode and return the path of its log.
+
+    Also returns the CPU seconds of the ngspice process, so that a bench can
+    print them.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    process = subprocess.Popen(
+        ["ngspice", "-b", deck.name],
+        cwd=folder,
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        stdin=subprocess.DEVNULL,
+        text=True,
+    )
+    output = process.stdout.read()
+    # wait4 gives this child's own CPU, which stays right when runs go in parallel
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    log.write_text(output)
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited {process.returncode} on {deck}; see {log}")
+    for pattern in FATAL_PATTERNS:
+        match = pattern.search(output)
+        if match:
+            line = output[match.start():].splitlines()[0]
+            raise SimulationError(f"ngspice reported '{line.strip()}' on {deck}; see {log}")
+    return log, cpu
+
+
+def control_block(lines):
+    """A .control block with one thread and the given commands."""
+    body = "\n".join(lines)
+    return f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n{body}\nquit\n.endc\n"

@@ -1,0 +1,173 @@
+"""VCO runs: one deck for a band and a control voltage, and its measurements."""
+
+from pathlib import Path
+
+import numpy as np
+
+from kuslo import spice, wave
+
+# The kit varactor's internal RC is far below 5 ps, and trap at 5 ps can
+# blow up in its charge equation (cosh out of range), so VCO runs use 1 ps.
+STEP = 5e-12
+SETTLE = 12e-9
+WINDOW = 4e-9
+KICK = 0.05
+MIN_AMPLITUDE = 0.1
+IBIAS = 10e-6
+TARGET_GHZ = 4.0
+VECTORS = ("v(outp)", "v(outn)", "i(vcore)", "i(vtail)")
+
+# per-side input capacitance of the first cml_div2 and the cml_buffer
+# together, used only while those cells are missing from the netlist
+ESTIMATED_LOAD = 60e-15
+MIM_PER_UM2 = 2.0e-15
+
+
+def has_cells(netlist, names):
+    """True when every named subcircuit is defined in the netlist file."""
+    text = Path(netlist).read_text().lower()
+    return all(f".subckt {name} " in text for name in names)
+
+
+def _bias(real):
+    if real:
+        return f"""* bias cell from the 10 uA ibias input
+ibias 0 ibias {IBIAS:g}
+rbias ibias 0 1meg
+venable pll_en 0 {{vdd}}
+xbias vdd_load 0 pll_en ibias vb_tail vbn bias
+"""
+    return f"""* tail bias diode from the 10 uA ibias input, unit for the loads
+ibias 0 vb_tail {IBIAS:g}
+rbias vb_tail 0 1meg
+xdiode vb_tail vb_tail 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+iunit vdd_load vbn 50u
+xunit vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+"""
+
+
+def _loads(real):
+    if real:
+        return """* first divider, output buffer and the ADC divider behind it
+xdiv1 vdd_load 0 vbn outp outn div2p div2n cml_div2
+xdiv2 vdd_load 0 vbn div2p div2n div4p div4n cml_div2
+xbuffer vdd_load 0 vbn outp outn clkp clkn cml_buffer
+xadcdiv vdd_load 0 vbn clkp clkn adcp adcn cml_div2
+"""
+    side = (ESTIMATED_LOAD / MIM_PER_UM2) ** 0.5
+    return f"""* divider and buffer inputs, estimated
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w={side:.3g} l={side:.3g}
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w={side:.3g} l={side:.3g}
+"""
+
+
+def deck(header, netlist, band, vctrl, vdd, name="vco", stop=SETTLE + WINDOW, step=STEP):
+    """An ngspice deck that runs the core at one band code and control voltage.
+
+    vcore feeds the core and the tank centre tap alone, so its current is the
+    core's. The tank starts from a differential offset of 2*KICK.
+    """
+    bits = "\n".join(f"vbit{k} b{k} 0 {vdd if (band >> k) & 1 else 0:g}" for k in range(4))
+    bias = _bias(has_cells(netlist, ("bias",)))
+    loads = _loads(has_cells(netlist, ("cml_div2", "cml_buffer")))
+    control = spice.control_block([
+        f"tran {step:g} {stop:g} 0 {step:g}",
+        f"wrdata {name}.dat {' '.join(VECTORS)}",
+    ])
+    return f"""* Kuslo VCO core, band {band}, vctrl {vctrl:.4f} V
+.include {header}
+.include {netlist}
+.options method=trap
+
+vcore vdd_core 0 {{vdd}}
+vload vdd_load 0 {{vdd}}
+vcontrol vctrl 0 {vctrl:.6f}
+{bits}
+
+{bias}
+xvco vdd_core 0 outp outn cs tf vctrl vb_tail b0 b1 b2 b3 vco_core
+xtank outp outn vdd_core tank_coil
+vtail cs cs_meter 0
+xfilter cs_meter tf filter_coil
+
+{loads}
+.ic v(outp)={vdd + KICK:g} v(outn)={vdd - KICK:g}
+
+{control}.end
+"""
+
+
+def measure(table, vdd, start=SETTLE):
+    """Frequency, differential peak, tail current and core power after start.
+
+    Currents are averaged over whole cycles so that the ripple does not bias them.
+    """
+    t = table["time"]
+    differential = table["v(outp)"] - table["v(outn)"]
+    edges = wave.crossings(t, differential, 0.0, rising=True)
+    edges = edges[edges >= start]
+    if edges.size < 8:
+        raise wave.WaveformError(f"{edges.size} rising crossings after {start:g} s, the tank is not oscillating")
+    first, last = edges[0], edges[-1]
+    inside = t >= first
+    amplitude = wave.amplitude(t[inside], differential[inside])
+    # a dying ring still crosses zero, so a dead tank is told by its swing
+    if amplitude < MIN_AMPLITUDE:
+        raise wave.WaveformError(f"differential peak {amplitude:.3g} V after {start:g} s, the tank is not oscillating")
+    return {
+        "frequency_ghz": (edges.size - 1) / (last - first) / 1e9,
+        "amplitude_v": amplitude,
+        "tail_ma": 1e3 * wave.average(t, table["i(vtail)"], first, last),
+        "core_power_mw": -1e3 * vdd * wave.average(t, table["i(vcore)"], first, last),
+    }
+
+
+def simulate(header, netlist, band, vctrl, vdd, folder, name=None, step=STEP):
+    """Run one band and control voltage and return its measurements and CPU seconds."""
+    name = name or f"vco_b{band:02d}_v{round(vctrl * 1000):04d}"
+    _, cpu = spice.run(deck(header, netlist, band, vctrl, vdd, name=name, step=step), folder, name)
+    table = wave.read_table(Path(folder) / f"{name}.dat", expect=("time",) + VECTORS)
+    result = measure(table, vdd)
+    result.update(band=band, vctrl=vctrl, cpu_s=cpu)
+    return result
+
+
+def control_at(curve, target_ghz):
+    """The control voltage at which a tuning curve reaches the target, by linear interpolation.
+
+    curve is a list of (vctrl, frequency_ghz) points. Returns None when the
+    target lies outside the curve.
+    """
+    points = sorted(curve)
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if min(f0, f1) <= target_ghz <= max(f0, f1) and f1 != f0:
+            return v0 + (target_ghz - f0) * (v1 - v0) / (f1 - f0)
+    return None
+
+
+def band_overlaps(ranges):
+    """Overlap in MHz of each pair of adjacent bands, keyed by the faster band.
+
+    ranges maps a band code to its (lowest, highest) frequency in GHz. Code 0
+    is the fastest, so band k+1 must reach above the bottom of band k. A
+    negative overlap is a gap.
+    """
+    codes = sorted(ranges)
+    return {fast: 1e3 * (ranges[slow][1] - ranges[fast][0]) for fast, slow in zip(codes, codes[1:])}
+
+
+def lock_band(curves, target_ghz, vmid):
+    """The band that calibration keeps: of the bands that reach the target, the one nearest it at vmid.
+
+    curves maps a band code to its (vctrl, frequency_ghz) points. Returns None
+    when no band reaches the target.
+    """
+    best = None
+    for band, curve in sorted(curves.items()):
+        if control_at(curve, target_ghz) is None:
+            continue
+        voltages, frequencies = zip(*sorted(curve))
+        error = abs(np.interp(vmid, voltages, frequencies) - target_ghz)
+        if best is None or error < best[0]:
+            best = (error, band)
+    return None if best is None else best[1]
