@@ -24,7 +24,7 @@ def scan_bands(header, netlist, vdd, folder):
     """Each band's frequency at vmid, as the band search would count it."""
     vmid = vdd / 2
     with ThreadPoolExecutor(WORKERS) as pool:
-        runs = pool.map(lambda band: vco.simulate(header, netlist, band, vmid, vdd, folder, step=loop.STEP), range(16))
+        runs = pool.map(lambda band: vco.simulate(header, netlist, band, vmid, vdd, folder, step=loop.STEP, method=loop.METHOD), range(16))
         return {run["band"]: run for run in runs}
 
 
@@ -39,7 +39,8 @@ def lock_voltage(header, netlist, band, vdd, folder, first):
     low, high = 0.4, vdd - 0.4
     guess = high if first["frequency_ghz"] < TARGET_GHZ else low
     for step in range(SECANT_STEPS):
-        run = vco.simulate(header, netlist, band, guess, vdd, folder, name=f"lock_b{band:02d}_{step}", step=loop.STEP)
+        run = vco.simulate(header, netlist, band, guess, vdd, folder, name=f"lock_b{band:02d}_{step}", step=loop.STEP,
+                           method=loop.METHOD)
         points.append((guess, run["frequency_ghz"]))
         points.sort(key=lambda point: abs(point[1] - TARGET_GHZ))
         (v0, f0), (v1, f1) = points[:2]
@@ -79,6 +80,7 @@ def main():
     text = loop.deck(header, netlist, ROOT, band, vctrl, vdd, 100e-9, loop.FIRST_EDGE_RUN, loop.start_state(), probe)
     _, cpu = spice.run(text, folder, "start")
     table = wave.read_table(probe, expect=loop.PROBES)
+    wave.require_span(table, loop.FIRST_EDGE_RUN)
     first_edge = loop.edges(table, "v(div_clk)", vdd)
     if first_edge.size == 0:
         raise wave.WaveformError("no div_clk edge in the start run; the VCO or the divider is dead")
@@ -91,6 +93,7 @@ def main():
     text = loop.deck(header, netlist, ROOT, band, vctrl, vdd, ref_delay, stop, loop.start_state(state), output)
     _, loop_cpu = spice.run(text, folder, "loop")
     table = wave.read_table(output, expect=loop.PROBES)
+    wave.require_span(table, stop)
     reference, errors = loop.phase_errors(table, vdd)
     for index, error in enumerate(errors[:3], start=1):
         print(f"first_error_{index}_ps = {error * 1e12:.1f}")

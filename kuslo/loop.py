@@ -10,6 +10,10 @@ REFERENCE_HZ = 125e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 32
 STEP = 5e-12
+# Trapezoidal steps of 5 ps can ring at the varactor model's inner node, which has
+# no capacitance of its own, and stopped a fast-corner run. Gear does not ring; it
+# reads the VCO about 0.4% slow, the same in the loop as in its own VCO runs.
+METHOD = "gear"
 LOCK_CYCLES = 32
 EDGE = 50e-12
 FIRST_EDGE_RUN = 15e-9
@@ -76,7 +80,7 @@ def deck(header, netlist, root, band, vctrl, vdd, ref_delay, stop, start_lines, 
 .include {header}
 .include {netlist}
 .include {root}/cells/kuslo_pll.spice
-.options method=trap
+.options method={METHOD}
 
 * supplies: the IP's own and the bench's
 vsupply vdd 0 {vdd}

@@ -18,6 +18,7 @@ FATAL_PATTERNS = (
     re.compile(r"simulation interrupted", re.IGNORECASE),
     re.compile(r"no simulations run", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"could not find a valid modelname", re.IGNORECASE),
     re.compile(r"unknown subckt", re.IGNORECASE),
 )

@@ -61,7 +61,7 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w={side:.3g} l={side:.3g}
 """
 
 
-def deck(header, netlist, band, vctrl, vdd, name="vco", stop=SETTLE + WINDOW, step=STEP):
+def deck(header, netlist, band, vctrl, vdd, name="vco", stop=SETTLE + WINDOW, step=STEP, method="trap"):
     """An ngspice deck that runs the core at one band code and control voltage.
 
     vcore feeds the core and the tank centre tap alone, so its current is the
@@ -77,7 +77,7 @@ def deck(header, netlist, band, vctrl, vdd, name="vco", stop=SETTLE + WINDOW, st
     return f"""* Kuslo VCO core, band {band}, vctrl {vctrl:.4f} V
 .include {header}
 .include {netlist}
-.options method=trap
+.options method={method}
 
 vcore vdd_core 0 {{vdd}}
 vload vdd_load 0 {{vdd}}
@@ -122,11 +122,12 @@ def measure(table, vdd, start=SETTLE):
     }
 
 
-def simulate(header, netlist, band, vctrl, vdd, folder, name=None, step=STEP):
+def simulate(header, netlist, band, vctrl, vdd, folder, name=None, step=STEP, method="trap"):
     """Run one band and control voltage and return its measurements and CPU seconds."""
     name = name or f"vco_b{band:02d}_v{round(vctrl * 1000):04d}"
-    _, cpu = spice.run(deck(header, netlist, band, vctrl, vdd, name=name, step=step), folder, name)
+    _, cpu = spice.run(deck(header, netlist, band, vctrl, vdd, name=name, step=step, method=method), folder, name)
     table = wave.read_table(Path(folder) / f"{name}.dat", expect=("time",) + VECTORS)
+    wave.require_span(table, SETTLE + WINDOW)
     result = measure(table, vdd)
     result.update(band=band, vctrl=vctrl, cpu_s=cpu)
     return result

@@ -45,6 +45,13 @@ def read_table(path, expect=None):
     return table
 
 
+def require_span(table, stop, name="time"):
+    """A waveform that ends before the run's stop time was cut short."""
+    end = table[name][-1]
+    if end < stop * (1 - 1e-6):
+        raise WaveformError(f"the waveform ends at {end:g} s, before the stop time {stop:g} s")
+
+
 def crossings(t, v, level=0.0, rising=True):
     """Times at which v crosses level in one direction, linearly interpolated."""
     t = np.asarray(t, dtype=float)

@@ -137,3 +137,10 @@ def test_doubled_feedback_edge_fails():
 @pytest.mark.parametrize("values, expected", [([3.0, -5.0, 1.0], -5.0), ([-3.0, 5.0, 1.0], 5.0), ([1.0, 2.0], 2.0), ([2.0, 1.0], 2.0)])
 def test_worst_keeps_sign_in_either_order(values, expected):
     assert wave.worst(values) == expected
+
+
+def test_cut_short_waveform_fails():
+    table = {"time": np.linspace(0, 0.5e-6, 11)}
+    with pytest.raises(wave.WaveformError, match="before the stop time"):
+        wave.require_span(table, 1.2e-6)
+    wave.require_span({"time": np.linspace(0, 1.2e-6, 11)}, 1.2e-6)
