@@ -51,22 +51,22 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The ÷32 chain starts in any of 32 states, so the first error could reach 3.5 ns and kick vctrl past the pump's range, and a symmetric tank may never start.
      - blocks model_agreement
      - The tank is kicked and every divider latch is set by .ic, the first PFD error is measured and given to the model, and C1 is compared instead of vctrl.
-     - The loop bench prints the first three PFD errors. ``make dead-vco`` and ``make loop-second-state`` record a dead VCO and a second divider start (see the design notes).
+     - The loop bench prints the first three PFD errors (-1000.2 ps first at typ, slow and fast). ``make dead-vco`` fails the loop bench with a dead tank, and ``make loop-second-state`` starts 3.5 ns early and still locks (30.9 ps at typ after 1.2 µs).
    * - R9
      - 2 µs at 5 ps with about 250 devices took 15 to 27 minutes before the model part, against a 30-minute aim.
      - CI time
      - The transistor run is 1.2 µs, a 100 ns slice is timed first, and the two-run form is kept in reserve.
-     - ``make loop-slice`` times the slice, and CI prints the CPU time of every bench.
+     - ``make loop-slice`` took 89 s of CPU for 100 ns at typ, and a whole corner about 1150 s, so the two-run form is not needed. CI prints the CPU time of every bench.
    * - R10
      - A 10 kΩ preset left the first count window 0.9 count off, because C1 charges through R (226 ns or more).
      - margin of the band search
      - The preset drives both vctrl and the R-C1 node from at most 2 kΩ and is off outside preset.
-     - The preset bench, from each end of the control range at 1.71 V and 1.89 V.
+     - The preset bench, from each end of the control range, holds the project row preset_settling (at most 10 mV): 2.7 mV at slow (1.71 V), 3.5 mV at typ and 4.7 mV at fast (1.89 V).
    * - R11
      - Gate delay differs 2.5 to 2.9 times between slow and fast, so a fixed late-flag point cannot track a transistor reset delay.
      - margin of lock detection and spur
      - The reset pulse is at least 150 ps at fast and the late-flag delay uses the same delay cell, so the window tracks.
-     - The PFD bench at slow and fast prints the reset pulse and the phase error at which each flag sets.
+     - The pfd bench holds the project row pfd_reset_pulse (at least 150 ps): 396 ps at slow, 272 ps at typ and 175 ps at fast. The flags set at 405 and 412 ps at slow and at 223 and 228 ps at fast, so the window tracks the pulse.
    * - S1
      - A kept band at 3.97 GHz at vmid, released with a 7 ns up error, drives vctrl past vdd - 0.45 V in the first cycle and holds it there for 32 cycles while the phase error is worked off, so a good band ends in cal_fail. A single cold start a corner can pass, because it depends on the release phase.
      - false calibration failure

@@ -42,10 +42,17 @@ Every figure below comes from the schematic, with junction areas and estimated w
 | Differential amplitude, V | 0.82 | 0.84 | 0.84 | (1.0 planned) | vco bench |
 | VCO tail current, mA | 3.22 | 3.27 | 3.10 | (3.5 planned) | vco bench |
 | VCO core power, mW | 5.82 | 5.60 | 5.88 | at most 10 at slow | vco bench |
-| Lock error, last 32 cycles, ps | LOCK_ERROR | not run to lock | not run to lock | at most 50 | loop bench |
-| PLL analog power in lock, mW | POWER | | | at most 36 at typ | loop bench |
-| Preset error at the first count window, mV | 3.5 | PRESET_SLOW | PRESET_FAST | at most 10 | preset bench |
-| PFD reset pulse, ps | 272 | PFD_SLOW | PFD_FAST | at least 150 | pfd bench |
+| Band kept, vctrl at 4.000 GHz, V | 7, 0.869 | 3, 0.757 | 12, 0.962 | | loop bench, own VCO runs |
+| Lock error, last 32 cycles, ps | 15.8 | 9.4 | 21.3 | at most 50 | loop bench |
+| PLL analog power in lock, mW | 16.0 | 13.2 | 19.2 | at most 36 at typ | loop bench |
+| Preset error at the first count window, mV | 3.5 | 2.7 | 4.7 | at most 10 | preset bench |
+| PFD reset pulse, ps | 272 | 396 | 175 | at least 150 | pfd bench |
+| Pump up/down mismatch, 0.4 V to vdd - 0.4 V, % | 1.9 | 1.9 | 2.0 | (3 planned) | pump_match bench |
+| Pump current, µA | 308 | 245 | 388 | (330 planned) | bias bench |
+| Divider chain power at 4.0 GHz, mW | 5.0 | | | (6.1 planned) | divider bench |
+| Buffer swing into a cml_div2 at 4.1 GHz, mV | 604 | | | (300 planned) | buffer bench |
+
+The transistor loop starts 1 ns early at the PFD in the band and at the control voltage where its own VCO runs find 4.000 GHz, and runs 1.2 µs on the whole transistor deck (gear at 5 ps). `doc/lock_transient.png` shows the typ run. The VCO figures use trap at 5 ps. The pump mismatch at slow and fast and the slow and fast PFD and preset figures come from single `signoff sim` runs of those benches.
 
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
 

@@ -8,15 +8,19 @@ We closed the loop first around the real bias, PFD, pump and filter with a behav
 
 Then each block was swapped for its transistors. The VCO with its real divider and buffer loads was measured alone (the vco bench), the divider chain with the real bias (benches/divider.sp) and the buffer into a cml_div2 (benches/buffer.sp). The whole transistor loop (the loop bench) came last.
 
+## CPU of the transistor loop
+
+A 100 ns slice of the whole transistor loop took 89 s of CPU at typ (`make loop-slice`, gear at 5 ps, run beside four other loop runs on the 8-core machine), which is 890 s a microsecond. The 1.2 µs run therefore takes about 18 minutes a corner with its VCO runs, under the 30 minutes allowed, so the loop bench runs the whole transistor deck at every corner and the two-run form is not used. The first full run at typ took 1089 s of ngspice CPU for the loop and 1162 s for the whole bench.
+
 ## Failures and fixes
 
 | Block | Failure | Cause | Fix |
 |---|---|---|---|
 | all | A size written after a device line changed the device | ngspice does not read `*` after a device as a comment, so `w=5` in the note was taken as a parameter | Notes beside devices start with `$` |
-| all | Devices with nf > 1 gave 15% to 5x wrong current, or a fatal `u0` error | The kit's models need `set ngbehavior=hsa`, which is read from .spiceinit before the deck | Every run folder gets a .spiceinit with hsa (benches/.spiceinit for hand runs, kuslo/spice.py for the scripted benches) |
+| all | Devices with nf > 1 gave 15% to 5x wrong current, or a fatal `u0` error | The kit's models need `set ngbehavior=hsa`, which is read from .spiceinit before the deck | Plain decks run through `signoff sim`, which runs them under hsa, and kuslo/spice.py writes a .spiceinit with hsa into every run folder of the scripted benches |
 | all | The fast corner's operating point printed "singular matrix" at the varactor's inner node and then converged | Source stepping passes through a singular point of the varactor model at -40 °C | A singular matrix that the run recovers from is not treated as fatal; a run that does not recover still fails on "timestep too small" or an interrupted simulation |
 | vco_core | Tank resistance fell to 324 Ω differential | cap_var_lvt w=20 l=1 has a Q of about 1 at 4 GHz | Short fingers (w=2 l=0.5, vm=14) |
-| vco_core | Some trap runs at 5 ps stopped with "cosh out of range" | The varactor's inner node has no capacitance of its own and a 0.7 ps series RC, so trapezoidal steps can ring there | Not fixed in the model. All runs of the vco and loop benches at 5 ps completed at the three corners after the fix above; a run that stops fails its bench |
+| vco_core | A band-0 VCO run of the loop bench at fast stopped with "cosh out of range" and "timestep too small" | The varactor model's inner node has no capacitance of its own and a 0.7 ps series RC, so trapezoidal steps of 5 ps can ring there | The loop bench integrates with gear at 5 ps, in its own VCO runs and in the loop alike. Gear reads the VCO about 0.4% slow (4.5716 against 4.5914 GHz on that run), so the loop keeps band 7 at typ where trap would keep band 8. The vco bench keeps trap at 5 ps, which completed every run at the three corners |
 | cml_div2 | The first divider did not divide at typ with regular NMOS pairs | At l=0.15 a regular nfet carries about 75 µA/µm at 1 V, so the tail sat in triode at 0.12 V | lvt pairs and a clock common mode of 0.64 vdd |
 | cml_div2 | The latch lost its state at 1 GHz at slow | Hold-loop gain below 1 with 750 Ω loads | 1.0 kΩ loads and a hold pair wider than the data pair |
 | cml_div2 | Odd divider start states put the first edge a cycle off | The slave inverted in the first draft | The slave follows the master and the master takes the inverted slave |
@@ -33,10 +37,13 @@ Then each block was swapped for its transistors. The VCO with its real divider a
 | loop bench | The first transistor loop run pulled vctrl to 0.05 V in its first 9 ns | The PFD's flip-flops are dynamic, and the operating point with div_clk high left dn asserted until the first reference edge | The divider starts with div_clk low (state 15) and the PFD's arm and output nodes are set clear by .ic |
 | loop bench | The secant search for the 4.000 GHz control voltage wandered | Each step used the two newest points, which straddled a bend of the C-V | Each step uses the two points nearest the target |
 
+## Start conditions
+
+The loop bench measures where the first div_clk edge lands from the preset divider state (state 15: div_clk starts low and rises after 15 VCO cycles, 4.58 ns at typ), then places the reference edge 1 ns later. The first three PFD errors at typ were -1000.2, -972.5 and -916.2 ps, and the first error was -1000.2 ps at slow and fast too. `make loop-second-state` starts the divider in state 5 with the same reference, so the first error is -3515 ps (the review's 3.5 ns case). It still locked at typ, to 30.9 ps after 1.2 µs with every flag low, and vctrl stayed above 0.45 V. `make dead-vco` runs the loop bench on a copy whose VCO tail gate is tied to vss. The bench failed in its own VCO runs with "differential peak 0.000206 V after 1.2e-08 s, the tank is not oscillating" and printed no figure.
+
 ## Open items
 
-- Icp·R moves -8.0% at slow and +6.2% at fast (benches/bias.sp), against ±5% in the budget. The supply alone takes ±5%, and the pump's ratio to the bias unit adds the rest because the sink runs near 0.25 V of drain while the unit diode sits at 0.86 V. A cascoded unit reference in the bias is the likely fix.
+- Icp·R is 6.7% low at typ, 12.0% low at slow and 1.8% low at fast (bias bench, 2.90 V, 2.73 V and 3.05 V against 3.10 V), beyond the ±5% budget. The supply alone takes ±5%. The rest is the pump's ratio to the bias unit, because the sink runs near 0.25 V of drain while the unit diode sits at 0.86 V, and the pump and bias were first sized in hand runs without hsa (Icp came out at 328 µA there and is 308 µA under hsa). A cascoded unit reference in the bias is the likely fix, and the model bench will judge the bandwidth it leaves.
 - The VCO tail runs at 3.1 to 3.3 mA in the vco bench (3.5 mA planned), and the amplitude is 0.82 to 0.84 V differential against 1.0 V. The phase-noise estimate will say whether this must be raised.
-- The pump and bias were sized in hand runs without hsa. Under hsa, which every bench now uses, Icp is 308 µA at typ (330 µA planned, benches/bias.sp), so the loop gain is 7% low.
 - The monitor thresholds are vdd/4 and 3 vdd/4 from a resistor divider, which is 0.45 V and vdd - 0.45 V at 1.8 V only. At 1.71 V they sit 22 mV away from the planned points. The up/up_b skew reaches 17.6 ps at ss, 1.71 V and -40 °C (one in-phase PFD run).
 - Kvco at 4.000 GHz is 134 MHz/V at slow and 154 MHz/V at fast (213 MHz/V at typ), against 190 MHz/V ±20%. The steep part of the C-V moves below vmid at slow. The model bench will judge the bandwidth this leaves.
