@@ -20,8 +20,8 @@ XTDD1 dn_b preset_b sw_dn_d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 XTDD2 dn_b preset sw_dn_d vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTDD3 sw_dn_d preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Sink and source are four copies of the reference devices, not wider ones, because the
-* kit model shifts current by about 9 % between nf=2 and nf=8 at the same finger width.
+* Sink and source are four copies of the reference devices, not wider ones, so each copy
+* matches the reference finger for finger.
 
 * reference branch
 XMR1 ref_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.45 l=0.5 nf=2 ad=0.96 as=0.96 pd=8.6 ps=8.6
