@@ -45,6 +45,7 @@ save ref up up_b dn dn_b up_late dn_late vdd vdd_pfd#branch xpfd.ref_late
 
 * in phase: the second comparison, at 10 ns, is measured
 tran 2p 17.5n
+rusage time
 let half = v(vdd)[0]/2
 set half = "$&half"
 let up_on = -1
@@ -107,6 +108,7 @@ foreach sign 1 -1
     alterparam fb_shift = $&shift
     reset
     tran 10p 17.5n
+    rusage time
     meas tran up_flag find v(up_late) at=17n
     meas tran dn_flag find v(dn_late) at=17n
     if $sign gt 0
@@ -149,6 +151,5 @@ if $failures eq 0
   echo "late_window_up_ps = $window_up"
   echo "late_window_dn_ps = $window_dn"
 end
-rusage time
 .endc
 .end

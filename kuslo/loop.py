@@ -1,6 +1,5 @@
 """The closed transistor loop: its deck and its measurements."""
 
-from pathlib import Path
 
 import numpy as np
 

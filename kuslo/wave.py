@@ -1,6 +1,5 @@
 """Waveform measurements: edges, periods, phase errors and amplitudes."""
 
-import math
 from pathlib import Path
 
 import numpy as np
