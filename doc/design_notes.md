@@ -4,7 +4,7 @@ These notes keep the order in which the loop was closed, and each failure met on
 
 ## Closing the loop
 
-We closed the loop first around the real bias, PFD, pump and filter with a behavioural VCO and divide-by-32 (benches/dev_loop.sp, a development deck that is not part of sign-off). The VCO is an excess-phase integrator with 190 MHz/V. Started 1 ns early at the lock voltage, the loop settled in about 1 µs to a static error of +12 ps at typ (dev_loop bench), and vctrl dipped from 0.90 V to 0.53 V on the first cycles before it returned.
+We closed the loop first around the real bias, PFD, pump and filter with a behavioural VCO and divide-by-32 (benches/dev_loop.sp, a development deck that `make sim BENCH=dev_loop` runs and no row judges). The VCO is an excess-phase integrator with 190 MHz/V. Started 1 ns early at the lock voltage, the loop settled in about 1 µs to a static error of +12 ps at typ (dev_loop bench), and vctrl dipped from 0.90 V to 0.53 V on the first cycles before it returned.
 
 Then each block was swapped for its transistors. The VCO with its real divider and buffer loads was measured alone (the vco bench), the divider chain with the real bias (benches/divider.sp) and the buffer into a cml_div2 (benches/buffer.sp). The whole transistor loop (the loop bench) came last.
 
@@ -35,7 +35,7 @@ A 100 ns slice of the whole transistor loop took 89 s of CPU at typ (`make loop-
 | pfd | Reset pulse 145 ps at fast and up/up_b skew of 26 ps with the real pump | The steering switches load up with about 60 fF and dn with 25 fF, far more than first assumed | Larger final drivers with their P/N ratio set for equal edges, 0.84/0.42 keepers, and a 0.5 µm delay-cell PMOS |
 | vctrl_monitor | The high threshold sat 15 mV low at fast and 31 mV low at slow and cold | With a standard PMOS mirror the NMOS pair went into triode with its gates at 0.75 vdd | lvt mirror and gain stage, within 2 mV at every corner |
 | loop bench | The first transistor loop run pulled vctrl to 0.05 V in its first 9 ns | The PFD's flip-flops are dynamic, and the operating point with div_clk high left dn asserted until the first reference edge | The divider starts with div_clk low (state 15) and the PFD's arm and output nodes are set clear by .ic |
-| loop bench | The secant search for the 4.000 GHz control voltage wandered | Each step used the two newest points, which straddled a bend of the C-V | Each step uses the two points nearest the target |
+| loop bench | The secant search for the 4.000 GHz control voltage wandered | Each step used the two newest points, which stayed far apart on the curved tuning curve, so three steps ended 4.5 MHz off | Each step uses the two points nearest the target |
 
 ## Start conditions
 
