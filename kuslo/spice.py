@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 
@@ -51,6 +52,16 @@ def supply():
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
+def write_spiceinit(folder):
+    """Put the .spiceinit in place by rename, so that a run starting beside it never reads half a file."""
+    path = folder / ".spiceinit"
+    if path.is_file() and path.read_text() == SPICEINIT:
+        return
+    partial = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    partial.write_text(SPICEINIT)
+    os.replace(partial, path)
+
+
 def run(deck_text, folder, name):
     """Run one deck in batch mode and return the path of its log.
 
@@ -62,7 +73,7 @@ def run(deck_text, folder, name):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(folder)
     process = subprocess.Popen(
         ["ngspice", "-b", deck.name],
         cwd=folder,
@@ -79,6 +90,8 @@ def run(deck_text, folder, name):
     log.write_text(output)
     if process.returncode != 0:
         raise SimulationError(f"ngspice exited {process.returncode} on {deck}; see {log}")
+    if "Compatibility modes selected: hs a" not in output:
+        raise SimulationError(f"ngspice ran {deck} without HSPICE compatibility; see {log}")
     for pattern in FATAL_PATTERNS:
         match = pattern.search(output)
         if match:

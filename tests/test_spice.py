@@ -1,0 +1,39 @@
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from kuslo import spice, wave
+
+DECK = """* divider
+v1 a 0 1.8
+r1 a b 1k
+r2 b 0 {lower}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 10n
+wrdata {name}.dat v(b)
+.endc
+.end
+"""
+
+
+def test_run_gives_the_divided_voltage(tmp_path):
+    log, cpu = spice.run(DECK.format(lower="1k", name="half"), tmp_path, "half")
+    assert log.is_file() and cpu >= 0
+    assert wave.read_table(tmp_path / "half.dat")["v(b)"][-1] == pytest.approx(0.9)
+
+
+def test_parallel_runs_in_one_folder_all_get_hspice_compatibility(tmp_path):
+    def one(index):
+        spice.run(DECK.format(lower=f"{index + 1}k", name=f"run{index}"), tmp_path, f"run{index}")
+        return wave.read_table(tmp_path / f"run{index}.dat")["v(b)"][-1]
+
+    with ThreadPoolExecutor(8) as pool:
+        voltages = list(pool.map(one, range(32)))
+    assert voltages == pytest.approx([1.8 * (index + 1) / (index + 2) for index in range(32)])
+
+
+def test_deck_error_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run("* broken\nr1 a 0\n.end\n", tmp_path, "broken")

@@ -34,6 +34,7 @@ A 100 ns slice of the whole transistor loop took 89 s of CPU at typ (`make loop-
 | pfd | The late window did not track the reset pulse | The reset path switches the cell on a falling input and the window chain on a rising one | An inverter at the chain input, so both switch the same way |
 | pfd | Reset pulse 145 ps at fast and up/up_b skew of 26 ps with the real pump | The steering switches load up with about 60 fF and dn with 25 fF, far more than first assumed | Larger final drivers with their P/N ratio set for equal edges, 0.84/0.42 keepers, and a 0.5 µm delay-cell PMOS |
 | vctrl_monitor | The high threshold sat 15 mV low at fast and 31 mV low at slow and cold | With a standard PMOS mirror the NMOS pair went into triode with its gates at 0.75 vdd | lvt mirror and gain stage, within 2 mV at every corner |
+| vco bench | One CI run stopped at fast with "cosh out of range" in a band-0 VCO run that passed by hand, and its log said "No compatibility mode selected" | Four runs shared one folder, and each rewrote its .spiceinit as it started, so a run could read the file half written and lose hsa | The .spiceinit is put in place by rename and written only when it differs, and a run whose log does not show hsa fails. tests/test_spice.py starts 32 runs in one folder |
 | loop bench | The first transistor loop run pulled vctrl to 0.05 V in its first 9 ns | The PFD's flip-flops are dynamic, and the operating point with div_clk high left dn asserted until the first reference edge | The divider starts with div_clk low (state 15) and the PFD's arm and output nodes are set clear by .ic |
 | loop bench | The secant search for the 4.000 GHz control voltage wandered | Each step used the two newest points, which stayed far apart on the curved tuning curve, so three steps ended 4.5 MHz off | Each step uses the two points nearest the target |
 
