@@ -9,9 +9,9 @@ REFERENCE_HZ = 125e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 32
 STEP = 5e-12
-# Trapezoidal steps of 5 ps can ring at the varactor model's inner node, which has
-# no capacitance of its own, and stopped a fast-corner run. Gear does not ring; it
-# reads the VCO about 0.4% slow, the same in the loop as in its own VCO runs.
+# Gear, because trapezoidal steps can ring at the varactor model's inner node,
+# which has no capacitance of its own and a 0.7 ps time constant. Gear reads the
+# VCO about 0.4% slow, the same in the loop as in its own VCO runs.
 METHOD = "gear"
 LOCK_CYCLES = 32
 EDGE = 50e-12

@@ -20,7 +20,7 @@ A 100 ns slice of the whole transistor loop took 89 s of CPU at typ (`make loop-
 | all | Devices with nf > 1 gave 15% to 5x wrong current, or a fatal `u0` error | The kit's models need `set ngbehavior=hsa`, which is read from .spiceinit before the deck | Plain decks run through `signoff sim`, which runs them under hsa, and kuslo/spice.py writes a .spiceinit with hsa into every run folder of the scripted benches |
 | all | The fast corner's operating point printed "singular matrix" at the varactor's inner node and then converged | Source stepping passes through a singular point of the varactor model at -40 °C | A singular matrix that the run recovers from is not treated as fatal; a run that does not recover still fails on "timestep too small" or an interrupted simulation |
 | vco_core | Tank resistance fell to 324 Ω differential | cap_var_lvt w=20 l=1 has a Q of about 1 at 4 GHz | Short fingers (w=2 l=0.5, vm=14) |
-| vco_core | A band-0 VCO run of the loop bench at fast stopped with "cosh out of range" and "timestep too small" | The varactor model's inner node has no capacitance of its own and a 0.7 ps series RC, so trapezoidal steps of 5 ps can ring there | The loop bench integrates with gear at 5 ps, in its own VCO runs and in the loop alike. Gear reads the VCO about 0.4% slow (4.5716 against 4.5914 GHz on that run), so the loop keeps band 7 at typ where trap would keep band 8. The vco bench keeps trap at 5 ps, which completed every run at the three corners |
+| vco_core | A band-0 VCO run of the loop bench at fast stopped with "cosh out of range" and "timestep too small" under trap at 5 ps | The varactor model's inner node has no capacitance of its own and a 0.7 ps series RC, where trapezoidal steps can ring. That run may also have been one that lost hsa to the .spiceinit race below, because the same point completes under trap with hsa | The loop bench integrates with gear at 5 ps, in its own VCO runs and in the loop alike. Gear reads the VCO about 0.4% slow (4.5716 against 4.5914 GHz on that point), so the loop keeps band 7 at typ where trap would keep band 8. The vco bench keeps trap at 5 ps |
 | cml_div2 | The first divider did not divide at typ with regular NMOS pairs | At l=0.15 a regular nfet carries about 75 µA/µm at 1 V, so the tail sat in triode at 0.12 V | lvt pairs and a clock common mode of 0.64 vdd |
 | cml_div2 | The latch lost its state at 1 GHz at slow | Hold-loop gain below 1 with 750 Ω loads | 1.0 kΩ loads and a hold pair wider than the data pair |
 | cml_div2 | Odd divider start states put the first edge a cycle off | The slave inverted in the first draft | The slave follows the master and the master takes the inverted slave |
