@@ -31,7 +31,7 @@ The control logic (start-up sequencer, band search, lock detection and registers
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads, through `signoff sim` or `signoff run`. Nothing is extracted yet, and no figure comes from a model.
+Every figure below comes from the schematic, with junction areas and estimated wire loads. The vco, loop, pfd and preset figures are from the CI run of `signoff run` (all three corners), and the others from single `signoff sim` runs. Nothing is extracted yet, and no figure comes from a model.
 
 | Figure | typ | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ Every figure below comes from the schematic, with junction areas and estimated w
 | Divider chain power at 4.0 GHz, mW | 5.0 | | | (6.1 planned) | divider bench |
 | Buffer swing into a cml_div2 at 4.1 GHz, mV | 604 | | | (300 planned) | buffer bench |
 
-The transistor loop starts 1 ns early at the PFD in the band and at the control voltage where its own VCO runs find 4.000 GHz, and runs 1.2 µs on the whole transistor deck (gear at 5 ps). `doc/lock_transient.png` shows the typ run. The VCO figures use trap at 5 ps. The pump mismatch at slow and fast and the slow and fast PFD and preset figures come from single `signoff sim` runs of those benches.
+The transistor loop starts 1 ns early at the PFD in the band and at the control voltage where its own VCO runs find 4.000 GHz, and runs 1.2 µs on the whole transistor deck (gear at 5 ps). `doc/lock_transient.png` shows the typ run. The VCO figures use trap at 5 ps.
 
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
 

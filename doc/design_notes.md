@@ -10,7 +10,7 @@ Then each block was swapped for its transistors. The VCO with its real divider a
 
 ## CPU of the transistor loop
 
-A 100 ns slice of the whole transistor loop took 89 s of CPU at typ (`make loop-slice`, gear at 5 ps, run beside four other loop runs on the 8-core machine), which is 890 s a microsecond. The 1.2 µs run therefore takes about 18 minutes a corner with its VCO runs, under the 30 minutes allowed, so the loop bench runs the whole transistor deck at every corner and the two-run form is not used. In the CI run of `signoff run`, with every bench and corner started together on 8 cores, the loop bench took 1156, 1145 and 1198 s of CPU at typ, slow and fast, the vco bench 214, 216 and 237 s, and the whole run 25 minutes.
+A 100 ns slice of the whole transistor loop took 89 s of CPU at typ (`make loop-slice`, gear at 5 ps, run beside four other loop runs on the 8-core machine), which is 890 s a microsecond. The 1.2 µs run therefore takes about 18 minutes a corner with its VCO runs, under the 30 minutes allowed, so the loop bench runs the whole transistor deck at every corner and the two-run form is not used. In the CI run of `signoff run`, with every bench and corner started together on 8 cores, the loop bench took 1066, 1053 and 1096 s of CPU at typ, slow and fast, the vco bench 158, 158 and 178 s, and the whole CI run about 20 minutes.
 
 ## Failures and fixes
 
