@@ -20,11 +20,16 @@ TOLERANCE_GHZ = 0.5e-3
 WORKERS = 4
 
 
+def run_vco(header, netlist, band, vctrl, vdd, folder, name=None):
+    """One VCO run at the loop's own step and integration method."""
+    return vco.simulate(header, netlist, band, vctrl, vdd, folder, name=name, step=loop.STEP, method=loop.METHOD)
+
+
 def scan_bands(header, netlist, vdd, folder):
     """Each band's frequency at vmid, as the band search would count it."""
     vmid = vdd / 2
     with ThreadPoolExecutor(WORKERS) as pool:
-        runs = pool.map(lambda band: vco.simulate(header, netlist, band, vmid, vdd, folder, step=loop.STEP, method=loop.METHOD), range(16))
+        runs = pool.map(lambda band: run_vco(header, netlist, band, vmid, vdd, folder), range(16))
         return {run["band"]: run for run in runs}
 
 
@@ -39,8 +44,7 @@ def lock_voltage(header, netlist, band, vdd, folder, first):
     low, high = 0.4, vdd - 0.4
     guess = high if first["frequency_ghz"] < TARGET_GHZ else low
     for step in range(SECANT_STEPS):
-        run = vco.simulate(header, netlist, band, guess, vdd, folder, name=f"lock_b{band:02d}_{step}", step=loop.STEP,
-                           method=loop.METHOD)
+        run = run_vco(header, netlist, band, guess, vdd, folder, name=f"lock_b{band:02d}_{step}")
         points.append((guess, run["frequency_ghz"]))
         points.sort(key=lambda point: abs(point[1] - TARGET_GHZ))
         (v0, f0), (v1, f1) = points[:2]
@@ -78,7 +82,7 @@ def main():
     # where the first div_clk edge lands from the preset divider state
     probe = folder / "start.dat"
     text = loop.deck(header, netlist, ROOT, band, vctrl, vdd, 100e-9, loop.FIRST_EDGE_RUN, loop.start_state(), probe)
-    _, cpu = spice.run(text, folder, "start")
+    spice.run(text, folder, "start")
     table = wave.read_table(probe, expect=loop.PROBES)
     wave.require_span(table, loop.FIRST_EDGE_RUN)
     first_edge = loop.edges(table, "v(div_clk)", vdd)

@@ -1,6 +1,5 @@
 """The closed transistor loop: its deck and its measurements."""
 
-
 import numpy as np
 
 from kuslo import wave
