@@ -1,0 +1,86 @@
+// Counts div_clk rising edges over a window of 128 or 256 reference cycles. A Gray counter runs
+// freely on div_clk, and the reference domain synchronises it, converts it to binary and takes
+// the difference between the samples at the two ends of the window. Both samples pass the same
+// two synchroniser flops and the binary register, so the counted span is exactly the window, and
+// it opens three reference cycles before the edge that takes start.
+module kuslo_edge_counter #(
+    parameter int WIDTH = 10
+) (
+    input  logic             ref_clk,
+    input  logic             ref_rst_n,
+    input  logic             div_clk,
+    input  logic             div_rst_n,
+    input  logic             start,
+    input  logic             long_window,
+    output logic             done,
+    output logic [WIDTH-1:0] count
+);
+
+    localparam int HALF = WIDTH / 2;
+
+    logic [WIDTH-1:0]      div_gray;
+    logic [WIDTH-1:0]      ref_gray;
+    logic [WIDTH-1:0]      ref_binary;
+    logic [WIDTH-1:0]      sample;
+    logic [WIDTH-1:0]      first;
+    logic [HALF:0]         low_span;
+    logic [WIDTH-HALF-1:0] high_sample;
+    logic [8:0]            remaining;
+    logic                  busy;
+
+    // div_clk domain
+    kuslo_gray_counter #(.WIDTH(WIDTH)) gray_counter (
+        .clk   (div_clk),
+        .rst_n (div_rst_n),
+        .gray  (div_gray)
+    );
+
+    // crossing
+    kuslo_sync #(.WIDTH(WIDTH)) gray_sync (
+        .clk      (ref_clk),
+        .rst_n    (ref_rst_n),
+        .data_in  (div_gray),
+        .data_out (ref_gray)
+    );
+
+    always_comb begin
+        for (int i = 0; i < WIDTH; i++)
+            ref_binary[i] = ^(ref_gray >> i);
+    end
+
+    // The difference is taken in two halves on successive edges, because a 10-bit ripple
+    // subtraction in one cycle leaves almost no setup margin at the slow corner. The window's
+    // end sample is therefore one edge older, and the timer runs one cycle longer to match.
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            sample      <= '0;
+            low_span    <= '0;
+            high_sample <= '0;
+            busy        <= 1'b0;
+            done        <= 1'b0;
+            remaining   <= '0;
+            first       <= '0;
+            count       <= '0;
+        end else begin
+            sample      <= ref_binary;
+            low_span    <= {1'b0, sample[HALF-1:0]} - {1'b0, first[HALF-1:0]};
+            high_sample <= sample[WIDTH-1:HALF];
+            done        <= 1'b0;
+
+            if (start) begin
+                busy      <= 1'b1;
+                first     <= sample;
+                remaining <= long_window ? 9'd256 : 9'd128;
+            end else if (busy) begin
+                if (remaining == '0) begin
+                    busy  <= 1'b0;
+                    done  <= 1'b1;
+                    count <= {high_sample - first[WIDTH-1:HALF] - low_span[HALF], low_span[HALF-1:0]};
+                end else begin
+                    remaining <= remaining - 1'b1;
+                end
+            end
+        end
+    end
+
+endmodule

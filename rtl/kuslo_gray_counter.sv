@@ -1,0 +1,26 @@
+// Free-running Gray-coded edge counter
+module kuslo_gray_counter #(
+    parameter int WIDTH = 10
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    output logic [WIDTH-1:0] gray
+);
+
+    logic [WIDTH-1:0] binary;
+    logic [WIDTH-1:0] binary_next;
+
+    assign binary_next = binary + 1'b1;
+
+    // gray is a flop of its own, so the crossing never sees a decoder glitch
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            binary <= '0;
+            gray   <= '0;
+        end else begin
+            binary <= binary_next;
+            gray   <= binary_next ^ (binary_next >> 1);
+        end
+    end
+
+endmodule

@@ -1,0 +1,91 @@
+// Register block on the reference clock. Writes take effect on the rising edge while reg_write is
+// high, and reads are a combinational mux of the registers. A restart reaches the sequencer on the
+// edge that writes it, together with the manual_band value being written. The sticky lock_lost
+// and ref_lost bits clear on a written 1, and an event in the same cycle wins over the clear.
+module kuslo_registers (
+    input  logic       clk,
+    input  logic       rst_n,
+
+    // bus
+    input  logic [2:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_write,
+    output logic [7:0] reg_rdata,
+
+    // control
+    output logic       enable,
+    output logic       auto_recal,
+    output logic       manual_band_next,
+    output logic       restart,
+    output logic [3:0] band_manual,
+
+    // status
+    input  logic       locked,
+    input  logic       cal_done,
+    input  logic       cal_fail,
+    input  logic       lock_lost_event,
+    input  logic       ref_lost_event,
+    input  logic       ref_stalled,
+    input  logic [3:0] band,
+    input  logic       count_long,
+    input  logic [7:0] count_error
+);
+
+    localparam logic [2:0] CONTROL     = 3'd0;
+    localparam logic [2:0] BAND_MANUAL = 3'd1;
+    localparam logic [2:0] STATUS      = 3'd2;
+    localparam logic [2:0] BAND        = 3'd3;
+    localparam logic [2:0] COUNT       = 3'd4;
+
+    logic control_write;
+    logic manual_band;
+    logic lock_lost;
+    logic ref_lost;
+
+    assign control_write    = reg_write && reg_addr == CONTROL;
+    assign restart          = control_write && reg_wdata[3] && reg_wdata[0];
+    assign manual_band_next = control_write ? reg_wdata[2] : manual_band;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            enable      <= 1'b1;
+            auto_recal  <= 1'b1;
+            manual_band <= 1'b0;
+            band_manual <= '0;
+            lock_lost   <= 1'b0;
+            ref_lost    <= 1'b0;
+        end else begin
+            if (control_write) begin
+                enable      <= reg_wdata[0];
+                auto_recal  <= reg_wdata[1];
+                manual_band <= reg_wdata[2];
+            end
+
+            if (reg_write && reg_addr == BAND_MANUAL)
+                band_manual <= reg_wdata[3:0];
+
+            if (lock_lost_event)
+                lock_lost <= 1'b1;
+            else if (reg_write && reg_addr == STATUS && reg_wdata[3])
+                lock_lost <= 1'b0;
+
+            if (ref_lost_event)
+                ref_lost <= 1'b1;
+            else if (reg_write && reg_addr == STATUS && reg_wdata[4])
+                ref_lost <= 1'b0;
+        end
+    end
+
+    // The watchdog's own flag is ORed in, so that ref_lost reads 1 while the reference is still stopped.
+    always_comb begin
+        case (reg_addr)
+            CONTROL:     reg_rdata = {5'b0, manual_band, auto_recal, enable};
+            BAND_MANUAL: reg_rdata = {4'b0, band_manual};
+            STATUS:      reg_rdata = {3'b0, ref_lost || ref_stalled, lock_lost, cal_fail, cal_done, locked};
+            BAND:        reg_rdata = {count_long, 3'b0, band};
+            COUNT:       reg_rdata = count_error;
+            default:     reg_rdata = 8'h00;
+        endcase
+    end
+
+endmodule
