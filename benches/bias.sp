@@ -17,11 +17,11 @@ Xbias vdd 0 en ibias vb_tail vbn bias
 
 * unit mirror at the diode voltage
 Vunit unit_d 0 0.86
-XMU unit_d vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMU unit_d vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * VCO tail device
 Vtail tail_d 0 1
-XMT tail_d vb_tail 0 0 sky130_fd_pr__nfet_01v8 w=350 l=0.5 nf=350 ad=101.5 as=101.5 pd=903 ps=903
+XMT tail_d vb_tail 0 0 sky130_fd_pr__nfet_01v8 w=350 l=0.5 nf=350 ad=50.75 as=51.04 pd=451.5 ps=454.08
 
 * pump sourcing into vdd/2
 Vhi hi_src 0 {vdd}

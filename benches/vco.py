@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""VCO testbench: tuning range, band overlap, gain, amplitude and power at one corner."""
+"""VCO testbench: tuning curves, band overlap, gain at the lock points, amplitude and power at one corner."""
 
 import csv
 import os
@@ -12,29 +12,43 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kuslo import spice, vco, wave  # noqa: E402
 
-MARGIN = 0.4
+# The frequency after 8 ns is within 0.3 MHz of its reading after 12 ns, which is close
+# enough for the tuning curves and saves a quarter of the sweep.
+SWEEP_SETTLE = 8e-9
 KVCO_SPAN = 0.05
 TOLERANCE_GHZ = 0.001
+SECANT_STEPS = 3
 WORKERS = 4
 
 
 def run_all(jobs, header, netlist, vdd, folder):
     def one(job):
-        band, vctrl, name = job
-        return vco.simulate(header, netlist, band, vctrl, vdd, folder, name=name)
+        band, vctrl, name, settle = job
+        return vco.simulate(header, netlist, band, vctrl, vdd, folder, name=name, settle=settle)
 
     with ThreadPoolExecutor(WORKERS) as pool:
         return list(pool.map(one, jobs))
+
+
+def slope_jobs(band, centre, low, high, label):
+    below, above = max(low, centre - KVCO_SPAN), min(high, centre + KVCO_SPAN)
+    return [(band, below, f"kvco_{label}_below", vco.SETTLE), (band, above, f"kvco_{label}_above", vco.SETTLE)]
+
+
+def slope(pair):
+    below, above = pair
+    return 1e3 * (above["frequency_ghz"] - below["frequency_ghz"]) / (above["vctrl"] - below["vctrl"])
 
 
 def main():
     header, netlist = spice.header_and_netlist()
     folder = spice.run_folder()
     vdd = spice.supply()
-    low, mid, high = MARGIN, vdd / 2, vdd - MARGIN
+    controls = vco.control_points(vdd)
+    low, mid, high = controls[0], vdd / 2, controls[-1]
 
-    # every band at both ends and the middle of the control range
-    jobs = [(band, v, None) for band in range(16) for v in (low, mid, high)]
+    # tuning curves
+    jobs = [(band, v, None, SWEEP_SETTLE) for band in range(16) for v in controls]
     results = run_all(jobs, header, netlist, vdd, folder)
     curves = {band: [] for band in range(16)}
     for result in results:
@@ -48,23 +62,32 @@ def main():
         "band_overlap_mhz": min(overlaps.values()),
     }
 
-    # lock point: one secant step from the interpolated control voltage
+    # lock point in the kept band
     band = vco.lock_band(curves, vco.TARGET_GHZ, mid)
     if band is None:
         raise wave.WaveformError(f"no band reaches {vco.TARGET_GHZ} GHz between {low} and {high} V")
-    guess = vco.control_at(curves[band], vco.TARGET_GHZ)
-    point = vco.simulate(header, netlist, band, guess, vdd, folder, name="lock_guess")
-    results.append(point)
-    if abs(point["frequency_ghz"] - vco.TARGET_GHZ) > TOLERANCE_GHZ:
-        curves[band].append((guess, point["frequency_ghz"]))
-        guess = vco.control_at(curves[band], vco.TARGET_GHZ)
-        point = vco.simulate(header, netlist, band, guess, vdd, folder, name="lock")
+    search = list(curves[band])
+    point = None
+    for step in range(SECANT_STEPS):
+        guess = vco.control_at(search, vco.TARGET_GHZ)
+        point = vco.simulate(header, netlist, band, guess, vdd, folder, name=f"lock_{step}")
         results.append(point)
+        search.append((guess, point["frequency_ghz"]))
+        if abs(point["frequency_ghz"] - vco.TARGET_GHZ) <= TOLERANCE_GHZ:
+            break
+    else:
+        raise wave.WaveformError(f"band {band} ended {point['frequency_ghz']:.4f} GHz after {SECANT_STEPS} steps")
 
-    below, above = max(low, guess - KVCO_SPAN), min(high, guess + KVCO_SPAN)
-    slope_runs = run_all([(band, below, "kvco_below"), (band, above, "kvco_above")], header, netlist, vdd, folder)
+    # gain at the lock point and at the two extreme band offsets
+    step_ghz = vco.band_step(curves, band, mid)
+    lower, higher = vco.offset_controls(curves, band, mid, step_ghz)
+    jobs = (slope_jobs(band, guess, low, high, "lock") + slope_jobs(band, lower, low, high, "low")
+            + slope_jobs(band, higher, low, high, "high"))
+    slope_runs = run_all(jobs, header, netlist, vdd, folder)
     results.extend(slope_runs)
-    figures["kvco_mhz_per_v"] = 1e3 * (slope_runs[1]["frequency_ghz"] - slope_runs[0]["frequency_ghz"]) / (above - below)
+    figures["kvco_mhz_per_v"] = slope(slope_runs[0:2])
+    figures["kvco_low_mhz_per_v"] = slope(slope_runs[2:4])
+    figures["kvco_high_mhz_per_v"] = slope(slope_runs[4:6])
     figures["amplitude_v"] = point["amplitude_v"]
     figures["tail_ma"] = point["tail_ma"]
     figures["core_power_mw"] = point["core_power_mw"]
@@ -81,7 +104,10 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime
     print(f"cpu_s = {cpu:.1f}")
-    print(f"vco bench: band {band} locks at {guess:.4f} V, {len(results)} runs, {cpu:.0f} s of ngspice CPU, "
+    repeated = sum(1 for result in results if result["retries"])
+    print(f"vco bench: band {band} locks at {guess:.4f} V, band step {step_ghz * 1e3:.1f} MHz, offset lock points "
+          f"{lower:.4f} and {higher:.4f} V, {len(results)} runs ({repeated} repeated after trap ringing), "
+          f"{cpu:.0f} s of ngspice CPU, "
           f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}", file=sys.stderr)
 
 

@@ -6,10 +6,10 @@ XMIP en_b pll_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 XMIN en_b pll_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * vdd/2 divider, switched at both ends
-XMDP div_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDP div_top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XRDT div_top vref vss sky130_fd_pr__res_high_po_0p35 l=60
 XRDB vref div_bot vss sky130_fd_pr__res_high_po_0p35 l=60
-XMDN div_bot pll_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN div_bot pll_en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 * divider noise filter
 XCREF vref vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
@@ -28,13 +28,13 @@ XCC vg comp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRZ comp sense vss sky130_fd_pr__res_high_po_0p35 l=5
 
 * V/R converter
-XMP1 sense vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMP1 sense vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XRS1 sense rset_mid vss sky130_fd_pr__res_high_po_1p41 l=37.7
 XRS2 rset_mid vss vss sky130_fd_pr__res_high_po_1p41 l=37.7
-XMP2 vbn vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMP2 vbn vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * unit diode and decoupling
-XMNU vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNU vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMNUOFF vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCVBN1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XCVBN2 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28

@@ -24,66 +24,66 @@ XTDD3 sw_dn_d preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 a
 * matches the reference finger for finger.
 
 * reference branch
-XMR1 ref_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.45 l=0.5 nf=2 ad=0.96 as=0.96 pd=8.6 ps=8.6
-XMR2 vbp vcn ref_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
-XMR3 ref_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMR4 vbp vcp ref_p vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=6 ad=1.74 as=1.74 pd=13.16 ps=13.16
+XMR1 ref_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.88 l=0.5 nf=2 ad=0.9976 as=1.9952 pd=7.46 ps=14.92 $ 6.88 wide for 330 uA at the 0.25 V drain of the sink, where the unit diode sits at 0.86 V
+XMR2 vbp vcn ref_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMR3 ref_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMR4 vbp vcp ref_p vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
 
 * sink
-XMN1a sink_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.45 l=0.5 nf=2 ad=0.96 as=0.96 pd=8.6 ps=8.6
-XMN1b sink_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.45 l=0.5 nf=2 ad=0.96 as=0.96 pd=8.6 ps=8.6
-XMN1c sink_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.45 l=0.5 nf=2 ad=0.96 as=0.96 pd=8.6 ps=8.6
-XMN1d sink_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.45 l=0.5 nf=2 ad=0.96 as=0.96 pd=8.6 ps=8.6
-XMN2a sink_c vcn sink_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
-XMN2b sink_c vcn sink_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
-XMN2c sink_c vcn sink_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
-XMN2d sink_c vcn sink_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
-XMN3 vctrl sw_dn_v sink_c vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMN4 dummy sw_dn_d sink_c vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMN1a sink_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.88 l=0.5 nf=2 ad=0.9976 as=1.9952 pd=7.46 ps=14.92
+XMN1b sink_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.88 l=0.5 nf=2 ad=0.9976 as=1.9952 pd=7.46 ps=14.92
+XMN1c sink_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.88 l=0.5 nf=2 ad=0.9976 as=1.9952 pd=7.46 ps=14.92
+XMN1d sink_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.88 l=0.5 nf=2 ad=0.9976 as=1.9952 pd=7.46 ps=14.92
+XMN2a sink_c vcn sink_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMN2b sink_c vcn sink_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMN2c sink_c vcn sink_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMN2d sink_c vcn sink_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMN3 vctrl sw_dn_v sink_c vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMN4 dummy sw_dn_d sink_c vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * source
-XMP1a source_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMP1b source_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMP1c source_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMP1d source_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMP2a source_c vcp source_s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=6 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMP2b source_c vcp source_s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=6 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMP2c source_c vcp source_s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=6 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMP2d source_c vcp source_s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=6 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMP3 vctrl sw_up_v source_c vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP4 dummy sw_up_d source_c vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP1a source_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMP1b source_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMP1c source_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMP1d source_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMP2a source_c vcp source_s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
+XMP2b source_c vcp source_s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
+XMP2c source_c vcp source_s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
+XMP2d source_c vcp source_s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
+XMP3 vctrl sw_up_v source_c vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMP4 dummy sw_up_d source_c vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * cascode gate bias
 * vcn takes its current from the vcp branch, not from vbp, so the cascodes cannot latch off with vbp at vdd.
-XMCP1 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCP2 vcp vcp vcp_r vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCP1 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMCP2 vcp vcp vcp_r vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XRCP vdd vcp_r vss sky130_fd_pr__res_high_po_0p35 l=3.5
-XMCN1 vcn vcp vcn_p vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCN1 vcn vcp vcn_p vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XRCN1 vdd vcn_p vss sky130_fd_pr__res_high_po_0p35 l=3.5
 XMCN2 vcn vcn vcn_r vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRCN2 vcn_r vss vss sky130_fd_pr__res_high_po_0p35 l=4.5
 
 * replica amplifier, NMOS input half
-XMAT amp_n_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA1 amp_n_l vctrl amp_n_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA2 amp_n_r dummy amp_n_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAT amp_n_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMA1 amp_n_l vctrl amp_n_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMA2 amp_n_r dummy amp_n_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMA3 amp_n_l amp_n_l vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA4 amp_n_r amp_n_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA5 dummy amp_n_l vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA5 dummy amp_n_l vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
 XMA6 amp_n_m amp_n_r vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA7 amp_n_m amp_n_m vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA8 dummy amp_n_m vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA8 dummy amp_n_m vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
 
 * replica amplifier, PMOS input half
-XMBT amp_p_tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMB1 amp_p_l vctrl amp_p_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2 amp_p_r dummy amp_p_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBT amp_p_tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMB1 amp_p_l vctrl amp_p_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMB2 amp_p_r dummy amp_p_tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMB3 amp_p_l amp_p_l vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB4 amp_p_r amp_p_r vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB5 dummy amp_p_l vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB5 dummy amp_p_l vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
 XMB6 amp_p_m amp_p_r vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB7 amp_p_m amp_p_m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB8 dummy amp_p_m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB8 dummy amp_p_m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
 
 * dummy node hold and compensation
 XCD1 dummy vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28

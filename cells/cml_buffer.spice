@@ -19,10 +19,10 @@ XRB gcm vss vss sky130_fd_pr__res_high_po_0p35 l=37.6
 XRL1 vdd outn vss sky130_fd_pr__res_high_po_1p41 l=1
 XRL2 vdd outp vss sky130_fd_pr__res_high_po_1p41 l=1
 * switches fully on the tank swing
-XM1 outn gp t vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2 outp gn t vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM1 outn gp t vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XM2 outp gn t vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * 20 units, 1 mA
-XM3 t vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=10 ad=11.6 as=11.6 pd=82.9 ps=82.9
+XM3 t vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 
 * wire load estimate
 * the outputs run to the ADC clock divider, about 20 fF each

@@ -21,27 +21,27 @@ XRB ckcm vss vss sky130_fd_pr__res_high_po_0p35 l=37.6
 XRM1 vdd mp vss sky130_fd_pr__res_high_po_1p41 l=3.14
 XRM2 vdd mn vss sky130_fd_pr__res_high_po_1p41 l=3.14
 * lvt leaves room for three devices under the load at 1.71 V
-XM1 mp outp sm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM2 mn outn sm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM1 mp outp sm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM2 mn outn sm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 * hold pair wider than the data pair, so the latch still holds at 1 GHz in the slow corner
-XM3 mp mn hm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4 mn mp hm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3 mp mn hm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM4 mn mp hm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * steers fully with 0.4 V of clock
-XM5 sm ckp tm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM6 hm ckn tm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM5 sm ckp tm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM6 hm ckn tm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 * 12 units, 0.6 mA
-XM7 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=6.96 pd=50.32 ps=50.32
+XM7 tm vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
 * slave latch, transparent while ckn is high
 XRS1 vdd outp vss sky130_fd_pr__res_high_po_1p41 l=3.14
 XRS2 vdd outn vss sky130_fd_pr__res_high_po_1p41 l=3.14
-XM11 outn mp ss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM12 outp mn ss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM13 outp outn hs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM14 outn outp hs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM15 ss ckn ts vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM16 hs ckp ts vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM17 ts vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=6.96 pd=50.32 ps=50.32
+XM11 outn mp ss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM12 outp mn ss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM13 outp outn hs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM14 outn outp hs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM15 ss ckn ts vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM16 hs ckp ts vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XM17 ts vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
 * wire load estimate
 XWCP ckp vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2

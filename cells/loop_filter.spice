@@ -20,6 +20,6 @@ XC1_11 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29.2
 XC1_12 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29.2
 XC1_13 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29.2
 
-* C2 is 1.4 pF because the VCO varactors add about 0.2 pF on vctrl
-XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
+* C2 is 1.1 pF because the VCO varactors add about 0.5 pF on vctrl
+XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=23.45 l=23.45
 .ends

@@ -1,12 +1,12 @@
-* vco_core: NMOS cross-coupled LC VCO core with switched bank, split varactors and tail filter
+* vco_core: NMOS cross-coupled LC VCO core with switched bank, four-tap varactors and tail filter
 .subckt vco_core vdd vss outp outn cs tf vctrl vb_tail b0 b1 b2 b3
 
 * cross-coupled pair
-xpairp outp outn cs vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64 $ gm four times the start-up need
-xpairn outn outp cs vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64 $ gm four times the start-up need
+xpairp outp outn cs vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ gm four times the start-up need
+xpairn outn outp cs vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ gm four times the start-up need
 
 * tail source and its gate filter
-xtail tf tailg vss vss sky130_fd_pr__nfet_01v8 w=350 l=0.5 nf=350 ad=101.5 as=101.5 pd=903 ps=903 $ 350 fingers of the w=1 bias diode
+xtail tf tailg vss vss sky130_fd_pr__nfet_01v8 w=350 l=0.5 nf=350 ad=50.75 as=51.04 pd=451.5 ps=454.08 $ 350 fingers of the w=1 bias diode
 xtailr vb_tail tailg vss sky130_fd_pr__res_high_po_0p35 l=39 $ 40 kohm
 xtailc tailg vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, 1.1 MHz corner with the tail gate
 
@@ -18,16 +18,16 @@ xfilterc3 tf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xfilterc4 tf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xfilterc5 tf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* fixed tank capacitance, 470 fF differential
-xfixed0 outp outn sky130_fd_pr__cap_mim_m3_1 w=10.83 l=10.83
-xfixed1 outn outp sky130_fd_pr__cap_mim_m3_1 w=10.83 l=10.83
+* fixed tank capacitance, 420 fF differential
+xfixed0 outp outn sky130_fd_pr__cap_mim_m3_1 w=10.24 l=10.24
+xfixed1 outn outp sky130_fd_pr__cap_mim_m3_1 w=10.24 l=10.24
 
 * An off switch has both plates biased to vdd through the resistors, so the
 * tank swing cannot forward-bias its junctions or turn it on.
 * bank bit 0
 xbankp0 outp bankp0 sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47 $ 40 fF a side, 17 fF differential step
 xbankn0 outn bankn0 sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
-xswitch0 bankp0 b0 bankn0 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ Q about 30 with its MIM at 4 GHz
+xswitch0 bankp0 b0 bankn0 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ Q about 30 with its MIM at 4 GHz
 xbiasp0 bankp0 bitn0 vss sky130_fd_pr__res_high_po_0p35 l=49 $ 50 kohm
 xbiasn0 bankn0 bitn0 vss sky130_fd_pr__res_high_po_0p35 l=49
 xinvp0 bitn0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ loaded by resistors only
@@ -36,7 +36,7 @@ xinvn0 bitn0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.
 * bank bit 1
 xbankp1 outp bankp1 sky130_fd_pr__cap_mim_m3_1 w=6.32 l=6.32
 xbankn1 outn bankn1 sky130_fd_pr__cap_mim_m3_1 w=6.32 l=6.32
-xswitch1 bankp1 b1 bankn1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64 $ Q about 30 with its MIM at 4 GHz
+xswitch1 bankp1 b1 bankn1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ Q about 30 with its MIM at 4 GHz
 xbiasp1 bankp1 bitn1 vss sky130_fd_pr__res_high_po_0p35 l=49
 xbiasn1 bankn1 bitn1 vss sky130_fd_pr__res_high_po_0p35 l=49
 xinvp1 bitn1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ loaded by resistors only
@@ -45,7 +45,7 @@ xinvn1 bitn1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.
 * bank bit 2
 xbankp2 outp bankp2 sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94
 xbankn2 outn bankn2 sky130_fd_pr__cap_mim_m3_1 w=8.94 l=8.94
-xswitch2 bankp2 b2 bankn2 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=13.92 as=13.92 pd=105.3 ps=105.3 $ Q about 30 with its MIM at 4 GHz
+xswitch2 bankp2 b2 bankn2 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22 $ Q about 30 with its MIM at 4 GHz
 xbiasp2 bankp2 bitn2 vss sky130_fd_pr__res_high_po_0p35 l=49
 xbiasn2 bankn2 bitn2 vss sky130_fd_pr__res_high_po_0p35 l=49
 xinvp2 bitn2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ loaded by resistors only
@@ -54,30 +54,46 @@ xinvn2 bitn2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.
 * bank bit 3
 xbankp3 outp bankp3 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
 xbankn3 outn bankn3 sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6
-xswitch3 bankp3 b3 bankn3 vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=27.84 as=27.84 pd=210.6 ps=210.6 $ Q about 30 with its MIM at 4 GHz
+xswitch3 bankp3 b3 bankn3 vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=32 ad=13.92 as=14.79 pd=105.28 ps=111.86 $ Q about 30 with its MIM at 4 GHz
 xbiasp3 bankp3 bitn3 vss sky130_fd_pr__res_high_po_0p35 l=49
 xbiasn3 bankn3 bitn3 vss sky130_fd_pr__res_high_po_0p35 l=49
 xinvp3 bitn3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ loaded by resistors only
 xinvn3 bitn3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ loaded by resistors only
 
 * varactor bias taps
-xdivtop vdd varb2 vss sky130_fd_pr__res_high_po_0p35 l=44 $ taps at 0.75 and 0.58 vdd, 10 uA
-xdivmid varb2 varb1 vss sky130_fd_pr__res_high_po_0p35 l=29
-xdivbot varb1 vss vss sky130_fd_pr__res_high_po_0p35 l=104
+xladder4 vdd varb4 vss sky130_fd_pr__res_high_po_0p35 l=9.7 $ taps at 0.35, 0.55, 0.75 and 0.95 vdd, 10 uA
+xladder3 varb4 varb3 vss sky130_fd_pr__res_high_po_0p35 l=38.8
+xladder2 varb3 varb2 vss sky130_fd_pr__res_high_po_0p35 l=38.8
+xladder1 varb2 varb1 vss sky130_fd_pr__res_high_po_0p35 l=38.8
+xladder0 varb1 vss vss sky130_fd_pr__res_high_po_0p35 l=67.8
 
 * varactors
-xcouplep1 outp varp1 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 250 fF
-xvarp1 varp1 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=14 $ short fingers for the lowest well resistance
-xvarrp1 varp1 varb1 vss sky130_fd_pr__res_high_po_0p35 l=9.3 $ 10 kohm, settles in 3.5 ns
-xcouplep2 outp varp2 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xvarp2 varp2 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=14
-xvarrp2 varp2 varb2 vss sky130_fd_pr__res_high_po_0p35 l=9.3
-xcouplen1 outn varn1 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xvarn1 varn1 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=14
-xvarrn1 varn1 varb1 vss sky130_fd_pr__res_high_po_0p35 l=9.3
-xcouplen2 outn varn2 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xvarn2 varn2 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=14
-xvarrn2 varn2 varb2 vss sky130_fd_pr__res_high_po_0p35 l=9.3
+* Each tap sits 0.2 vdd above the next, about the width of one varactor's C-V step, so the steps
+* add up to a straight line and the kit's 0.11 V corner shift of the step barely moves the slope.
+xcouplep1 outp varp1 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77 $ 232 fF, about twice the varactor's largest capacitance
+xvarp1 varp1 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=13 $ short fingers for the lowest well resistance, 13 of them for 190 MHz/V from the eight
+xvarrp1 varp1 varb1 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ 20 kohm, the four on a side load the tank with about 8.5 kohm
+xcouplep2 outp varp2 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
+xvarp2 varp2 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=13
+xvarrp2 varp2 varb2 vss sky130_fd_pr__res_high_po_0p35 l=21.5
+xcouplep3 outp varp3 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
+xvarp3 varp3 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=13
+xvarrp3 varp3 varb3 vss sky130_fd_pr__res_high_po_0p35 l=21.5
+xcouplep4 outp varp4 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
+xvarp4 varp4 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=13
+xvarrp4 varp4 varb4 vss sky130_fd_pr__res_high_po_0p35 l=21.5
+xcouplen1 outn varn1 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
+xvarn1 varn1 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=13
+xvarrn1 varn1 varb1 vss sky130_fd_pr__res_high_po_0p35 l=21.5
+xcouplen2 outn varn2 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
+xvarn2 varn2 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=13
+xvarrn2 varn2 varb2 vss sky130_fd_pr__res_high_po_0p35 l=21.5
+xcouplen3 outn varn3 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
+xvarn3 varn3 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=13
+xvarrn3 varn3 varb3 vss sky130_fd_pr__res_high_po_0p35 l=21.5
+xcouplen4 outn varn4 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
+xvarn4 varn4 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=13
+xvarrn4 varn4 varb4 vss sky130_fd_pr__res_high_po_0p35 l=21.5
 
 * wire load estimate
 xwirep outp vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24

@@ -6,15 +6,23 @@ import numpy as np
 
 from kuslo import spice, wave
 
-# The kit varactor's internal RC is far below 5 ps, and trap at 5 ps can
-# blow up in its charge equation (cosh out of range), so VCO runs use 1 ps.
+# Trap at 5 ps gives 50 steps a cycle at 4 GHz and leaves the tank's energy alone, where gear at
+# the same step reads the VCO about 0.4% slow. The varactor's inner node has an RC of about
+# 0.7 ps, far below the step, and trap can ring there until the kit model's cosh overflows.
+# That ends 2 to 5 of the 151 runs of a vco bench corner, mostly in bands 0 to 2 where the
+# swing is largest, so such a run is repeated with tighter truncation-error and Newton
+# tolerances, which move the frequency by under 0.1%. A run that still overflows stops the bench.
 STEP = 5e-12
+RINGING = "out of range for cosh"
+TIGHTER = ("trtol=1", "trtol=1 reltol=1e-4", "trtol=0.5 reltol=1e-4")
 SETTLE = 12e-9
 WINDOW = 4e-9
 KICK = 0.05
 MIN_AMPLITUDE = 0.1
 IBIAS = 10e-6
 TARGET_GHZ = 4.0
+MARGIN = 0.4
+SWEEP_POINTS = 9
 VECTORS = ("v(outp)", "v(outn)", "i(vcore)", "i(vtail)")
 
 # per-side input capacitance of the first cml_div2 and the cml_buffer
@@ -61,7 +69,7 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w={side:.3g} l={side:.3g}
 """
 
 
-def deck(header, netlist, band, vctrl, vdd, name="vco", stop=SETTLE + WINDOW, step=STEP, method="trap"):
+def deck(header, netlist, band, vctrl, vdd, name="vco", stop=SETTLE + WINDOW, step=STEP, method="trap", options=""):
     """An ngspice deck that runs the core at one band code and control voltage.
 
     vcore feeds the core and the tank centre tap alone, so its current is the
@@ -77,7 +85,7 @@ def deck(header, netlist, band, vctrl, vdd, name="vco", stop=SETTLE + WINDOW, st
     return f"""* Kuslo VCO core, band {band}, vctrl {vctrl:.4f} V
 .include {header}
 .include {netlist}
-.options method={method}
+.options method={method}{' ' + options if options else ''}
 
 vcore vdd_core 0 {{vdd}}
 vload vdd_load 0 {{vdd}}
@@ -122,14 +130,23 @@ def measure(table, vdd, start=SETTLE):
     }
 
 
-def simulate(header, netlist, band, vctrl, vdd, folder, name=None, step=STEP, method="trap"):
+def simulate(header, netlist, band, vctrl, vdd, folder, name=None, step=STEP, method="trap", settle=SETTLE):
     """Run one band and control voltage and return its measurements and CPU seconds."""
     name = name or f"vco_b{band:02d}_v{round(vctrl * 1000):04d}"
-    _, cpu = spice.run(deck(header, netlist, band, vctrl, vdd, name=name, step=step, method=method), folder, name)
+    for retries, options in enumerate(("",) + TIGHTER):
+        run_name = f"{name}_retry{retries}" if retries else name
+        try:
+            _, cpu = spice.run(deck(header, netlist, band, vctrl, vdd, name=run_name, stop=settle + WINDOW, step=step,
+                                    method=method, options=options), folder, run_name)
+            break
+        except spice.SimulationError as error:
+            if RINGING not in str(error) or retries == len(TIGHTER):
+                raise
+    name = run_name
     table = wave.read_table(Path(folder) / f"{name}.dat", expect=("time",) + VECTORS)
-    wave.require_span(table, SETTLE + WINDOW)
-    result = measure(table, vdd)
-    result.update(band=band, vctrl=vctrl, cpu_s=cpu)
+    wave.require_span(table, settle + WINDOW)
+    result = measure(table, vdd, start=settle)
+    result.update(band=band, vctrl=vctrl, cpu_s=cpu, retries=retries)
     return result
 
 
@@ -172,3 +189,36 @@ def lock_band(curves, target_ghz, vmid):
         if best is None or error < best[0]:
             best = (error, band)
     return None if best is None else best[1]
+
+
+def control_points(vdd, count=SWEEP_POINTS, margin=MARGIN):
+    """Evenly spaced control voltages from margin to vdd - margin, both ends included."""
+    return [float(v) for v in np.linspace(margin, vdd - margin, count)]
+
+
+def frequency_at(curve, vctrl):
+    voltages, frequencies = zip(*sorted(curve))
+    return float(np.interp(vctrl, voltages, frequencies))
+
+
+def band_step(curves, band, vmid):
+    """Mean frequency step in GHz at vmid between a band and the bands on either side of it."""
+    own = frequency_at(curves[band], vmid)
+    steps = [abs(frequency_at(curves[other], vmid) - own) for other in (band - 1, band + 1) if other in curves]
+    if not steps:
+        raise ValueError(f"band {band} has no neighbour to take a step from")
+    return sum(steps) / len(steps)
+
+
+def offset_controls(curves, band, vmid, step):
+    """The lock points that calibration can leave, for a band that sits half a step off at vmid.
+
+    A band that runs step/2 fast at vmid locks lower on the control range, and
+    one that runs step/2 slow locks higher. Both are read off this band's own
+    curve. Returns (lower, higher) control voltages.
+    """
+    centre = frequency_at(curves[band], vmid)
+    found = [control_at(curves[band], centre + sign * step / 2) for sign in (-1, 1)]
+    if None in found:
+        raise wave.WaveformError(f"band {band} does not reach {centre:.4f} GHz plus or minus {step / 2 * 1e3:.1f} MHz")
+    return min(found), max(found)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kuslo import vco, wave
+from kuslo import spice, vco, wave
 
 
 def tank(frequency=4.0e9, amplitude=0.4, tail=3.5e-3, supply=6.0e-3, stop=16e-9, points_per_cycle=50):
@@ -69,3 +69,96 @@ def test_lock_band_nearest_at_vmid_in_either_order(curves, band):
 
 def test_lock_band_none_when_unreachable():
     assert vco.lock_band({0: [(0.4, 3.90), (1.4, 3.99)]}, 4.0, 0.9) is None
+
+
+def test_control_points_nine_even_from_margin():
+    points = vco.control_points(1.71)
+    assert len(points) == 9
+    assert points[0] == pytest.approx(0.4)
+    assert points[-1] == pytest.approx(1.31)
+    assert points[4] == pytest.approx(1.71 / 2)
+    assert np.allclose(np.diff(points), (1.31 - 0.4) / 8)
+
+
+def curve(offset, slope=0.19):
+    return [(v, offset + slope * (v - 0.9)) for v in vco.control_points(1.8)]
+
+
+def test_band_step_averages_both_neighbours_in_either_order():
+    curves = {3: curve(4.06), 4: curve(4.00), 5: curve(3.96)}
+    assert vco.band_step(curves, 4, 0.9) == pytest.approx(0.05)
+    reordered = {5: curve(3.96), 4: curve(4.00), 3: curve(4.06)}
+    assert vco.band_step(reordered, 4, 0.9) == pytest.approx(0.05)
+
+
+def test_band_step_at_the_end_uses_one_neighbour():
+    curves = {0: curve(4.30), 1: curve(4.24)}
+    assert vco.band_step(curves, 0, 0.9) == pytest.approx(0.06)
+    with pytest.raises(ValueError):
+        vco.band_step({0: curve(4.3)}, 0, 0.9)
+
+
+def test_offset_controls_half_a_step_each_side():
+    curves = {4: curve(4.00, slope=0.2)}
+    lower, higher = vco.offset_controls(curves, 4, 0.9, 0.04)
+    assert lower == pytest.approx(0.8)
+    assert higher == pytest.approx(1.0)
+
+
+def test_offset_controls_outside_the_band_fail():
+    curves = {4: curve(4.00, slope=0.02)}
+    with pytest.raises(wave.WaveformError):
+        vco.offset_controls(curves, 4, 0.9, 0.04)
+
+
+def netlist(folder):
+    path = folder / "cells.spice"
+    path.write_text(".subckt vco_core a\n.ends\n")
+    return str(path)
+
+
+def write_tank(path):
+    table = tank()
+    names = ["time"] + list(vco.VECTORS)
+    rows = np.column_stack([table[name] for name in names])
+    np.savetxt(path, rows, header=" ".join(names), comments="")
+
+
+def test_simulate_repeats_a_ringing_run_with_tighter_control(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(deck_text, folder, name):
+        decks.append(deck_text)
+        if len(decks) == 1:
+            raise spice.SimulationError("ngspice reported 'Error: -962.545 out of range for cosh' on x.sp")
+        write_tank(tmp_path / f"{name}.dat")
+        return tmp_path / f"{name}.log", 1.5
+
+    monkeypatch.setattr(vco.spice, "run", fake_run)
+    result = vco.simulate("h.spice", netlist(tmp_path), 3, 0.9, 1.8, tmp_path, name="point")
+    assert result["retries"] == 1
+    assert result["frequency_ghz"] == pytest.approx(4.0, rel=1e-4)
+    assert ".options method=trap\n" in decks[0]
+    assert ".options method=trap trtol=1\n" in decks[1]
+
+
+def test_simulate_stops_after_the_last_retry(tmp_path, monkeypatch):
+    def fake_run(deck_text, folder, name):
+        raise spice.SimulationError("ngspice reported 'Error: 728.4 out of range for cosh' on x.sp")
+
+    monkeypatch.setattr(vco.spice, "run", fake_run)
+    with pytest.raises(spice.SimulationError, match="cosh"):
+        vco.simulate("h.spice", netlist(tmp_path), 3, 0.9, 1.8, tmp_path, name="point")
+
+
+def test_simulate_does_not_repeat_other_errors(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(deck_text, folder, name):
+        calls.append(name)
+        raise spice.SimulationError("ngspice reported 'Timestep too small' on x.sp")
+
+    monkeypatch.setattr(vco.spice, "run", fake_run)
+    with pytest.raises(spice.SimulationError, match="Timestep"):
+        vco.simulate("h.spice", netlist(tmp_path), 3, 0.9, 1.8, tmp_path, name="point")
+    assert calls == ["point"]
