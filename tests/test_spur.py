@@ -1,0 +1,217 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kuslo import spur, wave
+
+PERIOD = spur.REFERENCE_PERIOD
+
+
+def grid(cycles=12, seed=7):
+    """An uneven time grid, as ngspice writes it, with fine steps around each pump pulse."""
+    rng = np.random.default_rng(seed)
+    coarse = np.cumsum(rng.uniform(1e-12, 4e-12, size=int(cycles * PERIOD / 2.5e-12)))
+    fine = np.concatenate([k * PERIOD + np.arange(0, 400e-12, 2e-12) for k in range(cycles)])
+    t = np.unique(np.concatenate(([0.0], coarse, fine, [cycles * PERIOD])))
+    return t[t <= cycles * PERIOD]
+
+
+def control(t, tone=200e-6, phase=0.4, slope=0.0, ripple=27e-3):
+    """vctrl at 0.9 V with a reference tone, its second harmonic, an 8 GHz ripple and a drift in volts a cycle."""
+    omega = 2 * math.pi / PERIOD
+    return (0.9 + tone * np.cos(omega * t + phase) + 3 * tone * np.sin(2 * omega * t)
+            + ripple * np.sin(64 * omega * t) + slope * t / PERIOD)
+
+
+# sideband
+def test_spur_of_known_tone():
+    # 200 MHz/V and 1 mV peak: beta = 1.6e-3, sideband beta/2
+    assert spur.spur_dbc(200e6, 1e-3) == pytest.approx(20 * math.log10(8e-4), abs=1e-9)
+    assert spur.spur_dbc(200e6, 1e-3) == pytest.approx(-61.938, abs=1e-3)
+
+
+def test_spur_moves_6_db_for_twice_the_tone():
+    assert spur.spur_dbc(200e6, 2e-3) - spur.spur_dbc(200e6, 1e-3) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_spur_of_a_typical_tone():
+    # 0.18 mV at 190 MHz/V, where a 10 log would give -38.6 dBc
+    assert spur.spur_dbc(190e6, 0.18e-3) == pytest.approx(-77.3, abs=0.1)
+
+
+@pytest.mark.parametrize("kvco, amplitude", [(0.0, 1e-3), (200e6, 0.0), (-200e6, 1e-3)])
+def test_spur_rejects_a_zero_or_negative_input(kvco, amplitude):
+    with pytest.raises(ValueError):
+        spur.spur_dbc(kvco, amplitude)
+
+
+# tone of vctrl
+def test_tone_is_the_amplitude_not_the_peak_to_peak():
+    t = grid()
+    assert spur.tone(t, control(t), PERIOD, PERIOD, 8) == pytest.approx(200e-6, rel=0.01)
+
+
+def test_tone_ignores_harmonics_and_the_varactor_ripple():
+    t = grid()
+    alone = control(t, tone=0.0)
+    assert spur.tone(t, alone, PERIOD, PERIOD, 8) < 1e-6
+
+
+def test_drift_does_not_leak_into_the_tone():
+    t = grid()
+    table = control(t, slope=500e-6)
+    assert spur.drift(t, table, PERIOD, PERIOD, 8) == pytest.approx(500e-6, rel=1e-3)
+    assert spur.tone(t, table, PERIOD, PERIOD, 8) == pytest.approx(200e-6, rel=0.01)
+
+
+def test_falling_drift_is_negative():
+    t = grid()
+    assert spur.drift(t, control(t, slope=-20e-6), PERIOD, PERIOD, 8) == pytest.approx(-20e-6, rel=0.01)
+
+
+def test_ripple_alone_has_no_drift():
+    t = grid()
+    assert abs(spur.drift(t, control(t), 0.3 * PERIOD, PERIOD, 8)) < 0.2e-6
+
+
+@pytest.mark.parametrize("early, late", [(100e-6, 300e-6), (300e-6, 100e-6)])
+def test_settled_tone_keeps_the_larger_window_in_either_order(early, late):
+    t = grid()
+    middle = 5 * PERIOD
+    table = np.where(t < middle, control(t, tone=early), control(t, tone=late))
+    worst, first, second = spur.settled_tone(t, table, PERIOD, PERIOD, 4)
+    assert first == pytest.approx(early, rel=0.01)
+    assert second == pytest.approx(late, rel=0.01)
+    assert worst == pytest.approx(300e-6, rel=0.01)
+
+
+# missing or garbled waveforms
+def test_window_past_the_run_fails():
+    t = grid(cycles=6)
+    with pytest.raises(wave.WaveformError, match="outside the run"):
+        spur.tone(t, control(t), PERIOD, PERIOD, 8)
+
+
+def test_mismatched_arrays_fail():
+    t = grid()
+    with pytest.raises(wave.WaveformError):
+        spur.tone(t, control(t)[:-3], PERIOD, PERIOD, 4)
+
+
+def test_garbled_waveform_file_fails(tmp_path):
+    path = tmp_path / "lock.dat"
+    path.write_text(" time v(ref) v(fb) v(vctrl) v(vc1)\n 0 0 0 0.9 0.9\n 1e-12 0 0 nan 0.9\n 2e-12 0 0 0.9 0.9\n")
+    with pytest.raises(wave.WaveformError):
+        wave.read_table(path, expect=spur.PROBES)
+
+
+def test_missing_vctrl_fails(tmp_path):
+    path = tmp_path / "lock.dat"
+    path.write_text(" time v(ref) v(fb) v(vc1)\n 0 0 0 0.9\n 1e-12 0 0 0.9\n 2e-12 0 0 0.9\n")
+    with pytest.raises(wave.WaveformError, match="no vector v\\(vctrl\\)"):
+        wave.read_table(path, expect=spur.PROBES)
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(wave.WaveformError, match="no waveform"):
+        wave.read_table(tmp_path / "lock.dat", expect=spur.PROBES)
+
+
+def test_flat_control_gives_no_tone():
+    t = grid()
+    assert spur.tone(t, np.full_like(t, 0.9), PERIOD, PERIOD, 4) < 1e-12
+
+
+# offset search and deck
+def test_secant_finds_the_root_of_a_line():
+    def drift(offset):
+        return 12.7e-6 * (offset - 14.3e-12) / 1e-12
+
+    points = [(0.0, drift(0.0)), (10e-12, drift(10e-12))]
+    assert spur.secant(points) == pytest.approx(14.3e-12, abs=1e-16)
+
+
+def test_secant_uses_the_two_nearest_points():
+    points = [(-50e-12, 5.0), (10e-12, -2e-6), (12e-12, 2e-6)]
+    assert spur.secant(points) == pytest.approx(11e-12, abs=1e-16)
+
+
+def test_pump_gain_sign_follows_the_drift():
+    assert spur.pump_gain([(0.0, -2e-6), (10e-12, 3e-6)]) == pytest.approx(0.5e6)
+    assert spur.pump_gain([(10e-12, 3e-6), (0.0, -2e-6)]) == pytest.approx(0.5e6)
+    assert spur.pump_gain([(0.0, 3e-6), (10e-12, -2e-6)]) == pytest.approx(-0.5e6)
+
+
+def test_pump_gain_of_a_dead_pump_is_zero():
+    assert spur.pump_gain([(0.0, 1e-9), (10e-12, 1e-9)]) == 0.0
+
+
+def test_secant_on_a_flat_error_fails():
+    with pytest.raises(wave.WaveformError):
+        spur.secant([(0.0, 1e-6), (10e-12, 1e-6)])
+
+
+def test_late_feedback_is_a_positive_offset():
+    text = spur.deck("header.spice", "cells.spice", 7, 0.87, 1.8, 10e-12, 4, "lock.dat")
+    reference = next(line for line in text.splitlines() if line.startswith("vref "))
+    feedback = next(line for line in text.splitlines() if line.startswith("vfb "))
+    assert float(feedback.split()[5]) - float(reference.split()[5]) == pytest.approx(10e-12, abs=1e-18)
+    assert "vband0 band0 0 1.8" in text and "vband3 band3 0 0" in text
+
+
+# bench logic around fake runs
+def bench():
+    spec = importlib.util.spec_from_file_location("pump", Path(__file__).parent.parent / "benches" / "pump.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def fake_vco(frequencies):
+    def run(header, netlist, band, vctrl, vdd, folder, name):
+        return {"band": band, "vctrl": vctrl, "frequency_ghz": frequencies[band], "cpu_s": 1.0}
+    return run
+
+
+@pytest.mark.parametrize("eight, nine, kept", [(4.02, 3.97, 8), (4.03, 3.98, 9), (4.03125, 3.96875, 9)])
+def test_band_search_keeps_the_nearer_band_and_the_slower_on_a_tie(monkeypatch, eight, nine, kept):
+    pump = bench()
+    frequencies = {band: 4.42 - 0.05 * band for band in range(16)}
+    frequencies[8], frequencies[9] = eight, nine
+    monkeypatch.setattr(pump, "run_vco", fake_vco(frequencies))
+    band, runs = pump.search_band("header", "netlist", 1.8, "folder")
+    assert band == kept
+    assert len(runs) <= 5
+
+
+def fake_pump(zero_offset, gain, tone=150e-6):
+    """C1 drifts gain volts a cycle for each second of offset from zero_offset, and vctrl carries a tone."""
+    def run(header, netlist, band, vctrl, vdd, offset, cycles, folder, name):
+        t = grid(cycles=cycles + 1) + spur.FIRST_EDGE - PERIOD
+        slope = gain * (offset - zero_offset)
+        vc1 = vctrl + slope * (t - t[0]) / PERIOD
+        table = {"time": t, "v(vc1)": vc1, "v(vctrl)": vc1 + tone * np.cos(2 * math.pi * t / PERIOD)}
+        return table, 1.0
+    return run
+
+
+def test_offset_search_and_hold_find_the_zero_drift_offset(monkeypatch):
+    pump = bench()
+    monkeypatch.setattr(pump, "run_pump", fake_pump(33.76e-12, 15e-6 / 1e-12))
+    offset, gain, points, _ = pump.search_offset("header", "netlist", 8, 0.9, 1.8, "folder", 1)
+    assert offset == pytest.approx(33.76e-12, abs=0.01e-12)
+    assert gain == pytest.approx(15e-6 / 1e-12, rel=1e-3)
+    offset, residual, (amplitude, _, _), _ = pump.hold_lock("header", "netlist", 8, 0.9, 1.8, "folder", offset, gain)
+    assert abs(residual) < pump.MAX_RESIDUAL_DRIFT
+    assert amplitude == pytest.approx(150e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("gain, polarity", [(0.0, 1), (15e-6 / 1e-12, -1), (-15e-6 / 1e-12, 1)])
+def test_dead_or_reversed_pump_fails(monkeypatch, gain, polarity):
+    pump = bench()
+    monkeypatch.setattr(pump, "run_pump", fake_pump(33.76e-12, gain))
+    with pytest.raises(wave.WaveformError, match="dead or pulls against the loop"):
+        pump.search_offset("header", "netlist", 8, 0.9, 1.8, "folder", polarity)
