@@ -5,7 +5,7 @@ BENCH ?= loop
 CORNER ?= typ
 PYTHON ?= python3
 
-.PHONY: all test signoff sim plots loop-slice dead-vco loop-second-state clean
+.PHONY: all test signoff sim plots loop-slice dead-vco loop-second-state bank-tables clean
 
 all: test signoff
 
@@ -29,6 +29,11 @@ dead-vco:
 # the loop from another divider start state
 loop-second-state:
 	KUSLO_DIVIDER_STATE=5 signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# bank tables for the logic bench, from a vco bench run at each corner
+bank-tables:
+	for corner in typ slow fast; do signoff sim $(CONFIG) vco --corner $$corner --out build/bank_tables/$$corner || exit 1; done
+	$(PYTHON) tests/cases/make_bank_tables.py $(foreach corner,typ slow fast,$(corner)=build/bank_tables/$(corner)/spec/vco/$(corner)/tuning.csv)
 
 # PNGs for doc/, from the last `make sim` of each bench
 plots:

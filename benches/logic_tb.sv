@@ -51,12 +51,36 @@ module logic_tb;
         end
     endtask
 
+    // Watchdog alarms while the reference runs, and the div_clk rates met
+    int  false_alarms = 0;
+    real fastest_div_ns = 1e9;
+    real slowest_div_ns = 0.0;
+    real div_edge_ns = -1.0;
+
+    always @(posedge dut.ref_stalled) if (ref_running) false_alarms++;
+
+    always @(posedge div_clk) begin
+        if (div_edge_ns >= 0.0 && $realtime - div_edge_ns < 4.0 * REF_NS) begin
+            if ($realtime - div_edge_ns < fastest_div_ns) fastest_div_ns = $realtime - div_edge_ns;
+            if ($realtime - div_edge_ns > slowest_div_ns) slowest_div_ns = $realtime - div_edge_ns;
+        end
+        div_edge_ns = $realtime;
+    end
+
+    always @(negedge pll_en) div_edge_ns = -1.0;
+
     task automatic begin_scenario(input int number, input string name);
         scenario_failures = 0;
+        false_alarms = 0;
+        fastest_div_ns = 1e9;
+        slowest_div_ns = 0.0;
         $display("scenario %0d begin: %s", number, name);
     endtask
 
     task automatic end_scenario(input int number);
+        $display("  div_clk from %.2f to %.2f times the reference rate, %0d watchdog alarms with the reference running",
+                 slowest_div_ns > 0.0 ? REF_NS / slowest_div_ns : 0.0, REF_NS / fastest_div_ns, false_alarms);
+        check(false_alarms == 0, $sformatf("%0d watchdog alarms with the reference running", false_alarms));
         scenarios++;
         $display("scenario %0d end: failures %0d", number, scenario_failures);
     endtask
@@ -446,15 +470,15 @@ module logic_tb;
     task automatic scenario_tie();
         int    kept;
         bit    got_lock, got_fail;
-        bit    band_8_high, band_7_high;
+        bit    band_8_high, bands_paired;
         string reads;
         begin_scenario(5, "bands 8 and 7 at 4.008 and 4.058 GHz, and an exact tie");
 
-        // Eight VCO start phases move the count windows over the divider period. Band 8 reads 129
-        // in about a quarter of them and ends the search on itself. Otherwise band 7 is tried and
-        // reads 129 or 130.
+        // Eight VCO start phases move the count windows over the divider period. Band 8 reads 128
+        // or 129 in the search and keeps its bit, so the search ends on it. Band 7 is then counted
+        // against it in the 256-cycle windows whenever band 8 reads exactly 256.
         band_8_high = 1'b0;
-        band_7_high = 1'b0;
+        bands_paired = 1'b0;
         for (int start = 0; start < 8; start++) begin
             defaults();
             uniform_bank(4.408, 0.050, 0.190);
@@ -468,14 +492,15 @@ module logic_tb;
             for (int w = 0; w < windows; w++) begin
                 reads = {reads, $sformatf(" %0d:%0d", window_band[w], window_count[w])};
                 if (w == 0 && window_band[w] == 8 && window_count[w] == 1) band_8_high = 1'b1;
-                if (window_band[w] == 7 && window_count[w] == 1 && w < 4) band_7_high = 1'b1;
+                if (w > 0 && ((window_band[w] == 7 && window_band[w-1] == 8) || (window_band[w] == 8 && window_band[w-1] == 7)))
+                    bands_paired = 1'b1;
             end
             $display("  start phase %0d cycles: band %0d, locked %0d, band:COUNT after each window%s", 4 * start, kept,
                      got_lock, reads);
             check(got_lock && kept == 8, $sformatf("start phase %0d: band %0d, locked %0d", 4 * start, kept, got_lock));
         end
         check(band_8_high, "no start phase had band 8 reading 129 in the search");
-        check(band_7_high, "no start phase had band 7 reading 129 in the search");
+        check(bands_paired, "no start phase counted bands 7 and 8 one after the other");
 
         // Exactly 258 and 254 counts, two off 256 each. Band 7 reads exactly 129 in the search,
         // so the search ends on it and the tie is always met.
@@ -656,8 +681,8 @@ module logic_tb;
         check(got_lock, "no lock before the reference stops");
         wait_cycles(50);
 
-        // Stop low after a rising edge, then count div_clk edges. The limit is the watchdog's 4 quiet
-        // cycles, two synchroniser stages and the edge detector.
+        // Stop low after a rising edge, then count div_clk edges from the first missing one. Locked
+        // falls in the same time step as the edge that clears it, so it is looked at 0.1 ns later.
         @(negedge bench_clk);
         ref_running = 1'b0;
         @(posedge bench_clk);
@@ -665,10 +690,11 @@ module logic_tb;
         for (int i = 0; i < 64 && locked === 1'b1; i++) begin
             @(posedge div_clk);
             edges++;
+            #0.1;
         end
         $display("  locked fell %0d div_clk edges after the first missing reference edge", edges);
         check(locked === 1'b0, "locked still high 64 div_clk cycles after the reference stopped");
-        check(edges <= 7, $sformatf("locked fell after %0d div_clk edges, 7 allowed", edges));
+        check(edges <= 4, $sformatf("locked fell after %0d div_clk edges, 4 allowed", edges));
         repeat (64) @(posedge div_clk);
         check(locked === 1'b0, "locked rose again without a reference");
 
@@ -681,6 +707,45 @@ module logic_tb;
         read_register(3'd2, status);
         check(status[4] === 1'b0, "ref_lost not cleared by writing 1");
         end_scenario(9);
+    endtask
+
+    // 10. a search count of exactly 128
+    task automatic scenario_search_128();
+        int    kept, expected, missed, exact;
+        string reads;
+        begin_scenario(10, "band search with a count of exactly 128, 64 VCO start phases");
+
+        // Band 6 at 4.029 GHz reads 128 or 129 in the search, and band 7 at 3.989 GHz is nearest
+        missed = 0;
+        exact = 0;
+        for (int start = 0; start < 64; start++) begin
+            defaults();
+            uniform_bank(4.269, 0.040, 0.190);
+            expected = nearest_band();
+            bank.phase = 0.5 * start;
+            reg_addr = 3'd4;
+            windows = 0;
+            watch_count = 1'b1;
+            power_on(1.3);
+            wait_preset_fall(CASE_CYCLES);
+            watch_count = 1'b0;
+            kept = band;
+            for (int w = 0; w < windows && w < 4; w++) if (window_band[w] == 6 && window_count[w] == 0) exact++;
+            if (kept != expected || cal_fail === 1'b1) begin
+                missed++;
+                reads = "";
+                for (int w = 0; w < windows; w++) reads = {reads, $sformatf(" %0d:%0d", window_band[w], window_count[w])};
+                $display("  start phase %.1f cycles: band %0d, cal_fail %0d, band:COUNT after each window%s", 0.5 * start,
+                         kept, cal_fail, reads);
+            end
+            check(cal_fail !== 1'b1 && preset_fall_ns > 0.0 && kept == expected,
+                  $sformatf("start phase %.1f: band %0d kept, %0d is nearest", 0.5 * start, kept, expected));
+        end
+        $display("  nearest band %0d kept in %0d of 64 start phases, band 6 read 128 in the search in %0d", expected,
+                 64 - missed, exact);
+        check(expected == 7, $sformatf("the table puts band %0d nearest, 7 expected", expected));
+        check(exact > 0, "band 6 never read 128 in the search");
+        end_scenario(10);
     endtask
 
     // Single cold start for the model bench, parameters from plusargs
@@ -739,6 +804,7 @@ module logic_tb;
             scenario_release_phase();
             scenario_registers();
             scenario_reference_stop();
+            scenario_search_128();
             $display("logic bench done: failures %0d scenarios %0d", failures, scenarios);
         end
         $finish;

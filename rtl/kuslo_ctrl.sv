@@ -52,6 +52,7 @@ module kuslo_ctrl (
     logic       count_error_long;
 
     logic       ref_toggle;
+    logic       ref_started;
     logic       ref_stalled;
     logic       stalled_sync;
     logic       stalled_seen;
@@ -77,9 +78,11 @@ module kuslo_ctrl (
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             ref_toggle   <= 1'b0;
+            ref_started  <= 1'b0;
             stalled_seen <= 1'b0;
         end else begin
             ref_toggle   <= !ref_toggle;
+            ref_started  <= 1'b1;
             stalled_seen <= stalled_sync;
         end
     end
@@ -88,6 +91,7 @@ module kuslo_ctrl (
         .div_clk         (div_clk),
         .div_rst_n       (div_rst_n),
         .ref_toggle      (ref_toggle),
+        .ref_started     (ref_started),
         .ref_acknowledge (stalled_seen),
         .stalled         (ref_stalled)
     );

@@ -197,10 +197,15 @@ module kuslo_sequencer (
                         end
                     end
 
+                    // A search count of exactly 128 keeps the trial bit. The search then ends on a
+                    // band whose next slower band has read below 128 and so lies under 4 GHz, and
+                    // the 256-cycle pair covers the nearest band to within a count. Dropping the
+                    // bit on 128 can end the search two bands from the nearest one, which is then
+                    // never counted.
                     MEASURE: begin
                         if (count_done) begin
                             state            <= DECIDE;
-                            fast             <= count > target;
+                            fast             <= count > target || (phase == SEARCH && count == target);
                             error            <= long_error;
                             miss             <= long_error > MAX_ERROR;
                             count_error      <= saturated;

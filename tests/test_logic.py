@@ -1,5 +1,7 @@
 import importlib.util
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -163,3 +165,64 @@ def test_cold_start_unreachable_bank_does_not_lock(tmp_path):
     result = logic.cold_start(rows(first_ghz=3.8), PUMP, FILTER, 1.8, tmp_path)
     assert result["locked"] is False and result["cal_fail"] is True
     assert result["lock_time_us"] is None
+
+
+# Reference watchdog alone: the toggle flips every 8 ns for 40 cycles, then stops
+WATCHDOG = """`timescale 1ns / 1fs
+module t;
+    logic div_clk = 1'b0, div_rst_n = 1'b0, ref_toggle = 1'b0, ref_started = 1'b0, ref_acknowledge = 1'b0, stalled;
+    int alarms = 0, edges = -1;
+    kuslo_watchdog watchdog (.div_clk, .div_rst_n, .ref_toggle, .ref_started, .ref_acknowledge, .stalled);
+    always #(%(div_ns)f / 2.0) div_clk = ~div_clk;
+    always @(posedge div_clk) if (edges >= 0 && !stalled) edges++;
+    always @(posedge stalled) if (edges < 0) alarms++;
+    initial begin
+        #20 div_rst_n = 1'b1;
+        #3;
+        ref_started = %(toggles)d > 0;
+        repeat (%(toggles)d) #8 ref_toggle = ~ref_toggle;
+        #8 edges = 0;
+        repeat (20) @(posedge div_clk);
+        $display("alarms %%0d stalled %%0d edges %%0d", alarms, stalled, edges);
+        ref_acknowledge = %(acknowledge)d;
+        repeat (20) #8 ref_toggle = ~ref_toggle;
+        $display("returned stalled %%0d", stalled);
+        $finish;
+    end
+endmodule
+"""
+
+
+def run_watchdog(tmp_path, div_ns, toggles=40, acknowledge=1):
+    bench = tmp_path / "t.sv"
+    bench.write_text(WATCHDOG % {"div_ns": div_ns, "toggles": toggles, "acknowledge": acknowledge})
+    target = tmp_path / "t.vvp"
+    sources = [ROOT / "rtl" / "kuslo_sync.sv", ROOT / "rtl" / "kuslo_watchdog.sv", bench]
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "t", "-o", str(target), *map(str, sources)],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    done = subprocess.run(["vvp", "-n", str(target)], cwd=tmp_path, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    found = re.search(r"alarms (\d+) stalled (\d+) edges (\d+)\nreturned stalled (\d+)", done.stdout)
+    assert done.returncode == 0 and found, done.stdout
+    return [int(value) for value in found.groups()]
+
+
+# div_clk at the reference rate, 1.2 and 1.9 times it, and two thirds of it
+@needs_icarus
+@pytest.mark.parametrize("div_ns, edges", [(8.0, 3), (8.0 / 1.2, 2), (8.0 / 1.9, 2), (12.0, 4)])
+def test_watchdog_latency_without_false_alarm(tmp_path, div_ns, edges):
+    alarms, stalled, counted, returned = run_watchdog(tmp_path, div_ns)
+    assert (alarms, stalled, counted, returned) == (0, 1, edges, 0)
+
+
+@needs_icarus
+def test_watchdog_alarms_at_four_edges_a_level(tmp_path):
+    alarms, _, _, _ = run_watchdog(tmp_path, 8.0 / 3.5)
+    assert alarms > 0
+
+
+@needs_icarus
+def test_watchdog_unarmed_and_unacknowledged(tmp_path):
+    assert run_watchdog(tmp_path, 8.0, toggles=0)[:2] == [0, 0]
+    assert run_watchdog(tmp_path, 8.0, acknowledge=0)[1:] == [1, 3, 1]
