@@ -1,28 +1,79 @@
 #!/usr/bin/env python3
-"""Kuslo loop bench: the whole PLL on transistors at one corner."""
+"""Kuslo model and loop benches: the loop model from block runs, and the whole PLL on transistors."""
 
 import argparse
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kuslo import loop, spice, vco, wave  # noqa: E402
+from kuslo import blocks, loop, model, spice, vco, wave  # noqa: E402
 
 TARGET_GHZ = 4.0
 STOP = 1.2e-6
 START_OFFSET = -1e-9
 SECANT_STEPS = 6
 TOLERANCE_GHZ = 0.5e-3
-WORKERS = 4
+WORKERS = int(os.environ.get("KUSLO_WORKERS", 4))
+MARGIN = 0.4
+BANK_VOLTAGES = 5
+KVCO_SPAN = 0.05
+BANDWIDTH_ROW_MHZ = (2.0, 4.0)
+# tuning points around the lock point for the time-domain model
+CURVE_OFFSETS = (-0.45, -0.3, -0.15, -0.05, 0.05, 0.15, 0.3, 0.45)
+CURVE_LIMITS = (0.1, 0.1)
+COMPARE_CYCLES = 16
+# vctrl step of the tuning-lag run, about the swing of the loop's first cycles
+LAG_STEP = 0.3
 
 
-def run_vco(header, netlist, band, vctrl, vdd, folder, name=None):
-    """One VCO run at the loop's own step and integration method."""
-    return vco.simulate(header, netlist, band, vctrl, vdd, folder, name=name, step=loop.STEP, method=loop.METHOD)
+def filtered_deck(text, vctrl):
+    """The VCO deck with vctrl fed through the loop filter, as in the loop, rather than straight from its source."""
+    line = f"vcontrol vctrl 0 {vctrl:.6f}\n"
+    if text.count(line) != 1:
+        raise spice.SimulationError("the VCO deck has no single control source line to put the filter behind")
+    return text.replace(line, f"vcontrol control_source 0 {vctrl:.6f}\nxloop_filter vctrl control_source 0 loop_filter\n")
+
+
+def vco_run(header, netlist, band, vctrl, vdd, folder, name, method, filtered, options=""):
+    text = vco.deck(header, netlist, band, vctrl, vdd, name=name, step=loop.STEP, method=method, options=options)
+    if filtered:
+        text = filtered_deck(text, vctrl)
+    _, cpu = spice.run(text, folder, name)
+    table = wave.read_table(Path(folder) / f"{name}.dat", expect=("time",) + vco.VECTORS)
+    wave.require_span(table, vco.SETTLE + vco.WINDOW)
+    result = vco.measure(table, vdd)
+    result.update(band=band, vctrl=vctrl, cpu_s=cpu)
+    return result
+
+
+def run_vco(header, netlist, band, vctrl, vdd, folder, name=None, method=loop.METHOD, filtered=False, level=0):
+    """One VCO run at the loop's own step and method, and the tolerance level it needed.
+
+    filtered feeds vctrl through the loop filter, so that the varactors see
+    its impedance at 2f0 as they do in the loop. A run that stops on the kit
+    varactor's cosh overflow is repeated with the tighter tolerances of the
+    vco bench, from level on. Those move the frequency by up to 0.15%, so
+    the two runs of a gain must share one level (see matched_slopes).
+    """
+    base = name or f"{'filtered' if filtered else 'vco'}_b{band:02d}_v{round(vctrl * 1000):04d}"
+    tolerances = ("",) + vco.TIGHTER
+    for attempt in range(level, len(tolerances)):
+        label = base if attempt == 0 else f"{base}_tight{attempt}"
+        try:
+            result = vco_run(header, netlist, band, vctrl, vdd, folder, label, method, filtered, tolerances[attempt])
+            result["level"] = attempt
+            return result
+        except spice.SimulationError as failure:
+            if vco.RINGING not in str(failure) or attempt == len(tolerances) - 1:
+                raise
+    raise spice.SimulationError(f"no tolerance level from {level} is left for band {band} at {vctrl:.4f} V")
 
 
 def scan_bands(header, netlist, vdd, folder):
@@ -38,14 +89,19 @@ def kept_band(scan):
     return min(scan, key=lambda band: (abs(scan[band]["frequency_ghz"] - TARGET_GHZ), -band))
 
 
-def lock_voltage(header, netlist, band, vdd, folder, first):
-    """vctrl at which the band runs at 4.000 GHz, by secant steps on the two points nearest the target."""
-    points = [(first["vctrl"], first["frequency_ghz"])]
+def lock_voltage(header, netlist, band, vdd, folder, first, known=()):
+    """vctrl at which the band runs at 4.000 GHz, by secant steps on the two points nearest the target.
+
+    known adds (vctrl, frequency_ghz) points of the same band to start from.
+    """
+    points = [(first["vctrl"], first["frequency_ghz"])] + [point for point in known if point[0] != first["vctrl"]]
     low, high = 0.4, vdd - 0.4
     guess = high if first["frequency_ghz"] < TARGET_GHZ else low
+    if known:
+        guess = secant_guess(points, low, high)
     for step in range(SECANT_STEPS):
         run = run_vco(header, netlist, band, guess, vdd, folder, name=f"lock_b{band:02d}_{step}")
-        points.append((guess, run["frequency_ghz"]))
+        points.append((run["vctrl"], run["frequency_ghz"]))
         points.sort(key=lambda point: abs(point[1] - TARGET_GHZ))
         (v0, f0), (v1, f1) = points[:2]
         if abs(f0 - TARGET_GHZ) < TOLERANCE_GHZ:
@@ -56,19 +112,284 @@ def lock_voltage(header, netlist, band, vdd, folder, first):
     raise wave.WaveformError(f"band {band} reaches {points[0][1]:.4f} GHz at best within 0.4 V to vdd - 0.4 V")
 
 
+def secant_guess(points, low, high):
+    (v0, f0), (v1, f1) = sorted(points, key=lambda point: abs(point[1] - TARGET_GHZ))[:2]
+    if f1 == f0:
+        raise wave.WaveformError(f"the tuning curve is flat between {v0:.3f} and {v1:.3f} V")
+    return min(max(v0 + (TARGET_GHZ - f0) * (v1 - v0) / (f1 - f0), low), high)
+
+
+def run_many(jobs, header, netlist, vdd, folder):
+    """VCO runs at the loop's method for a list of (band, vctrl, name) jobs, with filtered=True as an optional fourth."""
+    def one(job):
+        band, vctrl, name, *filtered = job
+        return run_vco(header, netlist, band, vctrl, vdd, folder, name=name, filtered=bool(filtered and filtered[0]))
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(one, jobs))
+
+
+def slope_jobs(band, points, vdd, tag):
+    """Two runs KVCO_SPAN apart around each control voltage, inside 0.4 V to vdd - 0.4 V."""
+    jobs = []
+    for index, v in enumerate(points):
+        below = max(MARGIN, v - KVCO_SPAN / 2)
+        above = min(vdd - MARGIN, below + KVCO_SPAN)
+        below = above - KVCO_SPAN
+        jobs += [(band, below, f"{tag}{index}_below"), (band, above, f"{tag}{index}_above")]
+    return jobs
+
+
+def slopes(runs):
+    """Hz/V of each pair of runs from slope_jobs."""
+    return [1e9 * (high["frequency_ghz"] - low["frequency_ghz"]) / (high["vctrl"] - low["vctrl"])
+            for low, high in zip(runs[::2], runs[1::2])]
+
+
+def matched_slopes(runs, jobs, header, netlist, vdd, folder):
+    """slopes() after both runs of every pair are brought to the same tolerance level."""
+    runs = list(runs)
+    for index in range(0, len(runs), 2):
+        for _ in range(len(vco.TIGHTER) + 1):
+            low, high = runs[index], runs[index + 1]
+            if low["level"] == high["level"]:
+                break
+            lagging = index if low["level"] < high["level"] else index + 1
+            band, vctrl, name = jobs[lagging][:3]
+            level = max(low["level"], high["level"])
+            runs[lagging] = run_vco(header, netlist, band, vctrl, vdd, folder, name=name, level=level)
+        else:
+            raise spice.SimulationError(f"the gain runs {jobs[index][2]} and {jobs[index + 1][2]} found no common tolerance level")
+    return slopes(runs)
+
+
+def band_step_ghz(scan, band):
+    """The larger frequency step at vmid from the band to either neighbour."""
+    steps = [abs(scan[band]["frequency_ghz"] - scan[other]["frequency_ghz"]) for other in (band - 1, band + 1) if other in scan]
+    if not steps:
+        raise wave.WaveformError(f"band {band} has no neighbour in the scan")
+    return max(steps)
+
+
+def offset_voltages(curve, vmid, half_step_ghz):
+    """Lock points of the band when calibration leaves it half a step fast or slow at vmid.
+
+    curve is the band's (vctrl, frequency_ghz) points. Half a step fast at vmid
+    puts 4.000 GHz where the band runs at f(vmid) - half a step, below vmid.
+    """
+    voltages, frequencies = zip(*sorted(curve))
+    if np.any(np.diff(frequencies) <= 0):
+        raise wave.WaveformError("the kept band does not tune monotonically")
+    centre = float(np.interp(vmid, voltages, frequencies))
+    points = []
+    for target in (centre - half_step_ghz, centre + half_step_ghz):
+        if not frequencies[0] <= target <= frequencies[-1]:
+            raise wave.WaveformError(f"the kept band does not reach {target:.4f} GHz within {voltages[0]:.2f} to {voltages[-1]:.2f} V")
+        points.append(float(np.interp(target, frequencies, voltages)))
+    return points
+
+
+def lag_target(vctrl, vdd):
+    """Where the lag run steps to: LAG_STEP below the lock point, or above it when that leaves the range."""
+    return vctrl - LAG_STEP if vctrl - LAG_STEP >= MARGIN else min(vctrl + LAG_STEP, vdd - MARGIN)
+
+
+def lag_waveform(header, netlist, band, vctrl, target, vdd, folder, level=0):
+    """The lag run, at the first tolerance level from level on that completes (see run_vco)."""
+    tolerances = ("",) + vco.TIGHTER
+    for attempt in range(level, len(tolerances)):
+        try:
+            run = blocks.lag_run(header, netlist, band, vctrl, target, vdd, folder, loop.STEP, loop.METHOD,
+                                 options=tolerances[attempt], name=f"lag_b{band:02d}_level{attempt}")
+            run["level"] = attempt
+            return run
+        except spice.SimulationError as failure:
+            if vco.RINGING not in str(failure) or attempt == len(tolerances) - 1:
+                raise
+    raise spice.SimulationError(f"no tolerance level from {level} is left for the lag run")
+
+
+def fit_lag(run, static, header, netlist, vdd, folder, before_ghz):
+    """Tuning lag from the step run and the static run at its target, both at one tolerance level.
+
+    before_ghz is the lock point's frequency, which the step starts from.
+    """
+    for _ in range(len(vco.TIGHTER) + 1):
+        if run["level"] == static["level"]:
+            break
+        if run["level"] < static["level"]:
+            run = lag_waveform(header, netlist, static["band"], run["start"], static["vctrl"], vdd, folder, static["level"])
+        else:
+            static = run_vco(header, netlist, static["band"], static["vctrl"], vdd, folder, name="lag_static", level=run["level"])
+    else:
+        raise spice.SimulationError("the lag runs found no common tolerance level")
+    after_ghz = static["frequency_ghz"]
+    share, tau = blocks.tuning_lag(run["time"], run["differential"], run["step_time"], before_ghz * 1e9, after_ghz * 1e9)
+    print(f"tuning_lag_share = {share:.4f}")
+    print(f"tuning_lag_tau_ns = {tau * 1e9:.2f}")
+    return {"share": share, "tau": tau}
+
+
+def worse_offset(bandwidths_mhz):
+    """Index of the bandwidth with the smaller margin to either end of the row."""
+    low, high = BANDWIDTH_ROW_MHZ
+    margins = [min(value - low, high - value) for value in bandwidths_mhz]
+    return int(np.argmin(margins))
+
+
 def children_cpu():
     times = os.times()
     return times.children_user + times.children_system
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["loop"])
-    parser.parse_args()
+def parameters(small, timing, kvco, divider_delay, lag):
+    return model.LoopParameters(
+        icp_up=small["icp_up"], icp_dn=small["icp_dn"], r=small["filter_r"], c1=small["filter_c1"],
+        c2=small["filter_c2"] + small["load_c"], kvco=kvco,
+        pfd_delay=0.5 * loop.REFERENCE_PERIOD + timing["pfd_delay"], divider_delay=divider_delay,
+        tuning_lag_share=lag["share"], tuning_lag_tau=lag["tau"])
 
-    header, netlist = spice.header_and_netlist()
-    vdd = spice.supply()
-    folder = spice.run_folder()
+
+def print_blocks(small, timing):
+    print(f"icp_up_ua = {small['icp_up'] * 1e6:.2f}")
+    print(f"icp_dn_ua = {small['icp_dn'] * 1e6:.2f}")
+    print(f"filter_r_kohm = {small['filter_r'] / 1e3:.4f}")
+    print(f"filter_c1_pf = {small['filter_c1'] * 1e12:.4f}")
+    print(f"filter_c2_pf = {small['filter_c2'] * 1e12:.4f}")
+    print(f"vctrl_load_pf = {small['load_c'] * 1e12:.4f}")
+    print(f"reset_pulse_ps = {timing['reset_pulse'] * 1e12:.1f}")
+    print(f"pfd_propagation_ps = {timing['pfd_delay'] * 1e12:.1f}")
+
+
+def model_bench(header, netlist, vdd, folder):
+    vmid = vdd / 2
+    vco_folder = folder / "vco"
+    print(f"model inputs: VCO runs at {loop.METHOD}, {loop.STEP * 1e12:g} ps, as in the transistor loop")
+
+    # bank rows and the kept band, vmid being the middle voltage
+    voltages = np.linspace(MARGIN, vdd - MARGIN, BANK_VOLTAGES)
+    jobs = [(band, float(v), None) for band in range(16) for v in voltages]
+    rows = run_many(jobs, header, netlist, vdd, vco_folder)
+    scan = {band: rows[band * BANK_VOLTAGES + BANK_VOLTAGES // 2] for band in range(16)}
+    band = kept_band(scan)
+    curve = [(row["vctrl"], row["frequency_ghz"]) for row in rows if row["band"] == band]
+    vctrl, frequency = lock_voltage(header, netlist, band, vdd, vco_folder, scan[band], known=curve)
+    curve.append((vctrl, frequency))
+
+    # gain at the lock point and at both extreme band offsets
+    half_step = 0.5 * band_step_ghz(scan, band)
+    below, above = offset_voltages(curve, vmid, half_step)
+    target = lag_target(vctrl, vdd)
+    jobs = slope_jobs(band, [vctrl, below, above], vdd, "kvco") + [(band, target, "lag_static")]
+    runs = run_many(jobs, header, netlist, vdd, vco_folder)
+    gains = matched_slopes(runs[:-1], jobs[:-1], header, netlist, vdd, vco_folder)
+    print(f"band = {band}")
+    print(f"lock_vctrl_v = {vctrl:.4f}")
+    print(f"half_band_step_mhz = {half_step * 1e3:.1f}")
+    print(f"offset_vctrl_below_v = {below:.4f}")
+    print(f"offset_vctrl_above_v = {above:.4f}")
+    print(f"kvco_lock_mhz_per_v = {gains[0] / 1e6:.1f}")
+    print(f"kvco_below_mhz_per_v = {gains[1] / 1e6:.1f}")
+    print(f"kvco_above_mhz_per_v = {gains[2] / 1e6:.1f}")
+
+    # block runs beside the VCO's highest point
+    block_folder = folder / "blocks"
+    with ThreadPoolExecutor(WORKERS) as pool:
+        small = pool.submit(blocks.small_signal, header, netlist, vctrl, band, vdd, block_folder)
+        timing = pool.submit(blocks.pfd_timing, header, netlist, vdd, block_folder)
+        preset = pool.submit(blocks.preset_tau, header, netlist, vdd, block_folder)
+        # The highest frequency is read with trap, as the vco bench does, because gear reads the VCO about 0.4% slow.
+        top = pool.submit(run_vco, header, netlist, 0, vdd - MARGIN, vdd, vco_folder, name="top_trap", method="trap")
+        lag = pool.submit(lag_waveform, header, netlist, band, vctrl, target, vdd, folder / "lag")
+        small, timing, preset, top, lag = small.result(), timing.result(), preset.result(), top.result(), lag.result()
+    print_blocks(small, timing)
+    lag = fit_lag(lag, runs[-1], header, netlist, vdd, vco_folder, frequency)
+    print(f"preset_tau_ns = {preset['preset_tau'] * 1e9:.2f}")
+
+    # divider at the VCO's own swing, the smallest of this corner's runs
+    amplitude = min(run["amplitude_v"] for run in rows + [top])
+    vco_max = top["frequency_ghz"] * 1e9
+    divider_folder = folder / "divider"
+    counter = iter(range(10_000))
+
+    def divide(frequencies):
+        names = [f"divider_{next(counter):02d}" for _ in frequencies]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            results = pool.map(lambda item: blocks.divider_run(header, netlist, item[0], amplitude / 2, vdd, divider_folder, item[1]),
+                               zip(frequencies, names))
+            return [result["correct"] for result in results]
+
+    at_target = blocks.divider_run(header, netlist, TARGET_GHZ * 1e9, amplitude / 2, vdd, divider_folder, "divider_target")
+    if not at_target["correct"]:
+        raise wave.WaveformError(f"the divider does not divide {TARGET_GHZ} GHz at {amplitude:.3f} V differential")
+    divider_max, unbounded = blocks.highest_division(divide, vco_max, span=0.25, steps_up=8)
+    print(f"vco_amplitude_v = {amplitude:.4f}")
+    print(f"vco_max_ghz = {vco_max / 1e9:.4f}")
+    print(f"divider_max_ghz = {divider_max / 1e9:.4f}")
+    print(f"divider_delay_ns = {at_target['delay'] * 1e9:.4f}")
+    print(f"divider_margin_ghz = {(divider_max - vco_max) / 1e9:.4f}")
+    if unbounded:
+        print(f"model bench: the divider still divided at {divider_max / 1e9:.3f} GHz, the top of the search, "
+              "so the margin is a lower bound", file=sys.stderr)
+
+    # loop figures at both offsets
+    offsets = [parameters(small, timing, gain, at_target["delay"], lag) for gain in gains[1:]]
+    bandwidths = [model.unity_gain_hz(p) / 1e6 for p in offsets]
+    margins = [model.phase_margin_deg(p) for p in offsets]
+    worse = worse_offset(bandwidths)
+    print(f"bandwidth_below_mhz = {bandwidths[0]:.4f}")
+    print(f"bandwidth_above_mhz = {bandwidths[1]:.4f}")
+    print(f"phase_margin_below_deg = {margins[0]:.2f}")
+    print(f"phase_margin_above_deg = {margins[1]:.2f}")
+    print(f"bandwidth_mhz = {bandwidths[worse]:.4f}")
+    print(f"phase_margin_deg = {min(margins):.2f}")
+    print(f"bandwidth_3db_mhz = {model.bandwidth_3db_hz(offsets[worse]) / 1e6:.4f}")
+    nominal = parameters(small, timing, gains[0], at_target["delay"], lag)
+    print(f"icp_r_v = {nominal.icp * nominal.r:.4f}")
+    print(f"cpu_s_blocks = {children_cpu():.1f}")
+    sys.stdout.flush()
+
+    # jitter from the noise budget
+    from kuslo import noise
+    jitter = noise.jitter_figures(header, netlist, nominal, band, vctrl, vdd, folder / "noise", reset_pulse=timing["reset_pulse"])
+    if not math.isfinite(jitter.get("jitter_ps", math.nan)):
+        raise wave.WaveformError(f"the noise budget returned no finite jitter_ps: {jitter!r}")
+    for name, value in jitter.items():
+        if isinstance(value, (int, float)) and not isinstance(value, bool):
+            print(f"{'noise_cpu_s' if name == 'cpu_s' else name} = {value:.4g}")
+
+    # cold start of the control logic around the real-number models
+    from kuslo import logic
+    bank_rows = sorted((row["band"], row["vctrl"], row["frequency_ghz"]) for row in rows)
+    pump = dict(icp_up_a=small["icp_up"], icp_dn_a=small["icp_dn"], reset_pulse_s=timing["reset_pulse"])
+    loop_filter = dict(r_ohm=small["filter_r"], c1_f=small["filter_c1"], c2_f=small["filter_c2"] + small["load_c"],
+                       preset_tau_s=preset["preset_tau"])
+    start = logic.cold_start(bank_rows, pump, loop_filter, vdd, folder / "logic")
+    print(f"cold_start_band = {start['band']}")
+    print(f"cpu_s = {children_cpu():.1f}")
+    if start["cal_fail"] or not start["locked"]:
+        print(f"error: cold start ended with locked={start['locked']} cal_fail={start['cal_fail']}", file=sys.stderr)
+        return 1
+    print(f"lock_time_us = {start['lock_time_us']:.3f}")
+    return 0
+
+
+def loop_tuning(header, netlist, band, vctrl, target, vdd, folder):
+    """Tuning points of the kept band around the lock point, for the time-domain model.
+
+    The points are run with the loop filter on vctrl, as the VCO sees it in
+    the loop. Returns the curve and the static frequency at the lag run's
+    target, which is run with vctrl fed straight like the lag run itself.
+    """
+    low, high = CURVE_LIMITS[0], vdd - CURVE_LIMITS[1]
+    points = sorted({round(min(max(vctrl + offset, low), high), 4) for offset in (0.0,) + CURVE_OFFSETS})
+    jobs = [(band, v, f"curve_{index}", True) for index, v in enumerate(points)] + [(band, target, "lag_static")]
+    *runs, straight = run_many(jobs, header, netlist, vdd, folder)
+    curve = sorted((run["vctrl"], run["frequency_ghz"]) for run in runs)
+    return model.TuningCurve([v for v, _ in curve], [1e9 * f for _, f in curve]), straight
+
+
+def loop_bench(header, netlist, vdd, folder):
     stop = float(os.environ.get("KUSLO_LOOP_NS", STOP * 1e9)) * 1e-9
 
     # band and vctrl from the VCO's own short runs
@@ -78,6 +399,24 @@ def main():
     print(f"band = {band}")
     print(f"vctrl_start_v = {vctrl:.4f}")
     print(f"vco_start_ghz = {frequency:.5f}")
+
+    # the model's inputs at the same corner and method
+    target = lag_target(vctrl, vdd)
+    tuning, static = loop_tuning(header, netlist, band, vctrl, target, vdd, folder / "vco")
+    amplitude = scan[band]["amplitude_v"]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        small = pool.submit(blocks.small_signal, header, netlist, vctrl, band, vdd, folder / "blocks")
+        timing = pool.submit(blocks.pfd_timing, header, netlist, vdd, folder / "blocks")
+        divider = pool.submit(blocks.divider_run, header, netlist, frequency * 1e9, amplitude / 2, vdd, folder / "blocks", "divider")
+        lag = pool.submit(lag_waveform, header, netlist, band, vctrl, target, vdd, folder / "lag")
+        small, timing, divider, lag = small.result(), timing.result(), divider.result(), lag.result()
+    if not divider["correct"]:
+        raise wave.WaveformError(f"the divider does not divide {frequency:.4f} GHz at {amplitude:.3f} V differential")
+    print(f"model_kvco_mhz_per_v = {tuning.slope(vctrl) / 1e6:.1f}")
+    print(f"model inputs: VCO runs at {loop.METHOD}, {loop.STEP * 1e12:g} ps, band {band}")
+    print_blocks(small, timing)
+    print(f"divider_delay_ns = {divider['delay'] * 1e9:.4f}")
+    lag = fit_lag(lag, static, header, netlist, vdd, folder / "vco", frequency)
 
     # where the first div_clk edge lands from the preset divider state
     probe = folder / "start.dat"
@@ -104,6 +443,22 @@ def main():
     print(f"loop_cpu_s = {loop_cpu:.1f}")
     print(f"loop_cpu_s_per_us = {loop_cpu / (stop * 1e6):.1f}")
 
+    # the model from the same first error
+    if errors.size >= COMPARE_CYCLES:
+        transistor = loop.sampled_response(table, reference, errors)
+        parameters_here = parameters(small, timing, tuning.slope(vctrl), divider["delay"], lag)
+        response = model.phase_step_response(parameters_here, tuning, *transistor["start"], errors[0], errors.size,
+                                             timing["reset_pulse"], timing["pfd_delay"])
+        comparison = loop.model_error(transistor, response)
+        with open(folder / "model_comparison.csv", "w") as handle:
+            handle.write("cycle,reference_s,transistor_error_s,model_error_s,transistor_c1_v,model_c1_v\n")
+            for index, edge in enumerate(reference):
+                handle.write(f"{index},{edge:.6e},{transistor['errors'][index]:.6e},{response['errors'][index]:.6e},"
+                             f"{transistor['vc1'][index]:.6f},{response['vc1'][index]:.6f}\n")
+        print(f"model_error_pfd_pct = {comparison['pfd']:.2f}")
+        print(f"model_error_c1_pct = {comparison['c1']:.2f}")
+        print(f"model_error_pct = {comparison['worst']:.2f}")
+
     if stop < STOP:
         print(f"cpu_s = {children_cpu():.1f}")
         return 0
@@ -119,6 +474,19 @@ def main():
         print(f"error: {', '.join(high)} high over the last {loop.LOCK_CYCLES} cycles of a loop in lock", file=sys.stderr)
         return 1
     return 0
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["model", "loop"])
+    bench = parser.parse_args().bench
+
+    header, netlist = spice.header_and_netlist()
+    vdd = spice.supply()
+    folder = spice.run_folder()
+    if bench == "model":
+        return model_bench(header, netlist, vdd, folder)
+    return loop_bench(header, netlist, vdd, folder)
 
 
 if __name__ == "__main__":

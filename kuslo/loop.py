@@ -13,6 +13,7 @@ STEP = 5e-12
 # VCO about 0.4% slow, the same in the loop as in its own VCO runs.
 METHOD = "gear"
 LOCK_CYCLES = 32
+FINAL_CYCLES = 8
 EDGE = 50e-12
 FIRST_EDGE_RUN = 15e-9
 KICK = 0.05
@@ -166,3 +167,55 @@ def lock_figures(table, vdd):
         "power": -vdd * wave.average(time, table["i(vsupply)"], start, stop),
         "vctrl": wave.average(time, table["v(xpll.vctrl)"], start, stop),
     }
+
+
+def sampled_response(table, reference, errors):
+    """The transistor loop once a reference cycle: PFD error, vctrl and C1 at each reference edge.
+
+    start holds vctrl and C1 at the first PFD edge, where a model of the same
+    step begins.
+    """
+    time = table["time"]
+    first = reference[0] + min(0.0, errors[0])
+    if first < time[0]:
+        raise wave.WaveformError(f"the first PFD edge at {first:g} s lies before the run")
+    return {
+        "errors": np.asarray(errors, dtype=float),
+        "vctrl": np.interp(reference, time, table["v(xpll.vctrl)"]),
+        "vc1": np.interp(reference, time, table["v(xpll.vc1)"]),
+        "start": (float(np.interp(first, time, table["v(xpll.vctrl)"])), float(np.interp(first, time, table["v(xpll.vc1)"]))),
+    }
+
+
+def excursion(values):
+    """A response as its excursion from its own final value, the mean of its last FINAL_CYCLES samples."""
+    values = np.asarray(values, dtype=float)
+    return values - np.mean(values[-FINAL_CYCLES:])
+
+
+def model_error(transistor, model):
+    """Largest difference between two step responses, in percent of the transistor's largest excursion.
+
+    Both are dicts with one PFD error and one C1 voltage for every reference
+    cycle. Each response is taken as its excursion from its own final value,
+    so that a settling offset of the transistor loop does not count as error.
+    Returns the figure for the PFD error, for C1, and the worse of the two.
+    """
+    result = {}
+    for key, name in (("errors", "pfd"), ("vc1", "c1")):
+        if key not in transistor or key not in model:
+            raise wave.WaveformError(f"no {key} in the {'transistor' if key not in transistor else 'model'} response")
+        measured = np.asarray(transistor[key], dtype=float)
+        modelled = np.asarray(model[key], dtype=float)
+        if measured.ndim != 1 or measured.size < 2 * FINAL_CYCLES:
+            raise wave.WaveformError(f"the transistor {key} has {measured.size} cycles, fewer than {2 * FINAL_CYCLES}")
+        if modelled.shape != measured.shape:
+            raise wave.WaveformError(f"the model has {modelled.size} cycles of {key} where the transistors have {measured.size}")
+        if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
+            raise wave.WaveformError(f"a sample of {key} is not finite")
+        reach = np.max(np.abs(excursion(measured)))
+        if reach == 0:
+            raise wave.WaveformError(f"the transistor {key} does not move, so there is no response to compare")
+        result[name] = 100 * float(np.max(np.abs(excursion(modelled) - excursion(measured)))) / reach
+    result["worst"] = max(result["pfd"], result["c1"])
+    return result

@@ -122,3 +122,136 @@ def test_kept_band_nearest_and_slower_on_tie():
     tie = {7: {"frequency_ghz": 4.01}, 8: {"frequency_ghz": 3.99}}
     assert pll.kept_band(tie) == 8
     assert pll.kept_band(dict(reversed(list(tie.items())))) == 8
+
+
+# model comparison
+def step_response(cycles=150, scale=1.0, c1_scale=None, offset=12e-12, c1_final=0.878):
+    """A synthetic damped response to a -1 ns step, with a settling offset on both."""
+    k = np.arange(cycles)
+    shape = np.exp(-k / 18) * np.cos(k / 9)
+    c1_scale = scale if c1_scale is None else c1_scale
+    return {
+        "errors": offset + scale * (-1e-9 - offset) * shape,
+        "vc1": c1_final - c1_scale * 0.1 * np.exp(-k / 25) * np.sin(k / 7),
+    }
+
+
+def test_model_matching_itself_scores_zero():
+    comparison = loop.model_error(step_response(), step_response())
+    assert comparison == {"pfd": 0.0, "c1": 0.0, "worst": 0.0}
+
+
+def test_settling_offset_alone_is_not_error():
+    shifted = step_response(offset=0.0, c1_final=0.870)
+    assert loop.model_error(step_response(), shifted)["worst"] < 2.0
+
+
+def test_model_scaled_by_055_fails():
+    comparison = loop.model_error(step_response(), step_response(scale=0.55))
+    assert comparison["pfd"] == pytest.approx(45, abs=1)
+    assert comparison["c1"] == pytest.approx(45, abs=1)
+    assert comparison["worst"] > 20
+
+
+def test_silent_model_fails():
+    transistor = step_response()
+    silent = {"errors": np.zeros(150), "vc1": np.full(150, 0.87)}
+    assert loop.model_error(transistor, silent)["worst"] == pytest.approx(100, abs=0.5)
+
+
+@pytest.mark.parametrize("pfd_scale, c1_scale, worse", [(1.0, 0.7, "c1"), (0.9, 1.0, "pfd")])
+def test_worse_of_unequal_errors_in_either_order(pfd_scale, c1_scale, worse):
+    model_response = step_response(scale=pfd_scale, c1_scale=c1_scale)
+    comparison = loop.model_error(step_response(), model_response)
+    other = "pfd" if worse == "c1" else "c1"
+    assert comparison["worst"] == comparison[worse]
+    assert comparison[worse] > comparison[other]
+    assert comparison[worse] == pytest.approx(100 * (1 - min(pfd_scale, c1_scale)), abs=1)
+
+
+@pytest.mark.parametrize("damage", ["missing", "short", "nan", "flat"])
+def test_missing_or_garbled_response_fails(damage):
+    transistor, model_response = step_response(), step_response()
+    if damage == "missing":
+        del model_response["vc1"]
+    elif damage == "short":
+        model_response["errors"] = model_response["errors"][:100]
+    elif damage == "nan":
+        transistor["vc1"][40] = np.nan
+    else:
+        transistor["errors"] = np.full(150, 3e-12)
+    with pytest.raises(wave.WaveformError):
+        loop.model_error(transistor, model_response)
+
+
+def test_sampled_response_reads_c1_at_reference_edges():
+    table = run([-1e-9] + [0.0] * 39)
+    table["v(xpll.vc1)"] = 0.9 - 1e4 * table["time"]
+    reference, errors = loop.phase_errors(table, VDD)
+    sampled = loop.sampled_response(table, reference, errors)
+    assert sampled["vc1"][3] == pytest.approx(0.9 - 1e4 * reference[3], abs=1e-9)
+    assert sampled["start"][1] == pytest.approx(0.9 - 1e4 * (reference[0] - 1e-9), abs=1e-6)
+
+
+def test_garbled_loop_waveform_fails(tmp_path):
+    path = tmp_path / "loop.dat"
+    path.write_text("time v(ref_in)\n0 0\n1e-12 0.1\n2e-12 garbage\n")
+    with pytest.raises(wave.WaveformError):
+        wave.read_table(path, expect=loop.PROBES)
+
+
+# model bench helpers
+def bench():
+    spec = importlib.util.spec_from_file_location("pll", Path(__file__).parent.parent / "benches" / "pll.py")
+    pll = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(pll)
+    return pll
+
+
+@pytest.mark.parametrize("bandwidths, worse", [([2.4, 2.9], 0), ([2.9, 2.4], 1), ([3.0, 3.8], 1), ([3.8, 3.0], 0)])
+def test_worse_offset_in_either_order(bandwidths, worse):
+    assert bench().worse_offset(bandwidths) == worse
+
+
+@pytest.mark.parametrize("low, high", [(4.03, 4.05), (4.05, 4.03)])
+def test_band_step_is_the_larger_neighbour_step(low, high):
+    scan = {6: {"frequency_ghz": 4.0 + (high - 4.0)}, 7: {"frequency_ghz": 4.0}, 8: {"frequency_ghz": 4.0 - (low - 4.0)}}
+    assert bench().band_step_ghz(scan, 7) == pytest.approx(max(low, high) - 4.0)
+
+
+def test_offset_voltages_sit_either_side_of_vmid():
+    curve = [(0.4, 3.90), (0.9, 4.00), (1.4, 4.20)]
+    below, above = bench().offset_voltages(curve, 0.9, 0.02)
+    assert below == pytest.approx(0.8)
+    assert above == pytest.approx(0.95)
+
+
+def test_offset_outside_the_band_fails():
+    with pytest.raises(wave.WaveformError):
+        bench().offset_voltages([(0.4, 3.99), (0.9, 4.00), (1.4, 4.01)], 0.9, 0.02)
+
+
+def test_filtered_deck_puts_the_filter_behind_the_source():
+    text = "vcontrol vctrl 0 0.906700\nxvco vdd 0 outp outn cs tf vctrl vb_tail b0 b1 b2 b3 vco_core\n"
+    filtered = bench().filtered_deck(text, 0.9067)
+    assert "vcontrol control_source 0 0.906700\n" in filtered
+    assert "xloop_filter vctrl control_source 0 loop_filter\n" in filtered
+    with pytest.raises(Exception, match="control source"):
+        bench().filtered_deck(text, 0.9)
+
+
+@pytest.mark.parametrize("levels", [(0, 1), (1, 0)])
+def test_gain_pairs_share_one_tolerance_level_in_either_order(levels):
+    pll = bench()
+    reruns = []
+
+    def fake_run(header, netlist, band, vctrl, vdd, folder, name=None, level=0, **_):
+        reruns.append((name, level))
+        return {"band": band, "vctrl": vctrl, "frequency_ghz": 4.0 + 0.2 * (vctrl - 0.9) + 0.004 * level, "level": level}
+
+    pll.run_vco = fake_run
+    jobs = [(7, 0.875, "kvco0_below"), (7, 0.925, "kvco0_above")]
+    runs = [fake_run(None, None, 7, v, 1.8, None, level=level) for (_, v, _), level in zip(jobs, levels)]
+    reruns.clear()
+    assert pll.matched_slopes(runs, jobs, None, None, 1.8, None) == pytest.approx([200e6])
+    assert reruns == [(jobs[levels.index(0)][2], 1)]
