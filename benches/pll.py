@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kuslo import blocks, loop, model, spice, vco, wave  # noqa: E402
+from kuslo import blocks, logic, loop, model, noise, spice, vco, wave  # noqa: E402
 
 TARGET_GHZ = 4.0
 STOP = 1.2e-6
@@ -25,6 +25,8 @@ MARGIN = 0.4
 BANK_VOLTAGES = 5
 KVCO_SPAN = 0.05
 BANDWIDTH_ROW_MHZ = (2.0, 4.0)
+# The jitter row is held at the slow corner alone, so the noise budget runs there to save CI time.
+JITTER_CORNERS = ("slow",)
 # tuning points around the lock point for the time-domain model
 CURVE_OFFSETS = (-0.45, -0.3, -0.15, -0.05, 0.05, 0.15, 0.3, 0.45)
 CURVE_LIMITS = (0.1, 0.1)
@@ -350,16 +352,20 @@ def model_bench(header, netlist, vdd, folder):
     sys.stdout.flush()
 
     # jitter from the noise budget
-    from kuslo import noise
-    jitter = noise.jitter_figures(header, netlist, nominal, band, vctrl, vdd, folder / "noise", reset_pulse=timing["reset_pulse"])
-    if not math.isfinite(jitter.get("jitter_ps", math.nan)):
-        raise wave.WaveformError(f"the noise budget returned no finite jitter_ps: {jitter!r}")
-    for name, value in jitter.items():
-        if isinstance(value, (int, float)) and not isinstance(value, bool):
-            print(f"{'noise_cpu_s' if name == 'cpu_s' else name} = {value:.4g}")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner in JITTER_CORNERS:
+        jitter = noise.jitter_figures(header, netlist, nominal, band, vctrl, vdd, folder / "noise",
+                                      reset_pulse=timing["reset_pulse"], divider_waveform=divider_folder / "divider_target.dat")
+        if not math.isfinite(jitter.get("jitter_ps", math.nan)):
+            raise wave.WaveformError(f"the noise budget returned no finite jitter_ps: {jitter!r}")
+        for name, value in jitter.items():
+            if isinstance(value, (int, float)) and not isinstance(value, bool):
+                print(f"{'noise_cpu_s' if name == 'cpu_s' else name} = {value:.4g}")
+    else:
+        print(f"model bench: no noise budget at {corner or 'an unnamed corner'}, the jitter row is held at "
+              f"{', '.join(JITTER_CORNERS)}", file=sys.stderr)
 
     # cold start of the control logic around the real-number models
-    from kuslo import logic
     bank_rows = sorted((row["band"], row["vctrl"], row["frequency_ghz"]) for row in rows)
     pump = dict(icp_up_a=small["icp_up"], icp_dn_a=small["icp_dn"], reset_pulse_s=timing["reset_pulse"])
     loop_filter = dict(r_ohm=small["filter_r"], c1_f=small["filter_c1"], c2_f=small["filter_c2"] + small["load_c"],

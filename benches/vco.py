@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kuslo import spice, vco, wave  # noqa: E402
+from kuslo import noise, spice, vco, wave  # noqa: E402
 
 # The frequency after 8 ns is within 0.3 MHz of its reading after 12 ns, which is close
 # enough for the tuning curves and saves a quarter of the sweep.
@@ -91,6 +91,13 @@ def main():
     figures["amplitude_v"] = point["amplitude_v"]
     figures["tail_ma"] = point["tail_ma"]
     figures["core_power_mw"] = point["core_power_mw"]
+
+    # phase noise at the lock point, estimated from the impulse sensitivity and .noise
+    estimate = noise.vco_figures(header, netlist, band, guess, vdd, folder / "noise", os.environ.get("SIGNOFF_CORNER", ""))
+    figures["pn_1mhz_dbc"] = estimate["pn_1mhz_dbc"]
+    for name in ("pn_1mhz_no_filter_dbc", "tail_filter_gain_db"):
+        if name in estimate:
+            figures[name] = estimate[name]
 
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)

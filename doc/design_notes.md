@@ -37,6 +37,26 @@ A 100 ns slice of the whole transistor loop took 89 s of CPU at typ (`make loop-
 | vco bench | One CI run stopped at fast with "cosh out of range" in a band-0 VCO run that passed by hand, and its log said "No compatibility mode selected" | Four runs shared one folder, and each rewrote its .spiceinit as it started, so a run could read the file half written and lose hsa | The .spiceinit is put in place by rename and written only when it differs, and a run whose log does not show hsa fails. tests/test_spice.py starts 32 runs in one folder |
 | loop bench | The first transistor loop run pulled vctrl to 0.05 V in its first 9 ns | The PFD's flip-flops are dynamic, and the operating point with div_clk high left dn asserted until the first reference edge | The divider starts with div_clk low (state 15) and the PFD's arm and output nodes are set clear by .ic |
 | loop bench | The secant search for the 4.000 GHz control voltage wandered | Each step used the two newest points, which stayed far apart on the curved tuning curve, so three steps ended 4.5 MHz off | Each step uses the two points nearest the target |
+| all cells | Junction areas did not follow the finger geometry (XMR3 carried a quarter of its drain area, the pair and bank switches twice theirs) | Areas were written by hand, some as one finger and some as a fraction | One rule from w and nf in every cell (ad = floor((nf+1)/2)·w/nf·0.29 and its kin), checked on every device by tests/test_cells.py |
+| charge_pump | Icp·R 6.7% low at typ and 7.4% low per vdd at slow | The sink runs at 0.25 V of drain while the unit diode sits at 0.86 V | XMR1 and the four sink copies widened from 6.45 to 6.88 µm (6.93 gave +1.85% at fast, 6.8 gave -2.06% at slow) |
+| vco_core | Local gain from 9 to 227 MHz/V at fast, and Kvco of 134, 213 and 154 MHz/V at the three lock points | Two taps at fixed fractions of vdd, while the kit moves the varactor's C-V step by about ±0.11 V with process | Four taps 0.2 vdd apart, each about one C-V step wide. At the old varactor size this gave a flat 104 MHz/V, so the varactors were scaled 1.83 times, and 20 kΩ bias resistors replaced 11 kΩ to recover amplitude |
+| loop_filter | The varactor load on vctrl rose from 0.20 to 0.50 pF | Eight larger varactors | C2 MIM from 1.4 to 1.1 pF |
+| filter_coil | The tail filter sat off its 8 GHz resonance after the junction rule | The pair's source junction fell from 11.5 to 8.2 fF | Coil from 6.13 to 6.6 nH (30.2 Ω for Q 11) |
+| vco bench | Runs stopped with "out of range for cosh" under trap at 5 ps at every corner, 2 to 5 of 151 runs a corner, mostly in bands 0 to 2 | Trap rings at the varactor model's 0.7 ps inner node until its charge equation overflows | Such a run is repeated with tighter tolerances (trtol=1, then also reltol=1e-4, then trtol=0.5), which move the frequency by under 0.1%. A run that still overflows stops the bench, and the bench reports how many runs were repeated. Gear or a 2.5 ps step passed every failing case but cost 1.9 times the CPU |
+| model bench | Kvco above the offset read 233 MHz/V at slow against 185 | One run of a 50 mV pair was repeated at tighter tolerances, which move the frequency by up to 0.15% | Both runs of a pair are brought to the same tolerance level |
+| loop model | The model corrected the 1 ns step too fast (13.8% on a 200 ns run at typ) | The varactor bias taps hold off about a fifth of a vctrl step and release it over 45 to 70 ns, which trap shows too | A VCO step run measures the share and the settling time, and both the model and its phase margin carry them |
+| loop model | C1 error 19.1% at typ | The transistor loop settles 18 mV above the lock point of the VCO runs, 8 mV of it from the filter's impedance on vctrl at 2f0 | The model's tuning points are run with the loop filter on vctrl (11.8%) |
+| kuslo_ctrl | A CONTROL write right after reset was lost | A reset synchroniser in the reference domain held the registers for two more edges | The reference domain takes rst_n directly, and only the div_clk domain keeps a synchronous release |
+| kuslo_ctrl | A restart written together with manual_band left locked high for a cycle and read the old band | Restart was a registered pulse, one edge after the write | Restart acts on the writing edge, with the manual_band value being written |
+| kuslo_ctrl | Setup -0.57 and -0.19 ns at ss_100C_1v60 before layout | The decision after each window, and the Gray decode with its subtraction, each took one cycle | An extra decision state, a registered sample and the subtraction in two halves (+2.01 ns) |
+| kuslo_sequencer | The search kept band 6 (29 MHz off) instead of band 7 (11 MHz off) in 4 of 64 start phases | A trial bit kept only above 128 counts leaves the next slower band up to one count above 4 GHz, outside the pair counted afresh (trials 8, 4, 6 and 5 read 126, 131, 128 and 130, then 261 and 258) | A count of 128 or more keeps the trial bit. The 256-cycle rule stays "above 256" |
+| kuslo_watchdog | Locked cleared 6 div_clk edges after the reference stopped, and raised 2 false alarms with div_clk at twice the reference | Two-flop synchroniser, four quiet cycles and an edge detector in series, and a sampled toggle that aliases at high ratios | Two three-stage thermometers in the div_clk domain, each held clear by one level of the reference toggle (3 edges measured, no false alarm below about three times the rate) |
+| kuslo_watchdog | The watchdog never armed with div_clk at exactly half the reference | The sampled toggle aliases at 2:1 | It arms on a ref_started flag from the reference domain |
+| rnm pump | The up/dn-unknown assertion fired on every PFD edge | Icarus 13 returns 1 from $isunknown of a concatenation of known values | The models test for unknowns with a reduction XOR |
+| logic bench | A release offset past one divider period moved the first div_clk edge a period early | The divider model wrapped | The bank model holds div_clk low until the requested edge, and the PFD is cleared after the reference edge before it |
+| pump bench | The phase-offset search left 1.5 µV a cycle of drift at one mismatch sample | vctrl's cycle means over the first cycles still carry the ripple settling between C2 and C1 | The search reads the drift of C1, which equals vctrl's once settled and carries far less ripple |
+| pump bench | The 125 MHz tone read 176 µV where finer steps gave 180 µV | Summing over ngspice's uneven steps leaked part of the 0.98 V level into the tone | The window mean is removed before the Fourier sum |
+| pump bench | A run with the tank oscillating was still settling after 16 cycles | The growing oscillation shifts vctrl, and C1 takes the shift back over microseconds | The VCO tail is held off in the pump bench, and the oscillating run's tone agreed within 0.3% over its settled cycles |
 
 ## Start conditions
 
