@@ -35,10 +35,12 @@ bank-tables:
 	for corner in typ slow fast; do signoff sim $(CONFIG) vco --corner $$corner --out build/bank_tables/$$corner || exit 1; done
 	$(PYTHON) tests/cases/make_bank_tables.py $(foreach corner,typ slow fast,$(corner)=build/bank_tables/$(corner)/spec/vco/$(corner)/tuning.csv)
 
-# PNGs for doc/, from the last `make sim` of each bench
+# PNGs for doc/, from a whole signoff run
+RUN_DIR ?= build/signoff/kuslo
 plots:
-	$(PYTHON) benches/plot_tuning.py build/signoff/kuslo.sim.vco/spec/vco/$(CORNER)/tuning.csv --corner $(CORNER)
-	$(PYTHON) benches/plot_lock.py build/signoff/kuslo.sim.loop/spec/loop/$(CORNER)
+	$(PYTHON) benches/plot_tuning.py $(RUN_DIR)/spec/vco/typ/tuning.csv --corner typ --run "vco bench, signoff run"
+	$(PYTHON) benches/plot_lock.py $(RUN_DIR)/spec/loop/typ
+	$(PYTHON) benches/plot_noise.py $(RUN_DIR)/spec/model/slow/noise/phase_noise_by_source.csv --run "model bench at slow, signoff run, schematic"
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ xpairn outn outp cs vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35
 * tail source and its gate filter
 xtail tf tailg vss vss sky130_fd_pr__nfet_01v8 w=350 l=0.5 nf=350 ad=50.75 as=51.04 pd=451.5 ps=454.08 $ 350 fingers of the w=1 bias diode
 xtailr vb_tail tailg vss sky130_fd_pr__res_high_po_0p35 l=39 $ 40 kohm
-xtailc tailg vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, 1.1 MHz corner with the tail gate
+xtailc tailg vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, 2 MHz corner with the 40 kohm
 
 * filter capacitor, 12 pF
 xfilterc0 tf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
@@ -66,6 +66,32 @@ xladder3 varb4 varb3 vss sky130_fd_pr__res_high_po_0p35 l=38.8
 xladder2 varb3 varb2 vss sky130_fd_pr__res_high_po_0p35 l=38.8
 xladder1 varb2 varb1 vss sky130_fd_pr__res_high_po_0p35 l=38.8
 xladder0 varb1 vss vss sky130_fd_pr__res_high_po_0p35 l=67.8
+
+* tap decoupling, 10 pF a tap
+* A vctrl step pushes charge through the varactors onto the taps, and the ladder's 40 kohm alone
+* takes 50 to 70 ns to return it. With 10 pF a tap moves by about 2% of the step and recovers
+* with a 0.4 MHz corner, far enough below the 2.5 MHz unity-gain frequency to cost little phase.
+* More ladder current would move that corner up towards the loop, so the ladder stays at 10 uA.
+xtapc1_0 varb1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF unit, five to a tap, about 50 times the two varactors on it
+xtapc1_1 varb1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xtapc1_2 varb1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xtapc1_3 varb1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xtapc1_4 varb1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xtapc2_0 varb2 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xtapc2_1 varb2 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xtapc2_2 varb2 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xtapc2_3 varb2 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xtapc2_4 varb2 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xtapc3_0 varb3 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xtapc3_1 varb3 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xtapc3_2 varb3 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xtapc3_3 varb3 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xtapc3_4 varb3 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xtapc4_0 varb4 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xtapc4_1 varb4 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xtapc4_2 varb4 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xtapc4_3 varb4 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xtapc4_4 varb4 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * varactors
 * Each tap sits 0.2 vdd above the next, about the width of one varactor's C-V step, so the steps

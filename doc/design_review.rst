@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second reading of the plan and the specification found two more cases. Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding whose test is not run yet says so, and stands in the pending list until it is.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second reading of the plan and the specification found two more cases (S1 and S2). The first transistor loop was then reviewed from its netlists, waveforms and figures (R12 to R20), and the logic bench found one more case in the band search (L1). Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding whose test is not run yet says so, and stands in the pending list until it is.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - With vmid on the steep part of the varactor C-V, Kvco at 4.000 GHz reached 246 MHz/V at typ and 271 MHz/V at slow, which put the unity-gain frequency at 4.1 MHz.
      - blocks loop_bandwidth
      - Kvco is budgeted at 4.000 GHz as 190 MHz/V ±20% with a split varactor, and Icp is 330 µA.
-     - The vco bench prints kvco_mhz_per_v at 4.000 GHz at every corner. The model bench that uses it is not built yet.
+     - The vco bench prints kvco_mhz_per_v at 4.000 GHz at every corner, and the model bench measures Kvco at the lock point and at both extreme band offsets and uses them (row loop_bandwidth).
    * - R2
      - Kvco 20% low and Icp·R 5% low gave 2.02 MHz at slow, and the half-period sampling delay of the PFD was left out of the phase margin.
      - margin of loop_bandwidth and phase_margin
      - The Kvco budget includes the band offset left by calibration, and the model includes the sampling delay and 1 ns of divider delay.
-     - Not run yet: the model bench at every corner with Kvco at both extreme band offsets is not built.
+     - The model bench at every corner, with Kvco at both extreme band offsets, the half-period sampling delay and the measured divider delay, prints the worse offset's bandwidth and phase margin (rows loop_bandwidth and phase_margin). The crossings of the corners are not run yet.
    * - R3
      - An NMOS-only pair commutes ±I/2, so 2 mA in 442 Ω gives 0.56 V differential, not 1.1 V, and about -104 dBc/Hz after the reserve.
      - blocks vco_phase_noise
      - The tail carries 3.5 mA for 1.0 V differential.
-     - The vco bench prints amplitude_v and core_power_mw at every corner. The phase-noise estimate is not built yet.
+     - The vco bench prints amplitude_v, core_power_mw and pn_1mhz_dbc at every corner, and the phase-noise estimate uses the simulated swing (row vco_phase_noise at slow).
    * - R4
      - A tail current that follows vdd/R moved the amplitude by 1.48 times between corners (3.4 dB of phase noise).
      - margin of vco_phase_noise
@@ -36,17 +36,17 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Band 0 reaching only 3.999 GHz at slow let vctrl rail while the phase error grew 2 ps a cycle, so lock was declared and cal_fail never came.
      - false lock
      - The vctrl_monitor window comparator; lock needs vctrl inside the window, and 32 cycles at a rail end in cal_fail before lock and lock_lost after it.
-     - The monitor is built and its bench prints its thresholds. The logic-bench cases (1 MHz short with auto-recalibration on and off, drift after lock) are not built yet.
+     - The monitor is built and its bench prints its thresholds. The logic bench's scenario 3 (band 0 1 MHz short, auto-recalibration on and off) ends in cal_fail with locked never asserted, and scenario 4 (a drift of -200 MHz over 2 µs after lock) sets lock_lost and recalibrates when auto-recalibration is on.
    * - R6
      - Band 8 at 4.008 GHz and band 7 at 4.058 GHz both read 129 in a 128-cycle window; keeping band 7 asked the varactor for 58 MHz and the loop railed.
      - blocks cold_start_lock
      - Both candidates are counted afresh in 256-cycle windows, the slower is kept on a tie, and cal_fail follows above 3 counts.
-     - Not run yet: the logic-bench scenario and the model's cold start at slow are not built.
+     - The logic bench's scenario 5 keeps band 8 over eight VCO start phases and in an exact tie. The model bench's cold start locks at every corner, the lowest Kvco among them.
    * - R7
      - A search that ended on band 0 never counted band 0, and band 15's slower neighbour wrapped to band 0.
      - wrong band
      - Both candidates are counted afresh, counts are cleared at every start, and the neighbour never wraps.
-     - Not run yet: the logic bench with 4 GHz at each of the 17 positions is not built.
+     - The logic bench's scenario 6 places 4 GHz at each of the 17 positions with neighbour errors of 12 and 38 MHz in both orders (32 cases).
    * - R8
      - The ÷32 chain starts in any of 32 states, so the first error could reach 3.5 ns and kick vctrl past the pump's range, and a symmetric tank may never start.
      - blocks model_agreement
@@ -71,9 +71,59 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - A kept band at 3.97 GHz at vmid, released with a 7 ns up error, drives vctrl past vdd - 0.45 V in the first cycle and holds it there for 32 cycles while the phase error is worked off, so a good band ends in cal_fail. A single cold start a corner can pass, because it depends on the release phase.
      - false calibration failure
      - Before the first lock the rail flags are not a failure. The 512-cycle timeout reports cal_fail, and lock still needs vctrl inside the window.
-     - Not built yet: the logic bench sweeps the release phase over ±8 ns.
+     - The logic bench's scenario 7 releases a band 30 MHz low at -7.8, -6 … +6, +7.8 ns (±8 ns would put the divider edge on the next reference edge). None ends in cal_fail, and each locks in 10.3 to 11.1 µs.
    * - S2
      - A loop started at its final vctrl with a 1 ns error makes one C1 pulse whose RMS over 1.2 µs is 42% of its peak, so a model that does not respond at all scores 42% and one 45% too small passes at 19%.
      - blocks model_agreement
      - model_error_pct takes, for the PFD phase error and for the C1 voltage in each cycle, the largest difference as a percentage of the transistor response's largest excursion, and prints the worse.
-     - Not built yet: the model and the comparison come with the model bench.
+     - The loop bench prints model_error_pct this way at every corner (row model_agreement, at most 20%). tests/test_loop.py shows that a model scaled by 0.55 and a silent model both fail and the same model passes.
+   * - R12
+     - Kvco at the lock point was 134, 213 and 154 MHz/V and Icp·R 2.90, 2.73 and 3.05 V (typ, slow, fast), so the unity-gain frequency fell to about 1.7 MHz at slow.
+     - blocks loop_bandwidth at slow
+     - The varactors are biased from four taps 0.2 vdd apart, and the pump's sink and its reference are widened to match the bias unit, so Icp·R follows the supply alone.
+     - The vco bench sweeps nine control voltages a band and prints Kvco at the lock point and at both extreme band offsets, and the bias bench prints Icp·R (+0.3, -0.9 and +1.0% of 3.10 V·vdd/1.8 V). The model bench holds loop_bandwidth and phase_margin at every corner.
+   * - R13
+     - Multi-finger devices in the pump and preset carried a fraction of the drain area their fingers give, and the pair and bank switches twice theirs.
+     - accuracy of every schematic figure
+     - One rule for ad, as, pd and ps from w and nf in every cell.
+     - tests/test_cells.py reads every cell file and checks each MOS device against the rule, with a planted line that must fail.
+   * - R14
+     - The divider bench drove the divider at 0.5 V a side while the VCO gives about 0.4 V.
+     - margin of divider_headroom
+     - divider_margin_ghz is measured with the divider driven at the smallest differential swing among the corner's own VCO runs.
+     - The model bench at every corner (row divider_headroom).
+   * - R15
+     - The vco bench (trap) and the loop bench (gear) kept different bands at slow.
+     - model_agreement and loop_bandwidth inputs
+     - The model takes its band, lock point and Kvco from runs at the loop's own method and step, and says so.
+     - The model and loop benches print "VCO runs at gear, 5 ps", and the loop bench prints the model's Kvco beside the band.
+   * - R16
+     - The lock error is a static offset, and the reference spur is far inside its row (-76.5, -73.6 and -89.9 dBc in the first loop).
+     - none
+     - None needed.
+     - The pump bench holds reference_spur at every corner and reference_spur_mismatch on ten fixed-seed samples at typ.
+   * - R17
+     - Magic's netlister would turn the core's 434 gate fingers into devices and roughly double the loop's CPU.
+     - CI time of the extracted loop
+     - The simulated netlist keeps the schematic's devices, and a 100 ns slice of the extracted loop is timed first.
+     - Not run yet: it waits for the layout of the VCO core.
+   * - R18
+     - A model that returns exactly to its start carried the transistor loop's settling offset (8 mV at typ, 11 mV at slow) as 8% and 15% of error, and one slope missed the ±5% change of Kvco over the first cycles' 0.35 V swing.
+     - model_agreement at slow
+     - Each response is compared as its excursion from its own final value, and the time-domain model follows the measured tuning curve, run with the loop filter on vctrl.
+     - The loop bench at every corner (row model_agreement), and the unit tests of S2.
+   * - R19
+     - COUNT held the last count minus 128, so the 256-cycle windows read back as -128 to -126.
+     - wrong register after every calibration
+     - COUNT holds the last count minus its own window's target, saturated to ±127, and BAND bit 7 tells which window.
+     - The logic bench's scenario 8 reads COUNT after each calibration (+7 after a 128-cycle window, 0 with BAND bit 7 set after a 256-cycle one, and both saturations).
+   * - R20
+     - A stopped reference froze locked high while the pump walked vctrl to its lower limit.
+     - false lock indication
+     - A watchdog in the div_clk domain clears locked asynchronously and sets the sticky ref_lost.
+     - The logic bench's scenario 9 stops the reference after lock. locked falls 3 div_clk edges after the first missing reference edge (at most 4), and ref_lost is set and cleared by writing 1. Every other scenario checks that no false ref_lost appears.
+   * - L1
+     - With bands 40 MHz apart (band 6 at 4.029 GHz, band 7 at 3.989 GHz) the search read 126, 131, 128 and 130 on bands 8, 4, 6 and 5, ended on band 5 and compared it with band 6, so band 7, the nearest, was never counted. It happened in 4 of 64 VCO start phases.
+     - wrong band (within the cal_fail limit)
+     - A count of 128 or more keeps the trial bit, so the next slower band has always read below 128 and the final pair holds the nearest band. This departs from the plan's "above 128" rule, and the plan needs the same review.
+     - The logic bench's scenario 10 runs the 64 start phases and keeps band 7 in each.

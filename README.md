@@ -27,7 +27,29 @@ Every block is a hand-written SPICE subcircuit on the kit's devices, one file a 
 | up_late, dn_late | output | phase-window flags of the last reference cycle |
 | vctrl_high, vctrl_low | output | vctrl outside its working window |
 
-The control logic (start-up sequencer, band search, lock detection and registers) is not written yet. The transistor loop is run with its band code and preset driven by the bench.
+## Control logic
+
+kuslo_ctrl (`rtl/`, synthesisable SystemVerilog) runs on the reference. After reset it holds pll_en and preset high for 64 cycles, then searches the bank by successive approximation over the four bits, counting div_clk edges in 128-cycle windows that open 16 cycles after each band change. A count of 128 or more keeps the trial bit. The band it ends on and its neighbour on the other side of 4 GHz (no wrap past band 0 or 15) are then counted afresh in 256-cycle windows, and the one nearer 256 is kept, the slower on a tie. A kept band more than 3 counts off 256 ends in cal_fail. Otherwise preset falls, and locked is asserted after 64 clean cycles with vctrl inside the monitor's window. A loop that has not locked 512 cycles after preset falls ends in cal_fail. After lock, 4 cycles in a row with a late flag or 32 with vctrl outside the window set lock_lost and, with auto_recal, start the sequence again. The div_clk edge counter runs in its own domain and crosses in Gray code. A watchdog in the div_clk domain clears locked and sets ref_lost within 4 div_clk edges when the reference stops. A cold start takes about 10.5 to 11 µs.
+
+| Port | Direction | Description |
+|---|---|---|
+| ref_clk, rst_n | input | reference and asynchronous reset, active low |
+| div_clk | input | divided VCO clock |
+| up_late, dn_late, vctrl_high, vctrl_low | input | analog flags, synchronised inside |
+| reg_addr[2:0], reg_wdata[7:0], reg_write | input | register bus, written on the rising reference edge |
+| reg_rdata[7:0] | output | read data of reg_addr |
+| pll_en, preset, band[3:0] | output | to the analog blocks |
+| locked, cal_fail | output | status |
+
+| Address | Register | Fields (reset value) |
+|---|---|---|
+| 0 | CONTROL | 0 enable (1), 1 auto_recal (1), 2 manual_band (0), 3 restart (write 1, reads 0) |
+| 1 | BAND_MANUAL | 3:0 band (0) |
+| 2 | STATUS | 0 locked, 1 cal_done, 2 cal_fail, 3 lock_lost and 4 ref_lost (both sticky, write 1 to clear) |
+| 3 | BAND | 3:0 selected band, 7 window of COUNT (0 for 128 cycles, 1 for 256) |
+| 4 | COUNT | last count minus its window's target, signed, saturated to ±127 |
+
+The logic is checked around real-number models of the bank, pump and filter (`rnm/`) by a self-checking bench (`benches/logic_tb.sv`). The transistor loop is run with its band code and preset driven by the bench, from the band that the logic would keep.
 
 ## Results
 
@@ -67,10 +89,14 @@ make test       # pytest on the measurement code
 make signoff    # signoff run signoff/kuslo.toml
 ```
 
-`make sim BENCH=loop CORNER=typ` runs one bench at one corner, and `make plots` redraws the PNGs in `doc/` from the last such runs. `make loop-slice` times 100 ns of the transistor loop, `make loop-second-state` starts the loop from a second divider state, and `make dead-vco` runs the loop bench on a copy with the VCO tail cut, which must fail. CI (`.ci/run`) installs the Python packages, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints the pending list and the CPU time of each bench.
+`make sim BENCH=loop CORNER=typ` runs one bench at one corner. The model bench (`make sim BENCH=model`) runs the block benches at the corner, fits the loop model and the noise budget to them, and runs a cold start of kuslo_ctrl around the real-number models fed with the corner's own bank table. `KUSLO_WORKERS` sets how many ngspice runs the vco, model, loop and pump benches start at once (4 by default). `make plots` redraws the PNGs in `doc/` from a whole `signoff run`. `make loop-slice` times 100 ns of the transistor loop, `make loop-second-state` starts the loop from a second divider state, and `make dead-vco` runs the loop bench on a copy with the VCO tail cut, which must fail. `make bank-tables` runs the vco bench at each corner and rewrites the bank tables of the logic bench in `tests/cases/`.
+
+The logic bench and the reset test run kuslo_ctrl in Icarus Verilog 13. `make test` also runs the div_clk counter's known-answer test, the firing test of every real-number model's assertions, the junction-area check of every cell and the known-answer tests of the measurement, model and noise code. Four faults are planted by patches in `tests/faults/` and run by `signoff run`: a PFD reset delay cell at the minimum length (pfd_reset_pulse must fail), one pump sink copy left out (loop_bandwidth must fail), the final band comparison keeping the faster band on a tie (logic_bench must fail), and the VCO tail cut for `make dead-vco`.
+
+CI (`.ci/run`) installs the Python packages (and Icarus from Debian where it is missing), runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints the pending list and the CPU time of each bench.
 
 ## Documents
 
 - `doc/design_notes.md`: how the loop was closed, and each design failure with its cause and fix.
 - `doc/design_review.rst`: the plan review's findings and the test or run that covers each.
-- `doc/tuning_curves.png` and `doc/lock_transient.png`: tuning curves and the lock transient, each titled with the run that made it.
+- `doc/tuning_curves.png`, `doc/lock_transient.png` and `doc/phase_noise.png`: tuning curves, the lock transient and the locked loop's phase noise by source, each titled with the run that made it.

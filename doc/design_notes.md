@@ -8,6 +8,26 @@ We closed the loop first around the real bias, PFD, pump and filter with a behav
 
 Then each block was swapped for its transistors. The VCO with its real divider and buffer loads was measured alone (the vco bench), the divider chain with the real bias (benches/divider.sp) and the buffer into a cml_div2 (benches/buffer.sp). The whole transistor loop (the loop bench) came last.
 
+## Control logic
+
+kuslo_ctrl was written against real-number models of the bank (a measured table of frequency against band and vctrl), the pump (Icp up and down with the reset pulse) and the filter (R, C1, C2 and the preset's time constant). The logic bench closes the loop around them and the RTL and runs ten scenarios. Its bank tables in `tests/cases/` come from vco bench runs at each corner (`make bank-tables`). Two of its cases changed the design. The search first kept a trial bit only above 128 counts, and with bands 40 MHz apart it could end two bands from the nearest one, which the final pair then never counted (L1 in the design review). It now keeps the bit at 128 or more. The first watchdog sampled the reference's toggle through a two-flop synchroniser and waited four quiet div_clk cycles, which took 6 edges to clear locked and raised false alarms with div_clk at twice the reference. It now uses two three-stage thermometers in the div_clk domain, each held clear by one level of the toggle, so a level that holds three div_clk edges means the reference has stopped. That takes 3 edges in the bench and cannot false-alarm below about three times the reference rate, while the VCO's top is 1.2 times.
+
+## Loop model and comparison
+
+The model bench measures every input at the corner in the same run: Icp up and down at the lock vctrl, R, C1 and C2 from the kit's devices with the varactors' load on vctrl, Kvco at the lock point and at both extreme band offsets (vmid ± half the band step, read off the kept band's curve), the PFD's reset pulse and propagation, the divider's delay and its highest working frequency at the VCO's own swing, and the preset's time constant. The VCO runs use gear at 5 ps, as the transistor loop does. A VCO step run showed that the varactor bias taps hold off about a fifth of a vctrl change and release it over 55 to 70 ns. The model carries that lag as a pole-zero pair, because without it the model corrected the first cycles too fast and the phase margin read 5 to 8° high.
+
+The loop bench compares the model's PFD error and C1 voltage with the transistors' once a reference cycle, each as its excursion from its own final value, and the model follows the tuning curve measured around the lock point with the loop filter on vctrl. The filter's impedance at 2f0 moves the transistor loop's lock point by about 8 mV, which the bare VCO runs miss.
+
+## Noise budget
+
+Phase noise and random jitter are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The VCO's impulse sensitivity comes from two trap runs at 1.25 ps with 20 charge kicks each into the tank and the common source, fitted as a five-harmonic series, and its dc term from runs with ±100 µA steady into each node. Sixteen `.noise` runs at frozen phases of the cycle give each device's and resistor's noise, flicker included, and the two combine into L(f). The loop jitter adds the pump and bias noise (`.noise` with both pump sides on, scaled by the reset pulse over the reference period), the filter resistor, the reference edge and the divider's last stage through the model's transfer functions, and integrates from 10 kHz to 62.5 MHz. The PFD's inner gates and the divider stages before the last are left out.
+
+The pump and bias dominate the jitter, mostly the flicker of the pump's reference device reaching the PMOS source through vbp. At fast the VCO's largest source is the tail bias: its noise passes the 40 kΩ and 2 pF tail-gate filter (a corner near 2 MHz) and the varactors turn the amplitude change into frequency. The tail filter itself works as Hegazi, Sjöland and Abidi describe on the tail device, whose share at 1 MHz falls by about 27 dB, but the tail device is not the main source here. Without the filter the core swings 0.92 V instead of 0.81 V at the same tail current, so the pair and tank noise fall by 1 to 2 dB and the stretch row's benefit is small.
+
+## Reference spur
+
+The pump bench holds the PFD, pump, filter, preset and monitor in lock with vco_core and its coils on vctrl and the tail held off, because a growing oscillation shifts vctrl for microseconds. It searches the feedback offset at which C1 stops drifting, then takes vctrl's 125 MHz component after removing the residual drift, and turns it into a spur with Kvco from the corner's own VCO runs. The static offset is 32 to 41 ps at the corners, because the sink turns on before the source in the reset overlap.
+
 ## CPU of the transistor loop
 
 A 100 ns slice of the whole transistor loop took 89 s of CPU at typ (`make loop-slice`, gear at 5 ps, run beside four other loop runs on the 8-core machine), which is 890 s a microsecond. The 1.2 µs run therefore takes about 18 minutes a corner with its VCO runs, under the 30 minutes allowed, so the loop bench runs the whole transistor deck at every corner and the two-run form is not used. In the CI run of `signoff run`, with every bench and corner started together on 8 cores, the loop bench took 1066, 1053 and 1096 s of CPU at typ, slow and fast, the vco bench 158, 158 and 178 s, and the whole CI run about 20 minutes.
