@@ -53,30 +53,43 @@ The logic is checked around real-number models of the bank, pump and filter (`rn
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads. The vco, loop, pfd and preset figures are from the CI run of `signoff run` (all three corners), and the others from single `signoff sim` runs. Nothing is extracted yet, and no figure comes from a model.
+Every figure below comes from the schematic, with junction areas and estimated wire loads, or from the model fed by that corner's schematic block runs where the table says so. Nothing is extracted yet. The figures are from one run of `.ci/run` on a clean clone (`signoff run signoff/kuslo.toml`, all three corners), except the last three rows, which come from single `signoff sim` runs of their decks at each corner. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Figure | typ | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest frequency, GHz | 3.650 | 3.467 | 3.862 | at most 3.90 | vco bench |
-| Highest frequency, GHz | 4.483 | 4.255 | 4.727 | at least 4.10 | vco bench |
-| Smallest band overlap, MHz | 78.0 | 52.5 | 93.0 | at least 1 | vco bench |
-| Kvco at 4.000 GHz, MHz/V | 213 | 134 | 154 | (190 ±20% planned) | vco bench |
-| Differential amplitude, V | 0.82 | 0.84 | 0.84 | (1.0 planned) | vco bench |
-| VCO tail current, mA | 3.22 | 3.27 | 3.10 | (3.5 planned) | vco bench |
-| VCO core power, mW | 5.82 | 5.60 | 5.88 | at most 10 at slow | vco bench |
-| Band kept, vctrl at 4.000 GHz, V | 7, 0.869 | 3, 0.757 | 12, 0.962 | | loop bench, own VCO runs |
-| Lock error, last 32 cycles, ps | 15.8 | 9.4 | 21.3 | at most 50 | loop bench |
-| PLL analog power in lock, mW | 16.0 | 13.2 | 19.2 | at most 36 at typ | loop bench |
+| Lowest frequency, GHz | 3.641 | 3.489 | 3.813 | at most 3.90 | vco bench |
+| Highest frequency, GHz | 4.585 | 4.388 | 4.791 | at least 4.10 | vco bench |
+| Smallest band overlap, MHz | 117.2 | 82.7 | 145.7 | at least 1 | vco bench |
+| Kvco at the 4.000 GHz lock point, MHz/V | 191 | 195 | 188 | (190 ±20% planned) | vco bench |
+| Kvco at the lock points of a band half a step fast and slow, MHz/V | 188, 204 | 194, 189 | 190, 193 | (190 ±20% planned) | vco bench |
+| Differential amplitude, V | 0.76 | 0.71 | 0.82 | (1.0 planned) | vco bench |
+| VCO tail current, mA | 3.21 | 3.24 | 3.09 | (3.5 planned) | vco bench |
+| VCO core power, mW | 5.79 | 5.56 | 5.86 | at most 10 at slow | vco bench |
+| VCO phase noise at 1 MHz, dBc/Hz (estimate) | -116.6 | -114.9 | -113.4 | at most -106 at slow | vco bench |
+| Tail filter benefit at 1 MHz, dB (estimate) | 0.4 | | | stretch, at least 4 at typ (unmet) | vco bench |
+| Unity-gain frequency, worse band offset, MHz (model) | 2.68 | 2.49 | 2.91 | 2 to 4 | model bench |
+| Phase margin, worse band offset, deg (model) | 54.0 | 55.6 | 52.5 | at least 50 | model bench |
+| Closed-loop -3 dB bandwidth, MHz (model) | 4.66 | 4.33 | 5.03 | | model bench |
+| Icp·R, V | 3.112 | 2.919 | 3.289 | (3.10·vdd/1.8 ±2% planned) | model bench |
+| Divider margin at the VCO's own swing, GHz | 6.45 | 2.98 | 9.58 | at least 0 | model bench |
+| Cold-start lock time, µs (model with the control RTL) | 10.35 | 10.86 | 10.76 | at most 15 | model bench |
+| Random jitter, 10 kHz to 62.5 MHz, ps (estimate) | | 0.89 | | at most 1.5 at slow | model bench |
+| Lock error, last 32 cycles, ps | 19.9 | 20.0 | 23.5 | at most 50 | loop bench |
+| Model against transistors, phase step, % | 8.0 | 11.8 | 9.8 | at most 20 | loop bench |
+| PLL analog power in lock, mW | 16.0 | 13.2 | 19.3 | at most 36 at typ | loop bench |
+| Reference spur, dBc | -77.4 | -68.1 | -90.8 | at most -42 | pump bench |
+| Reference spur, worst of ten mismatch samples, dBc | -73.9 | | | at most -42 | pump bench |
+| Logic bench failures, scenarios | 0, 10 | | | 0, at least 6 | logic bench (RTL) |
+| Output bits unknown after reset | 0 | | | 0 | reset test (RTL) |
 | Preset error at the first count window, mV | 3.5 | 2.7 | 4.7 | at most 10 | preset bench |
-| PFD reset pulse, ps | 272 | 396 | 175 | at least 150 | pfd bench |
-| Pump up/down mismatch, 0.4 V to vdd - 0.4 V, % | 1.9 | 1.9 | 2.0 | (3 planned) | pump_match bench |
-| Pump current, µA | 308 | 245 | 388 | (330 planned) | bias bench |
-| Divider chain power at 4.0 GHz, mW | 5.0 | | | (6.1 planned) | divider bench |
-| Buffer swing into a cml_div2 at 4.1 GHz, mV | 604 | | | (300 planned) | buffer bench |
+| PFD reset pulse, ps | 271 | 396 | 175 | at least 150 | pfd bench |
+| Pump up/down mismatch, 0.4 V to vdd - 0.4 V, % | 2.1 | 2.1 | 2.2 | (3 planned) | pump_match bench |
+| Pump current, µA | 331 | 262 | 419 | (330 planned) | bias bench |
+| Buffer swing into a cml_div2 at 4.1 GHz, mV | 609 | 541 | 669 | (300 planned) | buffer bench |
 
-The transistor loop starts 1 ns early at the PFD in the band and at the control voltage where its own VCO runs find 4.000 GHz, and runs 1.2 µs on the whole transistor deck (gear at 5 ps). `doc/lock_transient.png` shows the typ run. The VCO figures use trap at 5 ps.
+The transistor loop starts 1 ns early at the PFD in the band and at the control voltage where its own VCO runs find 4.000 GHz, and runs 1.2 µs on the whole transistor deck (gear at 5 ps). `doc/lock_transient.png` shows the typ run. The VCO figures use trap at 5 ps. The model takes its band, lock point and Kvco from VCO runs at the loop's own method. The jitter is estimated at the slow corner alone, where its row is held.
 
-The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
+The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`. The tail filter's benefit, a stretch row, is unmet at 0.4 dB (see the noise-budget section of the design notes).
 
 ## Use
 

@@ -8,6 +8,12 @@ We closed the loop first around the real bias, PFD, pump and filter with a behav
 
 Then each block was swapped for its transistors. The VCO with its real divider and buffer loads was measured alone (the vco bench), the divider chain with the real bias (benches/divider.sp) and the buffer into a cml_div2 (benches/buffer.sp). The whole transistor loop (the loop bench) came last.
 
+## Loop gain over the corners
+
+The first cut's loop gain spread too far: Kvco at the three lock points was 134, 213 and 154 MHz/V and Icp·R 2.90, 2.73 and 3.05 V, which put the unity-gain frequency near 1.7 MHz at slow. Two changes mended it. The varactors now sit on four bias taps 0.2 vdd apart (0.35, 0.55, 0.75 and 0.95 vdd), each about one C-V step wide, so the steps add up to a near-straight line and the kit's shift of the step with process barely moves the slope. Kvco at the lock point and at both extreme band offsets now lies between 187 and 204 MHz/V at every corner (vco bench, `signoff sim` runs at each corner), a spread of 1.09:1. The pump's reference and sink copies were widened from 6.45 to 6.88 µm, so Icp·R is +0.3, -0.9 and +1.0% of 3.10 V·vdd/1.8 V at typ, slow and fast (bias bench).
+
+The taps then cost phase margin. A vctrl step pushes charge through the varactors onto the taps, and the ladder's 40 kΩ alone took 55 to 70 ns to return it, so about a fifth of every step arrived late. The model bench measured 48.9° at typ and 45.4° at fast. 10 pF of MIM on each tap leaves a lag of about 11 ns from the 20 kΩ gate resistors alone, and the margin came back to 54.0, 55.6 and 52.5° at typ, slow and fast (model bench, `signoff sim` runs). More ladder current would have moved the taps' corner towards the loop, so the ladder stays at 10 µA.
+
 ## Control logic
 
 kuslo_ctrl was written against real-number models of the bank (a measured table of frequency against band and vctrl), the pump (Icp up and down with the reset pulse) and the filter (R, C1, C2 and the preset's time constant). The logic bench closes the loop around them and the RTL and runs ten scenarios. Its bank tables in `tests/cases/` come from vco bench runs at each corner (`make bank-tables`). Two of its cases changed the design. The search first kept a trial bit only above 128 counts, and with bands 40 MHz apart it could end two bands from the nearest one, which the final pair then never counted (L1 in the design review). It now keeps the bit at 128 or more. The first watchdog sampled the reference's toggle through a two-flop synchroniser and waited four quiet div_clk cycles, which took 6 edges to clear locked and raised false alarms with div_clk at twice the reference. It now uses two three-stage thermometers in the div_clk domain, each held clear by one level of the toggle, so a level that holds three div_clk edges means the reference has stopped. That takes 3 edges in the bench and cannot false-alarm below about three times the reference rate, while the VCO's top is 1.2 times.
@@ -28,9 +34,21 @@ The pump and bias dominate the jitter, mostly the flicker of the pump's referenc
 
 The pump bench holds the PFD, pump, filter, preset and monitor in lock with vco_core and its coils on vctrl and the tail held off, because a growing oscillation shifts vctrl for microseconds. It searches the feedback offset at which C1 stops drifting, then takes vctrl's 125 MHz component after removing the residual drift, and turns it into a spur with Kvco from the corner's own VCO runs. The static offset is 32 to 41 ps at the corners, because the sink turns on before the source in the reset overlap.
 
-## CPU of the transistor loop
+## CPU of the benches
 
-A 100 ns slice of the whole transistor loop took 89 s of CPU at typ (`make loop-slice`, gear at 5 ps, run beside four other loop runs on the 8-core machine), which is 890 s a microsecond. The 1.2 µs run therefore takes about 18 minutes a corner with its VCO runs, under the 30 minutes allowed, so the loop bench runs the whole transistor deck at every corner and the two-run form is not used. In the CI run of `signoff run`, with every bench and corner started together on 8 cores, the loop bench took 1066, 1053 and 1096 s of CPU at typ, slow and fast, the vco bench 158, 158 and 178 s, and the whole CI run about 20 minutes.
+A 100 ns slice of the first transistor loop took 89 s of CPU at typ (`make loop-slice`, gear at 5 ps), which is 890 s a microsecond, so the loop bench runs the whole 1.2 µs transistor deck at every corner and the two-run form is not used. The table gives the CPU of each bench in the clean-clone run of `.ci/run` whose figures the README quotes (8 cores, every bench started by `signoff run`).
+
+| Bench | typ, s | slow, s | fast, s |
+|---|---|---|---|
+| vco (151 VCO runs, phase-noise estimate) | 995 | 716 | 821 |
+| model (block runs, cold start, and the noise budget at slow) | 558 | 984 | 522 |
+| loop (1.2 µs transistor loop and the comparison's block runs) | 1033 | 1007 | 1072 |
+| pump, at the corner | 281 | 275 | 321 |
+| pump, ten mismatch samples at typ | 211 to 337 each | | |
+| pfd | 66 | 69 | 72 |
+| logic (Icarus) | 205 | | |
+
+The whole run took 44.5 minutes, against the 30 minutes that CI aims at. The rows took 33 minutes, most of it the loop benches, which `signoff run` starts after the vco, pump and model runs that the rows before them need. The planted faults took 11.5 more, because the pump fault reruns the model bench at every corner.
 
 ## Failures and fixes
 
@@ -80,11 +98,17 @@ A 100 ns slice of the whole transistor loop took 89 s of CPU at typ (`make loop-
 
 ## Start conditions
 
-The loop bench measures where the first div_clk edge lands from the preset divider state (state 15: div_clk starts low and rises after 15 VCO cycles, 4.58 ns at typ), then places the reference edge 1 ns later. The first three PFD errors at typ were -1000.2, -972.5 and -916.2 ps, and the first error was -1000.2 ps at slow and fast too. `make loop-second-state` starts the divider in state 5 with the same reference, so the first error is -3515 ps (the review's 3.5 ns case). vctrl fell to 0.06 V on the first cycles, past the pump's range as the review predicted, and the loop still recovered and locked at typ, to 30.9 ps after 1.2 µs with every flag low. `make dead-vco` runs the loop bench on a copy whose VCO tail gate is tied to vss. The bench failed in its own VCO runs with "differential peak 0.000206 V after 1.2e-08 s, the tank is not oscillating" and printed no figure.
+The loop bench measures where the first div_clk edge lands from the preset divider state (state 15: div_clk starts low and rises after 15 VCO cycles, 4.58 ns at typ), then places the reference edge 1 ns later. The first three PFD errors at typ were -1000.2, -972.5 and -916.2 ps, and the first error was -1000.2 ps at slow and fast too. `make loop-second-state` starts the divider in state 5 with the same reference, so the first error is -3515 ps (the review's 3.5 ns case). vctrl fell to 0.06 V on the first cycles, past the pump's range as the review predicted, and the loop still recovered and locked at typ, to 30.9 ps after 1.2 µs with every flag low. `make dead-vco` runs the loop bench on a copy whose VCO tail gate is tied to vss. The bench failed in its own VCO runs with "differential peak 0.000206 V after 1.2e-08 s, the tank is not oscillating" and printed no figure. On the re-biased core it fails the same way at 0.000203 V.
 
 ## Open items
 
-- Icp·R is 6.7% low at typ, 12.0% low at slow and 1.8% low at fast (bias bench, 2.90 V, 2.73 V and 3.05 V against 3.10 V), beyond the ±5% budget. The supply alone takes ±5%. The rest is the pump's ratio to the bias unit, because the sink runs near 0.25 V of drain while the unit diode sits at 0.86 V, and the pump and bias were first sized in hand runs without hsa (Icp came out at 328 µA there and is 308 µA under hsa). A cascoded unit reference in the bias is the likely fix, and the model bench will judge the bandwidth it leaves.
-- The VCO tail runs at 3.1 to 3.3 mA in the vco bench (3.5 mA planned), and the amplitude is 0.82 to 0.84 V differential against 1.0 V. The phase-noise estimate will say whether this must be raised.
+- The VCO tail runs at 3.1 to 3.2 mA and the differential amplitude at 0.71 to 0.82 V (vco bench, three corners), against 3.5 mA and 1.0 V planned. The phase-noise row still holds with about 9 dB to spare at slow.
+- The tail filter's benefit, a stretch row, is unmet: 0.4 dB at typ in the vco bench run of `make bank-tables`, against 4 dB. The best figure seen was 2.4 dB at band 8 and 0.905 V on an earlier netlist. The noise-budget section above gives the cause.
+- The pump and bias give 0.87 ps of the 0.89 ps of jitter at slow (model bench), against 0.6 ps budgeted. Most of it is the flicker noise of the pump's reference device (XMR1) reaching the PMOS source through vbp. A larger XMR1 or an RC on vbp is the likely fix.
+- At fast the VCO's largest noise source is the tail bias, through the 2 MHz tail-gate filter and the varactors' AM-to-FM conversion (-113.4 dBc/Hz at 1 MHz, vco bench run of `make bank-tables`). A tail-gate corner well below 1 MHz would lower it.
+- The vco bench reads the amplitude 12 to 16 ns after the kick, before the decoupled varactor taps have settled, which reads 0.5% high at slow and 2% high at fast against 200 ns runs.
+- Trap at 5 ps overflows the varactor model in 2 to 5 of the 151 runs of a vco bench corner, and those runs are repeated with tighter tolerances (see the failures table).
+- The vco bench does not yet bring both runs of a gain pair to the same tolerance level, as the model bench does, so a repeated run can move its printed Kvco by tens of MHz/V. No row reads that figure, and the model bench's gains are matched. The two benches also carry their own copies of the repeat loop, which should become one.
+- The static phase offset in lock is 32 to 41 ps (pump bench), because the sink turns on before the source in the reset overlap. The lock error of the transistor loop, 20 to 24 ps, stays well inside its 50 ps row.
 - The monitor thresholds are vdd/4 and 3 vdd/4 from a resistor divider, which is 0.45 V and vdd - 0.45 V at 1.8 V only. At 1.71 V they sit 22 mV away from the planned points. The up/up_b skew reaches 17.6 ps at ss, 1.71 V and -40 °C (one in-phase PFD run).
-- Kvco at 4.000 GHz is 134 MHz/V at slow and 154 MHz/V at fast (213 MHz/V at typ), against 190 MHz/V ±20%. The steep part of the C-V moves below vmid at slow. The model bench will judge the bandwidth this leaves.
+- The band search keeps a trial bit at 128 counts or more, and the watchdog uses toggle-level thermometers, both departures from the plan's wording that the design review lists (L1 and R20).
