@@ -65,17 +65,14 @@ def run_vco(header, netlist, band, vctrl, vdd, folder, name=None, method=loop.ME
     the two runs of a gain must share one level (see matched_slopes).
     """
     base = name or f"{'filtered' if filtered else 'vco'}_b{band:02d}_v{round(vctrl * 1000):04d}"
-    tolerances = ("",) + vco.TIGHTER
-    for attempt in range(level, len(tolerances)):
+
+    def run(attempt, options):
         label = base if attempt == 0 else f"{base}_tight{attempt}"
-        try:
-            result = vco_run(header, netlist, band, vctrl, vdd, folder, label, method, filtered, tolerances[attempt])
-            result["level"] = attempt
-            return result
-        except spice.SimulationError as failure:
-            if vco.RINGING not in str(failure) or attempt == len(tolerances) - 1:
-                raise
-    raise spice.SimulationError(f"no tolerance level from {level} is left for band {band} at {vctrl:.4f} V")
+        return vco_run(header, netlist, band, vctrl, vdd, folder, label, method, filtered, options)
+
+    result, reached = vco.at_tighter_levels(run, level)
+    result["level"] = reached
+    return result
 
 
 def scan_bands(header, netlist, vdd, folder):
@@ -198,17 +195,14 @@ def lag_target(vctrl, vdd):
 
 def lag_waveform(header, netlist, band, vctrl, target, vdd, folder, level=0):
     """The lag run, at the first tolerance level from level on that completes (see run_vco)."""
-    tolerances = ("",) + vco.TIGHTER
-    for attempt in range(level, len(tolerances)):
-        try:
-            run = blocks.lag_run(header, netlist, band, vctrl, target, vdd, folder, loop.STEP, loop.METHOD,
-                                 options=tolerances[attempt], name=f"lag_b{band:02d}_level{attempt}")
-            run["level"] = attempt
-            return run
-        except spice.SimulationError as failure:
-            if vco.RINGING not in str(failure) or attempt == len(tolerances) - 1:
-                raise
-    raise spice.SimulationError(f"no tolerance level from {level} is left for the lag run")
+
+    def run(attempt, options):
+        return blocks.lag_run(header, netlist, band, vctrl, target, vdd, folder, loop.STEP, loop.METHOD,
+                              options=options, name=f"lag_b{band:02d}_level{attempt}")
+
+    result, reached = vco.at_tighter_levels(run, level)
+    result["level"] = reached
+    return result
 
 
 def fit_lag(run, static, header, netlist, vdd, folder, before_ghz):

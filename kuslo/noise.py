@@ -379,35 +379,35 @@ def sensitivity(header, netlist, band, vctrl, vdd, folder, filtered=True, tag="v
     The dc terms come from two more runs with steady currents of either sign.
     """
     folder = Path(folder)
-    cpu = 0.0
+    settle = vco.SETTLE + vco.WINDOW
+
     # A run that rings into the varactor model's cosh overflow is repeated, both signs
     # with the same tighter options, so that the pair keeps one time grid.
-    for attempt, options in enumerate(("",) + vco.TIGHTER):
+    def run(attempt, options):
+        cpu = 0.0
         tables = {}
-        try:
-            # The kicks walk through the cycle only if they are planned on the run's own
-            # frequency, so a short unkicked run at the same step measures it first.
-            name = f"{tag}_isf_frequency" + (f"_retry{attempt}" if attempt else "")
-            settle = vco.SETTLE + vco.WINDOW
-            deck = _base_deck(header, netlist, band, vctrl, vdd, name, settle, filtered, folder, options)
+        # The kicks walk through the cycle only if they are planned on the run's own
+        # frequency, so a short unkicked run at the same step measures it first.
+        name = f"{tag}_isf_frequency" + (f"_retry{attempt}" if attempt else "")
+        deck = _base_deck(header, netlist, band, vctrl, vdd, name, settle, filtered, folder, options)
+        _, seconds = spice.run(deck, folder, name)
+        cpu += seconds
+        table = wave.read_table(folder / f"{name}.dat", expect=("time", "v(outp)", "v(outn)"))
+        wave.require_span(table, settle)
+        f0 = wave.frequency(table["time"], table["v(outp)"] - table["v(outn)"], start=vco.SETTLE)
+        plan, stop = _kick_plan(f0)
+        for sign, label in ((1, "plus"), (-1, "minus")):
+            name = f"{tag}_isf_{label}" + (f"_retry{attempt}" if attempt else "")
+            deck = kick_deck(header, netlist, band, vctrl, vdd, name, plan, sign, stop, filtered, folder, options)
             _, seconds = spice.run(deck, folder, name)
             cpu += seconds
-            table = wave.read_table(folder / f"{name}.dat", expect=("time", "v(outp)", "v(outn)"))
-            wave.require_span(table, settle)
-            f0 = wave.frequency(table["time"], table["v(outp)"] - table["v(outn)"], start=vco.SETTLE)
-            plan, stop = _kick_plan(f0)
-            for sign, label in ((1, "plus"), (-1, "minus")):
-                name = f"{tag}_isf_{label}" + (f"_retry{attempt}" if attempt else "")
-                deck = kick_deck(header, netlist, band, vctrl, vdd, name, plan, sign, stop, filtered, folder, options)
-                _, seconds = spice.run(deck, folder, name)
-                cpu += seconds
-                table = wave.read_table(folder / f"{name}.dat", expect=("time", "v(outp)", "v(outn)", "v(cs)", "v(tf)"))
-                wave.require_span(table, stop)
-                tables[label] = table
-            break
-        except spice.SimulationError as error:
-            if vco.RINGING not in str(error) or attempt == len(vco.TIGHTER):
-                raise
+            table = wave.read_table(folder / f"{name}.dat", expect=("time", "v(outp)", "v(outn)", "v(cs)", "v(tf)"))
+            wave.require_span(table, stop)
+            tables[label] = table
+        return tables, plan, cpu
+
+    (tables, plan, cpu), level = vco.at_tighter_levels(run)
+    options = (("",) + vco.TIGHTER)[level]
 
     # common grid for both runs
     t = tables["plus"]["time"]

@@ -130,19 +130,34 @@ def measure(table, vdd, start=SETTLE):
     }
 
 
+def at_tighter_levels(run, level=0):
+    """run(level, options) at the first tolerance level from level on that the cosh overflow does not stop.
+
+    Returns run's result and the level it completed at. Anything else that
+    stops a run, or an overflow at the last level, is raised.
+    """
+    tolerances = ("",) + TIGHTER
+    if not 0 <= level < len(tolerances):
+        raise spice.SimulationError(f"no tolerance level {level}; there are {len(tolerances)}")
+    for attempt in range(level, len(tolerances)):
+        try:
+            return run(attempt, tolerances[attempt]), attempt
+        except spice.SimulationError as error:
+            if RINGING not in str(error) or attempt == len(tolerances) - 1:
+                raise
+
+
 def simulate(header, netlist, band, vctrl, vdd, folder, name=None, step=STEP, method="trap", settle=SETTLE):
     """Run one band and control voltage and return its measurements and CPU seconds."""
     name = name or f"vco_b{band:02d}_v{round(vctrl * 1000):04d}"
-    for retries, options in enumerate(("",) + TIGHTER):
-        run_name = f"{name}_retry{retries}" if retries else name
-        try:
-            _, cpu = spice.run(deck(header, netlist, band, vctrl, vdd, name=run_name, stop=settle + WINDOW, step=step,
-                                    method=method, options=options), folder, run_name)
-            break
-        except spice.SimulationError as error:
-            if RINGING not in str(error) or retries == len(TIGHTER):
-                raise
-    name = run_name
+
+    def run(level, options):
+        run_name = f"{name}_retry{level}" if level else name
+        _, cpu = spice.run(deck(header, netlist, band, vctrl, vdd, name=run_name, stop=settle + WINDOW, step=step,
+                                method=method, options=options), folder, run_name)
+        return run_name, cpu
+
+    (name, cpu), retries = at_tighter_levels(run)
     table = wave.read_table(Path(folder) / f"{name}.dat", expect=("time",) + VECTORS)
     wave.require_span(table, settle + WINDOW)
     result = measure(table, vdd, start=settle)

@@ -108,7 +108,7 @@ The loop bench measures where the first div_clk edge lands from the preset divid
 - At fast the VCO's largest noise source is the tail bias, through the 2 MHz tail-gate filter and the varactors' AM-to-FM conversion (-113.4 dBc/Hz at 1 MHz, vco bench run of `make bank-tables`). A tail-gate corner well below 1 MHz would lower it.
 - The vco bench reads the amplitude 12 to 16 ns after the kick, before the decoupled varactor taps have settled, which reads 0.5% high at slow and 2% high at fast against 200 ns runs.
 - Trap at 5 ps overflows the varactor model in 2 to 5 of the 151 runs of a vco bench corner, and those runs are repeated with tighter tolerances (see the failures table).
-- The vco bench does not yet bring both runs of a gain pair to the same tolerance level, as the model bench does, so a repeated run can move its printed Kvco by tens of MHz/V. No row reads that figure, and the model bench's gains are matched. The two benches also carry their own copies of the repeat loop, which should become one.
+- The vco bench does not yet bring both runs of a gain pair to the same tolerance level, as the model bench does, so a repeated run can move its printed Kvco by tens of MHz/V. No row reads that figure, and the model bench's gains are matched.
 - The static phase offset in lock is 32 to 41 ps (pump bench), because the sink turns on before the source in the reset overlap. The lock error of the transistor loop, 20 to 24 ps, stays well inside its 50 ps row.
 - The monitor thresholds are vdd/4 and 3 vdd/4 from a resistor divider, which is 0.45 V and vdd - 0.45 V at 1.8 V only. At 1.71 V they sit 22 mV away from the planned points. The up/up_b skew reaches 17.6 ps at ss, 1.71 V and -40 °C (one in-phase PFD run).
 - The band search keeps a trial bit at 128 counts or more, and the watchdog uses toggle-level thermometers, both departures from the plan's wording that the design review lists (L1 and R20).
