@@ -121,9 +121,4 @@ xcouplen4 outn varn4 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
 xvarn4 varn4 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=13
 xvarrn4 varn4 varb4 vss sky130_fd_pr__res_high_po_0p35 l=21.5
 
-* wire load estimate
-xwirep outp vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xwiren outn vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xwirecs cs vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
-
 .ends vco_core

@@ -1,5 +1,7 @@
 """VCO runs: one deck for a band and a control voltage, and its measurements."""
 
+import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -31,9 +33,24 @@ ESTIMATED_LOAD = 60e-15
 MIM_PER_UM2 = 2.0e-15
 
 
-def has_cells(netlist, names):
-    """True when every named subcircuit is defined in the netlist file."""
-    text = Path(netlist).read_text().lower()
+INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?', re.IGNORECASE | re.MULTILINE)
+
+
+def has_cells(names, *paths):
+    """True when every named subcircuit is defined in the files or in the project files they include.
+
+    A configuration that lists only the drawn core brings the coils and loads in
+    through its header, so the header's includes outside the kit are read too.
+    """
+    kit = os.environ.get("PDK_ROOT", "/nonexistent")
+    text = ""
+    for path in paths:
+        own = Path(path).read_text()
+        text += own
+        for included in INCLUDE.findall(own):
+            if not included.startswith(kit) and Path(included).is_file():
+                text += Path(included).read_text()
+    text = text.lower()
     return all(f".subckt {name} " in text for name in names)
 
 
@@ -76,8 +93,8 @@ def deck(header, netlist, band, vctrl, vdd, name="vco", stop=SETTLE + WINDOW, st
     core's. The tank starts from a differential offset of 2*KICK.
     """
     bits = "\n".join(f"vbit{k} b{k} 0 {vdd if (band >> k) & 1 else 0:g}" for k in range(4))
-    bias = _bias(has_cells(netlist, ("bias",)))
-    loads = _loads(has_cells(netlist, ("cml_div2", "cml_buffer")))
+    bias = _bias(has_cells(("bias",), header, netlist))
+    loads = _loads(has_cells(("cml_div2", "cml_buffer"), header, netlist))
     control = spice.control_block([
         f"tran {step:g} {stop:g} 0 {step:g}",
         f"wrdata {name}.dat {' '.join(VECTORS)}",
