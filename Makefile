@@ -5,15 +5,26 @@ BENCH ?= loop
 CORNER ?= typ
 PYTHON ?= python3
 
-.PHONY: all test signoff sim plots loop-slice dead-vco loop-second-state bank-tables clean
+.PHONY: all test layout extract layout-png signoff sim plots loop-slice dead-vco loop-second-state bank-tables clean
 
 all: test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extract
 	signoff run $(CONFIG)
+
+# drawn VCO core, and its netlist with the fingers merged back
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_core.tcl < /dev/null
+	test -s build/layout/vco_core.gds
+
+extract: layout
+	$(PYTHON) layout/extract.py
+
+layout-png: layout
+	$(PYTHON_EXE) tools/plot_layout.py
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -18,9 +18,9 @@ xfilterc3 tf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xfilterc4 tf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xfilterc5 tf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* fixed tank capacitance, 420 fF differential
-xfixed0 outp outn sky130_fd_pr__cap_mim_m3_1 w=10.24 l=10.24
-xfixed1 outn outp sky130_fd_pr__cap_mim_m3_1 w=10.24 l=10.24
+* fixed tank capacitance, 380 fF differential
+xfixed0 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.72 l=9.72 $ trimmed after extraction to re-centre the bands
+xfixed1 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.72 l=9.72
 
 * An off switch has both plates biased to vdd through the resistors, so the
 * tank swing cannot forward-bias its junctions or turn it on.
@@ -97,28 +97,28 @@ xtapc4_4 varb4 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * Each tap sits 0.2 vdd above the next, about the width of one varactor's C-V step, so the steps
 * add up to a straight line and the kit's 0.11 V corner shift of the step barely moves the slope.
 xcouplep1 outp varp1 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77 $ 232 fF, about twice the varactor's largest capacitance
-xvarp1 varp1 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=13 $ short fingers for the lowest well resistance, 13 of them for 190 MHz/V from the eight
+xvarp1 varp1 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=13 $ short fingers for the lowest well resistance, 13 fingers (m) for 190 MHz/V from the eight
 xvarrp1 varp1 varb1 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ 20 kohm, the four on a side load the tank with about 8.5 kohm
 xcouplep2 outp varp2 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
-xvarp2 varp2 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=13
+xvarp2 varp2 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=13
 xvarrp2 varp2 varb2 vss sky130_fd_pr__res_high_po_0p35 l=21.5
 xcouplep3 outp varp3 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
-xvarp3 varp3 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=13
+xvarp3 varp3 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=13
 xvarrp3 varp3 varb3 vss sky130_fd_pr__res_high_po_0p35 l=21.5
 xcouplep4 outp varp4 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
-xvarp4 varp4 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=13
+xvarp4 varp4 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=13
 xvarrp4 varp4 varb4 vss sky130_fd_pr__res_high_po_0p35 l=21.5
 xcouplen1 outn varn1 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
-xvarn1 varn1 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=13
+xvarn1 varn1 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=13
 xvarrn1 varn1 varb1 vss sky130_fd_pr__res_high_po_0p35 l=21.5
 xcouplen2 outn varn2 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
-xvarn2 varn2 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=13
+xvarn2 varn2 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=13
 xvarrn2 varn2 varb2 vss sky130_fd_pr__res_high_po_0p35 l=21.5
 xcouplen3 outn varn3 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
-xvarn3 varn3 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=13
+xvarn3 varn3 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=13
 xvarrn3 varn3 varb3 vss sky130_fd_pr__res_high_po_0p35 l=21.5
 xcouplen4 outn varn4 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
-xvarn4 varn4 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=13
+xvarn4 varn4 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=13
 xvarrn4 varn4 varb4 vss sky130_fd_pr__res_high_po_0p35 l=21.5
 
 .ends vco_core

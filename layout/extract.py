@@ -1,0 +1,293 @@
+#!/usr/bin/env python3
+"""Extracted vco_core: the schematic's devices with the drawn fingers merged back, and Magic's wiring capacitance."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+MOS = re.compile(r"^sky130_fd_pr__[np]fet_01v8", re.IGNORECASE)
+MIM = re.compile(r"^sky130_fd_pr__cap_mim", re.IGNORECASE)
+VARACTOR = re.compile(r"^sky130_fd_pr__cap_var", re.IGNORECASE)
+RESISTOR = re.compile(r"^sky130_fd_pr__res_", re.IGNORECASE)
+SUBSTRATE = "VSUBS"
+TOLERANCE = 0.01
+UNITS = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
+
+MAGIC_SCRIPT = """\
+gds read {gds}
+load {cell}
+select top cell
+extract path {folder}
+extract all
+ext2spice hierarchy off
+ext2spice merge none
+ext2spice cthresh 0
+ext2spice format ngspice
+ext2spice -p {folder} -o {output}
+quit -noprompt
+"""
+
+
+class ExtractionError(RuntimeError):
+    pass
+
+
+def cards(text):
+    """Continuation lines joined, comments dropped, each card split into words."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return [line.split() for line in lines]
+
+
+def number(text):
+    text = text.lower()
+    if text[-1:] in UNITS:
+        return float(text[:-1]) * UNITS[text[-1]]
+    return float(text)
+
+
+class Device:
+    def __init__(self, name, nets, model, params):
+        self.name, self.nets, self.model, self.params = name, nets, model, params
+
+    @classmethod
+    def parse(cls, words):
+        positional = [w for w in words[1:] if "=" not in w]
+        params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+        return cls(words[0], [n.lower() for n in positional[:-1]], positional[-1].lower(), params)
+
+    def get(self, key, default=1.0):
+        return float(self.params.get(key, default))
+
+    def key(self):
+        """What makes devices parallel: the model, the nets, and the length where it sets the device."""
+        if MOS.match(self.model):
+            drain, gate, source, bulk = self.nets
+            return (self.model, round(self.get("l"), 3), gate, bulk) + tuple(sorted((drain, source)))
+        if VARACTOR.match(self.model):
+            return (self.model, round(self.get("l"), 3)) + tuple(self.nets)
+        if MIM.match(self.model):
+            return (self.model,) + tuple(self.nets)
+        if RESISTOR.match(self.model):
+            return (self.model, self.nets[2]) + tuple(sorted(self.nets[:2]))
+        raise ExtractionError(f"{self.name}: no rule for model {self.model}")
+
+    def size(self):
+        """The figure that adds up over parallel pieces, and for a resistor its lengths."""
+        if MOS.match(self.model):
+            return self.get("w")
+        if VARACTOR.match(self.model):
+            return self.get("w") * self.get("m", 1) * self.get("vm", 1)
+        if MIM.match(self.model):
+            return self.get("w") * self.get("l")
+        return self.get("l")
+
+
+def schematic_devices(path, cell):
+    inside, devices = False, []
+    for words in cards(Path(path).read_text()):
+        head = words[0].lower()
+        if head == ".subckt" and words[1].lower() == cell:
+            inside, ports = True, [w.lower() for w in words[2:]]
+        elif head == ".ends" and inside:
+            return ports, devices
+        elif inside and head.startswith("x"):
+            devices.append(Device.parse(words))
+        elif inside:
+            raise ExtractionError(f"{path}: {cell} holds a card that is not a kit device: {' '.join(words)}")
+    raise ExtractionError(f"{path}: no subcircuit {cell}")
+
+
+def magic_netlist(text, ports):
+    """Devices and capacitors of Magic's flat netlist, with the substrate named as the ground port."""
+    ground = "vss" if "vss" in ports else None
+    devices, capacitors = [], []
+    for words in cards(text):
+        head = words[0].lower()
+        if head.startswith((".subckt", ".ends", ".option", ".end")):
+            continue
+        words = [ground if ground and w == SUBSTRATE else w for w in words]
+        if head.startswith("x"):
+            devices.append(Device.parse(words))
+        elif head.startswith("c") and len(words) == 4:
+            capacitors.append((words[1].lower(), words[2].lower(), number(words[3])))
+        else:
+            raise ExtractionError(f"unexpected card in Magic's netlist: {' '.join(words)}")
+    return devices, capacitors
+
+
+def join_series(drawn, capacitors, known):
+    """Resistor segments joined end to end through a net that nothing else touches, as one resistor.
+
+    The joint's wiring capacitance is shared between the two far ends.
+    """
+    drawn, capacitors = list(drawn), list(capacitors)
+    while True:
+        touches = defaultdict(list)
+        for device in drawn:
+            ends = device.nets[:2] if RESISTOR.match(device.model) else device.nets
+            for position, net in enumerate(ends):
+                touches[net].append((device, position))
+        joint = next((net for net, ends in touches.items() if net not in known and len(ends) == 2
+                      and all(RESISTOR.match(d.model) for d, _ in ends)
+                      and ends[0][0] is not ends[1][0]
+                      and ends[0][0].model == ends[1][0].model and ends[0][0].nets[2] == ends[1][0].nets[2]), None)
+        if joint is None:
+            return drawn, capacitors
+        (first, one), (second, other) = touches[joint]
+        far = [first.nets[1 - one], second.nets[1 - other]]
+        params = dict(first.params)
+        params["l"] = f"{first.get('l') + second.get('l'):.6g}"
+        drawn = [d for d in drawn if d is not first and d is not second]
+        drawn.append(Device(first.name, far + [first.nets[2]], first.model, params))
+        shared = []
+        for a, b, value in capacitors:
+            if joint in (a, b):
+                other_net = b if a == joint else a
+                shared += [(other_net, far[0], value / 2), (other_net, far[1], value / 2)]
+            else:
+                shared.append((a, b, value))
+        capacitors = shared
+
+
+def merge(schematic, drawn):
+    """Each schematic group of parallel devices against the drawn pieces with the same key.
+
+    Returns the drawn pieces of each key, and raises on a group whose size
+    differs by more than TOLERANCE or that has no drawn piece.
+    """
+    wanted, found = defaultdict(list), defaultdict(list)
+    for device in schematic:
+        wanted[device.key()].append(device)
+    for device in drawn:
+        found[device.key()].append(device)
+    problems = []
+    for key, devices in wanted.items():
+        pieces = found.get(key, [])
+        if not pieces:
+            problems.append(f"{', '.join(d.name for d in devices)}: nothing drawn between {' '.join(key[1:])}")
+            continue
+        if RESISTOR.match(key[0]):
+            want = sorted(d.size() for d in devices)
+            have = sorted(p.size() for p in pieces)
+            if len(want) != len(have) or any(abs(h - w) > TOLERANCE * w for w, h in zip(want, have)):
+                problems.append(f"{', '.join(d.name for d in devices)}: lengths {want} drawn as {have}")
+            continue
+        want, have = sum(d.size() for d in devices), sum(p.size() for p in pieces)
+        if abs(have - want) > TOLERANCE * want:
+            problems.append(f"{', '.join(d.name for d in devices)}: size {want:g} drawn as {have:g}")
+    extra = [key for key in found if key not in wanted]
+    for key in extra:
+        problems.append(f"{len(found[key])} drawn pieces with no schematic device: {' '.join(str(k) for k in key)}")
+    if problems:
+        raise ExtractionError("the layout does not match the schematic:\n  " + "\n  ".join(problems))
+    return wanted, found
+
+
+def junctions(drain, pieces):
+    """Drain and source areas and perimeters of the drawn fingers, each side taken by its net."""
+    sums = dict.fromkeys(("ad", "as", "pd", "ps"), 0.0)
+    for piece in pieces:
+        same = piece.nets[0] == drain
+        sums["ad"] += piece.get("ad" if same else "as", 0.0)
+        sums["pd"] += piece.get("pd" if same else "ps", 0.0)
+        sums["as"] += piece.get("as" if same else "ad", 0.0)
+        sums["ps"] += piece.get("ps" if same else "pd", 0.0)
+    return sums
+
+
+def netlist(cell, ports, schematic, drawn, capacitors, source):
+    wanted, found = merge(schematic, drawn)
+    known = set(ports) | {net for device in schematic for net in device.nets}
+    lines = [f"* {cell}, extracted from {source} by layout/extract.py (generated, not edited): the",
+             "* schematic's devices with the drawn fingers merged back, and the wiring capacitance.",
+             f".subckt {cell} {' '.join(ports)}"]
+    for key, devices in wanted.items():
+        pieces = found[key]
+        for device in devices:
+            # a group of several schematic devices shares its drawn junctions by width
+            share = device.size() / sum(d.size() for d in devices)
+            params = dict(device.params)
+            if MOS.match(device.model):
+                params.update({name: f"{share * value:.6g}" for name, value in junctions(device.nets[0], pieces).items()})
+            lines.append(" ".join([device.name] + device.nets + [device.model] + [f"{k}={v}" for k, v in params.items()]))
+
+    totals, dropped, dropped_ff = defaultdict(float), 0, 0.0
+    for first, second, value in capacitors:
+        if first == second:
+            continue
+        if first not in known or second not in known:
+            dropped, dropped_ff = dropped + 1, dropped_ff + value * 1e15
+            continue
+        totals[tuple(sorted((first, second)))] += value
+    for index, ((first, second), value) in enumerate(sorted(totals.items())):
+        lines.append(f"cwire{index} {first} {second} {value * 1e15:.5g}f")
+    lines.append(f".ends {cell}")
+    wiring_ff = sum(totals.values()) * 1e15
+    return "\n".join(lines) + "\n", wiring_ff, dropped, dropped_ff
+
+
+def unlabelled(drawn, known):
+    nets = {net for device in drawn for net in device.nets}
+    return sorted(net for net in nets if net not in known)
+
+
+def run_magic(gds, cell, folder):
+    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    output = folder / f"{cell}_magic.spice"
+    script = MAGIC_SCRIPT.format(gds=Path(gds).resolve(), cell=cell, folder=folder.resolve(), output=output.name)
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile)], input=script, text=True,
+                            capture_output=True, cwd=folder)
+    (folder / "magic.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not output.is_file():
+        raise ExtractionError(f"Magic did not write {output} (exit {result.returncode}); see {folder / 'magic.log'}")
+    return output.read_text()
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cell", default="vco_core")
+    parser.add_argument("--gds", default="build/layout/vco_core.gds")
+    parser.add_argument("--schematic", default="cells/vco_core.spice")
+    parser.add_argument("--magic-netlist", help="read this Magic netlist instead of running Magic")
+    parser.add_argument("--output", default="build/layout/vco_core.spice")
+    args = parser.parse_args()
+
+    ports, schematic = schematic_devices(args.schematic, args.cell)
+    if args.magic_netlist:
+        text = Path(args.magic_netlist).read_text()
+    else:
+        folder = Path(args.output).parent / "magic_extraction"
+        folder.mkdir(parents=True, exist_ok=True)
+        text = run_magic(args.gds, args.cell, folder)
+    drawn, capacitors = magic_netlist(text, ports)
+    known = set(ports) | {net for device in schematic for net in device.nets}
+    drawn, capacitors = join_series(drawn, capacitors, known)
+    missing = unlabelled(drawn, known)
+    if missing:
+        raise ExtractionError(f"device nets with no label of the schematic's name: {', '.join(missing[:12])}"
+                              + (" ..." if len(missing) > 12 else ""))
+    text, wiring_ff, dropped, dropped_ff = netlist(args.cell, ports, schematic, drawn, capacitors, args.gds)
+    Path(args.output).write_text(text)
+    print(f"{args.output}: {len(schematic)} devices from {len(drawn)} drawn pieces, "
+          f"{wiring_ff:.1f} fF of wiring capacitance, {dropped} capacitors ({dropped_ff:.2f} fF) to floating "
+          "pieces left out")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ExtractionError, OSError, KeyError) as error:
+        print(f"extract: {error}", file=sys.stderr)
+        sys.exit(1)
