@@ -1,0 +1,55 @@
+"""Magic's full rules on the drawn core, standing in while the kit's licon.16 rule flags every varactor finger."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "layout" / "vco_core.gds"
+RCFILE = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+VARACTOR = re.compile(r"^x\S+\s.*sky130_fd_pr__cap_var_lvt\s.*\bm=(\d+)", re.IGNORECASE | re.MULTILINE)
+LICON16 = "All taps must be contacted (licon.16)"
+
+REPORT = """
+drc style drc(full)
+drc check
+drc catchup
+foreach {why boxes} [drc listall why] { puts "DRC: [llength $boxes] $why" }
+puts "DRC report done"
+quit -noprompt
+"""
+
+
+def magic_drc(script, folder):
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(RCFILE)], input=script + REPORT,
+                            text=True, capture_output=True, cwd=folder)
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert "DRC report done" in result.stdout, result.stdout[-2000:] + result.stderr[-2000:]
+    counts = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"DRC: (\d+) (.*)$", line)
+        if match:
+            counts[match.group(2).strip()] = int(match.group(1))
+    return counts
+
+
+def test_the_drawn_core_breaks_only_licon16_once_a_varactor_finger(tmp_path):
+    assert GDS.is_file(), f"{GDS} is missing; make layout builds it"
+    fingers = sum(int(m) for m in VARACTOR.findall((ROOT / "cells" / "vco_core.spice").read_text()))
+    assert fingers == 104
+    counts = magic_drc(f"gds read {GDS}\nload vco_core\nflatten vco_core_flat\nload vco_core_flat\nselect top cell\n",
+                       tmp_path)
+    assert counts == {LICON16: fingers}
+
+
+def test_the_kits_own_varactor_breaks_licon16_once_a_finger(tmp_path):
+    script = """
+cellname rename (UNNAMED) varactor_alone
+load varactor_alone
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_var_lvt v1 {*}[dict merge [sky130::sky130_fd_pr__cap_var_lvt_defaults] {w 2 l 0.5 nf 13}]
+select top cell
+"""
+    counts = magic_drc(script, tmp_path)
+    assert counts.get(LICON16) == 13
