@@ -105,8 +105,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R17
      - Magic's netlister would turn the core's 434 gate fingers into devices and roughly double the loop's CPU.
      - CI time of the extracted loop
-     - The simulated netlist keeps the schematic's devices, and a 100 ns slice of the extracted loop is timed first.
-     - Not run yet: it waits for the layout of the VCO core.
+     - The simulated netlist keeps the schematic's devices. layout/extract.py merges Magic's 605 drawn pieces back into the schematic's 90 devices and keeps the wiring capacitance, and a 100 ns slice of the extracted loop is timed first.
+     - `make loop-slice` at typ with the extracted core took 94.6 s of CPU for 100 ns (946 s a microsecond, against 890 s on the schematic), so the whole loop runs at every corner. CI's table of bench CPU gives the full runs, and tests/test_extract.py checks the merge.
    * - R18
      - A model that returns exactly to its start carried the transistor loop's settling offset (8 mV at typ, 11 mV at slow) as 8% and 15% of error, and one slope missed the ±5% change of Kvco over the first cycles' 0.35 V swing.
      - model_agreement at slow

@@ -45,6 +45,8 @@ def has_cells(names, *paths):
     kit = os.environ.get("PDK_ROOT", "/nonexistent")
     text = ""
     for path in paths:
+        if not Path(path).is_file():
+            continue
         own = Path(path).read_text()
         text += own
         for included in INCLUDE.findall(own):

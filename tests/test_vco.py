@@ -162,3 +162,16 @@ def test_simulate_does_not_repeat_other_errors(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError, match="Timestep"):
         vco.simulate("h.spice", netlist(tmp_path), 3, 0.9, 1.8, tmp_path, name="point")
     assert calls == ["point"]
+
+
+def test_cells_brought_in_by_the_header_count(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    (tmp_path / "kit").mkdir()
+    (tmp_path / "kit" / "models.spice").write_text(".subckt cml_div2 a b\n.ends\n")
+    (tmp_path / "bias.spice").write_text(".subckt bias vdd vss\n.ends bias\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f'.include "{tmp_path / "kit" / "models.spice"}"\n.include "{tmp_path / "bias.spice"}"\n')
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco_core vdd vss\n.ends\n")
+    assert vco.has_cells(("bias",), header, netlist)
+    assert not vco.has_cells(("cml_div2",), header, netlist)

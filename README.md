@@ -51,6 +51,10 @@ kuslo_ctrl (`rtl/`, synthesisable SystemVerilog) runs on the reference. After re
 
 The logic is checked around real-number models of the bank, pump and filter (`rnm/`) by a self-checking bench (`benches/logic_tb.sv`). The transistor loop is run with its band code and preset driven by the bench, from the band that the logic would keep.
 
+## Drawn VCO core
+
+vco_core is the one drawn block: the pair, the tail device with its gate filter, the filter capacitor, the fixed tank capacitance, the switched bank with its switches, bias resistors and inverters, and the varactors with their coupling capacitors, bias resistors and tap ladder. The tank coil and the filter coil stay outside as pi models. `layout/vco_core.tcl` draws it from the kit's Magic device generators (`make layout`, into `build/layout/`), symmetric about the tank's differential axis, and `doc/layout.png` shows it. `layout/extract.py` (`make extract`) extracts the capacitance with Magic and merges the drawn fingers back into the schematic's devices, and every bench that holds vco_core simulates that netlist. `signoff/kuslo_vco.toml` signs the core off as an analog block: DRC in the kit's KLayout deck and Magic's full rules, LVS, and the core bench, which runs the drawn core alone with its coils and loads and holds the top of band 0 to 4.10 GHz at every corner.
+
 ## Results
 
 Every figure below comes from the schematic, with junction areas and estimated wire loads, or from the model fed by that corner's schematic block runs where the table says so. Nothing is extracted yet. The figures are from one run of `.ci/run` on a clean clone (`signoff run signoff/kuslo.toml`, all three corners), except the last three rows, which come from single `signoff sim` runs of their decks at each corner. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
@@ -98,18 +102,20 @@ The rows that are not met or not built yet are listed, with their reasons, in `s
 On a fresh machine with the tools in place:
 
 ```
-make test       # pytest on the measurement code
+make extract    # draws vco_core and writes its extracted netlist
+make test       # pytest on the measurement code and the layout
 make signoff    # signoff run signoff/kuslo.toml
 ```
 
 `make sim BENCH=loop CORNER=typ` runs one bench at one corner. The model bench (`make sim BENCH=model`) runs the block benches at the corner, fits the loop model and the noise budget to them, and runs a cold start of kuslo_ctrl around the real-number models fed with the corner's own bank table. `KUSLO_WORKERS` sets how many ngspice runs the vco, model, loop and pump benches start at once (4 by default). `make plots` redraws the PNGs in `doc/` from a whole `signoff run`. `make loop-slice` times 100 ns of the transistor loop, `make loop-second-state` starts the loop from a second divider state, and `make dead-vco` runs the loop bench on a copy with the VCO tail cut, which must fail. `make bank-tables` runs the vco bench at each corner and rewrites the bank tables of the logic bench in `tests/cases/`.
 
-The logic bench and the reset test run kuslo_ctrl in Icarus Verilog 13. `make test` also runs the div_clk counter's known-answer test, the firing test of every real-number model's assertions, the junction-area check of every cell and the known-answer tests of the measurement, model and noise code. Four faults are planted by patches in `tests/faults/` and run by `signoff run`: a PFD reset delay cell at the minimum length (pfd_reset_pulse must fail), one pump sink copy left out (loop_bandwidth must fail), the final band comparison keeping the faster band on a tie (logic_bench must fail), and the VCO tail cut for `make dead-vco`.
+The logic bench and the reset test run kuslo_ctrl in Icarus Verilog 13. `make test` also runs the div_clk counter's known-answer test, the firing test of every real-number model's assertions, the junction-area check of every cell and the known-answer tests of the measurement, model and noise code. Five faults are planted by patches in `tests/faults/`: a PFD reset delay cell at the minimum length (pfd_reset_pulse must fail), one pump sink copy left out (loop_bandwidth must fail), the final band comparison keeping the faster band on a tie (logic_bench must fail), the gate of the largest bank switch left off its b3 line in the layout script (lvs of `signoff/kuslo_vco.toml` must fail), all run by `signoff run`, and the VCO tail cut for `make dead-vco`.
 
-CI (`.ci/run`) installs the Python packages (and Icarus from Debian where it is missing), runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints the pending list and the CPU time of each bench.
+CI (`.ci/run`) installs the Python packages (and Icarus from Debian where it is missing), draws and extracts vco_core (`make extract`), runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints the pending list and the CPU time of each bench.
 
 ## Documents
 
 - `doc/design_notes.md`: how the loop was closed, and each design failure with its cause and fix.
 - `doc/design_review.rst`: the plan review's findings and the test or run that covers each.
 - `doc/tuning_curves.png`, `doc/lock_transient.png` and `doc/phase_noise.png`: tuning curves, the lock transient and the locked loop's phase noise by source, each titled with the run that made it.
+- `doc/layout.png`: the drawn VCO core, rendered from `build/layout/vco_core.gds` by `make layout-png`.

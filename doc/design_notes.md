@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep the order in which the loop was closed, and each failure met on the way with its cause and fix. Figures name the bench and corner that made them, and every one of them comes from the schematic (no block is drawn yet).
+These notes keep the order in which the loop was closed, and each failure met on the way with its cause and fix. Figures name the bench and corner that made them. Those made before the VCO core was drawn come from the schematic. From the drawn-core section on, every bench that holds vco_core simulates its extraction.
 
 ## Closing the loop
 
@@ -34,9 +34,19 @@ The pump and bias dominate the jitter, mostly the flicker of the pump's referenc
 
 The pump bench holds the PFD, pump, filter, preset and monitor in lock with vco_core and its coils on vctrl and the tail held off, because a growing oscillation shifts vctrl for microseconds. It searches the feedback offset at which C1 stops drifting, then takes vctrl's 125 MHz component after removing the residual drift, and turns it into a spur with Kvco from the corner's own VCO runs. The static offset is 32 to 41 ps at the corners, because the sink turns on before the source in the reset overlap.
 
+## Drawn core
+
+vco_core is the one drawn block. layout/vco_core.tcl places the kit's Magic generators and wires them, and `make layout` writes build/layout/vco_core.gds. The tank sits at the top with the pair on the axis, each bank bit's switch on the axis between its two MIMs, and the varactor branches outboard, one side the mirror of the other. The tail (ten devices of 35 fingers), its gate filter and the sixth filter MIM sit below, and the 5 × 5 array of 32 µm MIM units for the filter and the four taps fills the bottom. The cell is 216.8 × 302.5 µm (65,599 µm², lvs figure of `signoff run signoff/kuslo_vco.toml`). KLayout's deck finds no error and lvs matches 90 devices and 12 ports. Magic's full rules flag only licon.16, once on every varactor finger, which the kit's own varactor generator does too (see the open items).
+
+Magic's flat netlist has 605 pieces: 430 MOS fingers, 104 varactor fingers, 54 resistor strips and 45 MIM units. Simulating them as drawn would more than double the loop's device count (R17 in the design review). layout/extract.py (`make extract`) runs Magic's extraction with capacitance only, joins the resistor strips in series, groups the fingers by their nets and length, checks every group's size against the schematic within 1%, and writes the schematic's 90 devices with the drawn junction areas and 3,694 fF of wiring capacitance. Every inner net carries a label with its schematic name, so the groups are found by name. Both configurations give vco_core this netlist through the `extracted` key, and signoff's pex accepts it.
+
+The wiring adds about 127 fF to outp and to outn and 25 fF between them, so the first extraction put the top of band 0 at 4.089 GHz at slow (core bench, `signoff run signoff/kuslo_vco.toml`), under the 4.10 GHz row. The two fixed tank MIMs went from 10.24 to 9.72 µm squares (420 to 380 fF differential), which gives 4.233 GHz at slow and 3.758 GHz at the bottom of band 15 at fast, 3.2% and 3.6% inside the two range rows (core bench, same run).
+
+The schematic now writes each varactor as m=13 instead of vm=13, because signoff's lvs multiplies by m alone. An AC run at 4 GHz gives the same conductance and 1.8 fF more capacitance with m, which is the terminal capacitance of the twelve extra fingers that the drawing has too (29.5 against 27.7 fF at 0 V).
+
 ## CPU of the benches
 
-A 100 ns slice of the first transistor loop took 89 s of CPU at typ (`make loop-slice`, gear at 5 ps), which is 890 s a microsecond, so the loop bench runs the whole 1.2 µs transistor deck at every corner and the two-run form is not used. The table gives the CPU of each bench in the clean-clone run of `.ci/run` whose figures the README quotes (8 cores, every bench started by `signoff run`).
+A 100 ns slice of the first transistor loop took 89 s of CPU at typ (`make loop-slice`, gear at 5 ps), which is 890 s a microsecond. With the extracted core the same slice took 94.6 s with the stock ngspice that CI runs (`make loop-slice`, typ), 946 s a microsecond, so the whole 1.2 µs deck still stays under 30 minutes a corner. The loop bench therefore runs it at every corner, and the two-run form is not used. The table gives the CPU of each bench in the clean-clone run of `.ci/run` whose figures the README quotes (8 cores, every bench started by `signoff run`).
 
 | Bench | typ, s | slow, s | fast, s |
 |---|---|---|---|
@@ -95,6 +105,19 @@ The whole run took 44.5 minutes, against the 30 minutes that CI aims at. The row
 | pump bench | The phase-offset search left 1.5 µV a cycle of drift at one mismatch sample | vctrl's cycle means over the first cycles still carry the ripple settling between C2 and C1 | The search reads the drift of C1, which equals vctrl's once settled and carries far less ripple |
 | pump bench | The 125 MHz tone read 176 µV where finer steps gave 180 µV | Summing over ngspice's uneven steps leaked part of the 0.98 V level into the tone | The window mean is removed before the Fourier sum |
 | pump bench | A run with the tank oscillating was still settling after 16 cycles | The growing oscillation shifts vctrl, and C1 takes the shift back over microseconds | The VCO tail is held off in the pump bench, and the oscillating run's tone agreed within 0.3% over its settled cycles |
+| vco_core layout | KLayout m1.2 at the tail | The straps were placed for symmetric rows, but `botc 0` moves the tail's diffusion by 0.155 µm | Straps placed from the tail's measured contact rows |
+| vco_core layout | KLayout m1.6, 34 places | The generator's lone gate pads on the second contact row are under the metal1 area rule | A metal1 bar over both pad rows |
+| vco_core layout | KLayout m1.5, 8 places | 0.03 µm of metal1 around the guard-ring tie contacts | Tie metal1 grown 0.06 µm all round |
+| vco_core layout | KLayout m2.5, 48 places | via1 flush with the metal ends | Every cut grows its two metals |
+| vco_core layout | KLayout m5.2, 15 places | via4 pads wider than the 1.6 µm tap lines, and a notch at the tf drop | 1.3 µm stacks inside the lines, one metal5 block at the drop |
+| vco_core layout | Magic varac.5, 208 places | The generator's finger wells cover the gate-contact poly by 0.015 µm instead of 0.15 µm | Wells lengthened in the varactor cell and its guard ring moved out 0.1 µm |
+| vco_core layout | Magic reported 208 problems writing the GDS | Well extensions painted in the top cell over the generator's wells | Moved into the varactor cell |
+| vco_core layout | lvs: vb_tail unlabelled | The label sat on subcell metal only | Top-cell metal1 under the label |
+| vco_core layout | lvs: pair drains open | Drain straps stopped 0.35 µm short of the via stack | Straps extended |
+| vco_core layout | lvs: tail sources fed through the substrate | The source via2 was 0.26 µm tall, so Magic wrote no cut | via2 made 0.32 µm |
+| vco_core layout | KLayout m4.2, Magic met4.2 and an lvs open at the ladder top | The vdd feed stopped short after the ladder moved | Feed extended to the ladder top |
+| vco_core layout | lvs read every varactor as 2 × 0.5 µm against 26 × 0.5 µm drawn | signoff's lvs multiplies by m alone, and the schematic wrote vm=13 | The schematic writes m=13 (see the drawn-core section) |
+| vco_core | Top of band 0 at 4.089 GHz at slow after extraction, under 4.10 | About 127 fF of wiring on each tank node | Fixed tank MIMs from 10.24 to 9.72 µm |
 
 ## Start conditions
 
