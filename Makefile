@@ -51,7 +51,7 @@ RUN_DIR ?= build/signoff/kuslo
 plots:
 	$(PYTHON) benches/plot_tuning.py $(RUN_DIR)/spec/vco/typ/tuning.csv --corner typ --run "vco bench, signoff run"
 	$(PYTHON) benches/plot_lock.py $(RUN_DIR)/spec/loop/typ
-	$(PYTHON) benches/plot_noise.py $(RUN_DIR)/spec/model/slow/noise/phase_noise_by_source.csv --run "model bench at slow, signoff run, schematic"
+	$(PYTHON) benches/plot_noise.py $(RUN_DIR)/spec/model/slow/noise/phase_noise_by_source.csv --run "model bench at slow, signoff run, VCO core extracted"
 
 clean:
 	rm -rf build

@@ -38,7 +38,7 @@ def main():
     inset.plot(reference[tail] * 1e6, errors[tail] * 1e12, ".-", markersize=2, linewidth=0.6)
     inset.set_title(f"last {loop.LOCK_CYCLES} cycles, ps", fontsize=8)
     inset.tick_params(labelsize=7)
-    figure.suptitle(f"Kuslo lock transient: loop bench, {corner} corner, schematic (transistor loop)")
+    figure.suptitle(f"Kuslo lock transient: loop bench, {corner} corner, transistor loop with the VCO core extracted")
     figure.tight_layout()
     figure.savefig(output, dpi=100)
 

@@ -43,7 +43,7 @@ def main():
     axes.axhline(4.0, color="grey", lw=0.8, ls="--")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"VCO tuning by band code, schematic\n{args.run} at the {args.corner} corner", fontsize=10)
+    axes.set_title(f"VCO tuning by band code, VCO core extracted\n{args.run} at the {args.corner} corner", fontsize=10)
     axes.legend(title="band", ncol=2, fontsize=7, title_fontsize=8, loc="center left", bbox_to_anchor=(1.0, 0.5))
     axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -57,32 +57,34 @@ vco_core is the one drawn block: the pair, the tail device with its gate filter,
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads, or from the model fed by that corner's schematic block runs where the table says so. Nothing is extracted yet. The figures are from one run of `.ci/run` on a clean clone (`signoff run signoff/kuslo.toml`, all three corners), except the last three rows, which come from single `signoff sim` runs of their decks at each corner. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+vco_core is simulated from its extraction (capacitance only, drawn fingers merged back) in every bench that holds it, and every other block from its schematic with junction areas and estimated wire loads. So the VCO, noise, model and loop figures below are judged with the VCO extracted, and the model figures come from the model fed by that corner's block runs. The figures are from one run of `.ci/run` on a clean clone (`signoff run` on both configurations, all three corners), except the last three rows, which come from single `signoff sim` runs of their decks at each corner. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Figure | typ | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest frequency, GHz | 3.641 | 3.489 | 3.813 | at most 3.90 | vco bench |
-| Highest frequency, GHz | 4.585 | 4.388 | 4.791 | at least 4.10 | vco bench |
-| Smallest band overlap, MHz | 117.2 | 82.7 | 145.7 | at least 1 | vco bench |
-| Kvco at the 4.000 GHz lock point, MHz/V | 191 | 195 | 188 | (190 ±20% planned) | vco bench |
-| Kvco at the lock points of a band half a step fast and slow, MHz/V | 188, 204 | 194, 189 | 190, 193 | (190 ±20% planned) | vco bench |
-| Differential amplitude, V | 0.76 | 0.71 | 0.82 | (1.0 planned) | vco bench |
-| VCO tail current, mA | 3.21 | 3.24 | 3.09 | (3.5 planned) | vco bench |
-| VCO core power, mW | 5.79 | 5.56 | 5.86 | at most 10 at slow | vco bench |
-| VCO phase noise at 1 MHz, dBc/Hz (estimate) | -116.6 | -114.9 | -113.4 | at most -106 at slow | vco bench |
-| Tail filter benefit at 1 MHz, dB (estimate) | 0.4 | | | stretch, at least 4 at typ (unmet) | vco bench |
-| Unity-gain frequency, worse band offset, MHz (model) | 2.68 | 2.49 | 2.91 | 2 to 4 | model bench |
-| Phase margin, worse band offset, deg (model) | 54.0 | 55.6 | 52.5 | at least 50 | model bench |
-| Closed-loop -3 dB bandwidth, MHz (model) | 4.66 | 4.33 | 5.03 | | model bench |
-| Icp·R, V | 3.112 | 2.919 | 3.289 | (3.10·vdd/1.8 ±2% planned) | model bench |
-| Divider margin at the VCO's own swing, GHz | 6.45 | 2.98 | 9.58 | at least 0 | model bench |
-| Cold-start lock time, µs (model with the control RTL) | 10.35 | 10.86 | 10.76 | at most 15 | model bench |
-| Random jitter, 10 kHz to 62.5 MHz, ps (estimate) | | 0.89 | | at most 1.5 at slow | model bench |
-| Lock error, last 32 cycles, ps | 19.9 | 20.0 | 23.5 | at most 50 | loop bench |
-| Model against transistors, phase step, % | 8.0 | 11.8 | 9.8 | at most 20 | loop bench |
-| PLL analog power in lock, mW | 16.0 | 13.2 | 19.3 | at most 36 at typ | loop bench |
-| Reference spur, dBc | -77.4 | -68.1 | -90.8 | at most -42 | pump bench |
-| Reference spur, worst of ten mismatch samples, dBc | -73.9 | | | at most -42 | pump bench |
+| Lowest frequency, GHz | 3.599 | 3.457 | 3.758 | at most 3.90 | vco bench, VCO extracted |
+| Highest frequency, GHz | 4.399 | 4.233 | 4.566 | at least 4.10 | vco bench, VCO extracted |
+| Top of band 0, drawn core alone, GHz | 4.399 | 4.233 | 4.566 | at least 4.10 | core bench (`signoff/kuslo_vco.toml`), extracted |
+| Smallest band overlap, MHz | 106.4 | 74.9 | 131.8 | at least 1 | vco bench, VCO extracted |
+| Kvco at the 4.000 GHz lock point, MHz/V | 185 | 184 | 166 | (190 ±20% planned) | vco bench, VCO extracted |
+| Kvco at the lock points of a band half a step fast and slow, MHz/V | 176, 189 | 182, 178 | 173, 177 | (190 ±20% planned) | vco bench, VCO extracted |
+| Differential amplitude, V | 0.81 | 0.76 | 0.85 | (1.0 planned) | vco bench, VCO extracted |
+| VCO tail current, mA | 3.23 | 3.26 | 3.12 | (3.5 planned) | vco bench, VCO extracted |
+| VCO core power, mW | 5.83 | 5.58 | 5.91 | at most 10 at slow | vco bench, VCO extracted |
+| VCO phase noise at 1 MHz, dBc/Hz (estimate) | -112.3 | -114.6 | -112.7 | at most -106 at slow | vco bench, VCO extracted |
+| Tail filter benefit at 1 MHz, dB (estimate) | -5.3 | | | stretch, at least 4 at typ (unmet) | vco bench, VCO extracted |
+| Drawn core area, µm² | 65,599 | | | reported | lvs of `signoff/kuslo_vco.toml` |
+| Unity-gain frequency, worse band offset, MHz (model) | 2.48 | 2.33 | 2.64 | 2 to 4 | model bench, VCO extracted |
+| Phase margin, worse band offset, deg (model) | 53.0 | 54.3 | 51.3 | at least 50 | model bench, VCO extracted |
+| Closed-loop -3 dB bandwidth, MHz (model) | 4.31 | 4.07 | 4.52 | | model bench, VCO extracted |
+| Icp·R, V | 3.111 | 2.920 | 3.289 | (3.10·vdd/1.8 ±2% planned) | model bench |
+| Divider margin at the VCO's own swing, GHz | 7.80 | 3.13 | 9.13 | at least 0 | model bench, VCO extracted |
+| Cold-start lock time, µs (model with the control RTL) | 10.95 | 10.45 | 10.65 | at most 15 | model bench, VCO extracted |
+| Random jitter, 10 kHz to 62.5 MHz, ps (estimate) | | 0.88 | | at most 1.5 at slow | model bench, VCO extracted |
+| Lock error, last 32 cycles, ps | 21.4 | 20.4 | 24.5 | at most 50 | loop bench, VCO extracted |
+| Model against transistors, phase step, % | 12.4 | 12.9 | 12.6 | at most 20 | loop bench, VCO extracted |
+| PLL analog power in lock, mW | 16.1 | 13.2 | 19.3 | at most 36 at typ | loop bench, VCO extracted |
+| Reference spur, dBc | -78.1 | -69.8 | -90.8 | at most -42 | pump bench, VCO extracted |
+| Reference spur, worst of ten mismatch samples, dBc | -74.9 | | | at most -42 | pump bench, VCO extracted |
 | Logic bench failures, scenarios | 0, 10 | | | 0, at least 6 | logic bench (RTL) |
 | Output bits unknown after reset | 0 | | | 0 | reset test (RTL) |
 | Preset error at the first count window, mV | 3.5 | 2.7 | 4.7 | at most 10 | preset bench |
@@ -93,7 +95,7 @@ Every figure below comes from the schematic, with junction areas and estimated w
 
 The transistor loop starts 1 ns early at the PFD in the band and at the control voltage where its own VCO runs find 4.000 GHz, and runs 1.2 µs on the whole transistor deck (gear at 5 ps). `doc/lock_transient.png` shows the typ run. The VCO figures use trap at 5 ps. The model takes its band, lock point and Kvco from VCO runs at the loop's own method. The jitter is estimated at the slow corner alone, where its row is held.
 
-The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`. The tail filter's benefit, a stretch row, is unmet at 0.4 dB (see the noise-budget section of the design notes).
+The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`. The tail filter's benefit, a stretch row, is unmet at -5.3 dB, and the design notes' open items give the cause as far as it is known.
 
 ## Use
 
