@@ -36,7 +36,7 @@ The pump bench holds the PFD, pump, filter, preset and monitor in lock with vco_
 
 ## Drawn core
 
-vco_core is the one drawn block. layout/vco_core.tcl places the kit's Magic generators and wires them, and `make layout` writes build/layout/vco_core.gds. The tank sits at the top with the pair on the axis, each bank bit's switch on the axis between its two MIMs, and the varactor branches outboard, one side the mirror of the other. The tail (ten devices of 35 fingers), its gate filter and the sixth filter MIM sit below, and the 5 × 5 array of 32 µm MIM units for the filter and the four taps fills the bottom. The cell is 216.8 × 302.5 µm (65,599 µm², lvs figure of `signoff run signoff/kuslo_vco.toml`). KLayout's deck finds no error and lvs matches 90 devices and 12 ports. Magic's full rules flag only licon.16, once on every varactor finger, which the kit's own varactor generator does too (see the open items).
+vco_core is the one drawn block. layout/vco_core.tcl places the kit's Magic generators and wires them, and `make layout` writes build/layout/vco_core.gds. The tank sits at the top with the pair on the axis, each bank bit's switch on the axis between its two MIMs, and the varactor branches outboard, one side the mirror of the other. The tail (ten devices of 35 fingers), its gate filter and the sixth filter MIM sit below, and the 5 × 5 array of 32 µm MIM units for the filter and the four taps fills the bottom. The cell is 216.8 × 302.5 µm (65,599 µm², lvs figure of `signoff run signoff/kuslo_vco.toml`). The mirror is not exact in three places: each switch's bankp strap leaves above its centre and bankn below, because one multi-finger device cannot mirror its own terminals, the two gate crossings of the pair run 2 µm apart, and the vdd and vss rails sit on either side of the axis. The extraction gives outp and outn 126.8 and 126.7 fF of wiring. KLayout's deck finds no error and lvs matches 90 devices and 12 ports. Magic's full rules flag only licon.16, once on every varactor finger, which the kit's own varactor generator does too (see the open items).
 
 Magic's flat netlist has 605 pieces: 430 MOS fingers, 104 varactor fingers, 54 resistor strips and 45 MIM units. Simulating them as drawn would more than double the loop's device count (R17 in the design review). layout/extract.py (`make extract`) runs Magic's extraction with capacitance only, joins the resistor strips in series, groups the fingers by their nets and length, checks every group's size against the schematic within 1%, and writes the schematic's 90 devices with the drawn junction areas and 3,694 fF of wiring capacitance. Every inner net carries a label with its schematic name, so the groups are found by name. Both configurations give vco_core this netlist through the `extracted` key, and signoff's pex accepts it.
 
@@ -132,6 +132,7 @@ The loop bench measures where the first div_clk edge lands from the preset divid
 - The VCO tail runs at 3.12 to 3.26 mA and the differential amplitude at 0.76 to 0.85 V with the extracted core (vco bench, three corners of the CI run), against 3.5 mA and 1.0 V planned. The phase-noise row still holds with 8.6 dB to spare at slow.
 - The tail filter's benefit, a stretch row, is unmet. On the schematic it read 0.4 dB at typ with the wire-load estimate and 3.3 dB without it (vco bench, typ), and the best figure seen was 3.3 dB. With the extracted core it reads -5.3 dB (vco bench run of `make bank-tables`, typ).
 - With the extracted core the VCO phase-noise estimate at 1 MHz is -112.3, -114.6 and -112.7 dBc/Hz at typ, slow and fast (vco bench runs of `make bank-tables`), against -117.1, -114.9 and -113.4 on the schematic. The row at slow keeps 8.6 dB. The tail bias is now the largest source at typ and fast (-113.7 dBc/Hz), and its path is the slow sensitivity of the frequency to current into cs. The static-current runs read it as 1.94 GHz/mA with the filter and 0.51 GHz/mA without it at typ, and both are still falling over the 16 ns runs (2.5 to 1.95 GHz/mA from 2 to 14 ns with the filter), because the decoupled varactor taps settle over hundreds of nanoseconds. So the estimate of the slow term is pessimistic, and this is also why the filter's benefit reads negative. Longer static runs and a tail-gate corner well below 1 MHz (a larger tail-gate capacitor) are the next steps.
+- Magic's DRC on the hierarchical .mag (not flattened) shows layer-overlap errors where via4 crosses the MIM top-plate contacts of the generator cells. signoff and tests/test_layout.py check the flattened GDS, where they do not appear.
 - Magic's full rules flag licon.16 once on every varactor finger (104 in all), and the kit's own cap_var_lvt generator gives the same error on its own, so the item stays open as a tool limit in `signoff/pending`. The KLayout deck is clean, and tests/test_layout.py checks that licon.16 is the only Magic error and that it falls exactly once a finger.
 - The pump and bias give 0.87 ps of the 0.88 ps of jitter at slow (model bench, VCO extracted), against 0.6 ps budgeted. Most of it is the flicker noise of the pump's reference device (XMR1) reaching the PMOS source through vbp. A larger XMR1 or an RC on vbp is the likely fix.
 - The vco bench reads the amplitude 12 to 16 ns after the kick, before the decoupled varactor taps have settled, which reads 0.5% high at slow and 2% high at fast against 200 ns runs.
