@@ -40,7 +40,7 @@ vco_core is the one drawn block. layout/vco_core.tcl places the kit's Magic gene
 
 Magic's flat netlist has 605 pieces: 430 MOS fingers, 104 varactor fingers, 54 resistor strips and 45 MIM units. Simulating them as drawn would more than double the loop's device count (R17 in the design review). layout/extract.py (`make extract`) runs Magic's extraction with capacitance only, joins the resistor strips in series, groups the fingers by their nets and length, checks every group's size against the schematic within 1%, and writes the schematic's 90 devices with the drawn junction areas and 3,694 fF of wiring capacitance. Every inner net carries a label with its schematic name, so the groups are found by name. Both configurations give vco_core this netlist through the `extracted` key, and signoff's pex accepts it.
 
-The wiring adds about 122 fF to outp and to outn, 25 fF of it between them,, so the first extraction put the top of band 0 at 4.089 GHz at slow (core bench, `signoff run signoff/kuslo_vco.toml`), under the 4.10 GHz row. The two fixed tank MIMs went from 10.24 to 9.72 µm squares (420 to 380 fF differential), which gives 4.233 GHz at slow and 3.758 GHz at the bottom of band 15 at fast, 3.2% and 3.6% inside the two range rows (core bench, same run).
+The wiring adds about 122 fF to outp and to outn, 25 fF of it between them, so the first extraction put the top of band 0 at 4.089 GHz at slow (core bench, `signoff run signoff/kuslo_vco.toml`), under the 4.10 GHz row. The two fixed tank MIMs went from 10.24 to 9.72 µm squares (420 to 380 fF differential), which gives 4.233 GHz at slow and 3.758 GHz at the bottom of band 15 at fast, 3.2% and 3.6% inside the two range rows (core bench, same run).
 
 With the extracted core and the trimmed tank the loop keeps band 6, 3 and 10 at typ, slow and fast. The wiring dilutes the varactors, so Kvco at the lock points falls to 185, 184 and 166 MHz/V (vco bench), and the model bench reads a unity-gain frequency of 2.48, 2.33 and 2.64 MHz with 53.0, 54.3 and 51.3° of margin (both from the CI run the README quotes).
 
