@@ -136,7 +136,7 @@ The loop bench measures where the first div_clk edge lands from the preset divid
 - Magic's full rules flag licon.16 once on every varactor finger (104 in all), and the kit's own cap_var_lvt generator gives the same error on its own, so the item stays open as a tool limit in `signoff/pending`. The KLayout deck is clean, and tests/test_layout.py checks that licon.16 is the only Magic error and that it falls exactly once a finger.
 - The pump and bias give 0.87 ps of the 0.88 ps of jitter at slow (model bench, VCO extracted), against 0.6 ps budgeted. Most of it is the flicker noise of the pump's reference device (XMR1) reaching the PMOS source through vbp. A larger XMR1 or an RC on vbp is the likely fix.
 - The vco bench reads the amplitude 12 to 16 ns after the kick, before the decoupled varactor taps have settled, which reads 0.5% high at slow and 2% high at fast against 200 ns runs.
-- Trap at 5 ps overflows the varactor model in 2 to 5 of the 151 runs of a vco bench corner, and those runs are repeated with tighter tolerances (see the failures table).
+- Trap at 5 ps overflowed the varactor model in 2 to 5 of the 151 runs of a vco bench corner on the schematic, and such runs are repeated with tighter tolerances (see the failures table). With the extracted core the CI run repeated none.
 - The vco bench does not yet bring both runs of a gain pair to the same tolerance level, as the model bench does, so a repeated run can move its printed Kvco by tens of MHz/V. No row reads that figure, and the model bench's gains are matched.
 - The static phase offset in lock is 32 to 41 ps (pump bench), because the sink turns on before the source in the reset overlap. The lock error of the transistor loop, 20 to 25 ps, stays well inside its 50 ps row.
 - The monitor thresholds are vdd/4 and 3 vdd/4 from a resistor divider, which is 0.45 V and vdd - 0.45 V at 1.8 V only. At 1.71 V they sit 22 mV away from the planned points. The up/up_b skew reaches 17.6 ps at ss, 1.71 V and -40 °C (one in-phase PFD run).
