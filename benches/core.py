@@ -15,7 +15,8 @@ def main():
     header, netlist = spice.header_and_netlist()
     folder = spice.run_folder()
     vdd = spice.supply()
-    low, high = vco.control_points(vdd)[0], vco.control_points(vdd)[-1]
+    controls = vco.control_points(vdd)
+    low, high = controls[0], controls[-1]
 
     top = vco.simulate(header, netlist, 0, high, vdd, folder, name="band00_high")
     bottom = vco.simulate(header, netlist, 15, low, vdd, folder, name="band15_low")

@@ -149,7 +149,7 @@ def matched_slopes(runs, jobs, header, netlist, vdd, folder):
     """slopes() after both runs of every pair are brought to the same tolerance level."""
     runs = list(runs)
     for index in range(0, len(runs), 2):
-        for _ in range(len(vco.TIGHTER) + 1):
+        for _ in range(len(vco.LEVELS)):
             low, high = runs[index], runs[index + 1]
             if low["level"] == high["level"]:
                 break
@@ -210,7 +210,7 @@ def fit_lag(run, static, header, netlist, vdd, folder, before_ghz):
 
     before_ghz is the lock point's frequency, which the step starts from.
     """
-    for _ in range(len(vco.TIGHTER) + 1):
+    for _ in range(len(vco.LEVELS)):
         if run["level"] == static["level"]:
             break
         if run["level"] < static["level"]:

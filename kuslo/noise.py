@@ -407,7 +407,7 @@ def sensitivity(header, netlist, band, vctrl, vdd, folder, filtered=True, tag="v
         return tables, plan, cpu
 
     (tables, plan, cpu), level = vco.at_tighter_levels(run)
-    options = (("",) + vco.TIGHTER)[level]
+    options = vco.LEVELS[level]
 
     # common grid for both runs
     t = tables["plus"]["time"]

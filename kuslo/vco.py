@@ -17,6 +17,7 @@ from kuslo import spice, wave
 STEP = 5e-12
 RINGING = "out of range for cosh"
 TIGHTER = ("trtol=1", "trtol=1 reltol=1e-4", "trtol=0.5 reltol=1e-4")
+LEVELS = ("",) + TIGHTER
 SETTLE = 12e-9
 WINDOW = 4e-9
 KICK = 0.05
@@ -45,8 +46,6 @@ def has_cells(names, *paths):
     kit = os.environ.get("PDK_ROOT", "/nonexistent")
     text = ""
     for path in paths:
-        if not Path(path).is_file():
-            continue
         own = Path(path).read_text()
         text += own
         for included in INCLUDE.findall(own):
@@ -155,14 +154,13 @@ def at_tighter_levels(run, level=0):
     Returns run's result and the level it completed at. Anything else that
     stops a run, or an overflow at the last level, is raised.
     """
-    tolerances = ("",) + TIGHTER
-    if not 0 <= level < len(tolerances):
-        raise spice.SimulationError(f"no tolerance level {level}; there are {len(tolerances)}")
-    for attempt in range(level, len(tolerances)):
+    if not 0 <= level < len(LEVELS):
+        raise spice.SimulationError(f"no tolerance level {level}; there are {len(LEVELS)}")
+    for attempt in range(level, len(LEVELS)):
         try:
-            return run(attempt, tolerances[attempt]), attempt
+            return run(attempt, LEVELS[attempt]), attempt
         except spice.SimulationError as error:
-            if RINGING not in str(error) or attempt == len(tolerances) - 1:
+            if RINGING not in str(error) or attempt == len(LEVELS) - 1:
                 raise
 
 

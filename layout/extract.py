@@ -127,6 +127,10 @@ def magic_netlist(text, ports):
     return devices, capacitors
 
 
+def known_nets(ports, schematic):
+    return set(ports) | {net for device in schematic for net in device.nets}
+
+
 def join_series(drawn, capacitors, known):
     """Resistor segments joined end to end through a net that nothing else touches, as one resistor.
 
@@ -209,7 +213,7 @@ def junctions(drain, pieces):
 
 def netlist(cell, ports, schematic, drawn, capacitors, source):
     wanted, found = merge(schematic, drawn)
-    known = set(ports) | {net for device in schematic for net in device.nets}
+    known = known_nets(ports, schematic)
     lines = [f"* {cell}, extracted from {source} by layout/extract.py (generated, not edited): the",
              "* schematic's devices with the drawn fingers merged back, and the wiring capacitance.",
              f".subckt {cell} {' '.join(ports)}"]
@@ -272,7 +276,7 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         text = run_magic(args.gds, args.cell, folder)
     drawn, capacitors = magic_netlist(text, ports)
-    known = set(ports) | {net for device in schematic for net in device.nets}
+    known = known_nets(ports, schematic)
     drawn, capacitors = join_series(drawn, capacitors, known)
     missing = unlabelled(drawn, known)
     if missing:

@@ -67,7 +67,7 @@ def test_an_unlabelled_device_net_is_found():
     magic = (CASES / "pair_magic.spice").read_text().replace("X9 outp vdd", "X9 a_10_20# vdd")
     ports, schematic = extract.schematic_devices(CASES / "pair.spice", "pair")
     drawn, _ = extract.magic_netlist(magic, ports)
-    known = set(ports) | {net for device in schematic for net in device.nets}
+    known = extract.known_nets(ports, schematic)
     assert extract.unlabelled(drawn, known) == ["a_10_20#"]
 
 
@@ -78,7 +78,7 @@ def test_resistor_segments_join_in_series():
         "X10 m1_5_5# vdd VSUBS sky130_fd_pr__res_high_po_0p35 l=6\nC9 m1_5_5# VSUBS 1f\n")
     ports, schematic = extract.schematic_devices(CASES / "pair.spice", "pair")
     drawn, capacitors = extract.magic_netlist(magic, ports)
-    known = set(ports) | {net for device in schematic for net in device.nets}
+    known = extract.known_nets(ports, schematic)
     drawn, capacitors = extract.join_series(drawn, capacitors, known)
     text, wiring, *_ = extract.netlist("pair", ports, schematic, drawn, capacitors, "pair.gds")
     assert "l=10" in cards(text)["xbias"]

@@ -252,13 +252,19 @@ def test_loop_sources_refuse_an_impossible_duty_cycle():
         noise.loop_sources(loop(), flat, flat, flat, {"ref": 0.0}, 9e-9)
 
 
+def header(folder):
+    path = folder / "header.spice"
+    path.write_text("* models\n")
+    return str(path)
+
+
 # decks
 
 def test_kicks_carry_their_charge_with_sign(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST)
     kicks = {"outp": [20e-9, 23e-9], "cs": [26e-9]}
-    text = noise.kick_deck("header.spice", netlist, 3, 0.8, 1.8, "kick", kicks, -1, 30e-9, True, tmp_path)
+    text = noise.kick_deck(header(tmp_path), netlist, 3, 0.8, 1.8, "kick", kicks, -1, 30e-9, True, tmp_path)
     for node, times in kicks.items():
         line = next(line for line in text.splitlines() if line.startswith(f"ikick_{node} 0 {node} pwl("))
         values = [float(word) for word in line[line.index("(") + 1:line.index(")")].split()]
@@ -272,14 +278,14 @@ def test_frozen_deck_sums_weighted_currents_in_series(tmp_path):
     netlist.write_text(NETLIST)
     voltages = {"outp": 1.9, "outn": 1.5, "cs": 0.6, "tf": 0.55}
     weights = {"white": (0.5, -0.25, 0.125), "slow": (0.01, 0.01, -0.02)}
-    text = noise.frozen_deck("header.spice", netlist, 3, 0.8, 1.8, "frozen", voltages, weights, 4e9, True, tmp_path)
+    text = noise.frozen_deck(header(tmp_path), netlist, 3, 0.8, 1.8, "frozen", voltages, weights, 4e9, True, tmp_path)
     assert "vholdc cs 0 0.600000" in text and "vholdt tfhold 0 0.550000" in text
     assert "hwhite0 white0 0 vholdp 5.000000e-01" in text
     assert "hwhite1 white1 white0 vholdn -2.500000e-01" in text
     assert "hwhite2 white white1 vholdc 1.250000e-01" in text
     assert "hslow2 slow slow1 vholdc -2.000000e-02" in text
     assert ".ic " not in text and "vcontrol vctrl 0 dc 0.800000 ac 1" in text
-    bare = noise.frozen_deck("header.spice", netlist, 3, 0.8, 1.8, "bare", voltages, weights, 4e9, False, tmp_path)
+    bare = noise.frozen_deck(header(tmp_path), netlist, 3, 0.8, 1.8, "bare", voltages, weights, 4e9, False, tmp_path)
     assert "vtail cs tf 0" in bare and "filter_coil" not in bare.split(".include")[-1] and "vholdt" not in bare
 
 

@@ -111,6 +111,12 @@ def test_offset_controls_outside_the_band_fail():
         vco.offset_controls(curves, 4, 0.9, 0.04)
 
 
+def header(folder):
+    path = folder / "header.spice"
+    path.write_text("* models\n")
+    return str(path)
+
+
 def netlist(folder):
     path = folder / "cells.spice"
     path.write_text(".subckt vco_core a\n.ends\n")
@@ -135,7 +141,7 @@ def test_simulate_repeats_a_ringing_run_with_tighter_control(tmp_path, monkeypat
         return tmp_path / f"{name}.log", 1.5
 
     monkeypatch.setattr(vco.spice, "run", fake_run)
-    result = vco.simulate("h.spice", netlist(tmp_path), 3, 0.9, 1.8, tmp_path, name="point")
+    result = vco.simulate(header(tmp_path), netlist(tmp_path), 3, 0.9, 1.8, tmp_path, name="point")
     assert result["retries"] == 1
     assert result["frequency_ghz"] == pytest.approx(4.0, rel=1e-4)
     assert ".options method=trap\n" in decks[0]
@@ -148,7 +154,7 @@ def test_simulate_stops_after_the_last_retry(tmp_path, monkeypatch):
 
     monkeypatch.setattr(vco.spice, "run", fake_run)
     with pytest.raises(spice.SimulationError, match="cosh"):
-        vco.simulate("h.spice", netlist(tmp_path), 3, 0.9, 1.8, tmp_path, name="point")
+        vco.simulate(header(tmp_path), netlist(tmp_path), 3, 0.9, 1.8, tmp_path, name="point")
 
 
 def test_simulate_does_not_repeat_other_errors(tmp_path, monkeypatch):
@@ -160,7 +166,7 @@ def test_simulate_does_not_repeat_other_errors(tmp_path, monkeypatch):
 
     monkeypatch.setattr(vco.spice, "run", fake_run)
     with pytest.raises(spice.SimulationError, match="Timestep"):
-        vco.simulate("h.spice", netlist(tmp_path), 3, 0.9, 1.8, tmp_path, name="point")
+        vco.simulate(header(tmp_path), netlist(tmp_path), 3, 0.9, 1.8, tmp_path, name="point")
     assert calls == ["point"]
 
 
