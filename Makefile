@@ -5,7 +5,7 @@ BENCH ?= loop
 CORNER ?= typ
 PYTHON ?= python3
 
-.PHONY: all test layout extract layout-png signoff sim plots loop-slice dead-vco loop-second-state bank-tables clean
+.PHONY: all test layout extract layout-png flow crossings signoff sim plots loop-slice dead-vco loop-second-state bank-tables clean
 
 all: test signoff
 
@@ -25,6 +25,17 @@ extract: layout
 
 layout-png: layout
 	$(PYTHON_EXE) tools/plot_layout.py
+
+# control logic through the stock OpenROAD flow
+flow:
+	flow/run.sh build/flow
+
+# each block's shortest bench at the crossings of the corner ranges, outside CI
+CROSSINGS := slow_cold,fast_hot,slow_low_rc,fast_high_rc
+CROSSING_BENCHES ?= pfd monitor preset bias pump_match divider buffer half_rate pump vco model
+crossings: extract
+	signoff sim benches/crossings/kuslo.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings/kuslo
+	signoff sim benches/crossings/kuslo_vco.toml core --corner $(CROSSINGS) -j 3 --out build/crossings/kuslo_vco
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -2,9 +2,10 @@
 .include ../cells/cml_buffer.spice
 .include ../cells/bias.spice
 .include ../cells/cml_div2.spice
+.include ../cells/half_rate_div2.spice
 
 .param fin=4.1e9
-.param amp=0.5
+.param amp=0.36
 
 * supplies
 vbuf vdd 0 {vdd}
@@ -22,12 +23,15 @@ vtn tankn0 0 dc {vdd} sin({vdd} {amp} {fin} 0 0 180)
 rtp tankp0 tankp 50
 rtn tankn0 tankn 50
 
-* buffer and the ADC clock divider
+* buffer, the ADC clock divider and the half-rate divider
 x1 vdd 0 vbn tankp tankn clk_out_p clk_out_n cml_buffer
 xadc vaux 0 vbn clk_out_p clk_out_n adc_p adc_n cml_div2
+vhalf_rst half_rst 0 0
+xhalf vaux 0 vbn half_rst clk_out_p clk_out_n half_p half_n half_rate_div2
 
-* start state of the ADC clock divider
+* start state of the ADC clock divider and the running half-rate divider
 .ic v(adc_p)={vdd} v(adc_n)={vdd-0.6} v(xadc.mp)={vdd} v(xadc.mn)={vdd-0.6}
+.ic v(half_p)={vdd-0.4} v(half_n)={vdd} v(xhalf.mp)={vdd} v(xhalf.mn)={vdd-0.5}
 
 .options method=trap
 .control

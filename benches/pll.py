@@ -25,8 +25,9 @@ MARGIN = 0.4
 BANK_VOLTAGES = 5
 KVCO_SPAN = 0.05
 BANDWIDTH_ROW_MHZ = (2.0, 4.0)
-# The jitter row is held at the slow corner alone, so the noise budget runs there to save CI time.
-JITTER_CORNERS = ("slow",)
+# The jitter row is held at the slow corner alone, so in CI the noise budget runs there to save
+# time. The crossings of the corner ranges (make crossings) run it too.
+JITTER_CORNERS = ("slow", "slow_cold", "fast_hot", "slow_low_rc", "fast_high_rc")
 # tuning points around the lock point for the time-domain model
 CURVE_OFFSETS = (-0.45, -0.3, -0.15, -0.05, 0.05, 0.15, 0.3, 0.45)
 CURVE_LIMITS = (0.1, 0.1)

@@ -1,6 +1,6 @@
 * kuslo_pll top level
 .subckt kuslo_pll vdd vss ref_in ibias pll_en preset band0 band1 band2 band3
-+ clk_out_p clk_out_n div_clk up_late dn_late vctrl_high vctrl_low
++ clk_out_p clk_out_n div_clk up_late dn_late vctrl_high vctrl_low half_rst clk_half_p clk_half_n
 
 * references
 xbias vdd vss pll_en ibias vb_tail vbn bias
@@ -27,4 +27,10 @@ xtspc3 vdd vss div16 div_clk tspc_div2
 
 * output to the ADC clock divider
 xbuffer vdd vss vbn tank_p tank_n clk_out_p clk_out_n cml_buffer
+
+* half-rate converter clock
+* Fed from the output buffer, so the tank carries no extra load and the loop divider stays
+* apart from the converter.
+xhalf vdd vss vbn half_rst clk_out_p clk_out_n half_p half_n half_rate_div2
+xhalfbuffer vdd vss vbn half_p half_n clk_half_p clk_half_n cml_buffer
 .ends kuslo_pll

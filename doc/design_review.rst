@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second reading of the plan and the specification found two more cases (S1 and S2). The first transistor loop was then reviewed from its netlists, waveforms and figures (R12 to R20), and the logic bench found one more case in the band search (L1). Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding whose test is not run yet says so, and stands in the pending list until it is.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second reading of the plan and the specification found two more cases (S1 and S2). The first transistor loop was then reviewed from its netlists, waveforms and figures (R12 to R20), and the logic bench found one more case in the band search (L1). The half-rate output path, which changes the architecture, was reviewed in the same way from its netlist, bench and runs at the crossings of the corner ranges (H1 to H6). Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding whose test is not run yet says so, and stands in the pending list until it is.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Kvco 20% low and Icp·R 5% low gave 2.02 MHz at slow, and the half-period sampling delay of the PFD was left out of the phase margin.
      - margin of loop_bandwidth and phase_margin
      - The Kvco budget includes the band offset left by calibration, and the model includes the sampling delay and 1 ns of divider delay.
-     - The model bench at every corner, with Kvco at both extreme band offsets, the half-period sampling delay and the measured divider delay, prints the worse offset's bandwidth and phase margin (rows loop_bandwidth and phase_margin). The crossings of the corners are not run yet.
+     - The model bench at every corner, with Kvco at both extreme band offsets, the half-period sampling delay and the measured divider delay, prints the worse offset's bandwidth and phase margin (rows loop_bandwidth and phase_margin). `make crossings` ran the model bench once at the four crossings of the corner ranges, outside CI, and the design notes record the figures (2.21 to 2.85 MHz, 50.1 to 53.1°).
    * - R3
      - An NMOS-only pair commutes ±I/2, so 2 mA in 442 Ω gives 0.56 V differential, not 1.1 V, and about -104 dBc/Hz after the reserve.
      - blocks vco_phase_noise
@@ -127,3 +127,33 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - wrong band (within the cal_fail limit)
      - A count of 128 or more keeps the trial bit, so the next slower band has always read below 128 and the final pair holds the nearest band. This departs from the plan's "above 128" rule, and the plan needs the same review.
      - The logic bench's scenario 10 runs the 64 start phases and keeps band 7 in each.
+   * - H1
+     - half_rate_div2 stopped dividing at ff, 1.71 V, 110 °C with low R and C and at ss, 1.71 V, 110 °C with low R and C (clk_half stayed within 3 mV), because its hold pair was half the width of cml_div2's.
+     - no converter clock at two crossings
+     - Hold pair as wide as the clock pair (w=8, nf=2), the clock common mode raised from 0.64 to 0.72 vdd, and the slave load from 623 to 657 Ω to keep the swing.
+     - The half_rate bench at typ, slow and fast (rows half_rate_swing, half_rate_duty, half_rate_skew), the rows half_rate_swing_low_supply, half_rate_skew_low_supply and half_rate_runts_low_supply at 1.71 V, -40 and 110 °C at each corner (which give the fast_hot and slow_cold crossings exactly), and `make crossings` at the four crossings (design notes). The slow_low_rc case cannot be a row, because a row's conditions do not reach the passive corner, so it stays in the pending list with that reason.
+   * - H2
+     - The slave tail kept 1 mV of drain headroom at slow and went into triode at ss, 1.71 V, 110 °C with low R and C.
+     - margin of half_rate_swing and half_rate_skew
+     - The cell's clock common mode is 0.72 vdd, above the buffer's 0.64 vdd, so the clock pair's sources and the tails sit higher.
+     - Same runs as H1.
+   * - H3
+     - The converter's input stage (a cml_div2) free-runs at 4.4 to 7.1 GHz while half_rst holds clk_half balanced, because an AC-coupled divider with no input oscillates.
+     - spurious converter clocks during reset
+     - None in Kuslo. A held level would also decay through any AC coupling. The datasheet states that clk_half carries no clock while half_rst is high, so the converter must ignore its clock input until the first clk_half edge.
+     - Stated in the datasheet. No bench checks the converter's behaviour.
+   * - H4
+     - half_rst reached the divider's reset sequencer asynchronously, and a release 238 to 250 ps after a clk_out rising crossing at slow gave runts or the other phase.
+     - runts on the converter clock at start
+     - Two CML flip-flops on the divider's own clock, set by half_rst directly, and a CML-to-CMOS stage retime the release, so the sequencer lets go 110 to 210 ps after a rising crossing. The first half-rate edge follows 3 full-rate edges, or 4 when half_rst falls on the sampling edge.
+     - The half_rate bench sweeps the release over ten slots of a full-rate period at every corner (rows half_rate_start, half_rate_runts and half_rate_runts_low_supply). The sweep did not reproduce the fault on the first cell at 10 and 25 slots at slow, and it counts runts on the new cell with the synchroniser bypassed, which tests/faults/unsynchronised_release.patch plants (half_rate_runts must fail, at slow).
+   * - H5
+     - The half_rate bench released half_rst at two fixed absolute times and took the first zero crossing as the first edge, so a runt could pass as a clean start.
+     - a start fault not caught
+     - The release is swept over ten slots placed from a measured clk_out crossing, the first edge must reach 80% of the settled swing, and every later crossing that does not is counted as a runt.
+     - The half_rate bench at every corner (rows half_rate_start and half_rate_runts).
+   * - H6
+     - The buffer and half_rate benches drove the output buffer with 1.0 V differential, where the vco bench reads 0.72 to 0.85 V differential at the lock point over the corners and crossings.
+     - optimistic swing and skew
+     - Both benches drive 0.36 V a side (0.72 V differential), the smallest lock-point amplitude (fast_hot). The half-rate cell still divides at 0.30 V a side at all seven corners.
+     - The buffer and half_rate benches at every corner (rows buffer_swing, full_rate_swing and the half-rate rows).

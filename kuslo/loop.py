@@ -106,14 +106,19 @@ venable enable_source 0 {vdd}
 renable enable_source pll_en 1k
 vpreset preset_source 0 0
 rpreset preset_source preset 1k
+vhalf_rst half_rst_source 0 0
+rhalf_rst half_rst_source half_rst 1k
 
 xpll vdd 0 ref_in ibias pll_en preset band0 band1 band2 band3
-+ clk_out_p clk_out_n div_clk up_late dn_late vctrl_high vctrl_low kuslo_pll
++ clk_out_p clk_out_n div_clk up_late dn_late vctrl_high vctrl_low half_rst clk_half_p clk_half_n kuslo_pll
 
 * ADC clock divider input, on the bench supply with its own bias unit
 iadc vdd_bench adc_bias 50u
 xadc_bias adc_bias adc_bias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xadc vdd_bench 0 adc_bias clk_out_p clk_out_n adc_p adc_n cml_div2
+
+* converter clock input on the half-rate output
+xconverter vdd_bench 0 adc_bias clk_half_p clk_half_n converter_p converter_n cml_div2
 
 * start state
 .ic v(xpll.vctrl)={vctrl:.6f} v(xpll.vc1)={vctrl:.6f}
@@ -121,6 +126,8 @@ xadc vdd_bench 0 adc_bias clk_out_p clk_out_n adc_p adc_n cml_div2
 .ic v(xpll.xpfd.up_arm)={{vdd}} v(xpll.xpfd.up_n)={{vdd}} v(xpll.xpfd.dn_arm)={{vdd}} v(xpll.xpfd.dn_n)={{vdd}}
 .ic v(xpll.xpfd.up_master)=0 v(xpll.xpfd.up_slave)={{vdd}} v(xpll.xpfd.dn_master)=0 v(xpll.xpfd.dn_slave)={{vdd}}
 {start}
+* The half-rate divider runs with half_rst low, where its balanced point might never start.
+.ic v(xpll.half_p)={{vdd-0.4}} v(xpll.half_n)={{vdd}} v(xpll.xhalf.mp)={{vdd}} v(xpll.xhalf.mn)={{vdd-0.5}}
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ class SimulationError(RuntimeError):
 # stepping is left out, because the operating point recovers from it; a run
 # that does not recover ends in one of these.
 FATAL_PATTERNS = (
-    re.compile(r"^\s*Error\b", re.IGNORECASE | re.MULTILINE),
+    re.compile(r"^[ \t]*Error\b", re.IGNORECASE | re.MULTILINE),
     re.compile(r"simulation interrupted", re.IGNORECASE),
     re.compile(r"no simulations run", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
@@ -92,12 +92,19 @@ def run(deck_text, folder, name):
         raise SimulationError(f"ngspice exited {process.returncode} on {deck}; see {log}")
     if "Compatibility modes selected: hs a" not in output:
         raise SimulationError(f"ngspice ran {deck} without HSPICE compatibility; see {log}")
+    line = fatal_line(output)
+    if line is not None:
+        raise SimulationError(f"ngspice reported '{line}' on {deck}; see {log}")
+    return log, cpu
+
+
+def fatal_line(output):
+    """The first line of ngspice's output that ends the run, or None."""
     for pattern in FATAL_PATTERNS:
         match = pattern.search(output)
         if match:
-            line = output[match.start():].splitlines()[0]
-            raise SimulationError(f"ngspice reported '{line.strip()}' on {deck}; see {log}")
-    return log, cpu
+            return output[match.start():].splitlines()[0].strip()
+    return None
 
 
 def control_block(lines):

@@ -37,3 +37,9 @@ def test_parallel_runs_in_one_folder_all_get_hspice_compatibility(tmp_path):
 def test_deck_error_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run("* broken\nr1 a 0\n.end\n", tmp_path, "broken")
+
+
+def test_fatal_line_after_a_blank_line_names_the_error():
+    output = "No. of Data Rows : 36\n\nError: -1214.47 out of range for cosh\n    in line b.xvco.xvarn3.bcg\n"
+    assert spice.fatal_line(output) == "Error: -1214.47 out of range for cosh"
+    assert spice.fatal_line("Note: a singular matrix\nngspice-45 done\n") is None

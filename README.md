@@ -5,11 +5,12 @@ Kuslo is a 4.000 GHz integer-N charge-pump PLL on SKY130 that clocks the time-in
 Every block is a hand-written SPICE subcircuit on the kit's devices, one file a cell in `cells/`, with the reason for each size beside the device. `cells/kuslo_pll.spice` wires them into the top level.
 
 ```
- ref_in ──► pfd ──up/dn──► charge_pump ──► loop_filter ──vctrl──► vco_core + tank_coil ──► cml_buffer ──► clk_out_p/n
-             ▲  │ late flags     ▲              ▲ preset      │       filter_coil
-             │  ▼                │ vbn          │             ▼
-             │ (control logic) ◄─┴── bias ◄─ ibias   vctrl_monitor   cml_div2 ─► cml_div2 ─► cml_to_cmos ─► tspc_div2 x3
-             └──────────────────────────── div_clk 125 MHz ◄─────────────────────────────────────────────────────┘
+ ref_in ──► pfd ──up/dn──► charge_pump ──► loop_filter ──vctrl──► vco_core + tank_coil ──► cml_buffer ──┬──► clk_out_p/n
+             ▲  │ late flags     ▲              ▲ preset      │       filter_coil                         │
+             │  ▼                │ vbn          │             │               half_rst ──► half_rate_div2 ─► cml_buffer ──► clk_half_p/n
+             │ (control logic) ◄─┴── bias ◄─ ibias   vctrl_monitor ▼
+             │                                           cml_div2 ─► cml_div2 ─► cml_to_cmos ─► tspc_div2 x3
+             └──────────────────────────── div_clk 125 MHz ◄──────────────────────────────────────────┘
 ```
 
 ## Ports
@@ -26,6 +27,8 @@ Every block is a hand-written SPICE subcircuit on the kit's devices, one file a 
 | div_clk | output | 125 MHz CMOS divided clock |
 | up_late, dn_late | output | phase-window flags of the last reference cycle |
 | vctrl_high, vctrl_low | output | vctrl outside its working window |
+| half_rst | input | holds the half-rate divider while high; asserted asynchronously, released on the full-rate clock |
+| clk_half_p, clk_half_n | output | 2 GHz CML clock to the converter, divided from clk_out |
 
 ## Control logic
 
@@ -49,7 +52,7 @@ kuslo_ctrl (`rtl/`, synthesisable SystemVerilog) runs on the reference. After re
 | 3 | BAND | 3:0 selected band, 7 window of COUNT (0 for 128 cycles, 1 for 256) |
 | 4 | COUNT | last count minus its window's target, signed, saturated to ±127 |
 
-The logic is checked around real-number models of the bank, pump and filter (`rnm/`) by a self-checking bench (`benches/logic_tb.sv`). The transistor loop is run with its band code and preset driven by the bench, from the band that the logic would keep.
+The logic is checked around real-number models of the bank, pump and filter (`rnm/`) by a self-checking bench (`benches/logic_tb.sv`). The transistor loop is run with its band code and preset driven by the bench, from the band that the logic would keep. `flow/run.sh` (`make flow`, and the flow bench) takes kuslo_ctrl through the stock OpenROAD-flow-scripts flow on sky130hd, timed at the slow and fast libraries with a 5% derate.
 
 ## Drawn VCO core
 
@@ -109,14 +112,15 @@ make test       # pytest on the measurement code and the layout
 make signoff    # signoff run signoff/kuslo.toml
 ```
 
-`make sim BENCH=loop CORNER=typ` runs one bench at one corner. The model bench (`make sim BENCH=model`) runs the block benches at the corner, fits the loop model and the noise budget to them, and runs a cold start of kuslo_ctrl around the real-number models fed with the corner's own bank table. `KUSLO_WORKERS` sets how many ngspice runs the vco, model, loop and pump benches start at once (4 by default). `make plots` redraws the PNGs in `doc/` from a whole `signoff run`. `make loop-slice` times 100 ns of the transistor loop, `make loop-second-state` starts the loop from a second divider state, and `make dead-vco` runs the loop bench on a copy with the VCO tail cut, which must fail. `make bank-tables` runs the vco bench at each corner and rewrites the bank tables of the logic bench in `tests/cases/`.
+`make sim BENCH=loop CORNER=typ` runs one bench at one corner. `make flow` runs the OpenROAD flow into `build/flow/`. `make crossings` runs each block's bench once at the crossings of the corner ranges (slow and cold, fast and hot at the low supply, and slow or fast devices against low or high resistors and capacitors), which CI does not run. The model bench (`make sim BENCH=model`) runs the block benches at the corner, fits the loop model and the noise budget to them, and runs a cold start of kuslo_ctrl around the real-number models fed with the corner's own bank table. `KUSLO_WORKERS` sets how many ngspice runs the vco, model, loop and pump benches start at once (4 by default). `make plots` redraws the PNGs in `doc/` from a whole `signoff run`. `make loop-slice` times 100 ns of the transistor loop, `make loop-second-state` starts the loop from a second divider state, and `make dead-vco` runs the loop bench on a copy with the VCO tail cut, which must fail. `make bank-tables` runs the vco bench at each corner and rewrites the bank tables of the logic bench in `tests/cases/`.
 
-The logic bench and the reset test run kuslo_ctrl in Icarus Verilog 13. `make test` also runs the div_clk counter's known-answer test, the firing test of every real-number model's assertions, the junction-area check of every cell and the known-answer tests of the measurement, model and noise code. Five faults are planted by patches in `tests/faults/`: a PFD reset delay cell at the minimum length (pfd_reset_pulse must fail), one pump sink copy left out (loop_bandwidth must fail), the final band comparison keeping the faster band on a tie (logic_bench must fail), the gate of the largest bank switch left off its b3 line in the layout script (lvs of `signoff/kuslo_vco.toml` must fail), all run by `signoff run`, and the VCO tail cut for `make dead-vco`.
+The logic bench and the reset test run kuslo_ctrl in Icarus Verilog 13. `make test` also runs the div_clk counter's known-answer test, the firing test of every real-number model's assertions, the junction-area check of every cell and the known-answer tests of the measurement, model and noise code. Six faults are planted by patches in `tests/faults/`: a PFD reset delay cell at the minimum length (pfd_reset_pulse must fail), one pump sink copy left out (loop_bandwidth must fail), the half-rate divider's reset sequencer fed by half_rst without the synchroniser (half_rate_runts must fail), the final band comparison keeping the faster band on a tie (logic_bench must fail), the gate of the largest bank switch left off its b3 line in the layout script (lvs of `signoff/kuslo_vco.toml` must fail), all run by `signoff run`, and the VCO tail cut for `make dead-vco`.
 
-CI (`.ci/run`) installs the Python packages (and Icarus from Debian where it is missing), draws and extracts vco_core (`make extract`), runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints the pending list and the CPU time of each bench.
+CI (`.ci/run`) installs the Python packages (and Icarus from Debian where it is missing), checks that OpenROAD, Yosys and OpenROAD-flow-scripts are in place, draws and extracts vco_core (`make extract`), runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints the pending list and the CPU time of each bench.
 
 ## Documents
 
+- `doc/datasheet.md`: Kuslo as a product, with its ports, registers, start-up sequence and electrical characteristics over the corners.
 - `doc/design_notes.md`: how the loop was closed, and each design failure with its cause and fix.
 - `doc/design_review.rst`: the plan review's findings and the test or run that covers each.
 - `doc/tuning_curves.png`, `doc/lock_transient.png` and `doc/phase_noise.png`: tuning curves, the lock transient and the locked loop's phase noise by source, each titled with the run that made it.

@@ -46,6 +46,88 @@ With the extracted core and the trimmed tank the loop keeps band 6, 3 and 10 at 
 
 The schematic now writes each varactor as m=13 instead of vm=13, because signoff's lvs multiplies by m alone. An AC run at 4 GHz gives the same conductance and 1.8 fF more capacitance with m, which is the terminal capacitance of the twelve extra fingers that the drawing has too (29.5 against 27.7 fF at 0 V).
 
+## Control logic through OpenROAD
+
+flow/run.sh takes kuslo_ctrl through the stock OpenROAD-flow-scripts flow on sky130hd (`make flow`, or the flow bench), from the RTL in rtl/ with Yosys's read_slang, and stops after the final report, because the flow's `make lvs` fails as installed. Timing closes at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries together (CORNERS = slow fast), with a 5% derate on cells and nets, early and late, and a hold margin of 0.10 ns. Port budgets count from the registers' mean clock arrival, so the flow's own repair after the clock tree is replaced by flow/post_cts.tcl, which reads the SDC again once the tree exists. The first version counted them from the ideal edge, and hold repair put a 1.27 ns delay cell on the reg_addr path, which then missed setup by 0.06 ns after global routing.
+
+The SDC gives ref_clk 8 ns and div_clk 7.0 ns, the fast corner's top band divided by 32. The two clocks are asynchronous, and every path between them is bounded one by one with set_max_delay and no hold check, because a clock group would drop those bounds too. The Gray-coded count is bounded at one div_clk period into its first synchroniser stage. vctrl_high, vctrl_low and rst_n get one reference period. up_late and dn_late arrive up to 1 ns after the reference edge, the register bus has half a period on each side, and the analog controls and status outputs have half a period. A register read is a combinational mux from reg_addr to reg_rdata, so the SDC gives it two reference cycles, and the datasheet states that a read holds reg_addr for two cycles.
+
+| Figure | Value | Report |
+|---|---|---|
+| Routing and antenna violations | 0 | detailed route and the last antenna check |
+| Setup slack at slow, ns | 0.385 | per-corner report after the final report |
+| Hold slack at slow, ns | 0.353 | same |
+| Setup slack at fast, ns | 2.163 | same |
+| Hold slack at fast, ns | 0.172 | same |
+| Power at the typical library, mW | 2.51 | report_power on the routed design, default activity, div_clk at 7.0 ns |
+| Core area, µm² | 24,605 | the flow's final metrics |
+| Standard cells, taps included | 1,380 | same |
+
+These figures come from the flow bench (`signoff sim signoff/kuslo.toml flow`), which took about 3 minutes on 2 cores, and repeated runs gave the same figures. The logic has 211 flip-flops.
+
+## Half-rate converter clock
+
+half_rate_div2 takes its clock from clk_out_p and clk_out_n, after the output buffer, and not from the tank. The buffer already isolates the tank, so the tank's load, the VCO's range and the loop's own divider stay as they were, and the converter's clock input kicks back only onto the buffer output. Its own cml_buffer drives clk_half_p and clk_half_n, and every bench that holds the macro loads that output with a cml_div2, as it does clk_out.
+
+The divider is a CML master-slave toggle, AC coupled from clk_out, with its clock common mode at 0.72 vdd. While half_rst is high the master is held at 0 and the slave's current is split evenly, so clk_half sits balanced with no differential level. We avoid a held level because it would pass the AC-coupled buffers as a baseline step and skew the first edges after release. The fall of half_rst goes through two CML flip-flops on the divider's own clock and a CML-to-CMOS stage, and only then reaches the reset sequencer. The flip-flops are set by half_rst directly, so a hold takes effect at once, and only the release waits for the clock. The sequencer lets go of the slave's outn side first and of the rest about two gate delays later, while a start pulse steers the master to 1. The first half-rate rising edge then follows the third full-rate rising crossing after half_rst falls, or the fourth where half_rst falls on the first flip-flop's sampling edge.
+
+The half_rate bench drives the output buffer with a 4 GHz sine of 0.36 V a side (0.72 V differential), which is the smallest lock-point amplitude that the vco bench reads at any corner or crossing (fast_hot). It reads the settled swing, duty cycle and skew 8 ns after a first release, then sweeps the release over ten equal slots of one full-rate period, each placed from a measured clk_out crossing. For each slot it counts the full-rate rising crossings before the first half-rate edge that reaches 80% of the settled swing, and it counts every later crossing that does not reach it as a runt.
+
+| Figure | typ | slow | fast | slow_cold | fast_hot | slow_low_rc | fast_high_rc |
+|---|---|---|---|---|---|---|---|
+| Half-rate swing, mV differential peak | 487.2 | 399.5 | 574.0 | 523.1 | 366.4 | 328.8 | 612.0 |
+| Duty cycle, % | 50.02 | 50.07 | 50.01 | 50.01 | 50.04 | 50.04 | 50.03 |
+| Skew to the full-rate edge, ps | 46.5 | 58.8 | 35.4 | 55.8 | 32.3 | 29.9 | 52.7 |
+| Full-rate edges before the first half-rate edge | 3 to 4 | 3 to 4 | 3 to 4 | 3 to 4 | 3 to 4 | 3 to 4 | 3 to 4 |
+| Runts over the sweep | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Full-rate swing with both dividers on clk_out, mV | 517.5 | 442.2 | 590.4 | 499.1 | 473.6 | 476.6 | 538.5 |
+| Divider and its buffer, mW | 4.65 | 3.42 | 6.30 | 3.86 | 4.45 | 4.33 | 4.86 |
+| Divider alone, mW | 2.64 | 1.95 | 3.57 | 2.15 | 2.57 | 2.48 | 2.74 |
+
+The figures come from `signoff sim` runs of the half_rate bench at the configuration's corners and at the crossings (benches/crossings/kuslo.toml), on the schematic. The limits are 300 mV, 45 to 55% and 62.5 ps, a quarter of the full-rate period. The skew at slow is the tightest figure, 3.7 ps inside its limit. At 0.30 V a side, 17% under the smallest lock-point amplitude, the cell still divides at all seven corners, with 297.6 mV of swing at slow_low_rc as its lowest. At 0.25 V a side it stops dividing at slow_low_rc. So the drive must not be lowered to the smallest amplitude of any band (0.50 V differential in band 15 at slow_cold), which the converter never sees in lock.
+
+Three faults of the first cell were found at the crossings and in its review (H1, H2 and H4 in the design review). It did not divide at fast_hot and slow_low_rc, where its hold pair, half the width of cml_div2's, no longer regenerated, and its slave tail had 1 mV of drain headroom at slow. The hold pair now matches the clock pair (w=8, nf=2), the clock common mode went from 0.64 to 0.72 vdd, and the slave load from 623 to 657 Ω to keep the swing at slow_low_rc. Its release was asynchronous to the 4 GHz clock, and the review found runts or the other phase for a release 238 to 250 ps after a clk_out rising crossing at slow. The new sweep did not reproduce that on the first cell (10 and 25 slots at slow), but it counted runts on the new cell with its synchroniser bypassed. The synchroniser costs 0.59 to 1.10 mW over the corners.
+
+The converter's input stage, modelled by cml_div2, free-runs at 4.4 to 7.1 GHz while clk_half is held, because an AC-coupled divider with no input oscillates (H3). A held level would decay through the coupling too, so the macro cannot prevent it. The converter must ignore its clock until the first clk_half edge, as the datasheet states.
+
+## Corner crossings
+
+The three corners of the configuration pair slow devices with the hot end and low supply, and fast devices with the cold end and high supply. `make crossings` runs each block's shortest bench once more at the crossings that the ranges also allow, through benches/crossings/ (the configurations with four corners added). They are not run in CI.
+
+| Crossing | Devices | vdd, V | Temperature, °C | R and C |
+|---|---|---|---|---|
+| slow_cold | ss | 1.71 | -40 | high |
+| fast_hot | ff | 1.71 | 110 | low |
+| slow_low_rc | ss | 1.71 | 110 | low |
+| fast_high_rc | ff | 1.89 | -40 | high |
+
+The first run met every row at every crossing except the half-rate divider, which did not divide at fast_hot and slow_low_rc. The half-rate section gives the cause and the mended figures. The table holds the figures of a later run of `make crossings` on the same blocks with vco_core extracted, with the half_rate and model benches run on their own (the model bench after the fix in the failures table), and it matched the first run wherever both gave a figure.
+
+| Figure | Limit | slow_cold | fast_hot | slow_low_rc | fast_high_rc |
+|---|---|---|---|---|---|
+| Highest frequency, GHz (vco) | at least 4.10 | 4.236 | 4.559 | 4.618 | 4.185 |
+| Lowest frequency, GHz (vco) | at most 3.90 | 3.450 | 3.770 | 3.836 | 3.387 |
+| Smallest band overlap, MHz (vco) | at least 1 | 78.5 | 119.1 | 103.9 | 102.0 |
+| Phase noise at 1 MHz, dBc/Hz (vco, estimate) | at most -106 | -111.5 | -115.3 | -114.4 | -110.9 |
+| VCO core power, mW (vco) | at most 10 | 4.69 | 5.26 | 5.60 | 5.86 |
+| Top of band 0, drawn core, GHz (core) | at least 4.10 | 4.236 | 4.559 | 4.617 | 4.184 |
+| Loop bandwidth, MHz (model) | 2 to 4 | 2.53 | 2.51 | 2.21 | 2.85 |
+| Phase margin, deg (model) | at least 50 | 53.04 | 51.39 | 52.35 | 50.13 |
+| Cold-start lock time, µs (model) | at most 15 | 10.40 | 10.38 | 10.98 | 10.54 |
+| Divider margin, GHz (model) | at least 0 | 0.46 | 6.41 | 3.66 | 8.37 |
+| Random jitter, ps rms (model, estimate) | at most 1.5 | 1.019 | 0.687 | 0.716 | 0.803 |
+| Smallest VCO amplitude over the bands, V differential (model) | | 0.503 | 0.619 | 0.676 | 0.558 |
+| Reference spur, dBc (pump) | at most -42 | -94.5 | -72.9 | -66.5 | -103.8 |
+| Preset error, mV (preset) | at most 10 | 4.49 | 2.52 | 3.22 | 3.66 |
+| PFD reset pulse, ps (pfd) | at least 150 | 332 | 263 | 390 | 177 |
+| Icp·R from 3.10 V, % (bias) | | -5.2 | -7.1 | -9.4 | +7.6 |
+| Icp·R from 3.10 V·vdd/1.8 V, % (bias) | | -0.2 | -2.3 | -4.6 | +2.5 |
+| Pump up/down mismatch, % (pump_match) | | 1.8 | 3.0 | 3.2 | 1.6 |
+
+The model bench's rerun first stopped at fast_hot and slow_low_rc, where a VCO run overflowed the varactor model and was not repeated at tighter tolerances (failures table). After the fix it gave the first run's figures.
+
+The divider margin at slow_cold is the smallest anywhere, 0.46 GHz above the VCO's top of 4.236 GHz, because the cold ss divider is slow while the cold tank runs fast. It is met, but it is the figure to watch if the tank is trimmed up again. The passive crossings move Icp·R most, because the V/R reference follows the resistor while Kvco follows the varactor, and the bandwidth still lands between 2.21 and 2.85 MHz.
+
 ## CPU of the benches
 
 A 100 ns slice of the first transistor loop took 89 s of CPU at typ (`make loop-slice`, gear at 5 ps), which is 890 s a microsecond. With the extracted core the same slice took 94.6 s with the stock ngspice that CI runs (`make loop-slice`, typ), 946 s a microsecond, so the whole 1.2 µs deck still stays under 30 minutes a corner. The loop bench therefore runs it at every corner, and the two-run form is not used. The table gives the CPU of each bench in the clean-clone run of `.ci/run` whose figures the README quotes (8 cores, every bench started by `signoff run`, stock ngspice, vco_core extracted).
@@ -122,6 +204,10 @@ The whole run took 49.6 minutes, against the 30 minutes that CI aims at. The row
 | vco_core layout | KLayout m4.2, Magic met4.2 and an lvs open at the ladder top | The vdd feed stopped short after the ladder moved | Feed extended to the ladder top |
 | vco_core layout | lvs read every varactor as 2 × 0.5 µm against 26 × 0.5 µm drawn | signoff's lvs multiplies by m alone, and the schematic wrote vm=13 | The schematic writes m=13 (see the drawn-core section) |
 | vco_core | Top of band 0 at 4.089 GHz at slow after extraction, under 4.10 | About 127 fF of wiring on each tank node | Fixed tank MIMs from 10.24 to 9.72 µm |
+| half_rate_div2 | No division at fast_hot and slow_low_rc (clk_half within 3 mV) | Hold pair half the width of cml_div2's, and 1 mV of slave-tail headroom at slow | Hold pair w=8 nf=2, clock common mode 0.72 vdd, slave load 657 Ω |
+| half_rate_div2 | Runts or the other phase for a release 238 to 250 ps after a clk_out rising crossing (review, slow) | half_rst reached the reset sequencer asynchronously | Two CML flip-flops on the divider's clock and a CML-to-CMOS stage retime the release |
+| half_rate_div2 | With a sharper CML-to-CMOS output, the first low half-period reached 76% of the swing at fast_hot and the sweep counted 10 runts | The reset sequencer's release order was set for a minimum inverter's edge | The synchroniser ends in a minimum inverter |
+| model bench | A VCO run at fast_hot stopped the bench with "ngspice reported ''" instead of being repeated at tighter tolerances | The error pattern `^\s*Error` matched from the blank line before the error, so the reported line was empty and the cosh overflow was not recognised | The pattern takes spaces and tabs only, and tests/test_spice.py checks the line after a blank line |
 
 ## Start conditions
 
