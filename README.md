@@ -60,7 +60,7 @@ vco_core is the one drawn block: the pair, the tail device with its gate filter,
 
 ## Results
 
-vco_core is simulated from its extraction (capacitance only, drawn fingers merged back) in every bench that holds it, and every other block from its schematic with junction areas and estimated wire loads. So the VCO, noise, model and loop figures below are judged with the VCO extracted, and the model figures come from the model fed by that corner's block runs. The figures are from one run of `.ci/run` on a clean clone (`signoff run` on both configurations, all three corners), except the last three rows, which come from single `signoff sim` runs of their decks at each corner. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+vco_core is simulated from its extraction (capacitance only, drawn fingers merged back) in every bench that holds it, and every other block from its schematic with junction areas and estimated wire loads. So the VCO, noise, model and loop figures below are judged with the VCO extracted, and the model figures come from the model fed by that corner's block runs. The figures are from `signoff run --release` on both configurations at all three corners, except the bias and pump_match rows, which come from single `signoff sim` runs of their decks at each corner, because no row reads them. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Figure | typ | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -83,9 +83,13 @@ vco_core is simulated from its extraction (capacitance only, drawn fingers merge
 | Divider margin at the VCO's own swing, GHz | 7.80 | 3.13 | 9.13 | at least 0 | model bench, VCO extracted |
 | Cold-start lock time, µs (model with the control RTL) | 10.95 | 10.45 | 10.65 | at most 15 | model bench, VCO extracted |
 | Random jitter, 10 kHz to 62.5 MHz, ps (estimate) | | 0.88 | | at most 1.5 at slow | model bench, VCO extracted |
-| Lock error, last 32 cycles, ps | 21.4 | 20.4 | 24.5 | at most 50 | loop bench, VCO extracted |
-| Model against transistors, phase step, % | 12.4 | 12.9 | 12.6 | at most 20 | loop bench, VCO extracted |
-| PLL analog power in lock, mW | 16.1 | 13.2 | 19.3 | at most 36 at typ | loop bench, VCO extracted |
+| Lock error, last 32 cycles, ps | 21.4 | 20.3 | 24.5 | at most 50 | loop bench, VCO extracted |
+| Model against transistors, phase step, % | 11.2 | 11.4 | 11.9 | at most 20 | loop bench, VCO extracted |
+| PLL analog power in lock, mW | 20.7 | 16.7 | 25.6 | at most 36 at typ | loop bench, VCO extracted |
+| Whole-PLL power, analog and logic, mW | 23.2 | | | at most 36 | loop and flow benches |
+| Control logic power, typical library, mW | 2.51 | | | reported | flow bench, routed |
+| Control logic slack, setup and hold at slow and at fast, ns | 0.385, 0.353 and 2.163, 0.172 | | | at least 0 | flow bench, routed, 5% derate |
+| Control logic routing violations, core area | 0, 24,605 µm² | | | 0, reported | flow bench, routed |
 | Reference spur, dBc | -78.1 | -69.8 | -90.8 | at most -42 | pump bench, VCO extracted |
 | Reference spur, worst of ten mismatch samples, dBc | -74.9 | | | at most -42 | pump bench, VCO extracted |
 | Logic bench failures, scenarios | 0, 10 | | | 0, at least 6 | logic bench (RTL) |
@@ -94,7 +98,12 @@ vco_core is simulated from its extraction (capacitance only, drawn fingers merge
 | PFD reset pulse, ps | 271 | 396 | 175 | at least 150 | pfd bench |
 | Pump up/down mismatch, 0.4 V to vdd - 0.4 V, % | 2.1 | 2.1 | 2.2 | (3 planned) | pump_match bench |
 | Pump current, µA | 331 | 262 | 419 | (330 planned) | bias bench |
-| Buffer swing into a cml_div2 at 4.1 GHz, mV | 609 | 541 | 669 | (300 planned) | buffer bench |
+| Buffer swing into a cml_div2 at 4.1 GHz, mV | 516.5 | 440.7 | 590.7 | at least 300 | buffer bench, 0.36 V a side |
+| Half-rate swing, mV | 487.2 | 399.5 | 574.0 | at least 300 | half_rate bench |
+| Half-rate duty cycle, % | 50.02 | 50.07 | 50.01 | 45 to 55 | half_rate bench |
+| Half-rate edge delay after clk_out, ps | 46.5 | 58.8 | 35.4 | at most 62.5 | half_rate bench |
+| Half-rate start, full-rate edges, and runts | 3 to 4, 0 | 3 to 4, 0 | 3 to 4, 0 | 3 to 4, 0 | half_rate bench, release swept over a period |
+| Half-rate path power, mW | 4.65 | 3.42 | 6.30 | reported | half_rate bench |
 
 The transistor loop starts 1 ns early at the PFD in the band and at the control voltage where its own VCO runs find 4.000 GHz, and runs 1.2 µs on the whole transistor deck (gear at 5 ps). `doc/lock_transient.png` shows the typ run. The VCO figures use trap at 5 ps. The model takes its band, lock point and Kvco from VCO runs at the loop's own method. The jitter is estimated at the slow corner alone, where its row is held.
 

@@ -66,7 +66,7 @@ kuslo_ctrl sits beside the macro and closes the calibration loop through its fla
           └────────────────────────────────────┘
 ```
 
-The divider chain is two CML divide-by-2 stages, a CML to CMOS converter and three TSPC divide-by-2 stages. The coils are outside vco_core and are modelled as pi networks. Only vco_core is drawn so far (see the layout section).
+The divider chain is two CML divide-by-2 stages, a CML to CMOS converter and three TSPC divide-by-2 stages. The half-rate path takes clk_out after the output buffer, so it adds no load to the tank and stays apart from the loop's divider. The coils are outside vco_core and are modelled as pi networks. Only vco_core is drawn (see the layout section).
 
 ## Ports
 
@@ -154,7 +154,7 @@ clk_half runs at 2 GHz whenever half_rst is low and the loop runs. While half_rs
 
 ## Electrical characteristics
 
-The figures come from the signoff run of the kuslo configuration in CI, made on a clean clone at the three corners, except where the run column says otherwise. vco_core is simulated from its extracted layout (capacitance only, with the drawn fingers merged back into the schematic devices) in every bench that holds it, and every other block from its schematic with junction areas and estimated wire loads. The source column says what each figure was simulated on.
+The figures come from `signoff run --release` of both configurations on the released sources, at the three corners, and the run column names the bench. vco_core is simulated from its extracted layout (capacitance only, with the drawn fingers merged back into the schematic devices) in every bench that holds it, and every other block from its schematic with junction areas and estimated wire loads. The source column says what each figure was simulated on.
 
 | Source | Meaning |
 |---|---|
@@ -163,45 +163,50 @@ The figures come from the signoff run of the kuslo configuration in CI, made on 
 | schematic | schematic blocks only, no drawn block in the bench |
 | layout | the drawn cell itself |
 | RTL | kuslo_ctrl in Icarus Verilog |
+| routed | kuslo_ctrl after the OpenROAD flow, at the sky130hd libraries |
 
 | Parameter | typ | slow | fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
 | Lowest frequency, control 0.4 V to vdd - 0.4 V, GHz | 3.599 | 3.457 | 3.758 | at most 3.90 | vco bench | extracted |
 | Highest frequency, same control range, GHz | 4.399 | 4.233 | 4.566 | at least 4.10 | vco bench | extracted |
-| Top of band 0, drawn core alone with its coils and loads, GHz | 4.399 | 4.233 | 4.566 | at least 4.10 | core bench (signoff run of the kuslo_vco configuration in CI) | extracted |
-| Band step around the kept band at vctrl = vdd/2, MHz | 42.7 | 49.8 | 36.2 | | vco bench | extracted |
+| Top of band 0, drawn core alone with its coils and loads, GHz | | 4.233 | | at least 4.10 | core bench (kuslo_vco configuration) | extracted |
+| Half the band step at the kept band, MHz | 22.0 | 24.6 | 19.0 | | model bench | extracted |
 | Smallest overlap of adjacent bands, MHz | 106.4 | 74.9 | 131.8 | at least 1 | vco bench | extracted |
 | Band kept at 4.000 GHz | 6 | 3 | 10 | | vco bench | extracted |
 | Kvco at the 4.000 GHz lock point, MHz/V | 185 | 184 | 166 | | vco bench | extracted |
 | Kvco at the lock points of the kept band half a step fast and half a step slow, MHz/V | 176, 189 | 182, 178 | 173, 177 | | vco bench | extracted |
 | Pump current (up), µA | 331 | 262 | 419 | | model bench | schematic |
-| Icp·R, V | 3.11 | 2.92 | 3.29 | | model bench | schematic |
 | Loop bandwidth (open-loop unity gain, worse band offset), MHz | 2.48 | 2.33 | 2.64 | 2 to 4 | model bench | model |
 | Phase margin, worse band offset, deg | 53.0 | 54.3 | 51.3 | at least 50 | model bench | model |
-| Closed-loop -3 dB bandwidth, MHz | 4.31 | 4.07 | 4.52 | | model bench | model |
 | Cold-start lock time, band search included, µs | 10.95 | 10.45 | 10.65 | at most 15 | model bench (kuslo_ctrl around real-number models) | model and RTL |
-| Divider margin above the VCO's highest frequency, at the VCO's own swing, GHz | 7.80 | 3.13 | at least 9.13 | at least 0 | model bench | extracted |
-| Phase error at the PFD in lock, last 32 cycles of 1.2 µs, ps | 21.4 | 20.4 | 24.5 | at most 50 | loop bench | extracted |
+| Divider margin above the VCO's highest frequency, at the VCO's smallest swing, GHz | 7.80 | 3.13 | at least 9.13 | at least 0 | model bench | extracted |
+| Phase error at the PFD in lock, last 32 cycles of 1.2 µs, ps | 21.4 | 20.3 | 24.5 | at most 50 | loop bench | extracted |
 | VCO phase noise at 1 MHz offset, dBc/Hz (estimate) | -112.3 | -114.6 | -112.7 | at most -106 at slow | vco bench | extracted |
 | Tail filter benefit at 1 MHz, dB (estimate) | -5.3 | | | stretch, at least 4 at typ | vco bench | extracted |
 | Random jitter, 10 kHz to 62.5 MHz, ps rms (estimate) | | 0.88 | | at most 1.5 at slow | model bench | model |
 | Reference spur, untrimmed, dBc | -78.1 | -69.8 | -90.8 | at most -42 | pump bench | extracted |
 | Reference spur, worst of ten fixed-seed mismatch samples, dBc | -74.9 | | | at most -42 | pump bench | extracted |
-| Output swing into a cml_div2 at 4.1 GHz, differential peak, mV | 609 | 541 | 669 | | buffer bench, single runs at each corner outside the signoff run | schematic |
-| Half-rate output at 2 GHz, swing | see below | see below | see below | | | |
+| Output swing into a cml_div2 at 4.1 GHz, differential peak, mV | 516.5 | 440.7 | 590.7 | at least 300 | buffer bench | schematic |
+| Half-rate swing at the converter's clock input, differential peak, mV | 487.2 | 399.5 | 574.0 | at least 300 | half_rate bench | schematic |
+| Half-rate duty cycle, % | 50.02 | 50.07 | 50.01 | 45 to 55 | half_rate bench | schematic |
+| Half-rate edge delay after the full-rate rising edge, ps | 46.5 | 58.8 | 35.4 | at most 62.5 | half_rate bench | schematic |
+| Full-rate edges from the fall of half_rst to the first half-rate edge | 3 to 4 | 3 to 4 | 3 to 4 | 3 to 4 | half_rate bench | schematic |
+| Half-rate runts over a release sweep of one full-rate period | 0 | 0 | 0 | 0 | half_rate bench | schematic |
 | VCO core power, mW | 5.83 | 5.58 | 5.91 | at most 10 at slow | vco bench | extracted |
 | PFD power, inputs in phase at 125 MHz, µW | 166 | 156 | 175 | | pfd bench | schematic |
-| Output buffer power, mW | not run | not run | not run | | buffer bench | |
-| Divider chain power, mW | not run | not run | not run | | divider bench | |
-| Half-rate path power (half_rate_div2 and its cml_buffer) | see below | see below | see below | | | |
-| Analog power in lock, every block of kuslo_pll on vdd, mW | 16.06 | 13.25 | 19.27 | at most 36 at typ | loop bench | extracted |
-| Control logic power | see below | | | reported | | |
-| Whole-PLL power at typ, analog and logic | see below | | | at most 36 | | |
-| Control logic timing (routing, setup and hold slack) | see below | | | no violations, slack at least 0 | | |
+| Output buffer power, mW | 2.05 | 1.52 | 2.76 | reported | buffer bench | schematic |
+| Divider chain power, mW | 5.01 | 3.72 | 6.71 | reported | divider bench | schematic |
+| Half-rate path power (half_rate_div2 and its cml_buffer), mW | 4.65 | 3.42 | 6.30 | reported | half_rate bench | schematic |
+| Analog power in lock, every block of kuslo_pll on vdd, mW | 20.74 | 16.68 | 25.59 | at most 36 at typ | loop bench | extracted |
+| Control logic power, default activity, mW | 2.51 | | | reported | flow bench | routed |
+| Whole-PLL power at typ, analog and logic, mW | 23.24 | | | at most 36 | loop and flow benches | extracted and routed |
+| Control logic routing and antenna violations | 0 | | | 0 | flow bench | routed |
+| Control logic setup and hold slack at the slow library (ss_100C_1v60), ns | 0.385, 0.353 | | | at least 0 | flow bench | routed |
+| Control logic setup and hold slack at the fast library (ff_n40C_1v95), ns | 2.163, 0.172 | | | at least 0 | flow bench | routed |
 | Drawn vco_core area, µm² | 65,599 | | | reported | lvs of the kuslo_vco configuration | layout |
-| Control logic area | see below | | | reported | | |
+| Control logic core area, µm² | 24,605 | | | reported | flow bench | routed |
 
-The phase margin and bandwidth are those of the worse of the two band offsets that calibration can leave. The divider margin at fast is a lower bound, because the divider still divided at 13.697 GHz, the top of the search. The analog total holds every block of kuslo_pll, the pump, bias, monitor, preset, divider chain and output buffer among them. The buffer and divider benches print their own supply power, but the signoff run does not run them, because no specification row reads them, so they have no figure here. The analog total excludes the 10 µA ibias input and the ADC clock divider that the bench hangs on clk_out.
+The phase margin and bandwidth are those of the worse of the two band offsets that calibration can leave. The divider margin at fast is a lower bound, because the divider still divided at 13.697 GHz, the top of the search. The analog total holds every block of kuslo_pll, the pump, bias, monitor, preset, divider chain, output buffer and half-rate path among them. It excludes the 10 µA ibias input and the two cml_div2 inputs that the bench hangs on clk_out and clk_half. The buffer, divider and half-rate benches drive the buffer with 0.36 V a side, the smallest amplitude that the vco bench reads at a lock point over the corners and crossings. The control logic's power is the flow's report_power at the typical library with its default activity, and its timing carries a 5% derate on cells and nets.
 
 The same run also gives these figures, which an integrator will not normally need.
 
@@ -210,9 +215,40 @@ The same run also gives these figures, which an integrator will not normally nee
 | vctrl error from vdd/2 when the first count window opens, mV | 3.5 | 2.7 | 4.7 | at most 10 | preset bench | schematic |
 | PFD reset pulse, inputs in phase, ps | 271 | 396 | 175 | at least 150 | pfd bench | schematic |
 | Phase error at which a late flag sets, up and down, ps | 310, 315 | 405, 412 | 223, 228 | | pfd bench | schematic |
-| Model against transistor loop, phase step, % | 12.4 | 12.9 | 12.6 | at most 20 | loop bench | extracted and model |
+| Model against transistor loop, phase step, % | 11.2 | 11.4 | 11.9 | at most 20 | loop bench | extracted and model |
 | Logic bench failures, in 10 scenarios | 0 | | | 0 | logic bench | RTL |
 | kuslo_ctrl outputs unknown during or after reset | 0 | | | 0 | reset test | RTL |
+
+### Crossings of the corner ranges
+
+Each block's shortest bench was run once at the four crossings (`make crossings`, outside CI, vco_core extracted), and the half_rate bench again after its cell was mended. The table gives the worst figure over the four and where it fell. The design notes give every figure.
+
+| Crossing | Devices | vdd, V | Temperature, °C | R and C |
+|---|---|---|---|---|
+| slow_cold | ss | 1.71 | -40 | high |
+| fast_hot | ff | 1.71 | 110 | low |
+| slow_low_rc | ss | 1.71 | 110 | low |
+| fast_high_rc | ff | 1.89 | -40 | high |
+
+| Parameter | Worst over the crossings | Where | Limit | Run | Source |
+|---|---|---|---|---|---|
+| Lowest frequency, GHz | 3.836 | slow_low_rc | at most 3.90 | vco bench | extracted |
+| Highest frequency, GHz | 4.185 | fast_high_rc | at least 4.10 | vco bench | extracted |
+| Smallest overlap of adjacent bands, MHz | 78.5 | slow_cold | at least 1 | vco bench | extracted |
+| VCO phase noise at 1 MHz, dBc/Hz (estimate) | -110.9 | fast_high_rc | at most -106 | vco bench | extracted |
+| VCO core power, mW | 5.86 | fast_high_rc | at most 10 | vco bench | extracted |
+| Loop bandwidth, MHz | 2.21 and 2.85 | slow_low_rc and fast_high_rc | 2 to 4 | model bench | model |
+| Phase margin, deg | 50.13 | fast_high_rc | at least 50 | model bench | model |
+| Cold-start lock time, µs | 10.98 | slow_low_rc | at most 15 | model bench | model and RTL |
+| Divider margin, GHz | 0.46 | slow_cold | at least 0 | model bench | extracted |
+| Random jitter, ps rms (estimate) | 1.019 | slow_cold | at most 1.5 | model bench | model |
+| Reference spur, dBc | -66.5 | slow_low_rc | at most -42 | pump bench | extracted |
+| Preset error, mV | 4.49 | slow_cold | at most 10 | preset bench | schematic |
+| PFD reset pulse, ps | 177 | fast_high_rc | at least 150 | pfd bench | schematic |
+| Output swing into a cml_div2 at 4.1 GHz, mV | 474 | fast_hot | at least 300 | buffer bench | schematic |
+| Half-rate swing, mV | 328.8 | slow_low_rc | at least 300 | half_rate bench | schematic |
+| Half-rate skew, ps | 55.8 | slow_cold | at most 62.5 | half_rate bench | schematic |
+| Half-rate runts over the release sweep | 0 | all | 0 | half_rate bench | schematic |
 
 ![VCO tuning curves by band at typ, vco bench, VCO core extracted](tuning_curves.png)
 
@@ -236,20 +272,6 @@ The jitter at slow splits by source as below (model bench, slow).
 | filter resistor | 0.090 |
 | total | 0.882 |
 
-### Half-rate output and control logic flow
-
-These figures have no run yet.
-
-| Figure | typ | slow | fast | Run |
-|---|---|---|---|---|
-| Half-rate output frequency, swing and duty cycle | not yet measured | not yet measured | not yet measured | half-rate bench |
-| Half-rate path power, mW | not yet measured | not yet measured | not yet measured | half-rate bench |
-| Control logic routing and DRC violations | not yet measured | | | flow bench |
-| Worst setup and hold slack at the slow and fast libraries, 5% derate, ns | not yet measured | | | flow bench |
-| Control logic power at the typical library, mW | not yet measured | | | flow bench |
-| Control logic core area, µm² | not yet measured | | | flow bench |
-| Whole-PLL power at typ, analog and logic, mW | not yet measured | | | loop bench and flow bench |
-
 ## Estimates
 
 Phase noise and random jitter are estimates from simulated sensitivities and device noise, because ngspice devices are silent in transient and ngspice has no periodic noise analysis. The VCO's impulse sensitivity comes from transient runs with charge kicks into the tank and the common-source node, and each device's and resistor's noise, flicker included, from `.noise` runs at sixteen frozen phases of the cycle. The loop jitter adds the pump and bias, the filter resistor, the reference edge and the last divider stage through the model's transfer functions, and integrates from 10 kHz to 62.5 MHz. The PFD's inner gates and the divider stages before the last are left out. The jitter is estimated at slow alone, where its limit is set.
@@ -262,19 +284,14 @@ The reference spur is taken from the 125 MHz component of vctrl in the pump benc
 
 ![Drawn vco_core](layout.png)
 
-vco_core is the only drawn block. It is 216.8 × 302.5 µm and laid out as a mirror about the tank's differential axis, with the tank and the pair at the top, the bank and varactors beside them, the tail and its gate filter in the middle and the MIM array of the tail filter and the four varactor taps at the bottom. The coils are not drawn, so their area is not included. The kit's KLayout deck finds no error and LVS matches 90 devices and 12 ports (kuslo_vco configuration, same CI run). The area of kuslo_pll as a whole is not known until the remaining blocks are drawn.
+vco_core is the only drawn block. It is 216.8 × 302.5 µm and laid out as a mirror about the tank's differential axis, with the tank and the pair at the top, the bank and varactors beside them, the tail and its gate filter in the middle and the MIM array of the tail filter and the four varactor taps at the bottom. The coils are not drawn, so their area is not included. The kit's KLayout deck finds no error and LVS matches 90 devices and 12 ports (kuslo_vco configuration, release run). The other analog blocks are not drawn, so the area of kuslo_pll as a whole is not known. kuslo_ctrl is placed and routed by the OpenROAD flow in a core of 24,605 µm² with 1,380 cells, taps included (flow bench).
 
 ## Unmet and open items
 
-Every other row of the specification is met at each corner where it is held. These items are not met or not yet measured.
+Every other row of the specification and of the project's own configuration is met at each corner where it is held. These items are not met or stay open.
 
 | Item | Requirement | Best figure | State |
 |---|---|---|---|
-| Tail filter benefit (stretch) | at least 4 dB at typ | -5.3 dB with the extracted core (vco bench, this run), 3.3 dB on the schematic without wire-load estimates (vco bench, typ) | unmet |
-| Control logic routing | no routing or DRC violation | none | flow not run yet |
-| Setup and hold slack, slow and fast libraries | at least 0 ns each | none | flow not run yet |
-| Control logic power and area | reported | none | flow not run yet |
-| Whole-PLL power at typ | at most 36 mW | 16.06 mW for the analog blocks alone (loop bench) | needs the logic power |
+| Tail filter benefit (stretch) | at least 4 dB at typ | -5.3 dB with the extracted core (vco bench, release run), 3.3 dB on the schematic without wire-load estimates (vco bench, typ) | unmet |
 | Magic DRC of vco_core | no error | 104 licon.16 errors, one on every varactor finger, and nothing else | open as a tool limit, because the kit's own varactor generator gives the same error and the KLayout deck is clean |
-| Corner crossings | every block at slow and cold, fast and hot at low supply, passives against transistors | none | not run yet |
-| Half-rate output | 2 GHz converter clock | none | half_rate_div2 not built yet |
+| Half-rate rows at ss, 1.71 V, 110 °C with low R and C | as at the corners | 328.8 mV, 29.9 ps, no runts (half_rate bench at the crossing) | met, but it cannot be held as a row, because a row's conditions do not reach the passive corner |

@@ -84,7 +84,7 @@ The half_rate bench drives the output buffer with a 4 GHz sine of 0.36 V a side 
 | Divider and its buffer, mW | 4.65 | 3.42 | 6.30 | 3.86 | 4.45 | 4.33 | 4.86 |
 | Divider alone, mW | 2.64 | 1.95 | 3.57 | 2.15 | 2.57 | 2.48 | 2.74 |
 
-The figures come from `signoff sim` runs of the half_rate bench at the configuration's corners and at the crossings (benches/crossings/kuslo.toml), on the schematic. The limits are 300 mV, 45 to 55% and 62.5 ps, a quarter of the full-rate period. The skew at slow is the tightest figure, 3.7 ps inside its limit. At 0.30 V a side, 17% under the smallest lock-point amplitude, the cell still divides at all seven corners, with 297.6 mV of swing at slow_low_rc as its lowest. At 0.25 V a side it stops dividing at slow_low_rc. So the drive must not be lowered to the smallest amplitude of any band (0.50 V differential in band 15 at slow_cold), which the converter never sees in lock.
+The figures come from `signoff sim` runs of the half_rate bench at the configuration's corners and at the crossings (benches/crossings/kuslo.toml), on the schematic. The limits are 300 mV, 45 to 55% and 62.5 ps, a quarter of the full-rate period. The skew at slow is the tightest figure, 3.7 ps inside its limit. At 0.30 V a side, 17% under the smallest lock-point amplitude, the cell still divides at all seven corners, with 297.6 mV of swing at slow_low_rc as its lowest. At 0.25 V a side it stops dividing at slow_low_rc. The smallest amplitude over every band and control voltage, which the model bench uses for the divider margin (0.34 V differential at slow), is never seen in lock, so it sets no drive for the converter clock.
 
 Three faults of the first cell were found at the crossings and in its review (H1, H2 and H4 in the design review). It did not divide at fast_hot and slow_low_rc, where its hold pair, half the width of cml_div2's, no longer regenerated, and its slave tail had 1 mV of drain headroom at slow. The hold pair now matches the clock pair (w=8, nf=2), the clock common mode went from 0.64 to 0.72 vdd, and the slave load from 623 to 657 Ω to keep the swing at slow_low_rc. Its release was asynchronous to the 4 GHz clock, and the review found runts or the other phase for a release 238 to 250 ps after a clk_out rising crossing at slow. The new sweep did not reproduce that on the first cell (10 and 25 slots at slow), but it counted runts on the new cell with its synchroniser bypassed. The synchroniser costs 0.59 to 1.10 mW over the corners.
 
@@ -120,6 +120,8 @@ The first run met every row at every crossing except the half-rate divider, whic
 | Reference spur, dBc (pump) | at most -42 | -94.5 | -72.9 | -66.5 | -103.8 |
 | Preset error, mV (preset) | at most 10 | 4.49 | 2.52 | 3.22 | 3.66 |
 | PFD reset pulse, ps (pfd) | at least 150 | 332 | 263 | 390 | 177 |
+| Output swing into a cml_div2 at 4.1 GHz, mV (buffer, 0.36 V a side) | at least 300 | 497.1 | 474.0 | 477.1 | 536.7 |
+| ADC clock divider duty cycle, % (divider) | 45 to 55 | 49.67 | 50.65 | 50.52 | 49.94 |
 | Icp·R from 3.10 V, % (bias) | | -5.2 | -7.1 | -9.4 | +7.6 |
 | Icp·R from 3.10 V·vdd/1.8 V, % (bias) | | -0.2 | -2.3 | -4.6 | +2.5 |
 | Pump up/down mismatch, % (pump_match) | | 1.8 | 3.0 | 3.2 | 1.6 |
@@ -127,6 +129,17 @@ The first run met every row at every crossing except the half-rate divider, whic
 The model bench's rerun first stopped at fast_hot and slow_low_rc, where a VCO run overflowed the varactor model and was not repeated at tighter tolerances (failures table). After the fix it gave the first run's figures.
 
 The divider margin at slow_cold is the smallest anywhere, 0.46 GHz above the VCO's top of 4.236 GHz, because the cold ss divider is slow while the cold tank runs fast. It is met, but it is the figure to watch if the tank is trimmed up again. The passive crossings move Icp·R most, because the V/R reference follows the resistor while Kvco follows the varactor, and the bandwidth still lands between 2.21 and 2.85 MHz.
+
+## Release run
+
+With every row built, `signoff run --release` was run once on each configuration at the commit that added the half-rate clock and the crossings.
+
+| Configuration | Verdict | What stood open |
+|---|---|---|
+| kuslo | SIGNOFF PASS | nothing. 37 of 37 spec items passed, the pll_power_mw goal read 23.242 mW against 36, and all four planted faults failed their rows |
+| kuslo_vco | SIGNOFF FAIL | Magic's licon.16 on every varactor finger (104), the tool item of the pending list, which a release run does not accept. Lock, pex, lvs, the core bench and the planted fault passed |
+
+The kuslo run took 36 minutes on 8 cores, 21.6 of them for the rows and 8.0 for the faults. Its transistor loop drew 20.74, 16.68 and 25.59 mW at typ, slow and fast with the half-rate path in place, and locked to 21.4, 20.3 and 24.5 ps. The tail filter's benefit, a stretch row, still reads -5.3 dB and gates nothing.
 
 ## CPU of the benches
 
