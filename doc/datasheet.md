@@ -13,6 +13,7 @@ Kuslo is delivered as two parts. kuslo_pll is the analog macro on one 1.8 V supp
 | Reference | 125 MHz CMOS on ref_in and ref_clk |
 | Divide ratio | N = 32, fixed |
 | Output | 4.000 GHz differential CML on clk_out_p and clk_out_n |
+| Half-rate output | 2.000 GHz differential CML on clk_half_p and clk_half_n |
 | Bias input | 10 µA into ibias |
 
 The figures are given at the three corners below, where every row is held. Each block's shortest bench was also run once at the four crossings that the ranges allow (slow devices and cold, fast devices and hot at 1.71 V, and each device corner against the other passive corner). Their worst figures are in the crossings table further down.
@@ -150,7 +151,7 @@ After lock, lock_lost is set by 4 late cycles in a row or 32 cycles in a row wit
 
 ### Half-rate clock
 
-clk_half runs at 2 GHz whenever half_rst is low and the loop runs. While half_rst is high, clk_half_p and clk_half_n are held at the same level, so they carry no clock, and the converter must ignore its clock input until the first clk_half edge, because an AC-coupled input stage can oscillate on its own with no input. The fall of half_rst passes two flip-flops on the full-rate clock, so the first clk_half rising edge comes on the third clk_out rising edge after half_rst falls, or on the fourth when half_rst falls within a few picoseconds of the sampling edge. Both clock outputs then keep this phase, with clk_half's edges 29.9 to 58.8 ps after the clk_out rising edge that they follow over the corners and crossings. The figures are from the half_rate bench, on the schematic.
+clk_half runs at 2 GHz whenever half_rst is low and the loop runs. While half_rst is high, clk_half_p and clk_half_n are held at the same level, so they carry no clock, and the converter must ignore its clock input until the first clk_half edge, because an AC-coupled input stage can oscillate on its own with no input. The fall of half_rst passes two flip-flops on the full-rate clock, so the first clk_half rising edge comes on the third clk_out rising edge after half_rst falls, or on the fourth when half_rst falls shortly before a clk_out rising edge, where the first flip-flop's sampling edge decides. In the bench's sweep of ten release points a tenth of a period apart, only the point 12.5 ps before a rising edge gave the fourth. Both clock outputs then keep this phase, with clk_half's edges 29.9 to 58.8 ps after the clk_out rising edge that they follow over the corners and crossings. The figures are from the half_rate bench, on the schematic.
 
 ## Electrical characteristics
 

@@ -42,7 +42,7 @@ Magic's flat netlist has 605 pieces: 430 MOS fingers, 104 varactor fingers, 54 r
 
 The wiring adds about 122 fF to outp and to outn, 25 fF of it between them, so the first extraction put the top of band 0 at 4.089 GHz at slow (core bench, `signoff run signoff/kuslo_vco.toml`), under the 4.10 GHz row. The two fixed tank MIMs went from 10.24 to 9.72 µm squares (420 to 380 fF differential), which gives 4.233 GHz at slow and 3.758 GHz at the bottom of band 15 at fast, 3.2% and 3.6% inside the two range rows (core bench, same run).
 
-With the extracted core and the trimmed tank the loop keeps band 6, 3 and 10 at typ, slow and fast. The wiring dilutes the varactors, so Kvco at the lock points falls to 185, 184 and 166 MHz/V (vco bench), and the model bench reads a unity-gain frequency of 2.48, 2.33 and 2.64 MHz with 53.0, 54.3 and 51.3° of margin (both from the CI run the README quotes).
+With the extracted core and the trimmed tank the loop keeps band 6, 3 and 10 at typ, slow and fast. The wiring dilutes the varactors, so Kvco at the lock points falls to 185, 184 and 166 MHz/V (vco bench), and the model bench reads a unity-gain frequency of 2.48, 2.33 and 2.64 MHz with 53.0, 54.3 and 51.3° of margin (both from the release run that the README quotes).
 
 The schematic now writes each varactor as m=13 instead of vm=13, because signoff's lvs multiplies by m alone. An AC run at 4 GHz gives the same conductance and 1.8 fF more capacitance with m, which is the terminal capacitance of the twelve extra fingers that the drawing has too (29.5 against 27.7 fF at 0 V).
 
@@ -78,7 +78,7 @@ The half_rate bench drives the output buffer with a 4 GHz sine of 0.36 V a side 
 | Half-rate swing, mV differential peak | 487.2 | 399.5 | 574.0 | 523.1 | 366.4 | 328.8 | 612.0 |
 | Duty cycle, % | 50.02 | 50.07 | 50.01 | 50.01 | 50.04 | 50.04 | 50.03 |
 | Skew to the full-rate edge, ps | 46.5 | 58.8 | 35.4 | 55.8 | 32.3 | 29.9 | 52.7 |
-| Full-rate edges before the first half-rate edge | 3 to 4 | 3 to 4 | 3 to 4 | 3 to 4 | 3 to 4 | 3 to 4 | 3 to 4 |
+| Full-rate edges before the first half-rate edge | 3 to 4 | 3 to 4 | 3 to 4 | 3 to 4 | 3 to 4 | 3 | 3 to 4 |
 | Runts over the sweep | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | Full-rate swing with both dividers on clk_out, mV | 517.5 | 442.2 | 590.4 | 499.1 | 473.6 | 476.6 | 538.5 |
 | Divider and its buffer, mW | 4.65 | 3.42 | 6.30 | 3.86 | 4.45 | 4.33 | 4.86 |
@@ -143,7 +143,7 @@ The kuslo run took 36 minutes on 8 cores, 21.6 of them for the rows and 8.0 for 
 
 ## CPU of the benches
 
-A 100 ns slice of the first transistor loop took 89 s of CPU at typ (`make loop-slice`, gear at 5 ps), which is 890 s a microsecond. With the extracted core the same slice took 94.6 s with the stock ngspice that CI runs (`make loop-slice`, typ), 946 s a microsecond, so the whole 1.2 µs deck still stays under 30 minutes a corner. The loop bench therefore runs it at every corner, and the two-run form is not used. The table gives the CPU of each bench in the clean-clone run of `.ci/run` whose figures the README quotes (8 cores, every bench started by `signoff run`, stock ngspice, vco_core extracted).
+A 100 ns slice of the first transistor loop took 89 s of CPU at typ (`make loop-slice`, gear at 5 ps), which is 890 s a microsecond. With the extracted core the same slice took 94.6 s with the stock ngspice that CI runs (`make loop-slice`, typ), 946 s a microsecond, so the whole 1.2 µs deck still stays under 30 minutes a corner. The loop bench therefore runs it at every corner, and the two-run form is not used. The table gives the CPU of each bench in the clean-clone run of `.ci/run` made before the half-rate path was added (8 cores, every bench started by `signoff run`, stock ngspice, vco_core extracted).
 
 | Bench | typ, s | slow, s | fast, s |
 |---|---|---|---|
@@ -228,14 +228,14 @@ The loop bench measures where the first div_clk edge lands from the preset divid
 
 ## Open items
 
-- The VCO tail runs at 3.12 to 3.26 mA and the differential amplitude at 0.76 to 0.85 V with the extracted core (vco bench, three corners of the CI run), against 3.5 mA and 1.0 V planned. The phase-noise row still holds with 8.6 dB to spare at slow.
+- The VCO tail runs at 3.12 to 3.26 mA and the differential amplitude at 0.76 to 0.85 V with the extracted core (vco bench, three corners of the release run), against 3.5 mA and 1.0 V planned. The phase-noise row still holds with 8.6 dB to spare at slow.
 - The tail filter's benefit, a stretch row, is unmet. On the schematic it read 0.4 dB at typ with the wire-load estimate and 3.3 dB without it (vco bench, typ), and the best figure seen was 3.3 dB. With the extracted core it reads -5.3 dB (vco bench run of `make bank-tables`, typ).
 - With the extracted core the VCO phase-noise estimate at 1 MHz is -112.3, -114.6 and -112.7 dBc/Hz at typ, slow and fast (vco bench runs of `make bank-tables`), against -117.1, -114.9 and -113.4 on the schematic. The row at slow keeps 8.6 dB. The tail bias is now the largest source at typ and fast (-113.7 dBc/Hz), and its path is the slow sensitivity of the frequency to current into cs. The static-current runs read it as 1.94 GHz/mA with the filter and 0.51 GHz/mA without it at typ, and both are still falling over the 16 ns runs (2.5 to 1.95 GHz/mA from 2 to 14 ns with the filter), because the decoupled varactor taps settle over hundreds of nanoseconds. So the estimate of the slow term is pessimistic, and this is also why the filter's benefit reads negative. Longer static runs and a tail-gate corner well below 1 MHz (a larger tail-gate capacitor) are the next steps.
 - Magic's DRC on the hierarchical .mag (not flattened) shows layer-overlap errors where via4 crosses the MIM top-plate contacts of the generator cells. signoff and tests/test_layout.py check the flattened GDS, where they do not appear.
 - Magic's full rules flag licon.16 once on every varactor finger (104 in all), and the kit's own cap_var_lvt generator gives the same error on its own, so the item stays open as a tool limit in `signoff/pending`. The KLayout deck is clean, and tests/test_layout.py checks that licon.16 is the only Magic error and that it falls exactly once a finger.
 - The pump and bias give 0.87 ps of the 0.88 ps of jitter at slow (model bench, VCO extracted), against 0.6 ps budgeted. Most of it is the flicker noise of the pump's reference device (XMR1) reaching the PMOS source through vbp. A larger XMR1 or an RC on vbp is the likely fix.
 - The vco bench reads the amplitude 12 to 16 ns after the kick, before the decoupled varactor taps have settled, which reads 0.5% high at slow and 2% high at fast against 200 ns runs.
-- Trap at 5 ps overflowed the varactor model in 2 to 5 of the 151 runs of a vco bench corner on the schematic, and such runs are repeated with tighter tolerances (see the failures table). With the extracted core the CI run repeated none.
+- Trap at 5 ps overflowed the varactor model in 2 to 5 of the 151 runs of a vco bench corner on the schematic, and such runs are repeated with tighter tolerances (see the failures table). With the extracted core the clean-clone CI run before the half-rate path repeated none.
 - The vco bench does not yet bring both runs of a gain pair to the same tolerance level, as the model bench does, so a repeated run can move its printed Kvco by tens of MHz/V. No row reads that figure, and the model bench's gains are matched.
 - The static phase offset in lock is 32 to 41 ps (pump bench), because the sink turns on before the source in the reset overlap. The lock error of the transistor loop, 20 to 25 ps, stays well inside its 50 ps row.
 - The monitor thresholds are vdd/4 and 3 vdd/4 from a resistor divider, which is 0.45 V and vdd - 0.45 V at 1.8 V only. At 1.71 V they sit 22 mV away from the planned points. The up/up_b skew reaches 17.6 ps at ss, 1.71 V and -40 °C (one in-phase PFD run).
