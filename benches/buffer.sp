@@ -37,6 +37,7 @@ xhalf vaux 0 vbn half_rst clk_out_p clk_out_n half_p half_n half_rate_div2
 .control
 set num_threads=1
 tran 5p 15n 0 5p
+rusage time
 
 * every measure must find its event
 let vmax = -1

@@ -56,6 +56,7 @@ set num_threads=1
 
 * 4.0 GHz pass
 tran 5p 28n 0 5p
+rusage time
 let tfirst = -1
 let tdiv1 = -1
 let tdiv3 = -1
@@ -78,6 +79,7 @@ end
 alterparam fin=4.4e9
 reset
 tran 5p 20n 0 5p
+rusage time
 let tr1 = -1
 let tr2 = -1
 let tf1 = -1
