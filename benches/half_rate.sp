@@ -174,6 +174,7 @@ while ($slot lt $&steps) & ($failures eq 0)
   alterparam release=$&release_at
   reset
   tran 5p $stop 0 5p
+  rusage time
   let target = ($slot+0.5)*period/steps
   let window = 2.5n
   let full_edge = $threshold
@@ -274,7 +275,6 @@ while ($slot lt $&steps) & ($failures eq 0)
   let next = $slot+1
   set slot = "$&next"
 end
-rusage time
 
 if $failures eq 0
   echo "hr_swing_mv = $swing"

@@ -220,7 +220,7 @@ The whole run took 49.6 minutes, against the 30 minutes that CI aims at. The row
 | half_rate_div2 | No division at fast_hot and slow_low_rc (clk_half within 3 mV) | Hold pair half the width of cml_div2's, and 1 mV of slave-tail headroom at slow | Hold pair w=8 nf=2, clock common mode 0.72 vdd, slave load 657 Ω |
 | half_rate_div2 | Runts or the other phase for a release 238 to 250 ps after a clk_out rising crossing (review, slow) | half_rst reached the reset sequencer asynchronously | Two CML flip-flops on the divider's clock and a CML-to-CMOS stage retime the release |
 | half_rate_div2 | With a sharper CML-to-CMOS output, the first low half-period reached 76% of the swing at fast_hot and the sweep counted 10 runts | The reset sequencer's release order was set for a minimum inverter's edge | The synchroniser ends in a minimum inverter |
-| CI | The first clean-clone run with the half-rate rows exited 1 after both verdicts | tools/bench_cpu.py found no CPU figure for the buffer and divider benches, which no row had run before, because their decks printed no analysis time | Both decks print rusage time after each transient |
+| CI | The first clean-clone run with the half-rate rows exited 1 after both verdicts | tools/bench_cpu.py found no CPU figure for the buffer and divider benches, which no row had run before, because their decks printed no analysis time | Both decks print rusage time after each transient. The half_rate bench printed it once after its release sweep, which gave the last transient alone (3 s of 28 s at typ), so it now prints it after each |
 | model bench | A VCO run at fast_hot stopped the bench with "ngspice reported ''" instead of being repeated at tighter tolerances | The error pattern `^\s*Error` matched from the blank line before the error, so the reported line was empty and the cosh overflow was not recognised | The pattern takes spaces and tabs only, and tests/test_spice.py checks the line after a blank line |
 
 ## Start conditions
