@@ -2,13 +2,12 @@
 """Drawn VCO core bench: the top of band 0 and the bottom of band 15 at one corner."""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kuslo import spice, vco, wave  # noqa: E402
+from kuslo import children_cpu_seconds, spice, vco, wave  # noqa: E402
 
 
 def main():
@@ -25,8 +24,7 @@ def main():
     print(f"range_low_ghz = {bottom['frequency_ghz']:.6g}")
     print(f"amplitude_v = {top['amplitude_v']:.6g}")
     print(f"core_power_mw = {top['core_power_mw']:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {children_cpu_seconds():.1f}")
     print(f"core bench: band 0 at {high:.3f} V, band 15 at {low:.3f} V, corner "
           f"{os.environ.get('SIGNOFF_CORNER', 'unnamed')}", file=sys.stderr)
 

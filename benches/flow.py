@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kuslo import flow  # noqa: E402
+from kuslo import children_cpu_seconds, flow  # noqa: E402
 
 
 def main():
@@ -20,7 +20,7 @@ def main():
 
     for name, value in flow.figures(work).items():
         print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {flow.cpu_seconds():.1f}")
+    print(f"cpu_s = {children_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

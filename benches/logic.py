@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kuslo import logic  # noqa: E402
+from kuslo import children_cpu_seconds, logic  # noqa: E402
 
 
 def main():
@@ -26,7 +26,7 @@ def main():
         print(f"{result['outside']} model assertions failed outside any scenario")
     print(f"failures = {result['failures']}")
     print(f"scenarios = {result['scenarios']}")
-    print(f"cpu_s = {logic.cpu_seconds():.1f}")
+    print(f"cpu_s = {children_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kuslo import blocks, logic, loop, model, noise, spice, vco, wave  # noqa: E402
+from kuslo import blocks, children_cpu_seconds, logic, loop, model, noise, spice, vco, wave  # noqa: E402
 
 TARGET_GHZ = 4.0
 STOP = 1.2e-6
@@ -234,11 +234,6 @@ def worse_offset(bandwidths_mhz):
     return int(np.argmin(margins))
 
 
-def children_cpu():
-    times = os.times()
-    return times.children_user + times.children_system
-
-
 def parameters(small, timing, kvco, divider_delay, lag):
     return model.LoopParameters(
         icp_up=small["icp_up"], icp_dn=small["icp_dn"], r=small["filter_r"], c1=small["filter_c1"],
@@ -343,7 +338,7 @@ def model_bench(header, netlist, vdd, folder):
     print(f"bandwidth_3db_mhz = {model.bandwidth_3db_hz(offsets[worse]) / 1e6:.4f}")
     nominal = parameters(small, timing, gains[0], at_target["delay"], lag)
     print(f"icp_r_v = {nominal.icp * nominal.r:.4f}")
-    print(f"cpu_s_blocks = {children_cpu():.1f}")
+    print(f"cpu_s_blocks = {children_cpu_seconds():.1f}")
     sys.stdout.flush()
 
     # jitter from the noise budget
@@ -367,7 +362,7 @@ def model_bench(header, netlist, vdd, folder):
                        preset_tau_s=preset["preset_tau"])
     start = logic.cold_start(bank_rows, pump, loop_filter, vdd, folder / "logic")
     print(f"cold_start_band = {start['band']}")
-    print(f"cpu_s = {children_cpu():.1f}")
+    print(f"cpu_s = {children_cpu_seconds():.1f}")
     if start["cal_fail"] or not start["locked"]:
         print(f"error: cold start ended with locked={start['locked']} cal_fail={start['cal_fail']}", file=sys.stderr)
         return 1
@@ -461,7 +456,7 @@ def loop_bench(header, netlist, vdd, folder):
         print(f"model_error_pct = {comparison['worst']:.2f}")
 
     if stop < STOP:
-        print(f"cpu_s = {children_cpu():.1f}")
+        print(f"cpu_s = {children_cpu_seconds():.1f}")
         return 0
 
     figures = loop.lock_figures(table, vdd)
@@ -470,7 +465,7 @@ def loop_bench(header, netlist, vdd, folder):
     print(f"lock_error_ps = {figures['lock_error'] * 1e12:.2f}")
     high = [name for name, value in figures["flags"].items() if value]
     print(f"lock_flags_high = {len(high)}")
-    print(f"cpu_s = {children_cpu():.1f}")
+    print(f"cpu_s = {children_cpu_seconds():.1f}")
     if high and figures["lock_error"] < 50e-12:
         print(f"error: {', '.join(high)} high over the last {loop.LOCK_CYCLES} cycles of a loop in lock", file=sys.stderr)
         return 1

@@ -3,14 +3,13 @@
 
 import csv
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kuslo import noise, spice, vco, wave  # noqa: E402
+from kuslo import children_cpu_seconds, noise, spice, vco, wave  # noqa: E402
 
 # The frequency after 8 ns is within 0.3 MHz of its reading after 12 ns, which is close
 # enough for the tuning curves and saves a quarter of the sweep.
@@ -108,8 +107,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime
+    cpu = children_cpu_seconds()
     print(f"cpu_s = {cpu:.1f}")
     repeated = sum(1 for result in results if result["retries"])
     print(f"vco bench: band {band} locks at {guess:.4f} V, band step {step_ghz * 1e3:.1f} MHz, offset lock points "

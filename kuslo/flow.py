@@ -3,7 +3,6 @@
 import json
 import math
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -44,11 +43,6 @@ def run_flow(work, log):
     if done.returncode != 0:
         tail = "".join(Path(log).read_text(errors="replace").splitlines(keepends=True)[-30:])
         raise FlowError(f"{RUN_SCRIPT.name} exited with {done.returncode}, see {log}:\n{tail}")
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def read_text(path):

@@ -3,7 +3,6 @@
 import csv
 import math
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -60,11 +59,6 @@ def simulate(vvp, plusargs, folder):
     if "$finish called" not in done.stdout:
         raise LogicError(f"the simulation did not reach $finish:\n{done.stdout[-2000:]}")
     return done.stdout
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # bank tables
