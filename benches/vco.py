@@ -93,10 +93,7 @@ def main():
 
     # phase noise at the lock point, estimated from the impulse sensitivity and .noise
     estimate = noise.vco_figures(header, netlist, band, guess, vdd, folder / "noise", os.environ.get("SIGNOFF_CORNER", ""))
-    figures["pn_1mhz_dbc"] = estimate["pn_1mhz_dbc"]
-    for name in ("pn_1mhz_no_filter_dbc", "tail_filter_gain_db"):
-        if name in estimate:
-            figures[name] = estimate[name]
+    figures.update({name: value for name, value in estimate.items() if isinstance(value, float) and name != "cpu_s"})
 
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
