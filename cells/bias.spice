@@ -39,9 +39,17 @@ XMNUOFF vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 XCVBN1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XCVBN2 vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 
-* ibias input mirror
-XMTS ibias pll_en vb_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTU vb_tail vb_tail vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ibias input mirror, 10 uA up to the 100 uA tail diode
+* The tail copies the diode 52 times. A 10 uA diode would need 520, and its own noise would reach
+* the tail with ten times the gain.
+XMTS ibias pll_en tin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTU tin tin vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTUOFF tin en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTM tpg tin vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48 $ ten times XMTU
+XMTP tpg tpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMTPOFF tpg pll_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTQ vb_tail tpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMTD vb_tail vb_tail vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ fingers of the tail's w=2 and l=1
 XMTOFF vb_tail en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCVBT vb_tail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

@@ -13,7 +13,7 @@ xpreset vdd vss preset vctrl vc1 preset
 xmonitor vdd vss vbn vctrl vctrl_high vctrl_low vctrl_monitor
 
 * oscillator, coils outside the core
-xvco vdd vss tank_p tank_n cs tf vctrl vb_tail band0 band1 band2 band3 vco_core
+xvco vdd vss tank_p tank_n cs tf vctrl vb_tail preset band0 band1 band2 band3 vco_core
 xtank tank_p tank_n vdd tank_coil
 xtailcoil cs tf filter_coil
 

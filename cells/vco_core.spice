@@ -1,14 +1,22 @@
 * vco_core: NMOS cross-coupled LC VCO core with switched bank, four-tap varactors and tail filter
-.subckt vco_core vdd vss outp outn cs tf vctrl vb_tail b0 b1 b2 b3
+.subckt vco_core vdd vss outp outn cs tf vctrl vb_tail preset b0 b1 b2 b3
 
 * cross-coupled pair
 xpairp outp outn cs vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ gm four times the start-up need
 xpairn outn outp cs vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ gm four times the start-up need
 
 * tail source and its gate filter
-xtail tf tailg vss vss sky130_fd_pr__nfet_01v8 w=350 l=0.5 nf=350 ad=50.75 as=51.04 pd=451.5 ps=454.08 $ 350 fingers of the w=1 bias diode
-xtailr vb_tail tailg vss sky130_fd_pr__res_high_po_0p35 l=39 $ 40 kohm
-xtailc tailg vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, 2 MHz corner with the 40 kohm
+* The gate filter's corner sits at 40 kHz, so the bias chain's noise reaches the tail 28 dB down
+* at the 1 MHz offset, where it would move the amplitude and, through the pair, the frequency.
+* Its 4 us time constant would outlast the 64 start-up cycles, so preset shorts the resistor
+* until calibration ends. The gate holds no dc current, so opening the switch moves nothing.
+xtail tf tailg vss vss sky130_fd_pr__nfet_01v8 w=520 l=1 nf=260 ad=75.4 as=75.98 pd=595.4 ps=599.98 $ 4.8 mA, 52 times the 100 uA bias diode; l=1 for flicker
+xtailr vb_tail tailg vss sky130_fd_pr__res_high_po_0p35 l=195 $ 200 kohm, five 39 um strips
+xtailc0 tailg vss vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ MOS gate, 5 pF each, 40 kHz corner with the 200 kohm
+xtailc1 tailg vss vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xtailc2 tailg vss vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xtailc3 tailg vss vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xtailsw vb_tail preset tailg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 kohm on, 25 ns with the gate filter
 
 * filter capacitor, 12 pF
 xfilterc0 tf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32

@@ -82,7 +82,7 @@ vfb_ctrl fb_ctrl 0 dc {vctrl:.6f}
 vfb_c1 fb_c1 0 dc {vctrl:.6f} ac 1
 
 * everything else on vctrl: varactors, pump output, preset and monitor, all idle
-{_bias("l")}xvco vdd 0 tank_p tank_n cs tf load lvb_tail b0 b1 b2 b3 vco_core
+{_bias("l")}xvco vdd 0 tank_p tank_n cs tf load lvb_tail 0 b0 b1 b2 b3 vco_core
 xtank tank_p tank_n vdd tank_coil
 xtail cs tf filter_coil
 xpump_idle vdd 0 lvbn low high low high low load charge_pump

@@ -70,7 +70,7 @@ xup_late up_late 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xdn_late dn_late 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * VCO core and coils as the vctrl load, tail off
-xvco vdd 0 tank_p tank_n cs tf vctrl vco_tail band0 band1 band2 band3 vco_core
+xvco vdd 0 tank_p tank_n cs tf vctrl vco_tail 0 band0 band1 band2 band3 vco_core
 xtank tank_p tank_n vdd tank_coil
 xtailcoil cs tf filter_coil
 vtail_off vco_tail 0 0

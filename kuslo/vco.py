@@ -63,10 +63,10 @@ rbias ibias 0 1meg
 venable pll_en 0 {{vdd}}
 xbias vdd_load 0 pll_en ibias vb_tail vbn bias
 """
-    return f"""* tail bias diode from the 10 uA ibias input, unit for the loads
-ibias 0 vb_tail {IBIAS:g}
+    return f"""* tail bias diode at the bias cell's 100 uA, unit for the loads
+ibias 0 vb_tail {10 * IBIAS:g}
 rbias vb_tail 0 1meg
-xdiode vb_tail vb_tail 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode vb_tail vb_tail 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 iunit vdd_load vbn 50u
 xunit vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 """
@@ -111,7 +111,7 @@ vcontrol vctrl 0 {vctrl:.6f}
 {bits}
 
 {bias}
-xvco vdd_core 0 outp outn cs tf vctrl vb_tail b0 b1 b2 b3 vco_core
+xvco vdd_core 0 outp outn cs tf vctrl vb_tail 0 b0 b1 b2 b3 vco_core
 xtank outp outn vdd_core tank_coil
 vtail cs cs_meter 0
 xfilter cs_meter tf filter_coil
