@@ -1,5 +1,6 @@
 """VCO runs: one deck for a band and a control voltage, and its measurements."""
 
+import math
 import os
 import re
 from pathlib import Path
@@ -26,7 +27,7 @@ IBIAS = 10e-6
 TARGET_GHZ = 4.0
 MARGIN = 0.4
 SWEEP_POINTS = 9
-VECTORS = ("v(outp)", "v(outn)", "i(vcore)", "i(vtail)")
+VECTORS = ("v(outp)", "v(outn)", "v(cs)", "i(vcore)", "i(vtail)")
 
 # per-side input capacitance of the first cml_div2 and the cml_buffer
 # together, used only while those cells are missing from the netlist
@@ -87,7 +88,8 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w={side:.3g} l={side:.3g}
 """
 
 
-def deck(header, netlist, band, vctrl, vdd, name="vco", stop=SETTLE + WINDOW, step=STEP, method="trap", options=""):
+def deck(header, netlist, band, vctrl, vdd, name="vco", stop=SETTLE + WINDOW, step=STEP, method="trap", options="",
+         vectors=VECTORS):
     """An ngspice deck that runs the core at one band code and control voltage.
 
     vcore feeds the core and the tank centre tap alone, so its current is the
@@ -98,7 +100,7 @@ def deck(header, netlist, band, vctrl, vdd, name="vco", stop=SETTLE + WINDOW, st
     loads = _loads(has_cells(("cml_div2", "cml_buffer"), header, netlist))
     control = spice.control_block([
         f"tran {step:g} {stop:g} 0 {step:g}",
-        f"wrdata {name}.dat {' '.join(VECTORS)}",
+        f"wrdata {name}.dat {' '.join(vectors)}",
     ])
     return f"""* Kuslo VCO core, band {band}, vctrl {vctrl:.4f} V
 .include {header}
@@ -145,6 +147,32 @@ def measure(table, vdd, start=SETTLE):
         "amplitude_v": amplitude,
         "tail_ma": 1e3 * wave.average(t, table["i(vtail)"], first, last),
         "core_power_mw": -1e3 * vdd * wave.average(t, table["i(vcore)"], first, last),
+        **pair_stress(table["v(outp)"][inside], table["v(outn)"][inside], table["v(cs)"][inside]),
+    }
+
+
+def figure_of_merit(pn_dbc, carrier_hz, power_mw, offset_hz=1e6):
+    """Oscillator figure of merit in dB: -L(offset) + 20 log(f0/offset) - 10 log(P/1 mW)."""
+    if not (carrier_hz > 0 and power_mw > 0 and offset_hz > 0 and math.isfinite(pn_dbc)):
+        raise ValueError("a figure of merit needs a finite L and a positive carrier, offset and power")
+    return -pn_dbc + 20 * math.log10(carrier_hz / offset_hz) - 10 * math.log10(power_mw)
+
+
+def pair_stress(outp, outn, cs):
+    """Largest gate-source, drain-source and gate-drain voltage of either pair device, in V.
+
+    Each device's gate is the other's drain, so the largest Vgs of one is the
+    largest Vds of the other. Magnitudes are taken, since the oxide sees
+    either sign.
+    """
+    outp, outn, cs = (np.asarray(v, dtype=float) for v in (outp, outn, cs))
+    if outp.size == 0 or outp.shape != outn.shape or outp.shape != cs.shape:
+        raise wave.WaveformError("the pair's node voltages need one sample each, on one grid")
+    source = np.concatenate((outn - cs, outp - cs))
+    return {
+        "vgs_max_v": float(np.max(np.abs(source))),
+        "vds_max_v": float(np.max(np.abs(np.concatenate((outp - cs, outn - cs))))),
+        "vgd_max_v": float(np.max(np.abs(outp - outn))),
     }
 
 
@@ -254,3 +282,126 @@ def offset_controls(curves, band, vmid, step):
     if None in found:
         raise wave.WaveformError(f"band {band} does not reach {centre:.4f} GHz plus or minus {step / 2 * 1e3:.1f} MHz")
     return min(found), max(found)
+
+
+# common-source impedance at frozen phases of the cycle
+
+CS_PHASES = 16
+CS_SWEEP = (2e9, 16e9, 141)
+CS_HOLD = 1.0
+CS_PROBE_GHZ = 8.0
+
+
+def cs_deck(header, netlist, band, vctrl, vdd, name, voltages, coil=True):
+    """The VCO deck frozen at one phase, with a 1 A ac current into cs.
+
+    The tank nodes are held by sources at their voltages there, and cs and tf
+    through large inductors, which fix the operating point and are open at
+    the test frequencies. Without the coil, cs is left with the pair, the tail
+    filter's wiring and whatever else the netlist puts on it.
+    """
+    text = deck(header, netlist, band, vctrl, vdd, name=name, stop=1e-9)
+    text = text[: text.index("\n.ic ")]
+    if not coil:
+        for line in ("\nvtail cs cs_meter 0\n", "\nxfilter cs_meter tf filter_coil\n"):
+            if text.count(line) != 1:
+                raise wave.WaveformError(f"the VCO deck does not hold exactly one '{line.strip()}'")
+            text = text.replace(line, "\n")
+    start, stop, points = CS_SWEEP
+    hold = f"""
+* held operating point and the probe
+vholdp outp 0 {voltages['outp']:.6f}
+vholdn outn 0 {voltages['outn']:.6f}
+lholdc cs cshold {CS_HOLD:g}
+vholdc cshold 0 {voltages['cs']:.6f}
+lholdt tf tfhold {CS_HOLD:g}
+vholdt tfhold 0 {voltages['tf']:.6f}
+iprobe 0 cs dc 0 ac 1
+"""
+    control = spice.control_block([
+        f"ac lin {points} {start:g} {stop:g}",
+        "let zre = real(v(cs))",
+        "let zim = imag(v(cs))",
+        f"wrdata {name}.dat zre zim",
+    ])
+    return text + hold + "\n" + control + ".end\n"
+
+
+def cycle_voltages(table, start, phases=CS_PHASES):
+    """outp, outn, cs and tf at equally spaced phases of the last whole cycle after start."""
+    t = table["time"]
+    rising = wave.crossings(t, table["v(outp)"] - table["v(outn)"], 0.0, rising=True)
+    rising = rising[rising >= start]
+    if rising.size < 2:
+        raise wave.WaveformError(f"no whole cycle after {start:g} s")
+    period = rising[-1] - rising[-2]
+    times = rising[-2] + np.arange(phases) / phases * period
+    return [{node: float(np.interp(time, t, table[f"v({node})"])) for node in ("outp", "outn", "cs", "tf")}
+            for time in times]
+
+
+def mean_admittance(tables):
+    """The admittance into cs averaged over the frozen phases, on their common frequency grid."""
+    frequency = tables[0]["frequency"]
+    total = np.zeros(frequency.size, dtype=complex)
+    for table in tables:
+        if table["frequency"].shape != frequency.shape or not np.allclose(table["frequency"], frequency):
+            raise wave.WaveformError("the frozen phases' ac sweeps do not share one frequency grid")
+        impedance = table["zre"] + 1j * table["zim"]
+        if np.any(np.abs(impedance) == 0):
+            raise wave.WaveformError("a frozen phase reads zero impedance at cs")
+        total += 1 / impedance
+    return frequency, total / len(tables)
+
+
+def resonance(frequency, admittance):
+    """The lowest frequency at which the susceptance turns from inductive to capacitive, in Hz."""
+    susceptance = np.imag(admittance)
+    turns = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
+    if turns.size == 0:
+        raise wave.WaveformError(f"cs shows no parallel resonance from {frequency[0]:g} to {frequency[-1]:g} Hz")
+    k = turns[0]
+    return float(frequency[k] - susceptance[k] * (frequency[k + 1] - frequency[k]) / (susceptance[k + 1] - susceptance[k]))
+
+
+def cs_impedance(header, netlist, band, vctrl, vdd, folder):
+    """Resonance of the common source with its filter coil, and cs's own capacitance, over one cycle.
+
+    The admittance into cs is averaged over CS_PHASES frozen phases of a
+    settled cycle, as the time-varying pair presents it on average. Returns
+    the resonance in GHz with the coil, the node's capacitance in fF at
+    CS_PROBE_GHZ without it (pair, wiring and junctions, not the coil's own
+    port), and the CPU seconds.
+    """
+    folder = Path(folder)
+    name = "cs_cycle"
+    vectors = ("v(outp)", "v(outn)", "v(cs)", "v(tf)")
+
+    def run(level, options):
+        run_name = f"{name}_retry{level}" if level else name
+        _, cpu = spice.run(deck(header, netlist, band, vctrl, vdd, name=run_name, options=options, vectors=vectors),
+                           folder, run_name)
+        return run_name, cpu
+
+    (run_name, cpu), _ = at_tighter_levels(run)
+    table = wave.read_table(folder / f"{run_name}.dat", expect=("time",) + vectors)
+    wave.require_span(table, SETTLE + WINDOW)
+    cycle = cycle_voltages(table, SETTLE)
+
+    tables = {True: [], False: []}
+    for coil in (True, False):
+        for index, voltages in enumerate(cycle):
+            phase_name = f"cs_{'coil' if coil else 'node'}_{index:02d}"
+            _, seconds = spice.run(cs_deck(header, netlist, band, vctrl, vdd, phase_name, voltages, coil), folder,
+                                   phase_name)
+            cpu += seconds
+            tables[coil].append(wave.read_table(folder / f"{phase_name}.dat", expect=("frequency", "zre", "zim")))
+    frequency, with_coil = mean_admittance(tables[True])
+    _, node = mean_admittance(tables[False])
+    probe = CS_PROBE_GHZ * 1e9
+    susceptance = np.interp(probe, frequency, np.imag(node))
+    return {
+        "cs_resonance_ghz": resonance(frequency, with_coil) / 1e9,
+        "cs_capacitance_ff": float(susceptance / (2 * np.pi * probe) * 1e15),
+        "cpu_s": cpu,
+    }

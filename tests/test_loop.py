@@ -232,7 +232,7 @@ def test_offset_outside_the_band_fails():
 
 
 def test_filtered_deck_puts_the_filter_behind_the_source():
-    text = "vcontrol vctrl 0 0.906700\nxvco vdd 0 outp outn cs tf vctrl vb_tail b0 b1 b2 b3 vco_core\n"
+    text = "vcontrol vctrl 0 0.906700\nxvco vdd 0 outp outn cs tf vctrl vb_tail 0 b0 b1 b2 b3 vco_core\n"
     filtered = bench().filtered_deck(text, 0.9067)
     assert "vcontrol control_source 0 0.906700\n" in filtered
     assert "xloop_filter vctrl control_source 0 loop_filter\n" in filtered

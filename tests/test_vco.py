@@ -11,6 +11,7 @@ def tank(frequency=4.0e9, amplitude=0.4, tail=3.5e-3, supply=6.0e-3, stop=16e-9,
         "time": t,
         "v(outp)": 1.8 + swing,
         "v(outn)": 1.8 - swing,
+        "v(cs)": 0.8 - 0.1 * np.cos(4 * np.pi * frequency * t),
         "i(vtail)": tail * (1 + 0.2 * np.sin(4 * np.pi * frequency * t)),
         "i(vcore)": -supply * np.ones_like(t),
     }
@@ -181,3 +182,105 @@ def test_cells_brought_in_by_the_header_count(tmp_path, monkeypatch):
     netlist.write_text(".subckt vco_core vdd vss\n.ends\n")
     assert vco.has_cells(("bias",), header, netlist)
     assert not vco.has_cells(("cml_div2",), header, netlist)
+
+
+# pair stress
+
+def test_stress_of_a_known_swing():
+    result = vco.measure(tank(amplitude=0.6), 1.8)
+    # cs follows the higher gate, so it peaks at 0.9 V with the drains at 2.4 V
+    assert result["vgd_max_v"] == pytest.approx(1.2, rel=2e-3)
+    assert result["vgs_max_v"] == pytest.approx(2.4 - 0.9, rel=2e-3)
+    assert result["vds_max_v"] == pytest.approx(result["vgs_max_v"])
+
+
+def test_stress_reads_either_device():
+    t = np.linspace(0, 1e-9, 401)
+    low = np.full_like(t, 1.0)
+    one = vco.pair_stress(np.where(t > 0.5e-9, 2.3, 1.8), low + 0.8, low * 0.7)
+    other = vco.pair_stress(low + 0.8, np.where(t > 0.5e-9, 2.3, 1.8), low * 0.7)
+    assert one == other
+    assert one["vgs_max_v"] == pytest.approx(1.6)
+    assert one["vgd_max_v"] == pytest.approx(0.5)
+
+
+def test_stress_refuses_ragged_nodes():
+    with pytest.raises(wave.WaveformError):
+        vco.pair_stress(np.ones(5), np.ones(5), np.ones(4))
+    with pytest.raises(wave.WaveformError):
+        vco.pair_stress(np.ones(0), np.ones(0), np.ones(0))
+
+
+# figure of merit
+
+def test_figure_of_merit_known_answer():
+    # -121.1 dBc/Hz at 1 MHz from 4 GHz for 8.6 mW
+    assert vco.figure_of_merit(-121.1, 4e9, 8.6) == pytest.approx(121.1 + 72.0412 - 9.3450, abs=1e-3)
+    assert vco.figure_of_merit(-121.1, 4e9, 17.2) == pytest.approx(vco.figure_of_merit(-121.1, 4e9, 8.6) - 3.0103,
+                                                                   abs=1e-3)
+    assert vco.figure_of_merit(-121.1, 8e9, 8.6) > vco.figure_of_merit(-121.1, 4e9, 8.6)
+
+
+@pytest.mark.parametrize("args", [(-121.1, 4e9, 0.0), (-121.1, 0.0, 8.6), (float("nan"), 4e9, 8.6)])
+def test_figure_of_merit_refuses_bad_inputs(args):
+    with pytest.raises(ValueError):
+        vco.figure_of_merit(*args)
+
+
+# common-source impedance
+
+def parallel_tank(frequency, inductance=5.0e-9, capacitance=70e-15, resistance=30.0):
+    omega = 2 * np.pi * frequency
+    admittance = 1 / (1j * omega * inductance + resistance) + 1j * omega * capacitance
+    impedance = 1 / admittance
+    return {"frequency": frequency, "zre": impedance.real, "zim": impedance.imag}
+
+
+def test_resonance_of_a_known_tank():
+    frequency = np.linspace(2e9, 16e9, 141)
+    _, admittance = vco.mean_admittance([parallel_tank(frequency)])
+    # the coil's series resistance pulls the zero of the susceptance down by about 1/(2 Q^2)
+    expected = np.sqrt(1 / (5.0e-9 * 70e-15) - (30.0 / 5.0e-9) ** 2) / (2 * np.pi)
+    assert vco.resonance(frequency, admittance) == pytest.approx(expected, rel=1e-3)
+    assert expected == pytest.approx(8.45e9, rel=1e-3)
+
+
+def test_mean_admittance_averages_capacitance_not_impedance():
+    frequency = np.linspace(2e9, 16e9, 141)
+    small = parallel_tank(frequency, inductance=1.0, capacitance=40e-15, resistance=0.0)
+    large = parallel_tank(frequency, inductance=1.0, capacitance=80e-15, resistance=0.0)
+    _, admittance = vco.mean_admittance([small, large])
+    at = np.argmin(np.abs(frequency - 8e9))
+    assert np.imag(admittance[at]) / (2 * np.pi * frequency[at]) == pytest.approx(60e-15, rel=1e-6)
+
+
+def test_no_resonance_fails():
+    frequency = np.linspace(2e9, 16e9, 141)
+    _, admittance = vco.mean_admittance([parallel_tank(frequency, inductance=1e-6, capacitance=1e-12)])
+    with pytest.raises(wave.WaveformError, match="no parallel resonance"):
+        vco.resonance(frequency, admittance)
+
+
+def test_phases_on_different_grids_fail():
+    with pytest.raises(wave.WaveformError):
+        vco.mean_admittance([parallel_tank(np.linspace(2e9, 16e9, 141)), parallel_tank(np.linspace(2e9, 16e9, 71))])
+
+
+def test_cycle_voltages_follow_the_phase():
+    table = tank()
+    table["v(tf)"] = np.full_like(table["time"], 0.8)
+    cycle = vco.cycle_voltages(table, 12e-9, phases=4)
+    assert [point["outp"] - 1.8 for point in cycle] == pytest.approx([0.0, 0.4, 0.0, -0.4], abs=2e-3)
+    assert all(point["tf"] == pytest.approx(0.8) for point in cycle)
+
+
+def test_cs_deck_without_coil_drops_it(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text(".subckt vco_core vdd vss outp outn cs tf vctrl vb_tail preset b0 b1 b2 b3\n.ends\n")
+    voltages = {"outp": 2.0, "outn": 1.6, "cs": 0.7, "tf": 0.8}
+    with_coil = vco.cs_deck(str(header), str(netlist), 6, 0.9, 1.8, "phase", voltages)
+    without = vco.cs_deck(str(header), str(netlist), 6, 0.9, 1.8, "phase", voltages, coil=False)
+    assert "filter_coil" in with_coil and "filter_coil" not in without
+    assert "vholdp outp 0 2.000000" in without and "iprobe 0 cs dc 0 ac 1" in without
+    assert ".ic " not in with_coil
