@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kuslo import children_cpu_seconds, noise, spice, vco, wave  # noqa: E402
+from kuslo import children_cpu_seconds, spice, vco, vco_noise, wave  # noqa: E402
 
 # The frequency after 8 ns is within 0.3 MHz of its reading after 12 ns, which is close
 # enough for the tuning curves and saves a quarter of the sweep.
@@ -92,7 +92,7 @@ def main():
     figures["core_power_mw"] = point["core_power_mw"]
 
     # phase noise at the lock point, estimated from the impulse sensitivity and .noise
-    estimate = noise.vco_figures(header, netlist, band, guess, vdd, folder / "noise", os.environ.get("SIGNOFF_CORNER", ""))
+    estimate = vco_noise.vco_figures(header, netlist, band, guess, vdd, folder / "noise", os.environ.get("SIGNOFF_CORNER", ""))
     figures.update({name: value for name, value in estimate.items() if isinstance(value, float) and name != "cpu_s"})
 
     with open(folder / "tuning.csv", "w", newline="") as handle:

@@ -1,31 +1,14 @@
-"""Noise budget: VCO phase noise from its impulse sensitivity and .noise, and the loop's random jitter."""
+"""Noise budget of the locked loop: band integration and the random jitter of each source."""
 
-import csv
 import math
-import re
 from pathlib import Path
 
 import numpy as np
 
-from kuslo import blocks, model, spice, vco, wave
+from kuslo import blocks, model, spice, vco, vco_noise, wave
+from kuslo.vco_noise import PROFILE, NoiseError, read_contributions, write_profile
 
-OFFSET = 1e6
 BAND = (10e3, 62.5e6)
-PROFILE = np.logspace(3, 8, 51)
-
-# impulse sensitivity run: trap at 200 steps a cycle
-ISF_STEP = 1.25e-12
-KICKS = 20
-SPACING = 12
-KICK_CHARGE = {"outp": 4e-15, "cs": 4e-15}
-HARMONICS = 5
-STATIC_CURRENT = 100e-6
-
-# frozen operating points for .noise
-PHASES = 16
-Q_REF = 1e-12
-SWEEP = "dec 2 1e3 1e8"
-HOLD = 1.0
 
 # loop sources
 LOOP_SWEEP = "dec 10 1e3 1e8"
@@ -33,21 +16,6 @@ EDGE_SWEEP = "dec 10 1e6 1e12"
 EDGE_BAND = (1e6, 1e12)
 EDGE_FREQUENCY = 1e9
 REFERENCE_EDGE = 50e-12
-
-GROUPS = (
-    ("pair", r"^xvco\.xpair"),
-    ("tail", r"^xvco\.xtail\.|^xvco\.xtail$"),
-    ("tail bias", r"^xvco\.xtail[rc]|^xbias\.|^rbias$"),
-    ("tank coil", r"^xtank\."),
-    ("filter coil", r"^xfilter\."),
-    ("bank", r"^xvco\.x(bank|switch|bias|inv)"),
-    ("varactors", r"^xvco\.x(var|couple|div|ladder)"),
-    ("loads", r"^x(div|buffer|adcdiv|load|unit|diode)|^iunit"),
-)
-
-
-class NoiseError(ValueError):
-    pass
 
 
 # band integration
@@ -90,485 +58,6 @@ def integrate_band(frequency, density, band=BAND):
 def jitter_seconds(frequency, ssb, carrier, band=BAND):
     """RMS jitter from single-sideband phase noise L(f) in 1/Hz over band."""
     return math.sqrt(2 * integrate_band(frequency, ssb, band)) / (2 * math.pi * carrier)
-
-
-def dbc(ssb):
-    return 10 * np.log10(ssb)
-
-
-# impulse sensitivity
-
-def phase_shifts(t, plus, minus, kick_times, period, settle):
-    """Phase that each kick added, from two runs kicked with opposite charges.
-
-    plus and minus are the differential tank voltages of the two runs on the
-    same time grid. After each kick the zero crossings from settle to one
-    cycle before the next kick are compared, and half their mean time shift is
-    the phase of a one-sided kick. Returns one phase step a kick, in radians
-    (positive when the crossings come earlier), and the phase of each kick in
-    the cycle (0 at the rising zero crossing) from the mean of the two runs.
-    """
-    t = np.asarray(t, dtype=float)
-    plus = np.asarray(plus, dtype=float)
-    minus = np.asarray(minus, dtype=float)
-    kick_times = np.asarray(kick_times, dtype=float)
-    if t.size < 2 or plus.shape != t.shape or minus.shape != t.shape:
-        raise wave.WaveformError("both runs need the same time grid")
-    if not (np.all(np.isfinite(plus)) and np.all(np.isfinite(minus))):
-        raise wave.WaveformError("a tank voltage is not finite")
-    if kick_times.size == 0:
-        raise wave.WaveformError("no kicks")
-    if t[-1] < kick_times[-1] + settle + 2 * period:
-        raise wave.WaveformError(f"the run ends at {t[-1]:g} s, before the last kick has settled")
-
-    edges = {}
-    for name, v in (("plus", plus), ("minus", minus)):
-        rising = wave.crossings(t, v, 0.0, rising=True)
-        falling = wave.crossings(t, v, 0.0, rising=False)
-        edges[name] = (rising, np.sort(np.concatenate((rising, falling))))
-
-    def shift(start, stop):
-        a = edges["plus"][1]
-        a = a[(a > start) & (a < stop)]
-        b = edges["minus"][1]
-        if a.size < 4 or b.size == 0:
-            raise wave.WaveformError(f"too few crossings between {start:g} and {stop:g} s")
-        nearest = b[np.argmin(np.abs(b[None, :] - a[:, None]), axis=1)]
-        if np.any(np.abs(a - nearest) > 0.25 * period):
-            raise wave.WaveformError(f"the two runs' crossings between {start:g} and {stop:g} s do not pair up")
-        return -0.5 * np.mean(a - nearest) * 2 * np.pi / period
-
-    windows = [(kick_times[0] - (SPACING - 1) * period, kick_times[0] - period)]
-    ends = np.append(kick_times[1:], kick_times[-1] + SPACING * period)
-    windows += [(kick + settle, end - period) for kick, end in zip(kick_times, ends)]
-    cumulative = np.array([shift(*window) for window in windows])
-    steps = np.diff(cumulative)
-
-    rising = np.sort(np.concatenate((edges["plus"][0], edges["minus"][0])))
-    phases = []
-    for kick in kick_times:
-        before = rising[rising <= kick]
-        if before.size < 2:
-            raise wave.WaveformError(f"no rising crossing before the kick at {kick:g} s")
-        # both runs' crossings are in the list, so take the mean of the last two
-        phases.append((2 * np.pi * (kick - before[-2:].mean()) / period) % (2 * np.pi))
-    return steps, np.array(phases)
-
-
-def fourier_fit(phases, values, harmonics=HARMONICS):
-    """Least-squares Fourier series of a periodic function sampled at phases.
-
-    Returns [a0, a1, b1, a2, b2, ...] for a0 + sum(a_m cos(m phi) + b_m sin(m phi)).
-    """
-    phases = np.asarray(phases, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if phases.size != values.size or phases.size < 2 * harmonics + 2:
-        raise NoiseError(f"{phases.size} samples cannot fit {harmonics} harmonics")
-    if not np.all(np.isfinite(values)):
-        raise NoiseError("a sensitivity sample is not finite")
-    ordered = np.sort(np.mod(phases, 2 * np.pi))
-    gap = np.max(np.diff(np.append(ordered, ordered[0] + 2 * np.pi)))
-    if gap > np.pi / harmonics:
-        raise NoiseError(f"the samples leave a gap of {gap:.2f} rad in the cycle, too wide for {harmonics} harmonics")
-    columns = [np.ones_like(phases)]
-    for m in range(1, harmonics + 1):
-        columns += [np.cos(m * phases), np.sin(m * phases)]
-    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
-    return coefficients
-
-
-def fourier_eval(coefficients, phases):
-    phases = np.asarray(phases, dtype=float)
-    result = np.full_like(phases, coefficients[0])
-    for m in range(1, (len(coefficients) - 1) // 2 + 1):
-        result += coefficients[2 * m - 1] * np.cos(m * phases) + coefficients[2 * m] * np.sin(m * phases)
-    return result
-
-
-# combining sensitivity and noise
-
-def white_ssb(weighted_psd, offset):
-    """L(offset) from white noise whose sensitivity-weighted density is known at each phase.
-
-    weighted_psd holds, for each phase of the cycle, the one-sided density of
-    the noise current times its phase sensitivity (rad/C), in rad^2/s^2/Hz.
-    The cyclostationary mean gives the phase drift, so L = mean / (2 (2 pi f)^2).
-    """
-    weighted_psd = np.asarray(weighted_psd, dtype=float)
-    if weighted_psd.size == 0 or not np.all(np.isfinite(weighted_psd)) or np.any(weighted_psd < 0):
-        raise NoiseError("no usable weighted density")
-    return np.mean(weighted_psd) / (2 * (2 * np.pi * np.asarray(offset, dtype=float)) ** 2)
-
-
-def baseband_ssb(weighted_amplitude, offset):
-    """L(offset) from noise near dc, which stays the same over a cycle.
-
-    weighted_amplitude is the square root of the dc-weighted density at each
-    phase. A slow source adds coherently over the cycle, so its amplitudes are
-    averaged before squaring.
-    """
-    weighted_amplitude = np.asarray(weighted_amplitude, dtype=float)
-    if weighted_amplitude.size == 0 or not np.all(np.isfinite(weighted_amplitude)) or np.any(weighted_amplitude < 0):
-        raise NoiseError("no usable weighted amplitude")
-    return np.mean(weighted_amplitude) ** 2 / (2 * (2 * np.pi * np.asarray(offset, dtype=float)) ** 2)
-
-
-# reading .noise results
-
-def read_contributions(path):
-    """Per-source output noise from a wrdata file of a noise plot.
-
-    Returns the frequencies and a dict of one-sided densities (squared units
-    per Hz) keyed by source. ngspice gives every generator of a device as well
-    as the device's total, so only the totals are kept, and they must add up
-    to the printed output noise within 1%.
-    """
-    table = wave.read_table(path, expect=("frequency", "onoise_spectrum"))
-    names = [name for name in table if name.startswith("onoise") and name != "onoise_spectrum"]
-    if not names:
-        raise NoiseError(f"{path}: no per-source contributions")
-    totals = {}
-    for name in names:
-        if any(name != other and name.startswith(other) and name[len(other)] in "._" for other in names):
-            continue
-        source = re.sub(r"^onoise(?:[._][a-z]\.|[._])", "", name)
-        source = re.sub(r"\.msky130_fd_pr__\w+$", "", source)
-        totals[source] = totals.get(source, 0.0) + table[name] ** 2
-    total = table["onoise_spectrum"] ** 2
-    summed = sum(totals.values())
-    if np.any(np.abs(summed - total) > 0.01 * total + 1e-300):
-        raise NoiseError(f"{path}: the contributions do not add up to the output noise")
-    return table["frequency"], totals
-
-
-def group_of(source):
-    for group, pattern in GROUPS:
-        if re.search(pattern, source):
-            return group
-    return "other"
-
-
-# decks
-
-def _replace_once(text, old, new):
-    if text.count(old) != 1:
-        raise NoiseError(f"the VCO deck does not hold exactly one '{old.strip()}'")
-    return text.replace(old, new)
-
-
-def unfiltered_netlist(netlist, folder):
-    """A copy of the netlist whose vco_core has no filter capacitor, written into folder.
-
-    The product cell keeps its filter. This copy serves only the comparison
-    without the tail filter, and its deck wires the tail drain to the common
-    source instead of the filter coil.
-    """
-    text = Path(netlist).read_text()
-    inside, lines, removed = False, [], 0
-    for line in text.splitlines():
-        words = line.lower().split()
-        if words[:2] == [".subckt", "vco_core"]:
-            inside = True
-        elif inside and words[:1] == [".ends"]:
-            inside = False
-        if inside and words and words[0].startswith("xfilterc"):
-            removed += 1
-            continue
-        lines.append(line)
-    if removed == 0:
-        raise NoiseError(f"{netlist}: vco_core has no xfilterc devices to remove")
-    path = Path(folder) / "netlist_no_filter.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def _base_deck(header, netlist, band, vctrl, vdd, name, stop, filtered, folder, options=""):
-    text = vco.deck(header, netlist, band, vctrl, vdd, name=name, stop=stop, step=ISF_STEP, options=options)
-    if not filtered:
-        variant = unfiltered_netlist(netlist, folder)
-        text = _replace_once(text, f".include {netlist}\n", f".include {variant}\n")
-        text = _replace_once(text, "\nxfilter cs_meter tf filter_coil\n", "\n")
-        text = _replace_once(text, "\nvtail cs cs_meter 0\n", "\nvtail cs tf 0\n")
-    return text
-
-
-def kick_deck(header, netlist, band, vctrl, vdd, name, kicks, sign, stop, filtered, folder, options=""):
-    """The VCO deck with charge kicks of one sign into the tank and the common source."""
-    text = _base_deck(header, netlist, band, vctrl, vdd, name, stop, filtered, folder, options)
-    sources = []
-    for node, times in kicks.items():
-        amplitude = sign * KICK_CHARGE[node] / ISF_STEP
-        points = ["0 0"]
-        for time in times:
-            points.append(f"{time:.6e} 0 {time + ISF_STEP:.6e} {amplitude:.6e} {time + 2 * ISF_STEP:.6e} 0")
-        sources.append(f"ikick_{node} 0 {node} pwl({' '.join(points)})")
-    text = _replace_once(text, "\n.ic ", "\n" + "\n".join(sources) + "\n\n.ic ")
-    # ngspice steps down to attoseconds after a kick's corner, which nine digits print as one time
-    text, count = re.subn(r"wrdata \S+ .*", f"option numdgt=15\nwrdata {name}.dat v(outp) v(outn) v(cs) v(tf)",
-                          text, count=1)
-    if count != 1:
-        raise NoiseError("the VCO deck writes no waveform")
-    return text
-
-
-def frozen_deck(header, netlist, band, vctrl, vdd, name, voltages, weights, f0, filtered, folder):
-    """The VCO deck frozen at one phase of its cycle, with two weighted noise outputs.
-
-    The tank and the common source are held by sources at the voltages the
-    transient had there, and the filter node is held through a large inductor
-    so that its filter network still acts at the noise frequencies. Each
-    output sums the held sources' currents, weighted by their sensitivities,
-    so that a source reaching several held nodes adds its parts with their
-    signs.
-    """
-    text = _base_deck(header, netlist, band, vctrl, vdd, name, 1e-9, filtered, folder)
-    text = text[: text.index("\n.ic ")]
-    text = _replace_once(text, "\nvcontrol vctrl 0 ", "\nvcontrol vctrl 0 dc ")
-    text = re.sub(r"(\nvcontrol vctrl 0 dc \S+)", r"\1 ac 1", text, count=1)
-    hold = [f"vholdp outp 0 {voltages['outp']:.6f}", f"vholdn outn 0 {voltages['outn']:.6f}",
-            f"vholdc cs 0 {voltages['cs']:.6f}"]
-    if filtered:
-        hold += [f"lholdt tf tfhold {HOLD:g}", f"vholdt tfhold 0 {voltages['tf']:.6f}"]
-    for output, gains in weights.items():
-        previous = "0"
-        for index, (source, gain) in enumerate(zip(("vholdp", "vholdn", "vholdc"), gains)):
-            node = f"{output}{index}" if index < 2 else output
-            hold.append(f"h{output}{index} {node} {previous} {source} {gain:.6e}")
-            previous = node
-    # The varying part is read at the carrier, where the tank's loss is defined, and the dc
-    # part over the offsets, where flicker noise lives.
-    control = spice.control_block([
-        f"noise v(white) vcontrol lin 2 {f0:.6e} {1.001 * f0:.6e} 1",
-        f"noise v(slow) vcontrol {SWEEP} 1",
-        "setplot noise1",
-        f"wrdata {name}_white.dat all",
-        "setplot noise3",
-        f"wrdata {name}_slow.dat all",
-    ])
-    return text + "\n* held operating point and weighted outputs\n" + "\n".join(hold) + f"\n\n{control}.end\n"
-
-
-# VCO phase noise
-
-def _kick_plan(f0):
-    """Kick times for each node, SPACING cycles and 1.5/KICKS of a cycle apart.
-
-    An error in f0 adds SPACING times itself to each step. The kicks walk
-    through one and a half cycles, so that f0 within 0.1% of the run's own
-    frequency still leaves no wide gap.
-    """
-    period = 1 / f0
-    plan, index = {}, 0
-    for node in ("outp", "cs"):
-        times = []
-        for k in range(KICKS):
-            index += 1
-            times.append(vco.SETTLE + (index * SPACING + 1.5 * k / KICKS) * period)
-        plan[node] = times
-    # whole picoseconds, so that the deck's printed stop time is the same number
-    stop = math.ceil((vco.SETTLE + (index + 1) * SPACING * period + period) * 1e12) * 1e-12
-    return plan, stop
-
-
-def sensitivity(header, netlist, band, vctrl, vdd, folder, filtered=True, tag="vco"):
-    """Phase per charge (rad/C) into outp and cs as Fourier series, and the cycle before the kicks.
-
-    Two runs with kicks of opposite sign share the time grid, so the shift of
-    their crossings is the kicks' effect alone and is free of even-order terms.
-    The dc terms come from two more runs with steady currents of either sign.
-    """
-    folder = Path(folder)
-    settle = vco.SETTLE + vco.WINDOW
-
-    # A run that rings into the varactor model's cosh overflow is repeated, both signs
-    # with the same tighter options, so that the pair keeps one time grid.
-    def run(attempt, options):
-        cpu = 0.0
-        tables = {}
-        # The kicks walk through the cycle only if they are planned on the run's own
-        # frequency, so a short unkicked run at the same step measures it first.
-        name = f"{tag}_isf_frequency" + (f"_retry{attempt}" if attempt else "")
-        deck = _base_deck(header, netlist, band, vctrl, vdd, name, settle, filtered, folder, options)
-        _, seconds = spice.run(deck, folder, name)
-        cpu += seconds
-        table = wave.read_table(folder / f"{name}.dat", expect=("time", "v(outp)", "v(outn)"))
-        wave.require_span(table, settle)
-        f0 = wave.frequency(table["time"], table["v(outp)"] - table["v(outn)"], start=vco.SETTLE)
-        plan, stop = _kick_plan(f0)
-        for sign, label in ((1, "plus"), (-1, "minus")):
-            name = f"{tag}_isf_{label}" + (f"_retry{attempt}" if attempt else "")
-            deck = kick_deck(header, netlist, band, vctrl, vdd, name, plan, sign, stop, filtered, folder, options)
-            _, seconds = spice.run(deck, folder, name)
-            cpu += seconds
-            table = wave.read_table(folder / f"{name}.dat", expect=("time", "v(outp)", "v(outn)", "v(cs)", "v(tf)"))
-            wave.require_span(table, stop)
-            tables[label] = table
-        return tables, plan, cpu
-
-    (tables, plan, cpu), level = vco.at_tighter_levels(run)
-    options = vco.LEVELS[level]
-
-    # common grid for both runs
-    t = tables["plus"]["time"]
-    grid = np.arange(t[0], t[-1], ISF_STEP / 2)
-    diff = {label: np.interp(grid, table["time"], table["v(outp)"] - table["v(outn)"])
-            for label, table in tables.items()}
-    period = 1 / wave.frequency(grid, diff["plus"], start=vco.SETTLE)
-
-    kick_times = np.concatenate([plan["outp"], plan["cs"]])
-    steps, phases = phase_shifts(grid, diff["plus"], diff["minus"], kick_times, period, settle=SPACING // 2 * period)
-
-    series = {}
-    for index, node in enumerate(("outp", "cs")):
-        part = slice(index * KICKS, (index + 1) * KICKS)
-        series[node] = fourier_fit(phases[part], steps[part] / KICK_CHARGE[node])
-
-    # The dc term sets the upconversion of slow noise, and the kicks leave it as the small
-    # mean of large steps. A steady current moves the frequency by exactly that term, so it
-    # is taken from two runs with opposite currents instead.
-    for node in ("outp", "cs"):
-        shifted = []
-        for sign, label in ((1, "plus"), (-1, "minus")):
-            name = f"{tag}_static_{node}_{label}"
-            deck = _replace_once(_base_deck(header, netlist, band, vctrl, vdd, name, settle, filtered, folder, options),
-                                 "\n.ic ", f"\nistatic 0 {node} dc {sign * STATIC_CURRENT:g}\n.ic ")
-            _, seconds = spice.run(deck, folder, name)
-            cpu += seconds
-            table = wave.read_table(folder / f"{name}.dat", expect=("time", "v(outp)", "v(outn)"))
-            wave.require_span(table, settle)
-            shifted.append(wave.frequency(table["time"], table["v(outp)"] - table["v(outn)"], start=vco.SETTLE))
-        series[node][0] = 2 * np.pi * (shifted[0] - shifted[1]) / (2 * STATIC_CURRENT)
-
-    # the last whole cycle before the first kick, from the mean of both runs
-    mean = {key: 0.5 * (np.interp(grid, tables["plus"]["time"], tables["plus"][key])
-                        + np.interp(grid, tables["minus"]["time"], tables["minus"][key]))
-            for key in ("v(outp)", "v(outn)", "v(cs)", "v(tf)")}
-    rising = wave.crossings(grid, mean["v(outp)"] - mean["v(outn)"], 0.0, rising=True)
-    rising = rising[rising < kick_times[0] - period]
-    if rising.size < 2:
-        raise wave.WaveformError("no whole cycle before the first kick")
-    cycle = rising[-1] + np.arange(PHASES) / PHASES * period
-    voltages = [{node: float(np.interp(time, grid, mean[f"v({node})"])) for node in ("outp", "outn", "cs", "tf")}
-                for time in cycle]
-    amplitude = wave.amplitude(grid, diff["plus"], start=vco.SETTLE)
-    return {"series": series, "voltages": voltages, "frequency": 1 / period, "amplitude": amplitude, "cpu_s": cpu}
-
-
-def _weights(series, phase):
-    """Sensitivities at a phase, split into the part that varies over the cycle and the dc part."""
-    outp = fourier_eval(series["outp"], [phase])[0]
-    outn = fourier_eval(series["outp"], [phase + np.pi])[0]
-    cs = fourier_eval(series["cs"], [phase])[0]
-    dc = (series["outp"][0], series["outp"][0], series["cs"][0])
-    varying = (outp - dc[0], outn - dc[1], cs - dc[2])
-    return {"white": tuple(Q_REF * g for g in varying), "slow": tuple(Q_REF * g for g in dc)}
-
-
-def phase_noise(header, netlist, band, vctrl, vdd, folder, filtered=True, tag="vco"):
-    """Single-sideband phase noise of the VCO at one band and control voltage, by source group.
-
-    Returns a dict with the profile (frequency and L by group, 1/Hz), L at
-    1 MHz in dBc/Hz, the sensitivity summary and the CPU seconds.
-    """
-    folder = Path(folder)
-    isf = sensitivity(header, netlist, band, vctrl, vdd, folder, filtered, tag)
-    f0 = isf["frequency"]
-    cpu = isf["cpu_s"]
-
-    white, slow = {}, {}
-    slow_frequency = None
-    for index, voltages in enumerate(isf["voltages"]):
-        phase = 2 * np.pi * index / PHASES
-        name = f"{tag}_frozen{index:02d}"
-        deck = frozen_deck(header, netlist, band, vctrl, vdd, name, voltages, _weights(isf["series"], phase), f0,
-                           filtered, folder)
-        _, seconds = spice.run(deck, folder, name)
-        cpu += seconds
-        _, contributions = read_contributions(folder / f"{name}_white.dat")
-        frequency, low = read_contributions(folder / f"{name}_slow.dat")
-        if slow_frequency is None:
-            slow_frequency = frequency
-        elif not np.allclose(frequency, slow_frequency):
-            raise NoiseError(f"{name}: the noise sweep's frequencies changed")
-        for source, density in contributions.items():
-            white.setdefault(source, []).append(float(density[0]))
-        for source, density in low.items():
-            slow.setdefault(source, []).append(np.sqrt(density))
-    for source in set(white) | set(slow):
-        if len(white.get(source, [])) != PHASES or len(slow.get(source, [])) != PHASES:
-            raise NoiseError(f"{source} is missing from some frozen phases")
-
-    # per group, on the profile frequencies
-    scale = 1 / Q_REF ** 2
-    groups = {}
-    for source in white:
-        flat = white_ssb(np.array(white[source]) * scale, PROFILE)
-        amplitude = np.array(slow[source])
-        coherent = np.array([baseband_ssb(amplitude[:, k] / Q_REF, 1.0) for k in range(amplitude.shape[1])])
-        coherent = np.exp(np.interp(np.log(PROFILE), np.log(slow_frequency), np.log(np.maximum(coherent, 1e-300))))
-        close = coherent / PROFILE ** 2
-        group = group_of(source)
-        groups[group] = groups.get(group, 0.0) + flat + close
-    total = sum(groups.values())
-    at_offset = float(np.exp(np.interp(np.log(OFFSET), np.log(PROFILE), np.log(total))))
-
-    grid = np.linspace(0, 2 * np.pi, 256, endpoint=False)
-    sensitivity_rms = {node: float(np.sqrt(np.mean(fourier_eval(isf["series"][node], grid) ** 2)) * 1e-12)
-                       for node in ("outp", "cs")}
-    return {
-        "pn_1mhz_dbc": float(dbc(at_offset)),
-        "frequency": PROFILE.copy(),
-        "groups": groups,
-        "total": total,
-        "carrier_hz": float(f0),
-        "amplitude_v": float(isf["amplitude"]),
-        "sensitivity_rad_per_pc": sensitivity_rms,
-        "series": isf["series"],
-        "cpu_s": cpu,
-    }
-
-
-def _profile_rows(frequency, columns):
-    return [[f"{f:.6g}"] + [f"{dbc(values[k]):.3f}" for values in columns.values()] for k, f in enumerate(frequency)]
-
-
-def write_profile(path, frequency, columns):
-    """L(f) in dBc/Hz, one column a source, for the plot script."""
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["frequency_hz"] + list(columns))
-        writer.writerows(_profile_rows(frequency, columns))
-
-
-def vco_figures(header, netlist, band, vctrl, vdd, folder, corner):
-    """pn_1mhz_dbc at one corner, and at typ the same core without its tail filter.
-
-    Every figure is an estimate: ngspice has no periodic noise analysis, so the
-    phase noise is built from the simulated impulse sensitivity and the
-    devices' .noise at frozen phases of the cycle.
-    """
-    folder = Path(folder)
-    with_filter = phase_noise(header, netlist, band, vctrl, vdd, folder / "filter")
-    figures = {
-        "pn_1mhz_dbc": with_filter["pn_1mhz_dbc"],
-        "pn_carrier_ghz": float(with_filter["carrier_hz"]) / 1e9,
-        "isf_outp_rad_per_pc": with_filter["sensitivity_rad_per_pc"]["outp"],
-        "isf_cs_rad_per_pc": with_filter["sensitivity_rad_per_pc"]["cs"],
-        "profile": {"frequency": with_filter["frequency"], "total": with_filter["total"], **with_filter["groups"]},
-    }
-    cpu = with_filter["cpu_s"]
-    if corner == "typ":
-        bare = phase_noise(header, netlist, band, vctrl, vdd, folder / "no_filter", filtered=False, tag="no_filter")
-        figures["pn_1mhz_no_filter_dbc"] = bare["pn_1mhz_dbc"]
-        figures["tail_filter_gain_db"] = bare["pn_1mhz_dbc"] - with_filter["pn_1mhz_dbc"]
-        cpu += bare["cpu_s"]
-        write_profile(folder / "vco_phase_noise_no_filter.csv", bare["frequency"],
-                      {"total": bare["total"], **bare["groups"]})
-    write_profile(folder / "vco_phase_noise.csv", with_filter["frequency"],
-                  {"total": with_filter["total"], **with_filter["groups"]})
-    figures["cpu_s"] = cpu
-    return figures
 
 
 # loop noise
@@ -820,8 +309,8 @@ def jitter_figures(header, netlist, params, band, vctrl, vdd, folder, reset_puls
     """
     folder = Path(folder)
     carrier = params.n * params.f_ref
-    vco_noise = phase_noise(header, netlist, band, vctrl, vdd, folder / "vco")
-    cpu = vco_noise["cpu_s"]
+    estimate = vco_noise.phase_noise(header, netlist, band, vctrl, vdd, folder / "vco")
+    cpu = estimate["cpu_s"]
 
     frequency, pump, seconds = _loop_run(pump_deck(header, netlist, vctrl, vdd, "pump_noise"), folder, "pump_noise")
     cpu += seconds
@@ -834,21 +323,21 @@ def jitter_figures(header, netlist, params, band, vctrl, vdd, folder, reset_puls
         raise NoiseError("the filter run has no contribution from the filter's resistor")
     resistor_density = _on_profile(frequency, sum(own) * params.r ** 2)
 
-    edges, seconds = edge_jitter(header, netlist, vdd, folder / "edges", vco_noise["amplitude_v"], divider_waveform)
+    edges, seconds = edge_jitter(header, netlist, vdd, folder / "edges", estimate["amplitude_v"], divider_waveform)
     cpu += seconds
     if reset_pulse is None:
         timing = blocks.pfd_timing(header, netlist, vdd, folder / "pfd")
         reset_pulse = timing["reset_pulse"]
         cpu += timing["cpu_s"]
 
-    sources = loop_sources(params, vco_noise["total"], pump_density, resistor_density, edges, reset_pulse)
+    sources = loop_sources(params, estimate["total"], pump_density, resistor_density, edges, reset_pulse)
     total = sum(sources.values())
     write_profile(folder / "phase_noise_by_source.csv", PROFILE, {**sources, "total": total})
 
     figures = {"jitter_ps": 1e12 * jitter_seconds(PROFILE, total, carrier)}
     for source, ssb in sources.items():
         figures[f"{source}_ps"] = 1e12 * jitter_seconds(PROFILE, ssb, carrier)
-    figures["vco_pn_1mhz_dbc"] = vco_noise["pn_1mhz_dbc"]
+    figures["vco_pn_1mhz_dbc"] = estimate["pn_1mhz_dbc"]
     figures["reference_edge_fs"] = 1e15 * edges["ref"]
     figures["feedback_edge_fs"] = 1e15 * edges["fb"]
     figures["cpu_s"] = cpu

@@ -1,0 +1,450 @@
+import math
+
+import numpy as np
+import pytest
+
+from kuslo import vco_noise, wave
+
+
+# impulse sensitivity
+
+def kicked_runs(steps, f0=4e9, spacing=12, points_per_cycle=200):
+    """Two tank waveforms whose phase jumps by +step and -step at each kick."""
+    period = 1 / f0
+    kicks = 5e-9 + period * (spacing * np.arange(1, len(steps) + 1) + np.linspace(0.05, 0.95, len(steps)))
+    stop = kicks[-1] + (spacing + 2) * period
+    t = np.arange(0, stop, period / points_per_cycle)
+    jumps = sum(step * (t > kick) for step, kick in zip(steps, kicks))
+    plus = np.sin(2 * np.pi * f0 * t + jumps)
+    minus = np.sin(2 * np.pi * f0 * t - jumps)
+    return t, plus, minus, kicks, period
+
+
+def test_phase_steps_and_kick_phases_are_recovered():
+    steps = np.array([1e-3, -2e-3, 0.5e-3, 3e-3, -1e-3])
+    t, plus, minus, kicks, period = kicked_runs(steps)
+    found, phases = vco_noise.phase_shifts(t, plus, minus, kicks, period, settle=6 * period)
+    assert found == pytest.approx(steps, abs=2e-5)
+    assert phases == pytest.approx(2 * np.pi * np.linspace(0.05, 0.95, 5), abs=1e-3)
+
+
+def test_swapped_runs_give_the_opposite_sign():
+    steps = np.array([1e-3, 2e-3, -3e-3])
+    t, plus, minus, kicks, period = kicked_runs(steps)
+    found, _ = vco_noise.phase_shifts(t, minus, plus, kicks, period, settle=6 * period)
+    assert found == pytest.approx(-steps, abs=2e-5)
+
+
+def test_phase_shifts_refuse_garbled_runs():
+    t, plus, minus, kicks, period = kicked_runs(np.array([1e-3, 2e-3]))
+    broken = plus.copy()
+    broken[1000] = np.nan
+    with pytest.raises(wave.WaveformError):
+        vco_noise.phase_shifts(t, broken, minus, kicks, period, settle=6 * period)
+    with pytest.raises(wave.WaveformError):
+        vco_noise.phase_shifts(t[:-3000], plus[:-3000], minus[:-3000], kicks, period, settle=6 * period)
+    with pytest.raises(wave.WaveformError):
+        vco_noise.phase_shifts(t, plus, np.zeros_like(minus), kicks, period, settle=6 * period)
+    with pytest.raises(wave.WaveformError):
+        vco_noise.phase_shifts(t, plus, minus, [], period, settle=6 * period)
+
+
+def test_fourier_fit_recovers_a_known_series():
+    phases = np.linspace(0, 2 * np.pi, 20, endpoint=False) + 0.1
+    values = 0.2 + 3 * np.cos(phases) - 0.5 * np.sin(2 * phases)
+    coefficients = vco_noise.fourier_fit(phases, values)
+    assert coefficients[:5] == pytest.approx([0.2, 3, 0, 0, -0.5], abs=1e-9)
+    assert vco_noise.fourier_eval(coefficients, [0.0, np.pi]) == pytest.approx([3.2, -2.8], abs=1e-9)
+    with pytest.raises(vco_noise.NoiseError):
+        vco_noise.fourier_fit(phases[:5], values[:5])
+    # kicks that all land in one part of the cycle cannot give the series
+    clustered = np.linspace(0, np.pi, 20)
+    with pytest.raises(vco_noise.NoiseError, match="gap"):
+        vco_noise.fourier_fit(clustered, np.cos(clustered))
+
+
+# combining sensitivity and noise
+
+def test_white_noise_matches_the_ltv_closed_form():
+    # Gamma = cos(phi) on q_max, so Gamma_rms^2 = 1/2, with stationary white current noise
+    q_max, density, offset = 0.6e-12, 4e-22, 1e6
+    phases = np.linspace(0, 2 * np.pi, 64, endpoint=False)
+    weighted = (np.cos(phases) / q_max) ** 2 * density
+    expected = 0.5 * density / (2 * q_max ** 2 * (2 * np.pi * offset) ** 2)
+    assert vco_noise.white_ssb(weighted, offset) == pytest.approx(expected, rel=1e-9)
+    assert 10 * math.log10(expected) == pytest.approx(-111.5, abs=0.1)
+
+
+def test_slow_noise_adds_coherently_over_the_cycle():
+    # a source on for half the cycle gives a quarter of the power, not half
+    amplitude = np.r_[np.ones(8), np.zeros(8)]
+    full = vco_noise.baseband_ssb(np.ones(16), np.zeros(16), np.ones(16), 1e6)
+    assert vco_noise.baseband_ssb(amplitude, np.zeros(16), amplitude, 1e6) == pytest.approx(0.25 * full, rel=1e-12)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, np.nan], [1.0, -1.0]])
+def test_combining_refuses_garbled_densities(values):
+    with pytest.raises(vco_noise.NoiseError):
+        vco_noise.white_ssb(np.array(values), 1e6)
+    values = np.array(values)
+    for garbled in ((values, np.abs(values), np.abs(values)), (np.abs(values), values, np.abs(values)),
+                    (np.abs(values), np.abs(values), values)):
+        with pytest.raises(vco_noise.NoiseError):
+            vco_noise.baseband_ssb(*garbled, 1e6)
+
+
+# .noise results
+
+def write_noise(path, rows, names=("onoise.m.xa.msky130_fd_pr__nfet_01v8", "onoise.m.xa.msky130_fd_pr__nfet_01v8.id",
+                                   "onoise_r.xb.rbody", "onoise_rc")):
+    header = " ".join(("frequency", "onoise_spectrum") + tuple(names))
+    body = "\n".join(" ".join(str(value) for value in row) for row in rows)
+    path.write_text(header + "\n" + body + "\n")
+    return path
+
+
+def test_contributions_keep_device_totals(tmp_path):
+    a, b, c = 3e-12, 4e-12, 12e-12
+    total = math.sqrt(a * a + b * b + c * c)
+    path = write_noise(tmp_path / "good.dat", [(1e6, total, a, 0.9 * a, b, c), (2e6, total, a, 0.9 * a, b, c)])
+    frequency, contributions = vco_noise.read_contributions(path)
+    assert frequency == pytest.approx([1e6, 2e6])
+    assert set(contributions) == {"xa", "xb.rbody", "rc"}
+    assert contributions["rc"] == pytest.approx([c * c] * 2)
+
+
+def test_contributions_refuse_garbled_files(tmp_path):
+    with pytest.raises(vco_noise.NoiseError, match="add up"):
+        row = (1e-11, 3e-12, 1e-12, 4e-12, 1e-12)
+        vco_noise.read_contributions(write_noise(tmp_path / "short.dat", [(1e6, *row), (2e6, *row)]))
+    with pytest.raises(wave.WaveformError):
+        vco_noise.read_contributions(write_noise(tmp_path / "nan.dat", [(1e6, "nan", 1, 1, 1, 1), (2e6, 1, 1, 1, 1, 1)]))
+    with pytest.raises(wave.WaveformError):
+        vco_noise.read_contributions(tmp_path / "missing.dat")
+    with pytest.raises(vco_noise.NoiseError, match="no per-source"):
+        vco_noise.read_contributions(write_noise(tmp_path / "bare.dat", [(1e6, 1e-11), (2e6, 1e-11)], names=()))
+
+
+def test_group_names():
+    assert vco_noise.group_of("xvco.xpairp") == "pair"
+    assert vco_noise.group_of("xvco.xtail") == "tail"
+    assert vco_noise.group_of("xvco.xtailr.x0.rbody") == "tail bias"
+    assert vco_noise.group_of("xtank.rhalfn") == "tank coil"
+    # the redesigned tail gate filter and the bias cell's mirror
+    for source in ("xvco.xtailr", "xvco.xtailr2", "xvco.xtailc0", "xvco.xtailc3", "xvco.xtailsw", "xbias.xmt1",
+                   "xbias.xmtb", "rbias"):
+        assert vco_noise.group_of(source) == "tail bias", source
+    assert vco_noise.group_of("xvco.xtail.rd") == "tail"
+    assert vco_noise.group_of("xvco.xbiasp0") == "bank"
+    assert vco_noise.group_of("ribias") == "other"
+
+
+def estimate_with_groups(**groups):
+    profile = {name: np.full_like(vco_noise.PROFILE, value) for name, value in groups.items()}
+    return {"groups": profile, "total": sum(profile.values())}
+
+
+def test_group_share_known_answer():
+    estimate = estimate_with_groups(**{"tail bias": 1e-12, "pair": 3e-12})
+    dbc, share = vco_noise.group_share(estimate, "tail bias")
+    assert dbc == pytest.approx(-120.0, abs=1e-9)
+    assert share == pytest.approx(25.0, rel=1e-9)
+    with pytest.raises(vco_noise.NoiseError):
+        vco_noise.group_share(estimate_with_groups(pair=1e-12), "tail bias")
+
+
+# the variant without the tail filter
+
+NETLIST = """* cells
+.subckt vco_core vdd vss outp outn cs tf vctrl vb_tail preset b0 b1 b2 b3
+xtail tf tailg vss vss sky130_fd_pr__nfet_01v8 w=350 l=0.5 nf=350
+xfilterc0 tf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xfilterc1 tf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+cwire116 tailg tf 30.639f
+cwire123 tf vss 679.32f
+cwire40 outn outp 25.1f
+cwire99 cs vss 5.2f
+.ends vco_core
+.subckt other a b
+xfilterc9 a b sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+cother tf b 1f
+.ends other
+"""
+
+
+def test_reference_core_drops_the_filter_and_the_wiring_of_tf(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text(NETLIST)
+    text = vco_noise.core_variant(source, tmp_path / "run", "no_filter").read_text()
+    assert "xfilterc0" not in text and "xfilterc1" not in text
+    assert "cwire116" not in text and "cwire123" not in text
+    assert "xfilterc9" in text and "xtail tf" in text and "cother tf b" in text
+    assert "cwire40 outn outp" in text and "cwire99 cs vss" in text
+
+
+def test_capacitor_tail_keeps_the_wiring_of_tf(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text(NETLIST)
+    text = vco_noise.core_variant(source, tmp_path / "run", "capacitor_tail").read_text()
+    assert "xfilterc0" not in text and "xfilterc1" not in text
+    assert "cwire116 tailg tf" in text and "cwire123 tf vss" in text
+    assert vco_noise.core_variant(source, tmp_path / "run", "filter") == source
+
+
+def test_core_variants_need_a_filter_and_a_known_name(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text(NETLIST.replace("xfilterc", "xother"))
+    for variant in ("no_filter", "capacitor_tail"):
+        with pytest.raises(vco_noise.NoiseError):
+            vco_noise.core_variant(source, tmp_path / "run", variant)
+    source.write_text(NETLIST)
+    with pytest.raises(vco_noise.NoiseError):
+        vco_noise.core_variant(source, tmp_path / "run", "unfiltered")
+
+
+def header(folder):
+    path = folder / "header.spice"
+    path.write_text("* models\n")
+    return str(path)
+
+
+# decks
+
+def test_kicks_carry_their_charge_with_sign(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    kicks = {"outp": [20e-9, 23e-9], "cs": [26e-9]}
+    text = vco_noise.kick_deck(header(tmp_path), netlist, 3, 0.8, 1.8, "kick", kicks, -1, 30e-9, "filter", tmp_path)
+    for node, times in kicks.items():
+        line = next(line for line in text.splitlines() if line.startswith(f"ikick_{node} 0 {node} pwl("))
+        values = [float(word) for word in line[line.index("(") + 1:line.index(")")].split()]
+        t, i = np.array(values[0::2]), np.array(values[1::2])
+        assert np.trapezoid(i, t) == pytest.approx(-vco_noise.KICK_CHARGE[node] * len(times), rel=1e-6)
+    assert "option numdgt=15\nwrdata kick.dat v(outp) v(outn) v(cs) v(tf)" in text
+
+
+def test_frozen_deck_sums_weighted_currents_in_series(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    voltages = {"outp": 1.9, "outn": 1.5, "cs": 0.6, "tf": 0.55}
+    weights = {"white": (1, (0.5, -0.25, 0.125)), "slow": (0, (0.01, 0.01, -0.02))}
+    text = vco_noise.frozen_deck(header(tmp_path), netlist, 3, 0.8, 1.8, "frozen", voltages, weights, 4e9, "filter",
+                                 tmp_path)
+    assert "vholdc cs 0 0.600000" in text and "vholdt tfhold 0 0.550000" in text
+    assert "hwhite0 white0 0 vholdp 5.000000e-01" in text
+    assert "hwhite1 white1 white0 vholdn -2.500000e-01" in text
+    assert "hwhite2 white white1 vholdc 1.250000e-01" in text
+    assert "hslow2 slow slow1 vholdc -2.000000e-02" in text
+    assert ".ic " not in text and "vcontrol vctrl 0 dc 0.800000 ac 1" in text
+    assert "noise v(white) vcontrol lin 2 4.000000e+09 4.004000e+09 1\nsetplot noise1\nwrdata frozen_white.dat all" in text
+    assert "noise v(slow) vcontrol dec 2 1e3 1e8 1\nsetplot noise3\nwrdata frozen_slow.dat all" in text
+    for variant in ("no_filter", "capacitor_tail"):
+        bare = vco_noise.frozen_deck(header(tmp_path), netlist, 3, 0.8, 1.8, "bare", voltages, weights, 4e9, variant,
+                                     tmp_path)
+        assert "vtail cs tf 0" in bare and "filter_coil" not in bare.split(".include")[-1] and "vholdt" not in bare
+        assert f"netlist_{variant}.spice" in bare
+
+
+@pytest.mark.parametrize("error", [0.0, 0.001, -0.001])
+def test_kicks_cover_the_cycle_when_the_frequency_is_off(error):
+    plan, stop = vco_noise._kick_plan(4e9)
+    actual = 4e9 * (1 + error)
+    for times in plan.values():
+        phases = 2 * np.pi * ((np.array(times) - 12e-9) * actual % 1)
+        ordered = np.sort(phases)
+        assert np.max(np.diff(np.append(ordered, ordered[0] + 2 * np.pi))) < np.pi / vco_noise.HARMONICS
+    assert max(max(times) for times in plan.values()) + (vco_noise.SPACING - 1) / 4e9 < stop
+    # the deck prints the stop time with six digits, and the run must reach it
+    assert float(f"{stop:g}") == pytest.approx(stop, rel=1e-12)
+
+
+# static-current runs and pushing
+
+def test_pushing_known_answer():
+    # 2 MHz apart for +-100 uA is 10 GHz/A, so 10 MHz/mA
+    sensitivity = vco_noise.static_sensitivity(4.001e9, 3.999e9, 100e-6)
+    assert sensitivity == pytest.approx(2 * np.pi * 1e10, rel=1e-9)
+    assert vco_noise.pushing_mhz_per_ma(sensitivity) == pytest.approx(10.0, rel=1e-6)
+    assert vco_noise.pushing_mhz_per_ma(vco_noise.static_sensitivity(3.999e9, 4.001e9)) == pytest.approx(-10.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("plus, minus, current", [(np.nan, 4e9, 1e-4), (4e9, 0.0, 1e-4), (4e9, 4e9, 0.0),
+                                                  (4e9, 4e9, np.inf)])
+def test_pushing_refuses_garbled_runs(plus, minus, current):
+    with pytest.raises(vco_noise.NoiseError):
+        vco_noise.static_sensitivity(plus, minus, current)
+    with pytest.raises(vco_noise.NoiseError):
+        vco_noise.pushing_mhz_per_ma(np.nan)
+
+
+def static_run(stop, settled=4.0e9, drifting=4.1e9, change=18e-9):
+    """A tank that runs at drifting until change, then at settled, as outp and outn."""
+    t = np.linspace(0, stop, round(stop / 1e-12) + 1)
+    phase = 2 * np.pi * np.where(t < change, drifting * t, drifting * change + settled * (t - change))
+    return {"time": t, "v(outp)": 1.8 + 0.4 * np.sin(phase), "v(outn)": 1.8 - 0.4 * np.sin(phase)}
+
+
+def test_static_runs_are_read_after_they_settle():
+    stop = vco_noise.STATIC_SETTLE + vco_noise.vco.WINDOW
+    assert vco_noise.STATIC_SETTLE >= 20e-9
+    assert vco_noise.settled_frequency(static_run(stop)) == pytest.approx(4.0e9, rel=1e-4)
+    # a reading that began before 20 ns would take in some of the 4.1 GHz
+    assert vco_noise.settled_frequency(static_run(stop, change=19.5e-9)) == pytest.approx(4.0e9, rel=1e-4)
+    with pytest.raises(wave.WaveformError):
+        vco_noise.settled_frequency(static_run(stop - 1e-9))
+
+
+def test_static_deck_runs_past_the_settling_time(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    text = vco_noise.static_deck(header(tmp_path), netlist, 3, 0.8, 1.8, "static", "cs", -1e-4, "no_filter", tmp_path)
+    assert "\nistatic 0 cs dc -0.0001\n.ic " in text
+    stop = float(next(line.split()[2] for line in text.splitlines() if line.startswith("tran ")))
+    assert stop == pytest.approx(vco_noise.STATIC_SETTLE + vco_noise.vco.WINDOW)
+    assert "vtail cs tf 0" in text
+
+
+# frozen outputs and their combination
+
+F0 = 4e9
+SWEEP = np.logspace(3, 8, 11)
+
+
+def series(outp=(), cs=()):
+    """Fourier series of outp and cs from {index: value} pairs of [a0, a1, b1, a2, b2, ...]."""
+    result = {"outp": np.zeros(2 * vco_noise.HARMONICS + 1), "cs": np.zeros(2 * vco_noise.HARMONICS + 1)}
+    for node, terms in (("outp", outp), ("cs", cs)):
+        for index, value in terms:
+            result[node][index] = value
+    return result
+
+
+def frozen_runs(sensitivity, transfer, density, modulation=lambda phase: 1.0):
+    """What the frozen .noise runs give for one source, "xsource", of the given transfer to (outp, outn, cs).
+
+    density(f) is the source's density and modulation(phase) its amplitude over the cycle.
+    """
+    runs = []
+    for index in range(vco_noise.PHASES):
+        phase = 2 * np.pi * index / vco_noise.PHASES
+        weights = vco_noise.frozen_weights(sensitivity, phase)
+        run = {}
+        for output, (multiple, gains) in weights.items():
+            frequency = np.array([multiple * F0, 1.001 * multiple * F0]) if multiple else SWEEP
+            gain = sum(g * h for g, h in zip(gains, transfer))
+            run[output] = {"xsource": gain ** 2 * modulation(phase) ** 2 * density(frequency)}
+        runs.append(run)
+    return runs, {output: multiple for output, (multiple, _) in weights.items()}
+
+
+def test_frozen_outputs_carry_one_harmonic_each():
+    weights = vco_noise.frozen_weights(series(outp=[(1, 3e12)], cs=[(0, 1e11), (4, -2e12)]), 0.3)
+    q = vco_noise.Q_REF
+    assert weights["harmonic1"] == (1, pytest.approx((3 * math.cos(0.3), -3 * math.cos(0.3), 0.0)))
+    assert weights["harmonic2"] == (2, pytest.approx((0.0, 0.0, -2 * math.sin(0.6))))
+    assert weights["dc"] == (0, pytest.approx((0.0, 0.0, 1e11 * q)))
+    assert weights["varying"][1] == pytest.approx((3 * math.cos(0.3), -3 * math.cos(0.3), -2 * math.sin(0.6)))
+    assert weights["whole"][1] == pytest.approx((3 * math.cos(0.3), -3 * math.cos(0.3), 0.1 - 2 * math.sin(0.6)))
+    assert sorted(weights) == sorted([f"harmonic{m}" for m in range(1, 6)] + ["dc", "varying", "whole"])
+    with pytest.raises(vco_noise.NoiseError):
+        vco_noise.frozen_weights({"outp": np.zeros(11), "cs": np.zeros(9)}, 0.0)
+
+
+def test_frozen_deck_reads_each_harmonic_at_its_multiple(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    voltages = {"outp": 1.9, "outn": 1.5, "cs": 0.6, "tf": 0.55}
+    weights = vco_noise.frozen_weights(series(cs=[(3, 1e12)]), 0.0)
+    text = vco_noise.frozen_deck(header(tmp_path), netlist, 3, 0.8, 1.8, "frozen", voltages, weights, F0, "filter",
+                                 tmp_path)
+    assert "noise v(harmonic1) vcontrol lin 2 4.000000e+09 4.004000e+09 1\nsetplot noise1\n" in text
+    assert "noise v(harmonic2) vcontrol lin 2 8.000000e+09 8.008000e+09 1\nsetplot noise3\n" in text
+    assert "noise v(harmonic5) vcontrol lin 2 2.000000e+10 2.002000e+10 1\nsetplot noise9\n" in text
+    assert "noise v(whole) vcontrol dec 2 1e3 1e8 1\nsetplot noise15\nwrdata frozen_whole.dat all" in text
+    assert "hharmonic22 harmonic2 harmonic21 vholdc 1.000000e+00" in text
+
+
+def test_white_noise_at_the_second_harmonic_is_read_there():
+    # cs's sensitivity at 2 f0 alone, and a source 12 dB quieter at 8 GHz than at 4 GHz, as a tail
+    # device's noise is after the filter network
+    a2, b2 = 2e12, -1e12
+    quiet = 4e-22 / 16
+
+    def density(frequency):
+        return np.where(frequency < 1.5 * F0, 4e-22, quiet)
+
+    runs, multiples = frozen_runs(series(cs=[(3, a2), (4, b2)]), (0.0, 0.0, 1.0), density)
+    white, slow = vco_noise.combine(runs, multiples, SWEEP)["xsource"]
+    expected = 0.5 * (a2 ** 2 + b2 ** 2) * quiet / (2 * (2 * np.pi * 1e6) ** 2)
+    assert vco_noise.at_offset(white) == pytest.approx(expected, rel=1e-9)
+    # no dc term and a stationary source, so nothing reaches the slow part
+    assert vco_noise.at_offset(slow) < 1e-30 * expected
+
+
+def test_tank_harmonics_are_read_at_their_own_multiples():
+    # a tank coil's resistor reaches outp through its coil, so its transfer halves from f0 to 2 f0
+    def density(frequency):
+        return 1e-22 * (F0 / frequency) ** 2
+
+    runs, multiples = frozen_runs(series(outp=[(1, 3e12), (3, 1e12)]), (1.0, 0.0, 0.0), density)
+    white, _ = vco_noise.combine(runs, multiples, SWEEP)["xsource"]
+    expected = 0.5 * (9e24 * 1e-22 + 1e24 * 0.25e-22) / (2 * (2 * np.pi * 1e6) ** 2)
+    assert vco_noise.at_offset(white) == pytest.approx(expected, rel=1e-9)
+
+
+def test_flicker_upconversion_takes_the_varying_sensitivity_with_its_sign():
+    # a pair device: its noise leaves outp and enters cs, and it is on for half the cycle
+    sensitivity = series(outp=[(0, 0.2e12), (1, -2e12)], cs=[(0, 1e12), (3, 4e12)])
+    transfer = (-1.0, 0.0, 1.0)
+
+    def density(frequency):
+        return 1e-20 * 1e6 / frequency
+
+    def modulation(phase):
+        return max(0.0, math.cos(phase))
+
+    phases = 2 * np.pi * np.arange(vco_noise.PHASES) / vco_noise.PHASES
+    outp = vco_noise.fourier_eval(sensitivity["outp"], phases)
+    cs = vco_noise.fourier_eval(sensitivity["cs"], phases)
+    alpha = np.maximum(0.0, np.cos(phases))
+    effective = np.mean(alpha * (-outp + cs))
+    expected = effective ** 2 * 1e-20 / (2 * (2 * np.pi * 1e6) ** 2)
+
+    runs, multiples = frozen_runs(sensitivity, transfer, density, modulation)
+    _, slow = vco_noise.combine(runs, multiples, SWEEP)["xsource"]
+    assert vco_noise.at_offset(slow) == pytest.approx(expected, rel=1e-6)
+    # the dc term alone, or the varying part with its sign swapped, is far off
+    dc_only = (np.mean(alpha) * (1e12 - 0.2e12)) ** 2 * 1e-20 / (2 * (2 * np.pi * 1e6) ** 2)
+    swapped = (2 * np.mean(alpha) * 0.8e12 - effective) ** 2 * 1e-20 / (2 * (2 * np.pi * 1e6) ** 2)
+    assert expected > 4 * dc_only and expected > 2 * swapped
+    # and slow noise falls as 1/f^3 in L
+    assert slow[0] / slow[20] == pytest.approx(1e6, rel=1e-6)
+
+
+def test_coherent_amplitude_known_answer():
+    # dc part 1 at every phase, varying part +2 and -0.5: whole magnitudes 3 and 0.5
+    dc, varying, whole = np.ones(2), np.array([2.0, 0.5]), np.array([3.0, 0.5])
+    assert vco_noise.coherent_amplitude(dc, varying, whole) == pytest.approx(0.5 * (3.0 + 0.5))
+    # a source with no dc part has no sign to go by, and counts for nothing
+    assert vco_noise.coherent_amplitude(np.zeros(2), varying, varying) == pytest.approx(0.0)
+    with pytest.raises(vco_noise.NoiseError):
+        vco_noise.coherent_amplitude(dc, varying[:1], whole)
+
+
+def test_combine_refuses_missing_sources_and_outputs():
+    runs, multiples = frozen_runs(series(cs=[(0, 1e12), (1, 1e12)]), (0.0, 0.0, 1.0), lambda f: 1e-22 + 0 * f)
+    assert set(vco_noise.combine(runs, multiples, SWEEP)) == {"xsource"}
+    broken = [dict(run) for run in runs]
+    broken[5]["harmonic2"] = {"xother": broken[5]["harmonic2"]["xsource"]}
+    with pytest.raises(vco_noise.NoiseError, match="missing"):
+        vco_noise.combine(broken, multiples, SWEEP)
+    dropped = [dict(run) for run in runs]
+    del dropped[3]["whole"]
+    with pytest.raises(vco_noise.NoiseError):
+        vco_noise.combine(dropped, multiples, SWEEP)
+    with pytest.raises(vco_noise.NoiseError):
+        vco_noise.combine(runs, {name: multiple for name, multiple in multiples.items() if name != "dc"}, SWEEP)
+    with pytest.raises(vco_noise.NoiseError):
+        vco_noise.combine(runs, multiples, SWEEP[:-1])
+    with pytest.raises(vco_noise.NoiseError):
+        vco_noise.combine([], multiples, SWEEP)
