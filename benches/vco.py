@@ -18,6 +18,7 @@ KVCO_SPAN = 0.05
 TOLERANCE_GHZ = 0.001
 SECANT_STEPS = 3
 WORKERS = 4
+STRESS = ("vgs_max_v", "vds_max_v", "vgd_max_v")
 
 
 def run_all(jobs, header, netlist, vdd, folder):
@@ -87,13 +88,21 @@ def main():
     figures["kvco_mhz_per_v"] = slope(slope_runs[0:2])
     figures["kvco_low_mhz_per_v"] = slope(slope_runs[2:4])
     figures["kvco_high_mhz_per_v"] = slope(slope_runs[4:6])
-    figures["amplitude_v"] = point["amplitude_v"]
-    figures["tail_ma"] = point["tail_ma"]
-    figures["core_power_mw"] = point["core_power_mw"]
+    for name in ("amplitude_v", "tail_ma", "core_power_mw") + STRESS:
+        figures[name] = point[name]
+    for name in STRESS:
+        figures[name.replace("_max_v", "_sweep_max_v")] = max(result[name] for result in results)
 
     # phase noise at the lock point, estimated from the impulse sensitivity and .noise
-    estimate = vco_noise.vco_figures(header, netlist, band, guess, vdd, folder / "noise", os.environ.get("SIGNOFF_CORNER", ""))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    estimate = vco_noise.vco_figures(header, netlist, band, guess, vdd, folder / "noise", corner)
     figures.update({name: value for name, value in estimate.items() if isinstance(value, float) and name != "cpu_s"})
+    figures["fom_db"] = vco.figure_of_merit(figures["pn_1mhz_dbc"], 1e9 * point["frequency_ghz"], figures["core_power_mw"])
+
+    # filter coil against the common source as it runs
+    if corner == "typ":
+        figures.update({name: value for name, value in vco.cs_impedance(header, netlist, band, guess, vdd,
+                                                                          folder / "cs").items() if name != "cpu_s"})
 
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
