@@ -17,9 +17,13 @@ SUBSTRATE = "VSUBS"
 TOLERANCE = 0.01
 UNITS = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
 
+# The cell is flattened before extraction. Extracted by hierarchy, a net that spans several
+# instances of one subcell gives its whole junction area to more than one of them.
 MAGIC_SCRIPT = """\
 gds read {gds}
 load {cell}
+flatten {cell}_flat
+load {cell}_flat
 select top cell
 extract path {folder}
 extract all
@@ -180,7 +184,7 @@ def merge(schematic, drawn):
     for key, devices in wanted.items():
         pieces = found.get(key, [])
         if not pieces:
-            problems.append(f"{', '.join(d.name for d in devices)}: nothing drawn between {' '.join(key[1:])}")
+            problems.append(f"{', '.join(d.name for d in devices)}: nothing drawn between {' '.join(map(str, key[1:]))}")
             continue
         if RESISTOR.match(key[0]):
             want = sorted(d.size() for d in devices)

@@ -144,7 +144,7 @@ proc gate {dev {x1 1e9} {x2 -1e9}} {
     lassign [dict get $dev pads] a b c d
     rect metal1 [expr {min($a - 0.06, $x1)}] [expr {$b - 0.03}] [expr {max($c + 0.06, $x2)}] [expr {$d + 0.03}]
     lassign [dict get $dev under] e f g h
-    if {$g - $e > 0.1} { rect metal1 [expr {$e - 0.06}] [expr {$f - 0.03}] [expr {$g + 0.06}] [expr {$h + 0.03}] }
+    if {$g - $e > 0.1} { rect metal1 [expr {min($e - 0.06, $x1)}] [expr {$f - 0.03}] [expr {max($g + 0.06, $x2)}] [expr {$h + 0.03}] }
     set l [dict get $dev l]
     if {$l < 0.26} {
         set first [center_x [dict get $dev s0]]
@@ -172,11 +172,46 @@ proc ring_top {dev x1 x2} {
 }
 
 # generated devices
-set pair [transistor vco_core_pair nfet_01v8 {w 3 l 0.15 nf 8}]
+# The pair is drawn without the generator's gate contacts, so that the drain columns can run on
+# below the diffusion and the source columns above it. Each interior column then holds enough
+# via1 and via2 cuts for the whole tail current at 110 C. The gate is contacted on a poly bar
+# under the fingers, at every source column, and each column leaves on its own metal3 plate, the
+# drains below the device's middle and the sources above it.
+make vco_core_pair nfet_01v8 {w 3 l 0.15 nf 8 min_allc 0 topc 0 botc 0 set_y_to_guard 2.12
+    viagb 100 viagt 100 viagl 100 viagr 100}
+lassign [extent ndiffc] x1 - x2 -
+set pitch [expr {($x2 - $x1 - 0.17) / 8}]
+rect poly [expr {$x1 - 0.08}] -1.965 [expr {$x2 + 0.08}] -1.6
+for {set k 0} {$k <= 8} {incr k} {
+    set x [expr {$x1 + 0.085 + $k * $pitch}]
+    if {$k % 2} {
+        cut via1 [expr {$x - 0.13}] -2.85 [expr {$x + 0.13}] 1.45
+        rect via2 [expr {$x - 0.14}] -2.8 [expr {$x + 0.14}] -0.2
+        continue
+    }
+    cut via1 [expr {$x - 0.13}] -1.45 [expr {$x + 0.13}] 2.85
+    rect via2 [expr {$x - 0.14}] 0.2 [expr {$x + 0.14}] 2.8
+    rect locali [expr {$x - 0.165}] -1.885 [expr {$x + 0.165}] -1.715
+    rect polycont [expr {$x - 0.085}] -1.885 [expr {$x + 0.085}] -1.715
+    tie [expr {$x - 0.085}] -1.885 [expr {$x + 0.085}] -1.715
+    rect metal1 [expr {$x - 0.145}] -3.05 [expr {$x + 0.145}] -1.655
+}
+rect metal1 [expr {$x1 - 0.06}] -3.45 [expr {$x2 + 0.06}] -3.05
+lassign [extent psubdiffcont] r1 r2 r3 r4
+# the ring's metal1 is filled out at the corners, where the generator leaves slivers
+foreach {a b c d} [list $r1 $r2 [expr {$r1 + 0.17}] $r4 [expr {$r3 - 0.17}] $r2 $r3 $r4 $r1 $r2 $r3 [expr {$r2 + 0.17}] $r1 [expr {$r4 - 0.17}] $r3 $r4] {
+    rect metal1 [expr {$a - 0.03}] [expr {$b - 0.03}] [expr {$c + 0.03}] [expr {$d + 0.03}]
+}
+rect metal3 [expr {$r1 - 0.18}] -2.95 [expr {$r3 + 0.18}] -0.15
+rect metal3 [expr {$r1 - 0.18}] 0.15 [expr {$r3 + 0.18}] 2.95
+set pair [dict create cell vco_core_pair boxes [dict create ring [list $r1 $r2 $r3 $r4]]]
+
 foreach bit {0 1 2 3} {
     set switch($bit) [transistor vco_core_switch$bit nfet_01v8 [list w 3 l 0.15 nf [expr {4 << $bit}]]]
 }
-set tail [transistor vco_core_tail nfet_01v8 {w 1 l 0.5 nf 35 botc 0}]
+set tail [transistor vco_core_tail nfet_01v8 {w 2 l 1 nf 26 botc 0}]
+set gate_cap [transistor vco_core_gate_cap nfet_01v8 {w 10 l 10 nf 6}]
+set preset_switch [transistor vco_core_preset nfet_01v8 {w 1 l 0.15 nf 1 botc 0}]
 set invp [transistor vco_core_invp pfet_01v8 {w 1 l 0.15 nf 1 botc 0}]
 set invn [transistor vco_core_invn nfet_01v8 {w 0.5 l 0.15 nf 1 botc 0}]
 
@@ -195,13 +230,12 @@ for {set k 0} {$k < 13} {incr k} {
 # Each 49 um bank bias resistor is drawn as five 9.8 um strips in series.
 set bias [resistor vco_core_bias 9.8 5]
 set branch_res [resistor vco_core_branch 21.5]
-set tail_res [resistor vco_core_tail_res 39]
+set tail_res [resistor vco_core_tail_res 39 5]
 foreach {name l} {0 67.8 1 38.8 4 9.7} { set ladder($name) [resistor vco_core_ladder$name $l] }
 set ladder(2) $ladder(1)
 set ladder(3) $ladder(1)
 
 set unit [capacitor vco_core_mim_unit 32 32]
-set tail_cap [capacitor vco_core_mim_tail 31.5 31.5]
 set fixed_cap [capacitor vco_core_mim_fixed 9.72 9.72]
 set coupling_cap [capacitor vco_core_mim_coupling 10.77 10.77]
 foreach bit {0 1 2 3} size {4.47 6.32 8.94 12.6} { set bank_cap($bit) [capacitor vco_core_mim_bank$bit $size $size] }
@@ -226,32 +260,30 @@ set ladder_x 110.0
 # tank buses and rails
 foreach s {-1 1} { rect metal4 [expr {$s * [lindex $bus_u 0]}] 195.0 [expr {$s * [lindex $bus_u 1]}] 281.5 }
 rect metal3 -2.8 190.0 -1.6 258.0
-rect metal3 1.6 150.3 2.8 282.2
+rect metal3 1.6 185.0 5.6 262.0
+rect metal3 1.6 262.0 2.8 278.0
 
 # cross-coupled pair
-set left [place $pair -6.0 $pair_y v]
-set right [place $pair 6.0 $pair_y 180]
-foreach dev [list $left $right] s {-1 1} {
-    strap $dev 1 [expr {$pair_y + 0.15}] [expr {$pair_y + 1.4}] [expr {$s * 29.2}] [expr {$s * 4.43}]
-    strap $dev 0 [expr {$pair_y - 1.4}] [expr {$pair_y - 0.15}] [expr {$s * 8.05}] 0.0
-    stack 2 4 [expr {$s * 28.5}] [expr {$pair_y + 0.775}] 1.2
-    gate $dev
-    lassign [dict get $dev ring] r1 - r2 -
-    set inner [expr {$s < 0 ? $r2 - 0.085 : $r1 + 0.085}]
-    tie [expr {$inner - 0.085}] [expr {$pair_y + 1.55}] [expr {$inner + 0.085}] [expr {$pair_y + 2.15}]
-}
-rect metal1 -3.7 [expr {$pair_y + 1.7}] 3.7 [expr {$pair_y + 2.0}]
-stack 1 3 2.2 [expr {$pair_y + 1.85}]
-pin cs metal2 0.0 [expr {$pair_y - 0.775}] 5
-
-# cross-coupled gates
+# Drains leave outwards on metal3 to the tank buses, sources inwards to cs.
 foreach s {-1 1} wire [list $outn_y $outp_y] {
     set x [expr {$s * 6.0}]
-    rect metal1 [expr {$x - 0.15}] 276.5 [expr {$x + 0.15}] [expr {$pair_y - 1.66}]
-    stack 1 3 $x 276.75
-    rect metal3 [expr {$x - 0.25}] [expr {$wire - 0.3}] [expr {$x + 0.25}] 277.0
+    set dev [place $pair $x $pair_y]
+    rect metal3 [expr {$s * 3.245}] [expr {$pair_y - 2.95}] [expr {$s * 30.0}] [expr {$pair_y - 0.15}]
+    cut via3 [expr {$s * 27.1}] [expr {$pair_y - 2.75}] [expr {$s * 29.9}] [expr {$pair_y - 0.35}]
+
+    # gate down to the other side's tank wire
+    cut via1 [expr {$x - 0.13}] [expr {$pair_y - 3.415}] [expr {$x + 0.13}] [expr {$pair_y - 3.085}]
+    rect metal2 [expr {$x - 0.165}] [expr {$pair_y - 4.7}] [expr {$x + 0.165}] [expr {$pair_y - 3.05}]
+    stack 2 3 $x [expr {$pair_y - 4.45}]
+    rect metal3 [expr {$x - 0.25}] [expr {$wire - 0.3}] [expr {$x + 0.25}] [expr {$pair_y - 4.2}]
     stack 3 4 $x $wire
 }
+rect metal3 -8.755 [expr {$pair_y + 0.15}] 8.755 [expr {$pair_y + 2.95}]
+pin cs metal3 0.0 [expr {$pair_y + 1.55}] 5
+
+# guard rings to vss
+rect metal1 -3.5 [expr {$pair_y - 2.5}] 3.5 [expr {$pair_y - 2.1}]
+stack 1 3 2.2 [expr {$pair_y - 2.3}]
 
 # fixed tank capacitance
 rect metal4 -15.96 [expr {$outn_y - 0.5}] 28.5 [expr {$outn_y + 0.5}]
@@ -321,7 +353,7 @@ proc bank_bit {bit} {
     net bitn$bit metal2 5.0 $y_inverter
     rect metal1 -2.345 [expr {$y - 2.9}] 2.345 [expr {$y - 2.6}]
     rect metal1 -0.15 [expr {$y - 2.9}] 0.15 [expr {$y - 1.66}]
-    pin b$bit metal1 0.0 [expr {$y - 2.75}] [expr {9 + $bit}]
+    pin b$bit metal1 0.0 [expr {$y - 2.75}] [expr {10 + $bit}]
 }
 foreach bit {0 1 2 3} { bank_bit $bit }
 
@@ -407,46 +439,118 @@ foreach tap {4 3 2 1} array_row {1 2 3 4} {
     rect metal5 -$u [expr {$y - 1.62}] $u [expr {$y + 1.62}]
 }
 
-# tail
-rect metal3 -17.6 150.3 -16.2 186.5
-rect metal3 16.2 153.5 17.6 186.5
-rect metal1 -15.6 154.0 -15.2 188.3
-for {set i 0} {$i < 10} {incr i} {
-    set y [expr {155.0 + 3.3 * $i}]
-    set dev [place $tail 0.0 $y]
-    lassign [dict get $dev s0] - low - high
-    strap $dev 1 [expr {$high - 0.375}] [expr {$high - 0.035}] -13.9 17.6
-    strap $dev 0 [expr {$low + 0.035}] [expr {$low + 0.295}] -17.6 13.9
-    cut via2 16.3 [expr {$high - 0.375}] 17.5 [expr {$high - 0.035}]
-    cut via2 -17.5 [expr {$low + 0.005}] -16.3 [expr {$low + 0.325}]
-    gate $dev -15.6
-    set x [expr {[lindex [dict get $dev ring] 0] + 0.085}]
-    tie [expr {$x - 0.085}] [expr {$low + 0.035}] [expr {$x + 0.085}] [expr {$low + 0.295}]
-    cut via1 [expr {$x - 0.13}] [expr {$low + 0.035}] [expr {$x + 0.13}] [expr {$low + 0.295}]
+# tail: two columns of five rows about the axis, drains on the odd columns
+# The tail current comes down the tf metal5 to one landing under the axis, climbs a metal3 trunk
+# and leaves it on one metal3 stripe over each row's drain strap. The sources go up through the
+# vss stripes between them, which join outer spines, a strap over the tail and the vss line.
+set tail_rows {161.0 165.4 169.8 174.2 178.6}
+set tail_x 21.0
+set top [expr {[lindex $tail_rows end] + 0.85}]
+rect metal3 -41.7 [expr {$top + 0.4}] 41.7 [expr {$top + 6.05}]
+foreach s {-1 1} {
+    rect metal3 [expr {$s * 2.6}] [expr {[lindex $tail_rows 0] - 3.25}] [expr {$s * 41.7}] [expr {$top + 6.05}]
+    rect metal3 [expr {$s * 37.3}] 150.3 [expr {$s * 41.7}] [expr {[lindex $tail_rows 0] - 3.25}]
+    foreach y $tail_rows {
+        set dev [place $tail [expr {$s * $tail_x}] $y]
+        set first [center_x [dict get $dev s1]]
+        set last [center_x [dict get $dev s25]]
+        set outer [center_x [dict get $dev s26]]
+        strap $dev 1 [expr {$y + 0.05}] [expr {$y + 0.75}] [expr {$first - 0.13}] [expr {$last + 0.13}]
+        strap $dev 0 [expr {$y - 1.06}] [expr {$y - 0.35}] [expr {-$outer - 0.13 + 2 * $s * $tail_x}] [expr {$outer + 0.13}]
+        at [expr {$s * 2.2}] [expr {$y - 0.45}] [expr {$s * 37.4}] [expr {$y + 1.25}]
+        erase metal3
+        rect metal3 [expr {$s * 2.2}] [expr {$y - 0.05}] [expr {$s * 37.0}] [expr {$y + 0.85}]
+        cut via2 $first [expr {$y + 0.23}] $last [expr {$y + 0.57}]
+        cut via2 [expr {2 * $s * $tail_x - $outer}] [expr {$y - 0.87}] $outer [expr {$y - 0.53}]
+        gate $dev [expr {$s < 0 ? -39.2 : 2.6}] [expr {$s < 0 ? -2.6 : 39.2}]
+        foreach dx {-10.0 10.0} {
+            set x [expr {$s * $tail_x + $dx}]
+            set ring_y [ring_bottom $dev [expr {$x - 0.3}] [expr {$x + 0.3}]]
+            stack 1 3 $x $ring_y
+        }
+    }
+    rect metal1 [expr {$s * 2.6}] 127.7 [expr {$s * 3.0}] [expr {$top + 0.4}]
+    rect metal1 [expr {$s * 38.8}] 161.5 [expr {$s * 39.2}] [expr {$top + 0.4}]
 }
+rect metal3 -2.2 151.9 2.2 $top
+rect metal1 -3.0 149.3 3.0 149.7
+net tailg metal1 2.8 150.0
+
+# tf landing under the trunk: a 3 x 3 via4 array over a metal3 landing of the same size
+cut via4 -2.3 151.8 2.3 156.4
+cut via3 -2.2 151.9 2.2 156.3
+rect metal5 -2.42 [expr {[lindex $array_rows 0] + 1.62}] 2.42 156.52
 
 # sixth filter MIM
-stack 3 5 16.9 154.2 1.4
-rect metal5 16.1 [expr {[lindex $array_rows 0] - 1.62}] 17.7 158.62
 set cap [mim $unit h max 73.73 170.0]
 lassign [dict get $cap top] a b c d
 cut via4 [expr {$a + 0.5}] 156.0 [expr {$c - 0.5}] 158.5
-rect metal5 16.05 153.35 [expr {$c - 0.38}] 158.62
+rect metal5 2.42 151.68 [expr {$c - 0.38}] 158.62
 rect metal3 54.0 150.3 60.0 [expr {[lindex [dict get $cap plate] 1] + 0.3}]
 
-# tail gate filter
-set cap [mim $tail_cap 0 min -73.5 170.0]
-rect metal3 -60.0 150.3 -54.0 [expr {[lindex [dict get $cap plate] 1] + 0.3}]
-rect metal1 -57.85 187.9 -15.2 188.3
-net tailg metal1 -40.0 188.1
-stack 1 5 -57.0 188.35 1.7
-rect metal5 -58.12 176.0 -55.88 189.32
-cut via4 -57.9 176.5 -56.1 184.5
-set res [place $tail_res -52.0 191.0 90]
-rect metal1 -31.65 188.1 -31.35 191.1
-lassign [dict get $res bottom0] a b c d
-rect metal1 $a 190.875 $c 191.125
-pin vb_tail metal1 [expr {($a + $c) / 2.0}] 191.0 8
+# tail gate capacitors under the filter row
+# The schematic gives each one its drain on tailg, and its gate, source and body on vss.
+foreach s {-1 1} {
+    set riser [expr {$s * 68.6}]
+    foreach y {127.3 141.3} {
+        set dev [place $gate_cap [expr {$s * 36.0}] $y]
+        gate $dev [expr {$s < 0 ? $riser - 0.2 : 1e9}] [expr {$s < 0 ? -1e9 : $riser + 0.2}]
+        foreach bar {pads under} {
+            set middle [lindex [center [dict get $dev $bar]] 1]
+            cut via1 [expr {$riser - 0.13}] [expr {$middle - 0.165}] [expr {$riser + 0.13}] [expr {$middle + 0.165}]
+        }
+        set last [center_x [dict get $dev [expr {$s < 0 ? "s1" : "s5"}]]]
+        strap $dev 1 [expr {$y + 0.5}] [expr {$y + 1.2}] [expr {min($s * 2.8, $last) - 0.13}] [expr {max($s * 2.8, $last) + 0.13}]
+        cut via1 [expr {$s * 2.8 - 0.13}] [expr {$y + 0.5}] [expr {$s * 2.8 + 0.13}] [expr {$y + 1.2}]
+        set first [center_x [dict get $dev [expr {$s < 0 ? "s6" : "s0"}]]]
+        strap $dev 0 [expr {$y - 1.2}] [expr {$y - 0.5}] [expr {min($first, $riser) - 0.13}] [expr {max($first, $riser) + 0.2}]
+        lassign [dict get $dev ring] r1 - r3 -
+        set ring_x [expr {$s < 0 ? $r1 + 0.085 : $r3 - 0.085}]
+        tie [expr {$ring_x - 0.085}] [expr {$y - 1.2}] [expr {$ring_x + 0.085}] [expr {$y - 0.5}]
+        cut via1 [expr {$ring_x - 0.13}] [expr {$y - 1.2}] [expr {$ring_x + 0.13}] [expr {$y - 0.5}]
+    }
+    rect metal2 [expr {$riser - 0.2}] 121.5 [expr {$riser + 0.2}] 152.5
+    rect metal3 [expr {$riser - 2.0}] 150.3 [expr {$riser + 2.0}] 152.6
+    cut via2 [expr {$riser - 0.25}] 151.9 [expr {$riser + 0.25}] 152.5
+}
+
+# tail gate filter: five strips in series, and the preset switch across them
+set res [place $tail_res -65.5 170.0 90]
+foreach k {0 1 2 3} {
+    set end [expr {$k % 2 ? "top" : "bottom"}]
+    lassign [dict get $res $end$k] a b c d
+    lassign [dict get $res $end[expr {$k + 1}]] - f - h
+    rect metal1 $a [expr {min($b, $f) + 0.005}] $c [expr {max($d, $h) - 0.005}]
+}
+lassign [dict get $res top0] a b c d
+rect metal1 $c $b -38.8 $d
+lassign [dict get $res bottom4] a b c d
+cut via1 $a $b $c $d
+pin vb_tail metal1 [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}] 8
+
+set switch_x -84.0
+set switch_y 164.0
+set dev [place $preset_switch $switch_x $switch_y]
+gate $dev -106.2
+lassign [dict get $dev pads] - b - d
+pin preset metal1 -106.0 [expr {($b + $d) / 2.0}] 9
+lassign [dict get $dev s0] - b - d
+set x [center_x [dict get $dev s0]]
+cut via1 [expr {$x - 0.13}] [expr {$d - 0.35}] [expr {$x + 0.13}] $d
+rect metal2 [expr {$x - 0.165}] [expr {$d - 0.385}] [expr {$x + 0.165}] 168.6
+lassign [dict get $res bottom4] e f g h
+rect metal2 $e [expr {$f - 0.035}] [expr {$x + 0.165}] 168.6
+lassign [dict get $dev s1] a b c d
+set x [center_x [dict get $dev s1]]
+rect metal1 $a 161.7 $c $b
+cut via1 [expr {$x - 0.13}] 161.75 [expr {$x + 0.13}] 162.15
+rect metal2 $x 161.75 -38.85 162.15
+cut via1 -39.13 161.75 -38.87 162.15
+set ring_x [expr {[lindex [dict get $dev ring] 0] + 0.085}]
+tie [expr {$ring_x - 0.085}] [expr {$switch_y - 0.4}] [expr {$ring_x + 0.085}] [expr {$switch_y + 0.2}]
+cut via1 [expr {$ring_x - 0.13}] [expr {$switch_y - 0.4}] [expr {$ring_x + 0.13}] [expr {$switch_y + 0.2}]
+rect metal2 -90.9 [expr {$switch_y - 0.4}] $ring_x [expr {$switch_y + 0.2}]
+cut via2 -90.8 [expr {$switch_y - 0.4}] -90.2 [expr {$switch_y + 0.2}]
 
 # varactor bias ladder
 set tops {4 203.71 3 172.3 2 126.3 1 80.3 0 19.8}
@@ -478,7 +582,7 @@ stack 1 4 $ladder_x [expr {$d - 0.3}]
 pin vdd metal4 50.0 190.75 1
 
 # port labels
-pin vss metal3 2.2 260.0 2
+pin vss metal3 3.6 260.0 2
 pin outp metal4 -28.5 240.0 3
 pin outn metal4 28.5 240.0 4
 
