@@ -215,12 +215,24 @@ def junctions(drain, pieces):
     return sums
 
 
+def junction_totals(devices):
+    """Drain and source area of every net, summed over its MOS devices."""
+    totals = defaultdict(float)
+    for device in devices:
+        if MOS.match(device.model):
+            drain, _, source, _ = device.nets
+            totals[drain] += device.get("ad", 0.0)
+            totals[source] += device.get("as", 0.0)
+    return totals
+
+
 def netlist(cell, ports, schematic, drawn, capacitors, source):
     wanted, found = merge(schematic, drawn)
     known = known_nets(ports, schematic)
     lines = [f"* {cell}, extracted from {source} by layout/extract.py (generated, not edited): the",
              "* schematic's devices with the drawn fingers merged back, and the wiring capacitance.",
              f".subckt {cell} {' '.join(ports)}"]
+    merged = []
     for key, devices in wanted.items():
         pieces = found[key]
         for device in devices:
@@ -228,8 +240,16 @@ def netlist(cell, ports, schematic, drawn, capacitors, source):
             share = device.size() / sum(d.size() for d in devices)
             params = dict(device.params)
             if MOS.match(device.model):
-                params.update({name: f"{share * value:.6g}" for name, value in junctions(device.nets[0], pieces).items()})
-            lines.append(" ".join([device.name] + device.nets + [device.model] + [f"{k}={v}" for k, v in params.items()]))
+                params.update({name: share * value for name, value in junctions(device.nets[0], pieces).items()})
+            merged.append(Device(device.name, device.nets, device.model, params))
+            lines.append(" ".join([device.name] + device.nets + [device.model]
+                                  + [f"{k}={v:.6g}" if isinstance(v, float) else f"{k}={v}" for k, v in params.items()]))
+
+    drawn_area, merged_area = junction_totals(drawn), junction_totals(merged)
+    moved = [net for net in set(drawn_area) | set(merged_area)
+             if abs(drawn_area[net] - merged_area[net]) > 1e-9 + 1e-6 * drawn_area[net]]
+    if moved:
+        raise ExtractionError(f"the merge moved junction area between nets: {', '.join(sorted(moved))}")
 
     totals, dropped, dropped_ff = defaultdict(float), 0, 0.0
     for first, second, value in capacitors:
@@ -252,6 +272,8 @@ def unlabelled(drawn, known):
 
 
 def run_magic(gds, cell, folder):
+    if not Path(gds).is_file():
+        raise ExtractionError(f"{gds} is missing; make layout draws it")
     rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
     output = folder / f"{cell}_magic.spice"
     script = MAGIC_SCRIPT.format(gds=Path(gds).resolve(), cell=cell, folder=folder.resolve(), output=output.name)

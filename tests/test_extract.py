@@ -1,5 +1,7 @@
 import importlib.util
+import os
 import pathlib
+import subprocess
 
 import pytest
 
@@ -83,3 +85,105 @@ def test_resistor_segments_join_in_series():
     text, wiring, *_ = extract.netlist("pair", ports, schematic, drawn, capacitors, "pair.gds")
     assert "l=10" in cards(text)["xbias"]
     assert wiring == pytest.approx(9.75)
+
+
+def merged_devices(text):
+    return [extract.Device.parse(words) for words in extract.cards(text) if words[0].lower().startswith("x")]
+
+
+def gate_cap_netlist(magic_text=None):
+    ports, schematic = extract.schematic_devices(CASES / "gate_cap.spice", "gate_cap")
+    magic_text = magic_text or (CASES / "gate_cap_magic.spice").read_text()
+    drawn, capacitors = extract.magic_netlist(magic_text, ports)
+    text, *_ = extract.netlist("gate_cap", ports, schematic, drawn, capacitors, "gate_cap.gds")
+    return text, drawn
+
+
+def test_every_nets_junction_area_is_kept():
+    magic = (CASES / "pair_magic.spice").read_text()
+    text, *_ = build(magic)
+    ports, _ = extract.schematic_devices(CASES / "pair.spice", "pair")
+    drawn, _ = extract.magic_netlist(magic, ports)
+    assert extract.junction_totals(merged_devices(text)) == pytest.approx(extract.junction_totals(drawn))
+
+
+def test_the_pair_halves_share_the_drawn_junctions_evenly():
+    devices = {d.name: d for d in merged_devices(build((CASES / "pair_magic.spice").read_text())[0])}
+    for key in ("ad", "as", "pd", "ps"):
+        assert devices["xpairp"].get(key) == pytest.approx(devices["xpairn"].get(key))
+
+
+def test_a_capacitor_keeps_both_junctions_on_its_one_net():
+    text, drawn = gate_cap_netlist()
+    totals = extract.junction_totals(merged_devices(text))
+    assert totals["vss"] == pytest.approx(3.8)
+    assert totals == pytest.approx(extract.junction_totals(drawn))
+
+
+def test_parallel_devices_share_their_junctions_by_width():
+    devices = {d.name: d for d in merged_devices(gate_cap_netlist()[0])}
+    assert devices["xcap0"].get("ad") == pytest.approx(devices["xcap1"].get("ad")) == pytest.approx(0.95)
+    assert devices["xswitch"].get("ad") == pytest.approx(0.33)
+    assert devices["xswitch"].get("as") == pytest.approx(0.62)
+
+
+def test_a_merge_that_moves_junction_area_between_nets_fails(monkeypatch):
+    def swapped(drain, pieces):
+        sums = junctions(drain, pieces)
+        sums["ad"], sums["as"] = sums["as"], sums["ad"]
+        return sums
+
+    junctions = extract.junctions
+    monkeypatch.setattr(extract, "junctions", swapped)
+    with pytest.raises(extract.ExtractionError, match="moved junction area"):
+        gate_cap_netlist()
+
+
+# the drawn core, against Magic's own flat extraction
+GDS = ROOT / "build" / "layout" / "vco_core.gds"
+RCFILE = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+FLAT = """\
+gds read {gds}
+load vco_core
+flatten vco_core_reference
+load vco_core_reference
+select top cell
+extract path {folder}
+extract all
+ext2spice hierarchy off
+ext2spice format ngspice
+ext2spice -p {folder} -o reference.spice
+quit -noprompt
+"""
+
+
+@pytest.fixture(scope="module")
+def drawn_core(tmp_path_factory):
+    assert GDS.is_file(), f"{GDS} is missing; make layout draws it"
+    folder = tmp_path_factory.mktemp("core")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(RCFILE)],
+                            input=FLAT.format(gds=GDS, folder=folder), text=True, capture_output=True, cwd=folder)
+    reference = folder / "reference.spice"
+    assert result.returncode == 0 and reference.is_file(), result.stdout[-2000:] + result.stderr[-2000:]
+
+    ports, schematic = extract.schematic_devices(ROOT / "cells" / "vco_core.spice", "vco_core")
+    text = extract.run_magic(GDS, "vco_core", folder)
+    drawn, capacitors = extract.magic_netlist(text, ports)
+    drawn, capacitors = extract.join_series(drawn, capacitors, extract.known_nets(ports, schematic))
+    merged, *_ = extract.netlist("vco_core", ports, schematic, drawn, capacitors, str(GDS))
+    flat, _ = extract.magic_netlist(reference.read_text(), ports)
+    return merged_devices(merged), flat
+
+
+def test_each_nets_junction_area_matches_a_flat_extraction(drawn_core):
+    merged, flat = drawn_core
+    have, want = extract.junction_totals(merged), extract.junction_totals(flat)
+    assert set(have) == set(want)
+    for net in want:
+        assert have[net] == pytest.approx(want[net], rel=1e-5, abs=1e-6), net
+
+
+def test_the_pair_halves_carry_equal_junctions(drawn_core):
+    devices = {d.name: d for d in drawn_core[0]}
+    for key in ("ad", "as", "pd", "ps"):
+        assert devices["xpairp"].get(key) == pytest.approx(devices["xpairn"].get(key), rel=1e-6), key
