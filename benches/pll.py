@@ -44,8 +44,8 @@ def filtered_deck(text, vctrl):
     return text.replace(line, f"vcontrol control_source 0 {vctrl:.6f}\nxloop_filter vctrl control_source 0 loop_filter\n")
 
 
-def vco_run(header, netlist, band, vctrl, vdd, folder, name, method, filtered, options=""):
-    text = vco.deck(header, netlist, band, vctrl, vdd, name=name, step=loop.STEP, method=method, options=options)
+def vco_run(header, netlist, band, vctrl, vdd, folder, name, method, filtered, options="", step=loop.STEP):
+    text = vco.deck(header, netlist, band, vctrl, vdd, name=name, step=step, method=method, options=options)
     if filtered:
         text = filtered_deck(text, vctrl)
     _, cpu = spice.run(text, folder, name)
@@ -69,7 +69,8 @@ def run_vco(header, netlist, band, vctrl, vdd, folder, name=None, method=loop.ME
 
     def run(attempt, options):
         label = base if attempt == 0 else f"{base}_tight{attempt}"
-        return vco_run(header, netlist, band, vctrl, vdd, folder, label, method, filtered, options)
+        return vco_run(header, netlist, band, vctrl, vdd, folder, label, method, filtered, options,
+                       vco.level_step(attempt, loop.STEP))
 
     result, reached = vco.at_tighter_levels(run, level)
     result["level"] = reached
@@ -198,8 +199,8 @@ def lag_waveform(header, netlist, band, vctrl, target, vdd, folder, level=0):
     """The lag run, at the first tolerance level from level on that completes (see run_vco)."""
 
     def run(attempt, options):
-        return blocks.lag_run(header, netlist, band, vctrl, target, vdd, folder, loop.STEP, loop.METHOD,
-                              options=options, name=f"lag_b{band:02d}_level{attempt}")
+        return blocks.lag_run(header, netlist, band, vctrl, target, vdd, folder, vco.level_step(attempt, loop.STEP),
+                              loop.METHOD, options=options, name=f"lag_b{band:02d}_level{attempt}")
 
     result, reached = vco.at_tighter_levels(run, level)
     result["level"] = reached

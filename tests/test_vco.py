@@ -149,6 +149,24 @@ def test_simulate_repeats_a_ringing_run_with_tighter_control(tmp_path, monkeypat
     assert ".options method=trap trtol=1\n" in decks[1]
 
 
+def test_the_last_retry_halves_the_step(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(deck_text, folder, name):
+        decks.append(deck_text)
+        if len(decks) < len(vco.LEVELS):
+            raise spice.SimulationError("ngspice reported 'Error: 1179.57 out of range for cosh' on x.sp")
+        write_tank(tmp_path / f"{name}.dat")
+        return tmp_path / f"{name}.log", 1.5
+
+    monkeypatch.setattr(vco.spice, "run", fake_run)
+    result = vco.simulate(header(tmp_path), netlist(tmp_path), 0, 1.4, 1.8, tmp_path, name="point")
+    assert result["retries"] == vco.HALF_STEP_LEVEL == len(decks) - 1
+    assert all("tran 5e-12 1.6e-08 0 5e-12" in deck for deck in decks[:-1])
+    assert "tran 2.5e-12 1.6e-08 0 2.5e-12" in decks[-1]
+    assert ".options method=trap trtol=0.5 reltol=1e-4\n" in decks[-1]
+
+
 def test_simulate_stops_after_the_last_retry(tmp_path, monkeypatch):
     def fake_run(deck_text, folder, name):
         raise spice.SimulationError("ngspice reported 'Error: 728.4 out of range for cosh' on x.sp")
