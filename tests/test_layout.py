@@ -1,4 +1,4 @@
-"""Magic's full rules on the drawn core, standing in while the kit's licon.16 rule flags every varactor finger."""
+"""The drawn core: Magic's full rules, standing in while the kit's licon.16 rule flags every varactor finger, and the pair's guard rings."""
 
 import os
 import pathlib
@@ -53,3 +53,20 @@ select top cell
 """
     counts = magic_drc(script, tmp_path)
     assert counts.get(LICON16) == 13
+
+
+def test_each_pair_guard_ring_is_strapped_in_metal1():
+    import klayout.db as db
+
+    assert GDS.is_file(), f"{GDS} is missing; make layout builds it"
+    layout = db.Layout()
+    layout.read(str(GDS))
+    top = layout.top_cell()
+    region = lambda layer, kind: db.Region(top.begin_shapes_rec(layout.layer(layer, kind))).merged()
+    tap, mcon, metal1 = region(65, 44), db.Region(top.begin_shapes_rec(layout.layer(67, 44))), region(68, 20)
+    for middle in (-6.0, 6.0):
+        frame = db.Region(db.DBox(middle - 3.0, 275.8, middle + 3.0, 284.2).to_itype(layout.dbu))
+        ring = tap & frame
+        assert ring.area() * layout.dbu ** 2 > 4.0
+        assert (ring - metal1).is_empty(), f"the ring of the pair device at x = {middle} is not covered in metal1"
+        assert mcon.inside(frame).interacting(ring).count() >= 60
