@@ -69,8 +69,8 @@ def run_vco(header, netlist, band, vctrl, vdd, folder, name=None, method=loop.ME
 
     def run(attempt, options):
         label = base if attempt == 0 else f"{base}_tight{attempt}"
-        return vco_run(header, netlist, band, vctrl, vdd, folder, label, method, filtered, options,
-                       vco.level_step(attempt, loop.STEP))
+        return vco_run(header, netlist, band, vctrl, vdd, folder, label, vco.level_method(attempt, method), filtered,
+                       options, vco.level_step(attempt, loop.STEP))
 
     result, reached = vco.at_tighter_levels(run, level)
     result["level"] = reached
@@ -200,7 +200,8 @@ def lag_waveform(header, netlist, band, vctrl, target, vdd, folder, level=0):
 
     def run(attempt, options):
         return blocks.lag_run(header, netlist, band, vctrl, target, vdd, folder, vco.level_step(attempt, loop.STEP),
-                              loop.METHOD, options=options, name=f"lag_b{band:02d}_level{attempt}")
+                              vco.level_method(attempt, loop.METHOD), options=options,
+                              name=f"lag_b{band:02d}_level{attempt}")
 
     result, reached = vco.at_tighter_levels(run, level)
     result["level"] = reached

@@ -13,14 +13,15 @@ from kuslo import spice, wave
 # the same step reads the VCO about 0.4% slow. The varactor's inner node has an RC of about
 # 0.7 ps, far below the step, and trap can ring there until the kit model's cosh overflows.
 # Such a run is repeated with tighter truncation-error and Newton tolerances, which move the
-# frequency by under 0.1%, and last at half the step. At the 1.2 V swing some runs in bands 0
-# and 1 still overflow at the tightest tolerances, and half the step passes them. A run that
-# overflows at every level stops the bench.
+# frequency by under 0.1%, then at half the step, and last with gear at half the step, which
+# cannot ring and reads 0.05% slow. At the 1.2 V swing a few runs in bands 0 to 4 reach the
+# last two levels.
 STEP = 5e-12
 RINGING = "out of range for cosh"
-TIGHTER = ("trtol=1", "trtol=1 reltol=1e-4", "trtol=0.5 reltol=1e-4", "trtol=0.5 reltol=1e-4")
+TIGHTER = ("trtol=1", "trtol=1 reltol=1e-4") + ("trtol=0.5 reltol=1e-4",) * 3
 LEVELS = ("",) + TIGHTER
-HALF_STEP_LEVEL = len(LEVELS) - 1
+HALF_STEP_LEVEL = len(LEVELS) - 2
+GEAR_LEVEL = len(LEVELS) - 1
 SETTLE = 12e-9
 WINDOW = 4e-9
 KICK = 0.05
@@ -179,8 +180,13 @@ def pair_stress(outp, outn, cs):
 
 
 def level_step(level, step):
-    """The time step of a run at a tolerance level: the last level halves it."""
-    return step / 2 if level == HALF_STEP_LEVEL else step
+    """The time step of a run at a tolerance level: the last two levels halve it."""
+    return step / 2 if level >= HALF_STEP_LEVEL else step
+
+
+def level_method(level, method):
+    """The integration method of a run at a tolerance level: the last level takes gear."""
+    return "gear" if level == GEAR_LEVEL else method
 
 
 def at_tighter_levels(run, level=0):
@@ -206,7 +212,8 @@ def simulate(header, netlist, band, vctrl, vdd, folder, name=None, step=STEP, me
     def run(level, options):
         run_name = f"{name}_retry{level}" if level else name
         _, cpu = spice.run(deck(header, netlist, band, vctrl, vdd, name=run_name, stop=settle + WINDOW,
-                                step=level_step(level, step), method=method, options=options), folder, run_name)
+                                step=level_step(level, step), method=level_method(level, method), options=options),
+                           folder, run_name)
         return run_name, cpu
 
     (name, cpu), retries = at_tighter_levels(run)
@@ -387,7 +394,8 @@ def cs_impedance(header, netlist, band, vctrl, vdd, folder):
     def run(level, options):
         run_name = f"{name}_retry{level}" if level else name
         _, cpu = spice.run(deck(header, netlist, band, vctrl, vdd, name=run_name, step=level_step(level, STEP),
-                                options=options, vectors=vectors), folder, run_name)
+                                method=level_method(level, "trap"), options=options, vectors=vectors),
+                           folder, run_name)
         return run_name, cpu
 
     (run_name, cpu), _ = at_tighter_levels(run)

@@ -149,7 +149,7 @@ def test_simulate_repeats_a_ringing_run_with_tighter_control(tmp_path, monkeypat
     assert ".options method=trap trtol=1\n" in decks[1]
 
 
-def test_the_last_retry_halves_the_step(tmp_path, monkeypatch):
+def test_the_last_retries_halve_the_step_and_end_with_gear(tmp_path, monkeypatch):
     decks = []
 
     def fake_run(deck_text, folder, name):
@@ -161,10 +161,11 @@ def test_the_last_retry_halves_the_step(tmp_path, monkeypatch):
 
     monkeypatch.setattr(vco.spice, "run", fake_run)
     result = vco.simulate(header(tmp_path), netlist(tmp_path), 0, 1.4, 1.8, tmp_path, name="point")
-    assert result["retries"] == vco.HALF_STEP_LEVEL == len(decks) - 1
-    assert all("tran 5e-12 1.6e-08 0 5e-12" in deck for deck in decks[:-1])
-    assert "tran 2.5e-12 1.6e-08 0 2.5e-12" in decks[-1]
-    assert ".options method=trap trtol=0.5 reltol=1e-4\n" in decks[-1]
+    assert result["retries"] == vco.GEAR_LEVEL == len(decks) - 1
+    assert all("tran 5e-12 1.6e-08 0 5e-12" in deck for deck in decks[:vco.HALF_STEP_LEVEL])
+    assert all("tran 2.5e-12 1.6e-08 0 2.5e-12" in deck for deck in decks[vco.HALF_STEP_LEVEL:])
+    assert ".options method=trap trtol=0.5 reltol=1e-4\n" in decks[vco.HALF_STEP_LEVEL]
+    assert ".options method=gear trtol=0.5 reltol=1e-4\n" in decks[vco.GEAR_LEVEL]
 
 
 def test_simulate_stops_after_the_last_retry(tmp_path, monkeypatch):
