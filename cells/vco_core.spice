@@ -27,8 +27,8 @@ xfilterc4 tf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xfilterc5 tf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * fixed tank capacitance, 380 fF differential
-xfixed0 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.72 l=9.72 $ trimmed after extraction to re-centre the bands
-xfixed1 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.72 l=9.72
+xfixed0 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.61 l=9.61 $ trimmed after extraction to re-centre the bands, 370 fF differential with xfixed1
+xfixed1 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.61 l=9.61
 
 * An off switch has both plates biased to vdd through the resistors, so the
 * tank swing cannot forward-bias its junctions or turn it on.

@@ -236,7 +236,7 @@ set ladder(2) $ladder(1)
 set ladder(3) $ladder(1)
 
 set unit [capacitor vco_core_mim_unit 32 32]
-set fixed_cap [capacitor vco_core_mim_fixed 9.72 9.72]
+set fixed_cap [capacitor vco_core_mim_fixed 9.61 9.61]
 set coupling_cap [capacitor vco_core_mim_coupling 10.77 10.77]
 foreach bit {0 1 2 3} size {4.47 6.32 8.94 12.6} { set bank_cap($bit) [capacitor vco_core_mim_bank$bit $size $size] }
 
@@ -285,9 +285,7 @@ pin cs metal3 0.0 [expr {$pair_y + 1.55}] 5
 rect metal1 -3.5 [expr {$pair_y - 2.5}] 3.5 [expr {$pair_y - 2.1}]
 stack 1 3 2.2 [expr {$pair_y - 2.3}]
 
-# fixed tank capacitance
-rect metal4 -15.96 [expr {$outn_y - 0.5}] 28.5 [expr {$outn_y + 0.5}]
-rect metal4 -28.5 [expr {$outp_y - 0.5}] 15.96 [expr {$outp_y + 0.5}]
+# fixed tank capacitance, each bottom plate across to the other side's bus
 foreach s {-1 1} wire [list $outn_y $outp_y] {
     set cap [mim $fixed_cap [expr {$s < 0 ? 0 : "h"}] [expr {$s < 0 ? "min" : "max"}] [expr {$s * 27.7}] $fixed_y]
     set u [expr {abs([lindex [dict get $cap capm] [expr {$s < 0 ? 2 : 0}]]) - 1.5}]
@@ -295,6 +293,7 @@ foreach s {-1 1} wire [list $outn_y $outp_y] {
     set x2 [expr {$s * ($u - 0.6)}]
     rect metal3 $x1 [expr {[lindex [dict get $cap plate] 3] - 0.3}] $x2 [expr {$wire + 0.3}]
     stack 3 4 [expr {($x1 + $x2) / 2.0}] $wire
+    rect metal4 [expr {$s * ($u - 0.52)}] [expr {$wire - 0.5}] [expr {-$s * 28.5}] [expr {$wire + 0.5}]
 }
 
 # switched bank
