@@ -172,11 +172,10 @@ proc ring_top {dev x1 x2} {
 }
 
 # generated devices
-# The pair is drawn without the generator's gate contacts, so that the drain columns can run on
-# below the diffusion and the source columns above it. Each interior column then holds enough
-# via1 and via2 cuts for the whole tail current at 110 C. The gate is contacted on a poly bar
-# under the fingers, at every source column, and each column leaves on its own metal3 plate, the
-# drains below the device's middle and the sources above it.
+# The pair has no generator gate contacts, so its drain columns run on below the diffusion and its
+# source columns above it, long enough for the via1 and via2 cuts of the whole tail current at
+# 110 C. The gate is contacted on a poly bar under the fingers at every source column. The via2
+# are painted without the cut margin, which would close the 0.15 um gaps between the columns.
 make vco_core_pair nfet_01v8 {w 3 l 0.15 nf 8 min_allc 0 topc 0 botc 0 set_y_to_guard 2.12
     viagb 100 viagt 100 viagl 100 viagr 100}
 lassign [extent ndiffc] x1 - x2 -
