@@ -157,7 +157,10 @@ class Drawn:
         stops = {low, high}
         for piece in pieces:
             for polygon in piece.each():
-                stops |= {p.y if axis else p.x for p in polygon.each_point_hull()}
+                points = list(polygon.each_point_hull())
+                for hole in range(polygon.holes()):
+                    points += list(polygon.each_point_hole(hole))
+                stops |= {p.y if axis else p.x for p in points}
         stops = sorted(s for s in stops if low <= s <= high)
         spans = []
         for a, b in zip(stops, stops[1:]):
