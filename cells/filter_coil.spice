@@ -1,11 +1,10 @@
 * filter_coil: tail filter coil, resonant at 8 GHz with the common source
 .subckt filter_coil cs tf
 
-* The common source carries 45 fF from the pair (2 x 14.7 fF Cgs, 2 x 2.1 fF
-* Cbs and 2 x 5.7 fF source junction at the operating point) and its 5 fF
-* wire, plus this coil's own 10 fF port, so 60 fF in all resonates with 6.6 nH.
-lfilter cs mid 6.6n
-rfilter mid tf 30.2 $ Q 11 at 8 GHz
+* The extracted common source carries 65.6 fF at the lock point, averaged over
+* the cycle at typ (vco bench), and this coil's own port adds 10 fF.
+lfilter cs mid 5.2n
+rfilter mid tf 23.8 $ Q 11 at 8 GHz
 
 * oxide to substrate, 10 fF a port (estimate)
 cportcs cs 0 10f

@@ -12,10 +12,10 @@ xpairn outn outp cs vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35
 * until calibration ends. The gate holds no dc current, so opening the switch moves nothing.
 xtail tf tailg vss vss sky130_fd_pr__nfet_01v8 w=520 l=1 nf=260 ad=75.4 as=75.98 pd=595.4 ps=599.98 $ 4.8 mA, 52 times the 100 uA bias diode; l=1 for flicker
 xtailr vb_tail tailg vss sky130_fd_pr__res_high_po_0p35 l=195 $ 200 kohm, five 39 um strips
-xtailc0 tailg vss vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ MOS gate, 5 pF each, 40 kHz corner with the 200 kohm
-xtailc1 tailg vss vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-xtailc2 tailg vss vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-xtailc3 tailg vss vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xtailc0 vss tailg vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ MOS gate, 5 pF each, 40 kHz corner with the 200 kohm
+xtailc1 vss tailg vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xtailc2 vss tailg vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xtailc3 vss tailg vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 xtailsw vb_tail preset tailg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 kohm on, 25 ns with the gate filter
 
 * filter capacitor, 12 pF
@@ -26,7 +26,7 @@ xfilterc3 tf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xfilterc4 tf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xfilterc5 tf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* fixed tank capacitance, 380 fF differential
+* fixed tank capacitance, 370 fF differential
 xfixed0 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.61 l=9.61 $ trimmed after extraction to re-centre the bands, 370 fF differential with xfixed1
 xfixed1 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.61 l=9.61
 

@@ -15,7 +15,7 @@ VARACTOR = re.compile(r"^sky130_fd_pr__cap_var", re.IGNORECASE)
 RESISTOR = re.compile(r"^sky130_fd_pr__res_", re.IGNORECASE)
 SUBSTRATE = "VSUBS"
 TOLERANCE = 0.01
-UNITS = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
+UNITS = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9, "k": 1e3}
 
 # The cell is flattened before extraction. Extracted by hierarchy, a net that spans several
 # instances of one subcell gives its whole junction area to more than one of them.
@@ -72,7 +72,8 @@ class Device:
         return cls(words[0], [n.lower() for n in positional[:-1]], positional[-1].lower(), params)
 
     def get(self, key, default=1.0):
-        return float(self.params.get(key, default))
+        # Magic writes a large perimeter with a k suffix
+        return number(str(self.params.get(key, default)))
 
     def key(self):
         """What makes devices parallel: the model, the nets, and the length where it sets the device."""

@@ -467,7 +467,7 @@ foreach s {-1 1} {
             stack 1 3 $x $ring_y
         }
     }
-    rect metal1 [expr {$s * 2.6}] 127.7 [expr {$s * 3.0}] [expr {$top + 0.4}]
+    rect metal1 [expr {$s * 2.6}] 121.5 [expr {$s * 3.0}] [expr {$top + 0.4}]
     rect metal1 [expr {$s * 38.8}] 161.5 [expr {$s * 39.2}] [expr {$top + 0.4}]
 }
 rect metal3 -2.2 151.9 2.2 $top
@@ -486,20 +486,14 @@ cut via4 [expr {$a + 0.5}] 156.0 [expr {$c - 0.5}] 158.5
 rect metal5 2.42 151.68 [expr {$c - 0.38}] 158.62
 rect metal3 54.0 150.3 60.0 [expr {[lindex [dict get $cap plate] 1] + 0.3}]
 
-# tail gate capacitors under the filter row
-# The schematic gives each one its drain on tailg, and its gate, source and body on vss.
+# tail gate capacitors under the filter row: gates on tailg, the rest on vss
 foreach s {-1 1} {
     set riser [expr {$s * 68.6}]
     foreach y {127.3 141.3} {
         set dev [place $gate_cap [expr {$s * 36.0}] $y]
-        gate $dev [expr {$s < 0 ? $riser - 0.2 : 1e9}] [expr {$s < 0 ? -1e9 : $riser + 0.2}]
-        foreach bar {pads under} {
-            set middle [lindex [center [dict get $dev $bar]] 1]
-            cut via1 [expr {$riser - 0.13}] [expr {$middle - 0.165}] [expr {$riser + 0.13}] [expr {$middle + 0.165}]
-        }
-        set last [center_x [dict get $dev [expr {$s < 0 ? "s1" : "s5"}]]]
-        strap $dev 1 [expr {$y + 0.5}] [expr {$y + 1.2}] [expr {min($s * 2.8, $last) - 0.13}] [expr {max($s * 2.8, $last) + 0.13}]
-        cut via1 [expr {$s * 2.8 - 0.13}] [expr {$y + 0.5}] [expr {$s * 2.8 + 0.13}] [expr {$y + 1.2}]
+        gate $dev [expr {$s < 0 ? 1e9 : $s * 2.6}] [expr {$s < 0 ? $s * 2.6 : -1e9}]
+        set last [center_x [dict get $dev [expr {$s < 0 ? "s5" : "s1"}]]]
+        strap $dev 1 [expr {$y + 0.5}] [expr {$y + 1.2}] [expr {min($riser, $last) - 0.2}] [expr {max($riser, $last) + 0.2}]
         set first [center_x [dict get $dev [expr {$s < 0 ? "s6" : "s0"}]]]
         strap $dev 0 [expr {$y - 1.2}] [expr {$y - 0.5}] [expr {min($first, $riser) - 0.13}] [expr {max($first, $riser) + 0.2}]
         lassign [dict get $dev ring] r1 - r3 -
