@@ -10,7 +10,8 @@ git ls-files -z | xargs -0 cp --parents -t "$copy"
 patch -s -d "$copy" -p1 < tests/faults/dead_vco.patch || { echo "dead VCO: patch did not apply"; exit 1; }
 
 cd "$copy"
-signoff sim signoff/kuslo.toml loop --corner "$corner" > "$root/build/dead_vco.log" 2>&1
+# The copy holds no extraction, so the bench simulates its schematic, where the cut is.
+signoff sim signoff/kuslo.toml loop --corner "$corner" --schematic > "$root/build/dead_vco.log" 2>&1
 cd "$root"
 
 if grep -q "lock_error_ps=" build/dead_vco.log; then
