@@ -16,7 +16,7 @@ xtailc0 vss tailg vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.6 
 xtailc1 vss tailg vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 xtailc2 vss tailg vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 xtailc3 vss tailg vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-xtailsw vb_tail preset tailg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 kohm on, 25 ns with the gate filter
+xtailsw vb_tail preset tailg vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ settles the tail within the 64 start-up cycles at slow
 
 * filter capacitor, 12 pF
 xfilterc0 tf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32

@@ -210,7 +210,7 @@ foreach bit {0 1 2 3} {
 }
 set tail [transistor vco_core_tail nfet_01v8 {w 2 l 1 nf 26 botc 0}]
 set gate_cap [transistor vco_core_gate_cap nfet_01v8 {w 10 l 10 nf 6}]
-set preset_switch [transistor vco_core_preset nfet_01v8 {w 1 l 0.15 nf 1 botc 0}]
+set preset_switch [transistor vco_core_preset nfet_01v8 {w 8 l 0.15 nf 1 botc 0}]
 set invp [transistor vco_core_invp pfet_01v8 {w 1 l 0.15 nf 1 botc 0}]
 set invn [transistor vco_core_invn nfet_01v8 {w 0.5 l 0.15 nf 1 botc 0}]
 
@@ -521,7 +521,7 @@ cut via1 $a $b $c $d
 pin vb_tail metal1 [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}] 8
 
 set switch_x -84.0
-set switch_y 164.0
+set switch_y 160.5
 set dev [place $preset_switch $switch_x $switch_y]
 gate $dev -106.2
 lassign [dict get $dev pads] - b - d
