@@ -11,13 +11,14 @@ from kuslo import spice, wave
 
 # Trap at 5 ps gives 50 steps a cycle at 4 GHz and leaves the tank's energy alone, where gear at
 # the same step reads the VCO about 0.4% slow. The varactor's inner node has an RC of about
-# 0.7 ps, far below the step, and trap can ring there until the kit model's cosh overflows.
+# 0.7 ps, far below the step, and trap can ring there until the kit model's cosh, or a product
+# in it, overflows.
 # Such a run is repeated with tighter truncation-error and Newton tolerances, which move the
 # frequency by under 0.1%, then at half the step, and last with gear at half the step, which
 # cannot ring and reads 0.05% slow. At the 1.2 V swing a few runs in bands 0 to 4 reach the
 # last two levels.
 STEP = 5e-12
-RINGING = "out of range for cosh"
+RINGING = "out of range for "
 TIGHTER = ("trtol=1", "trtol=1 reltol=1e-4") + ("trtol=0.5 reltol=1e-4",) * 3
 LEVELS = ("",) + TIGHTER
 HALF_STEP_LEVEL = len(LEVELS) - 2

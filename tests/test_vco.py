@@ -168,6 +168,20 @@ def test_the_last_retries_halve_the_step_and_end_with_gear(tmp_path, monkeypatch
     assert ".options method=gear trtol=0.5 reltol=1e-4\n" in decks[vco.GEAR_LEVEL]
 
 
+def test_an_overflowing_product_is_repeated_too(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(deck_text, folder, name):
+        decks.append(deck_text)
+        if len(decks) == 1:
+            raise spice.SimulationError("ngspice reported 'Error: -2.64213e+307, -8 out of range for *' on x.sp")
+        write_tank(tmp_path / f"{name}.dat")
+        return tmp_path / f"{name}.log", 1.5
+
+    monkeypatch.setattr(vco.spice, "run", fake_run)
+    assert vco.simulate(header(tmp_path), netlist(tmp_path), 0, 1.275, 1.8, tmp_path, name="point")["retries"] == 1
+
+
 def test_simulate_stops_after_the_last_retry(tmp_path, monkeypatch):
     def fake_run(deck_text, folder, name):
         raise spice.SimulationError("ngspice reported 'Error: 728.4 out of range for cosh' on x.sp")
