@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT))
 from kuslo import blocks, children_cpu_seconds, logic, loop, model, noise, spice, vco, wave  # noqa: E402
 
 TARGET_GHZ = 4.0
-STOP = 1.2e-6
+# The loop settles within 0.6 us, and at 2.5 ps a run of 0.8 us stays under 30 minutes a corner.
+STOP = 0.8e-6
 START_OFFSET = -1e-9
 SECANT_STEPS = 6
 TOLERANCE_GHZ = 0.5e-3

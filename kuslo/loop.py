@@ -7,10 +7,13 @@ from kuslo import wave
 REFERENCE_HZ = 125e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 32
-STEP = 5e-12
 # Gear, because trapezoidal steps can ring at the varactor model's inner node,
-# which has no capacitance of its own and a 0.7 ps time constant. Gear reads the
-# VCO about 0.4% slow, the same in the loop as in its own VCO runs.
+# which has no capacitance of its own and a 0.7 ps time constant. At the 1.2 V
+# swing, gear at 5 ps still overflowed that model's cosh in loop and VCO runs at
+# every corner, and tighter tolerances moved the frequency by 0.4%. At 2.5 ps
+# none overflowed, and gear reads the VCO about 0.1% slow, the same in the loop
+# as in its own VCO runs.
+STEP = 2.5e-12
 METHOD = "gear"
 LOCK_CYCLES = 32
 FINAL_CYCLES = 8
