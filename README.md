@@ -21,7 +21,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices, one file a 
 | ref_in | input | 125 MHz CMOS reference |
 | ibias | input | 10 µA from the SoC's bias generator, feeds the VCO tail |
 | pll_en | input | enables the bias and so every block |
-| preset | input | holds vctrl and C1 at vdd/2 with the pump steered off |
+| preset | input | holds vctrl and C1 at vdd/2 with the pump steered off, and bypasses the VCO tail's gate filter so the tail settles during start-up |
 | band0 to band3 | input | bank code, 0 is the highest frequency |
 | clk_out_p, clk_out_n | output | 4 GHz CML clock to the ADC clock divider |
 | div_clk | output | 125 MHz CMOS divided clock |

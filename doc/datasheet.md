@@ -79,7 +79,7 @@ The divider chain is two CML divide-by-2 stages, a CML to CMOS converter and thr
 | ref_in | input | 125 MHz CMOS reference to the PFD |
 | ibias | input | 10 µA from the SoC bias generator, mirrored into the VCO tail |
 | pll_en | input | enables the bias cell and so every block (from kuslo_ctrl) |
-| preset | input | holds vctrl and the C1 node at vdd/2 with the pump steered off (from kuslo_ctrl) |
+| preset | input | holds vctrl and the C1 node at vdd/2 with the pump steered off, and bypasses the VCO tail's 40 kHz gate filter so that the tail current settles within the start-up wait (from kuslo_ctrl) |
 | band0 to band3 | input | bank code, band0 is the LSB and code 0 is the highest frequency (from kuslo_ctrl band[3:0]) |
 | clk_out_p, clk_out_n | output | 4 GHz CML clock, resistively loaded to vdd, to the ADC clock divider |
 | div_clk | output | 125 MHz CMOS divided clock (to kuslo_ctrl) |
@@ -128,7 +128,7 @@ Unused bits and addresses 5 to 7 read 0. A CONTROL write sets enable, auto_recal
 
 ## Start-up and calibration
 
-The sequence starts when enable rises (and so on the first reference edge after reset, because enable resets to 1), on a restart, and after a loss of lock when auto_recal is set. kuslo_ctrl raises pll_en and holds preset high, which centres vctrl and C1 at vdd/2 while the bias settles. It then searches the bank by successive approximation from the MSB, counting div_clk edges in 128-cycle windows. A count of 128 or more (the band is at or above 4 GHz) keeps the trial bit set. The band it ends on and its neighbour on the other side of 4 GHz are then counted afresh in 256-cycle windows, and the one nearer 256 is kept, the slower one on a tie. There is no neighbour past band 0 or band 15, so only one band is counted there. If the kept band is more than 3 counts off 256, cal_fail is set. Otherwise preset falls and the loop acquires. locked is asserted after 64 clean reference cycles, with neither late flag set and vctrl inside the monitor's window.
+The sequence starts when enable rises (and so on the first reference edge after reset, because enable resets to 1), on a restart, and after a loss of lock when auto_recal is set. kuslo_ctrl raises pll_en and holds preset high, which centres vctrl and C1 at vdd/2 while the bias settles. preset also shorts the VCO tail's gate filter resistor, so the tail current reaches 1% of its final value 172 ns after pll_en rises (a start-up run of the schematic at typ) instead of the filter's several microseconds. It then searches the bank by successive approximation from the MSB, counting div_clk edges in 128-cycle windows. A count of 128 or more (the band is at or above 4 GHz) keeps the trial bit set. The band it ends on and its neighbour on the other side of 4 GHz are then counted afresh in 256-cycle windows, and the one nearer 256 is kept, the slower one on a tie. There is no neighbour past band 0 or band 15, so only one band is counted there. If the kept band is more than 3 counts off 256, cal_fail is set. Otherwise preset falls and the loop acquires. locked is asserted after 64 clean reference cycles, with neither late flag set and vctrl inside the monitor's window.
 
 With manual_band set, the 64-cycle start-up is followed directly by acquisition on BAND_MANUAL.
 
