@@ -131,17 +131,20 @@ def write_tank(path):
     np.savetxt(path, rows, header=" ".join(names), comments="")
 
 
-def test_simulate_repeats_a_ringing_run_with_tighter_control(tmp_path, monkeypatch):
-    decks = []
-
+def ringing(tmp_path, decks, failures, error):
+    """A stand-in for spice.run whose first runs stop on error, and which then writes a tank."""
     def fake_run(deck_text, folder, name):
         decks.append(deck_text)
-        if len(decks) == 1:
-            raise spice.SimulationError("ngspice reported 'Error: -962.545 out of range for cosh' on x.sp")
+        if len(decks) <= failures:
+            raise spice.SimulationError(f"ngspice reported 'Error: {error}' on x.sp")
         write_tank(tmp_path / f"{name}.dat")
         return tmp_path / f"{name}.log", 1.5
+    return fake_run
 
-    monkeypatch.setattr(vco.spice, "run", fake_run)
+
+def test_simulate_repeats_a_ringing_run_with_tighter_control(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(vco.spice, "run", ringing(tmp_path, decks, 1, "-962.545 out of range for cosh"))
     result = vco.simulate(header(tmp_path), netlist(tmp_path), 3, 0.9, 1.8, tmp_path, name="point")
     assert result["retries"] == 1
     assert result["frequency_ghz"] == pytest.approx(4.0, rel=1e-4)
@@ -151,15 +154,7 @@ def test_simulate_repeats_a_ringing_run_with_tighter_control(tmp_path, monkeypat
 
 def test_the_last_retries_halve_the_step_and_end_with_gear(tmp_path, monkeypatch):
     decks = []
-
-    def fake_run(deck_text, folder, name):
-        decks.append(deck_text)
-        if len(decks) < len(vco.LEVELS):
-            raise spice.SimulationError("ngspice reported 'Error: 1179.57 out of range for cosh' on x.sp")
-        write_tank(tmp_path / f"{name}.dat")
-        return tmp_path / f"{name}.log", 1.5
-
-    monkeypatch.setattr(vco.spice, "run", fake_run)
+    monkeypatch.setattr(vco.spice, "run", ringing(tmp_path, decks, len(vco.LEVELS) - 1, "1179.57 out of range for cosh"))
     result = vco.simulate(header(tmp_path), netlist(tmp_path), 0, 1.4, 1.8, tmp_path, name="point")
     assert result["retries"] == vco.GEAR_LEVEL == len(decks) - 1
     assert all("tran 5e-12 1.6e-08 0 5e-12" in deck for deck in decks[:vco.HALF_STEP_LEVEL])
@@ -170,15 +165,7 @@ def test_the_last_retries_halve_the_step_and_end_with_gear(tmp_path, monkeypatch
 
 def test_an_overflowing_product_is_repeated_too(tmp_path, monkeypatch):
     decks = []
-
-    def fake_run(deck_text, folder, name):
-        decks.append(deck_text)
-        if len(decks) == 1:
-            raise spice.SimulationError("ngspice reported 'Error: -2.64213e+307, -8 out of range for *' on x.sp")
-        write_tank(tmp_path / f"{name}.dat")
-        return tmp_path / f"{name}.log", 1.5
-
-    monkeypatch.setattr(vco.spice, "run", fake_run)
+    monkeypatch.setattr(vco.spice, "run", ringing(tmp_path, decks, 1, "-2.64213e+307, -8 out of range for *"))
     assert vco.simulate(header(tmp_path), netlist(tmp_path), 0, 1.275, 1.8, tmp_path, name="point")["retries"] == 1
 
 
