@@ -107,14 +107,18 @@ def phase_shifts(t, plus, minus, kick_times, period, settle):
     cumulative = np.array([shift(*window) for window in windows])
     steps = np.diff(cumulative)
 
-    rising = np.sort(np.concatenate((edges["plus"][0], edges["minus"][0])))
+    # Each run's phase is read from its own last rising crossing, and the two are averaged
+    # on the circle. A kick that lands on a crossing can fall just after it in one run and
+    # just before it in the other, where a mean of crossing times would read half a cycle.
     phases = []
     for kick in kick_times:
-        before = rising[rising <= kick]
-        if before.size < 2:
-            raise wave.WaveformError(f"no rising crossing before the kick at {kick:g} s")
-        # both runs' crossings are in the list, so take the mean of the last two
-        phases.append((2 * np.pi * (kick - before[-2:].mean()) / period) % (2 * np.pi))
+        pointers = []
+        for name in ("plus", "minus"):
+            before = edges[name][0][edges[name][0] <= kick]
+            if before.size == 0:
+                raise wave.WaveformError(f"no rising crossing before the kick at {kick:g} s")
+            pointers.append(np.exp(2j * np.pi * (kick - before[-1]) / period))
+        phases.append(np.angle(sum(pointers)) % (2 * np.pi))
     return steps, np.array(phases)
 
 

@@ -28,6 +28,22 @@ def test_phase_steps_and_kick_phases_are_recovered():
     assert phases == pytest.approx(2 * np.pi * np.linspace(0.05, 0.95, 5), abs=1e-3)
 
 
+def test_a_kick_on_a_crossing_keeps_its_phase():
+    # the second kick lands 0.2 mrad after a rising crossing, so its own step puts the
+    # plus run's crossing before it and the minus run's after it
+    f0, spacing = 4e9, 12
+    period = 1 / f0
+    kicks = 5e-9 + period * (spacing * np.arange(1, 4) + np.array([0.5, 2e-4 / (2 * np.pi), 0.5]))
+    steps = np.array([1e-3, 1e-3, 1e-3])
+    t = np.arange(0, kicks[-1] + (spacing + 2) * period, period / 200)
+    jumps = sum(step * (t > kick) for step, kick in zip(steps, kicks))
+    plus, minus = np.sin(2 * np.pi * f0 * t + jumps), np.sin(2 * np.pi * f0 * t - jumps)
+    _, phases = vco_noise.phase_shifts(t, plus, minus, kicks, period, settle=6 * period)
+    wrapped = np.angle(np.exp(1j * phases))
+    assert wrapped[1] == pytest.approx(2e-4, abs=5e-5)
+    assert np.abs(wrapped[[0, 2]]) == pytest.approx([np.pi, np.pi], abs=5e-3)
+
+
 def test_swapped_runs_give_the_opposite_sign():
     steps = np.array([1e-3, 2e-3, -3e-3])
     t, plus, minus, kicks, period = kicked_runs(steps)
