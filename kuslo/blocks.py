@@ -271,9 +271,19 @@ def preset_tau(header, netlist, vdd, folder):
     return {"preset_tau": tau, "cpu_s": cpu}
 
 
+def divider_step(frequency):
+    """Time step of a divider run, as the deck writes it: 5 ps, or 40 steps an input period above 5 GHz."""
+    return float(f"{min(5e-12, 1 / (40 * frequency)):.4e}")
+
+
 def divider_stop(frequency):
-    """Stop time of a divider run, rounded as the deck writes it."""
-    return float(f"{1e-9 + (DIVIDER_EDGES + 1) * DIVIDE / frequency:.6e}")
+    """Stop time of a divider run, a whole number of steps as the deck writes it.
+
+    A stop between two steps leaves a last step of a fraction of a picosecond,
+    on which trap can stop with a timestep too small.
+    """
+    step = divider_step(frequency)
+    return float(f"{math.ceil((1e-9 + (DIVIDER_EDGES + 1) * DIVIDE / frequency) / step) * step:.10e}")
 
 
 def divider_deck(header, netlist, frequency, amplitude, vdd, output):
@@ -282,7 +292,7 @@ def divider_deck(header, netlist, frequency, amplitude, vdd, output):
     The start state puts every stage one toggle from a div_clk rising edge, so
     the first edge follows the first falling crossing of the input.
     """
-    step = min(5e-12, 1 / (40 * frequency))
+    step = divider_step(frequency)
     probes = "v(tankp) v(tankn) v(div_clk)"
     return f"""* Kuslo divider chain at {frequency / 1e9:.4f} GHz, {amplitude:.3f} V a side
 .include {header}
@@ -325,7 +335,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {probes}
-tran {step:.4e} {divider_stop(frequency):.6e} 0 {step:.4e}
+tran {step:.4e} {divider_stop(frequency):.10e} 0 {step:.4e}
 wrdata {output} {probes}
 quit
 .endc

@@ -143,3 +143,12 @@ def test_dead_vco_after_step_fails():
     differential[t > 20e-9] = 0.0
     with pytest.raises(wave.WaveformError):
         blocks.tuning_lag(t, differential, 12e-9, 4.0e9, 3.95e9)
+
+
+def test_divider_runs_stop_on_a_whole_step():
+    for frequency in (4.40326e9, 4.0e9, 6e9, 13.697e9):
+        step, stop = blocks.divider_step(frequency), blocks.divider_stop(frequency)
+        assert stop / step == pytest.approx(round(stop / step), abs=1e-6)
+        assert stop >= 1e-9 + (blocks.DIVIDER_EDGES + 1) * blocks.DIVIDE / frequency
+    assert blocks.divider_step(4.40326e9) == 5e-12
+    assert blocks.divider_stop(4.40326e9) == pytest.approx(51.875e-9)
