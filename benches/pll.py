@@ -16,8 +16,9 @@ sys.path.insert(0, str(ROOT))
 from kuslo import blocks, children_cpu_seconds, logic, loop, model, noise, spice, vco, wave  # noqa: E402
 
 TARGET_GHZ = 4.0
-# The loop settles within 0.6 us, and at 2.5 ps a run of 0.8 us stays under 30 minutes a corner.
-STOP = 0.8e-6
+# At 2.5 ps the loop takes about 1.95 s of CPU a nanosecond, so a run of 0.9 us stays under
+# 30 minutes a corner, and its last 32 cycles start after the first 0.64 us.
+STOP = 0.9e-6
 START_OFFSET = -1e-9
 SECANT_STEPS = 6
 TOLERANCE_GHZ = 0.5e-3

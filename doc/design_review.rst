@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second reading of the plan and the specification found two more cases (S1 and S2). The first transistor loop was then reviewed from its netlists, waveforms and figures (R12 to R20), and the logic bench found one more case in the band search (L1). The half-rate output path, which changes the architecture, was reviewed in the same way from its netlist, bench and runs at the crossings of the corner ranges (H1 to H6). Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding whose test is not run yet says so, and stands in the pending list until it is.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second reading of the plan and the specification found two more cases (S1 and S2). The first transistor loop was then reviewed from its netlists, waveforms and figures (R12 to R20), and the logic bench found one more case in the band search (L1). The half-rate output path, which changes the architecture, was reviewed in the same way from its netlist, bench and runs at the crossings of the corner ranges (H1 to H6). With every row built, the whole design was reviewed once more from its cells, benches, logic, layout script, extraction, model and noise code, with reruns at one corner and held-out bank tables (R21 to R36). The rows below hold the findings on the VCO, its noise estimate and the drawn core (R21 to R26, R28 and R36). R27 and R29 to R35, on the jitter budget, the calibration, the logic's reset and timing, and CI's time, stand in the pending list until they are built. Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding whose test is not run yet says so, and stands in the pending list until it is.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,46 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - false lock indication
      - A watchdog in the div_clk domain clears locked asynchronously and sets the sticky ref_lost.
      - The logic bench's scenario 9 stops the reference after lock. locked falls 3 div_clk edges after the first missing reference edge (at most 4), and ref_lost is set and cleared by writing 1. Every other scenario checks that no false ref_lost appears.
+   * - R21
+     - The tail gate saw its bias through 40 kΩ and 2 pF, a corner at 2 MHz, from a 1:350 copy of a w = 1 µm diode, so the bias chain's noise reached the tail at the 1 MHz offset. The tail bias was the largest VCO source at typ and fast (-113.7 dBc/Hz at typ).
+     - vco_phase_noise, tail_filter_benefit
+     - A 200 kΩ res_high_po with 20 pF of MOS gate capacitance under the filter MIM row puts the corner at 40 kHz. The tail is 520 µm at l = 1 µm, a copy of a 100 µA diode at w = 10 µm, l = 1 µm (ratio 52), which the bias cell mirrors up from ibias. preset shorts the resistor through a w = 8 µm switch during start-up, so the tail still settles within the 64 start-up cycles.
+     - The vco bench prints the tail bias's L(1 MHz) and share at every corner (row tail_bias_share, reported). The tail_start bench holds the settling within 512 ns at every corner (row tail_settle).
+   * - R22
+     - ±100 µA into cs moved the frequency by 374 kHz with the filter and 90 kHz without it at a 0.8 V swing, through the pair's nonlinear capacitance on a freely swinging cs.
+     - tail_filter_benefit
+     - At the 1.2 V swing the pair switches fully and the filter holds cs. The pair keeps w = 24 µm, because a smaller pair lost swing and pushed the tail into triode (w = 16 µm gave 1.12 V and w = 12 µm 0.89 V at typ, copies of the extracted core).
+     - The vco bench prints the pushing in MHz/mA into cs, settled (read from 20 to 24 ns), with and without the filter at typ (rows pushing_with_filter and pushing_without_filter, reported).
+   * - R23
+     - The reference deck without the filter kept the filter MIMs' 716 fF of wiring on cs, a capacitor-loaded tail.
+     - meaning of tail_filter_benefit
+     - The reference is the same core with the filter coil shorted and the filter capacitor removed with every wiring capacitor on tf. The capacitor-loaded tail is printed as pn_1mhz_capacitor_tail_dbc, no row.
+     - tail_filter_benefit at typ, and tests/test_vco_noise.py on the variant netlists.
+   * - R24
+     - The filter coil resonated at 7.2 GHz with the common source as extracted.
+     - tail filter tuning
+     - The coil is 5.2 nH (23.8 Ω, Q 11 at 8 GHz) for the 65.6 fF that the extracted cs carries at the lock point, averaged over 16 frozen phases, plus its own 10 fF port.
+     - The vco bench prints the resonance of cs with the coil and cs's own capacitance at typ (row cs_resonance, reported).
+   * - R25
+     - The hierarchical extraction gave a net's whole junction area to more than one instance (cs read 9.66 µm² of source on xpairn and 4.83 µm² on xpairp).
+     - every extracted VCO figure
+     - layout/extract.py flattens the cell before Magic extracts it, and refuses a merge that moves junction area between nets.
+     - tests/test_extract.py holds every net's summed AD + AS to Magic's own flat extraction of the drawn core, and the two pair halves to equal areas.
+   * - R26
+     - One via4 cut carried the whole tail current, the vss return was 110 µm of 1.2 µm metal3, and each pair guard ring was tied at one contact.
+     - reliability of the drawn core
+     - A 3 × 3 via4 array on a 4.6 µm landing and an 11 × 11 via3 array take tf down to a metal3 trunk, every tail row has its own strap and via2 row, a 5.65 µm metal3 strap and a 4 µm line take vss to its port, and each pair guard ring is covered in metal1 with 66 ties.
+     - tests/test_current_density.py reads the kit's technology LEF ratings, derates them from 90 to 110 °C by Black's equation (0.9 eV, n = 2), and holds the cuts and the narrowest metal of every tail-current path to 5 mA. tests/test_layout.py checks the guard rings' metal1 and ties.
+   * - R28
+     - Noise reaching cs was weighted at f0, while cs's sensitivity sits at 2f0, and the flicker upconversion left out the mean of the varying sensitivity times the noise-modulating function (Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators", Section IV).
+     - accuracy of the VCO estimate
+     - Each harmonic of the sensitivity reads the noise at its own multiple of f0, up to the fifth. The baseband part weights each phase by the whole sensitivity, the varying part signed from a third weighted output.
+     - tests/test_vco_noise.py: a source whose sensitivity sits at 2f0 must give the 2f0 density, and a half-cycle device must give mean(Γ·α) exactly, where the dc term alone is more than 4 times off.
+   * - R36
+     - At a 0.8 V swing the repaired filter gained 0.1 dB in the review's estimate, because the pair barely entered triode.
+     - tail_filter_benefit out of reach at the old swing
+     - The tail runs 4.5 to 4.8 mA for about 1.2 V differential, within 10 mW at slow, and the pair's stress at the lock point stays under 1.95 V at every corner.
+     - The vco bench at every corner (rows pair_vgs, pair_vds, pair_vgd, vco_core_power and vco_phase_noise), with the pushing of both decks and the white and flicker parts of both printed beside tail_filter_benefit at typ.
    * - L1
      - With bands 40 MHz apart (band 6 at 4.029 GHz, band 7 at 3.989 GHz) the search read 126, 131, 128 and 130 on bands 8, 4, 6 and 5, ended on band 5 and compared it with band 6, so band 7, the nearest, was never counted. It happened in 4 of 64 VCO start phases.
      - wrong band (within the cal_fail limit)
@@ -131,7 +171,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - half_rate_div2 stopped dividing at ff, 1.71 V, 110 °C with low R and C and at ss, 1.71 V, 110 °C with low R and C (clk_half stayed within 3 mV), because its hold pair was half the width of cml_div2's.
      - no converter clock at two crossings
      - Hold pair as wide as the clock pair (w=8, nf=2), the clock common mode raised from 0.64 to 0.72 vdd, and the slave load from 623 to 657 Ω to keep the swing.
-     - The half_rate bench at typ, slow and fast (rows half_rate_swing, half_rate_duty, half_rate_skew), the rows half_rate_swing_low_supply, half_rate_skew_low_supply and half_rate_runts_low_supply at 1.71 V, -40 and 110 °C at each corner (which give the fast_hot and slow_cold crossings exactly), and `make crossings` at the four crossings (design notes). The slow_low_rc case cannot be a row, because a row's conditions do not reach the passive corner, so it stays in the pending list with that reason.
+     - The half_rate bench at typ, slow and fast (rows half_rate_swing, half_rate_duty, half_rate_skew), the rows half_rate_swing_low_supply, half_rate_skew_low_supply and half_rate_runts_low_supply at 1.71 V, -40 and 110 °C at each corner (which give the fast_hot and slow_cold crossings exactly), and `make crossings` at the four crossings (design notes). The slow_low_rc case is held by a configuration of its own, signoff/kuslo_crossing.toml, with the half_rate bench and its four rows at that corner alone.
    * - H2
      - The slave tail kept 1 mV of drain headroom at slow and went into triode at ss, 1.71 V, 110 °C with low R and C.
      - margin of half_rate_swing and half_rate_skew

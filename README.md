@@ -56,7 +56,7 @@ The logic is checked around real-number models of the bank, pump and filter (`rn
 
 ## Drawn VCO core
 
-vco_core is the one drawn block: the pair, the tail device with its gate filter, the filter capacitor, the fixed tank capacitance, the switched bank with its switches, bias resistors and inverters, and the varactors with their coupling capacitors, bias resistors and tap ladder. The tank coil and the filter coil stay outside as pi models. `layout/vco_core.tcl` draws it from the kit's Magic device generators (`make layout`, into `build/layout/`), symmetric about the tank's differential axis, and `doc/layout.png` shows it. `layout/extract.py` (`make extract`) extracts the capacitance with Magic and merges the drawn fingers back into the schematic's devices, and every bench that holds vco_core simulates that netlist. `signoff/kuslo_vco.toml` signs the core off as an analog block: DRC in the kit's KLayout deck and Magic's full rules, LVS, and the core bench, which runs the drawn core alone with its coils and loads and holds the top of band 0 to 4.10 GHz at every corner.
+vco_core is the one drawn block: the pair, the tail device with its gate filter and preset bypass switch, the filter capacitor, the fixed tank capacitance, the switched bank with its switches, bias resistors and inverters, and the varactors with their coupling capacitors, bias resistors and tap ladder. The tail carries about 4.8 mA for 1.2 V differential, a copy of a 100 µA diode in the bias cell seen through a 40 kHz gate filter (200 kΩ and 20 pF of MOS gate), which preset shorts during start-up. The tank coil and the filter coil stay outside as pi models. `layout/vco_core.tcl` draws it from the kit's Magic device generators (`make layout`, into `build/layout/`), symmetric about the tank's differential axis, and `doc/layout.png` shows it. `layout/extract.py` (`make extract`) flattens the cell, extracts the capacitance with Magic and merges the drawn fingers back into the schematic's devices, and every bench that holds vco_core simulates that netlist. Every path of the tail current is sized for 5 mA at 110 °C from the kit's technology LEF, which tests/test_current_density.py checks on the drawn cell. `signoff/kuslo_vco.toml` signs the core off as an analog block: DRC in the kit's KLayout deck and Magic's full rules, LVS, and the core bench, which runs the drawn core alone with its coils and loads and holds the top of band 0 to 4.10 GHz at every corner.
 
 ## Results
 
@@ -121,7 +121,7 @@ make test       # pytest on the measurement code and the layout
 make signoff    # signoff run signoff/kuslo.toml
 ```
 
-`make sim BENCH=loop CORNER=typ` runs one bench at one corner. `make flow` runs the OpenROAD flow into `build/flow/`. `make crossings` runs each block's bench once at the crossings of the corner ranges (slow and cold, fast and hot at the low supply, and slow or fast devices against low or high resistors and capacitors), which CI does not run. The model bench (`make sim BENCH=model`) runs the block benches at the corner, fits the loop model and the noise budget to them, and runs a cold start of kuslo_ctrl around the real-number models fed with the corner's own bank table. `KUSLO_WORKERS` sets how many ngspice runs the vco, model, loop and pump benches start at once (4 by default). `make plots` redraws the PNGs in `doc/` from a whole `signoff run`. `make loop-slice` times 100 ns of the transistor loop, `make loop-second-state` starts the loop from a second divider state, and `make dead-vco` runs the loop bench on a copy with the VCO tail cut, which must fail. `make bank-tables` runs the vco bench at each corner and rewrites the bank tables of the logic bench in `tests/cases/`.
+`make sim BENCH=loop CORNER=typ` runs one bench at one corner. `make flow` runs the OpenROAD flow into `build/flow/`. `make crossings` runs each block's bench once at the crossings of the corner ranges (slow and cold, fast and hot at the low supply, and slow or fast devices against low or high resistors and capacitors), which CI does not run. The crossing where the first half-rate cell stopped dividing (ss, 1.71 V, 110 °C with low R and C) is held by `signoff/kuslo_crossing.toml`, a configuration of its own with that corner and the half-rate rows, which CI runs. The model bench (`make sim BENCH=model`) runs the block benches at the corner, fits the loop model and the noise budget to them, and runs a cold start of kuslo_ctrl around the real-number models fed with the corner's own bank table. `KUSLO_WORKERS` sets how many ngspice runs the vco, model, loop and pump benches start at once (4 by default). `make plots` redraws the PNGs in `doc/` from a whole `signoff run`. `make loop-slice` times 100 ns of the transistor loop, `make loop-second-state` starts the loop from a second divider state, and `make dead-vco` runs the loop bench on a copy with the VCO tail cut, simulated from its schematic where the cut is, which must fail. `make bank-tables` runs the vco bench at each corner and rewrites the bank tables of the logic bench in `tests/cases/`.
 
 The logic bench and the reset test run kuslo_ctrl in Icarus Verilog 13. `make test` also runs the div_clk counter's known-answer test, the firing test of every real-number model's assertions, the junction-area check of every cell and the known-answer tests of the measurement, model and noise code. Six faults are planted by patches in `tests/faults/`: a PFD reset delay cell at the minimum length (pfd_reset_pulse must fail), one pump sink copy left out (loop_bandwidth must fail), the half-rate divider's reset sequencer fed by half_rst without the synchroniser (half_rate_runts must fail), the final band comparison keeping the faster band on a tie (logic_bench must fail), the gate of the largest bank switch left off its b3 line in the layout script (lvs of `signoff/kuslo_vco.toml` must fail), all run by `signoff run`, and the VCO tail cut for `make dead-vco`.
 

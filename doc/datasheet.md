@@ -277,7 +277,7 @@ The jitter at slow splits by source as below (model bench, slow).
 
 Phase noise and random jitter are estimates from simulated sensitivities and device noise, because ngspice devices are silent in transient and ngspice has no periodic noise analysis. The VCO's impulse sensitivity comes from transient runs with charge kicks into the tank and the common-source node, and each device's and resistor's noise, flicker included, from `.noise` runs at sixteen frozen phases of the cycle. The loop jitter adds the pump and bias, the filter resistor, the reference edge and the last divider stage through the model's transfer functions, and integrates from 10 kHz to 62.5 MHz. The PFD's inner gates and the divider stages before the last are left out. The jitter is estimated at slow alone, where its limit is set.
 
-The VCO's slow sensitivity to current into the common-source node is still falling at the end of its 16 ns runs, because the decoupled varactor taps settle over hundreds of nanoseconds. The tail-bias term is therefore pessimistic, and this is also why the tail filter's benefit reads negative.
+Each harmonic of the VCO's sensitivity reads the device noise at its own multiple of the carrier, so noise reaching the common source is weighted at 2f0, where its sensitivity sits. The sensitivity to steady current comes from runs with ±100 µA into each node, read from 20 to 24 ns, when the frequency has settled. Slow noise is weighted by the whole sensitivity over the cycle, its varying part signed from a third weighted output, and each source's dc-weighted transfer is taken to keep its sign over the cycle. Harmonics above the fifth are left out. The tail filter's benefit compares the core with the same core with its filter coil shorted and its filter capacitor removed with every wiring capacitor on tf.
 
 The reference spur is taken from the 125 MHz component of vctrl in the pump bench, with the PFD, pump, filter, preset and monitor in lock and vco_core on vctrl with its tail held off, and is turned into a spur with Kvco from the corner's own VCO runs.
 

@@ -28,7 +28,7 @@ The loop bench compares the model's PFD error and C1 voltage with the transistor
 
 Phase noise and random jitter are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The VCO's impulse sensitivity comes from two trap runs at 1.25 ps with 20 charge kicks each into the tank and the common source, fitted as a five-harmonic series, and its dc term from runs with ±100 µA steady into each node. Sixteen `.noise` runs at frozen phases of the cycle give each device's and resistor's noise, flicker included, and the two combine into L(f). The loop jitter adds the pump and bias noise (`.noise` with both pump sides on, scaled by the reset pulse over the reference period), the filter resistor, the reference edge and the divider's last stage through the model's transfer functions, and integrates from 10 kHz to 62.5 MHz. The PFD's inner gates and the divider stages before the last are left out.
 
-The pump and bias dominate the jitter, mostly the flicker of the pump's reference device reaching the PMOS source through vbp. At fast the VCO's largest source is the tail bias: its noise passes the 40 kΩ and 2 pF tail-gate filter (a corner near 2 MHz) and the varactors turn the amplitude change into frequency. The tail filter itself works as Hegazi, Sjöland and Abidi describe on the tail device, whose share at 1 MHz falls by about 27 dB, but the tail device is not the main source here. Without the filter the core swings 0.92 V instead of 0.81 V at the same tail current, so the pair and tank noise fall by 1 to 2 dB and the stretch row's benefit is small.
+The pump and bias dominate the jitter, mostly the flicker of the pump's reference device reaching the PMOS source through vbp. In the first drawn core the VCO's largest source at fast was the tail bias, whose noise passed the 40 kΩ and 2 pF tail-gate filter (a corner near 2 MHz). The tail gate is now filtered at 40 kHz. An earlier version of these notes said that the tail device's share at 1 MHz fell by about 27 dB with the filter. That was wrong: in the CI run of that core its total fell by 1.0 dB. Without the filter the old core swung 0.92 V instead of 0.81 V at the same tail current, so the pair and tank noise fell by 1 to 2 dB and the stretch row's benefit was small. The section on the tail filter at the larger swing gives the present core.
 
 ## Reference spur
 
@@ -45,6 +45,46 @@ The wiring adds about 122 fF to outp and to outn, 25 fF of it between them, so t
 With the extracted core and the trimmed tank the loop keeps band 6, 3 and 10 at typ, slow and fast. The wiring dilutes the varactors, so Kvco at the lock points falls to 185, 184 and 166 MHz/V (vco bench), and the model bench reads a unity-gain frequency of 2.48, 2.33 and 2.64 MHz with 53.0, 54.3 and 51.3° of margin (both from the release run that the README quotes).
 
 The schematic now writes each varactor as m=13 instead of vm=13, because signoff's lvs multiplies by m alone. An AC run at 4 GHz gives the same conductance and 1.8 fF more capacitance with m, which is the terminal capacitance of the twelve extra fingers that the drawing has too (29.5 against 27.7 fF at 0 V).
+
+## Tail filter at the larger swing
+
+The review of the built design traced the filter's -5.3 dB to four things: the tail bias reached the tail unfiltered at 1 MHz, the reference deck kept the filter MIMs' wiring on cs, the filter coil resonated at 7.2 GHz, and the extraction counted shared junctions twice (R21 to R25 in the design review). Repairing those alone gained little, because at 0.8 V differential the pair barely enters triode and there is little for the filter to do (R36). The core now runs at about 1.2 V.
+
+The tail is 520 µm at l = 1 µm (260 fingers of w = 2 µm), a copy of a 100 µA diode of the same finger, so the ratio is 52 instead of 350. The bias cell mirrors the 10 µA ibias input up to that diode through an NMOS 1:10 and a low-threshold PMOS 1:1. The tail gate sees the diode through 200 kΩ of res_high_po (five 39 µm strips) with four MOS capacitors of 60 × 10 µm under the filter MIM row, about 20 pF, so the bias chain's noise is 28 dB down at the 1 MHz offset. That filter's time constant is 4 µs, longer than the 64 reference cycles that the control logic waits after pll_en, so preset shorts the resistor through a w = 8 µm switch until calibration ends. The tail_start bench (`signoff sim` at each corner, extracted) settles the tail to 1% in 328.6, 451.4 and 264.0 ns at typ, slow and fast (row tail_settle, at most 512 ns), and opening the switch moves it by 0.15, 0.11 and 0.22%. A w = 1 µm switch took 822 ns at typ, and without a switch the tail was still 4% short after 3 µs.
+
+The pair keeps w = 24 µm. What-if runs on copies of the old extracted core with the tail at 1.5 times gave 1.21 V at typ with it, and 1.12 and 0.89 V with w = 16 and 12 µm, where the tail went into triode.
+
+The filter coil is retuned to the common source as it runs. The vco bench freezes 16 phases of a settled cycle at the lock point, drives cs with an ac current, and averages its admittance over the phases. The extracted cs carries 65.6 fF there, plus the coil's own 10 fF port, so the old 6.6 nH coil resonated at 7.10 GHz. The coil is now 5.2 nH with 23.8 Ω (Q 11 at 8 GHz), which gives 8.007 GHz (vco bench, typ, row cs_resonance).
+
+
+The estimate at typ gives -119.8 dBc/Hz at 1 MHz with the filter and -117.4 without it, so the filter gains 2.4 dB, short of the stretch row's 4 dB. The white parts are -119.8 and -119.9 dBc/Hz, so the whole benefit is upconverted flicker (-140.4 with the filter against -121.0 dBc/Hz without it). The filter holds the pushing by current into cs at -0.72 MHz/mA, where the core without it pushes 7.8 MHz/mA. The capacitor-loaded tail, the old reference, reads -117.7 dBc/Hz. An earlier run of the schematic with the gate capacitors wired backwards (a corner near 265 kHz) read 8.7 dB, because there the bias chain's flicker reached the tail at 1 MHz and the core without the filter upconverted it. With the bias filtered at 40 kHz there is less slow noise for the filter to keep out. The tail bias is 0.27% of the noise at typ, 0.05% at slow and 0.03% at fast.
+
+| Figure, vco bench, extracted | typ | slow | fast |
+|---|---|---|---|
+| Tail current at the lock point, mA | 4.83 | 4.50 | 4.84 |
+| Differential amplitude at the lock point, V | 1.21 | 1.05 | 1.32 |
+| Core power, mW (row at most 10 at slow) | 8.71 | 7.71 | 9.17 |
+| Largest Vgs, Vds and Vgd of a pair device at the lock point, V | 1.52, 1.52, 1.21 | 1.52, 1.52, 1.05 | 1.51, 1.51, 1.32 |
+| Largest Vgs and Vgd over every band and control voltage, V | 1.83, 1.65 | 1.73, 1.45 | 1.90, 1.77 |
+| L(1 MHz), dBc/Hz (estimate, row at most -106 at slow) | -119.8 | -118.0 | -121.0 |
+| White and upconverted-flicker parts, dBc/Hz | -119.8, -140.4 | -118.0, -144.5 | -121.2, -136.6 |
+| Tail bias share of L(1 MHz), % | 0.27 | 0.05 | 0.03 |
+| Pushing by current into cs, MHz/mA | -0.72 | -0.52 | -0.15 |
+| Figure of merit, dB (aim 186 at slow) | 182.4 | 181.2 | 183.5 |
+| Kvco at the lock point, MHz/V | 188 | 186 | 174 |
+| Smallest band overlap, MHz | 106.2 | 74.2 | 131.3 |
+
+The typ column comes from a `signoff sim` run of the vco bench at typ on the final core, and the slow and fast columns from the clean-clone CI run of the same core, whose estimate read each kick's phase from the mean of both runs' crossings (fixed later, see the failures table). The figure of merit misses the 186 dB aimed at, by 4.8 dB at slow. At typ the pair gives -121.0 dBc/Hz of the -119.8 at 1 MHz, the tank coil -126.4, the bank -138.5 and everything else less. The coil's share alone would give a figure of merit of 189 dB, close to the bound its Q of 11 sets, so the pair's own noise is what separates the core from that bound.
+
+## Tail filter benefit: attempts
+
+The stretch row asks the filter to gain at least 4 dB at typ. Every attempt is estimated with the method in use at its time.
+
+| Attempt | Core | Benefit at typ, dB | Run |
+|---|---|---|---|
+| 1 | 3.2 mA, 0.8 V, schematic with wire-load estimates | 0.4 (3.3 without the estimates) | vco bench, typ, schematic |
+| 2 | the same core drawn and extracted, against the capacitor-loaded reference | -5.3 | vco bench, typ, extracted |
+| 3 | 4.8 mA, 1.2 V, 40 kHz tail-gate filter, coil at 8.0 GHz, fair reference, flat extraction | 2.4 | vco bench, typ, extracted |
 
 ## Control logic through OpenROAD
 
@@ -222,6 +262,25 @@ The whole run took 49.6 minutes, against the 30 minutes that CI aims at. The row
 | half_rate_div2 | With a sharper CML-to-CMOS output, the first low half-period reached 76% of the swing at fast_hot and the sweep counted 10 runts | The reset sequencer's release order was set for a minimum inverter's edge | The synchroniser ends in a minimum inverter |
 | CI | The first clean-clone run with the half-rate rows exited 1 after both verdicts | tools/bench_cpu.py found no CPU figure for the buffer and divider benches, which no row had run before, because their decks printed no analysis time | Both decks print rusage time after each transient. The half_rate bench printed it once after its release sweep, which gave the last transient alone (3 s of 28 s at typ), so it now prints it after each |
 | model bench | A VCO run at fast_hot stopped the bench with "ngspice reported ''" instead of being repeated at tighter tolerances | The error pattern `^\s*Error` matched from the blank line before the error, so the reported line was empty and the cosh overflow was not recognised | The pattern takes spaces and tabs only, and tests/test_spice.py checks the line after a blank line |
+| vco_core | At 0.8 V differential the repaired tail filter gained 0.1 dB in the review's estimate | The pair barely enters triode, so there is little for the filter to remove | Tail from 3.2 to 4.8 mA for about 1.2 V (R36) |
+| vco_core | The tail gate's four MOS capacitors were first written with tailg on the drain and the gate on vss, which gives junction capacitance only and a corner near 265 kHz | A slip in the device line, found while the layout was drawn from it | Gates on tailg, drain, source and body on vss, in the schematic and the layout |
+| vco_core | The tail took 822 ns to settle to 1% at typ after pll_en, past the 512 ns start-up wait | The 20 pF gate capacitance charged through a w = 1 µm switch while the 100 µA diode slewed | Switch w = 8 µm (451 ns at slow, schematic). Wider switches gain little, because the diode's slew then sets the time |
+| filter_coil | Resonance with the common source at 7.10 GHz (vco bench method, typ) | The extracted cs carries 65.6 fF at the lock point against the 50 fF the coil was tuned for | 5.2 nH and 23.8 Ω (8.01 GHz) |
+| vco bench | "out of range for cosh" at the tightest tolerances in bands 0 to 4, 7 of 151 runs at typ on the schematic, and once "out of range for *" in band 0 | The 1.2 V swing drives the varactor model's stiff inner node harder | Two more retry levels, trap and then gear at half the step, and the retry also takes the overflow of a product |
+| loop bench | The start run at typ and the loop at fast stopped on the varactor's cosh overflow, and at slow the lock-point search never converged | Gear at 5 ps overflowed at the larger swing, and runs repeated at tighter tolerances read 0.4% faster than the others, so the search mixed two curves | Every loop-side run takes gear at 2.5 ps, which reads 0.1% slow and overflowed in none of the failing cases. The loop runs 0.8 µs, inside 30 minutes a corner |
+| layout/extract.py | Junction areas of shared nets given to more than one instance | Magic's hierarchical extraction (R25) | The cell is flattened before extraction |
+| layout/extract.py | The flat extraction stopped on "1.22376k" | Magic writes the vss net's large perimeter with a k suffix | The reader takes k |
+| vco_core layout | One via4 cut carried the whole tail current (R26) | The tf drop was drawn as a single cut | 3 × 3 via4 on a 4.6 µm landing, 11 × 11 via3, a metal3 trunk and a strap for every tail row |
+| vco_core layout | Magic wrote no cut for the preset switch's via1 | The via1 regions were 0.23 µm wide | 0.26 µm, centred on the columns |
+| vco_core layout | KLayout m1.1 in 16 places | The generator's metal1 slivers at the guard-ring corners | Corners filled |
+| vco_core layout | KLayout m3.3cd and Magic met3.3c | 0.3 µm gaps beside the wide vss metal3 | 0.4 µm |
+| vco_core layout | KLayout m3.7 and m3.2 holes in the vss metal3 | An erase that reused the previous box | Removed |
+| vco_core layout | Magic met3.2 between the drain plate and the vss line | The plate came within 0.2 µm | The plate starts at its edge |
+| vco_core layout | capm.11 at the sixth filter MIM | A riser tab 1.0 µm from the MIM | Lowered to 1.4 µm |
+| vco_core layout | The tank wires opened when the fixed MIMs were trimmed | Their ends were fixed at ±15.96 µm | They follow the MIM size |
+| vco_core layout | The extraction's merge found the w = 8 µm preset switch's gate on vb_tail | The taller device was drawn at the old switch's height | Moved 3.5 µm down, after which DRC and LVS pass |
+| vco bench | The typ estimate stopped with "the samples leave a gap of 0.72 rad in the cycle, too wide for 5 harmonics" in the clean-clone CI run | A kick that landed on a rising crossing came just after it in one run and just before it in the other, and the mean of the two runs' last crossings read its phase as π instead of 0 | Each run's phase is read from its own last crossing and the two are averaged on the circle (tests/test_vco_noise.py plants a kick on a crossing) |
+| model bench | The divider margin search stopped at typ with "timestep too small" at the run's last point | The stop time fell 0.4 ps after a 5 ps step, and trap failed on that last fraction of a step | Divider runs stop on a whole number of steps |
 
 ## Start conditions
 
@@ -229,14 +288,14 @@ The loop bench measures where the first div_clk edge lands from the preset divid
 
 ## Open items
 
-- The VCO tail runs at 3.12 to 3.26 mA and the differential amplitude at 0.76 to 0.85 V with the extracted core (vco bench, three corners of the release run), against 3.5 mA and 1.0 V planned. The phase-noise row still holds with 8.6 dB to spare at slow.
-- The tail filter's benefit, a stretch row, is unmet. On the schematic it read 0.4 dB at typ with the wire-load estimate and 3.3 dB without it (vco bench, typ), and the best figure seen was 3.3 dB. With the extracted core it reads -5.3 dB (vco bench run of `make bank-tables`, typ).
-- With the extracted core the VCO phase-noise estimate at 1 MHz is -112.3, -114.6 and -112.7 dBc/Hz at typ, slow and fast (vco bench runs of `make bank-tables`), against -117.1, -114.9 and -113.4 on the schematic. The row at slow keeps 8.6 dB. The tail bias is now the largest source at typ and fast (-113.7 dBc/Hz), and its path is the slow sensitivity of the frequency to current into cs. The static-current runs read it as 1.94 GHz/mA with the filter and 0.51 GHz/mA without it at typ, and both are still falling over the 16 ns runs (2.5 to 1.95 GHz/mA from 2 to 14 ns with the filter), because the decoupled varactor taps settle over hundreds of nanoseconds. So the estimate of the slow term is pessimistic, and this is also why the filter's benefit reads negative. Longer static runs and a tail-gate corner well below 1 MHz (a larger tail-gate capacitor) are the next steps.
+- The tail filter's benefit, a stretch row, is unmet at 2.4 dB at typ after three recorded attempts (see the attempts section). The figure of merit is 181.2 dB at slow against the 186 dB aimed at, because the pair's own noise dominates.
+- Earlier notes gave the first drawn core's slow sensitivity to current into cs as 1.94 GHz/mA with the filter and 0.51 GHz/mA without it, and called the path a settling artefact. Those figures were MHz/mA, and the path is physical, since static-current runs settle within a few percent by 20 ns. The vco bench now reads them from 20 to 24 ns.
+- Over every band and control voltage of the sweep, the pair's largest Vgs reaches 1.90 V at fast (row pair_vgs_any_band, reported), in bands that calibration visits only while it searches. At the lock point it stays at 1.52 V or less at every corner.
 - Magic's DRC on the hierarchical .mag (not flattened) shows layer-overlap errors where via4 crosses the MIM top-plate contacts of the generator cells. signoff and tests/test_layout.py check the flattened GDS, where they do not appear.
 - Magic's full rules flag licon.16 once on every varactor finger (104 in all), and the kit's own cap_var_lvt generator gives the same error on its own, so the item stays open as a tool limit in `signoff/pending`. The KLayout deck is clean, and tests/test_layout.py checks that licon.16 is the only Magic error and that it falls exactly once a finger.
 - The pump and bias give 0.87 ps of the 0.88 ps of jitter at slow (model bench, VCO extracted), against 0.6 ps budgeted. Most of it is the flicker noise of the pump's reference device (XMR1) reaching the PMOS source through vbp. A larger XMR1 or an RC on vbp is the likely fix.
 - The vco bench reads the amplitude 12 to 16 ns after the kick, before the decoupled varactor taps have settled, which reads 0.5% high at slow and 2% high at fast against 200 ns runs.
-- Trap at 5 ps overflowed the varactor model in 2 to 5 of the 151 runs of a vco bench corner on the schematic, and such runs are repeated with tighter tolerances (see the failures table). With the extracted core the clean-clone CI run before the half-rate path repeated none.
+- At the 1.2 V swing, trap at 5 ps overflows the varactor model in 10 to 14 of the 151 runs of a vco bench corner with the extracted core, and such runs are repeated with tighter tolerances, then at half the step, then with gear at half the step (see the failures table).
 - The vco bench does not yet bring both runs of a gain pair to the same tolerance level, as the model bench does, so a repeated run can move its printed Kvco by tens of MHz/V. No row reads that figure, and the model bench's gains are matched.
 - The static phase offset in lock is 32 to 41 ps (pump bench), because the sink turns on before the source in the reset overlap. The lock error of the transistor loop, 20 to 25 ps, stays well inside its 50 ps row.
 - The monitor thresholds are vdd/4 and 3 vdd/4 from a resistor divider, which is 0.45 V and vdd - 0.45 V at 1.8 V only. At 1.71 V they sit 22 mV away from the planned points. The up/up_b skew reaches 17.6 ps at ss, 1.71 V and -40 °C (one in-phase PFD run).
