@@ -130,7 +130,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R22
      - ±100 µA into cs moved the frequency by 374 kHz with the filter and 90 kHz without it at a 0.8 V swing, through the pair's nonlinear capacitance on a freely swinging cs.
      - tail_filter_benefit
-     - At the 1.2 V swing the pair switches fully and the filter holds cs. The pair keeps w = 24 µm, because a smaller pair lost swing and pushed the tail into triode (w = 16 µm gave 1.12 V and w = 12 µm 0.89 V at typ, copies of the extracted core).
+     - At the 1.2 V swing the pair switches fully and the filter holds cs. The pair keeps w = 24 µm, because a smaller pair lost swing and pushed the tail into triode (what-if runs at typ on copies of the first extracted core with the tail at 1.5 times: 1.21 V with w = 24 µm, 1.12 V with 16 µm and 0.89 V with 12 µm).
      - The vco bench prints the pushing in MHz/mA into cs, settled (read from 20 to 24 ns), with and without the filter at typ (rows pushing_with_filter and pushing_without_filter, reported).
    * - R23
      - The reference deck without the filter kept the filter MIMs' 716 fF of wiring on cs, a capacitor-loaded tail.
@@ -161,7 +161,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - At a 0.8 V swing the repaired filter gained 0.1 dB in the review's estimate, because the pair barely entered triode.
      - tail_filter_benefit out of reach at the old swing
      - The tail runs 4.5 to 4.8 mA for about 1.2 V differential, within 10 mW at slow, and the pair's stress at the lock point stays under 1.95 V at every corner.
-     - The vco bench at every corner (rows pair_vgs, pair_vds, pair_vgd, vco_core_power and vco_phase_noise), with the pushing of both decks and the white and flicker parts of both printed beside tail_filter_benefit at typ.
+     - The vco bench at every corner (rows pair_vgs, pair_vds, pair_vgd, vco_core_power and vco_phase_noise), with the pushing of both decks and the white and flicker parts of both printed beside tail_filter_benefit at typ. The benefit reads 2.4 dB at typ, all of it upconverted flicker, and stays unmet after three recorded attempts (design notes).
    * - L1
      - With bands 40 MHz apart (band 6 at 4.029 GHz, band 7 at 3.989 GHz) the search read 126, 131, 128 and 130 on bands 8, 4, 6 and 5, ended on band 5 and compared it with band 6, so band 7, the nearest, was never counted. It happened in 4 of 64 VCO start phases.
      - wrong band (within the cal_fail limit)

@@ -170,6 +170,25 @@ The model bench's rerun first stopped at fast_hot and slow_low_rc, where a VCO r
 
 The divider margin at slow_cold is the smallest anywhere, 0.46 GHz above the VCO's top of 4.236 GHz, because the cold ss divider is slow while the cold tank runs fast. It is met, but it is the figure to watch if the tank is trimmed up again. The passive crossings move Icp·R most, because the V/R reference follows the resistor while Kvco follows the varactor, and the bandwidth still lands between 2.21 and 2.85 MHz.
 
+The core and vco benches were run once more at the four crossings on the 1.2 V core (`signoff sim` of benches/crossings/kuslo_vco.toml and benches/crossings/kuslo.toml, vco_core extracted). Every row is met at every crossing.
+
+| Figure | Limit | slow_cold | fast_hot | slow_low_rc | fast_high_rc |
+|---|---|---|---|---|---|
+| Top of band 0, drawn core, GHz (core) | at least 4.10 | 4.245 | 4.560 | 4.616 | 4.199 |
+| Highest frequency, GHz (vco) | at least 4.10 | 4.245 | 4.561 | 4.609 | 4.199 |
+| Lowest frequency, GHz (vco) | at most 3.90 | 3.456 | 3.775 | 3.840 | 3.395 |
+| Smallest band overlap, MHz (vco) | at least 1 | 78.7 | 118.9 | 101.4 | 100.8 |
+| Kvco at the lock point, MHz/V (vco) | | 189 | 187 | 169 | 200 |
+| Tail current at the lock point, mA (vco) | | 3.52 | 4.79 | 4.50 | 4.84 |
+| Differential amplitude at the lock point, V (vco) | | 0.94 | 1.14 | 1.09 | 1.24 |
+| Core power, mW (vco) | at most 10 | 6.04 | 8.20 | 7.72 | 9.16 |
+| Largest pair Vgs at the lock point, V (vco) | at most 1.95 | 1.35 | 1.47 | 1.53 | 1.46 |
+| Largest pair Vgs over the sweep, V (vco) | reported | 1.42 | 1.83 | 1.96 | 1.61 |
+| Phase noise at 1 MHz, dBc/Hz (vco, estimate) | at most -106 | -118.2 | -118.5 | -118.4 | -120.5 |
+| Figure of merit, dB (vco, estimate) | reported | 182.5 | 181.4 | 181.5 | 183.0 |
+
+The tail runs only 3.52 mA at slow_cold, 27% under typ, so the swing there is 0.94 V. Over the sweep at slow_low_rc the pair's Vgs reaches 1.96 V in a band that calibration only visits while it searches. At the lock point it stays at 1.53 V.
+
 ## Release run
 
 With every row built, `signoff run --release` was run once on each configuration at the commit that added the half-rate clock and the crossings.
