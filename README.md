@@ -105,7 +105,7 @@ vco_core is simulated from its extraction (capacitance only, drawn fingers merge
 | Half-rate start, full-rate edges, and runts | 3 to 4, 0 | 3 to 4, 0 | 3 to 4, 0 | 3 to 4, 0 | half_rate bench, release swept over a period |
 | Half-rate path power, mW | 4.65 | 3.42 | 6.30 | reported | half_rate bench |
 
-The transistor loop starts 1 ns early at the PFD in the band and at the control voltage where its own VCO runs find 4.000 GHz, and runs 1.2 µs on the whole transistor deck (gear at 5 ps). `doc/lock_transient.png` shows the typ run. The VCO figures use trap at 5 ps. The model takes its band, lock point and Kvco from VCO runs at the loop's own method. The jitter is estimated at the slow corner alone, where its row is held.
+The transistor loop starts 1 ns early at the PFD in the band and at the control voltage where its own VCO runs find 4.000 GHz, and runs 0.9 µs on the whole transistor deck (gear at 2.5 ps, which the varactor model needs at the 1.2 V swing). `doc/lock_transient.png` shows the typ run. The VCO figures use trap at 5 ps. The model takes its band, lock point and Kvco from VCO runs at the loop's own method. The jitter is estimated at the slow corner alone, where its row is held.
 
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`. The tail filter's benefit, a stretch row, is unmet at -5.3 dB, and the design notes' open items give the cause as far as it is known.
 

@@ -181,7 +181,7 @@ The figures come from `signoff run --release` of both configurations on the rele
 | Phase margin, worse band offset, deg | 53.0 | 54.3 | 51.3 | at least 50 | model bench | model |
 | Cold-start lock time, band search included, µs | 10.95 | 10.45 | 10.65 | at most 15 | model bench (kuslo_ctrl around real-number models) | model and RTL |
 | Divider margin above the VCO's highest frequency, at the VCO's smallest swing, GHz | 7.80 | 3.13 | at least 9.13 | at least 0 | model bench | extracted |
-| Phase error at the PFD in lock, last 32 cycles of 1.2 µs, ps | 21.4 | 20.3 | 24.5 | at most 50 | loop bench | extracted |
+| Phase error at the PFD in lock, last 32 cycles of 0.9 µs, ps | 21.4 | 20.3 | 24.5 | at most 50 | loop bench | extracted |
 | VCO phase noise at 1 MHz offset, dBc/Hz (estimate) | -112.3 | -114.6 | -112.7 | at most -106 at slow | vco bench | extracted |
 | Tail filter benefit at 1 MHz, dB (estimate) | -5.3 | | | stretch, at least 4 at typ | vco bench | extracted |
 | Random jitter, 10 kHz to 62.5 MHz, ps rms (estimate) | | 0.88 | | at most 1.5 at slow | model bench | model |
@@ -257,7 +257,7 @@ The tuning curves show every band over the control range at typ, one point for e
 
 ![Lock transient of the transistor loop at typ, loop bench, VCO core extracted](lock_transient.png)
 
-The lock transient starts the transistor loop in band 6 at its 4.000 GHz control voltage with a phase error of 1 ns at the PFD, and runs 1.2 µs. The inset shows the last 32 cycles, which the lock-error row reads.
+The lock transient starts the transistor loop in band 6 at its 4.000 GHz control voltage with a phase error of 1 ns at the PFD, and runs 0.9 µs. The inset shows the last 32 cycles, which the lock-error row reads.
 
 ![Locked-loop phase noise by source at slow, model bench, estimate](phase_noise.png)
 
@@ -285,7 +285,7 @@ The reference spur is taken from the 125 MHz component of vctrl in the pump benc
 
 ![Drawn vco_core](layout.png)
 
-vco_core is the only drawn block. It is 216.8 × 302.5 µm and laid out as a mirror about the tank's differential axis, with the tank and the pair at the top, the bank and varactors beside them, the tail and its gate filter in the middle and the MIM array of the tail filter and the four varactor taps at the bottom. The coils are not drawn, so their area is not included. The kit's KLayout deck finds no error and LVS matches 90 devices and 12 ports (kuslo_vco configuration, release run). The other analog blocks are not drawn, so the area of kuslo_pll as a whole is not known. kuslo_ctrl is placed and routed by the OpenROAD flow in a core of 24,605 µm² with 1,380 cells, taps included (flow bench).
+vco_core is the only drawn block. It is 216.8 × 302.5 µm and laid out as a mirror about the tank's differential axis, with the tank and the pair at the top, the bank and varactors beside them, the tail and its gate-filter resistor and preset switch in the middle, and the MIM array of the tail filter and the four varactor taps at the bottom, with the tail gate's MOS capacitors under the filter row. The coils are not drawn, so their area is not included. The kit's KLayout deck finds no error and LVS matches 94 devices and 13 ports (kuslo_vco configuration, clean-clone CI run). Every path of the tail current carries 5 mA within the kit's technology-LEF ratings derated to 110 °C, with a 3 × 3 via4 array where tf comes down from the filter coil (tests/test_current_density.py). The other analog blocks are not drawn, so the area of kuslo_pll as a whole is not known. kuslo_ctrl is placed and routed by the OpenROAD flow in a core of 24,605 µm² with 1,380 cells, taps included (flow bench).
 
 ## Unmet and open items
 

@@ -38,7 +38,7 @@ The pump bench holds the PFD, pump, filter, preset and monitor in lock with vco_
 
 vco_core is the one drawn block. layout/vco_core.tcl places the kit's Magic generators and wires them, and `make layout` writes build/layout/vco_core.gds. The tank sits at the top with the pair on the axis, each bank bit's switch on the axis between its two MIMs, and the varactor branches outboard, one side the mirror of the other. The tail (ten devices of 35 fingers), its gate filter and the sixth filter MIM sit below, and the 5 × 5 array of 32 µm MIM units for the filter and the four taps fills the bottom. The cell is 216.8 × 302.5 µm (65,599 µm², lvs figure of `signoff run signoff/kuslo_vco.toml`). The mirror is not exact in three places: each switch's bankp strap leaves above its centre and bankn below, because one multi-finger device cannot mirror its own terminals, the two gate crossings of the pair run 2 µm apart, and the vdd and vss rails sit on either side of the axis. The extraction gives outp and outn 122.5 and 122.2 fF of wiring (`make extract`). KLayout's deck finds no error and lvs matches 90 devices and 12 ports. Magic's full rules flag only licon.16, once on every varactor finger, which the kit's own varactor generator does too (see the open items).
 
-Magic's flat netlist has 605 pieces: 430 MOS fingers, 104 varactor fingers, 54 resistor strips and 45 MIM units. Simulating them as drawn would more than double the loop's device count (R17 in the design review). layout/extract.py (`make extract`) runs Magic's extraction with capacitance only, joins the resistor strips in series, groups the fingers by their nets and length, checks every group's size against the schematic within 1%, and writes the schematic's 90 devices with the drawn junction areas and 3,694 fF of wiring capacitance. Every inner net carries a label with its schematic name, so the groups are found by name. Both configurations give vco_core this netlist through the `extracted` key, and signoff's pex accepts it.
+The first drawing's flat netlist had 605 pieces: 430 MOS fingers, 104 varactor fingers, 54 resistor strips and 45 MIM units. Simulating them as drawn would more than double the loop's device count (R17 in the design review). layout/extract.py (`make extract`) runs Magic's extraction with capacitance only, joins the resistor strips in series, groups the fingers by their nets and length, checks every group's size against the schematic within 1%, and writes the schematic's 90 devices with the drawn junction areas and 3,694 fF of wiring capacitance. Every inner net carries a label with its schematic name, so the groups are found by name. Both configurations give vco_core this netlist through the `extracted` key, and signoff's pex accepts it.
 
 The wiring adds about 122 fF to outp and to outn, 25 fF of it between them, so the first extraction put the top of band 0 at 4.089 GHz at slow (core bench, `signoff run signoff/kuslo_vco.toml`), under the 4.10 GHz row. The two fixed tank MIMs went from 10.24 to 9.72 µm squares (420 to 380 fF differential), which gives 4.233 GHz at slow and 3.758 GHz at the bottom of band 15 at fast, 3.2% and 3.6% inside the two range rows (core bench, same run).
 
