@@ -60,7 +60,7 @@ vco_core is the one drawn block: the pair, the tail device with its gate filter 
 
 ## Results
 
-vco_core is simulated from its extraction (capacitance only, drawn fingers merged back) in every bench that holds it, and every other block from its schematic with junction areas and estimated wire loads. So the VCO, noise, model and loop figures below are judged with the VCO extracted, and the model figures come from the model fed by that corner's block runs. The figures are from `signoff run --release` on both configurations at all three corners, except the bias and pump_match rows, which come from single `signoff sim` runs of their decks at each corner, because no row reads them. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+vco_core is simulated from its extraction (capacitance only, drawn fingers merged back) in every bench that holds it, and every other block from its schematic with junction areas and estimated wire loads. So the VCO, noise, model and loop figures below are judged with the VCO extracted, and the model figures come from the model fed by that corner's block runs. The VCO, noise, model, loop and spur figures, and the tail start-up, are from the clean-clone CI run (`signoff run` of every configuration) of the 1.2 V core. The blocks that this work left unchanged keep the figures of the earlier `signoff run --release` on both configurations, except the bias and pump_match rows, which come from single `signoff sim` runs of their decks at each corner, because no row reads them. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Figure | typ | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
