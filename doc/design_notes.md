@@ -307,6 +307,7 @@ The loop bench measures where the first div_clk edge lands from the preset divid
 
 ## Open items
 
+- model_agreement is unmet at 31.0, 20.2 and 32.4% at typ, slow and fast (clean-clone CI run of the 1.2 V core, against 20%). The transistor loop settles 31 to 61 mV above the control voltage at which its own VCO runs find 4.000 GHz, because the VCO inside the loop deck runs about 9 MHz (0.23%) slower at the same control voltage. The model returns within 10 mV of the VCO runs' lock point, so its C1 misses the transistors' by that offset. Runs on copies of the decks ruled out a drift of the VCO alone (0.4 MHz over 400 ns), the loop deck's 17% larger ibias (0.2 MHz) and the loop's extra divider and half-rate loads (0.2 MHz). The band bits, which the loop deck drives through 1 kΩ and the VCO runs from ideal sources, account for 2 MHz. The rest is open.
 - The tail filter's benefit, a stretch row, is unmet at 2.4 dB at typ after three recorded attempts (see the attempts section). The figure of merit is 181.2 dB at slow against the 186 dB aimed at, because the pair's own noise dominates.
 - Earlier notes gave the first drawn core's slow sensitivity to current into cs as 1.94 GHz/mA with the filter and 0.51 GHz/mA without it, and called the path a settling artefact. Those figures were MHz/mA, and the path is physical, since static-current runs settle within a few percent by 20 ns. The vco bench now reads them from 20 to 24 ns.
 - Over every band and control voltage of the sweep, the pair's largest Vgs reaches 1.90 V at fast (row pair_vgs_any_band, reported), in bands that calibration visits only while it searches. At the lock point it stays at 1.52 V or less at every corner.
