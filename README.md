@@ -64,34 +64,41 @@ vco_core is simulated from its extraction (capacitance only, drawn fingers merge
 
 | Figure | typ | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest frequency, GHz | 3.599 | 3.457 | 3.758 | at most 3.90 | vco bench, VCO extracted |
-| Highest frequency, GHz | 4.399 | 4.233 | 4.566 | at least 4.10 | vco bench, VCO extracted |
-| Top of band 0, drawn core alone, GHz | 4.399 | 4.233 | 4.566 | at least 4.10 | core bench (`signoff/kuslo_vco.toml`), extracted |
-| Smallest band overlap, MHz | 106.4 | 74.9 | 131.8 | at least 1 | vco bench, VCO extracted |
-| Kvco at the 4.000 GHz lock point, MHz/V | 185 | 184 | 166 | (190 ±20% planned) | vco bench, VCO extracted |
-| Kvco at the lock points of a band half a step fast and slow, MHz/V | 176, 189 | 182, 178 | 173, 177 | (190 ±20% planned) | vco bench, VCO extracted |
-| Differential amplitude, V | 0.81 | 0.76 | 0.85 | (1.0 planned) | vco bench, VCO extracted |
-| VCO tail current, mA | 3.23 | 3.26 | 3.12 | (3.5 planned) | vco bench, VCO extracted |
-| VCO core power, mW | 5.83 | 5.58 | 5.91 | at most 10 at slow | vco bench, VCO extracted |
-| VCO phase noise at 1 MHz, dBc/Hz (estimate) | -112.3 | -114.6 | -112.7 | at most -106 at slow | vco bench, VCO extracted |
-| Tail filter benefit at 1 MHz, dB (estimate) | -5.3 | | | stretch, at least 4 at typ (unmet) | vco bench, VCO extracted |
+| Lowest frequency, GHz | 3.605 | 3.464 | 3.765 | at most 3.90 | vco bench, VCO extracted |
+| Highest frequency, GHz | 4.403 | 4.238 | 4.562 | at least 4.10 | vco bench, VCO extracted |
+| Top of band 0, drawn core alone, GHz | 4.403 | 4.238 | 4.561 | at least 4.10 | core bench (`signoff/kuslo_vco.toml`), extracted |
+| Smallest band overlap, MHz | 106.2 | 74.2 | 131.3 | at least 1 | vco bench, VCO extracted |
+| Kvco at the 4.000 GHz lock point, MHz/V | 188 | 186 | 174 | (190 ±20% planned) | vco bench, VCO extracted |
+| Kvco at the lock points of a band half a step fast and slow, MHz/V | 185, 187 | 188, 184 | 168, 181 | (190 ±20% planned) | vco bench, VCO extracted |
+| Differential amplitude, V | 1.21 | 1.05 | 1.32 | (1.2 planned) | vco bench, VCO extracted |
+| VCO tail current, mA | 4.83 | 4.50 | 4.84 | (4.8 planned) | vco bench, VCO extracted |
+| VCO core power, mW | 8.71 | 7.71 | 9.17 | at most 10 at slow | vco bench, VCO extracted |
+| Largest pair Vgs and Vgd at the lock point, V | 1.52, 1.21 | 1.52, 1.05 | 1.51, 1.32 | at most 1.95 | vco bench, VCO extracted |
+| Largest pair Vgs over every band and control voltage, V | 1.83 | 1.73 | 1.90 | reported | vco bench, VCO extracted |
+| VCO phase noise at 1 MHz, dBc/Hz (estimate) | -119.8 | -118.0 | -121.0 | at most -106 at slow | vco bench, VCO extracted |
+| Tail bias share of the 1 MHz phase noise, % (estimate) | 0.27 | 0.05 | 0.03 | reported | vco bench, VCO extracted |
+| VCO figure of merit, dB (estimate) | 182.4 | 181.2 | 183.5 | reported (186 aimed at slow) | vco bench, VCO extracted |
+| Tail filter benefit at 1 MHz, dB (estimate) | 2.4 |  |  | stretch, at least 4 at typ (unmet) | vco bench, VCO extracted |
+| Pushing by current into cs with and without the filter, MHz/mA | -0.72, 7.81 |  |  | reported | vco bench, VCO extracted |
+| Common source with the filter coil, resonance, GHz | 8.01 |  |  | reported (8 planned) | vco bench, VCO extracted |
+| Tail settling after pll_en with preset high, ns | 329 | 451 | 264 | at most 512 | tail_start bench, VCO extracted |
 | Drawn core area, µm² | 65,599 | | | reported | lvs of `signoff/kuslo_vco.toml` |
-| Unity-gain frequency, worse band offset, MHz (model) | 2.48 | 2.33 | 2.64 | 2 to 4 | model bench, VCO extracted |
-| Phase margin, worse band offset, deg (model) | 53.0 | 54.3 | 51.3 | at least 50 | model bench, VCO extracted |
-| Closed-loop -3 dB bandwidth, MHz (model) | 4.31 | 4.07 | 4.52 | | model bench, VCO extracted |
-| Icp·R, V | 3.111 | 2.920 | 3.289 | (3.10·vdd/1.8 ±2% planned) | model bench |
-| Divider margin at the VCO's own swing, GHz | 7.80 | 3.13 | 9.13 | at least 0 | model bench, VCO extracted |
-| Cold-start lock time, µs (model with the control RTL) | 10.95 | 10.45 | 10.65 | at most 15 | model bench, VCO extracted |
-| Random jitter, 10 kHz to 62.5 MHz, ps (estimate) | | 0.88 | | at most 1.5 at slow | model bench, VCO extracted |
-| Lock error, last 32 cycles, ps | 21.4 | 20.3 | 24.5 | at most 50 | loop bench, VCO extracted |
-| Model against transistors, phase step, % | 11.2 | 11.4 | 11.9 | at most 20 | loop bench, VCO extracted |
-| PLL analog power in lock, mW | 20.7 | 16.7 | 25.6 | at most 36 at typ | loop bench, VCO extracted |
-| Whole-PLL power, analog and logic, mW | 23.2 | | | at most 36 | loop and flow benches |
+| Unity-gain frequency, worse band offset, MHz (model) | 2.61 | 2.39 | 2.57 | 2 to 4 | model bench, VCO extracted |
+| Phase margin, worse band offset, deg (model) | 52.5 | 53.4 | 50.8 | at least 50 | model bench, VCO extracted |
+| Closed-loop -3 dB bandwidth, MHz (model) | 4.59 | 4.20 | 4.44 |  | model bench, VCO extracted |
+| Icp·R, V | 3.113 | 2.922 | 3.289 | (3.10·vdd/1.8 ±2% planned) | model bench |
+| Divider margin at the VCO's own swing, GHz | 7.83 | 4.42 | 9.13 | at least 0 | model bench, VCO extracted |
+| Cold-start lock time, µs (model with the control RTL) | 10.86 | 10.79 | 10.58 | at most 15 | model bench, VCO extracted |
+| Random jitter, 10 kHz to 62.5 MHz, ps (estimate) |  | 0.89 |  | at most 1.5 at slow | model bench, VCO extracted |
+| Lock error, last 32 cycles of 0.9 µs, ps | 29.9 | 37.8 | 24.9 | at most 50 | loop bench, VCO extracted |
+| Model against transistors, phase step, % | 30.9 | 20.1 | 32.5 | at most 20 (unmet) | loop bench, VCO extracted |
+| PLL analog power in lock, mW | 24.6 | 19.3 | 30.1 | at most 36 at typ | loop bench, VCO extracted |
+| Whole-PLL power, analog and logic, mW | 27.1 | | | at most 36 | loop and flow benches |
 | Control logic power, typical library, mW | 2.51 | | | reported | flow bench, routed |
 | Control logic slack, setup and hold at slow and at fast, ns | 0.385, 0.353 and 2.163, 0.172 | | | at least 0 | flow bench, routed, 5% derate |
 | Control logic routing violations, core area | 0, 24,605 µm² | | | 0, reported | flow bench, routed |
-| Reference spur, dBc | -78.1 | -69.8 | -90.8 | at most -42 | pump bench, VCO extracted |
-| Reference spur, worst of ten mismatch samples, dBc | -74.9 | | | at most -42 | pump bench, VCO extracted |
+| Reference spur, dBc | -79.7 | -71.4 | -92.8 | at most -42 | pump bench, VCO extracted |
+| Reference spur, worst of ten mismatch samples, dBc | -74.7 | | | at most -42 | pump bench, VCO extracted |
 | Logic bench failures, scenarios | 0, 10 | | | 0, at least 6 | logic bench (RTL) |
 | Output bits unknown after reset | 0 | | | 0 | reset test (RTL) |
 | Preset error at the first count window, mV | 3.5 | 2.7 | 4.7 | at most 10 | preset bench |
@@ -107,7 +114,7 @@ vco_core is simulated from its extraction (capacitance only, drawn fingers merge
 
 The transistor loop starts 1 ns early at the PFD in the band and at the control voltage where its own VCO runs find 4.000 GHz, and runs 0.9 µs on the whole transistor deck (gear at 2.5 ps, which the varactor model needs at the 1.2 V swing). `doc/lock_transient.png` shows the typ run. The VCO figures use trap at 5 ps. The model takes its band, lock point and Kvco from VCO runs at the loop's own method. The jitter is estimated at the slow corner alone, where its row is held.
 
-The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`. The tail filter's benefit, a stretch row, is unmet at -5.3 dB, and the design notes' open items give the cause as far as it is known.
+The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`. The model's agreement with the transistor loop is unmet at 30.9, 20.1 and 32.5%, because the VCO inside the loop deck runs about 0.23% slower at the same control voltage than its own VCO runs, for a cause not yet found. The tail filter's benefit, a stretch row, is unmet at 2.4 dB after three recorded attempts. The design notes give both.
 
 ## Use
 

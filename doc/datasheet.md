@@ -155,7 +155,7 @@ clk_half runs at 2 GHz whenever half_rst is low and the loop runs. While half_rs
 
 ## Electrical characteristics
 
-The figures come from `signoff run --release` of both configurations on the released sources, at the three corners, and the run column names the bench. vco_core is simulated from its extracted layout (capacitance only, with the drawn fingers merged back into the schematic devices) in every bench that holds it, and every other block from its schematic with junction areas and estimated wire loads. The source column says what each figure was simulated on.
+The VCO, noise, model, loop and spur figures come from the clean-clone CI run (`signoff run` of every configuration) of the 1.2 V core, and the figures of the blocks it left unchanged from the earlier `signoff run --release`, at the three corners. The run column names the bench. vco_core is simulated from its extracted layout (capacitance only, with the drawn fingers merged back into the schematic devices) in every bench that holds it, and every other block from its schematic with junction areas and estimated wire loads. The source column says what each figure was simulated on.
 
 | Source | Meaning |
 |---|---|
@@ -168,39 +168,44 @@ The figures come from `signoff run --release` of both configurations on the rele
 
 | Parameter | typ | slow | fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency, control 0.4 V to vdd - 0.4 V, GHz | 3.599 | 3.457 | 3.758 | at most 3.90 | vco bench | extracted |
-| Highest frequency, same control range, GHz | 4.399 | 4.233 | 4.566 | at least 4.10 | vco bench | extracted |
-| Top of band 0, drawn core alone with its coils and loads, GHz | | 4.233 | | at least 4.10 | core bench (kuslo_vco configuration) | extracted |
-| Half the band step at the kept band, MHz | 22.0 | 24.6 | 19.0 | | model bench | extracted |
-| Smallest overlap of adjacent bands, MHz | 106.4 | 74.9 | 131.8 | at least 1 | vco bench | extracted |
+| Lowest frequency, control 0.4 V to vdd - 0.4 V, GHz | 3.605 | 3.464 | 3.765 | at most 3.90 | vco bench | extracted |
+| Highest frequency, same control range, GHz | 4.403 | 4.238 | 4.562 | at least 4.10 | vco bench | extracted |
+| Top of band 0, drawn core alone with its coils and loads, GHz | | 4.238 | | at least 4.10 | core bench (kuslo_vco configuration) | extracted |
+| Half the band step at the kept band, MHz | 22.3 | 25.2 | 19.2 | | model bench | extracted |
+| Smallest overlap of adjacent bands, MHz | 106.2 | 74.2 | 131.3 | at least 1 | vco bench | extracted |
 | Band kept at 4.000 GHz | 6 | 3 | 10 | | vco bench | extracted |
-| Kvco at the 4.000 GHz lock point, MHz/V | 185 | 184 | 166 | | vco bench | extracted |
-| Kvco at the lock points of the kept band half a step fast and half a step slow, MHz/V | 176, 189 | 182, 178 | 173, 177 | | vco bench | extracted |
+| Kvco at the 4.000 GHz lock point, MHz/V | 188 | 186 | 174 | | vco bench | extracted |
+| Kvco at the lock points of the kept band half a step fast and half a step slow, MHz/V | 185, 187 | 188, 184 | 168, 181 | | vco bench | extracted |
 | Pump current (up), µA | 331 | 262 | 419 | | model bench | schematic |
-| Loop bandwidth (open-loop unity gain, worse band offset), MHz | 2.48 | 2.33 | 2.64 | 2 to 4 | model bench | model |
-| Phase margin, worse band offset, deg | 53.0 | 54.3 | 51.3 | at least 50 | model bench | model |
-| Cold-start lock time, band search included, µs | 10.95 | 10.45 | 10.65 | at most 15 | model bench (kuslo_ctrl around real-number models) | model and RTL |
-| Divider margin above the VCO's highest frequency, at the VCO's smallest swing, GHz | 7.80 | 3.13 | at least 9.13 | at least 0 | model bench | extracted |
-| Phase error at the PFD in lock, last 32 cycles of 0.9 µs, ps | 21.4 | 20.3 | 24.5 | at most 50 | loop bench | extracted |
-| VCO phase noise at 1 MHz offset, dBc/Hz (estimate) | -112.3 | -114.6 | -112.7 | at most -106 at slow | vco bench | extracted |
-| Tail filter benefit at 1 MHz, dB (estimate) | -5.3 | | | stretch, at least 4 at typ | vco bench | extracted |
-| Random jitter, 10 kHz to 62.5 MHz, ps rms (estimate) | | 0.88 | | at most 1.5 at slow | model bench | model |
-| Reference spur, untrimmed, dBc | -78.1 | -69.8 | -90.8 | at most -42 | pump bench | extracted |
-| Reference spur, worst of ten fixed-seed mismatch samples, dBc | -74.9 | | | at most -42 | pump bench | extracted |
+| Loop bandwidth (open-loop unity gain, worse band offset), MHz | 2.61 | 2.39 | 2.57 | 2 to 4 | model bench | model |
+| Phase margin, worse band offset, deg | 52.5 | 53.4 | 50.8 | at least 50 | model bench | model |
+| Cold-start lock time, band search included, µs | 10.86 | 10.79 | 10.58 | at most 15 | model bench (kuslo_ctrl around real-number models) | model and RTL |
+| Divider margin above the VCO's highest frequency, at the VCO's smallest swing, GHz | 7.83 | 4.42 | at least 9.13 | at least 0 | model bench | extracted |
+| Phase error at the PFD in lock, last 32 cycles of 0.9 µs, ps | 29.9 | 37.8 | 24.9 | at most 50 | loop bench | extracted |
+| VCO phase noise at 1 MHz offset, dBc/Hz (estimate) | -119.8 | -118.0 | -121.0 | at most -106 at slow | vco bench | extracted |
+| Tail filter benefit at 1 MHz, dB (estimate) | 2.4 | | | stretch, at least 4 at typ (unmet) | vco bench | extracted |
+| Random jitter, 10 kHz to 62.5 MHz, ps rms (estimate) | | 0.89 | | at most 1.5 at slow | model bench | model |
+| Reference spur, untrimmed, dBc | -79.7 | -71.4 | -92.8 | at most -42 | pump bench | extracted |
+| Reference spur, worst of ten fixed-seed mismatch samples, dBc | -74.7 | | | at most -42 | pump bench | extracted |
 | Output swing into a cml_div2 at 4.1 GHz, differential peak, mV | 516.5 | 440.7 | 590.7 | at least 300 | buffer bench | schematic |
 | Half-rate swing at the converter's clock input, differential peak, mV | 487.2 | 399.5 | 574.0 | at least 300 | half_rate bench | schematic |
 | Half-rate duty cycle, % | 50.02 | 50.07 | 50.01 | 45 to 55 | half_rate bench | schematic |
 | Half-rate edge delay after the full-rate rising edge, ps | 46.5 | 58.8 | 35.4 | at most 62.5 | half_rate bench | schematic |
 | Full-rate edges from the fall of half_rst to the first half-rate edge | 3 to 4 | 3 to 4 | 3 to 4 | 3 to 4 | half_rate bench | schematic |
 | Half-rate runts over a release sweep of one full-rate period | 0 | 0 | 0 | 0 | half_rate bench | schematic |
-| VCO core power, mW | 5.83 | 5.58 | 5.91 | at most 10 at slow | vco bench | extracted |
+| VCO core power, mW | 8.71 | 7.71 | 9.17 | at most 10 at slow | vco bench | extracted |
+| VCO differential amplitude at the lock point, V | 1.21 | 1.05 | 1.32 | | vco bench | extracted |
+| Largest pair Vgs and Vgd at the lock point, V | 1.52, 1.21 | 1.52, 1.05 | 1.51, 1.32 | at most 1.95 | vco bench | extracted |
+| VCO figure of merit, dB (estimate) | 182.4 | 181.2 | 183.5 | reported | vco bench | extracted |
+| VCO tail settling after pll_en with preset high, ns | 329 | 451 | 264 | at most 512 | tail_start bench | extracted |
+| Model against transistors, phase step, % | 30.9 | 20.1 | 32.5 | at most 20 (unmet) | loop bench | model and extracted |
 | PFD power, inputs in phase at 125 MHz, µW | 166 | 156 | 175 | | pfd bench | schematic |
 | Output buffer power, mW | 2.05 | 1.52 | 2.76 | reported | buffer bench | schematic |
 | Divider chain power, mW | 5.01 | 3.72 | 6.71 | reported | divider bench | schematic |
 | Half-rate path power (half_rate_div2 and its cml_buffer), mW | 4.65 | 3.42 | 6.30 | reported | half_rate bench | schematic |
-| Analog power in lock, every block of kuslo_pll on vdd, mW | 20.74 | 16.68 | 25.59 | at most 36 at typ | loop bench | extracted |
+| Analog power in lock, every block of kuslo_pll on vdd, mW | 24.57 | 19.29 | 30.06 | at most 36 at typ | loop bench | extracted |
 | Control logic power, default activity, mW | 2.51 | | | reported | flow bench | routed |
-| Whole-PLL power at typ, analog and logic, mW | 23.24 | | | at most 36 | loop and flow benches | extracted and routed |
+| Whole-PLL power at typ, analog and logic, mW | 27.07 | | | at most 36 | loop and flow benches | extracted and routed |
 | Control logic routing and antenna violations | 0 | | | 0 | flow bench | routed |
 | Control logic setup and hold slack at the slow library (ss_100C_1v60), ns | 0.385, 0.353 | | | at least 0 | flow bench | routed |
 | Control logic setup and hold slack at the fast library (ff_n40C_1v95), ns | 2.163, 0.172 | | | at least 0 | flow bench | routed |
@@ -263,15 +268,15 @@ The lock transient starts the transistor loop in band 6 at its 4.000 GHz control
 
 The phase noise plot shows the locked loop's estimated noise by source at slow. Inside the loop bandwidth it is set by the pump and bias, and the shaded region is the jitter integration band.
 
-The jitter at slow splits by source as below (model bench, slow).
+The jitter at slow splits by source as below (model bench, slow, clean-clone CI run).
 
 | Source | Jitter, ps rms |
 |---|---|
-| pump and bias | 0.867 |
-| PFD, divider and reference | 0.099 |
-| VCO | 0.091 |
-| filter resistor | 0.090 |
-| total | 0.882 |
+| pump and bias | 0.876 |
+| PFD, divider and reference | 0.101 |
+| filter resistor | 0.093 |
+| VCO | 0.071 |
+| total | 0.890 |
 
 ## Estimates
 
@@ -293,6 +298,7 @@ Every other row of the specification and of the project's own configuration is m
 
 | Item | Requirement | Best figure | State |
 |---|---|---|---|
-| Tail filter benefit (stretch) | at least 4 dB at typ | -5.3 dB with the extracted core (vco bench, release run), 3.3 dB on the schematic without wire-load estimates (vco bench, typ) | unmet |
-| Magic DRC of vco_core | no error | 104 licon.16 errors, one on every varactor finger, and nothing else | open as a tool limit, because the kit's own varactor generator gives the same error and the KLayout deck is clean |
-| Half-rate rows at ss, 1.71 V, 110 °C with low R and C | as at the corners | 328.8 mV, 29.9 ps, no runts (half_rate bench at the crossing) | met, but it cannot be held as a row, because a row's conditions do not reach the passive corner |
+| Tail filter benefit (stretch) | at least 4 dB at typ | 2.4 dB, all of it upconverted flicker (vco bench, CI run), after three recorded attempts | unmet |
+| Model against the transistor loop | at most 20% | 30.9, 20.1 and 32.5% at typ, slow and fast (loop bench, CI run). The VCO inside the loop deck runs about 0.23% slower at the same control voltage than its own VCO runs | unmet, cause open |
+| VCO figure of merit | 186 dB aimed at slow | 181.2 dB at slow, set by the pair's own noise | reported |
+| Magic DRC of vco_core | no error | 104 licon.16 errors, one on every varactor finger, and nothing else | open as a tool limit, because the kit's own varactor generator gives the same error. The KLayout deck has no licon.16 or varactor rule |

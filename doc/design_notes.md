@@ -74,7 +74,7 @@ The estimate at typ gives -119.8 dBc/Hz at 1 MHz with the filter and -117.4 with
 | Kvco at the lock point, MHz/V | 188 | 186 | 174 |
 | Smallest band overlap, MHz | 106.2 | 74.2 | 131.3 |
 
-The typ column comes from a `signoff sim` run of the vco bench at typ on the final core, and the slow and fast columns from the clean-clone CI run of the same core, whose estimate read each kick's phase from the mean of both runs' crossings (fixed later, see the failures table). The figure of merit misses the 186 dB aimed at, by 4.8 dB at slow. At typ the pair gives -121.0 dBc/Hz of the -119.8 at 1 MHz, the tank coil -126.4, the bank -138.5 and everything else less. The coil's share alone would give a figure of merit of 189 dB, close to the bound its Q of 11 sets, so the pair's own noise is what separates the core from that bound.
+Every column comes from the clean-clone CI run of the final core (`signoff run`, vco bench). The figure of merit misses the 186 dB aimed at, by 4.8 dB at slow. At typ the pair gives -121.0 dBc/Hz of the -119.8 at 1 MHz, the tank coil -126.4, the bank -138.5 and everything else less. The coil's share alone would give a figure of merit of 189 dB, close to the bound its Q of 11 sets, so the pair's own noise is what separates the core from that bound.
 
 ## Tail filter benefit: attempts
 
@@ -307,7 +307,7 @@ The loop bench measures where the first div_clk edge lands from the preset divid
 
 ## Open items
 
-- model_agreement is unmet at 31.0, 20.2 and 32.4% at typ, slow and fast (clean-clone CI run of the 1.2 V core, against 20%). The transistor loop settles 31 to 61 mV above the control voltage at which its own VCO runs find 4.000 GHz, because the VCO inside the loop deck runs about 9 MHz (0.23%) slower at the same control voltage. The model returns within 10 mV of the VCO runs' lock point, so its C1 misses the transistors' by that offset. Runs on copies of the decks ruled out a drift of the VCO alone (0.4 MHz over 400 ns), the loop deck's 17% larger ibias (0.2 MHz) and the loop's extra divider and half-rate loads (0.2 MHz). The band bits, which the loop deck drives through 1 kΩ and the VCO runs from ideal sources, account for 2 MHz. The rest is open.
+- model_agreement is unmet at 30.9, 20.1 and 32.5% at typ, slow and fast (clean-clone CI run of the 1.2 V core, against 20%). The transistor loop settles 31 to 61 mV above the control voltage at which its own VCO runs find 4.000 GHz, because the VCO inside the loop deck runs about 9 MHz (0.23%) slower at the same control voltage. The model returns within 10 mV of the VCO runs' lock point, so its C1 misses the transistors' by that offset. Runs on copies of the decks ruled out a drift of the VCO alone (0.4 MHz over 400 ns), the loop deck's 17% larger ibias (0.2 MHz) and the loop's extra divider and half-rate loads (0.2 MHz). The band bits, which the loop deck drives through 1 kΩ and the VCO runs from ideal sources, account for 2 MHz. The rest is open.
 - The tail filter's benefit, a stretch row, is unmet at 2.4 dB at typ after three recorded attempts (see the attempts section). The figure of merit is 181.2 dB at slow against the 186 dB aimed at, because the pair's own noise dominates.
 - Earlier notes gave the first drawn core's slow sensitivity to current into cs as 1.94 GHz/mA with the filter and 0.51 GHz/mA without it, and called the path a settling artefact. Those figures were MHz/mA, and the path is physical, since static-current runs settle within a few percent by 20 ns. The vco bench now reads them from 20 to 24 ns.
 - Over every band and control voltage of the sweep, the pair's largest Vgs reaches 1.90 V at fast (row pair_vgs_any_band, reported), in bands that calibration visits only while it searches. At the lock point it stays at 1.52 V or less at every corner.
