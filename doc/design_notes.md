@@ -218,6 +218,16 @@ A 100 ns slice of the first transistor loop took 89 s of CPU at typ (`make loop-
 
 The whole run took 49.6 minutes, against the 30 minutes that CI aims at. The rows of `signoff/kuslo.toml` took 36 minutes, most of it the loop benches, which `signoff run` starts after the vco, pump and model runs that the rows before them need. The planted faults took 12.8 more, because the pump fault reruns the model bench at every corner, and `signoff/kuslo_vco.toml` took under a minute. An earlier CI run stopped the vco bench at typ after its 20-minute time-out, with every bench sharing the 8 cores, so its time-out is now 45 minutes.
 
+The clean-clone CI run of the 1.2 V core took 67.4 minutes on 8 cores with an empty HOME: 51.7 minutes for the rows of `signoff/kuslo.toml`, 14.4 for its faults, and a minute each for the other two configurations. The transistor loop moved to gear at 2.5 ps for 0.9 µs, and the vco bench at typ runs three phase-noise estimates, so the CPU grew.
+
+| Bench, 1.2 V core | typ, s | slow, s | fast, s |
+|---|---|---|---|
+| vco (151 VCO runs, the estimate, and at typ both references and the cs impedance) | 1692 | 961 | 1154 |
+| model (block runs, cold start, and the noise budget at slow) | 904 | 1468 | 947 |
+| loop (0.9 µs transistor loop and the comparison's block runs) | 1855 | 1819 | 1795 |
+| pump, at the corner | 305 | 266 | 345 |
+| tail_start | 1.1 | 1.0 | 0.8 |
+
 ## Failures and fixes
 
 | Block | Failure | Cause | Fix |
