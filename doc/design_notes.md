@@ -313,7 +313,7 @@ The clean-clone CI run of the 1.2 V core took 67.4 minutes on 8 cores with an em
 
 ## Start conditions
 
-The loop bench measures where the first div_clk edge lands from the preset divider state (state 15: div_clk starts low and rises after 15 VCO cycles, 4.58 ns at typ), then places the reference edge 1 ns later. The first three PFD errors at typ were -1000.2, -972.5 and -916.2 ps, and the first error was -1000.2 ps at slow and fast too. `make loop-second-state` starts the divider in state 5 with the same reference, so the first error is -3515 ps (the review's 3.5 ns case). vctrl fell to 0.06 V on the first cycles, past the pump's range as the review predicted, and the loop still recovered and locked at typ, to 30.9 ps after 1.2 µs with every flag low. `make dead-vco` runs the loop bench on a copy whose VCO tail gate is tied to vss. The bench failed in its own VCO runs with "differential peak 0.000206 V after 1.2e-08 s, the tank is not oscillating" and printed no figure. On the re-biased core it fails the same way at 0.000203 V.
+The loop bench measures where the first div_clk edge lands from the preset divider state (state 15: div_clk starts low and rises after 15 VCO cycles, 4.58 ns at typ), then places the reference edge 1 ns later. The first three PFD errors at typ were -1000.2, -972.5 and -916.2 ps, and the first error was -1000.2 ps at slow and fast too. `make loop-second-state` starts the divider in state 5 with the same reference, so the first error is -3515 ps (the review's 3.5 ns case). vctrl fell to 0.06 V on the first cycles, past the pump's range as the review predicted, and the loop still recovered and locked at typ, to 30.9 ps after 1.2 µs with every flag low. `make dead-vco` runs the loop bench on a copy whose VCO tail gate is tied to vss. The bench failed in its own VCO runs with "differential peak 0.000206 V after 1.2e-08 s, the tank is not oscillating" and printed no figure. On the re-biased core it fails the same way at 0.000203 V. On the 1.2 V core the copy is simulated from its schematic, where the cut is, and the bench fails at 0.000233 V (`make dead-vco`, typ).
 
 ## Open items
 
