@@ -172,10 +172,10 @@ def pair_stress(outp, outn, cs):
     outp, outn, cs = (np.asarray(v, dtype=float) for v in (outp, outn, cs))
     if outp.size == 0 or outp.shape != outn.shape or outp.shape != cs.shape:
         raise wave.WaveformError("the pair's node voltages need one sample each, on one grid")
-    source = np.concatenate((outn - cs, outp - cs))
+    above_source = float(np.max(np.abs(np.concatenate((outp - cs, outn - cs)))))
     return {
-        "vgs_max_v": float(np.max(np.abs(source))),
-        "vds_max_v": float(np.max(np.abs(np.concatenate((outp - cs, outn - cs))))),
+        "vgs_max_v": above_source,
+        "vds_max_v": above_source,
         "vgd_max_v": float(np.max(np.abs(outp - outn))),
     }
 
