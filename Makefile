@@ -9,18 +9,31 @@ PYTHON ?= python3
 
 all: test signoff
 
-test:
+# Python packages for the benches and tests, once a clone
+build/requirements.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
+
+test: build/requirements.stamp extract
 	$(PYTHON) -m pytest -q tests
 
-signoff: extract
-	signoff run $(CONFIG)
+# every configuration in signoff/, each to the end, then the CPU of its benches
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: build/requirements.stamp extract
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config || status=1; \
+	    $(PYTHON) tools/bench_cpu.py build/signoff/$$name || status=1; \
+	done; \
+	exit $$status
 
 # drawn VCO core, and its netlist with the fingers merged back
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_core.tcl < /dev/null
 	test -s build/layout/vco_core.gds
 
-extract: layout
+extract: build/requirements.stamp layout
 	$(PYTHON) layout/extract.py
 
 layout-png: layout
