@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Kuslo pump bench: the reference spur of the PFD, pump and filter held in lock, with this corner's VCO gain."""
 
+import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,25 +13,30 @@ sys.path.insert(0, str(ROOT))
 from kuslo import loop, spice, spur, vco, wave  # noqa: E402
 
 TARGET_GHZ = 4.0
-WORKERS = 2
+WORKERS = int(os.environ.get("KUSLO_WORKERS", 4))
 MARGIN = 0.4
 KVCO_SPAN = 0.05
-# used only to place the two Kvco runs around the expected lock point
+# used only to place the first runs: the band step at vmid is 34 to 50 MHz over the corners,
+# and Kvco near the lock point 150 to 210 MHz/V
+BAND_STEP_GHZ = 0.042
 START_GAIN_GHZ_PER_V = 0.19
 
-# the offsets found at the three corners lie between 32 and 41 ps
-FIRST_OFFSETS = (0.0, 30e-12)
-SEARCH_STEPS = 4
-SEARCH_CYCLES = 6
-SEARCH_SKIP = 2
+# the offsets found at the corners and samples lie between 18 and 60 ps
+FIRST_OFFSET = 35e-12
+# used only to place the second search run: 460 uA (aC a cycle per ps of offset) at typ
+START_PUMP_GAIN = 460e-18 / 1e-12
+MIN_FIRST_STEP = 1e-12
+SEARCH_STEPS = 5
+SEARCH_CYCLES = 2
+SEARCH_SKIP = 1
 OFFSET_TOLERANCE = 0.05e-12
-# A working pump moves C1's drift by 10 to 33 uV a cycle for each picosecond of
-# feedback delay over the corners, so less than 2 uV is a dead or reversed pump.
-MIN_PUMP_GAIN = 2e-6 / 1e-12
+# A working pump moves its net charge by 280 to 900 aC a cycle for each picosecond of
+# feedback delay over the corners, so less than 50 is a dead or reversed pump.
+MIN_PUMP_GAIN = 50e-18 / 1e-12
 # 1 uV a cycle left over is about 0.1 ps of offset, a few microvolts of tone at most.
 MAX_RESIDUAL_DRIFT = 1e-6
 HOLD_STEPS = 3
-SETTLE_CYCLES = 4
+SETTLE_CYCLES = 2
 TONE_CYCLES = 3
 
 
@@ -38,37 +45,81 @@ def run_vco(header, netlist, band, vctrl, vdd, folder, name):
     return vco.simulate(header, netlist, band, vctrl, vdd, folder, name=name, step=loop.STEP, method=loop.METHOD)
 
 
+def run_all(jobs):
+    """Call each job at once, up to WORKERS at a time, and return their results in order."""
+    if not jobs:
+        return []
+    with ThreadPoolExecutor(max(1, min(WORKERS, len(jobs)))) as pool:
+        return list(pool.map(lambda job: job(), jobs))
+
+
 def search_band(header, netlist, vdd, folder):
-    """Successive approximation at vmid as calibration runs it, then the nearer of the band and its slower neighbour."""
+    """The band that calibration keeps: the nearer to 4.000 GHz at vmid of the two bands around it.
+
+    Calibration's successive approximation ends on the slowest band still above the
+    target, because the bank falls monotonically with the code, and then keeps the nearer
+    of that band and its slower neighbour (the slower on a tie). We run band 8 as it does,
+    then the adjacent pair that band 8's frequency points to, and move the pair one band
+    at a time until it straddles the target, which takes three or four runs in place of
+    five or six.
+    """
     vmid = vdd / 2
     runs = {}
-    code = 0
-    for bit in (8, 4, 2, 1):
-        trial = code | bit
-        runs[trial] = run_vco(header, netlist, trial, vmid, vdd, folder, f"search_b{trial:02d}")
-        if runs[trial]["frequency_ghz"] > TARGET_GHZ:
-            code = trial
-    for band in {code, min(code + 1, 15)} - set(runs):
-        runs[band] = run_vco(header, netlist, band, vmid, vdd, folder, f"search_b{band:02d}")
-    candidates = {code, min(code + 1, 15)}
+
+    def measure(bands):
+        new = [band for band in bands if band not in runs]
+        results = run_all([lambda band=band: run_vco(header, netlist, band, vmid, vdd, folder, f"search_b{band:02d}")
+                           for band in new])
+        runs.update(zip(new, results))
+
+    def above(band):
+        return runs[band]["frequency_ghz"] > TARGET_GHZ
+
+    measure([8])
+    faster = math.floor(8 + (runs[8]["frequency_ghz"] - TARGET_GHZ) / BAND_STEP_GHZ)
+    faster = min(max(faster, 0), 14)
+    for _ in range(16):
+        measure([faster, faster + 1])
+        if not above(faster) and faster > 0:
+            faster -= 1
+        elif above(faster + 1) and faster < 14:
+            faster += 1
+        else:
+            break
+
+    if above(faster + 1):
+        candidates = {15}
+    elif not above(faster):
+        candidates = {0, 1}
+    else:
+        candidates = {faster, faster + 1}
     return min(candidates, key=lambda band: (abs(runs[band]["frequency_ghz"] - TARGET_GHZ), -band)), runs
 
 
 def gain_at_lock(header, netlist, band, first, vdd, folder):
-    """Kvco and the 4.000 GHz control voltage from two runs around the expected lock point."""
+    """Kvco and the 4.000 GHz control voltage from two runs on either side of the expected lock point.
+
+    When the band's own run at vmid (first) lies half a span to one and a half spans from
+    the expected lock point, it is one of the two, and a single run is placed as far on the
+    other side. Returns the gain in Hz/V, the lock point and the new runs.
+    """
     low, high = MARGIN + KVCO_SPAN, vdd - MARGIN - KVCO_SPAN
     guess = first["vctrl"] + (TARGET_GHZ - first["frequency_ghz"]) / START_GAIN_GHZ_PER_V
     guess = min(max(guess, low), high)
-    jobs = [(guess - KVCO_SPAN, "kvco_below"), (guess + KVCO_SPAN, "kvco_above")]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        below, above = pool.map(lambda job: run_vco(header, netlist, band, job[0], vdd, folder, job[1]), jobs)
+    distance = first["vctrl"] - guess
+    if 0.5 * KVCO_SPAN <= abs(distance) <= 1.5 * KVCO_SPAN and MARGIN <= guess - distance <= vdd - MARGIN:
+        jobs = [(guess - distance, "kvco_mirror")]
+    else:
+        jobs = [(guess - KVCO_SPAN, "kvco_below"), (guess + KVCO_SPAN, "kvco_above")]
+    new = run_all([lambda job=job: run_vco(header, netlist, band, job[0], vdd, folder, job[1]) for job in jobs])
+    below, above = sorted(new + [first] if len(new) == 1 else new, key=lambda run: run["vctrl"])
     slope = (above["frequency_ghz"] - below["frequency_ghz"]) / (above["vctrl"] - below["vctrl"])
     if slope == 0:
         raise wave.WaveformError(f"band {band} does not tune around {guess:.3f} V")
     lock = below["vctrl"] + (TARGET_GHZ - below["frequency_ghz"]) / slope
     if not MARGIN <= lock <= vdd - MARGIN:
         raise wave.WaveformError(f"band {band} reaches 4.000 GHz at {lock:.3f} V, outside 0.4 V to vdd - 0.4 V")
-    return slope * 1e9, lock, [below, above]
+    return slope * 1e9, lock, new
 
 
 def run_pump(header, netlist, band, vctrl, vdd, offset, cycles, folder, name):
@@ -98,32 +149,35 @@ def cycle_start(index):
 
 
 def search_offset(header, netlist, band, lock, vdd, folder, polarity):
-    """Secant search for the feedback offset at which C1 stops drifting, on short runs.
+    """Secant search for the feedback offset at which the pump's net charge a cycle is zero, on short runs.
 
-    C1 drifts as vctrl does once the ripple has settled, and it carries far
-    less of the ripple. Returns the offset, the pump gain and the points tried.
+    The charge settles within a cycle of the start, where C1's drift takes several. The
+    second run is placed with a typical pump gain and the later ones by the secant through
+    the two points nearest zero. Returns the offset, the pump gain (charge a cycle for each
+    second of offset), the points tried and the CPU seconds.
     """
     cpu = 0.0
-
-    def error(offset, name):
-        table, seconds = run_pump(header, netlist, band, lock, vdd, offset, SEARCH_CYCLES, folder, name)
-        start = cycle_start(SEARCH_SKIP)
-        return spur.drift(table["time"], table["v(vc1)"], start, spur.REFERENCE_PERIOD, SEARCH_CYCLES - SEARCH_SKIP), seconds
-
-    with ThreadPoolExecutor(WORKERS) as pool:
-        first = list(pool.map(lambda item: error(item[1], f"search_{item[0]}"), enumerate(FIRST_OFFSETS)))
-    points = [(offset, drift) for offset, (drift, _) in zip(FIRST_OFFSETS, first)]
-    cpu += sum(seconds for _, seconds in first)
-    gain = spur.pump_gain(points)
-    if gain * polarity < MIN_PUMP_GAIN:
-        raise wave.WaveformError(f"each picosecond of feedback delay moves C1 {gain * 1e-6:.2f} uV a cycle with a VCO gain "
-                                 f"of sign {polarity:+d}, so the pump is dead or pulls against the loop")
-
-    offset = spur.secant(points)
+    points = []
+    gain = None
+    offset = FIRST_OFFSET
     for _ in range(SEARCH_STEPS):
-        drift, seconds = error(offset, f"search_{len(points)}")
+        table, seconds = run_pump(header, netlist, band, lock, vdd, offset, SEARCH_CYCLES, folder,
+                                  f"search_{len(points)}")
         cpu += seconds
-        points.append((offset, drift))
+        charges = spur.cycle_charges(table["time"], table["i(vpump_meter)"], cycle_start(SEARCH_SKIP),
+                                     spur.REFERENCE_PERIOD, SEARCH_CYCLES - SEARCH_SKIP)
+        points.append((offset, float(charges.mean())))
+
+        if len(points) == 1:
+            step = -points[0][1] / (START_PUMP_GAIN * polarity)
+            offset += math.copysign(max(abs(step), MIN_FIRST_STEP), step)
+            continue
+        if len(points) == 2:
+            gain = spur.pump_gain(points)
+            if gain * polarity < MIN_PUMP_GAIN:
+                raise wave.WaveformError(f"each picosecond of feedback delay moves the pump's charge {gain * 1e6:.1f} aC "
+                                         f"a cycle with a VCO gain of sign {polarity:+d}, so the pump is dead or "
+                                         "pulls against the loop")
         following = spur.secant(points)
         moved = abs(following - offset)
         offset = following
@@ -133,12 +187,11 @@ def search_offset(header, netlist, band, lock, vdd, folder, polarity):
 
 
 def hold_lock(header, netlist, band, lock, vdd, folder, offset, gain):
-    """Longer runs until C1 no longer drifts, each step moving the offset by the drift over the pump gain.
+    """Longer runs until C1 no longer drifts, each step moving the offset by the pump's charge over its gain.
 
-    The short search runs read C1 while the pump is still settling from its
-    start, which can leave about 0.1 ps of offset. Returns the offset, the
-    drift left, the tones, the mean current into ibias over the tone windows
-    and the CPU seconds.
+    The charge's zero and C1's agree within about 0.02 ps at typ, so the first run
+    normally holds. Returns the offset, the drift left, the net charge a cycle, the tones,
+    the mean current into ibias over the tone windows and the CPU seconds.
     """
     cpu = 0.0
     cycles = SETTLE_CYCLES + 2 * TONE_CYCLES
@@ -147,12 +200,18 @@ def hold_lock(header, netlist, band, lock, vdd, folder, offset, gain):
         table, seconds = run_pump(header, netlist, band, lock, vdd, offset, cycles, folder, f"lock_{step}")
         cpu += seconds
         residual = spur.drift(table["time"], table["v(vc1)"], start, spur.REFERENCE_PERIOD, 2 * TONE_CYCLES)
+        charge = float(spur.cycle_charges(table["time"], table["i(vpump_meter)"], start, spur.REFERENCE_PERIOD,
+                                          2 * TONE_CYCLES).mean())
         if abs(residual) <= MAX_RESIDUAL_DRIFT:
             tones = spur.settled_tone(table["time"], table["v(vctrl)"], start, spur.REFERENCE_PERIOD, TONE_CYCLES)
             stop = start + 2 * TONE_CYCLES * spur.REFERENCE_PERIOD
             ibias = wave.average(table["time"], table["i(vibias_meter)"], start, min(stop, table["time"][-1]))
-            return offset, residual, tones, ibias, cpu
-        offset -= residual / gain
+            return offset, residual, charge, tones, ibias, cpu
+        # C1 drifting while the pump delivers nothing is a leak elsewhere, which no offset holds
+        if abs(charge / gain) < OFFSET_TOLERANCE / 10:
+            raise wave.WaveformError(f"C1 drifts {residual * 1e6:.2f} uV a cycle while the pump's net charge is "
+                                     f"{charge * 1e18:.2f} aC a cycle, so the loop is not held by the pump")
+        offset -= charge / gain
     raise wave.WaveformError(f"C1 still drifts {residual * 1e6:.2f} uV a cycle after {HOLD_STEPS} runs, "
                              "so the loop is not held in lock")
 
@@ -174,17 +233,18 @@ def main():
     polarity = 1 if kvco > 0 else -1
     offset, gain, points, seconds = search_offset(header, netlist, band, lock, vdd, folder, polarity)
     cpu += seconds
-    print(f"pump_gain_uv_per_ps = {gain * 1e-6:.2f}")
+    print(f"pump_gain_ua = {gain * 1e6:.1f}")
     print(f"search_runs = {len(points)}")
-    for trial, drift in points:
-        print(f"search at {trial * 1e12:.3f} ps: C1 drifts {drift * 1e6:.3f} uV a cycle")
+    for trial, charge in points:
+        print(f"search at {trial * 1e12:.3f} ps: net charge {charge * 1e18:.2f} aC a cycle")
 
     # periodic steady state
-    offset, residual, (amplitude, first_tone, second_tone), ibias, seconds = hold_lock(header, netlist, band, lock,
-                                                                                       vdd, folder, offset, gain)
+    offset, residual, charge, (amplitude, first_tone, second_tone), ibias, seconds = hold_lock(
+        header, netlist, band, lock, vdd, folder, offset, gain)
     cpu += seconds
     print(f"phase_offset_ps = {offset * 1e12:.3f}")
     print(f"residual_drift_uv = {residual * 1e6:.3f}")
+    print(f"net_charge_ac = {charge * 1e18:.2f}")
     print(f"tone_first_uv = {first_tone * 1e6:.3f}")
     print(f"tone_second_uv = {second_tone * 1e6:.3f}")
     print(f"tone_uv = {amplitude * 1e6:.3f}")

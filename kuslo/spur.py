@@ -1,4 +1,4 @@
-"""Reference spur: the pump bench's deck, the drift and tone of vctrl, and the FM sideband."""
+"""Reference spur: the pump bench's deck, the pump's charge, the drift and tone of vctrl, and the FM sideband."""
 
 import math
 
@@ -12,7 +12,7 @@ EDGE = 50e-12
 FIRST_EDGE = 2e-9
 STEP = 5e-12
 MAX_STEP = 20e-12
-PROBES = ("v(ref)", "v(fb)", "v(vctrl)", "v(vc1)", "i(vibias_meter)")
+PROBES = ("v(ref)", "v(fb)", "v(vctrl)", "v(vc1)", "i(vibias_meter)", "i(vpump_meter)")
 
 
 def deck(header, netlist, band, vctrl, vdd, offset, cycles, output):
@@ -23,6 +23,7 @@ def deck(header, netlist, band, vctrl, vdd, offset, cycles, output):
     quiescent bias. An oscillating tank shifts vctrl as its amplitude builds,
     and C1 takes that shift back through R over microseconds, far longer than
     the few cycles that a still tank needs to reach a periodic steady state.
+    i(vpump_meter) is the pump's output current into vctrl.
     """
     bits = "".join(spice.driven(f"band{bit}", f"band{bit}", vdd if (band >> bit) & 1 else 0.0) for bit in range(4))
     stop = FIRST_EDGE + cycles * REFERENCE_PERIOD
@@ -49,7 +50,8 @@ rfb fb_source fb 50
 {spice.driven("enable", "pll_en", vdd)}{spice.driven("preset", "preset", 0)}{bits}
 xbias vdd 0 pll_en ibias vb_tail vbn bias
 xpfd vdd 0 ref fb up up_b dn dn_b up_late dn_late pfd
-xpump vdd 0 vbn up up_b dn dn_b preset vctrl charge_pump
+xpump vdd 0 vbn up up_b dn dn_b preset pump_out charge_pump
+vpump_meter pump_out vctrl 0
 xfilter vctrl vc1 0 loop_filter
 xpreset vdd 0 preset vctrl vc1 preset
 xmonitor vdd 0 vbn vctrl vctrl_high vctrl_low vctrl_monitor
@@ -114,6 +116,18 @@ def cycle_means(t, v, start, period, count):
     return np.array([_integral(t, v, a, b) / (b - a) for a, b in zip(edges, edges[1:])])
 
 
+def cycle_charges(t, i, start, period, count):
+    """Charge that the current i delivers in each of count whole cycles from start.
+
+    Unlike C1's drift, which lags the pump by the filter's R and C2, the
+    pump's net charge settles within a cycle of a run's start.
+    """
+    t, i, _ = _window(t, i, start, period, count)
+    edges = start + period * np.arange(count + 1)
+    edges[-1] = min(edges[-1], t[-1])
+    return np.array([_integral(t, i, a, b) for a, b in zip(edges, edges[1:])])
+
+
 def drift(t, v, start, period, count):
     """Change of v per cycle, the slope of a line through its cycle means.
 
@@ -162,7 +176,7 @@ def spur_dbc(kvco_hz_per_v, amplitude_v, reference_hz=REFERENCE_HZ):
 
 
 def pump_gain(points):
-    """Change of the drift per cycle for each second of feedback delay, from the first two points (offset, drift)."""
+    """Change of the error a cycle for each second of feedback delay, from the first two points (offset, error)."""
     if len(points) < 2:
         raise wave.WaveformError("a pump gain needs two offsets")
     (x0, e0), (x1, e1) = points[:2]
