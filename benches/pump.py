@@ -29,7 +29,11 @@ MIN_FIRST_STEP = 1e-12
 SEARCH_STEPS = 5
 SEARCH_CYCLES = 2
 SEARCH_SKIP = 1
-OFFSET_TOLERANCE = 0.05e-12
+# The secant's error is second order in its two points' distances from the zero, under
+# 0.01 ps once a step moves less than 0.3 ps, and the hold checks C1 itself.
+SEARCH_TOLERANCE = 0.3e-12
+# a smaller step from the hold means its charge and C1 disagree
+MIN_HOLD_STEP = 0.005e-12
 # A working pump moves its net charge by 280 to 900 aC a cycle for each picosecond of
 # feedback delay over the corners, so less than 50 is a dead or reversed pump.
 MIN_PUMP_GAIN = 50e-18 / 1e-12
@@ -56,12 +60,11 @@ def run_all(jobs):
 def search_band(header, netlist, vdd, folder):
     """The band that calibration keeps: the nearer to 4.000 GHz at vmid of the two bands around it.
 
-    Calibration's successive approximation ends on the slowest band still above the
-    target, because the bank falls monotonically with the code, and then keeps the nearer
-    of that band and its slower neighbour (the slower on a tie). We run band 8 as it does,
-    then the adjacent pair that band 8's frequency points to, and move the pair one band
-    at a time until it straddles the target, which takes three or four runs in place of
-    five or six.
+    Because the bank's frequency falls with the code, calibration's successive
+    approximation ends on the slowest band still above the target, and then keeps the
+    nearer of that band and its slower neighbour (the slower on a tie). We run band 8 as
+    it does, then the adjacent pair that band 8's frequency points to, and move the pair
+    one band at a time until it straddles the target, which takes three or four runs.
     """
     vmid = vdd / 2
     runs = {}
@@ -181,7 +184,7 @@ def search_offset(header, netlist, band, lock, vdd, folder, polarity):
         following = spur.secant(points)
         moved = abs(following - offset)
         offset = following
-        if moved < OFFSET_TOLERANCE:
+        if moved < SEARCH_TOLERANCE:
             return offset, gain, points, cpu
     raise wave.WaveformError(f"the offset search still moved {moved * 1e12:.3f} ps on its last step")
 
@@ -207,8 +210,7 @@ def hold_lock(header, netlist, band, lock, vdd, folder, offset, gain):
             stop = start + 2 * TONE_CYCLES * spur.REFERENCE_PERIOD
             ibias = wave.average(table["time"], table["i(vibias_meter)"], start, min(stop, table["time"][-1]))
             return offset, residual, charge, tones, ibias, cpu
-        # C1 drifting while the pump delivers nothing is a leak elsewhere, which no offset holds
-        if abs(charge / gain) < OFFSET_TOLERANCE / 10:
+        if abs(charge / gain) < MIN_HOLD_STEP:
             raise wave.WaveformError(f"C1 drifts {residual * 1e6:.2f} uV a cycle while the pump's net charge is "
                                      f"{charge * 1e18:.2f} aC a cycle, so the loop is not held by the pump")
         offset -= charge / gain

@@ -343,6 +343,24 @@ def test_offset_search_and_hold_find_the_zero_charge_offset(monkeypatch, zero, g
     assert len(log) == len(points) + 1
 
 
+def test_search_stops_once_a_step_is_small(monkeypatch):
+    # a gain 3% below the typical one puts the second run 0.07 ps from the zero, so the secant is final
+    pump = bench()
+    monkeypatch.setattr(pump, "run_pump", fake_pump(32.19e-12, 448e-6))
+    offset, _, points, _ = pump.search_offset("header", "netlist", 6, 0.848, 1.8, "folder", 1)
+    assert len(points) == 2
+    assert offset == pytest.approx(32.19e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("zero", [18.7e-12, 59.8e-12])
+def test_search_that_does_not_settle_fails(monkeypatch, zero):
+    pump = bench()
+    monkeypatch.setattr(pump, "SEARCH_STEPS", 2)
+    monkeypatch.setattr(pump, "run_pump", fake_pump(zero, 900e-6))
+    with pytest.raises(wave.WaveformError, match="still moved"):
+        pump.search_offset("header", "netlist", 6, 0.848, 1.8, "folder", 1)
+
+
 def test_hold_steps_by_the_charge_left(monkeypatch):
     # started 0.2 ps late, C1 drifts 3.4 uV a cycle, so the first hold fails and the second holds
     pump = bench()
