@@ -130,7 +130,7 @@ def run_pump(header, netlist, band, vctrl, vdd, offset, cycles, folder, name):
     text = spur.deck(header, netlist, band, vctrl, vdd, offset, cycles, output.name)
     _, cpu = spice.run(text, folder, name)
     table = wave.read_table(output, expect=("time",) + spur.PROBES)
-    wave.require_span(table, spur.FIRST_EDGE + cycles * spur.REFERENCE_PERIOD)
+    wave.require_span(table, spur.run_stop(cycles))
     check_clocks(table, vdd, offset, cycles)
     return table, cpu
 

@@ -15,6 +15,11 @@ MAX_STEP = 20e-12
 PROBES = ("v(ref)", "v(fb)", "v(vctrl)", "v(vc1)", "i(vibias_meter)", "i(vpump_meter)")
 
 
+def run_stop(cycles):
+    """End of a run of cycles reference edges, half a cycle after the last, where the last window closes."""
+    return FIRST_EDGE + (cycles - 0.5) * REFERENCE_PERIOD
+
+
 def deck(header, netlist, band, vctrl, vdd, offset, cycles, output):
     """PFD, pump, filter and bias driving the VCO core's control node, the feedback clock offset from the reference.
 
@@ -26,7 +31,7 @@ def deck(header, netlist, band, vctrl, vdd, offset, cycles, output):
     i(vpump_meter) is the pump's output current into vctrl.
     """
     bits = "".join(spice.driven(f"band{bit}", f"band{bit}", vdd if (band >> bit) & 1 else 0.0) for bit in range(4))
-    stop = FIRST_EDGE + cycles * REFERENCE_PERIOD
+    stop = run_stop(cycles)
     high = REFERENCE_PERIOD / 2 - EDGE
     probes = " ".join(PROBES)
     return f"""* Kuslo pump bench, feedback offset {offset * 1e12:.4f} ps

@@ -200,6 +200,14 @@ def test_late_feedback_is_a_positive_offset():
     assert "preset pump_out charge_pump\nvpump_meter pump_out vctrl 0\n" in text
 
 
+def test_run_ends_where_its_last_window_closes():
+    pump = bench()
+    text = spur.deck("header.spice", "cells.spice", 7, 0.87, 1.8, 30e-12, 8, "lock.dat")
+    stop = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2])
+    assert stop == pytest.approx(pump.cycle_start(8), abs=1e-15)
+    assert stop == pytest.approx(spur.FIRST_EDGE + 7.5 * PERIOD, abs=1e-15)
+
+
 # bench logic around fake runs
 def bench():
     spec = importlib.util.spec_from_file_location("pump", Path(__file__).parent.parent / "benches" / "pump.py")
@@ -316,6 +324,7 @@ def fake_pump(zero_offset, gain, tone=150e-6, leak=0.0, log=None):
         if log is not None:
             log.append((offset, cycles))
         t = grid(cycles=cycles + 1) + spur.FIRST_EDGE - PERIOD
+        t = np.append(t[(t >= 0) & (t < spur.run_stop(cycles))], spur.run_stop(cycles))
         charge = gain * (offset - zero_offset)
         slope = charge / FILTER_FARADS + leak
         vc1 = vctrl + slope * (t - t[0]) / PERIOD
