@@ -5,7 +5,7 @@ BENCH ?= loop
 CORNER ?= typ
 PYTHON ?= python3
 
-.PHONY: all test layout extract layout-png flow crossings signoff sim plots loop-slice dead-vco loop-second-state bank-tables clean
+.PHONY: all test layout extract layout-png flow crossings signoff sim plots loop-slice dead-vco loop-second-state vco-sweep bank-tables clean
 
 all: test signoff
 
@@ -65,15 +65,20 @@ dead-vco:
 loop-second-state:
 	KUSLO_DIVIDER_STATE=5 signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# bank tables for the logic bench, from a vco bench run at each corner
-bank-tables:
-	for corner in typ slow fast; do signoff sim $(CONFIG) vco --corner $$corner --out build/bank_tables/$$corner || exit 1; done
-	$(PYTHON) tests/cases/make_bank_tables.py $(foreach corner,typ slow fast,$(corner)=build/bank_tables/$(corner)/spec/vco/$(corner)/tuning.csv)
+# the full tuning sweep, every band at every control point, which CI leaves out
+SWEEP_DIR ?= build/vco_sweep
+SWEEP_CORNERS ?= typ slow fast
+vco-sweep: extract
+	for corner in $(SWEEP_CORNERS); do KUSLO_VCO_SWEEP=full signoff sim $(CONFIG) vco --corner $$corner --out $(SWEEP_DIR)/$$corner || exit 1; done
 
-# PNGs for doc/, from a whole signoff run
+# bank tables for the logic bench, from the full sweep at each corner
+bank-tables:
+	$(PYTHON) tests/cases/make_bank_tables.py $(foreach corner,typ slow fast,$(corner)=$(SWEEP_DIR)/$(corner)/spec/vco/$(corner)/tuning.csv)
+
+# PNGs for doc/, from a whole signoff run and the full sweep at typ
 RUN_DIR ?= build/signoff/kuslo
 plots:
-	$(PYTHON) benches/plot_tuning.py $(RUN_DIR)/spec/vco/typ/tuning.csv --corner typ --run "vco bench, signoff run"
+	$(PYTHON) benches/plot_tuning.py $(SWEEP_DIR)/typ/spec/vco/typ/tuning.csv --corner typ --run "vco bench, full sweep (make vco-sweep)"
 	$(PYTHON) benches/plot_lock.py $(RUN_DIR)/spec/loop/typ
 	$(PYTHON) benches/plot_noise.py $(RUN_DIR)/spec/model/slow/noise/phase_noise_by_source.csv --run "model bench at slow, signoff run, VCO core extracted"
 

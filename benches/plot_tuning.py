@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the VCO tuning curves that benches/vco.py wrote to tuning.csv."""
+"""Plot the VCO tuning curves from the tuning.csv of the vco bench's full sweep (make vco-sweep)."""
 
 import argparse
 import csv
@@ -12,6 +12,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kuslo.vco import SWEEP_POINTS  # noqa: E402
+
 
 def read_curves(path):
     curves = defaultdict(list)
@@ -20,12 +24,16 @@ def read_curves(path):
             curves[int(row["band"])].append((float(row["vctrl_v"]), float(row["frequency_ghz"])))
     if not curves:
         raise ValueError(f"{path} holds no tuning points")
+    short = sorted(band for band, points in curves.items() if len({vctrl for vctrl, _ in points}) < SWEEP_POINTS)
+    if short:
+        raise ValueError(f"{path}: bands {short} hold fewer than {SWEEP_POINTS} control points, "
+                         "so this is not the full sweep (make vco-sweep)")
     return {band: sorted(points) for band, points in sorted(curves.items())}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("csv", type=Path, help="tuning.csv from the VCO bench run folder")
+    parser.add_argument("csv", type=Path, help="tuning.csv from the full sweep's run folder")
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--run", default="vco bench", help="name of the run that wrote the CSV, for the title")
     parser.add_argument("--output", type=Path, default=Path("doc/tuning_curves.png"))

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""VCO testbench: tuning curves, band overlap, gain at the lock points, amplitude and power at one corner."""
+"""VCO testbench: tuning range, band overlap, gain at the lock points, amplitude, power and noise at one corner."""
 
 import csv
 import os
@@ -20,6 +20,18 @@ SECANT_STEPS = 3
 WORKERS = int(os.environ.get("KUSLO_WORKERS", 4))
 BIT_DRIVES = {"0ohm": 0.0, "3kohm": 3e3}
 STRESS = ("vgs_max_v", "vds_max_v", "vgd_max_v")
+BANDS = range(16)
+
+# KUSLO_VCO_SWEEP=full runs every band at every control point (make vco-sweep). By default the
+# bench runs only the points that its figures read, which CI does.
+SWEEP_MODES = ("subset", "full")
+
+
+def sweep_mode():
+    mode = os.environ.get("KUSLO_VCO_SWEEP", "subset")
+    if mode not in SWEEP_MODES:
+        raise ValueError(f"KUSLO_VCO_SWEEP is {mode!r}, expected one of {', '.join(SWEEP_MODES)}")
+    return mode
 
 
 def run_all(jobs, header, netlist, vdd, folder):
@@ -57,32 +69,149 @@ def bit_drive_shift(runs, header, netlist, vdd, folder):
     return 1e3 * (runs["3kohm"]["frequency_ghz"] - runs["0ohm"]["frequency_ghz"]), list(runs.values())
 
 
+def curves_of(results):
+    curves = {band: [] for band in BANDS}
+    for result in results:
+        curves[result["band"]].append((result["vctrl"], result["frequency_ghz"]))
+    return curves
+
+
+def around(controls, vctrl):
+    """The control points that interpolation at vctrl reads: vctrl itself, or the two either side."""
+    points = sorted(controls)
+    if not points[0] <= vctrl <= points[-1]:
+        raise ValueError(f"{vctrl:.4f} V lies outside the control points")
+    for point in points:
+        if abs(point - vctrl) < 1e-9:
+            return [point]
+    return [max(v for v in points if v < vctrl), min(v for v in points if v > vctrl)]
+
+
+def next_points(curves, controls, vmid, full=False):
+    """The (band, vctrl) sweep points that the figures still need, given the curves run so far.
+
+    Range and overlap read each band's two ends. The calibration keeps a band
+    that reaches the target by its frequency at vmid, so the bands that reach
+    it by their ends are run there next. The band it keeps is then run at
+    every control point, for the lock search and the offset lock points, and
+    its neighbours at vmid, for the band step. Called again after every batch,
+    so a band kept only once more points are known gets its own points too.
+    """
+    def missing(bands, voltages):
+        have = {band: {round(v, 9) for v, _ in curves.get(band, [])} for band in bands}
+        return [(band, v) for band in bands for v in voltages if round(v, 9) not in have[band]]
+
+    if full:
+        return missing(BANDS, controls)
+    ends = missing(BANDS, (controls[0], controls[-1]))
+    if ends:
+        return ends
+    middle = around(controls, vmid)
+    reaching = [band for band in BANDS if vco.control_at(curves[band], vco.TARGET_GHZ) is not None]
+    centres = missing(reaching, middle)
+    if centres:
+        return centres
+    band = vco.lock_band(curves, vco.TARGET_GHZ, vmid)
+    if band is None:
+        return []
+    return missing([band], controls) + missing([other for other in (band - 1, band + 1) if other in BANDS], middle)
+
+
+def tuning_sweep(run_points, controls, vmid, full=False):
+    """Sweep results from batches of next_points(), run by run_points(points).
+
+    Every batch must come back whole, since a point that never arrives would
+    be asked for again without end.
+    """
+    results = []
+    for _ in range(len(BANDS) * len(controls)):
+        points = next_points(curves_of(results), controls, vmid, full)
+        if not points:
+            return results
+        batch = run_points(points)
+        returned = sorted((result["band"], round(result["vctrl"], 9)) for result in batch)
+        if returned != sorted((band, round(v, 9)) for band, v in points):
+            raise wave.WaveformError(f"the sweep asked for {len(points)} points and got back others")
+        results.extend(batch)
+    raise wave.WaveformError("the sweep did not settle on its points")
+
+
+def tuning_figures(curves):
+    ranges = {band: (min(f for _, f in curve), max(f for _, f in curve)) for band, curve in curves.items()}
+    overlaps = vco.band_overlaps(ranges)
+    return {
+        "range_low_ghz": min(low for low, _ in ranges.values()),
+        "range_high_ghz": max(high for _, high in ranges.values()),
+        "band_overlap_mhz": min(overlaps.values()),
+    }
+
+
+def lock_plan(curves, vmid):
+    """The band kept, its band step in GHz, and the lock points of a band half a step fast and slow."""
+    band = vco.lock_band(curves, vco.TARGET_GHZ, vmid)
+    if band is None:
+        raise wave.WaveformError(f"no band reaches {vco.TARGET_GHZ} GHz over the control range")
+    step = vco.band_step(curves, band, vmid)
+    lower, higher = vco.offset_controls(curves, band, vmid, step)
+    return band, step, lower, higher
+
+
+def sweep_maxima(results):
+    return {name.replace("_max_v", "_sweep_max_v"): max(result[name] for result in results) for name in STRESS}
+
+
+def bounded_bands(results):
+    """Bands whose points run show an interior frequency extreme or an interior stress peak.
+
+    The subset reads each band's range and its largest stress at the two
+    control ends, so such a band makes those figures bounds, not values.
+    """
+    bands = []
+    for band in BANDS:
+        points = sorted((result for result in results if result["band"] == band), key=lambda result: result["vctrl"])
+        if len(points) < 3:
+            continue
+        steps = [later["frequency_ghz"] - earlier["frequency_ghz"] for earlier, later in zip(points, points[1:])]
+        monotonic = all(step > 0 for step in steps) or all(step < 0 for step in steps)
+        peaks_inside = any(max(point[name] for point in points[1:-1]) > max(points[0][name], points[-1][name])
+                           for name in STRESS)
+        if not monotonic or peaks_inside:
+            bands.append(band)
+    return bands
+
+
+def describe(results, controls, vmid):
+    curves = curves_of(results)
+    whole = [band for band in BANDS if len(curves[band]) >= len(controls)]
+    middle = around(controls, vmid)
+    centred = [band for band in BANDS if band not in whole
+               and {round(v, 9) for v in middle} <= {round(v, 9) for v, _ in curves[band]}]
+    return (f"every band at {controls[0]:.3f} and {controls[-1]:.3f} V, bands {centred} also at "
+            f"{' and '.join(f'{v:.3f}' for v in middle)} V and bands {whole} at all {len(controls)} points, "
+            f"{len(results)} runs of {len(BANDS) * len(controls)}")
+
+
 def main():
     header, netlist = spice.header_and_netlist()
     folder = spice.run_folder()
     vdd = spice.supply()
     controls = vco.control_points(vdd)
     low, mid, high = controls[0], vdd / 2, controls[-1]
+    full = sweep_mode() == "full"
 
     # tuning curves
-    jobs = [(band, v, None, SWEEP_SETTLE, spice.DRIVER_OHMS) for band in range(16) for v in controls]
-    results = run_all(jobs, header, netlist, vdd, folder)
-    curves = {band: [] for band in range(16)}
-    for result in results:
-        curves[result["band"]].append((result["vctrl"], result["frequency_ghz"]))
+    def run_points(points):
+        return run_all([(band, v, None, SWEEP_SETTLE, spice.DRIVER_OHMS) for band, v in points], header, netlist, vdd,
+                       folder)
 
-    ranges = {band: (min(f for _, f in curve), max(f for _, f in curve)) for band, curve in curves.items()}
-    overlaps = vco.band_overlaps(ranges)
-    figures = {
-        "range_low_ghz": min(r[0] for r in ranges.values()),
-        "range_high_ghz": max(r[1] for r in ranges.values()),
-        "band_overlap_mhz": min(overlaps.values()),
-    }
+    sweep = tuning_sweep(run_points, controls, mid, full)
+    curves = curves_of(sweep)
+    figures = tuning_figures(curves)
+    bounded = [] if full else bounded_bands(sweep)
+    results = list(sweep)
 
     # lock point in the kept band
-    band = vco.lock_band(curves, vco.TARGET_GHZ, mid)
-    if band is None:
-        raise wave.WaveformError(f"no band reaches {vco.TARGET_GHZ} GHz between {low} and {high} V")
+    band, step_ghz, lower, higher = lock_plan(curves, mid)
     search = list(curves[band])
     point = None
     for step in range(SECANT_STEPS):
@@ -96,8 +225,6 @@ def main():
         raise wave.WaveformError(f"band {band} ended {point['frequency_ghz']:.4f} GHz after {SECANT_STEPS} steps")
 
     # gain at the lock point and at the two extreme band offsets, and the bits from two drivers
-    step_ghz = vco.band_step(curves, band, mid)
-    lower, higher = vco.offset_controls(curves, band, mid, step_ghz)
     jobs = (slope_jobs(band, guess, low, high, "lock") + slope_jobs(band, lower, low, high, "low")
             + slope_jobs(band, higher, low, high, "high"))
     jobs += [(band, guess, f"drive_{label}", vco.SETTLE, ohms) for label, ohms in BIT_DRIVES.items()]
@@ -111,8 +238,7 @@ def main():
     figures["kvco_high_mhz_per_v"] = slope(slope_runs[4:6])
     for name in ("amplitude_v", "tail_ma", "core_power_mw", "ibias_ua") + STRESS:
         figures[name] = point[name]
-    for name in STRESS:
-        figures[name.replace("_max_v", "_sweep_max_v")] = max(result[name] for result in results)
+    figures.update(sweep_maxima(results))
 
     # phase noise at the lock point, estimated from the impulse sensitivity and .noise
     corner = os.environ.get("SIGNOFF_CORNER", "")
@@ -143,6 +269,15 @@ def main():
           f"{len(results) + len(drive_runs)} runs ({repeated} repeated after trap ringing), "
           f"{cpu:.0f} s of ngspice CPU, "
           f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}", file=sys.stderr)
+    if not full:
+        print(f"vco bench: tuning subset, {describe(sweep, controls, mid)}. range_low_ghz, range_high_ghz and "
+              "band_overlap_mhz equal the full sweep's when every band tunes monotonically, and otherwise are never "
+              "wider than its. The *_sweep_max_v figures are the largest over these runs, which hold every band's "
+              "ends, so they equal the full sweep's when each band's stress peaks at an end of the control range "
+              "and are a lower bound otherwise. KUSLO_VCO_SWEEP=full runs every point.", file=sys.stderr)
+        if bounded:
+            print(f"vco bench: bands {bounded} tune non-monotonically or peak in stress inside the control range, so "
+                  "the range, overlap and sweep stress figures above are bounds", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -357,3 +357,180 @@ def test_bit_drive_shift_repeats_the_easier_run_at_the_harder_level(monkeypatch)
     assert repeated == [("drive_0ohm", 0.0, 2)]
     assert shift == pytest.approx(1e3 * (3.9995 - 4.0021))
     assert [run["retries"] for run in compared] == [2, 2]
+
+
+# tuning subset
+
+def synthetic_bank(step=0.045, slope=0.19, top=4.30):
+    """A bank whose bands are straight lines step GHz apart, with stress peaking at either control end."""
+    def run_points(points):
+        results = []
+        for band, v in points:
+            results.append({
+                "band": band, "vctrl": v, "retries": 0,
+                "frequency_ghz": top - step * band + slope * (v - 0.9),
+                "vgs_max_v": 1.5 + 0.01 * band * (1.4 - v) + 0.02 * (15 - band) * (v - 0.4),
+                "vds_max_v": 1.5 + 0.01 * band * (1.4 - v) + 0.02 * (15 - band) * (v - 0.4),
+                "vgd_max_v": 1.2 + 0.03 * band * (1.4 - v),
+            })
+        return results
+    return run_points
+
+
+def run_sweep(run_points, full):
+    asked = []
+
+    def recorded(points):
+        asked.extend(points)
+        return run_points(points)
+
+    bench = vco_bench()
+    results = bench.tuning_sweep(recorded, vco.control_points(1.8), 0.9, full)
+    return bench, results, {(band, round(v, 3)) for band, v in asked}
+
+
+def expected_points(centred, whole):
+    controls = [round(v, 3) for v in vco.control_points(1.8)]
+    points = {(band, v) for band in range(16) for v in (controls[0], controls[-1])}
+    points |= {(band, 0.9) for band in centred}
+    points |= {(band, v) for band in whole for v in controls}
+    return points
+
+
+@pytest.mark.parametrize("bank, centred, whole", [
+    (synthetic_bank(), [5, 6, 7, 8], [7]),
+    (synthetic_bank(slope=-0.19), [5, 6, 7, 8], [7]),
+    (synthetic_bank(step=0.10), [2, 3, 4], [3]),
+    (synthetic_bank(top=4.0), [0, 1, 2], [0]),
+])
+def test_subset_runs_the_ends_the_reaching_centres_and_the_kept_band(bank, centred, whole):
+    _, results, asked = run_sweep(bank, full=False)
+    assert asked == expected_points(centred, whole)
+    assert len(results) == len(asked)
+
+
+def test_full_sweep_runs_every_point_once():
+    _, results, asked = run_sweep(synthetic_bank(), full=True)
+    assert len(results) == len(asked) == 16 * 9
+
+
+@pytest.mark.parametrize("bank", [synthetic_bank(), synthetic_bank(slope=-0.19), synthetic_bank(step=0.10),
+                                  synthetic_bank(top=4.0)])
+def test_subset_figures_equal_the_full_sweep(bank):
+    figures = {}
+    for full in (True, False):
+        bench, results, _ = run_sweep(bank, full)
+        curves = bench.curves_of(results)
+        band, step, lower, higher = bench.lock_plan(curves, 0.9)
+        figures[full] = {**bench.tuning_figures(curves), **bench.sweep_maxima(results), "band": band, "step": step,
+                         "lower": lower, "higher": higher, "guess": vco.control_at(curves[band], vco.TARGET_GHZ)}
+        assert bench.bounded_bands(results) == []
+    assert figures[False] == pytest.approx(figures[True], rel=1e-12)
+
+
+def test_subset_figures_known_answer():
+    bench, results, _ = run_sweep(synthetic_bank(), full=False)
+    curves = bench.curves_of(results)
+    figures = bench.tuning_figures(curves)
+    assert figures["range_low_ghz"] == pytest.approx(4.30 - 15 * 0.045 - 0.095)
+    assert figures["range_high_ghz"] == pytest.approx(4.30 + 0.095)
+    assert figures["band_overlap_mhz"] == pytest.approx(1e3 * (0.19 - 0.045))
+    # vgs peaks in band 0 at the top of the range and vgd in band 15 at the bottom
+    maxima = bench.sweep_maxima(results)
+    assert maxima["vgs_sweep_max_v"] == pytest.approx(1.8)
+    assert maxima["vgd_sweep_max_v"] == pytest.approx(1.65)
+    band, step, lower, higher = bench.lock_plan(curves, 0.9)
+    assert band == 7 and step == pytest.approx(0.045)
+    assert vco.control_at(curves[band], 4.0) == pytest.approx(0.9 + 0.015 / 0.19)
+    assert (lower, higher) == pytest.approx((0.9 - 0.0225 / 0.19, 0.9 + 0.0225 / 0.19))
+
+
+def test_subset_without_a_reaching_band_stops_and_the_plan_fails():
+    bench, results, asked = run_sweep(synthetic_bank(top=5.0), full=False)
+    assert len(asked) == 32
+    with pytest.raises(wave.WaveformError, match="no band reaches"):
+        bench.lock_plan(bench.curves_of(results), 0.9)
+
+
+def test_a_batch_that_comes_back_short_fails():
+    bank = synthetic_bank()
+    with pytest.raises(wave.WaveformError, match="got back others"):
+        vco_bench().tuning_sweep(lambda points: bank(points[1:]), vco.control_points(1.8), 0.9)
+
+
+def test_bounded_bands_flag_an_interior_extreme_or_stress_peak():
+    bench = vco_bench()
+    _, results, _ = run_sweep(synthetic_bank(), full=False)
+    middle = next(r for r in results if r["band"] == 7 and abs(r["vctrl"] - 0.9) < 1e-9)
+    middle["vgs_max_v"] = 2.5
+    assert bench.bounded_bands(results) == [7]
+    middle["vgs_max_v"] = 1.0
+    middle["frequency_ghz"] = 5.0
+    assert bench.bounded_bands(results) == [7]
+
+
+def test_around_reads_the_point_or_its_neighbours():
+    bench = vco_bench()
+    controls = vco.control_points(1.8)
+    assert bench.around(controls, 0.9) == pytest.approx([0.9])
+    assert bench.around(controls, 0.95) == pytest.approx([0.9, 1.025])
+    with pytest.raises(ValueError):
+        bench.around(controls, 1.5)
+
+
+@pytest.mark.parametrize("value, mode", [(None, "subset"), ("subset", "subset"), ("full", "full")])
+def test_sweep_mode_from_the_environment(monkeypatch, value, mode):
+    if value is None:
+        monkeypatch.delenv("KUSLO_VCO_SWEEP", raising=False)
+    else:
+        monkeypatch.setenv("KUSLO_VCO_SWEEP", value)
+    assert vco_bench().sweep_mode() == mode
+
+
+@pytest.mark.parametrize("value", ["Full", "1", ""])
+def test_a_garbled_sweep_mode_fails(monkeypatch, value):
+    monkeypatch.setenv("KUSLO_VCO_SWEEP", value)
+    with pytest.raises(ValueError, match="KUSLO_VCO_SWEEP"):
+        vco_bench().sweep_mode()
+
+
+def load_script(*parts):
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).parent.parent.joinpath(*parts)
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_tuning(path, results):
+    lines = ["band,vctrl_v,frequency_ghz"] + [f"{r['band']},{r['vctrl']:.4f},{r['frequency_ghz']:.6f}" for r in results]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_bank_tables_and_plot_take_the_full_sweep_alone(tmp_path):
+    tables = load_script("tests", "cases", "make_bank_tables.py")
+    plot = load_script("benches", "plot_tuning.py")
+    for full in (True, False):
+        _, results, _ = run_sweep(synthetic_bank(), full)
+        path = tmp_path / f"tuning_{full}.csv"
+        write_tuning(path, results)
+        rows = tables.read_tuning(path)
+        if full:
+            tables.require_full_sweep(rows, path)
+            assert {len(points) for points in plot.read_curves(path).values()} == {9}
+        else:
+            with pytest.raises(ValueError, match=r"bands \[0, 1, 2, 3, 4, 5, 6, 8, .*not the full sweep"):
+                tables.require_full_sweep(rows, path)
+            with pytest.raises(ValueError, match="not the full sweep"):
+                plot.read_curves(path)
+
+
+def test_bounded_bands_read_the_gate_drain_stress_too():
+    bench = vco_bench()
+    _, results, _ = run_sweep(synthetic_bank(top=4.0), full=False)
+    assert bench.bounded_bands(results) == []
+    next(r for r in results if r["band"] == 0 and abs(r["vctrl"] - 0.525) < 1e-9)["vgd_max_v"] = 1.3
+    assert bench.bounded_bands(results) == [0]
