@@ -66,9 +66,12 @@ loop-second-state:
 	KUSLO_DIVIDER_STATE=5 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # the full tuning sweep, every band at every control point, which CI leaves out
+# It reads the extraction already in build/layout rather than making a new one, because Magic
+# can move a wire by 1 aF between runs, and that alone changed some runs' retry level and
+# frequency by up to 5 MHz.
 SWEEP_DIR ?= build/vco_sweep
 SWEEP_CORNERS ?= typ slow fast
-vco-sweep: extract
+vco-sweep:
 	for corner in $(SWEEP_CORNERS); do KUSLO_VCO_SWEEP=full signoff sim $(CONFIG) vco --corner $$corner --out $(SWEEP_DIR)/$$corner || exit 1; done
 
 # bank tables for the logic bench, from the full sweep at each corner
