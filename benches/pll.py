@@ -384,6 +384,7 @@ def model_bench(header, netlist, vdd, folder):
         for name, value in jitter.items():
             if isinstance(value, (int, float)) and not isinstance(value, bool):
                 print(f"{'noise_cpu_s' if name == 'cpu_s' else name} = {value:.4g}")
+        print(f"jitter figure of merit: {jitter['fom_power_note']}")
     else:
         print(f"model bench: no noise budget at {corner or 'an unnamed corner'}, the jitter row is held at "
               f"{', '.join(JITTER_CORNERS)}", file=sys.stderr)

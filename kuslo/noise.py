@@ -1,6 +1,7 @@
 """Noise budget of the locked loop: band integration and the random jitter of each source."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -12,23 +13,23 @@ BAND = (10e3, 62.5e6)
 
 # loop sources
 LOOP_SWEEP = "dec 10 1e3 1e8"
+# The pump's output noise stays flat out to tens of GHz, and its gate aliases all of it into the band.
+PUMP_SWEEP = "dec 10 1e3 1e11"
+# The sweep must reach this many times 1/pulse, where the sinc^2 tail beyond it holds under 1% of the duty.
+PULSE_BANDWIDTHS = 10
 EDGE_SWEEP = "dec 10 1e6 1e12"
 EDGE_BAND = (1e6, 1e12)
 EDGE_FREQUENCY = 1e9
 REFERENCE_EDGE = 50e-12
+PUMP_GROUPS = (("pump_reference", r"^xpump\.xmr1$"), ("pump_mirrors", r"^xpump\.xm[np]1[a-d]$"))
 
 
 # band integration
 
-def integrate_band(frequency, density, band=BAND):
-    """Integral of a density over band, exact for a power law between points.
-
-    frequency must rise and cover the band. Points at the band edges are
-    interpolated on log-log axes.
-    """
+def _spectrum(frequency, density):
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
-    if frequency.size < 2 or frequency.shape != density.shape:
+    if frequency.ndim != 1 or frequency.size < 2 or frequency.shape != density.shape:
         raise NoiseError("a spectrum needs two points or more, with one density for each frequency")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
         raise NoiseError("the spectrum holds a value that is not finite")
@@ -36,6 +37,16 @@ def integrate_band(frequency, density, band=BAND):
         raise NoiseError("the spectrum's frequencies must be positive and rising")
     if np.any(density <= 0):
         raise NoiseError("a density is zero or negative")
+    return frequency, density
+
+
+def integrate_band(frequency, density, band=BAND):
+    """Integral of a density over band, exact for a power law between points.
+
+    frequency must rise and cover the band. Points at the band edges are
+    interpolated on log-log axes.
+    """
+    frequency, density = _spectrum(frequency, density)
     low, high = band
     if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
         raise NoiseError(f"the spectrum spans {frequency[0]:g} to {frequency[-1]:g} Hz, not {low:g} to {high:g} Hz")
@@ -60,12 +71,49 @@ def jitter_seconds(frequency, ssb, carrier, band=BAND):
     return math.sqrt(2 * integrate_band(frequency, ssb, band)) / (2 * math.pi * carrier)
 
 
+# pump gating
+
+def gated_density(frequency, density, reset_pulse, f_ref, offsets):
+    """One-sided density at offsets of a noise current switched on for reset_pulse in every reference period.
+
+    A periodic gate of duty d has harmonics |c_k|^2 = d^2 sinc^2(k d), which
+    add up to d, and each shifts the density by k f_ref. So a density far
+    below f_ref keeps d^2 S, and a density flat over the gate's band keeps
+    d S. The sweep must reach PULSE_BANDWIDTHS / reset_pulse. Beyond its top
+    the density is held at the last point, and that point takes the
+    harmonics' remaining weight.
+    """
+    frequency, density = _spectrum(frequency, density)
+    offsets = np.asarray(offsets, dtype=float)
+    if not (math.isfinite(reset_pulse) and math.isfinite(f_ref) and f_ref > 0):
+        raise NoiseError(f"a reset pulse of {reset_pulse!r} s at {f_ref!r} Hz is not a gate")
+    duty = reset_pulse * f_ref
+    if not 0 < duty < 1:
+        raise NoiseError(f"a reset pulse of {reset_pulse:g} s gives a pump duty cycle of {duty:g}")
+    if frequency[-1] * reset_pulse < PULSE_BANDWIDTHS:
+        raise NoiseError(f"the pump's spectrum stops at {frequency[-1]:g} Hz, below {PULSE_BANDWIDTHS} times "
+                         f"1/{reset_pulse:g} s")
+    if offsets.size == 0 or not np.all(np.isfinite(offsets)) or np.any(offsets <= 0):
+        raise NoiseError("the offsets must be positive and finite")
+
+    top = int(frequency[-1] // f_ref)
+    k = np.arange(-top, top + 1)
+    weight = duty ** 2 * np.sinc(k * duty) ** 2
+    shifted = np.abs(offsets[:, None] - k[None, :] * f_ref)
+    if np.any(shifted < frequency[0]):
+        raise NoiseError(f"an offset lies within {frequency[0]:g} Hz of a reference harmonic, below the sweep")
+    logf, logd = np.log(frequency), np.log(density)
+    at = np.exp(np.interp(np.log(np.minimum(shifted, frequency[-1])), logf, logd))
+    rest = max(duty - weight.sum(), 0.0)
+    return at @ weight + rest * density[-1]
+
+
 # loop noise
 
 def pump_deck(header, netlist, vctrl, vdd, name):
     """Pump and its bias cell with both sides on, output held at the lock vctrl, current noise out."""
     control = spice.control_block([
-        f"noise v(sense) iibias {LOOP_SWEEP} 1",
+        f"noise v(sense) iibias {PUMP_SWEEP} 1",
         "setplot noise1",
         f"wrdata {name}.dat all",
     ])
@@ -109,6 +157,67 @@ hsense sense 0 vholdc1 1
 
 {control}.end
 """
+
+
+def supply_deck(header, netlist, band, vctrl, vdd, half_rate=False):
+    """Operating point of the PLL's blocks as the top level joins them, vctrl held at lock, supply power out.
+
+    The half-rate converter clock path goes in only when the netlist holds its
+    divider (half_rate). The CMOS gates' switching power is left out, which
+    was 0.7 mW of the transistor loop's 19.6 mW at slow.
+    """
+    bits = "".join(spice.driven(f"band{k}", f"band{k}", vdd if (band >> k) & 1 else 0) for k in range(4))
+    control = spice.control_block(["op", f"let supply_power = -i(vsupply)*{vdd:g}", "print supply_power"])
+    half = ""
+    if half_rate:
+        half = (spice.driven("half_rst", "half_rst", 0) + "xhalf vdd 0 vbn half_rst clk_out_p clk_out_n half_p half_n "
+                "half_rate_div2\nxhalfbuffer vdd 0 vbn half_p half_n clk_half_p clk_half_n cml_buffer\n")
+    return f"""* Kuslo supply power at the operating point, band {band}, vctrl {vctrl:.4f} V
+.include {header}
+.include {netlist}
+
+vsupply vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+{spice.ibias_source("vdd_bench")}{spice.driven("enable", "pll_en", vdd)}{spice.driven("preset", "preset", 0)}{spice.driven("ref", "ref_in", 0)}{bits}
+xbias vdd 0 pll_en ibias vb_tail vbn bias
+xpfd vdd 0 ref_in div_clk up up_b dn dn_b up_late dn_late pfd
+xpump vdd 0 vbn up up_b dn dn_b preset vctrl charge_pump
+xfilter vctrl vc1 0 loop_filter
+xpreset vdd 0 preset vctrl vc1 preset
+xmonitor vdd 0 vbn vctrl vctrl_high vctrl_low vctrl_monitor
+vhold vctrl 0 {vctrl:.6f}
+
+xvco vdd 0 tank_p tank_n cs tf vctrl vb_tail preset band0 band1 band2 band3 vco_core
+xtank tank_p tank_n vdd tank_coil
+xtailcoil cs tf filter_coil
+
+xdiv1 vdd 0 vbn tank_p tank_n div2_p div2_n cml_div2
+xdiv2 vdd 0 vbn div2_p div2_n div4_p div4_n cml_div2
+xconvert vdd 0 vbn div4_p div4_n div4 cml_to_cmos
+xtspc1 vdd 0 div4 div8 tspc_div2
+xtspc2 vdd 0 div8 div16 tspc_div2
+xtspc3 vdd 0 div16 div_clk tspc_div2
+xbuffer vdd 0 vbn tank_p tank_n clk_out_p clk_out_n cml_buffer
+{half}
+{control}.end
+"""
+
+
+def supply_power(header, netlist, band, vctrl, vdd, folder):
+    """Supply power in W of supply_deck(), whether the half-rate path is in it, and the run's CPU seconds."""
+    half_rate = any(line.split()[:2] == [".subckt", "half_rate_div2"] for line in Path(netlist).read_text().splitlines())
+    log, cpu = spice.run(supply_deck(header, netlist, band, vctrl, vdd, half_rate), folder, "supply")
+    power = blocks.printed(log.read_text(), ["supply_power"])["supply_power"]
+    if power <= 0:
+        raise NoiseError(f"the blocks draw {power:g} W from the supply")
+    return power, half_rate, cpu
+
+
+def jitter_fom_db(sigma, power):
+    """Jitter figure of merit 10 log10((sigma / 1 s)^2 (P / 1 mW)) in dB, from seconds and watts."""
+    if not (math.isfinite(sigma) and math.isfinite(power) and sigma > 0 and power > 0):
+        raise NoiseError(f"a figure of merit needs a positive jitter and power, not {sigma!r} s and {power!r} W")
+    return 10 * math.log10(sigma ** 2 * power / 1e-3)
 
 
 def _cell_lines(netlist, cell, names):
@@ -268,22 +377,27 @@ def _on_profile(frequency, density):
     return np.exp(np.interp(np.log(PROFILE), np.log(frequency), np.log(np.maximum(density, 1e-300))))
 
 
-def loop_sources(params, vco_ssb, pump_density, resistor_density, edge_seconds, reset_pulse):
+def pump_path(params, frequency):
+    """Output L(f) per A^2/Hz of pump current noise at the filter, already gated."""
+    closed = np.abs(model.closed_loop(params, frequency)) ** 2
+    return 0.5 * closed * (2 * np.pi / params.icp) ** 2
+
+
+def loop_sources(params, vco_ssb, pump_spectrum, resistor_density, edge_seconds, reset_pulse):
     """Output L(f) on PROFILE for each loop source, all single-sideband in 1/Hz.
 
-    vco_ssb is the free-running VCO's L(f). pump_density is the pump output
-    current noise with both sides on (A^2/Hz), which reaches the filter only
-    during the reset pulse. resistor_density is the filter resistor's series
-    voltage noise (V^2/Hz), which reaches vctrl through C2 with the pump
-    open. edge_seconds holds the RMS timing noise of each PFD input edge,
-    white and sampled once a reference cycle.
+    vco_ssb is the free-running VCO's L(f). pump_spectrum is the pump's
+    output current noise with both sides on, as frequencies and densities
+    (A^2/Hz) out to the pulse's bandwidth, which reaches the filter only
+    during the reset pulse and is gated by gated_density(). resistor_density
+    is the filter resistor's series voltage noise (V^2/Hz), which reaches
+    vctrl through C2 with the pump open. edge_seconds holds the RMS timing
+    noise of each PFD input edge, white and sampled once a reference cycle.
     """
     f = PROFILE
-    duty = reset_pulse * params.f_ref
-    if not 0 < duty < 1:
-        raise NoiseError(f"a reset pulse of {reset_pulse:g} s gives a pump duty cycle of {duty:g}")
-    closed = np.abs(model.closed_loop(params, f)) ** 2
+    pump = gated_density(*pump_spectrum, reset_pulse, params.f_ref, f)
     error = np.abs(model.error_transfer(params, f)) ** 2
+    closed = np.abs(model.closed_loop(params, f)) ** 2
     s = 2j * np.pi * f
     to_vctrl = np.abs(1 / (s * params.c2) / (params.r + 1 / (s * params.c1) + 1 / (s * params.c2))) ** 2
 
@@ -291,7 +405,7 @@ def loop_sources(params, vco_ssb, pump_density, resistor_density, edge_seconds, 
     reference_phase = (2 * np.pi * params.f_ref) ** 2 * edge_variance / params.f_ref
     return {
         "vco": vco_ssb * error,
-        "pump_bias": 0.5 * closed * (2 * np.pi / params.icp) ** 2 * pump_density * duty,
+        "pump_bias": pump_path(params, f) * pump,
         "filter_resistor": 0.5 * error * (params.kvco / f) ** 2 * to_vctrl * resistor_density,
         "pfd_divider_reference": closed * reference_phase * np.ones_like(f),
     }
@@ -314,9 +428,8 @@ def jitter_figures(header, netlist, params, band, vctrl, vdd, folder, reset_puls
     estimate = vco_noise.phase_noise(header, netlist, band, vctrl, vdd, folder / "vco")
     cpu = estimate["cpu_s"]
 
-    frequency, pump, seconds = _loop_run(pump_deck(header, netlist, vctrl, vdd, "pump_noise"), folder, "pump_noise")
+    pump_frequency, pump, seconds = _loop_run(pump_deck(header, netlist, vctrl, vdd, "pump_noise"), folder, "pump_noise")
     cpu += seconds
-    pump_density = _on_profile(frequency, sum(pump.values()))
     deck = filter_deck(header, netlist, vctrl, "filter_noise")
     frequency, resistor, seconds = _loop_run(deck, folder, "filter_noise")
     cpu += seconds
@@ -332,15 +445,35 @@ def jitter_figures(header, netlist, params, band, vctrl, vdd, folder, reset_puls
         reset_pulse = timing["reset_pulse"]
         cpu += timing["cpu_s"]
 
-    sources = loop_sources(params, estimate["total"], pump_density, resistor_density, edges, reset_pulse)
+    sources = loop_sources(params, estimate["total"], (pump_frequency, sum(pump.values())), resistor_density, edges,
+                           reset_pulse)
     total = sum(sources.values())
     write_profile(folder / "phase_noise_by_source.csv", PROFILE, {**sources, "total": total})
 
     figures = {"jitter_ps": 1e12 * jitter_seconds(PROFILE, total, carrier)}
     for source, ssb in sources.items():
         figures[f"{source}_ps"] = 1e12 * jitter_seconds(PROFILE, ssb, carrier)
+    figures["pump_bias_share"] = (figures["pump_bias_ps"] / figures["jitter_ps"]) ** 2
+    for group, pattern in PUMP_GROUPS:
+        members = [density for source, density in pump.items() if re.search(pattern, source)]
+        if not members:
+            raise NoiseError(f"the pump run has no source matching {pattern}")
+        # Devices with no noise of their own read exactly zero, which the log-log gating cannot take.
+        density = np.maximum(sum(members), 1e-300)
+        ssb = pump_path(params, PROFILE) * gated_density(pump_frequency, density, reset_pulse, params.f_ref, PROFILE)
+        figures[f"{group}_ps"] = 1e12 * jitter_seconds(PROFILE, ssb, carrier)
     figures["vco_pn_1mhz_dbc"] = estimate["pn_1mhz_dbc"]
     figures["reference_edge_fs"] = 1e15 * edges["ref"]
     figures["feedback_edge_fs"] = 1e15 * edges["fb"]
+
+    power, half_rate, seconds = supply_power(header, netlist, band, vctrl, vdd, folder)
+    cpu += seconds
+    figures["fom_power_mw"] = 1e3 * power
+    figures["jitter_fom_db"] = jitter_fom_db(1e-12 * figures["jitter_ps"], power)
+    figures["fom_power_note"] = (
+        "P is the supply power of the PLL's blocks at their operating point with vctrl held at lock, "
+        + ("the half-rate converter clock path included" if half_rate else
+           "less the half-rate converter clock path, which the bench's netlist does not hold")
+        + ", and less the CMOS switching power")
     figures["cpu_s"] = cpu
     return figures
