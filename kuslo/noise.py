@@ -21,7 +21,7 @@ EDGE_SWEEP = "dec 10 1e6 1e12"
 EDGE_BAND = (1e6, 1e12)
 EDGE_FREQUENCY = 1e9
 REFERENCE_EDGE = 50e-12
-PUMP_GROUPS = (("pump_reference", r"^xpump\.xmr1$"), ("pump_mirrors", r"^xpump\.xm[np]1[a-d]$"))
+PUMP_GROUPS = (("pump_reference", r"^xpump\.xmr1[a-d]?$"), ("pump_mirrors", r"^xpump\.xm[np]1[a-d]$"))
 
 
 # band integration
@@ -163,8 +163,9 @@ def supply_deck(header, netlist, band, vctrl, vdd, half_rate=False):
     """Operating point of the PLL's blocks as the top level joins them, vctrl held at lock, supply power out.
 
     The half-rate converter clock path goes in only when the netlist holds its
-    divider (half_rate). The CMOS gates' switching power is left out, which
-    was 0.7 mW of the transistor loop's 19.6 mW at slow.
+    divider (half_rate). The CMOS gates' switching power is left out. At slow
+    that was 0.7 mW, the loop bench's 19.6 mW against 18.9 mW from this deck
+    with the half-rate path (schematic blocks, VCO extracted).
     """
     bits = "".join(spice.driven(f"band{k}", f"band{k}", vdd if (band >> k) & 1 else 0) for k in range(4))
     control = spice.control_block(["op", f"let supply_power = -i(vsupply)*{vdd:g}", "print supply_power"])
