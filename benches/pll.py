@@ -2,10 +2,13 @@
 """Kuslo model and loop benches: the loop model from block runs, and the whole PLL on transistors."""
 
 import argparse
+import itertools
 import math
 import os
+import queue
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import Future
 from pathlib import Path
 
 import numpy as np
@@ -22,7 +25,12 @@ STOP = 0.9e-6
 START_OFFSET = -1e-9
 SECANT_STEPS = 6
 TOLERANCE_GHZ = 0.5e-3
+# Filtered runs read 6 to 10 MHz slower than unfiltered ones at the same source voltage (36 to 60 mV
+# of control), so the lock search starts with two runs that far above the unfiltered estimate, together.
+LOCK_FIRST_OFFSETS = (0.02, 0.07)
 WORKERS = int(os.environ.get("KUSLO_WORKERS", 4))
+# one count of the 256-cycle comparison window, at the VCO
+COUNT_GHZ = loop.REFERENCE_HZ * loop.DIVIDE / 256 / 1e9
 MARGIN = 0.4
 BANK_VOLTAGES = 5
 KVCO_SPAN = 0.05
@@ -43,6 +51,70 @@ COMPARE_CYCLES = 16
 # vctrl step of the tuning-lag run, about the swing of the loop's first cycles
 LAG_STEP = 0.3
 
+# run priorities: the chain that the bench's end waits on, then the rest
+FIRST = 0
+LATER = 1
+
+
+class RunPool:
+    """Calls that start ngspice, WORKERS at a time, the lowest priority first and in order within one.
+
+    Every ngspice run of the bench goes through the one pool, so that the
+    bench never runs more than WORKERS at once whichever thread asks. A call
+    running in the pool must not wait on another call of the pool.
+    """
+
+    def __init__(self, workers):
+        if workers < 1:
+            raise ValueError(f"KUSLO_WORKERS must be 1 or more, not {workers}")
+        self.waiting = queue.PriorityQueue()
+        self.order = itertools.count()
+        for _ in range(workers):
+            threading.Thread(target=self.work, daemon=True).start()
+
+    def submit(self, priority, function, *args, **kwargs):
+        future = Future()
+        self.waiting.put((priority, next(self.order), future, function, args, kwargs))
+        return future
+
+    def work(self):
+        while True:
+            _, _, future, function, args, kwargs = self.waiting.get()
+            if not future.set_running_or_notify_cancel():
+                continue
+            try:
+                future.set_result(function(*args, **kwargs))
+            except BaseException as failure:
+                future.set_exception(failure)
+
+
+_pool = None
+
+
+def pool():
+    global _pool
+    if _pool is None:
+        _pool = RunPool(WORKERS)
+    return _pool
+
+
+def submit(function, *args, priority=LATER, **kwargs):
+    return pool().submit(priority, function, *args, **kwargs)
+
+
+def in_thread(function, *args, **kwargs):
+    """A Future for a call that only waits on pool runs, run in a thread of its own."""
+    future = Future()
+
+    def target():
+        try:
+            future.set_result(function(*args, **kwargs))
+        except BaseException as failure:
+            future.set_exception(failure)
+
+    threading.Thread(target=target, daemon=True).start()
+    return future
+
 
 def filtered_deck(text, vctrl):
     """The VCO deck with vctrl fed through the loop filter, as in the loop, rather than straight from its source."""
@@ -55,6 +127,7 @@ def filtered_deck(text, vctrl):
 def vco_run(header, netlist, band, vctrl, vdd, folder, name, method, filtered, options="", step=loop.STEP):
     settle = FILTER_SETTLE if filtered else vco.SETTLE
     vectors = vco.VECTORS + (("v(vctrl)",) if filtered else ())
+    options = " ".join(part for part in (loop.SOLVER, options) if part)
     text = vco.deck(header, netlist, band, vctrl, vdd, name=name, stop=settle + vco.WINDOW, step=step, method=method,
                     options=options, vectors=vectors)
     if filtered:
@@ -92,12 +165,10 @@ def run_vco(header, netlist, band, vctrl, vdd, folder, name=None, method=loop.ME
     return result
 
 
-def scan_bands(header, netlist, vdd, folder):
+def scan_bands(header, netlist, vdd, folder, priority=FIRST):
     """Each band's frequency at vmid, as the band search would count it."""
-    vmid = vdd / 2
-    with ThreadPoolExecutor(WORKERS) as pool:
-        runs = pool.map(lambda band: run_vco(header, netlist, band, vmid, vdd, folder), range(16))
-        return {run["band"]: run for run in runs}
+    runs = run_many([(band, vdd / 2, None) for band in range(16)], header, netlist, vdd, folder, priority)
+    return {run["band"]: run for run in runs}
 
 
 def kept_band(scan):
@@ -105,41 +176,44 @@ def kept_band(scan):
     return min(scan, key=lambda band: (abs(scan[band]["frequency_ghz"] - TARGET_GHZ), -band))
 
 
-def lock_voltage(header, netlist, band, vdd, folder, first, known=()):
+def lock_voltage(header, netlist, band, vdd, folder, first, known=(), priority=FIRST):
     """vctrl at which the band runs at 4.000 GHz with the loop filter on vctrl, as in the loop.
 
-    Every step is a filtered run. Its source voltage comes by secant steps on
-    the two runs nearest the target, started from first (a run of the band,
-    filtered or not) and the (vctrl, frequency_ghz) points in known. The lock
-    point is then read off the two filtered runs nearest the target, each at
-    its own mean vctrl, so it is the abscissa of the model's tuning curve.
-    Returns it and the frequency of the nearest run.
+    Every step is a filtered run. The unfiltered runs, first and the
+    (vctrl, frequency_ghz) points in known, give an estimate, and the first
+    two filtered runs go LOCK_FIRST_OFFSETS above it at once. Later runs
+    come one at a time by secant steps on the two filtered runs nearest the
+    target, until one is within TOLERANCE_GHZ. The lock point is read off
+    the two filtered runs nearest the target, each at its own mean vctrl, so
+    it is the abscissa of the model's tuning curve. Returns it, the
+    frequency of the nearest run and the filtered runs.
     """
     low, high = MARGIN, vdd - MARGIN
-    sources = [(first["source"], first["frequency_ghz"])]
-    sources += [point for point in known if point[0] != sources[0][0]]
-    if len(sources) > 1:
-        guess = secant_guess(sources, low, high)
-    else:
-        guess = min(max(sources[0][0] + (TARGET_GHZ - sources[0][1]) / KVCO_GUESS_GHZ_PER_V, low), high)
+    unfiltered = [(first["source"], first["frequency_ghz"])]
+    unfiltered += [point for point in known if point[0] != unfiltered[0][0]]
+    estimate = vco.control_at(unfiltered, TARGET_GHZ) if len(unfiltered) > 1 else None
+    if estimate is None:
+        estimate = first["source"] + (TARGET_GHZ - first["frequency_ghz"]) / KVCO_GUESS_GHZ_PER_V
+    guesses = sorted({round(min(max(estimate + offset, low), high), 6) for offset in LOCK_FIRST_OFFSETS})
+    if len(guesses) < 2:
+        guesses.insert(0, guesses[0] - (LOCK_FIRST_OFFSETS[-1] - LOCK_FIRST_OFFSETS[0]))
     runs = []
-    for step in range(SECANT_STEPS):
-        run = run_vco(header, netlist, band, guess, vdd, folder, name=f"lock_b{band:02d}_{step}", filtered=True)
-        runs.append(run)
-        sources.append((guess, run["frequency_ghz"]))
-        if abs(run["frequency_ghz"] - TARGET_GHZ) < TOLERANCE_GHZ and len(runs) >= 2:
-            break
-        guess = secant_guess(sources, low, high)
-        if abs(run["frequency_ghz"] - TARGET_GHZ) < TOLERANCE_GHZ:
-            # a second point for the slope, on the other side of the target
-            guess = min(max(guess + (0.02 if run["frequency_ghz"] < TARGET_GHZ else -0.02), low), high)
-    else:
+    for _ in range(SECANT_STEPS):
+        jobs = [(band, guess, f"lock_b{band:02d}_{len(runs) + index}", True) for index, guess in enumerate(guesses)]
+        runs += run_many(jobs, header, netlist, vdd, folder, priority)
         nearest = min(runs, key=lambda r: abs(r["frequency_ghz"] - TARGET_GHZ))
-        raise wave.WaveformError(f"band {band} reaches {nearest['frequency_ghz']:.4f} GHz at best within 0.4 V to vdd - 0.4 V")
+        if abs(nearest["frequency_ghz"] - TARGET_GHZ) < TOLERANCE_GHZ:
+            break
+        guess = secant_guess([(r["source"], r["frequency_ghz"]) for r in runs], low, high)
+        if any(abs(guess - r["source"]) < 1e-6 for r in runs):
+            raise wave.WaveformError(f"band {band} reaches {nearest['frequency_ghz']:.4f} GHz at best within 0.4 V to vdd - 0.4 V")
+        guesses = [guess]
+    else:
+        raise wave.WaveformError(f"band {band} reaches {nearest['frequency_ghz']:.4f} GHz at best after {len(runs)} filtered runs")
     (v0, f0), (v1, f1) = sorted(((r["vctrl"], r["frequency_ghz"]) for r in runs), key=lambda p: abs(p[1] - TARGET_GHZ))[:2]
     if f1 == f0:
         raise wave.WaveformError(f"band {band} does not tune between {v0:.4f} and {v1:.4f} V")
-    return v0 + (TARGET_GHZ - f0) * (v1 - v0) / (f1 - f0), f0
+    return v0 + (TARGET_GHZ - f0) * (v1 - v0) / (f1 - f0), f0, runs
 
 
 def secant_guess(points, low, high):
@@ -149,20 +223,23 @@ def secant_guess(points, low, high):
     return min(max(v0 + (TARGET_GHZ - f0) * (v1 - v0) / (f1 - f0), low), high)
 
 
-def run_many(jobs, header, netlist, vdd, folder):
-    """VCO runs at the loop's method for a list of (band, vctrl, name) jobs, with filtered=True as an optional fourth."""
-    def one(job):
-        band, vctrl, name, *filtered = job
-        return run_vco(header, netlist, band, vctrl, vdd, folder, name=name, filtered=bool(filtered and filtered[0]))
+def submit_many(jobs, header, netlist, vdd, folder, priority=LATER):
+    """Futures of VCO runs at the loop's method for (band, vctrl, name) jobs, with filtered=True as an optional fourth."""
+    futures = []
+    for band, vctrl, name, *filtered in jobs:
+        futures.append(submit(lambda *args, **kwargs: run_vco(*args, **kwargs), header, netlist, band, vctrl, vdd, folder,
+                              name=name, filtered=bool(filtered and filtered[0]), priority=priority))
+    return futures
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(one, jobs))
+
+def run_many(jobs, header, netlist, vdd, folder, priority=LATER):
+    return [future.result() for future in submit_many(jobs, header, netlist, vdd, folder, priority)]
 
 
-def slope_jobs(band, points, vdd, tag, filtered=False):
-    """Two runs KVCO_SPAN apart around each control voltage, inside 0.4 V to vdd - 0.4 V."""
+def slope_jobs(band, points, vdd, tag, filtered=False, first=0):
+    """Two runs KVCO_SPAN apart around each control voltage, inside 0.4 V to vdd - 0.4 V, numbered from first."""
     jobs = []
-    for index, v in enumerate(points):
+    for index, v in enumerate(points, start=first):
         below = max(MARGIN, v - KVCO_SPAN / 2)
         above = min(vdd - MARGIN, below + KVCO_SPAN)
         below = above - KVCO_SPAN
@@ -187,8 +264,8 @@ def matched_slopes(runs, jobs, header, netlist, vdd, folder):
             lagging = index if low["level"] < high["level"] else index + 1
             band, vctrl, name, *filtered = jobs[lagging]
             level = max(low["level"], high["level"])
-            runs[lagging] = run_vco(header, netlist, band, vctrl, vdd, folder, name=name, level=level,
-                                    filtered=bool(filtered and filtered[0]))
+            runs[lagging] = submit(lambda *args, **kwargs: run_vco(*args, **kwargs), header, netlist, band, vctrl, vdd,
+                                   folder, name=name, level=level, filtered=bool(filtered and filtered[0])).result()
         else:
             raise spice.SimulationError(f"the gain runs {jobs[index][2]} and {jobs[index + 1][2]} found no common tolerance level")
     return slopes(runs)
@@ -202,18 +279,32 @@ def band_step_ghz(scan, band):
     return max(steps)
 
 
-def offset_voltages(curve, vmid, half_step_ghz):
-    """Lock points of the band when calibration leaves it half a step fast or slow at vmid.
+def band_offset_ghz(step_ghz):
+    """The largest offset at vmid that calibration can leave, for a band step.
 
-    curve is the band's (vctrl, frequency_ghz) points. Half a step fast at vmid
-    puts 4.000 GHz where the band runs at f(vmid) - half a step, below vmid.
+    Calibration keeps the nearest band, or one at most one count farther.
+    With the nearest band x off, the other lies step - x off on the far side,
+    and it is kept while step - 2x is one count or less, so the kept band can
+    sit (step + count) / 2 off.
+    """
+    if not (math.isfinite(step_ghz) and step_ghz > 0):
+        raise wave.WaveformError(f"a band step of {step_ghz!r} GHz")
+    return 0.5 * (step_ghz + COUNT_GHZ)
+
+
+def offset_voltages(curve, vmid, offset_ghz):
+    """Lock points of the band when calibration leaves it offset_ghz fast or slow at vmid.
+
+    curve is the band's (vctrl, frequency_ghz) points. A band that runs
+    offset_ghz fast at vmid reaches 4.000 GHz where it runs at
+    f(vmid) - offset_ghz, below vmid.
     """
     voltages, frequencies = zip(*sorted(curve))
     if np.any(np.diff(frequencies) <= 0):
         raise wave.WaveformError("the kept band does not tune monotonically")
     centre = float(np.interp(vmid, voltages, frequencies))
     points = []
-    for target in (centre - half_step_ghz, centre + half_step_ghz):
+    for target in (centre - offset_ghz, centre + offset_ghz):
         if not frequencies[0] <= target <= frequencies[-1]:
             raise wave.WaveformError(f"the kept band does not reach {target:.4f} GHz within {voltages[0]:.2f} to {voltages[-1]:.2f} V")
         points.append(float(np.interp(target, frequencies, voltages)))
@@ -230,7 +321,7 @@ def lag_waveform(header, netlist, band, vctrl, target, vdd, folder, level=0):
 
     def run(attempt, options):
         return blocks.lag_run(header, netlist, band, vctrl, target, vdd, folder, vco.level_step(attempt, loop.STEP),
-                              vco.level_method(attempt, loop.METHOD), options=options,
+                              vco.level_method(attempt, loop.METHOD), options=" ".join(p for p in (loop.SOLVER, options) if p),
                               name=f"lag_b{band:02d}_level{attempt}")
 
     result, reached = vco.at_tighter_levels(run, level)
@@ -247,9 +338,11 @@ def fit_lag(run, static, header, netlist, vdd, folder, before_ghz):
         if run["level"] == static["level"]:
             break
         if run["level"] < static["level"]:
-            run = lag_waveform(header, netlist, static["band"], run["start"], static["vctrl"], vdd, folder, static["level"])
+            run = submit(lag_waveform, header, netlist, static["band"], run["start"], static["vctrl"], vdd, folder,
+                         static["level"]).result()
         else:
-            static = run_vco(header, netlist, static["band"], static["vctrl"], vdd, folder, name="lag_static", level=run["level"])
+            static = submit(run_vco, header, netlist, static["band"], static["vctrl"], vdd, folder, name="lag_static",
+                            level=run["level"]).result()
     else:
         raise spice.SimulationError("the lag runs found no common tolerance level")
     after_ghz = static["frequency_ghz"]
@@ -285,69 +378,87 @@ def print_blocks(small, timing):
     print(f"pfd_propagation_ps = {timing['pfd_delay'] * 1e12:.1f}")
 
 
+def divider_search(header, netlist, amplitude, vco_max, vdd, folder):
+    """The divider at the target and the highest frequency it divides, at the given swing."""
+    counter = iter(range(10_000))
+
+    def divide(frequencies):
+        names = [f"divider_{next(counter):02d}" for _ in frequencies]
+        futures = [submit(blocks.divider_run, header, netlist, frequency, amplitude / 2, vdd, folder, name)
+                   for frequency, name in zip(frequencies, names)]
+        return [future.result()["correct"] for future in futures]
+
+    at_target = submit(blocks.divider_run, header, netlist, TARGET_GHZ * 1e9, amplitude / 2, vdd, folder,
+                       "divider_target").result()
+    if not at_target["correct"]:
+        raise wave.WaveformError(f"the divider does not divide {TARGET_GHZ} GHz at {amplitude:.3f} V differential")
+    divider_max, unbounded = blocks.highest_division(divide, vco_max, span=0.25, steps_up=8)
+    return at_target, divider_max, unbounded
+
+
 def model_bench(header, netlist, vdd, folder):
     vmid = vdd / 2
     vco_folder = folder / "vco"
+    block_folder = folder / "blocks"
     print(f"model inputs: VCO runs at {loop.METHOD}, {loop.STEP * 1e12:g} ps, as in the transistor loop")
+
+    # block runs that need no band, beside the bank
+    timing = submit(blocks.pfd_timing, header, netlist, vdd, block_folder, priority=FIRST)
+    preset = submit(blocks.preset_tau, header, netlist, vdd, block_folder, priority=FIRST)
+    # The highest frequency is read with trap, as the vco bench does, because gear reads the VCO about 0.4% slow.
+    top = submit(run_vco, header, netlist, 0, vdd - MARGIN, vdd, vco_folder, name="top_trap", method="trap", priority=FIRST)
 
     # bank rows and the kept band, vmid being the middle voltage
     voltages = np.linspace(MARGIN, vdd - MARGIN, BANK_VOLTAGES)
     jobs = [(band, float(v), None) for band in range(16) for v in voltages]
-    rows = run_many(jobs, header, netlist, vdd, vco_folder)
+    rows = run_many(jobs, header, netlist, vdd, vco_folder, priority=FIRST)
     scan = {band: rows[band * BANK_VOLTAGES + BANK_VOLTAGES // 2] for band in range(16)}
     band = kept_band(scan)
     curve = [(row["vctrl"], row["frequency_ghz"]) for row in rows if row["band"] == band]
     # The lock point is a filtered run's, read later than the bank rows, so it is kept off their curve.
-    vctrl, frequency = lock_voltage(header, netlist, band, vdd, vco_folder, scan[band], known=curve)
+    lock = in_thread(lock_voltage, header, netlist, band, vdd, vco_folder, scan[band], known=curve)
 
-    # gain at the lock point and at both extreme band offsets, with the loop filter on vctrl as in the loop
-    half_step = 0.5 * band_step_ghz(scan, band)
-    below, above = offset_voltages(curve, vmid, half_step)
+    # gain at both extreme band offsets, with the loop filter on vctrl as in the loop
+    step = band_step_ghz(scan, band)
+    offset = band_offset_ghz(step)
+    below, above = offset_voltages(curve, vmid, offset)
+    offset_jobs = slope_jobs(band, [below, above], vdd, "kvco", filtered=True, first=1)
+    offset_runs = submit_many(offset_jobs, header, netlist, vdd, vco_folder)
+
+    # divider at the VCO's own swing, the smallest of this corner's runs
+    top = top.result()
+    amplitude = min(run["amplitude_v"] for run in rows + [top])
+    vco_max = top["frequency_ghz"] * 1e9
+    divider_folder = folder / "divider"
+    divider = in_thread(divider_search, header, netlist, amplitude, vco_max, vdd, divider_folder)
+
+    # gain at the lock point, and the runs that need it
+    vctrl, frequency, _ = lock.result()
     target = lag_target(vctrl, vdd)
-    jobs = slope_jobs(band, [vctrl, below, above], vdd, "kvco", filtered=True) + [(band, target, "lag_static")]
-    runs = run_many(jobs, header, netlist, vdd, vco_folder)
-    gains = matched_slopes(runs[:-1], jobs[:-1], header, netlist, vdd, vco_folder)
+    lock_jobs = slope_jobs(band, [vctrl], vdd, "kvco", filtered=True)
+    lock_runs = submit_many(lock_jobs + [(band, target, "lag_static")], header, netlist, vdd, vco_folder, priority=FIRST)
+    small = submit(blocks.small_signal, header, netlist, vctrl, band, vdd, block_folder, priority=FIRST)
+    lag = submit(lag_waveform, header, netlist, band, vctrl, target, vdd, folder / "lag", priority=FIRST)
+    *runs, static = [future.result() for future in lock_runs]
+    runs += [future.result() for future in offset_runs]
+    gains = matched_slopes(runs, lock_jobs + offset_jobs, header, netlist, vdd, vco_folder)
     print(f"band = {band}")
     print(f"lock_vctrl_v = {vctrl:.4f}")
     print(f"ibias_ua = {scan[band]['ibias_ua']:.3f}")
-    print(f"half_band_step_mhz = {half_step * 1e3:.1f}")
+    print(f"band_step_mhz = {step * 1e3:.1f}")
+    print(f"band_offset_mhz = {offset * 1e3:.1f}")
     print(f"offset_vctrl_below_v = {below:.4f}")
     print(f"offset_vctrl_above_v = {above:.4f}")
     print(f"kvco_lock_mhz_per_v = {gains[0] / 1e6:.1f}")
     print(f"kvco_below_mhz_per_v = {gains[1] / 1e6:.1f}")
     print(f"kvco_above_mhz_per_v = {gains[2] / 1e6:.1f}")
 
-    # block runs beside the VCO's highest point
-    block_folder = folder / "blocks"
-    with ThreadPoolExecutor(WORKERS) as pool:
-        small = pool.submit(blocks.small_signal, header, netlist, vctrl, band, vdd, block_folder)
-        timing = pool.submit(blocks.pfd_timing, header, netlist, vdd, block_folder)
-        preset = pool.submit(blocks.preset_tau, header, netlist, vdd, block_folder)
-        # The highest frequency is read with trap, as the vco bench does, because gear reads the VCO about 0.4% slow.
-        top = pool.submit(run_vco, header, netlist, 0, vdd - MARGIN, vdd, vco_folder, name="top_trap", method="trap")
-        lag = pool.submit(lag_waveform, header, netlist, band, vctrl, target, vdd, folder / "lag")
-        small, timing, preset, top, lag = small.result(), timing.result(), preset.result(), top.result(), lag.result()
+    small, timing, preset, lag = small.result(), timing.result(), preset.result(), lag.result()
     print_blocks(small, timing)
-    lag = fit_lag(lag, runs[-1], header, netlist, vdd, vco_folder, frequency)
+    lag = fit_lag(lag, static, header, netlist, vdd, vco_folder, frequency)
     print(f"preset_tau_ns = {preset['preset_tau'] * 1e9:.2f}")
 
-    # divider at the VCO's own swing, the smallest of this corner's runs
-    amplitude = min(run["amplitude_v"] for run in rows + [top])
-    vco_max = top["frequency_ghz"] * 1e9
-    divider_folder = folder / "divider"
-    counter = iter(range(10_000))
-
-    def divide(frequencies):
-        names = [f"divider_{next(counter):02d}" for _ in frequencies]
-        with ThreadPoolExecutor(WORKERS) as pool:
-            results = pool.map(lambda item: blocks.divider_run(header, netlist, item[0], amplitude / 2, vdd, divider_folder, item[1]),
-                               zip(frequencies, names))
-            return [result["correct"] for result in results]
-
-    at_target = blocks.divider_run(header, netlist, TARGET_GHZ * 1e9, amplitude / 2, vdd, divider_folder, "divider_target")
-    if not at_target["correct"]:
-        raise wave.WaveformError(f"the divider does not divide {TARGET_GHZ} GHz at {amplitude:.3f} V differential")
-    divider_max, unbounded = blocks.highest_division(divide, vco_max, span=0.25, steps_up=8)
+    at_target, divider_max, unbounded = divider.result()
     print(f"vco_amplitude_v = {amplitude:.4f}")
     print(f"vco_max_ghz = {vco_max / 1e9:.4f}")
     print(f"divider_max_ghz = {divider_max / 1e9:.4f}")
@@ -403,52 +514,31 @@ def model_bench(header, netlist, vdd, folder):
     return 0
 
 
-def loop_tuning(header, netlist, band, vctrl, target, vdd, folder):
-    """Tuning points of the kept band around the lock point, for the time-domain model.
+def loop_tuning(header, netlist, band, vctrl, target, vdd, folder, lock_runs):
+    """Futures of the kept band's tuning points around the lock point, for the time-domain model.
 
     The points are run with the loop filter on vctrl, as the VCO sees it in
-    the loop. Returns the curve and the static frequency at the lag run's
+    the loop. The lock search's run nearest 4 GHz stands in for the point at
+    vctrl itself. The last future is the static frequency at the lag run's
     target, which is run with vctrl fed straight like the lag run itself.
     """
     low, high = CURVE_LIMITS[0], vdd - CURVE_LIMITS[1]
-    points = sorted({round(min(max(vctrl + offset, low), high), 4) for offset in (0.0,) + CURVE_OFFSETS})
+    points = sorted({round(min(max(vctrl + offset, low), high), 4) for offset in CURVE_OFFSETS})
     jobs = [(band, v, f"curve_{index}", True) for index, v in enumerate(points)] + [(band, target, "lag_static")]
-    *runs, straight = run_many(jobs, header, netlist, vdd, folder)
+    nearest = min(lock_runs, key=lambda run: abs(run["frequency_ghz"] - TARGET_GHZ))
+    return nearest, submit_many(jobs, header, netlist, vdd, folder)
+
+
+def tuning_curve(runs):
     curve = sorted((run["vctrl"], run["frequency_ghz"]) for run in runs)
-    return model.TuningCurve([v for v, _ in curve], [1e9 * f for _, f in curve]), straight
+    return model.TuningCurve([v for v, _ in curve], [1e9 * f for _, f in curve])
 
 
-def loop_bench(header, netlist, vdd, folder):
-    stop = float(os.environ.get("KUSLO_LOOP_NS", STOP * 1e9)) * 1e-9
+def transistor_loop(header, netlist, band, vctrl, vdd, stop, state, folder):
+    """The start run, which places the reference, and the closed loop after it, in one pool slot.
 
-    # band and vctrl from the VCO's own short runs
-    scan = scan_bands(header, netlist, vdd, folder / "vco")
-    band = kept_band(scan)
-    vctrl, frequency = lock_voltage(header, netlist, band, vdd, folder / "vco", scan[band])
-    print(f"band = {band}")
-    print(f"vctrl_start_v = {vctrl:.4f}")
-    print(f"model_lock_vctrl_v = {vctrl:.4f}")
-    print(f"vco_start_ghz = {frequency:.5f}")
-
-    # the model's inputs at the same corner and method
-    target = lag_target(vctrl, vdd)
-    tuning, static = loop_tuning(header, netlist, band, vctrl, target, vdd, folder / "vco")
-    amplitude = scan[band]["amplitude_v"]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        small = pool.submit(blocks.small_signal, header, netlist, vctrl, band, vdd, folder / "blocks")
-        timing = pool.submit(blocks.pfd_timing, header, netlist, vdd, folder / "blocks")
-        divider = pool.submit(blocks.divider_run, header, netlist, frequency * 1e9, amplitude / 2, vdd, folder / "blocks", "divider")
-        lag = pool.submit(lag_waveform, header, netlist, band, vctrl, target, vdd, folder / "lag")
-        small, timing, divider, lag = small.result(), timing.result(), divider.result(), lag.result()
-    if not divider["correct"]:
-        raise wave.WaveformError(f"the divider does not divide {frequency:.4f} GHz at {amplitude:.3f} V differential")
-    print(f"model_kvco_mhz_per_v = {tuning.slope(vctrl) / 1e6:.1f}")
-    print(f"model inputs: VCO runs at {loop.METHOD}, {loop.STEP * 1e12:g} ps, band {band}")
-    print_blocks(small, timing)
-    print(f"divider_delay_ns = {divider['delay'] * 1e9:.4f}")
-    lag = fit_lag(lag, static, header, netlist, vdd, folder / "vco", frequency)
-
-    # where the first div_clk edge lands from the preset divider state
+    Returns the loop's table, the first div_clk edge of the start run and the loop's CPU seconds.
+    """
     probe = folder / "start.dat"
     text = loop.deck(header, netlist, ROOT, band, vctrl, vdd, 100e-9, loop.FIRST_EDGE_RUN, loop.start_state(), probe)
     spice.run(text, folder, "start")
@@ -458,15 +548,54 @@ def loop_bench(header, netlist, vdd, folder):
     if first_edge.size == 0:
         raise wave.WaveformError("no div_clk edge in the start run; the VCO or the divider is dead")
     ref_delay = first_edge[0] - START_OFFSET - 0.5 * loop.EDGE
-    print(f"first_div_edge_ns = {first_edge[0] * 1e9:.4f}")
 
-    # the closed loop
     output = folder / "loop.dat"
-    state = int(os.environ.get("KUSLO_DIVIDER_STATE", loop.DIVIDER_STATE))
     text = loop.deck(header, netlist, ROOT, band, vctrl, vdd, ref_delay, stop, loop.start_state(state), output)
     _, loop_cpu = spice.run(text, folder, "loop")
     table = wave.read_table(output, expect=loop.PROBES)
     wave.require_span(table, stop)
+    return table, first_edge[0], loop_cpu
+
+
+def loop_bench(header, netlist, vdd, folder):
+    stop = float(os.environ.get("KUSLO_LOOP_NS", STOP * 1e9)) * 1e-9
+    state = int(os.environ.get("KUSLO_DIVIDER_STATE", loop.DIVIDER_STATE))
+    vco_folder = folder / "vco"
+    block_folder = folder / "blocks"
+    timing = submit(blocks.pfd_timing, header, netlist, vdd, block_folder)
+
+    # band and vctrl from the VCO's own short runs
+    scan = scan_bands(header, netlist, vdd, vco_folder)
+    band = kept_band(scan)
+    vctrl, frequency, lock_runs = lock_voltage(header, netlist, band, vdd, vco_folder, scan[band])
+    print(f"band = {band}")
+    print(f"vctrl_start_v = {vctrl:.4f}")
+    print(f"model_lock_vctrl_v = {vctrl:.4f}")
+    print(f"vco_start_ghz = {frequency:.5f}")
+
+    # The closed loop takes one pool slot for most of the bench, and the model's inputs share the others.
+    transistor = submit(transistor_loop, header, netlist, band, vctrl, vdd, stop, state, folder, priority=FIRST)
+    target = lag_target(vctrl, vdd)
+    at_lock, tuning_runs = loop_tuning(header, netlist, band, vctrl, target, vdd, vco_folder, lock_runs)
+    amplitude = scan[band]["amplitude_v"]
+    small = submit(blocks.small_signal, header, netlist, vctrl, band, vdd, block_folder)
+    divider = submit(blocks.divider_run, header, netlist, frequency * 1e9, amplitude / 2, vdd, block_folder, "divider")
+    lag = submit(lag_waveform, header, netlist, band, vctrl, target, vdd, folder / "lag")
+    *curve_runs, static = [future.result() for future in tuning_runs]
+    tuning = tuning_curve(curve_runs + [at_lock])
+    small, timing, divider, lag = small.result(), timing.result(), divider.result(), lag.result()
+    if not divider["correct"]:
+        raise wave.WaveformError(f"the divider does not divide {frequency:.4f} GHz at {amplitude:.3f} V differential")
+    print(f"model_kvco_mhz_per_v = {tuning.slope(vctrl) / 1e6:.1f}")
+    print(f"model inputs: VCO runs at {loop.METHOD}, {loop.STEP * 1e12:g} ps, band {band}")
+    print_blocks(small, timing)
+    print(f"divider_delay_ns = {divider['delay'] * 1e9:.4f}")
+    lag = fit_lag(lag, static, header, netlist, vdd, vco_folder, frequency)
+    sys.stdout.flush()
+
+    # the closed loop
+    table, first_edge, loop_cpu = transistor.result()
+    print(f"first_div_edge_ns = {first_edge * 1e9:.4f}")
     reference, errors = loop.phase_errors(table, vdd)
     for index, error in enumerate(errors[:3], start=1):
         print(f"first_error_{index}_ps = {error * 1e12:.1f}")

@@ -294,7 +294,7 @@ def divider_deck(header, netlist, frequency, amplitude, vdd, output):
     return f"""* Kuslo divider chain at {frequency / 1e9:.4f} GHz, {amplitude:.3f} V a side
 .include {header}
 .include {netlist}
-.options method=trap
+.options method=trap klu
 
 vdiv vdd 0 {vdd}
 vaux vaux 0 {vdd}

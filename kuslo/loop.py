@@ -15,10 +15,15 @@ DIVIDE = 32
 # as in its own VCO runs.
 STEP = 2.5e-12
 METHOD = "gear"
+# KLU reads the same waveforms as the default Sparse solver (div_clk edges within 0.1 fs over
+# 20 ns of the loop deck) for 15% less CPU on the loop and 5% on a VCO run. It breaks .noise,
+# so it goes on transient decks only.
+SOLVER = "klu"
 LOCK_CYCLES = 32
 FINAL_CYCLES = 8
 EDGE = 50e-12
-FIRST_EDGE_RUN = 15e-9
+# From DIVIDER_STATE the first div_clk edge came at 4.4 to 4.8 ns at every corner.
+FIRST_EDGE_RUN = 10e-9
 KICK = 0.05
 
 PROBES = ["v(ref_in)", "v(div_clk)", "v(xpll.vctrl)", "v(xpll.vc1)", "v(up_late)", "v(dn_late)",
@@ -83,7 +88,7 @@ def deck(header, netlist, root, band, vctrl, vdd, ref_delay, stop, start_lines, 
 .include {header}
 .include {netlist}
 .include {root}/cells/kuslo_pll.spice
-.options method={METHOD}
+.options method={METHOD} {SOLVER}
 
 * supplies: the IP's own and the bench's
 vsupply vdd 0 {vdd}
