@@ -69,17 +69,34 @@ class RunPool:
             raise ValueError(f"KUSLO_WORKERS must be 1 or more, not {workers}")
         self.waiting = queue.PriorityQueue()
         self.order = itertools.count()
-        for _ in range(workers):
-            threading.Thread(target=self.work, daemon=True).start()
+        self.workers = [threading.Thread(target=self.work, daemon=True) for _ in range(workers)]
+        for worker in self.workers:
+            worker.start()
 
     def submit(self, priority, function, *args, **kwargs):
         future = Future()
         self.waiting.put((priority, next(self.order), future, function, args, kwargs))
         return future
 
+    def close(self):
+        """Cancel the calls not yet started and wait for the running ones, so that no ngspice outlives the bench."""
+        while True:
+            try:
+                _, _, future, *_ = self.waiting.get_nowait()
+            except queue.Empty:
+                break
+            if future is not None:
+                future.cancel()
+        for _ in self.workers:
+            self.waiting.put((math.inf, next(self.order), None, None, (), {}))
+        for worker in self.workers:
+            worker.join()
+
     def work(self):
         while True:
             _, _, future, function, args, kwargs = self.waiting.get()
+            if future is None:
+                return
             if not future.set_running_or_notify_cancel():
                 continue
             try:
@@ -645,9 +662,13 @@ def main():
     header, netlist = spice.header_and_netlist()
     vdd = spice.supply()
     folder = spice.run_folder()
-    if bench == "model":
-        return model_bench(header, netlist, vdd, folder)
-    return loop_bench(header, netlist, vdd, folder)
+    try:
+        if bench == "model":
+            return model_bench(header, netlist, vdd, folder)
+        return loop_bench(header, netlist, vdd, folder)
+    finally:
+        if _pool is not None:
+            _pool.close()
 
 
 if __name__ == "__main__":

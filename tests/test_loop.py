@@ -256,3 +256,147 @@ def test_gain_pairs_share_one_tolerance_level_in_either_order(levels):
     reruns.clear()
     assert pll.matched_slopes(runs, jobs, None, None, 1.8, None) == pytest.approx([200e6])
     assert reruns == [(jobs[levels.index(0)][2], 1)]
+
+
+# calibration offset and lock search
+def test_one_count_is_15625_khz():
+    assert bench().COUNT_GHZ == pytest.approx(15.625e-3)
+
+
+@pytest.mark.parametrize("step, offset", [(0.034, 0.0248125), (0.0386, 0.0271125)])
+def test_band_offset_is_half_of_step_and_one_count(step, offset):
+    assert bench().band_offset_ghz(step) == pytest.approx(offset, abs=1e-9)
+
+
+@pytest.mark.parametrize("step", [0.0, -0.02, float("nan"), float("inf")])
+def test_garbled_band_step_fails(step):
+    with pytest.raises(wave.WaveformError):
+        bench().band_offset_ghz(step)
+
+
+def fake_vco(runs, shift=-0.009, slope=0.18, lift=0.0):
+    """A VCO whose filtered runs read shift GHz off its unfiltered ones, with a linear gain in GHz/V."""
+
+    def run(header, netlist, band, vctrl, vdd, folder, name=None, filtered=False, level=0, **_):
+        runs.append((name, vctrl, filtered))
+        mean = vctrl + (lift if filtered else 0.0)
+        frequency = 4.0 + slope * (mean - 0.9) + (shift if filtered else 0.0)
+        return {"band": band, "source": vctrl, "vctrl": mean, "frequency_ghz": frequency, "level": level}
+
+    return run
+
+
+@pytest.mark.parametrize("shift", [-0.009, 0.004])
+def test_lock_search_finds_the_filtered_lock_point(shift):
+    pll = bench()
+    runs = []
+    pll.run_vco = fake_vco(runs, shift=shift, lift=0.0003)
+    first = pll.run_vco(None, None, 6, 0.9, 1.8, None)
+    runs.clear()
+    vctrl, frequency, lock_runs = pll.lock_voltage(None, None, 6, 1.8, None, first)
+    assert vctrl == pytest.approx(0.9 - shift / 0.18, abs=1e-6)
+    assert abs(frequency - 4.0) < pll.TOLERANCE_GHZ
+    assert all(filtered for _, _, filtered in runs) and len(lock_runs) == len(runs)
+    assert [name for name, _, _ in runs[:2]] == ["lock_b06_0", "lock_b06_1"]
+    assert runs[1][1] - runs[0][1] == pytest.approx(0.05)
+
+
+def test_lock_search_uses_the_unfiltered_curve_for_its_estimate():
+    pll = bench()
+    runs = []
+    pll.run_vco = fake_vco(runs, shift=-0.009)
+    first = pll.run_vco(None, None, 6, 0.9, 1.8, None)
+    curve = [(0.4, 4.0 - 0.09), (1.4, 4.0 + 0.09)]
+    runs.clear()
+    pll.lock_voltage(None, None, 6, 1.8, None, first, known=curve)
+    assert runs[0][1] == pytest.approx(0.92)
+
+
+def test_lock_search_out_of_range_fails():
+    pll = bench()
+    pll.run_vco = fake_vco([], shift=-0.5)
+    first = pll.run_vco(None, None, 6, 0.9, 1.8, None)
+    with pytest.raises(wave.WaveformError, match="at best"):
+        pll.lock_voltage(None, None, 6, 1.8, None, first)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_tuning_points_take_the_nearest_lock_run(order):
+    pll = bench()
+    runs = []
+    pll.run_vco = fake_vco(runs)
+    lock_runs = [{"vctrl": 0.95, "frequency_ghz": 3.9996}, {"vctrl": 0.952, "frequency_ghz": 4.0001}]
+    lock_runs = [lock_runs[index] for index in order]
+    nearest, futures = pll.loop_tuning(None, None, 6, 0.952, 0.652, 1.8, None, lock_runs)
+    [future.result() for future in futures]
+    assert nearest["frequency_ghz"] == 4.0001
+    voltages = sorted(v for _, v, filtered in runs if filtered)
+    assert len(voltages) == len(pll.CURVE_OFFSETS) and 0.952 not in voltages
+    assert ("lag_static", 0.652, False) in runs
+
+
+# run pool
+def test_pool_runs_the_first_priority_first():
+    pll = bench()
+    pool = pll.RunPool(1)
+    started = []
+    gate = __import__("threading").Event()
+    blocker = pool.submit(pll.LATER, gate.wait, 5)
+    later = pool.submit(pll.LATER, started.append, "later")
+    first = pool.submit(pll.FIRST, started.append, "first")
+    gate.set()
+    blocker.result(), later.result(), first.result()
+    assert started == ["first", "later"]
+
+
+def test_pool_never_runs_more_than_its_workers():
+    import threading
+    import time
+
+    pll = bench()
+    pool = pll.RunPool(2)
+    lock = threading.Lock()
+    state = {"now": 0, "most": 0}
+
+    def job():
+        with lock:
+            state["now"] += 1
+            state["most"] = max(state["most"], state["now"])
+        time.sleep(0.01)
+        with lock:
+            state["now"] -= 1
+
+    for future in [pool.submit(pll.LATER, job) for _ in range(8)]:
+        future.result()
+    assert state["most"] == 2
+
+
+def test_pool_passes_a_failure_on():
+    pll = bench()
+    with pytest.raises(wave.WaveformError, match="dead"):
+        pll.RunPool(1).submit(pll.FIRST, lambda: (_ for _ in ()).throw(wave.WaveformError("dead"))).result()
+
+
+def test_pool_without_workers_fails():
+    with pytest.raises(ValueError):
+        bench().RunPool(0)
+
+
+def test_closed_pool_cancels_what_has_not_started():
+    import threading
+
+    pll = bench()
+    pool = pll.RunPool(1)
+    gate = threading.Event()
+    running = pool.submit(pll.FIRST, gate.wait, 5)
+    waiting = pool.submit(pll.LATER, lambda: "ran")
+    closer = threading.Thread(target=pool.close)
+    while not running.running():
+        pass
+    closer.start()
+    while not waiting.cancelled():
+        pass
+    gate.set()
+    closer.join(5)
+    assert not closer.is_alive()
+    assert running.result() is True and waiting.cancelled()
