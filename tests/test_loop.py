@@ -400,3 +400,10 @@ def test_closed_pool_cancels_what_has_not_started():
     closer.join(5)
     assert not closer.is_alive()
     assert running.result() is True and waiting.cancelled()
+
+
+def test_slope_jobs_number_from_first_and_stay_in_range():
+    jobs = bench().slope_jobs(6, [0.8, 1.39], 1.8, "kvco", filtered=True, first=1)
+    assert [name for _, _, name, _ in jobs] == ["kvco1_below", "kvco1_above", "kvco2_below", "kvco2_above"]
+    assert jobs[0][1] == pytest.approx(0.775) and jobs[1][1] == pytest.approx(0.825)
+    assert jobs[3][1] == pytest.approx(1.4) and jobs[2][1] == pytest.approx(1.35)
