@@ -244,7 +244,7 @@ def submit_many(jobs, header, netlist, vdd, folder, priority=LATER):
     """Futures of VCO runs at the loop's method for (band, vctrl, name) jobs, with filtered=True as an optional fourth."""
     futures = []
     for band, vctrl, name, *filtered in jobs:
-        futures.append(submit(lambda *args, **kwargs: run_vco(*args, **kwargs), header, netlist, band, vctrl, vdd, folder,
+        futures.append(submit(run_vco, header, netlist, band, vctrl, vdd, folder,
                               name=name, filtered=bool(filtered and filtered[0]), priority=priority))
     return futures
 
@@ -281,7 +281,7 @@ def matched_slopes(runs, jobs, header, netlist, vdd, folder):
             lagging = index if low["level"] < high["level"] else index + 1
             band, vctrl, name, *filtered = jobs[lagging]
             level = max(low["level"], high["level"])
-            runs[lagging] = submit(lambda *args, **kwargs: run_vco(*args, **kwargs), header, netlist, band, vctrl, vdd,
+            runs[lagging] = submit(run_vco, header, netlist, band, vctrl, vdd,
                                    folder, name=name, level=level, filtered=bool(filtered and filtered[0])).result()
         else:
             raise spice.SimulationError(f"the gain runs {jobs[index][2]} and {jobs[index + 1][2]} found no common tolerance level")
