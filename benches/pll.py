@@ -531,19 +531,17 @@ def model_bench(header, netlist, vdd, folder):
     return 0
 
 
-def loop_tuning(header, netlist, band, vctrl, target, vdd, folder, lock_runs):
+def loop_tuning(header, netlist, band, vctrl, target, vdd, folder):
     """Futures of the kept band's tuning points around the lock point, for the time-domain model.
 
     The points are run with the loop filter on vctrl, as the VCO sees it in
-    the loop. The lock search's run nearest 4 GHz stands in for the point at
-    vctrl itself. The last future is the static frequency at the lag run's
+    the loop. The last future is the static frequency at the lag run's
     target, which is run with vctrl fed straight like the lag run itself.
     """
     low, high = CURVE_LIMITS[0], vdd - CURVE_LIMITS[1]
-    points = sorted({round(min(max(vctrl + offset, low), high), 4) for offset in CURVE_OFFSETS})
+    points = sorted({round(min(max(vctrl + offset, low), high), 4) for offset in (0.0,) + CURVE_OFFSETS})
     jobs = [(band, v, f"curve_{index}", True) for index, v in enumerate(points)] + [(band, target, "lag_static")]
-    nearest = min(lock_runs, key=lambda run: abs(run["frequency_ghz"] - TARGET_GHZ))
-    return nearest, submit_many(jobs, header, netlist, vdd, folder)
+    return submit_many(jobs, header, netlist, vdd, folder)
 
 
 def tuning_curve(runs):
@@ -584,7 +582,7 @@ def loop_bench(header, netlist, vdd, folder):
     # band and vctrl from the VCO's own short runs
     scan = scan_bands(header, netlist, vdd, vco_folder)
     band = kept_band(scan)
-    vctrl, frequency, lock_runs = lock_voltage(header, netlist, band, vdd, vco_folder, scan[band])
+    vctrl, frequency, _ = lock_voltage(header, netlist, band, vdd, vco_folder, scan[band])
     print(f"band = {band}")
     print(f"vctrl_start_v = {vctrl:.4f}")
     print(f"model_lock_vctrl_v = {vctrl:.4f}")
@@ -593,13 +591,13 @@ def loop_bench(header, netlist, vdd, folder):
     # The closed loop takes one pool slot for most of the bench, and the model's inputs share the others.
     transistor = submit(transistor_loop, header, netlist, band, vctrl, vdd, stop, state, folder, priority=FIRST)
     target = lag_target(vctrl, vdd)
-    at_lock, tuning_runs = loop_tuning(header, netlist, band, vctrl, target, vdd, vco_folder, lock_runs)
+    tuning_runs = loop_tuning(header, netlist, band, vctrl, target, vdd, vco_folder)
     amplitude = scan[band]["amplitude_v"]
     small = submit(blocks.small_signal, header, netlist, vctrl, band, vdd, block_folder)
     divider = submit(blocks.divider_run, header, netlist, frequency * 1e9, amplitude / 2, vdd, block_folder, "divider")
     lag = submit(lag_waveform, header, netlist, band, vctrl, target, vdd, folder / "lag")
     *curve_runs, static = [future.result() for future in tuning_runs]
-    tuning = tuning_curve(curve_runs + [at_lock])
+    tuning = tuning_curve(curve_runs)
     small, timing, divider, lag = small.result(), timing.result(), divider.result(), lag.result()
     if not divider["correct"]:
         raise wave.WaveformError(f"the divider does not divide {frequency:.4f} GHz at {amplitude:.3f} V differential")

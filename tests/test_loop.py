@@ -320,18 +320,14 @@ def test_lock_search_out_of_range_fails():
         pll.lock_voltage(None, None, 6, 1.8, None, first)
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_tuning_points_take_the_nearest_lock_run(order):
+def test_tuning_points_hold_the_lock_point_and_the_lag_target():
     pll = bench()
     runs = []
     pll.run_vco = fake_vco(runs)
-    lock_runs = [{"vctrl": 0.95, "frequency_ghz": 3.9996}, {"vctrl": 0.952, "frequency_ghz": 4.0001}]
-    lock_runs = [lock_runs[index] for index in order]
-    nearest, futures = pll.loop_tuning(None, None, 6, 0.952, 0.652, 1.8, None, lock_runs)
-    [future.result() for future in futures]
-    assert nearest["frequency_ghz"] == 4.0001
+    [future.result() for future in pll.loop_tuning(None, None, 6, 0.952, 0.652, 1.8, None)]
     voltages = sorted(v for _, v, filtered in runs if filtered)
-    assert len(voltages) == len(pll.CURVE_OFFSETS) and 0.952 not in voltages
+    assert len(voltages) == len(pll.CURVE_OFFSETS) + 1 and 0.952 in voltages
+    assert voltages[0] == pytest.approx(0.502) and voltages[-1] == pytest.approx(1.402)
     assert ("lag_static", 0.652, False) in runs
 
 
