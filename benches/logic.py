@@ -26,7 +26,15 @@ def main():
         print(f"{result['outside']} model assertions failed outside any scenario")
     print(f"failures = {result['failures']}")
     print(f"scenarios = {result['scenarios']}")
+    figures = result["figures"]
+    print(f"kept_excess_mhz = {figures['kept_excess_mhz']:.3f}")
+    if figures["lock_time_max_us"] > 0:
+        print(f"lock_time_max_us = {figures['lock_time_max_us']:.3f}")
     print(f"cpu_s = {children_cpu_seconds():.1f}")
+
+    # a sweep without a single lock has no lock time to give
+    if not figures["lock_time_max_us"] > 0:
+        raise logic.LogicError("no cold start of the sweep locked")
 
 
 if __name__ == "__main__":

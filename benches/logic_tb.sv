@@ -135,27 +135,27 @@ module logic_tb;
         if (rail_lock > longest_rail_lock) longest_rail_lock = rail_lock;
     end
 
-    // COUNT after each window while preset is high, with the band that the window counted. The band
-    // and COUNT change on the same edge, so the counted band is the one held a cycle before. A
-    // window that repeats the previous value (or the reset value 0 first) leaves no entry.
+    // COUNT's register after each window while preset is high, with the band that the window
+    // counted. It is read inside the design, because the bus takes a cycle and would lose the last
+    // window to the fall of preset. The band changes a cycle after COUNT, so the counted band is
+    // the one held at the change. A window that repeats the previous value (or the reset value 0
+    // first) leaves no entry.
     bit   watch_count = 1'b0;
     int   window_band [0:15];
     int   window_count [0:15];
     int   windows = 0;
     logic [7:0] count_before;
-    logic [3:0] band_before;
 
     always @(negedge bench_clk) begin
-        if (watch_count && rst_n === 1'b1 && preset === 1'b1 && reg_rdata !== count_before && windows < 16) begin
-            window_band[windows] = band_before;
-            window_count[windows] = $signed(reg_rdata);
+        if (watch_count && rst_n === 1'b1 && preset === 1'b1 && dut.count_error !== count_before && windows < 16) begin
+            window_band[windows] = band;
+            window_count[windows] = $signed(dut.count_error);
             windows++;
         end
-        count_before = reg_rdata;
-        band_before = band;
+        count_before = dut.count_error;
     end
 
-    // The band that the last 256-cycle window counted is the one held 100 cycles before preset falls
+    // The band that the last 320-cycle window counted is the one held 100 cycles before preset falls
     always @(negedge preset) begin
         preset_fall_ns = $realtime;
         last_counted = band_history[(cycle + 28) % 128];
@@ -192,8 +192,10 @@ module logic_tb;
         reg_write = 1'b0;
     endtask
 
+    // reg_rdata follows the address taken at a rising edge
     task automatic read_register(input logic [2:0] address, output logic [7:0] data);
         reg_addr = address;
+        @(posedge bench_clk);
         #0.5;
         data = reg_rdata;
     endtask
@@ -278,19 +280,24 @@ module logic_tb;
         return keep;
     endfunction
 
-    // The final comparison resolves one count of a 256-cycle window (15.6 MHz), so the band on the
-    // other side of 4 GHz is accepted too when its error is within one count of the nearest.
+    // The calibration promises the nearest band at vmid, or one no more than a 256-cycle count
+    // (15.625 MHz) farther from 4 GHz.
     localparam real COUNT_GHZ = TARGET_GHZ / 256.0;
 
+    function automatic real band_error_ghz(input int b);
+        real error;
+        error = bank.frequency(b, vdd / 2.0) - TARGET_GHZ;
+        return error < 0.0 ? -error : error;
+    endfunction
+
+    function automatic real excess_ghz(input int kept, input int nearest);
+        return band_error_ghz(kept) - band_error_ghz(nearest);
+    endfunction
+
     function automatic bit acceptable_band(input int kept, input int nearest);
-        real kept_error, nearest_error;
         if (kept == nearest) return 1'b1;
-        if (kept < 0 || kept > 15 || (kept != nearest - 1 && kept != nearest + 1)) return 1'b0;
-        kept_error = bank.frequency(kept, vdd / 2.0) - TARGET_GHZ;
-        nearest_error = bank.frequency(nearest, vdd / 2.0) - TARGET_GHZ;
-        if (kept_error * nearest_error > 0.0) return 1'b0;
-        return (kept_error < 0.0 ? -kept_error : kept_error) - (nearest_error < 0.0 ? -nearest_error : nearest_error)
-               < COUNT_GHZ;
+        if (kept < 0 || kept > 15) return 1'b0;
+        return excess_ghz(kept, nearest) <= COUNT_GHZ;
     endfunction
 
     // expected COUNT for a band counted at vmid over a window
@@ -310,7 +317,7 @@ module logic_tb;
         value = $signed(count_register);
         $display("  %s: BAND 0x%02h, COUNT %0d, band %0d counted %.2f edges in %0d", label, band_register, value,
                  counted, edges, window);
-        check(band_register[7] == (window == 256), $sformatf("%s: BAND bit 7 is %0d after a %0d-cycle window",
+        check(band_register[7] == (window == 320), $sformatf("%s: BAND bit 7 is %0d after a %0d-cycle window",
                                                               label, band_register[7], window));
         check(value >= low && value <= high, $sformatf("%s: COUNT %0d, expected %0d to %0d", label, value, low, high));
     endtask
@@ -350,16 +357,39 @@ module logic_tb;
     string tables [0:2];
     string corners [0:2];
 
-    // 1. cold start on the measured tables
+    // 1. cold start on the measured tables, the divider's start phase stepped over its period
+    localparam int START_PHASES = 16;
+
+    real largest_excess_mhz = -1.0;
+    real longest_lock_us = -1.0;
+
     task automatic scenario_corners();
-        begin_scenario(1, "cold start on each corner's bank table");
+        int    kept, expected;
+        bit    got_lock, got_fail;
+        real   excess_mhz, phase;
+        begin_scenario(1, $sformatf("cold start on each corner's bank table at %0d start phases", START_PHASES));
         foreach (corners[i]) begin
-            vdd = i == 0 ? 1.8 : (i == 1 ? 1.71 : 1.89);
-            defaults();
-            bank.load(tables[i]);
-            expect_lock($sformatf("%s at %.2f V", corners[i], vdd), 1.3);
+            for (int start = 0; start < START_PHASES; start++) begin
+                vdd = i == 0 ? 1.8 : (i == 1 ? 1.71 : 1.89);
+                defaults();
+                bank.load(tables[i]);
+                phase = 32.0 * start / START_PHASES;
+                bank.phase = phase;
+                expected = nearest_band();
+                cold_start(1.3, kept, got_lock, got_fail);
+                excess_mhz = 1e3 * excess_ghz(kept, expected);
+                $display("  %s at %.2f V, start phase %.1f: band %0d (nearest %0d, %.2f MHz farther), locked %0d, cal_fail %0d, lock time %.2f us",
+                         corners[i], vdd, phase, kept, expected, excess_mhz, got_lock, got_fail, lock_time_us());
+                check(got_lock && !got_fail, $sformatf("%s phase %0d: no lock", corners[i], start));
+                check(acceptable_band(kept, expected), $sformatf("%s phase %0d: band %0d is %.2f MHz farther than band %0d",
+                                                                 corners[i], start, kept, excess_mhz, expected));
+                if (excess_mhz > largest_excess_mhz) largest_excess_mhz = excess_mhz;
+                if (got_lock && lock_time_us() > longest_lock_us) longest_lock_us = lock_time_us();
+            end
         end
         vdd = 1.8;
+        $display("  largest excess over the nearest band %.3f MHz, longest lock %.3f us", largest_excess_mhz,
+                 longest_lock_us);
         end_scenario(1);
     endtask
 
@@ -476,7 +506,7 @@ module logic_tb;
 
         // Eight VCO start phases move the count windows over the divider period. Band 8 reads 128
         // or 129 in the search and keeps its bit, so the search ends on it. Band 7 is then counted
-        // against it in the 256-cycle windows whenever band 8 reads exactly 256.
+        // against it in the 320-cycle windows whenever band 8 reads exactly 320.
         band_8_high = 1'b0;
         bands_paired = 1'b0;
         for (int start = 0; start < 8; start++) begin
@@ -502,13 +532,13 @@ module logic_tb;
         check(band_8_high, "no start phase had band 8 reading 129 in the search");
         check(bands_paired, "no start phase counted bands 7 and 8 one after the other");
 
-        // Exactly 258 and 254 counts, two off 256 each. Band 7 reads exactly 129 in the search,
-        // so the search ends on it and the tie is always met.
+        // 4 GHz midway between bands 7 and 8, so either may be kept. Band 7 reads exactly 129 in
+        // the search, so the search ends on it and the pair is always counted.
         defaults();
         uniform_bank(4.03125 + 7.0 * 0.0625, 0.0625, 0.190);
         cold_start(1.1, kept, got_lock, got_fail);
         $display("  tie at 4.03125 and 3.96875 GHz: band %0d, locked %0d", kept, got_lock);
-        check(kept == 8, $sformatf("tie: band %0d kept, the slower band 8 expected", kept));
+        check(kept == 7 || kept == 8, $sformatf("tie: band %0d kept, 7 or 8 expected", kept));
         check(got_lock, "tie: no lock");
         end_scenario(5);
     endtask
@@ -574,19 +604,24 @@ module logic_tb;
         bit  got_lock, got_fail;
         begin_scenario(8, "reset and restart during a search, registers and COUNT");
 
-        // Reset values. Band 8 at 4.2 GHz reads 134 in the first window, and band 12 sits at 4 GHz.
+        // Reset values, read once reset has let go, because the read register is held at 0 in
+        // reset. Band 8 at 4.2 GHz reads 134 in the first window, and band 12 sits at 4 GHz.
         defaults();
         uniform_bank(4.2 + 8.0 * 0.05, 0.05, 0.190);
         expected = nearest_band();
         rst_n = 1'b0;
         wait_cycles(3);
         read_register(3'd0, value);
+        check(value == 8'h00, $sformatf("CONTROL reads 0x%02h in reset", value));
+        check(locked === 1'b0 && cal_fail === 1'b0, "locked or cal_fail in reset");
+        rst_n = 1'b1;
+        wait_cycles(2);
+        read_register(3'd0, value);
         check(value[3:0] == 4'b0011, $sformatf("CONTROL reads 0x%02h after reset", value));
         read_register(3'd1, value);
         check(value[3:0] == 4'd0, $sformatf("BAND_MANUAL reads 0x%02h after reset", value));
         read_register(3'd2, value);
         check(value[4:0] == 5'd0, $sformatf("STATUS reads 0x%02h after reset", value));
-        check(locked === 1'b0 && cal_fail === 1'b0, "locked or cal_fail in reset");
 
         // read during the second search window, after the first one (band 8, 128 cycles)
         power_on(0.4);
@@ -596,7 +631,7 @@ module logic_tb;
         // reset in the middle of the search
         wait_cycles(50);
         expect_lock("reset during the search", 1.7);
-        check_count(last_counted, 256, "after calibration");
+        check_count(last_counted, 320, "after calibration");
 
         // restart in the middle of the search
         power_on(0.2);
@@ -610,7 +645,7 @@ module logic_tb;
         $display("  restart during the search: band %0d, locked %0d, lock time %.2f us", band, locked, lock_time_us());
         check(locked === 1'b1 && acceptable_band(band, expected), $sformatf("restart: band %0d, locked %0d", band,
                                                                              locked));
-        check_count(last_counted, 256, "after restart");
+        check_count(last_counted, 320, "after restart");
         read_register(3'd2, value);
         check(value[1:0] == 2'b11, $sformatf("STATUS 0x%02h in lock, locked and cal_done expected", value));
 
@@ -654,13 +689,13 @@ module logic_tb;
         bank.scale = 0.4;
         cold_start(0.8, kept, got_lock, got_fail);
         check(got_fail, "slow bank: no cal_fail");
-        check_count(last_counted_or(kept), 256, "slow bank");
+        check_count(last_counted_or(kept), 320, "slow bank");
         read_register(3'd2, value);
         check(value[2] == 1'b1 && value[0] == 1'b0, $sformatf("slow bank: STATUS 0x%02h", value));
         bank.scale = 2.0;
         cold_start(0.8, kept, got_lock, got_fail);
         check(got_fail, "fast bank: no cal_fail");
-        check_count(last_counted_or(kept), 256, "fast bank");
+        check_count(last_counted_or(kept), 320, "fast bank");
         end_scenario(8);
     endtask
 
@@ -748,6 +783,125 @@ module logic_tb;
         end_scenario(10);
     endtask
 
+    // Bands and errors of the 320-cycle windows, read while done is high
+    int   long_windows = 0;
+    int   long_band [0:3];
+    int   long_error [0:3];
+    int   long_pair [0:3];
+    int   starts = 0;
+
+    always @(negedge ref_clk) begin
+        if (dut.count_done === 1'b1 && dut.count_long === 1'b1 && long_windows < 4) begin
+            long_band[long_windows] = band;
+            long_error[long_windows] = $signed({1'b0, dut.count}) - 320;
+            long_pair[long_windows] = dut.pair_error;
+            long_windows++;
+        end
+        if (dut.ref_rst_n === 1'b1 && dut.sequencer.start_now === 1'b1) starts++;
+    end
+
+    function automatic string long_reads();
+        string reads;
+        reads = "";
+        for (int w = 0; w < long_windows; w++)
+            reads = {reads, $sformatf(" %0d:%0d", long_band[w], long_error[w]), w > 0 ? $sformatf(" (pair %0d)", long_pair[w]) : ""};
+        return reads;
+    endfunction
+
+    // 11. two bands under 31 MHz apart on one side of 4 GHz
+    task automatic scenario_same_side();
+        int  kept;
+        bit  got_lock, got_fail;
+        int  below_pairs, above_pairs;
+        begin_scenario(11, "two adjacent bands 14 and 15 MHz apart, both below and both above 4 GHz");
+
+        // Band 8 at 3.994 and band 9 at 3.980 GHz. Both lie within a search count below 4 GHz, so
+        // the search can end on band 9 and the pair is then counted below the target.
+        below_pairs = 0;
+        for (int start = 0; start < START_PHASES; start++) begin
+            defaults();
+            uniform_bank(3.994 + 8.0 * 0.050, 0.050, 0.190);
+            bank.band_offset_ghz[9] = 0.036;
+            bank.phase = 32.0 * start / START_PHASES;
+            long_windows = 0;
+            cold_start(0.6, kept, got_lock, got_fail);
+            if (long_windows >= 2 && long_band[0] == 9 && long_band[1] == 8 && long_error[0] < 0 && long_error[1] < 0)
+                below_pairs++;
+            $display("  below, start phase %.1f: band %0d, locked %0d, band:error of each 320-cycle window%s", 32.0 * start / START_PHASES,
+                     kept, got_lock, long_reads());
+            check(got_lock && kept == 8, $sformatf("below, phase %0d: band %0d, locked %0d", start, kept, got_lock));
+        end
+        check(below_pairs > 0, "bands 9 and 8 were never counted together below 4 GHz");
+
+        // Band 8 at 4.005 and band 9 at 3.990 GHz during the search, both 15 MHz higher after it
+        above_pairs = 0;
+        for (int start = 0; start < START_PHASES; start++) begin
+            defaults();
+            uniform_bank(4.005 + 8.0 * 0.050, 0.050, 0.190);
+            bank.band_offset_ghz[9] = 0.035;
+            bank.phase = 32.0 * start / START_PHASES;
+            long_windows = 0;
+            fork
+                cold_start(0.6, kept, got_lock, got_fail);
+                begin
+                    repeat (4) @(posedge dut.count_done);
+                    bank.offset_ghz = 0.015;
+                end
+            join
+            if (long_windows >= 2 && long_error[0] > 0 && long_error[1] > 0) above_pairs++;
+            $display("  above, start phase %.1f: band %0d, locked %0d, band:error of each 320-cycle window%s", 32.0 * start / START_PHASES,
+                     kept, got_lock, long_reads());
+            check(got_lock && kept == 9, $sformatf("above, phase %0d: band %0d, locked %0d", start, kept, got_lock));
+        end
+        check(above_pairs > 0, "no pair was counted above 4 GHz");
+        $display("  pairs counted below %0d and above %0d times", below_pairs, above_pairs);
+        end_scenario(11);
+    endtask
+
+    // 12. reference stopped for 500 ns in the search and in the final comparison
+    task automatic scenario_dropout();
+        logic [7:0] status;
+        int  expected, stalls;
+        begin_scenario(12, "reference stopped for 500 ns during the search and during the final comparison");
+        defaults();
+        bank.load(tables[0]);
+        expected = nearest_band();
+        starts = 0;
+        stalls = 0;
+        power_on(2.7);
+        fork
+            begin
+                repeat (2) @(posedge dut.count_done);
+                stop_reference(500.0);
+                if (dut.ref_stalled === 1'b1) stalls++;
+                @(posedge dut.count_long);
+                wait_cycles(100);
+                stop_reference(500.0);
+                if (dut.ref_stalled === 1'b1) stalls++;
+            end
+            wait_outcome(3 * CASE_CYCLES);
+        join
+        wait_outcome(3 * CASE_CYCLES);
+        read_register(3'd2, status);
+        $display("  band %0d (nearest %0d), locked %0d, cal_fail %0d, %0d starts, STATUS 0x%02h", band, expected, locked,
+                 cal_fail, starts, status);
+        check(stalls == 2, $sformatf("the watchdog saw %0d of the 2 stops", stalls));
+        check(starts == 3, $sformatf("%0d starts, power-on and one after each stop expected", starts));
+        check(locked === 1'b1 && cal_fail !== 1'b1, "no lock after the stops");
+        check(acceptable_band(band, expected), $sformatf("band %0d kept, %0d is nearest", band, expected));
+        check(status[4] === 1'b1, "ref_lost not set");
+        end_scenario(12);
+    endtask
+
+    // Stops the reference low after a rising edge, and runs it again after stop_ns
+    task automatic stop_reference(input real stop_ns);
+        @(negedge bench_clk);
+        ref_running = 1'b0;
+        #(stop_ns);
+        @(negedge bench_clk);
+        ref_running = 1'b1;
+    endtask
+
     // Single cold start for the model bench, parameters from plusargs
     task automatic run_cold_start();
         string path;
@@ -775,8 +929,8 @@ module logic_tb;
 
     // A wait on a stopped div_clk would never end, so the run is bounded in simulated time
     initial begin
-        #(2.0e6);
-        $fatal(1, "logic bench: 2 ms of simulated time without finishing");
+        #(5.0e6);
+        $fatal(1, "logic bench: 5 ms of simulated time without finishing");
     end
 
     string path;
@@ -805,6 +959,10 @@ module logic_tb;
             scenario_registers();
             scenario_reference_stop();
             scenario_search_128();
+            scenario_same_side();
+            scenario_dropout();
+            $display("figure kept_excess_mhz %.4f", largest_excess_mhz);
+            $display("figure lock_time_max_us %.4f", longest_lock_us);
             $display("logic bench done: failures %0d scenarios %0d", failures, scenarios);
         end
         $finish;

@@ -39,14 +39,16 @@ module reset_tb;
         return value === 1'b0 || value === 1'b1;
     endfunction
 
-    // one sample: every address of the read mux, then the other outputs
+    // reg_rdata carries the address taken at the last rising edge
+    logic [2:0] shown = 3'd0;
+
+    always @(posedge ref_clk) shown = reg_addr;
+
+    // one sample: the read of one address, then the other outputs, and the next address on the bus
     task automatic check();
-        for (int address = 0; address < ADDRESSES; address++) begin
-            reg_addr = address[2:0];
-            #0.1;
-            for (int i = 0; i < 8; i++)
-                if (!is_known(reg_rdata[i])) unknown[address * 8 + i] = 1'b1;
-        end
+        for (int i = 0; i < 8; i++)
+            if (!is_known(reg_rdata[i])) unknown[shown * 8 + i] = 1'b1;
+        reg_addr = reg_addr + 1'b1;
         if (!is_known(pll_en))   unknown[64] = 1'b1;
         if (!is_known(preset))   unknown[65] = 1'b1;
         for (int i = 0; i < 4; i++)

@@ -3,8 +3,8 @@
 # clocks
 create_clock -name ref_clk -period 8.0 [get_ports ref_clk]
 
-# Before lock div_clk can run at the fast corner's top band divided by 32 (142.7 MHz).
-create_clock -name div_clk -period 7.0 [get_ports div_clk]
+# Before lock div_clk can run at the VCO's 4.8 GHz limit divided by 32, the rate the watchdog allows for.
+create_clock -name div_clk -period 6.6 [get_ports div_clk]
 
 set ref_period [get_property [get_clocks ref_clk] period]
 set div_period [get_property [get_clocks div_clk] period]
@@ -42,20 +42,15 @@ set_input_delay {*}$ref_budget -min 0.0 $bus_inputs
 set_output_delay {*}$ref_budget -max [expr {$ref_period / 2}] [get_ports {reg_rdata[*]}]
 set_output_delay {*}$ref_budget -min 0.0 [get_ports {reg_rdata[*]}]
 
-# A read is a combinational mux on reg_addr, and the two half-period budgets leave it nothing
-# within one cycle. The bus therefore holds reg_addr for two reference cycles on a read and
-# takes reg_rdata at the second edge.
-set_multicycle_path -setup 2 -from [get_ports {reg_addr[*]}] -to [get_ports {reg_rdata[*]}]
-set_multicycle_path -hold 1 -from [get_ports {reg_addr[*]}] -to [get_ports {reg_rdata[*]}]
-
 # analog controls and status
 set control_outputs [get_ports {band[*] preset pll_en locked cal_fail}]
 set_output_delay {*}$ref_budget -max [expr {$ref_period / 2}] $control_outputs
 set_output_delay {*}$ref_budget -min 0.0 $control_outputs
 
 # The vctrl comparators switch with no relation to either clock, and rst_n asserts without one.
-# Each enters through a synchroniser or an asynchronous reset, so it gets a bound of one
-# reference period and no hold check.
+# Each enters through a synchroniser or the reset synchronisers' own flops, so it gets a bound of
+# one reference period and no hold check. The synchronised resets are timed as recovery and
+# removal in their own domains.
 set async_inputs [get_ports {vctrl_high vctrl_low rst_n}]
 set_input_delay -clock ref_clk 0.0 $async_inputs
 set_max_delay -ignore_clock_latency $ref_period -from $async_inputs

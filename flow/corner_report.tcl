@@ -20,6 +20,16 @@ foreach corner $::env(CORNERS) {
   }
 }
 
+# recovery (max) and removal (min) on the reference domain's synchronised reset
+set reference_reset [get_pins ref_reset.sync_rst_n*/Q]
+foreach corner $::env(CORNERS) {
+  foreach {side check} {max recovery min removal} {
+    corner_heading $corner_report "ref_rst_n $check at $corner"
+    report_checks -path_delay $side -scenes $corner -from $reference_reset -format slack_only -digits 4 \
+      >> $corner_report
+  }
+}
+
 foreach corner $::env(CORNERS) {
   foreach side {max min} {
     corner_heading $corner_report "report_checks -path_delay $side -scenes $corner"

@@ -149,6 +149,26 @@ def corner_slacks(text, source):
     return worst
 
 
+def reset_slacks(text, source):
+    """Recovery and removal slack on the reference domain's synchronised reset at each corner, the
+    'asynchronous' group of the slack tables that corner_report.tcl writes for ref_rst_n."""
+    found = {}
+    for title, body in sections(text, source).items():
+        match = re.fullmatch(r"finish ref_rst_n (recovery|removal) at (\S+)", title)
+        if not match:
+            continue
+        check, corner = match.groups()
+        groups = group_slacks(body, f"{source}, {title}")
+        if "asynchronous" not in groups:
+            raise FlowError(f"{source}, {title}: no recovery or removal path")
+        found[(corner, check)] = groups["asynchronous"]
+    for corner in CORNERS:
+        for check in ("recovery", "removal"):
+            if (corner, check) not in found:
+                raise FlowError(f"{source} has no {check} slack on ref_rst_n at the {corner} corner")
+    return found
+
+
 def check_worst(slacks, metrics, source):
     """The worse corner must give the flow's own finish worst slack, so both read one timing."""
     for side, key in (("max", "finish__timing__setup__ws"), ("min", "finish__timing__hold__ws")):
@@ -184,8 +204,10 @@ def figures(work):
 
     route = read_metrics(route_json)
     finish = read_metrics(finish_json)
-    slacks = corner_slacks(read_text(corner_report), corner_report)
+    report = read_text(corner_report)
+    slacks = corner_slacks(report, corner_report)
     check_worst(slacks, finish, finish_json)
+    resets = reset_slacks(report, corner_report)
 
     return {
         "route_violations": route_violations(route, route_json),
@@ -193,6 +215,10 @@ def figures(work):
         "hold_slack_slow_ns": slacks[("slow", "min")],
         "setup_slack_fast_ns": slacks[("fast", "max")],
         "hold_slack_fast_ns": slacks[("fast", "min")],
+        "reset_recovery_slack_slow_ns": resets[("slow", "recovery")],
+        "reset_removal_slack_slow_ns": resets[("slow", "removal")],
+        "reset_recovery_slack_fast_ns": resets[("fast", "recovery")],
+        "reset_removal_slack_fast_ns": resets[("fast", "removal")],
         "power_mw": typical_power_mw(read_text(power_report), power_report),
         "core_area_um2": metric(finish, "finish__design__core__area", finish_json),
         "cells": count(finish, "finish__design__instance__count__stdcell", finish_json),

@@ -120,15 +120,18 @@ def bench_tables(folder, root=ROOT):
 BEGIN = re.compile(r"^scenario (\d+) begin: (.+)$")
 END = re.compile(r"^scenario (\d+) end: failures (\d+)$")
 DONE = re.compile(r"^logic bench done: failures (\d+) scenarios (\d+)$")
+FIGURE = re.compile(r"^figure (\w+) (\S+)$")
+FIGURES = ("kept_excess_mhz", "lock_time_max_us")
 CHECK = re.compile(r"^check failed: ")
 ASSERTION = re.compile(r"^ERROR: ")
 QUIET = (re.compile(r"^  \S"), re.compile(r"^\s+Time: "), re.compile(r"\$finish called at "))
 
 
 def parse_bench(text):
-    """Failures and scenarios of a logic bench log. Assertion errors of the models count as failures
-    of the scenario that was running, and any line out of place is an error."""
+    """Failures, scenarios and figures of a logic bench log. Assertion errors of the models count as
+    failures of the scenario that was running, and any line out of place is an error."""
     scenarios = []
+    figures = {}
     current = None
     outside = 0
     done = None
@@ -151,6 +154,16 @@ def parse_bench(text):
             if done is not None or current is not None:
                 raise LogicError(f"line {number}: summary out of place")
             done = (int(summary.group(1)), int(summary.group(2)))
+        elif FIGURE.match(line):
+            name, value = FIGURE.match(line).groups()
+            if current is not None or name in figures:
+                raise LogicError(f"line {number}: figure {name} out of place")
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                raise LogicError(f"line {number}: figure {name} = {value!r} is not a number") from None
+            if not math.isfinite(figures[name]):
+                raise LogicError(f"line {number}: figure {name} is {value}")
         elif CHECK.match(line):
             if current is None:
                 raise LogicError(f"line {number}: failed check outside a scenario")
@@ -174,8 +187,12 @@ def parse_bench(text):
     if done != (checks, len(scenarios)):
         raise LogicError(f"summary says {done[0]} failures in {done[1]} scenarios, "
                          f"the log holds {checks} in {len(scenarios)}")
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise LogicError(f"the bench printed no {', '.join(missing)}")
     failures = sum(scenario["failures"] for scenario in scenarios) + outside
-    return {"failures": failures, "scenarios": len(scenarios), "outside": outside, "results": scenarios}
+    return {"failures": failures, "scenarios": len(scenarios), "outside": outside, "results": scenarios,
+            "figures": figures}
 
 
 COLD = re.compile(r"^cold start: lock_time_us (\S+) band (\d+) locked ([01]) cal_fail ([01])$", re.MULTILINE)

@@ -1,7 +1,8 @@
 // Control logic of the Kuslo PLL. Every flop of the calibration, lock and register logic runs on
 // ref_clk, while the div_clk edge counter and the reference watchdog run on div_clk and cross in
-// Gray code and through two-flop synchronisers. The watchdog clears locked without the reference,
-// so that a stopped reference cannot leave it high.
+// Gray code and through two-flop synchronisers. Both domains leave reset through their own
+// synchroniser. The watchdog clears locked without the reference, so that a stopped reference
+// cannot leave it high.
 module kuslo_ctrl (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -21,6 +22,7 @@ module kuslo_ctrl (
     output logic       cal_fail
 );
 
+    logic       ref_rst_n;
     logic       div_rst_n;
 
     logic       up_late_sync;
@@ -30,7 +32,7 @@ module kuslo_ctrl (
 
     logic       enable;
     logic       auto_recal;
-    logic       manual_band_next;
+    logic       manual_band;
     logic       restart;
     logic [3:0] band_manual;
 
@@ -43,6 +45,7 @@ module kuslo_ctrl (
     logic       count_long;
     logic       count_done;
     logic [9:0] count;
+    logic signed [9:0] pair_error;
 
     logic       locked_ref;
     logic       cal_done;
@@ -58,8 +61,14 @@ module kuslo_ctrl (
     logic       stalled_seen;
     logic       ref_lost_event;
 
-    // The reference domain takes rst_n as it is, so its source must release it on ref_clk. The
-    // div_clk domain gets its own synchronous release.
+    // Each domain releases rst_n through its own two flops, so no flop of the sequencer leaves
+    // reset an edge before another.
+    kuslo_reset_sync ref_reset (
+        .clk        (ref_clk),
+        .rst_n      (rst_n),
+        .sync_rst_n (ref_rst_n)
+    );
+
     kuslo_reset_sync div_reset (
         .clk        (div_clk),
         .rst_n      (rst_n),
@@ -69,14 +78,14 @@ module kuslo_ctrl (
     // asynchronous inputs
     kuslo_sync #(.WIDTH(4)) flag_sync (
         .clk      (ref_clk),
-        .rst_n    (rst_n),
+        .rst_n    (ref_rst_n),
         .data_in  ({up_late, dn_late, vctrl_high, vctrl_low}),
         .data_out ({up_late_sync, dn_late_sync, vctrl_high_sync, vctrl_low_sync})
     );
 
     // reference watchdog
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
             ref_toggle   <= 1'b0;
             ref_started  <= 1'b0;
             stalled_seen <= 1'b0;
@@ -98,7 +107,7 @@ module kuslo_ctrl (
 
     kuslo_sync #(.WIDTH(1)) stalled_crossing (
         .clk      (ref_clk),
-        .rst_n    (rst_n),
+        .rst_n    (ref_rst_n),
         .data_in  (ref_stalled),
         .data_out (stalled_sync)
     );
@@ -108,14 +117,14 @@ module kuslo_ctrl (
     // registers
     kuslo_registers registers (
         .clk              (ref_clk),
-        .rst_n            (rst_n),
+        .rst_n            (ref_rst_n),
         .reg_addr         (reg_addr),
         .reg_wdata        (reg_wdata),
         .reg_write        (reg_write),
         .reg_rdata        (reg_rdata),
         .enable           (enable),
         .auto_recal       (auto_recal),
-        .manual_band_next (manual_band_next),
+        .manual_band      (manual_band),
         .restart          (restart),
         .band_manual      (band_manual),
         .locked           (locked),
@@ -132,19 +141,20 @@ module kuslo_ctrl (
     // band search counter
     kuslo_edge_counter #(.WIDTH(10)) edge_counter (
         .ref_clk     (ref_clk),
-        .ref_rst_n   (rst_n),
+        .ref_rst_n   (ref_rst_n),
         .div_clk     (div_clk),
         .div_rst_n   (div_rst_n),
         .start       (count_start),
         .long_window (count_long),
         .done        (count_done),
-        .count       (count)
+        .count       (count),
+        .pair_error  (pair_error)
     );
 
     // lock and loss of lock
     kuslo_lock_detect lock_detect (
         .clk        (ref_clk),
-        .rst_n      (rst_n),
+        .rst_n      (ref_rst_n),
         .clear      (detect_clear),
         .up_late    (up_late_sync),
         .dn_late    (dn_late_sync),
@@ -157,10 +167,10 @@ module kuslo_ctrl (
 
     kuslo_sequencer sequencer (
         .clk              (ref_clk),
-        .rst_n            (rst_n),
+        .rst_n            (ref_rst_n),
         .enable           (enable),
         .auto_recal       (auto_recal),
-        .manual_band      (manual_band_next),
+        .manual_band      (manual_band),
         .band_manual      (band_manual),
         .restart          (restart),
         .lock_seen        (lock_seen),
@@ -172,6 +182,7 @@ module kuslo_ctrl (
         .count_long       (count_long),
         .count_done       (count_done),
         .count            (count),
+        .pair_error       (pair_error),
         .pll_en           (pll_en),
         .preset           (preset),
         .band             (band),

@@ -1,19 +1,22 @@
-// Counts div_clk rising edges over a window of 128 or 256 reference cycles. A Gray counter runs
+// Counts div_clk rising edges over a window of 128 or 320 reference cycles. A Gray counter runs
 // freely on div_clk, and the reference domain synchronises it, converts it to binary and takes
 // the difference between the samples at the two ends of the window. Both samples pass the same
 // two synchroniser flops and the binary register, so the counted span is exactly the window, and
-// it opens three reference cycles before the edge that takes start.
+// it opens three reference cycles before the edge that takes start. Each window also reports its
+// pair error, the edges from the opening of the window before it to its own close minus the
+// reference cycles in that span, which carries one count of quantisation for both windows.
 module kuslo_edge_counter #(
     parameter int WIDTH = 10
 ) (
-    input  logic             ref_clk,
-    input  logic             ref_rst_n,
-    input  logic             div_clk,
-    input  logic             div_rst_n,
-    input  logic             start,
-    input  logic             long_window,
-    output logic             done,
-    output logic [WIDTH-1:0] count
+    input  logic                    ref_clk,
+    input  logic                    ref_rst_n,
+    input  logic                    div_clk,
+    input  logic                    div_rst_n,
+    input  logic                    start,
+    input  logic                    long_window,
+    output logic                    done,
+    output logic [WIDTH-1:0]        count,
+    output logic signed [WIDTH-1:0] pair_error
 );
 
     localparam int HALF = WIDTH / 2;
@@ -27,6 +30,12 @@ module kuslo_edge_counter #(
     logic [WIDTH-HALF-1:0] high_sample;
     logic [8:0]            remaining;
     logic                  busy;
+
+    logic [WIDTH-1:0]      cycles;
+    logic [WIDTH-1:0]      lead;
+    logic [WIDTH-1:0]      lead_first;
+    logic [WIDTH-1:0]      lead_previous;
+    logic                  opened;
 
     // div_clk domain
     kuslo_gray_counter #(.WIDTH(WIDTH)) gray_counter (
@@ -70,7 +79,7 @@ module kuslo_edge_counter #(
             if (start) begin
                 busy      <= 1'b1;
                 first     <= sample;
-                remaining <= long_window ? 9'd256 : 9'd128;
+                remaining <= long_window ? 9'd320 : 9'd128;
             end else if (busy) begin
                 if (remaining == '0) begin
                     busy  <= 1'b0;
@@ -80,6 +89,31 @@ module kuslo_edge_counter #(
                     remaining <= remaining - 1'b1;
                 end
             end
+        end
+    end
+
+    // Edges counted minus reference cycles, a cycle behind sample as the end of a window is, so
+    // the lead taken the edge after start belongs to the sample that opened the window.
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            cycles        <= '0;
+            lead          <= '0;
+            lead_first    <= '0;
+            lead_previous <= '0;
+            opened        <= 1'b0;
+            pair_error    <= '0;
+        end else begin
+            cycles <= cycles + 1'b1;
+            lead   <= sample - cycles;
+            opened <= start;
+
+            if (opened) begin
+                lead_previous <= lead_first;
+                lead_first    <= lead;
+            end
+
+            if (busy && remaining == '0)
+                pair_error <= lead - lead_previous;
         end
     end
 

@@ -1,7 +1,8 @@
 // Register block on the reference clock. Writes take effect on the rising edge while reg_write is
-// high, and reads are a combinational mux of the registers. A restart reaches the sequencer on the
-// edge that writes it, together with the manual_band value being written. The sticky lock_lost
-// and ref_lost bits clear on a written 1, and an event in the same cycle wins over the clear.
+// high, and a read returns on reg_rdata after the rising edge that takes reg_addr. A restart
+// reaches the sequencer a cycle after the edge that writes it, when manual_band already holds the
+// value written. The sticky lock_lost and ref_lost bits clear on a written 1, and an event in the
+// same cycle wins over the clear.
 module kuslo_registers (
     input  logic       clk,
     input  logic       rst_n,
@@ -15,7 +16,7 @@ module kuslo_registers (
     // control
     output logic       enable,
     output logic       auto_recal,
-    output logic       manual_band_next,
+    output logic       manual_band,
     output logic       restart,
     output logic [3:0] band_manual,
 
@@ -37,14 +38,14 @@ module kuslo_registers (
     localparam logic [2:0] BAND        = 3'd3;
     localparam logic [2:0] COUNT       = 3'd4;
 
-    logic control_write;
-    logic manual_band;
-    logic lock_lost;
-    logic ref_lost;
+    logic       control_write;
+    logic       lock_lost;
+    logic       ref_lost;
+    logic [7:0] read_value;
+    logic [7:0] read_register;
+    logic       status_read;
 
-    assign control_write    = reg_write && reg_addr == CONTROL;
-    assign restart          = control_write && reg_wdata[3] && reg_wdata[0];
-    assign manual_band_next = control_write ? reg_wdata[2] : manual_band;
+    assign control_write = reg_write && reg_addr == CONTROL;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -54,7 +55,10 @@ module kuslo_registers (
             band_manual <= '0;
             lock_lost   <= 1'b0;
             ref_lost    <= 1'b0;
+            restart     <= 1'b0;
         end else begin
+            restart <= control_write && reg_wdata[3] && reg_wdata[0];
+
             if (control_write) begin
                 enable      <= reg_wdata[0];
                 auto_recal  <= reg_wdata[1];
@@ -76,16 +80,30 @@ module kuslo_registers (
         end
     end
 
-    // The watchdog's own flag is ORed in, so that ref_lost reads 1 while the reference is still stopped.
+    // read
     always_comb begin
         case (reg_addr)
-            CONTROL:     reg_rdata = {5'b0, manual_band, auto_recal, enable};
-            BAND_MANUAL: reg_rdata = {4'b0, band_manual};
-            STATUS:      reg_rdata = {3'b0, ref_lost || ref_stalled, lock_lost, cal_fail, cal_done, locked};
-            BAND:        reg_rdata = {count_long, 3'b0, band};
-            COUNT:       reg_rdata = count_error;
-            default:     reg_rdata = 8'h00;
+            CONTROL:     read_value = {5'b0, manual_band, auto_recal, enable};
+            BAND_MANUAL: read_value = {4'b0, band_manual};
+            STATUS:      read_value = {3'b0, ref_lost, lock_lost, cal_fail, cal_done, locked};
+            BAND:        read_value = {count_long, 3'b0, band};
+            COUNT:       read_value = count_error;
+            default:     read_value = 8'h00;
         endcase
     end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            read_register <= '0;
+            status_read   <= 1'b0;
+        end else begin
+            read_register <= read_value;
+            status_read   <= reg_addr == STATUS;
+        end
+    end
+
+    // The watchdog's own flag is ORed in after the register, so that ref_lost reads 1 while the
+    // reference is stopped and the read register cannot follow.
+    assign reg_rdata = read_register | {3'b0, status_read && ref_stalled, 4'b0};
 
 endmodule

@@ -1,8 +1,10 @@
 // Start-up, band search and lock state machine on the reference clock. After every start it
 // holds preset for 64 cycles, runs a four-bit successive approximation with 128-cycle count
-// windows, then counts the band it ended on and its neighbour across 4 GHz in 256-cycle windows
-// and keeps the closer one. Preset then falls and the loop must lock within 512 cycles, and once
-// locked, a long rail or late run (or a lost reference) drops lock and may start again.
+// windows, then counts the band it ended on and its neighbour across 4 GHz in 320-cycle windows.
+// The pair's joint count decides between them: the faster band is kept when the span from the
+// first window's opening to the second one's close reads below its reference cycles. Preset then
+// falls and the loop must lock within 512 cycles. A lost reference before lock starts again, and
+// once locked, a long rail or late run (or a lost reference) drops lock and may start again.
 module kuslo_sequencer (
     input  logic              clk,
     input  logic              rst_n,
@@ -26,6 +28,7 @@ module kuslo_sequencer (
     output logic              count_long,
     input  logic              count_done,
     input  logic [9:0]        count,
+    input  logic signed [9:0] pair_error,
 
     // analog controls and status
     output logic              pll_en,
@@ -43,8 +46,8 @@ module kuslo_sequencer (
     localparam logic [9:0] SETTLE_COUNT   = 10'd17;
     localparam logic [9:0] LOCK_TIMEOUT   = 10'd512;
     localparam logic [9:0] SHORT_TARGET   = 10'd128;
-    localparam logic [9:0] LONG_TARGET    = 10'd256;
-    localparam logic [9:0] MAX_ERROR      = 10'd3;
+    localparam logic [9:0] LONG_TARGET    = 10'd320;
+    localparam logic [9:0] MAX_ERROR      = 10'd4;
 
     typedef enum logic [3:0] {
         IDLE,
@@ -87,12 +90,18 @@ module kuslo_sequencer (
     logic signed [7:0]  saturated;
     logic [9:0]  long_error;
     logic [3:0]  decided;
+    logic        neighbour_faster;
+    logic        keep_faster;
     logic        keep_neighbour;
     logic        kept_miss;
+    logic        calibrating;
 
     // starts and losses
-    assign lost      = rail_lost || late_lost || ref_lost;
-    assign start_now = enable && (!enable_last || restart || (state == LOCKED && lost && auto_recal));
+    assign lost        = rail_lost || late_lost || ref_lost;
+    assign calibrating = state == STARTUP || state == SETTLE || state == MEASURE || state == DECIDE ||
+                         state == ACQUIRE;
+    assign start_now   = enable && (!enable_last || restart || (state == LOCKED && lost && auto_recal) ||
+                                    (calibrating && ref_lost));
     assign lock_lost = state == LOCKED && (rail_lost || late_lost);
 
     assign detect_clear = !(state == ACQUIRE || state == LOCKED);
@@ -108,9 +117,15 @@ module kuslo_sequencer (
     // decisions, a cycle later
     assign decided = fast ? search_band : search_band & ~(4'b0001 << trial_bit);
 
-    // A tie keeps the slower band, which is the higher code.
-    assign keep_neighbour = error < candidate_error || (error == candidate_error && search_band > candidate);
-    assign kept_miss      = keep_neighbour ? miss : candidate_miss;
+    // A joint count of exactly its span falls back on the two windows' own errors, and then on the
+    // slower band. Two bands read on the same side of 4 GHz never get there, because their pair
+    // error then has the sign of both.
+    assign neighbour_faster = search_band < candidate;
+    assign keep_faster      = pair_error < 10'sd0 ||
+                              (pair_error == 10'sd0 && (neighbour_faster ? error < candidate_error
+                                                                         : candidate_error < error));
+    assign keep_neighbour   = keep_faster == neighbour_faster;
+    assign kept_miss        = keep_neighbour ? miss : candidate_miss;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -199,9 +214,9 @@ module kuslo_sequencer (
 
                     // A search count of exactly 128 keeps the trial bit. The search then ends on a
                     // band whose next slower band has read below 128 and so lies under 4 GHz, and
-                    // the 256-cycle pair covers the nearest band to within a count. Dropping the
-                    // bit on 128 can end the search two bands from the nearest one, which is then
-                    // never counted.
+                    // the 320-cycle pair holds the nearest band whenever no two bands lie within
+                    // one search count (31.25 MHz) below 4 GHz. Dropping the bit on 128 can end
+                    // the search two bands from the nearest one, which is then never counted.
                     MEASURE: begin
                         if (count_done) begin
                             state            <= DECIDE;

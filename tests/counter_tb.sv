@@ -13,6 +13,7 @@ module counter_tb;
     logic       long_window = 1'b0;
     logic       done;
     logic [9:0] count;
+    logic signed [9:0] pair_error;
 
     // div_clk periods and the first rising edge in fs, switch time in ns
     longint first_period;
@@ -35,7 +36,8 @@ module counter_tb;
         .start       (start),
         .long_window (long_window),
         .done        (done),
-        .count       (count)
+        .count       (count),
+        .pair_error  (pair_error)
     );
 
     // reference rising edges at 4 + 8 (n - 1) ns
@@ -71,7 +73,7 @@ module counter_tb;
         for (int cycle = 1; cycle <= last_cycle; cycle++) begin
             @(posedge ref_clk);
             #1.0;
-            if (done) $display("counter_tb: count %0d", count);
+            if (done) $display("counter_tb: count %0d pair %0d", count, pair_error);
             start       = cycle == first_start || cycle == second_start;
             long_window = long_run != 0;
         end

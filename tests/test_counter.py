@@ -23,7 +23,8 @@ FAST = 2 * round(16e6 / 4.01)
 SLOW = 2 * round(16e6 / 3.99)
 FAR_FAST = 2 * round(16e6 / 4.2)
 FAR_SLOW = 2 * round(16e6 / 3.8)
-PAIRS = [(FAST, SLOW), (SLOW, FAST), (FAR_FAST, FAR_SLOW), (FAR_SLOW, FAR_FAST)]
+PAIRS = [(FAST, SLOW), (SLOW, FAST), (FAR_FAST, FAR_SLOW), (FAR_SLOW, FAR_FAST), (FAR_FAST, FAST), (FAST, FAR_FAST),
+         (SLOW, FAR_SLOW)]
 PHASES = [1_200_000, 3_300_000, 4_900_000, 5_650_000, 6_350_000]
 GHZ = {FAST: "4.01", SLOW: "3.99", FAR_FAST: "4.2", FAR_SLOW: "3.8"}
 
@@ -61,24 +62,35 @@ def div_edges(first_period, second_period, phase, switch, end_ns):
     return rises, falls
 
 
-def expected_counts(edges, windows):
+def expected_counts(edges, windows, margin=True):
     """Edges inside each window (opening, closing], none of them close to a sampling edge."""
     counts = []
     for opening, closing in windows:
         for boundary in (opening, closing):
             nearest = min(abs(t - boundary) for t in edges)
-            assert nearest > MARGIN_NS, f"an edge lies {nearest * 1e3:.1f} ps from a sampling edge"
+            assert not margin or nearest > MARGIN_NS, f"an edge lies {nearest * 1e3:.1f} ps from a sampling edge"
         counts.append(sum(opening < t <= closing for t in edges))
     return counts
 
 
-def read_counts(log, windows=2):
-    counts = [int(value) for value in re.findall(r"^counter_tb: count (\d+)\s*$", log, re.MULTILINE)]
+def expected_pair(edges, windows):
+    """Edges from the first window's opening to the second one's close, minus the reference cycles between."""
+    opening, closing = windows[0][0], windows[1][1]
+    return sum(opening < t <= closing for t in edges) - round((closing - opening) / REFERENCE_NS)
+
+
+def read_results(log, windows=2):
+    """Count and pair error of each window."""
+    found = re.findall(r"^counter_tb: count (\d+) pair (-?\d+)\s*$", log, re.MULTILINE)
     if not re.search(r"^counter_tb: finished\s*$", log, re.MULTILINE):
         raise CounterRunError("the testbench did not finish")
-    if len(counts) != windows:
-        raise CounterRunError(f"the testbench printed {len(counts)} counts, not {windows}")
-    return counts
+    if len(found) != windows:
+        raise CounterRunError(f"the testbench printed {len(found)} counts, not {windows}")
+    return [(int(count), int(pair)) for count, pair in found]
+
+
+def read_counts(log, windows=2):
+    return [count for count, _ in read_results(log, windows)]
 
 
 @pytest.fixture(scope="module")
@@ -99,15 +111,15 @@ def simulate(image, window, first_period, second_period, phase):
     arguments = [f"+first_period={first_period}", f"+second_period={second_period}", f"+phase={phase}",
                  f"+switch_time={steps['switch']}", f"+first_start={FIRST_START}",
                  f"+second_start={steps['second_start']}", f"+last_cycle={steps['last_cycle']}",
-                 f"+long={int(window == 256)}"]
+                 f"+long={int(window == 320)}"]
     run = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True)
     if run.returncode != 0:
         raise CounterRunError(f"vvp exited with {run.returncode}: {run.stdout}{run.stderr}")
-    return read_counts(run.stdout)
+    return read_results(run.stdout)
 
 
 CASES = [(window, first, second, phase)
-         for window in (128, 256)
+         for window in (128, 320)
          for first, second in PAIRS
          for phase in PHASES]
 
@@ -121,12 +133,21 @@ def expected(case):
     window, first, second, phase = case
     steps = plan(window)
     rises, falls = div_edges(first, second, phase, steps["switch"], steps["windows"][1][1] + 20)
-    return expected_counts(rises, steps["windows"]), expected_counts(falls, steps["windows"])
+    return expected_counts(rises, steps["windows"]), expected_counts(falls, steps["windows"], margin=False)
+
+
+def expected_pair_error(case):
+    window, first, second, phase = case
+    steps = plan(window)
+    rises, _ = div_edges(first, second, phase, steps["switch"], steps["windows"][1][1] + 20)
+    return expected_pair(rises, steps["windows"])
 
 
 @pytest.mark.parametrize("case", CASES, ids=case_name)
 def test_counts_match_known_answer(image, case):
-    assert simulate(image, *case) == expected(case)[0]
+    results = simulate(image, *case)
+    assert [count for count, _ in results] == expected(case)[0]
+    assert results[1][1] == expected_pair_error(case)
 
 
 # the known answers themselves
@@ -151,8 +172,17 @@ def test_known_answers_bracket_the_targets():
 def test_known_answers_at_one_phase():
     assert expected((128, FAST, SLOW, 1_200_000))[0] == [128, 128]
     assert expected((128, SLOW, FAST, 1_200_000))[0] == [127, 129]
-    assert expected((256, FAST, SLOW, 4_900_000))[0] == [257, 255]
-    assert expected((256, FAR_SLOW, FAR_FAST, 5_650_000))[0] == [244, 268]
+    assert expected((320, FAST, SLOW, 4_900_000))[0] == [321, 319]
+    assert expected((320, FAR_SLOW, FAR_FAST, 5_650_000))[0] == [304, 336]
+
+
+# The pair error is the span's 652 reference cycles times (f_mean / 4 GHz - 1), give or take a count.
+def test_pair_known_answers_in_both_orders():
+    assert expected_pair_error((320, FAR_FAST, FAST, 1_200_000)) == 17
+    assert expected_pair_error((320, FAST, FAR_FAST, 1_200_000)) == 17
+    assert expected_pair_error((320, SLOW, FAR_SLOW, 1_200_000)) == -17
+    assert expected_pair_error((320, FAST, SLOW, 1_200_000)) == 0
+    assert expected_pair_error((320, FAR_FAST, FAR_SLOW, 3_300_000)) == 1
 
 
 def test_cases_tell_rising_from_falling_edges():
@@ -161,7 +191,7 @@ def test_cases_tell_rising_from_falling_edges():
 
 
 def test_cases_tell_phases_apart():
-    for window in (128, 256):
+    for window in (128, 320):
         counts = {tuple(expected(case)[0]) for case in CASES if case[0] == window and FAST in case}
         assert len(counts) == 3
 

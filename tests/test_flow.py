@@ -15,20 +15,33 @@ FILES = {
 }
 
 
+def reset_table(check, corner, rows):
+    body = "\n".join(f"{group:<40}{value:.4f}" for group, value in rows)
+    return ("\n" + "=" * 74 + f"\nfinish ref_rst_n {check} at {corner}\n" + "-" * 74
+            + "\nGroup                                    Slack\n" + "-" * 46 + f"\n{body}\n\n")
+
+
+RESET_SECTIONS = (reset_table("recovery", "slow", [("asynchronous", 7.1234)])
+                  + reset_table("removal", "slow", [("asynchronous", 0.4321)])
+                  + reset_table("recovery", "fast", [("asynchronous", 7.6543)])
+                  + reset_table("removal", "fast", [("asynchronous", 0.2109)]))
+
+
+def case(name):
+    text = (CASES / name).read_text()
+    return text + RESET_SECTIONS if name == "6_finish_corners.rpt" else text
+
+
 def lay_out(work, replace=None):
     """The case files where the flow leaves them under WORK_HOME, with any of them replaced or removed."""
     replace = replace or {}
     places = flow.folders(work)
     for name, kind in FILES.items():
         places[kind].mkdir(parents=True, exist_ok=True)
-        text = replace.get(name, (CASES / name).read_text())
+        text = replace.get(name, case(name))
         if text is not None:
             (places[kind] / name).write_text(text)
     return work
-
-
-def case(name):
-    return (CASES / name).read_text()
 
 
 def slack_table(title_side, corner, rows):
@@ -45,11 +58,15 @@ def test_figures_from_the_flow_folders(tmp_path):
     assert figures["hold_slack_slow_ns"] == pytest.approx(0.3527)
     assert figures["setup_slack_fast_ns"] == pytest.approx(1.9875)
     assert figures["hold_slack_fast_ns"] == pytest.approx(0.1717)
+    assert figures["reset_recovery_slack_slow_ns"] == pytest.approx(7.1234)
+    assert figures["reset_removal_slack_slow_ns"] == pytest.approx(0.4321)
+    assert figures["reset_recovery_slack_fast_ns"] == pytest.approx(7.6543)
+    assert figures["reset_removal_slack_fast_ns"] == pytest.approx(0.2109)
     assert figures["power_mw"] == pytest.approx(2.5209)
     assert figures["core_area_um2"] == pytest.approx(24604.8)
     assert figures["cells"] == 1397
-    assert list(figures)[:7] == ["route_violations", "setup_slack_slow_ns", "hold_slack_slow_ns",
-                                 "setup_slack_fast_ns", "hold_slack_fast_ns", "power_mw", "core_area_um2"]
+    assert list(figures)[:5] == ["route_violations", "setup_slack_slow_ns", "hold_slack_slow_ns",
+                                 "setup_slack_fast_ns", "hold_slack_fast_ns"]
 
 
 # routing
@@ -164,3 +181,28 @@ def test_a_failing_run_script_stops_the_bench(tmp_path, monkeypatch):
     monkeypatch.setattr(flow, "RUN_SCRIPT", script)
     with pytest.raises(flow.FlowError, match=r"exited with 2(.|\n)*Error 2"):
         flow.run_flow(tmp_path / "work", tmp_path / "run.log")
+
+
+# recovery and removal on the synchronised reference reset
+def test_reset_slacks_take_the_asynchronous_group():
+    text = RESET_SECTIONS.replace("asynchronous                            0.4321",
+                                  "ref_clk                                 3.0000\nasynchronous                            -0.0500")
+    resets = flow.reset_slacks(text, "case")
+    assert resets[("slow", "removal")] == pytest.approx(-0.05)
+    assert resets[("fast", "recovery")] == pytest.approx(7.6543)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("ref_rst_n removal at fast", "ref_rst_n removal at typ"),
+     "no removal slack on ref_rst_n at the fast corner"),
+    (lambda text: text.replace("asynchronous                            7.1234", "ref_clk    7.1234"),
+     "no recovery or removal path"),
+    (lambda text: text.replace("asynchronous                            0.2109", "asynchronous    n/a"), "cannot read"),
+    (lambda text: text.replace("Group                                    Slack\n" + "-" * 46 + "\nasynchronous"
+                               "                            7.6543", ""), "no slack table"),
+])
+def test_garbled_or_missing_reset_slacks_fail(tmp_path, edit, message):
+    text = (CASES / "6_finish_corners.rpt").read_text() + edit(RESET_SECTIONS)
+    work = lay_out(tmp_path, {"6_finish_corners.rpt": text})
+    with pytest.raises(flow.FlowError, match=message):
+        flow.figures(work)

@@ -21,6 +21,8 @@ ERROR: rnm/kuslo_filter.sv:60: filter: vctrl 2 V outside the rails
        Time: 100  Scope: logic_tb.filter
 check failed: no lock
 scenario 2 end: failures 2
+figure kept_excess_mhz 3.2500
+figure lock_time_max_us 11.8000
 logic bench done: failures 2 scenarios 2
 benches/logic_tb.sv:600: $finish called at 1000 (1fs)
 """
@@ -33,6 +35,7 @@ def test_parse_counts_checks_and_assertions():
     assert result["failures"] == 3
     assert [s["failures"] for s in result["results"]] == [0, 3]
     assert result["results"][1]["name"] == "second"
+    assert result["figures"] == {"kept_excess_mhz": 3.25, "lock_time_max_us": 11.8}
 
 
 def test_parse_counts_assertion_outside_scenarios():
@@ -50,6 +53,11 @@ def test_parse_counts_assertion_outside_scenarios():
     (GOOD_LOG.replace("  a note", "a stray line"), "cannot read"),
     (GOOD_LOG.replace("scenario 2 begin", "scenario 1 begin").replace("scenario 2 end", "scenario 1 end"), "repeat"),
     ("", "no summary"),
+    (GOOD_LOG.replace("figure kept_excess_mhz 3.2500\n", ""), "no kept_excess_mhz"),
+    (GOOD_LOG.replace("lock_time_max_us 11.8000", "lock_time_max_us 11.8x"), "not a number"),
+    (GOOD_LOG.replace("lock_time_max_us 11.8000", "lock_time_max_us nan"), "is nan"),
+    (GOOD_LOG.replace("figure lock_time_max_us 11.8000\n", "figure kept_excess_mhz 1.0\n"), "out of place"),
+    (GOOD_LOG.replace("  a note", "figure kept_excess_mhz 1.0"), "out of place"),
 ])
 def test_parse_rejects_garbled_logs(broken, message):
     with pytest.raises(logic.LogicError, match=message):
@@ -158,6 +166,15 @@ def test_cold_start_keeps_nearer_band(tmp_path, faster_error_ghz, kept):
     assert result["band"] == kept
     assert result["locked"] and not result["cal_fail"]
     assert 9.0 < result["lock_time_us"] < 15.0
+
+
+# Two bands 18 MHz apart below 4 GHz: the faster is nearer
+@needs_icarus
+def test_cold_start_keeps_faster_band_below_the_target(tmp_path):
+    bank = [(band, v, f + (0.032 if band == 9 else 0.0)) for band, v, f in rows(first_ghz=3.998 + 8 * 0.05)]
+    result = logic.cold_start(bank, PUMP, FILTER, 1.8, tmp_path)
+    assert result["band"] == 8
+    assert result["locked"] and not result["cal_fail"]
 
 
 @needs_icarus
