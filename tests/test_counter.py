@@ -192,7 +192,7 @@ def test_cases_tell_rising_from_falling_edges():
 
 def test_cases_tell_phases_apart():
     for window in (128, 320):
-        counts = {tuple(expected(case)[0]) for case in CASES if case[0] == window and FAST in case}
+        counts = {tuple(expected(case)[0]) for case in CASES if case[0] == window and set(case[1:3]) == {FAST, SLOW}}
         assert len(counts) == 3
 
 
@@ -204,12 +204,12 @@ def test_silent_run_fails():
 
 def test_missing_count_fails():
     with pytest.raises(CounterRunError, match="printed 1 counts"):
-        read_counts("counter_tb: count 128\ncounter_tb: finished\n")
+        read_counts("counter_tb: count 128 pair 0\ncounter_tb: finished\n")
 
 
 def test_garbled_count_fails():
     with pytest.raises(CounterRunError, match="printed 1 counts"):
-        read_counts("counter_tb: count 12x\ncounter_tb: count 127\ncounter_tb: finished\n")
+        read_counts("counter_tb: count 12x pair 0\ncounter_tb: count 127 pair -1\ncounter_tb: finished\n")
 
 
 def test_run_without_arguments_fails(image):

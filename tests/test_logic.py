@@ -49,7 +49,7 @@ def test_parse_counts_assertion_outside_scenarios():
     (GOOD_LOG.replace("logic bench done: failures 2 scenarios 2\n", ""), "no summary"),
     (GOOD_LOG.replace("failures 2 scenarios 2", "failures 0 scenarios 2"), "summary says"),
     (GOOD_LOG.replace("scenario 2 end: failures 2", "scenario 2 end: failures 1"), "reports 1 failures"),
-    (GOOD_LOG.replace("scenario 2 end: failures 2\n", ""), "begins inside|summary out of place"),
+    (GOOD_LOG.replace("scenario 2 end: failures 2\n", ""), "begins inside|out of place"),
     (GOOD_LOG.replace("  a note", "a stray line"), "cannot read"),
     (GOOD_LOG.replace("scenario 2 begin", "scenario 1 begin").replace("scenario 2 end", "scenario 1 end"), "repeat"),
     ("", "no summary"),
