@@ -127,7 +127,7 @@ module kuslo_ctrl (
         .manual_band      (manual_band),
         .restart          (restart),
         .band_manual      (band_manual),
-        .locked           (locked),
+        .locked           (locked_ref),
         .cal_done         (cal_done),
         .cal_fail         (cal_fail_ref),
         .lock_lost_event  (lock_lost_event),

@@ -102,8 +102,9 @@ module kuslo_registers (
         end
     end
 
-    // The watchdog's own flag is ORed in after the register, so that ref_lost reads 1 while the
-    // reference is stopped and the read register cannot follow.
-    assign reg_rdata = read_register | {3'b0, status_read && ref_stalled, 4'b0};
+    // The watchdog's own flag acts after the register, so that STATUS reads ref_lost 1 and locked 0
+    // while the reference is stopped and the read register cannot follow. It also keeps the div_clk
+    // flag off every path into a reference flop.
+    assign reg_rdata = (read_register & ~{7'b0, status_read && ref_stalled}) | {3'b0, status_read && ref_stalled, 4'b0};
 
 endmodule
