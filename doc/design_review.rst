@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second reading of the plan and the specification found two more cases (S1 and S2). The first transistor loop was then reviewed from its netlists, waveforms and figures (R12 to R20), and the logic bench found one more case in the band search (L1). The half-rate output path, which changes the architecture, was reviewed in the same way from its netlist, bench and runs at the crossings of the corner ranges (H1 to H6). With every row built, the whole design was reviewed once more from its cells, benches, logic, layout script, extraction, model and noise code, with reruns at one corner and held-out bank tables (R21 to R36). The rows below hold the findings on the VCO, its noise estimate and the drawn core (R21 to R26, R28 and R36). R27 and R29 to R35, on the jitter budget, the calibration, the logic's reset and timing, and CI's time, stand in the pending list until they are built. The 1.2 V core was then reviewed from reruns of the loop deck held open and closed, of the noise estimate on copies of the core, and of the drawn core's sign-off (R37 to R45). R45, the varactors' 2f0 current on vctrl, waits for the redraw of the amplitude calibration and stands in the pending list. Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding whose test is not run yet says so, and stands in the pending list until it is.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second reading of the plan and the specification found two more cases (S1 and S2). The first transistor loop was then reviewed from its netlists, waveforms and figures (R12 to R20), and the logic bench found one more case in the band search (L1). The half-rate output path, which changes the architecture, was reviewed in the same way from its netlist, bench and runs at the crossings of the corner ranges (H1 to H6). With every row built, the whole design was reviewed once more from its cells, benches, logic, layout script, extraction, model and noise code, with reruns at one corner and held-out bank tables (R21 to R36). The rows below hold its findings on the VCO, its noise estimate and the drawn core (R21 to R26, R28 and R36), and on the jitter budget, the calibration, the logic's reset and timing, the set-up and CI's time (R27, R29 to R35). The 1.2 V core was then reviewed from reruns of the loop deck held open and closed, of the noise estimate on copies of the core, and of the drawn core's sign-off (R37 to R45). R45, the varactors' 2f0 current on vctrl, waits for the redraw of the amplitude calibration and stands in the pending list. Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding whose test is not run yet says so, and stands in the pending list until it is.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,46 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - accuracy of the VCO estimate
      - Each harmonic of the sensitivity reads the noise at its own multiple of f0, up to the fifth. The baseband part weights each phase by the whole sensitivity, the varying part signed from a third weighted output.
      - tests/test_vco_noise.py: a source whose sensitivity sits at 2f0 must give the 2f0 density, and a half-cycle device must give mean(Γ·α) exactly, where the dc term alone is more than 4 times off.
+   * - R27
+     - The jitter budget gated all of the pump's noise by the duty cycle d, where its flicker, far below the reference frequency, passes only through the gate's mean and keeps d². The pump read 0.86 of the 0.87 ps at slow.
+     - jitter and its largest source
+     - kuslo/noise.py gates the pump's current noise as a rectangular pulse train does, each offset summing the densities aliased from every harmonic of the reference with the weight d² sinc²(kd), so the slow part keeps d²·S and the white part d·S. The pump deck's sweep runs to 100 GHz, past ten times the pulse's own bandwidth.
+     - tests/test_noise.py: a white density gives d·S at two pulse widths, a 1/f-plus-white density gives d²·S for the flicker and d·S for the floor (a factor 1/d reads 17 times high), a density with a 1 GHz pole matches a brute-force sum, and a garbled or short spectrum fails. The model bench at slow gives 0.310 ps (clean-clone CI run), the pump and its bias 78% of the variance. The 0.25 ps aim is not met and stands in the pending list with three attempts.
+   * - R29
+     - Each 256-cycle count carried ±1 count of quantisation, and at fast, 1.89 V, 4 of 48 start phases kept band 11 (-29.7 MHz at vmid) over band 10 (+4.3 MHz). The model judged bandwidth and phase margin at half a band step.
+     - loop_bandwidth and phase_margin at the offset calibration leaves
+     - The final pair is counted in two 320-cycle windows and decided on one joint count from the first window's opening to the second one's close, which has one count of quantisation for both bands, so the kept band is at most 13.1 MHz farther than the nearest. The model judges bandwidth and phase margin at half a band step plus half a 256-cycle count (27.0 to 33.0 MHz over the corners).
+     - The logic bench sweeps 16 start phases on each corner's bank table and checks each kept band against that table (row calibration_excess, 0.000 MHz, and calibration_lock_time, 12.13 µs at most). Rows loop_bandwidth and phase_margin at the new offset (2.23 MHz at slow and 53.6 deg at fast, the worst corners, clean-clone CI run).
+   * - R30
+     - On equal errors the final comparison kept the slower band, also when both bands read below the target, where the faster is nearer (a held-out table, band 13 at -28.1 MHz over band 12 at -2.5 MHz).
+     - calibration keeps the farther band
+     - The joint count decides two bands on the same side of 4 GHz the right way (negative keeps the faster, positive the slower). Only an exact zero falls back to the bands' own windows.
+     - Logic-bench scenario 11, bands 14 MHz apart below 4 GHz and 15 MHz apart above. tests/faults/logic_tie_faster.patch decides on the bands' own windows again and must fail logic_bench (it fails scenario 11 at phases 14 and 15).
+   * - R31
+     - A 500 ns stop of the reference inside the final window set ref_lost, read COUNT +64 and kept a band 31 MHz off.
+     - wrong band after a reference dropout
+     - A reference lost at any state before LOCKED restarts the sequence, whatever auto_recal holds. STATUS reads ref_lost high and locked low while the reference is stopped.
+     - Logic-bench scenario 12 stops the reference for 500 ns in the search and again in the final comparison, and the logic must restart and lock on the nearest band.
+   * - R32
+     - The reference domain took rst_n without a synchroniser, so a release near a reference edge could leave the sequencer waiting in IDLE.
+     - logic may never start
+     - The reference domain leaves reset through its own two-flop synchroniser, as the div_clk domain does.
+     - The flow bench reports recovery and removal slack on the synchronised reset at its slow and fast libraries (rows reset_recovery_slack_slow, reset_removal_slack_slow, reset_recovery_slack_fast and reset_removal_slack_fast, 4.873 and 0.349 ns at slow, 6.878 and 0.151 ns at fast, clean-clone CI run). The reset test passes with no unknown output.
+   * - R33
+     - The SDC gave reg_addr to reg_rdata a two-cycle path that the datasheet did not state, and constrained div_clk at 7.0 ns where the watchdog assumes 6.6 ns (4.8 GHz at the VCO).
+     - timing assumptions
+     - reg_rdata is registered, so a read returns the register addressed at the previous reference edge, and the SDC drops the multicycle and constrains div_clk at 6.6 ns. The stall flag acts after the read register, so no div_clk path ends on a reference flop.
+     - The flow bench, routed with no violation and positive slack at both libraries (rows flow_routing and the four slack rows). The datasheet's register table states the latency.
+   * - R34
+     - The half-rate crossing's 'tool:' row was not true, because a configuration of its own can hold that corner, and `make test` failed on a fresh clone because tests/test_layout.py found no build/layout.
+     - a 'tool:' row that is not true, a set-up that fails
+     - signoff/kuslo_crossing.toml holds the crossing (ss, 1.71 V, 110 °C, low R and C) with the half_rate rows, and the row is gone. The licon.16 row says that the KLayout deck has no licon.16 or varactor rule. `make test` installs the Python packages and draws and extracts vco_core before pytest, and `make signoff` runs every configuration in signoff/.
+     - CI runs kuslo_crossing.toml (SIGNOFF PASS) and calls `make test` and `make signoff` on its clean clone. `make test` on a fresh clone with an empty HOME passed 501 tests in 31 s.
+   * - R35
+     - The clean-clone CI run took 50 to 55 minutes (75.7 after the 1.2 V core), because the benches' CPU alone filled 30 minutes of 8 cores and the loop benches started after the vco, pump and model runs.
+     - CI time
+     - The pump bench searches on the pump's net charge a cycle with 2-cycle runs and fewer VCO runs (105 to 129 s a run, from 286 to 388). The vco bench runs only the tuning points its figures read (about 43 runs, from 144), with the full sweep kept as `make vco-sweep`. The loop and model benches share one run pool, search the lock point two filtered runs at a time and start the transistor loop about 2 minutes in, beside the comparison's block runs. .ci/run prints its own wall time.
+     - The clean-clone CI run took 65.7 minutes by its own count (3,940 s, from 75.7), 45.7 of them for the rows and 18.3 for the faults. R35 stays in the pending list: the loops start behind the vco, pump and model runs in the order of the locked rows, the benches' own pools overload the 8 cores while the early benches run, and the fault that moves a model row still reruns the model bench with its noise budget at slow.
    * - R36
      - At a 0.8 V swing the repaired filter gained 0.1 dB in the review's estimate, because the pair barely entered triode.
      - tail_filter_benefit out of reach at the old swing

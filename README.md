@@ -32,7 +32,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices, one file a 
 
 ## Control logic
 
-kuslo_ctrl (`rtl/`, synthesisable SystemVerilog) runs on the reference. After reset it holds pll_en and preset high for 64 cycles, then searches the bank by successive approximation over the four bits, counting div_clk edges in 128-cycle windows that open 16 cycles after each band change. A count of 128 or more keeps the trial bit. The band it ends on and its neighbour on the other side of 4 GHz (no wrap past band 0 or 15) are then counted afresh in 256-cycle windows, and the one nearer 256 is kept, the slower on a tie. A kept band more than 3 counts off 256 ends in cal_fail. Otherwise preset falls, and locked is asserted after 64 clean cycles with vctrl inside the monitor's window. A loop that has not locked 512 cycles after preset falls ends in cal_fail. After lock, 4 cycles in a row with a late flag or 32 with vctrl outside the window set lock_lost and, with auto_recal, start the sequence again. The div_clk edge counter runs in its own domain and crosses in Gray code. A watchdog in the div_clk domain clears locked and sets ref_lost within 4 div_clk edges when the reference stops. A cold start takes about 10.5 to 11 µs.
+kuslo_ctrl (`rtl/`, synthesisable SystemVerilog) runs on the reference. After reset it holds pll_en and preset high for 64 cycles, then searches the bank by successive approximation over the four bits, counting div_clk edges in 128-cycle windows that open 16 cycles after each band change. A count of 128 or more keeps the trial bit. The band it ends on and its neighbour on the other side of 4 GHz (no wrap past band 0 or 15) are then counted afresh in two 320-cycle windows, and the pair is decided on one joint count, the div_clk edges from the first window's opening to the second one's close less the reference cycles between them. That span carries one count of quantisation for both bands, so a negative joint error keeps the faster band and a positive one the slower, and at zero the band whose own window reads nearer 320 is kept (the slower on an exact tie). Two bands on the same side of 4 GHz are then decided the right way, and the kept band's error at vmid is at most 13.1 MHz more than the nearest band's, within one 256-cycle count (15.6 MHz), as long as no two bands lie within one search count (31.25 MHz) of each other below 4 GHz. The logic bench kept the nearest band at each of 16 start phases on every corner's bank table. A kept band more than 4 counts off 320 (50 MHz) ends in cal_fail. Otherwise preset falls, and locked is asserted after 64 clean cycles with vctrl inside the monitor's window. A loop that has not locked 512 cycles after preset falls ends in cal_fail. A reference lost at any point before lock starts the sequence again. After lock, 4 cycles in a row with a late flag or 32 with vctrl outside the window set lock_lost and, with auto_recal, start the sequence again. The div_clk edge counter runs in its own domain and crosses in Gray code, and each clock domain leaves reset through its own two-flop synchroniser. A watchdog in the div_clk domain clears locked and sets ref_lost within 4 div_clk edges when the reference stops. A cold start takes 11.3 to 12.1 µs (logic bench, 16 start phases on each corner's bank table).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -40,16 +40,16 @@ kuslo_ctrl (`rtl/`, synthesisable SystemVerilog) runs on the reference. After re
 | div_clk | input | divided VCO clock |
 | up_late, dn_late, vctrl_high, vctrl_low | input | analog flags, synchronised inside |
 | reg_addr[2:0], reg_wdata[7:0], reg_write | input | register bus, written on the rising reference edge |
-| reg_rdata[7:0] | output | read data of reg_addr |
+| reg_rdata[7:0] | output | read data of the register addressed at the previous rising reference edge (registered, one cycle of latency, 0 in reset and for two cycles after) |
 | pll_en, preset, band[3:0] | output | to the analog blocks |
 | locked, cal_fail | output | status |
 
 | Address | Register | Fields (reset value) |
 |---|---|---|
-| 0 | CONTROL | 0 enable (1), 1 auto_recal (1), 2 manual_band (0), 3 restart (write 1, reads 0) |
+| 0 | CONTROL | 0 enable (1), 1 auto_recal (1), 2 manual_band (0), 3 restart (write 1, acts one cycle later, reads 0) |
 | 1 | BAND_MANUAL | 3:0 band (0) |
 | 2 | STATUS | 0 locked, 1 cal_done, 2 cal_fail, 3 lock_lost and 4 ref_lost (both sticky, write 1 to clear) |
-| 3 | BAND | 3:0 selected band, 7 window of COUNT (0 for 128 cycles, 1 for 256) |
+| 3 | BAND | 3:0 selected band, 7 window of COUNT (0 for 128 cycles, 1 for 320) |
 | 4 | COUNT | last count minus its window's target, signed, saturated to ±127 |
 
 The logic is checked around real-number models of the bank, pump and filter (`rnm/`) by a self-checking bench (`benches/logic_tb.sv`). The transistor loop is run with its band code and preset driven by the bench, from the band that the logic would keep. `flow/run.sh` (`make flow`, and the flow bench) takes kuslo_ctrl through the stock OpenROAD-flow-scripts flow on sky130hd, timed at the slow and fast libraries with a 5% derate.
@@ -60,7 +60,7 @@ vco_core is the one drawn block: the pair, the tail device with its gate filter 
 
 ## Results
 
-vco_core is simulated from its extraction (capacitance only, drawn fingers merged back) in every bench that holds it, and every other block from its schematic with junction areas and estimated wire loads. So the VCO, noise, model and loop figures below are judged with the VCO extracted, and the model figures come from the model fed by that corner's block runs. The VCO, noise, model, loop and spur figures, the tail start-up and the drawn core's band 0 are from the clean-clone CI run (`signoff run` of every configuration) of the core with its bank-gate RCs, at 10.0 µA of ibias. The blocks that this work left unchanged keep the figures of the earlier `signoff run --release` on both configurations, except the bias and pump_match rows, which come from single `signoff sim` runs of their decks at each corner, because no row reads them. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+vco_core is simulated from its extraction (capacitance only, drawn fingers merged back) in every bench that holds it, and every other block from its schematic with junction areas and estimated wire loads. So the VCO, noise, model and loop figures below are judged with the VCO extracted, and the model figures come from the model fed by that corner's block runs. The VCO, noise, model, loop, spur, logic and flow figures, the tail start-up and the drawn core's band 0 are from the clean-clone CI run (`signoff run` of every configuration) after the calibration repairs, at 10.0 µA of ibias. The blocks that this work left unchanged keep the figures of the earlier `signoff run --release` on both configurations, except the bias and pump_match rows, which come from single `signoff sim` runs of their decks at each corner, because no row reads them. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Figure | typ | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -69,7 +69,6 @@ vco_core is simulated from its extraction (capacitance only, drawn fingers merge
 | Top of band 0, drawn core alone, GHz | 4.400 | 4.238 | 4.563 | at least 4.10 | core bench (`signoff/kuslo_vco.toml`), extracted |
 | Smallest band overlap, MHz | 103.2 | 72.8 | 129.1 | at least 1 | vco bench, VCO extracted |
 | Kvco at the 4.000 GHz lock point, MHz/V | 185 | 204 | 177 | (190 ±20% planned) | vco bench, VCO extracted |
-| Kvco at the lock points of a band half a step fast and slow, MHz/V | 185, 162 | 184, 173 | 170, 177 | (190 ±20% planned) | vco bench, VCO extracted |
 | Frequency change at the lock point, bits from 0 Ω against 3 kΩ, MHz | 0.0009 | 0.0003 | 0.0027 | (0.5 aimed) | vco bench, VCO extracted |
 | Current into ibias, µA | 9.999 | 9.999 | 9.999 | (10.0 planned) | vco bench |
 | Differential amplitude, V | 1.33 | 1.21 | 1.47 | (1.2 planned) | vco bench, VCO extracted |
@@ -86,24 +85,32 @@ vco_core is simulated from its extraction (capacitance only, drawn fingers merge
 | Common source with the filter coil, resonance, GHz | 8.02 |  |  | reported (8 planned) | vco bench, VCO extracted |
 | Tail settling after pll_en with preset high, ns | 327 | 478 | 255 | at most 512 | tail_start bench, VCO extracted |
 | Drawn core area, µm² | 65,599 | | | reported | lvs of `signoff/kuslo_vco.toml` |
-| Unity-gain frequency, worse band offset, MHz (model) | 2.60 | 2.35 | 2.50 | 2 to 4 | model bench, VCO extracted |
-| Phase margin, worse band offset, deg (model) | 56.6 | 58.3 | 53.7 | at least 50 | model bench, VCO extracted |
-| Closed-loop -3 dB bandwidth, MHz (model) | 4.42 | 3.96 | 4.14 |  | model bench, VCO extracted |
+| Kvco at the lock points of a band half a step fast and slow, MHz/V | 185, 162 | 184, 173 | 170, 177 | (190 ±20% planned) | vco bench, VCO extracted |
+| Kvco at the model's two band offsets, filtered runs at the loop's method, MHz/V | 170, 178 | 181, 162 | 151, 167 | | model bench, VCO extracted |
+| Largest band offset calibration can leave at vmid, MHz | 30.1 | 33.0 | 27.0 | (half a band step and half a count) | model bench, VCO extracted |
+| Unity-gain frequency, worse band offset, MHz (model) | 2.52 | 2.23 | 2.42 | 2 to 4 | model bench, VCO extracted |
+| Phase margin, worse band offset, deg (model) | 56.6 | 58.2 | 53.6 | at least 50 | model bench, VCO extracted |
+| Closed-loop -3 dB bandwidth, MHz (model) | 4.25 | 3.73 | 4.00 |  | model bench, VCO extracted |
 | Icp·R, V | 3.113 | 2.922 | 3.289 | (3.10·vdd/1.8 ±2% planned) | model bench |
 | Divider margin at the VCO's own swing, GHz | 7.84 | 4.45 | 9.13 | at least 0 | model bench, VCO extracted |
-| Cold-start lock time, µs (model with the control RTL) | 10.87 | 10.83 | 10.29 | at most 15 | model bench, VCO extracted |
-| Random jitter, 10 kHz to 62.5 MHz, ps (estimate) |  | 0.87 |  | at most 1.5 at slow | model bench, VCO extracted |
+| Cold-start lock time, µs (model with the control RTL) | 11.33 | 11.37 | 12.10 | at most 15 | model bench, VCO extracted |
+| Cold-start lock time, longest of 16 start phases on each corner's bank table, µs | 12.13 | | | at most 15 | logic bench (RTL) |
+| Kept band's error beyond the nearest band's over those start phases, MHz | 0.000 | | | at most 15.625 | logic bench (RTL) |
+| Random jitter, 10 kHz to 62.5 MHz, ps (estimate) |  | 0.310 |  | at most 1.5 at slow (0.25 aimed) | model bench, VCO extracted |
+| Pump and bias share of the jitter variance, % (estimate) |  | 78 |  | reported | model bench, VCO extracted |
+| Jitter figure of merit, dB (estimate) |  | -237.4 |  | reported | model bench, VCO extracted, P 18.9 mW (analog blocks at their operating point) |
 | Lock error, last 32 cycles of 0.9 µs, ps | 28.0 | 31.6 | 25.8 | at most 50 | loop bench, VCO extracted |
 | Model against transistors, phase step, % | 6.5 | 7.5 | 4.3 | at most 20 | loop bench, VCO extracted |
 | Loop's settled vctrl less the model's lock point, mV | -4.4 | -2.8 | -5.0 | reported | loop bench, VCO extracted |
 | PLL analog power in lock, mW | 24.0 | 19.6 | 29.5 | at most 36 at typ | loop bench, VCO extracted |
-| Whole-PLL power, analog and logic, mW | 26.5 | | | at most 36 | loop and flow benches |
-| Control logic power, typical library, mW | 2.51 | | | reported | flow bench, routed |
-| Control logic slack, setup and hold at slow and at fast, ns | 0.385, 0.353 and 2.163, 0.172 | | | at least 0 | flow bench, routed, 5% derate |
-| Control logic routing violations, core area | 0, 24,605 µm² | | | 0, reported | flow bench, routed |
-| Reference spur, dBc | -76.8 | -68.3 | -90.0 | at most -42 | pump bench, VCO extracted |
+| Whole-PLL power, analog and logic, mW | 27.1 | | | at most 36 | loop and flow benches |
+| Control logic power, typical library, mW | 3.13 | | | reported | flow bench, routed |
+| Control logic slack, setup and hold at slow and at fast, ns | 0.415, 0.349 and 2.020, 0.151 | | | at least 0 | flow bench, routed, 5% derate |
+| Reference reset, recovery and removal slack at slow and at fast, ns | 4.873, 0.349 and 6.878, 0.151 | | | at least 0 | flow bench, routed, 5% derate |
+| Control logic routing violations, core area | 0, 31,881 µm² | | | 0, reported | flow bench, routed |
+| Reference spur, dBc | -76.8 | -68.3 | -90.1 | at most -42 | pump bench, VCO extracted |
 | Reference spur, worst of ten mismatch samples, dBc | -75.1 | | | at most -42 | pump bench, VCO extracted |
-| Logic bench failures, scenarios | 0, 10 | | | 0, at least 6 | logic bench (RTL) |
+| Logic bench failures, scenarios | 0, 12 | | | 0, at least 6 | logic bench (RTL) |
 | Output bits unknown after reset | 0 | | | 0 | reset test (RTL) |
 | Preset error at the first count window, mV | 3.5 | 2.7 | 4.7 | at most 10 | preset bench |
 | PFD reset pulse, ps | 271 | 396 | 175 | at least 150 | pfd bench |
@@ -116,7 +123,7 @@ vco_core is simulated from its extraction (capacitance only, drawn fingers merge
 | Half-rate start, full-rate edges, and runts | 3 to 4, 0 | 3 to 4, 0 | 3 to 4, 0 | 3 to 4, 0 | half_rate bench, release swept over a period |
 | Half-rate path power, mW | 4.65 | 3.42 | 6.30 | reported | half_rate bench |
 
-The transistor loop starts 1 ns early at the PFD in the band and at the control voltage where its own VCO runs find 4.000 GHz with the loop filter on vctrl, read after 80 ns against their mean vctrl, and runs 0.9 µs on the whole transistor deck (gear at 2.5 ps, which the varactor model needs at the 1.2 V swing). `doc/lock_transient.png` shows the typ run. The VCO figures use trap at 5 ps. The model takes its band, lock point and Kvco from VCO runs at the loop's own method, filtered and read the same way. Every deck feeds ibias from one 10 µA source with 1 GΩ of source impedance (9.999 µA into the pin) and drives the band bits, preset and pll_en through the logic driver's 1 kΩ. The jitter is estimated at the slow corner alone, where its row is held.
+The transistor loop starts 1 ns early at the PFD in the band and at the control voltage where its own VCO runs find 4.000 GHz with the loop filter on vctrl, read after 80 ns against their mean vctrl, and runs 0.9 µs on the whole transistor deck (gear at 2.5 ps, which the varactor model needs at the 1.2 V swing). `doc/lock_transient.png` shows the typ run. The VCO figures use trap at 5 ps. The model takes its band, lock point and Kvco from VCO runs at the loop's own method, filtered and read the same way. Every deck feeds ibias from one 10 µA source with 1 GΩ of source impedance (9.999 µA into the pin) and drives the band bits, preset and pll_en through the logic driver's 1 kΩ. The jitter is estimated at the slow corner alone, where its row is held, with the pump's noise gated by its reset pulse as a pulse train (flicker by the square of the duty cycle, the white floor by the duty cycle).
 
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`. The figure of merit is aimed at the core's own Leeson ceiling, which the amplitude calibration (not yet built) is to reach, and the pair's largest Vgs over the whole tuning sweep, a reported row, passes 1.95 V in band 0 at typ and fast. The design notes give both.
 
@@ -124,17 +131,16 @@ The rows that are not met or not built yet are listed, with their reasons, in `s
 
 `signoff` is a tool the project needs: it runs the benches at each corner and judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-On a fresh machine with the tools in place:
+On a fresh clone, with the tools in place:
 
 ```
-make extract    # draws vco_core and writes its extracted netlist
-make test       # pytest on the measurement code and the layout
-make signoff    # signoff run signoff/kuslo.toml
+make test       # installs the Python packages, draws and extracts vco_core, runs pytest
+make signoff    # signoff run on every configuration in signoff/, with each bench's CPU
 ```
 
-`make sim BENCH=loop CORNER=typ` runs one bench at one corner. `make flow` runs the OpenROAD flow into `build/flow/`. `make crossings` runs each block's bench once at the crossings of the corner ranges (slow and cold, fast and hot at the low supply, and slow or fast devices against low or high resistors and capacitors), which CI does not run. The crossing where the first half-rate cell stopped dividing (ss, 1.71 V, 110 °C with low R and C) is held by `signoff/kuslo_crossing.toml`, a configuration of its own with that corner and the half-rate rows, which CI runs. The model bench (`make sim BENCH=model`) runs the block benches at the corner, fits the loop model and the noise budget to them, and runs a cold start of kuslo_ctrl around the real-number models fed with the corner's own bank table. `KUSLO_WORKERS` sets how many ngspice runs the vco, model, loop and pump benches start at once (4 by default). `make plots` redraws the PNGs in `doc/` from a whole `signoff run`. `make loop-slice` times 100 ns of the transistor loop, `make loop-second-state` starts the loop from a second divider state, and `make dead-vco` runs the loop bench on a copy with the VCO tail cut, simulated from its schematic where the cut is, which must fail. `make bank-tables` runs the vco bench at each corner and rewrites the bank tables of the logic bench in `tests/cases/`.
+`make sim BENCH=loop CORNER=typ` runs one bench at one corner. `make flow` runs the OpenROAD flow into `build/flow/`. `make crossings` runs each block's bench once at the crossings of the corner ranges (slow and cold, fast and hot at the low supply, and slow or fast devices against low or high resistors and capacitors), which CI does not run. The crossing where the first half-rate cell stopped dividing (ss, 1.71 V, 110 °C with low R and C) is held by `signoff/kuslo_crossing.toml`, a configuration of its own with that corner and the half-rate rows, which CI runs. The model bench (`make sim BENCH=model`) runs the block benches at the corner, fits the loop model and the noise budget to them, and runs a cold start of kuslo_ctrl around the real-number models fed with the corner's own bank table. `KUSLO_WORKERS` sets how many ngspice runs the vco, model, loop and pump benches start at once (4 by default). `make plots` redraws the lock transient and the phase noise in `doc/` from a whole `signoff run`, and the tuning curves from `make vco-sweep`. `make loop-slice` times 100 ns of the transistor loop, `make loop-second-state` starts the loop from a second divider state, and `make dead-vco` runs the loop bench on a copy with the VCO tail cut, simulated from its schematic where the cut is, which must fail. In CI the vco bench runs only the tuning points its figures read (every band's two ends, the bands that reach 4 GHz at vmid, and the lock band's whole curve), about 43 runs where the full sweep takes 144. `make vco-sweep` runs the full sweep at each corner (`KUSLO_VCO_SWEEP=full`) into `build/vco_sweep/`, and `make bank-tables` then rewrites the logic bench's bank tables in `tests/cases/` from it.
 
-The logic bench and the reset test run kuslo_ctrl in Icarus Verilog 13. `make test` also runs the div_clk counter's known-answer test, the firing test of every real-number model's assertions, the junction-area check of every cell and the known-answer tests of the measurement, model and noise code. Six faults are planted by patches in `tests/faults/`: a PFD reset delay cell at the minimum length (pfd_reset_pulse must fail), one pump sink copy left out (loop_bandwidth must fail), the half-rate divider's reset sequencer fed by half_rst without the synchroniser (half_rate_runts must fail), the final band comparison keeping the faster band on a tie (logic_bench must fail), the gate of the largest bank switch left off its b3 line in the layout script (lvs of `signoff/kuslo_vco.toml` must fail), all run by `signoff run`, and the VCO tail cut for `make dead-vco`.
+The logic bench and the reset test run kuslo_ctrl in Icarus Verilog 13. `make test` also runs the div_clk counter's known-answer test, the firing test of every real-number model's assertions, the junction-area check of every cell and the known-answer tests of the measurement, model and noise code. Six faults are planted by patches in `tests/faults/`: a PFD reset delay cell at the minimum length (pfd_reset_pulse must fail), one pump sink copy left out (loop_bandwidth must fail), the half-rate divider's reset sequencer fed by half_rst without the synchroniser (half_rate_runts must fail), the final band comparison deciding on each band's own window with ties to the slower band, where the joint count must decide (logic_bench must fail), the gate of the largest bank switch left off its b3 line in the layout script (lvs of `signoff/kuslo_vco.toml` must fail), all run by `signoff run`, and the VCO tail cut for `make dead-vco`.
 
 CI (`.ci/run`) installs the Python packages (and Icarus from Debian where it is missing), checks that OpenROAD, Yosys and OpenROAD-flow-scripts are in place, draws and extracts vco_core (`make extract`), runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints the pending list and the CPU time of each bench.
 

@@ -118,12 +118,12 @@ The loop bench drives ref_in through 50 Ω with 50 ps edges and loads clk_out_p 
 | div_clk | input | divided VCO clock from kuslo_pll |
 | up_late, dn_late, vctrl_high, vctrl_low | input | analog flags, synchronised inside |
 | reg_addr[2:0], reg_wdata[7:0], reg_write | input | register bus, written on the rising ref_clk edge while reg_write is high |
-| reg_rdata[7:0] | output | read data of reg_addr, combinational |
+| reg_rdata[7:0] | output | read data of the register addressed at the previous rising ref_clk edge, registered |
 | pll_en, preset, band[3:0] | output | to kuslo_pll |
 | locked | output | the loop is locked and the reference is running |
 | cal_fail | output | the band search or the lock attempt failed |
 
-The reference domain takes rst_n without a synchroniser, so the SoC must release rst_n synchronously to ref_clk. The div_clk domain has its own synchronous release.
+Each clock domain leaves reset through its own two-flop synchroniser, so rst_n may be released at any time. A read returns the register that reg_addr selected at the previous rising ref_clk edge, one cycle of latency. reg_rdata reads 0 while rst_n is low and for two reference cycles after its release.
 
 ## Registers
 
@@ -132,22 +132,22 @@ The reference domain takes rst_n without a synchroniser, so the SoC must release
 | 0 | CONTROL | 0 enable | RW | 1 | starts the sequence on its rising edge and powers the macro down when low |
 | | | 1 auto_recal | RW | 1 | restart the sequence after a loss of lock |
 | | | 2 manual_band | RW | 0 | skip the band search and use BAND_MANUAL |
-| | | 3 restart | W, reads 0 | 0 | writing 1 together with enable = 1 starts the sequence again |
+| | | 3 restart | W, reads 0 | 0 | writing 1 together with enable = 1 starts the sequence again, one cycle after the write |
 | 1 | BAND_MANUAL | 3:0 band | RW | 0 | band used when manual_band is set |
 | 2 | STATUS | 0 locked | R | 0 | same as the locked output |
 | | | 1 cal_done | R | 0 | the band is chosen |
 | | | 2 cal_fail | R | 0 | same as the cal_fail output |
 | | | 3 lock_lost | R, write 1 to clear | 0 | sticky, set when lock is lost |
-| | | 4 ref_lost | R, write 1 to clear | 0 | sticky, set when the reference stops, and reads 1 while it stays stopped |
+| | | 4 ref_lost | R, write 1 to clear | 0 | sticky, set when the reference stops, and reads 1 while it stays stopped (locked reads 0 then, without waiting for a clock edge) |
 | 3 | BAND | 3:0 band | R | 0 | band driven to kuslo_pll |
-| | | 7 window | R | 0 | window of COUNT, 0 for 128 cycles and 1 for 256 |
+| | | 7 window | R | 0 | window of COUNT, 0 for 128 cycles and 1 for 320 |
 | 4 | COUNT | 7:0 | R | 0 | last div_clk count minus its window's target, signed, saturated to ±127 |
 
 Unused bits and addresses 5 to 7 read 0. A CONTROL write sets enable, auto_recal and manual_band together, so software should write all three. A restart takes the manual_band value written with it. An event in the same cycle as a write-1 clear wins, so a sticky bit is never lost.
 
 ## Start-up and calibration
 
-The sequence starts when enable rises (and so on the first reference edge after reset, because enable resets to 1), on a restart, and after a loss of lock when auto_recal is set. kuslo_ctrl raises pll_en and holds preset high, which centres vctrl and C1 at vdd/2 while the bias settles. preset also shorts the VCO tail's gate filter resistor, so the tail current reaches 1% of its final value 172 ns after pll_en rises (a start-up run of the schematic at typ) instead of the filter's several microseconds. It then searches the bank by successive approximation from the MSB, counting div_clk edges in 128-cycle windows. A count of 128 or more (the band is at or above 4 GHz) keeps the trial bit set. The band it ends on and its neighbour on the other side of 4 GHz are then counted afresh in 256-cycle windows, and the one nearer 256 is kept, the slower one on a tie. There is no neighbour past band 0 or band 15, so only one band is counted there. If the kept band is more than 3 counts off 256, cal_fail is set. Otherwise preset falls and the loop acquires. locked is asserted after 64 clean reference cycles, with neither late flag set and vctrl inside the monitor's window.
+The sequence starts when enable rises (and so on the first reference edge after reset, because enable resets to 1), on a restart, and after a loss of lock when auto_recal is set. kuslo_ctrl raises pll_en and holds preset high, which centres vctrl and C1 at vdd/2 while the bias settles. preset also shorts the VCO tail's gate filter resistor, so the tail current reaches 1% of its final value 172 ns after pll_en rises (a start-up run of the schematic at typ) instead of the filter's several microseconds. It then searches the bank by successive approximation from the MSB, counting div_clk edges in 128-cycle windows. A count of 128 or more (the band is at or above 4 GHz) keeps the trial bit set. The band it ends on and its neighbour on the other side of 4 GHz are then counted afresh in two 320-cycle windows. The pair is decided on one joint count, the div_clk edges from the first window's opening to the second one's close less the reference cycles between them, which carries one count of quantisation for both bands. A negative joint error keeps the faster band and a positive one the slower, and at zero the band whose own window reads nearer 320 is kept, the slower on an exact tie. The kept band's error at vmid is then at most 13.1 MHz more than the nearest band's, as long as no two bands lie within 31.25 MHz of each other below 4 GHz, and the model judges the loop's bandwidth and phase margin at the largest offset that leaves (half a band step plus 7.8 MHz). There is no neighbour past band 0 or band 15, so only one band is counted there. If the kept band is more than 4 counts off 320 (50 MHz), cal_fail is set. A reference lost before lock starts the sequence again. Otherwise preset falls and the loop acquires. locked is asserted after 64 clean reference cycles, with neither late flag set and vctrl inside the monitor's window.
 
 With manual_band set, the 64-cycle start-up is followed directly by acquisition on BAND_MANUAL.
 
@@ -156,15 +156,16 @@ With manual_band set, the 64-cycle start-up is followed directly by acquisition 
 | Start-up with preset held | 64 | 0.512 µs |
 | Settling after each band change | 16 | 0.128 µs |
 | Search window, each of four trials | 128 | 1.024 µs |
-| Final windows, each of two bands | 256 | 2.048 µs |
+| Final windows, each of two bands | 320 | 2.560 µs |
 | Clean run for locked | 64 | 0.512 µs |
 | Lock timeout after preset falls (then cal_fail) | 512 | 4.096 µs |
 | Late flags in a row for lock_lost | 4 | 32 ns |
 | vctrl outside the window in a row for lock_lost | 32 | 0.256 µs |
 | Reference watchdog, from the first missing reference edge to locked low | at most 4 div_clk edges | |
-| Cold start from enable to locked, measured (model bench) | | 10.87 µs typ, 10.83 µs slow, 10.29 µs fast |
+| Cold start from enable to locked, longest of 16 start phases on each corner's bank table (logic bench) | | 12.13 µs |
+| Cold start from enable to locked, measured (model bench) | | 11.33 µs typ, 11.37 µs slow, 12.10 µs fast |
 
-The fixed steps add up to 1,248 cycles (9.98 µs). The rest of the measured cold start is spent in the cycles between windows and while the loop pulls in after preset falls, before the clean run can begin. Before the first lock the rail flags are not a failure, because a good band can hold vctrl at a rail while the first phase error is worked off. Only the timeout ends acquisition in cal_fail.
+The fixed steps add up to 1,376 cycles (11.01 µs). The rest of the measured cold start is spent in the cycles between windows and while the loop pulls in after preset falls, before the clean run can begin. Before the first lock the rail flags are not a failure, because a good band can hold vctrl at a rail while the first phase error is worked off. Only the timeout ends acquisition in cal_fail.
 
 After lock, lock_lost is set by 4 late cycles in a row or 32 cycles in a row with vctrl outside its window. locked falls, and with auto_recal set the whole sequence runs again. The watchdog in the div_clk domain clears locked without the reference and sets ref_lost, which also restarts the sequence with auto_recal once the reference returns. After cal_fail, or a loss of lock with auto_recal clear, the logic waits for a restart or for enable to rise again.
 
@@ -190,21 +191,23 @@ The VCO, noise, model, loop and spur figures come from the clean-clone CI run (`
 | Lowest frequency, control 0.4 V to vdd - 0.4 V, GHz | 3.606 | 3.464 | 3.766 | at most 3.90 | vco bench | extracted |
 | Highest frequency, same control range, GHz | 4.400 | 4.238 | 4.564 | at least 4.10 | vco bench | extracted |
 | Top of band 0, drawn core alone with its coils and loads, GHz | | 4.238 | | at least 4.10 | core bench (kuslo_vco configuration) | extracted |
-| Half the band step at the kept band, MHz | 22.3 | 25.2 | 19.2 | | model bench | extracted |
+| Largest band offset calibration can leave at vmid (half the band step at the kept band and half a 256-cycle count), MHz | 30.1 | 33.0 | 27.0 | | model bench | extracted |
 | Smallest overlap of adjacent bands, MHz | 103.2 | 72.8 | 129.1 | at least 1 | vco bench | extracted |
 | Band kept at 4.000 GHz | 6 | 3 | 10 | | vco bench | extracted |
 | Kvco at the 4.000 GHz lock point, MHz/V | 185 | 204 | 177 | | vco bench | extracted |
 | Kvco at the lock points of the kept band half a step fast and half a step slow, MHz/V | 185, 162 | 184, 173 | 170, 177 | | vco bench | extracted |
 | Pump current (up), µA | 331 | 262 | 419 | | model bench | schematic |
-| Loop bandwidth (open-loop unity gain, worse band offset), MHz | 2.60 | 2.35 | 2.50 | 2 to 4 | model bench | model |
-| Phase margin, worse band offset, deg | 56.6 | 58.3 | 53.7 | at least 50 | model bench | model |
-| Cold-start lock time, band search included, µs | 10.87 | 10.83 | 10.29 | at most 15 | model bench (kuslo_ctrl around real-number models) | model and RTL |
+| Loop bandwidth (open-loop unity gain, worse band offset), MHz | 2.52 | 2.23 | 2.42 | 2 to 4 | model bench | model |
+| Phase margin, worse band offset, deg | 56.6 | 58.2 | 53.6 | at least 50 | model bench | model |
+| Cold-start lock time, band search included, µs | 11.33 | 11.37 | 12.10 | at most 15 | model bench (kuslo_ctrl around real-number models) | model and RTL |
+| Cold-start lock time, longest of 16 start phases on each corner's bank table, µs | 12.13 | | | at most 15 | logic bench | model and RTL |
 | Divider margin above the VCO's highest frequency, at the VCO's smallest swing, GHz | 7.84 | 4.45 | at least 9.13 | at least 0 | model bench | extracted |
 | Phase error at the PFD in lock, last 32 cycles of 0.9 µs, ps | 28.0 | 31.6 | 25.8 | at most 50 | loop bench | extracted |
 | VCO phase noise at 1 MHz offset, dBc/Hz (estimate) | -121.9 | -119.7 | -124.3 | at most -106 at slow | vco bench | extracted |
 | Tail filter benefit at 1 MHz, dB (estimate) | 4.3 | | | stretch, at least 4 at typ (met) | vco bench | extracted |
-| Random jitter, 10 kHz to 62.5 MHz, ps rms (estimate) | | 0.87 | | at most 1.5 at slow | model bench | model |
-| Reference spur, untrimmed, dBc | -76.8 | -68.3 | -90.0 | at most -42 | pump bench | extracted |
+| Random jitter, 10 kHz to 62.5 MHz, ps rms (estimate) | | 0.310 | | at most 1.5 at slow | model bench | model |
+| Jitter figure of merit with the analog blocks' operating-point power (18.9 mW), dB (estimate) | | -237.4 | | reported | model bench | model |
+| Reference spur, untrimmed, dBc | -76.8 | -68.3 | -90.1 | at most -42 | pump bench | extracted |
 | Reference spur, worst of ten fixed-seed mismatch samples, dBc | -75.1 | | | at most -42 | pump bench | extracted |
 | Output swing into a cml_div2 at 4.1 GHz, differential peak, mV | 516.5 | 440.7 | 590.7 | at least 300 | buffer bench | schematic |
 | Half-rate swing at the converter's clock input, differential peak, mV | 487.2 | 399.5 | 574.0 | at least 300 | half_rate bench | schematic |
@@ -223,13 +226,14 @@ The VCO, noise, model, loop and spur figures come from the clean-clone CI run (`
 | Divider chain power, mW | 5.01 | 3.72 | 6.71 | reported | divider bench | schematic |
 | Half-rate path power (half_rate_div2 and its cml_buffer), mW | 4.65 | 3.42 | 6.30 | reported | half_rate bench | schematic |
 | Analog power in lock, every block of kuslo_pll on vdd, mW | 23.97 | 19.63 | 29.45 | at most 36 at typ | loop bench | extracted |
-| Control logic power, default activity, mW | 2.51 | | | reported | flow bench | routed |
-| Whole-PLL power at typ, analog and logic, mW | 26.47 | | | at most 36 | loop and flow benches | extracted and routed |
+| Control logic power, default activity, mW | 3.13 | | | reported | flow bench | routed |
+| Whole-PLL power at typ, analog and logic, mW | 27.10 | | | at most 36 | loop and flow benches | extracted and routed |
 | Control logic routing and antenna violations | 0 | | | 0 | flow bench | routed |
-| Control logic setup and hold slack at the slow library (ss_100C_1v60), ns | 0.385, 0.353 | | | at least 0 | flow bench | routed |
-| Control logic setup and hold slack at the fast library (ff_n40C_1v95), ns | 2.163, 0.172 | | | at least 0 | flow bench | routed |
+| Control logic setup and hold slack at the slow library (ss_100C_1v60), ns | 0.415, 0.349 | | | at least 0 | flow bench | routed |
+| Control logic setup and hold slack at the fast library (ff_n40C_1v95), ns | 2.020, 0.151 |
+| Reference reset recovery and removal slack at the slow and fast libraries, ns | 4.873, 0.349 and 6.878, 0.151 | | | at least 0 | flow bench | routed | | | at least 0 | flow bench | routed |
 | Drawn vco_core area, µm² | 65,599 | | | reported | lvs of the kuslo_vco configuration | layout |
-| Control logic core area, µm² | 24,605 | | | reported | flow bench | routed |
+| Control logic core area, µm² | 31,881 | | | reported | flow bench | routed |
 
 The phase margin and bandwidth are those of the worse of the two band offsets that calibration can leave. The divider margin at fast is a lower bound, because the divider still divided at 13.697 GHz, the top of the search. The analog total holds every block of kuslo_pll, the pump, bias, monitor, preset, divider chain, output buffer and half-rate path among them. It excludes the 10 µA ibias input and the two cml_div2 inputs that the bench hangs on clk_out and clk_half. The buffer, divider and half-rate benches drive the buffer with 0.36 V a side, the smallest amplitude that the vco bench reads at a lock point over the corners and crossings. The control logic's power is the flow's report_power at the typical library with its default activity, and its timing carries a 5% derate on cells and nets.
 
@@ -285,17 +289,19 @@ The lock transient starts the transistor loop in band 6 at its 4.000 GHz control
 
 ![Locked-loop phase noise by source at slow, model bench, estimate](phase_noise.png)
 
-The phase noise plot shows the locked loop's estimated noise by source at slow. Inside the loop bandwidth it is set by the pump and bias, and the shaded region is the jitter integration band.
+The phase noise plot shows the locked loop's estimated noise by source at slow. Inside the loop bandwidth it is set by the pump and bias, whose noise reaches the filter only during the reset pulse (flicker by the square of the duty cycle, the white floor by the duty cycle), and the shaded region is the jitter integration band.
 
 The jitter at slow splits by source as below (model bench, slow, clean-clone CI run).
 
 | Source | Jitter, ps rms |
 |---|---|
-| pump and bias | 0.876 |
-| PFD, divider and reference | 0.101 |
-| filter resistor | 0.093 |
-| VCO | 0.071 |
-| total | 0.890 |
+| pump and bias | 0.273 |
+| of which the pump's reference device | 0.170 |
+| of which the output mirrors | 0.175 |
+| PFD, divider and reference | 0.099 |
+| filter resistor | 0.091 |
+| VCO | 0.056 |
+| total | 0.310 |
 
 ## Estimates
 

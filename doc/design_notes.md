@@ -16,25 +16,27 @@ The taps then cost phase margin. A vctrl step pushes charge through the varactor
 
 ## Control logic
 
-kuslo_ctrl was written against real-number models of the bank (a measured table of frequency against band and vctrl), the pump (Icp up and down with the reset pulse) and the filter (R, C1, C2 and the preset's time constant). The logic bench closes the loop around them and the RTL and runs ten scenarios. Its bank tables in `tests/cases/` come from vco bench runs at each corner (`make bank-tables`). Two of its cases changed the design. The search first kept a trial bit only above 128 counts, and with bands 40 MHz apart it could end two bands from the nearest one, which the final pair then never counted (L1 in the design review). It now keeps the bit at 128 or more. The first watchdog sampled the reference's toggle through a two-flop synchroniser and waited four quiet div_clk cycles, which took 6 edges to clear locked and raised false alarms with div_clk at twice the reference. It now uses two three-stage thermometers in the div_clk domain, each held clear by one level of the toggle, so a level that holds three div_clk edges means the reference has stopped. That takes 3 edges in the bench and cannot false-alarm below about three times the reference rate, while the VCO's top is 1.2 times.
+kuslo_ctrl was written against real-number models of the bank (a measured table of frequency against band and vctrl), the pump (Icp up and down with the reset pulse) and the filter (R, C1, C2 and the preset's time constant). The logic bench closes the loop around them and the RTL and runs twelve scenarios. Its bank tables in `tests/cases/` come from vco bench runs at each corner (`make bank-tables`). Two of its cases changed the design. The search first kept a trial bit only above 128 counts, and with bands 40 MHz apart it could end two bands from the nearest one, which the final pair then never counted (L1 in the design review). It now keeps the bit at 128 or more. The first watchdog sampled the reference's toggle through a two-flop synchroniser and waited four quiet div_clk cycles, which took 6 edges to clear locked and raised false alarms with div_clk at twice the reference. It now uses two three-stage thermometers in the div_clk domain, each held clear by one level of the toggle, so a level that holds three div_clk edges means the reference has stopped. That takes 3 edges in the bench and cannot false-alarm below about three times the reference rate, while the VCO's top is 1.2 times.
+
+The final comparison first counted each band of the pair in its own 256-cycle window. Each count carries ±1 count of quantisation (15.6 MHz), so two bands whose errors differ by two counts or less could be decided either way, and at fast, 1.89 V, 4 of 48 start phases kept a band 30 MHz off where the other was 4 MHz off (R29). Ties kept the slower band even when both read below 4 GHz (R30). We now count the pair in two 320-cycle windows and decide on the joint count from the first window's opening to the second one's close, less the reference cycles between. That span has one count of quantisation for both bands, and its sign says which band is nearer, so same-side pairs are decided the right way too. The worst case left is 13.1 MHz beyond the nearest band. The longer final windows cost 128 cycles, and the cold start of the logic bench's start-phase sweep takes 12.13 µs at most. A reference lost before lock now restarts the sequence (R31), the reference domain leaves reset through its own synchroniser (R32), and reg_rdata is registered (R33). Registering reg_rdata first gave -0.95 ns of setup slack at slow, because the watchdog's stall flag gated locked ahead of the read register, a div_clk path ending on a reference flop. STATUS now takes the sequencer's locked, and the stall flag acts after the read register.
 
 ## Loop model and comparison
 
-The model bench measures every input at the corner in the same run: Icp up and down at the lock vctrl, R, C1 and C2 from the kit's devices with the varactors' load on vctrl, Kvco at the lock point and at both extreme band offsets (vmid ± half the band step, read off the kept band's curve), the PFD's reset pulse and propagation, the divider's delay and its highest working frequency at the VCO's own swing, and the preset's time constant. The VCO runs use gear at 5 ps, as the transistor loop does. A VCO step run showed that the varactor bias taps hold off about a fifth of a vctrl change and release it over 55 to 70 ns. The model carries that lag as a pole-zero pair, because without it the model corrected the first cycles too fast and the phase margin read 5 to 8° high.
+The model bench measures every input at the corner in the same run: Icp up and down at the lock vctrl, R, C1 and C2 from the kit's devices with the varactors' load on vctrl, Kvco at the lock point and at both extreme band offsets (vmid ± half the band step plus half a 256-cycle count, the largest offset the calibration can leave, read off the kept band's curve), the PFD's reset pulse and propagation, the divider's delay and its highest working frequency at the VCO's own swing, and the preset's time constant. The VCO runs use gear at 5 ps, as the transistor loop does. A VCO step run showed that the varactor bias taps hold off about a fifth of a vctrl change and release it over 55 to 70 ns. The model carries that lag as a pole-zero pair, because without it the model corrected the first cycles too fast and the phase margin read 5 to 8° high.
 
 The loop bench compares the model's PFD error and C1 voltage with the transistors' once a reference cycle, each as its excursion from its own final value, and the model follows the tuning curve measured around the lock point with the loop filter on vctrl. The filter's impedance at 2f0 moves the transistor loop's lock point by about 8 mV, which the bare VCO runs miss.
 
 ## Noise budget
 
-Phase noise and random jitter are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The VCO's impulse sensitivity comes from two trap runs at 1.25 ps with 20 charge kicks each into the tank and the common source, fitted as a five-harmonic series, and its dc term from runs with ±100 µA steady into each node. Sixteen `.noise` runs at frozen phases of the cycle give each device's and resistor's noise, flicker included, and the two combine into L(f). The loop jitter adds the pump and bias noise (`.noise` with both pump sides on, scaled by the reset pulse over the reference period), the filter resistor, the reference edge and the divider's last stage through the model's transfer functions, and integrates from 10 kHz to 62.5 MHz. The PFD's inner gates and the divider stages before the last are left out.
+Phase noise and random jitter are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The VCO's impulse sensitivity comes from two trap runs at 1.25 ps with 20 charge kicks each into the tank and the common source, fitted as a five-harmonic series, and its dc term from runs with ±100 µA steady into each node. Sixteen `.noise` runs at frozen phases of the cycle give each device's and resistor's noise, flicker included, and the two combine into L(f). The loop jitter adds the pump and bias noise (`.noise` with both pump sides on, gated by the reset pulse as below), the filter resistor, the reference edge and the divider's last stage through the model's transfer functions, and integrates from 10 kHz to 62.5 MHz. The PFD's inner gates and the divider stages before the last are left out.
 
 The pair devices and bank switches are cyclostationary, and their noise bands at the harmonics of f0 are correlated, so adding them in power overstated the pair by 2.3 dB (R40 in the design review). They now take their white part from one more `.noise` output at each frozen phase, weighted by the whole sensitivity and read at f0, which gives the mean of Γ²S over the cycle, and their slow part counts only what lies above each phase's own density at 100 MHz. The stationary sources behind networks (tail, tail bias, coils, varactor and ladder resistors, loads) keep the reading band by band. The kit's varactor loss is silent in `.noise`, so the frozen decks add a 4kTG source across each varactor, with G from an AC run of that varactor at the lock point and f0. That moves the varactor group from about -141.7 to -132.9 dBc/Hz at typ. The vco bench also prints the tank's loss by part at typ (kuslo/tank.py, AC runs of the passive tank with the pair and tail removed).
 
-The pump and bias dominate the jitter, mostly the flicker of the pump's reference device reaching the PMOS source through vbp. In the first drawn core the VCO's largest source at fast was the tail bias, whose noise passed the 40 kΩ and 2 pF tail-gate filter (a corner near 2 MHz). The tail gate is now filtered at 40 kHz. An earlier version of these notes said that the tail device's share at 1 MHz fell by about 27 dB with the filter. That was wrong: in the CI run of that core its total fell by 1.0 dB. Without the filter the old core swung 0.92 V instead of 0.81 V at the same tail current, so the pair and tank noise fell by 1 to 2 dB and the stretch row's benefit was small. The section on the tail filter at the larger swing gives the present core.
+The pump delivers current only during the reset pulse, a duty d of 0.02 to 0.05, so its noise reaches the filter multiplied by a rectangular pulse train. The budget first scaled the whole density by d. Flicker far below the reference frequency passes only through the train's mean and keeps d²·S, while the white part keeps d·S, aliased from every harmonic of the reference up to the pulse's own bandwidth (R27). kuslo/noise.py now sums the density at each offset from every harmonic k of the reference with the weight d² sinc²(kd), and the pump deck's sweep runs to 100 GHz, because the density stays at 12 to 13 pA/√Hz from 0.3 to 30 GHz at slow. That took the jitter at slow from 0.87 ps to 0.31 ps. Holding the 100 MHz density out to the pulse's bandwidth would have read 0.37 ps. The pump and bias still dominate, 78% of the variance at slow: the reference device's flicker reaching the PMOS source through vbp (170 fs) and the output mirrors (175 fs, the sink 150 and the source 92). In the first drawn core the VCO's largest source at fast was the tail bias, whose noise passed the 40 kΩ and 2 pF tail-gate filter (a corner near 2 MHz). The tail gate is now filtered at 40 kHz. An earlier version of these notes said that the tail device's share at 1 MHz fell by about 27 dB with the filter. That was wrong: in the CI run of that core its total fell by 1.0 dB. Without the filter the old core swung 0.92 V instead of 0.81 V at the same tail current, so the pair and tank noise fell by 1 to 2 dB and the stretch row's benefit was small. The section on the tail filter at the larger swing gives the present core.
 
 ## Reference spur
 
-The pump bench holds the PFD, pump, filter, preset and monitor in lock with vco_core and its coils on vctrl and the tail held off, because a growing oscillation shifts vctrl for microseconds. It searches the feedback offset at which C1 stops drifting, then takes vctrl's 125 MHz component after removing the residual drift, and turns it into a spur with Kvco from the corner's own VCO runs. The static offset is 32 to 41 ps at the corners, because the sink turns on before the source in the reset overlap.
+The pump bench holds the PFD, pump, filter, preset and monitor in lock with vco_core and its coils on vctrl and the tail held off, because a growing oscillation shifts vctrl for microseconds. It searches the feedback offset at which the pump's net charge a cycle, metered in series with its output, is zero, on 2-cycle runs, then holds the loop on longer runs until C1 drifts less than 1 µV a cycle and takes vctrl's 125 MHz component after removing the residual drift, and turns it into a spur with Kvco from the corner's own VCO runs. The static offset is 32 to 41 ps at the corners, because the sink turns on before the source in the reset overlap.
 
 ## Drawn core
 
@@ -112,11 +114,25 @@ The phase margin at fast was 0.75° above its row. C2 is now 0.56 pF instead of 
 
 Leeson's formula with the tank's measured loss bounds the figure of merit at 10 log(η) + 20 log(2Q) - 10 log(2FkT/1 mW), with F = 1 + γ and η the share of the core's power that reaches the tank. At typ the passive tank loses 2.389 mS at f0 (coil 1.790, varactor branches 0.430, bank 0.128, loads 0.039, so Q is 8.12), the kit's pair has γ of about 1.7, and 1.33 V of swing into that loss is 2.13 mW of the core's 9.61 mW, an efficiency of 0.22. That gives a ceiling of 184.2 dB, and the estimate reads 184.1 dB. With the typ tank's Q the ceilings at slow (1.21 V, 8.85 mW, 110 °C) and fast (1.47 V, 10.29 mW, -40 °C) are 182.6 and 185.8 dB, against 182.2 and 186.2 dB estimated (vco bench, clean-clone CI run, extracted). So the core sits within half a decibel of what its tank, pair and swing allow at every corner. An NMOS-only pair has η of about Vd/(π vdd), so the one large lever left is the swing, and the pair's gate-drain stress equals the differential peak. With every band held at the 1.95 V limit (the amplitude calibration) η would reach about 0.32 and the ceiling about 185.8 dB at typ and 184.7 dB at slow. The 186 dB first aimed at slow is past that, so the aim is now the ceiling itself. Reaching it needs the amplitude calibration, because today's tail already takes band 0 to 2.09 V of Vgs at fast.
 
+## Pump noise: attempts
+
+The aim is 0.25 ps at slow, about 3.2 dB less pump noise than the corrected budget's. None of the attempts below reached it, so none is in the product. Each is a what-if of the pump's noise deck at slow, on a copy of the pump or the PFD, put into the budget of the model bench's slow run. The other rows were checked by pump_match, the bias and pfd decks at every corner and the pump bench at typ.
+
+| Attempt | Jitter at slow, ps | Other rows | Kept |
+|---|---|---|---|
+| Today's pump, gated as a pulse train | 0.310 | | yes |
+| Four copies of the reference branch, so its noise reaches the source at unity | 0.275 | match, icp and preset unchanged, spur -76.65 dBc at typ, 0.45 mW more | no, misses the aim |
+| Reset-delay PMOS at l = 0.4, pulse 244, 361 and 154 ps at typ, slow and fast | 0.294 | 4 ps above the pulse's 150 ps row at fast | no |
+| Both together | 0.264 (best) | as above | no |
+| Capacitors on the mirrors' sources | 0.30 to 0.32 | the cascodes' own noise passes | no |
+
+The reset loop's own gates take 260 ps at slow and 88 ps at fast, a ratio of 2.9, so even a delay that did not vary over corners could not bring the pulse under about 330 ps at slow while fast stays at 155 ps. The mirrors' thermal noise and that pulse are what is left.
+
 ## Control logic through OpenROAD
 
 flow/run.sh takes kuslo_ctrl through the stock OpenROAD-flow-scripts flow on sky130hd (`make flow`, or the flow bench), from the RTL in rtl/ with Yosys's read_slang, and stops after the final report, because the flow's `make lvs` fails as installed. Timing closes at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) libraries together (CORNERS = slow fast), with a 5% derate on cells and nets, early and late, and a hold margin of 0.10 ns. Port budgets count from the registers' mean clock arrival, so the flow's own repair after the clock tree is replaced by flow/post_cts.tcl, which reads the SDC again once the tree exists. The first version counted them from the ideal edge, and hold repair put a 1.27 ns delay cell on the reg_addr path, which then missed setup by 0.06 ns after global routing.
 
-The SDC gives ref_clk 8 ns and div_clk 7.0 ns, the fast corner's top band divided by 32. The two clocks are asynchronous, and every path between them is bounded one by one with set_max_delay and no hold check, because a clock group would drop those bounds too. The Gray-coded count is bounded at one div_clk period into its first synchroniser stage. vctrl_high, vctrl_low and rst_n get one reference period. up_late and dn_late arrive up to 1 ns after the reference edge, the register bus has half a period on each side, and the analog controls and status outputs have half a period. A register read is a combinational mux from reg_addr to reg_rdata, so the SDC gives it two reference cycles, and the datasheet states that a read holds reg_addr for two cycles.
+The SDC gives ref_clk 8 ns and div_clk 6.6 ns, the 4.8 GHz that the watchdog's thermometers assume, divided by 32. The two clocks are asynchronous, and every path between them is bounded one by one with set_max_delay and no hold check, because a clock group would drop those bounds too. The Gray-coded count is bounded at one div_clk period into its first synchroniser stage. vctrl_high, vctrl_low and rst_n get one reference period. up_late and dn_late arrive up to 1 ns after the reference edge, the register bus has half a period on each side, and the analog controls and status outputs have half a period. reg_rdata is registered, so a read has one cycle of latency and no multicycle path. The reference domain's synchronised reset is timed for recovery and removal at both libraries.
 
 | Figure | Value | Report |
 |---|---|---|
@@ -265,6 +281,19 @@ The clean-clone CI run of the core with its bank-gate RCs took 75.7 minutes (4,5
 | pump, ten mismatch samples at typ | 243 to 388 each | | |
 | tail_start | 0.9 | 1.2 | 0.8 |
 
+The clean-clone CI run after the calibration repairs took 65.7 minutes (`.ci/run` on 8 cores with an empty HOME, 3,940 s by its own count), against the 30 minutes aimed at (R35, in the pending list). The rows of `signoff/kuslo.toml` took 45.7 minutes and its faults 18.3. The pump bench now searches the feedback offset on the pump's net charge a cycle with 2-cycle runs and fewer VCO runs, and the vco bench runs only the tuning points its figures read, so both take less than half their CPU. The loop and model benches share one run pool and start the transistor loop about 2 minutes in, beside the comparison's block runs, but the loop is still the longest path. `signoff run` starts benches in the order of the locked rows, so the three loops start behind the vco, pump and model runs, about 15 minutes in. Each scripted bench also starts up to four ngspice runs of its own inside signoff's eight slots, so the load reached 24 on 8 cores while the early benches ran, and the loop decks took 2,050 to 2,075 s of CPU where the loop bench alone at 3 workers took 1,764 s at typ. The next steps are fewer inner workers in CI while the pool is full, and a shorter or cheaper transistor loop, which the lock rows' settling and the model's agreement bound.
+
+| Bench, calibration repairs | typ, s | slow, s | fast, s |
+|---|---|---|---|
+| vco (about 43 tuning points, the estimate, and at typ both references, the tank's loss and the cs impedance) | 1344 | 610 | 661 |
+| model (bank scan, filtered runs, blocks, cold start, and the noise budget at slow) | 1222 | 1808 | 1220 |
+| loop (0.9 µs transistor loop and the comparison's block runs) | 2048 | 2075 | 2075 |
+| pump, at the corner | 110 | 118 | 133 |
+| pump, ten mismatch samples at typ | 99 to 142 each | | |
+| logic (Icarus, 16 start phases on each corner's bank table) | 390 | | |
+
+The full tuning sweep stays a make target (`make vco-sweep`). Its last runs gave 3.6057 to 4.40122 GHz with a smallest overlap of 103.2 MHz and a largest pair Vgs of 1.979 V at typ, and 3.46386 to 4.23797 GHz, 72.8 MHz and 1.909 V at slow (`make vco-sweep`, VCO extracted), equal to the CI subset's figures at both corners. The fast corner was not swept again. CI's earlier full sweep there gave 3.766 to 4.564 GHz, 129.1 MHz and 2.092 V, and the subset reads the same range, overlap and Vgs.
+
 ## Failures and fixes
 
 | Block | Failure | Cause | Fix |
@@ -351,6 +380,12 @@ The clean-clone CI run of the core with its bank-gate RCs took 75.7 minutes (4,5
 | bias | The ibias pin needed 2.39 V at slow and 5.3 V at ss, 1.71 V, -40 °C to take 10 µA, above the supply | The input switch (regular, w = 2 µm) had little gate drive above a w = 1 µm diode, which the old 1 MΩ source hid | A low-threshold w = 4 µm switch above a w = 4 µm diode, with the 10:1 mirror widened to match |
 | vco_core layout | KLayout m1.2 in 4 places and Magic met1.2 in 16 at the new switch-gate straps | The metal1 leaving each switch's upper gate bar started at the bar's lower edge, 0.13 µm from the column tops | It starts inside the bar |
 | vco_core layout | The vss port label lay under bit 3's gate MIM, out of reach of a via3 from above, and the planted single-via3 copy no longer joined the vss line | The MIM's bottom plate sits on the end of the vss line, where the label was | The label moved down the line to 251.5 µm, between the MIMs of bits 2 and 3 |
+| noise budget | The pump gave 0.86 of the 0.87 ps of jitter at slow | Its whole density was scaled by the duty cycle, where flicker far below the reference keeps the square of it | Gated as a pulse train, the slow part by d² and the white part by d (0.31 ps) |
+| noise budget | The pump's wideband density that aliases into the band was missing | The pump deck's sweep stopped at 100 MHz, while the density stays at 12 to 13 pA/√Hz to 30 GHz | The pump deck sweeps to 100 GHz, past ten times the pulse's bandwidth |
+| pump bench | The offset search took four or five 6-cycle runs at slow | C1's drift in a run started with vctrl at vc1 settles through R into C2 and the varactors for about 13 ns, and its error grows with the drift | The search reads the pump's metered net charge a cycle, which settles within a cycle, and C1's drift stays the hold's check |
+| pump bench | C1's drift moved by 0.95 µV a cycle at chgtol = 1e-16 and 2.2 µV at 1e-15 | The charge tolerance is coarse against the pump's few femtocoulombs a cycle | Every pump run keeps chgtol = 1e-17 (0.04 µV from 1e-18) |
+| kuslo_ctrl | Setup slack of -0.95 ns at slow after reg_rdata was registered | The watchdog's stall flag gated locked ahead of the read register, a div_clk path ending on a reference flop | STATUS takes the sequencer's locked, and the stall flag acts after the read register |
+| vco bench | Two `make extract` runs differed in one wire by 0.000001 fF, which moved some runs to another retry level and their frequency by up to 5.7 MHz (band 1 at 1.4 V) | The varactor's overflow retries tighten the tolerances, and the retry level a run needs is not stable against tiny changes | `make vco-sweep` reads the extraction in build/layout and does not extract again, so a sweep and a bench run compare on one netlist. The vco bench's Kvco at the high offset read 216.9 against 162.0 MHz/V when one run of its pair needed a retry and the other did not, and it does not yet bring both to one level |
 
 ## Start conditions
 
@@ -364,7 +399,7 @@ The loop bench measures where the first div_clk edge lands from the preset divid
 - Over every band and control voltage of the sweep, the pair's largest Vgs reaches 1.98, 1.91 and 2.09 V at typ, slow and fast at 10.0 µA (row pair_vgs_any_band, reported, clean-clone CI run), in band 0, which calibration visits only while it searches. At the lock point it stays at 1.65 V or less at every corner.
 - Magic's DRC on the hierarchical .mag (not flattened) shows layer-overlap errors where via4 crosses the MIM top-plate contacts of the generator cells. signoff and tests/test_layout.py check the flattened GDS, where they do not appear.
 - Magic's full rules flag licon.16 once on every varactor finger (104 in all), and the kit's own cap_var_lvt generator gives the same error on its own, so the item stays open as a tool limit in `signoff/pending`. The KLayout deck is clean, and tests/test_layout.py checks that licon.16 is the only Magic error and that it falls exactly once a finger.
-- The pump and bias give 0.87 ps of the 0.88 ps of jitter at slow (model bench, VCO extracted), against 0.6 ps budgeted. Most of it is the flicker noise of the pump's reference device (XMR1) reaching the PMOS source through vbp. A larger XMR1 or an RC on vbp is the likely fix.
+- The jitter misses its 0.25 ps aim (the pump attempts section). An RC on vbp, which earlier notes gave as a likely fix, does not help, because the resistor's own noise reaches the source mirror unfiltered below the RC's corner (234 to 339 fs for 100 kΩ and 10 pF).
 - The vco bench reads the amplitude 12 to 16 ns after the kick, before the decoupled varactor taps have settled, which reads 0.5% high at slow and 2% high at fast against 200 ns runs.
 - At the 1.2 V swing, trap at 5 ps overflows the varactor model in 10 to 14 of the 151 runs of a vco bench corner with the extracted core, and such runs are repeated with tighter tolerances, then at half the step, then with gear at half the step (see the failures table).
 - The vco bench does not yet bring both runs of a gain pair to the same tolerance level, as the model bench does, so a repeated run can move its printed Kvco by tens of MHz/V. No row reads that figure, and the model bench's gains are matched.
