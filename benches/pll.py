@@ -56,6 +56,14 @@ FIRST = 0
 LATER = 1
 
 
+def settle(future, function, args, kwargs):
+    """Runs the call and gives its result or its exception to future."""
+    try:
+        future.set_result(function(*args, **kwargs))
+    except BaseException as failure:
+        future.set_exception(failure)
+
+
 class RunPool:
     """Calls that start ngspice, WORKERS at a time, the lowest priority first and in order within one.
 
@@ -97,12 +105,8 @@ class RunPool:
             _, _, future, function, args, kwargs = self.waiting.get()
             if future is None:
                 return
-            if not future.set_running_or_notify_cancel():
-                continue
-            try:
-                future.set_result(function(*args, **kwargs))
-            except BaseException as failure:
-                future.set_exception(failure)
+            if future.set_running_or_notify_cancel():
+                settle(future, function, args, kwargs)
 
 
 _pool = None
@@ -122,15 +126,13 @@ def submit(function, *args, priority=LATER, **kwargs):
 def in_thread(function, *args, **kwargs):
     """A Future for a call that only waits on pool runs, run in a thread of its own."""
     future = Future()
-
-    def target():
-        try:
-            future.set_result(function(*args, **kwargs))
-        except BaseException as failure:
-            future.set_exception(failure)
-
-    threading.Thread(target=target, daemon=True).start()
+    threading.Thread(target=settle, args=(future, function, args, kwargs), daemon=True).start()
     return future
+
+
+def with_solver(options):
+    """The loop's sparse solver ahead of a run's own options."""
+    return " ".join(part for part in (loop.SOLVER, options) if part)
 
 
 def filtered_deck(text, vctrl):
@@ -144,7 +146,7 @@ def filtered_deck(text, vctrl):
 def vco_run(header, netlist, band, vctrl, vdd, folder, name, method, filtered, options="", step=loop.STEP):
     settle = FILTER_SETTLE if filtered else vco.SETTLE
     vectors = vco.VECTORS + (("v(vctrl)",) if filtered else ())
-    options = " ".join(part for part in (loop.SOLVER, options) if part)
+    options = with_solver(options)
     text = vco.deck(header, netlist, band, vctrl, vdd, name=name, stop=settle + vco.WINDOW, step=step, method=method,
                     options=options, vectors=vectors)
     if filtered:
@@ -338,7 +340,7 @@ def lag_waveform(header, netlist, band, vctrl, target, vdd, folder, level=0):
 
     def run(attempt, options):
         return blocks.lag_run(header, netlist, band, vctrl, target, vdd, folder, vco.level_step(attempt, loop.STEP),
-                              vco.level_method(attempt, loop.METHOD), options=" ".join(p for p in (loop.SOLVER, options) if p),
+                              vco.level_method(attempt, loop.METHOD), options=with_solver(options),
                               name=f"lag_b{band:02d}_level{attempt}")
 
     result, reached = vco.at_tighter_levels(run, level)
