@@ -28,13 +28,20 @@ signoff: build/requirements.stamp extract
 	done; \
 	exit $$status
 
-# drawn VCO core, and its netlist with the fingers merged back
+# drawn blocks, each with its GDS, its LEF abstract, and its netlist with the fingers merged back
+BLOCKS ?= vco_core cml_div2 charge_pump
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_core.tcl < /dev/null
-	test -s build/layout/vco_core.gds
+	@mkdir -p build
+	@for block in $(BLOCKS); do \
+	    echo "magic layout/$$block.tcl"; \
+	    magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$block.tcl < /dev/null > build/layout_$$block.log 2>&1 \
+	        || { tail -20 build/layout_$$block.log; exit 1; }; \
+	    test -s build/layout/$$block.gds && test -s build/layout/$$block.lef \
+	        || { echo "layout/$$block.tcl wrote no GDS or LEF; see build/layout_$$block.log"; exit 1; }; \
+	done
 
 extract: build/requirements.stamp layout
-	$(PYTHON) layout/extract.py
+	$(PYTHON) layout/extract.py $(BLOCKS)
 
 layout-png: layout
 	$(PYTHON_EXE) tools/plot_layout.py

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Extracted vco_core: the schematic's devices with the drawn fingers merged back, and Magic's wiring capacitance."""
+"""Extracted drawn blocks: the schematic's devices with the drawn fingers merged back, and Magic's wiring capacitance."""
 
 import argparse
 import os
@@ -130,6 +130,13 @@ def magic_netlist(text, ports):
         else:
             raise ExtractionError(f"unexpected card in Magic's netlist: {' '.join(words)}")
     return devices, capacitors
+
+
+def shorted_dummies(drawn):
+    """Drawn MOS dummies, with drain, gate and source on one net, apart from the rest: a matched row's
+    end devices, which the schematic does not hold."""
+    dummies = [d for d in drawn if MOS.match(d.model) and len(set(d.nets[:3])) == 1]
+    return [d for d in drawn if d not in dummies], dummies
 
 
 def known_nets(ports, schematic):
@@ -286,34 +293,42 @@ def run_magic(gds, cell, folder):
     return output.read_text()
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cell", default="vco_core")
-    parser.add_argument("--gds", default="build/layout/vco_core.gds")
-    parser.add_argument("--schematic", default="cells/vco_core.spice")
-    parser.add_argument("--magic-netlist", help="read this Magic netlist instead of running Magic")
-    parser.add_argument("--output", default="build/layout/vco_core.spice")
-    args = parser.parse_args()
-
-    ports, schematic = schematic_devices(args.schematic, args.cell)
-    if args.magic_netlist:
-        text = Path(args.magic_netlist).read_text()
+def extract(cell, gds, schematic_path, output, magic_file=None):
+    ports, schematic = schematic_devices(schematic_path, cell)
+    if magic_file:
+        text = Path(magic_file).read_text()
     else:
-        folder = Path(args.output).parent / "magic_extraction"
+        folder = Path(output).parent / "magic_extraction" / cell
         folder.mkdir(parents=True, exist_ok=True)
-        text = run_magic(args.gds, args.cell, folder)
+        text = run_magic(gds, cell, folder)
     drawn, capacitors = magic_netlist(text, ports)
+    drawn, dummies = shorted_dummies(drawn)
     known = known_nets(ports, schematic)
     drawn, capacitors = join_series(drawn, capacitors, known)
     missing = unlabelled(drawn, known)
     if missing:
-        raise ExtractionError(f"device nets with no label of the schematic's name: {', '.join(missing[:12])}"
+        raise ExtractionError(f"{cell}: device nets with no label of the schematic's name: {', '.join(missing[:12])}"
                               + (" ..." if len(missing) > 12 else ""))
-    text, wiring_ff, dropped, dropped_ff = netlist(args.cell, ports, schematic, drawn, capacitors, args.gds)
-    Path(args.output).write_text(text)
-    print(f"{args.output}: {len(schematic)} devices from {len(drawn)} drawn pieces, "
+    text, wiring_ff, dropped, dropped_ff = netlist(cell, ports, schematic, drawn, capacitors, gds)
+    Path(output).write_text(text)
+    print(f"{output}: {len(schematic)} devices from {len(drawn)} drawn pieces ({len(dummies)} shorted dummies left out), "
           f"{wiring_ff:.1f} fF of wiring capacitance, {dropped} capacitors ({dropped_ff:.2f} fF) to floating "
           "pieces left out")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="*", default=["vco_core"], help="drawn blocks, each build/layout/CELL.gds")
+    parser.add_argument("--gds", help="one cell's layout, in place of build/layout/CELL.gds")
+    parser.add_argument("--schematic", help="one cell's schematic, in place of cells/CELL.spice")
+    parser.add_argument("--magic-netlist", help="read this Magic netlist instead of running Magic")
+    parser.add_argument("--output", help="one cell's netlist, in place of build/layout/CELL.spice")
+    args = parser.parse_args()
+    if len(args.cells) > 1 and (args.gds or args.schematic or args.magic_netlist or args.output):
+        parser.error("--gds, --schematic, --magic-netlist and --output take one cell")
+    for cell in args.cells:
+        extract(cell, args.gds or f"build/layout/{cell}.gds", args.schematic or f"cells/{cell}.spice",
+                args.output or f"build/layout/{cell}.spice", args.magic_netlist)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""The drawn core's tail-current paths against the kit's electromigration ratings at 110 C."""
+"""The drawn blocks' current paths against the kit's electromigration ratings at 110 C."""
 
 import math
 import os
@@ -122,6 +122,7 @@ class Drawn:
     """The flattened core with its nets traced from their port labels over the metal stack."""
 
     def __init__(self, path):
+        self.path = path
         self.layout = db.Layout()
         self.layout.read(str(path))
         top = self.layout.top_cell()
@@ -149,7 +150,7 @@ class Drawn:
 
     def net(self, name):
         if name not in self.nets:
-            assert self.labels.get(name), f"no label {name} in {GDS}"
+            assert self.labels.get(name), f"no label {name} in {self.path}"
             pieces = {layer: db.Region() for layer in METALS}
             for layer, point in self.labels[name]:
                 probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
@@ -780,6 +781,44 @@ def test_the_route_from_each_port_label_holds_the_tail_current(drawn, rating, po
     assert not faults, "\n".join(faults[:20])
 
 
+
+# The other drawn blocks, each route from a port label held to the current that its gates carry at
+# 110 C: (block, port, the two nets on either side of those gates, their current in mA).
+DIVIDER_ROUTES = [
+]
+
+PUMP_ROUTES = [
+]
+
+BLOCK_ROUTES = DIVIDER_ROUTES + PUMP_ROUTES
+
+
+@pytest.fixture(scope="module")
+def block_layouts():
+    found = {}
+
+    def load(block):
+        if block not in found:
+            path = ROOT / "build" / "layout" / f"{block}.gds"
+            assert path.is_file(), f"{path} is missing; make layout draws it"
+            found[block] = Drawn(path)
+        return found[block]
+    return load
+
+
+@pytest.mark.parametrize("block, port, nets, current", BLOCK_ROUTES,
+                         ids=[f"{b}: {p} with the {' to '.join(n)} gates" for b, p, n, _ in BLOCK_ROUTES])
+def test_each_drawn_block_route_holds_its_current(block_layouts, rating, block, port, nets, current):
+    drawn = block_layouts(block)
+    gates, share = tail_gates(drawn, nets, current)
+    route = Route(drawn, port, share[port])
+    assert route.total == pytest.approx(current)
+    faults, margins = judge(route, rating)
+    print(f"{block} {port}: {len(gates)} gates, {len(route.slabs)} slabs, {len(route.loops)} loops carrying current")
+    for layer, (margin, what) in sorted(margins.items()):
+        print(f"  {layer:5} {margin:5.2f} times at {what}")
+    assert not faults, "\n".join(faults[:20])
+
 # planted case
 FAULT = ROOT / "tests" / "faults" / "vss_pin_one_via3.patch"
 RCFILE = PDK / "sky130A/libs.tech/magic/sky130A.magicrc"
@@ -788,7 +827,8 @@ RCFILE = PDK / "sky130A/libs.tech/magic/sky130A.magicrc"
 def patched_layout(folder, fault):
     """The GDS of a copy of the layout script with the fault applied, drawn by Magic as make layout does."""
     (folder / "layout").mkdir()
-    shutil.copy(ROOT / "layout" / "vco_core.tcl", folder / "layout")
+    for script in ("common.tcl", "vco_core.tcl"):
+        shutil.copy(ROOT / "layout" / script, folder / "layout")
     applied = subprocess.run(["patch", "-p1", "--fuzz=2", "--no-backup-if-mismatch", "-d", str(folder), "-i", str(fault)],
                              text=True, capture_output=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
