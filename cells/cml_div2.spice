@@ -43,11 +43,4 @@ XM15 ss ckn ts vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 p
 XM16 hs ckp ts vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XM17 ts vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
-* wire load estimate
-XWCP ckp vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
-XWCN ckn vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
-XWMP mp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XWMN mn vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-XWOP outp vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-XWON outn vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 .ends cml_div2
