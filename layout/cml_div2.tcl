@@ -43,12 +43,11 @@ proc pair_cell {name w low} {
     }
     rect metal3 -0.9 [expr {-$h - 1.45}] 0.9 -0.15
     rect metal3 -0.9 0.15 0.9 [expr {$h + 1.45}]
-    return $h
 }
 
-set height(data) [pair_cell cml_div2_data 3 1]
-set height(hold) [pair_cell cml_div2_hold 4 1]
-set height(clock) [pair_cell cml_div2_clock 3 0]
+pair_cell cml_div2_data 3 1
+pair_cell cml_div2_hold 4 1
+pair_cell cml_div2_clock 3 0
 set tail [transistor cml_div2_tail nfet_01v8 {w 6 l 0.5 nf 8}]
 
 make cml_div2_load res_high_po_1p41 {l 3.14 guard 0}
@@ -101,7 +100,7 @@ proc gate_line {level x_from x_to stub_x net} {
 # One latch. The inner pair's sources sit over the left clock device's drain and join it on
 # metal3; the outer pair's sources reach the right clock device over a metal4 bar.
 proc latch {sign inner outer left right inner_source outer_source node lines load_x} {
-    global tail_u clock_u data_u rail_u height inner_x outer_x drop_x tail side_x
+    global tail_u clock_u data_u rail_u inner_x outer_x drop_x tail side_x
     set ::side $sign
     set data_orient [expr {$sign > 0 ? 0 : "v"}]
     set clock_orient [expr {$sign > 0 ? "v" : 0}]
@@ -155,23 +154,24 @@ proc latch {sign inner outer left right inner_source outer_source node lines loa
         r metal3 [expr {min($x, $trunk) - 0.25}] 28.35 [expr {max($x, $trunk) + 0.25}] 28.85
     }
 
-    # tail, drain strap towards the clock pair and source strap towards the vss rail
+    # tail, drains on a plate towards the clock pair and sources on one towards the vss rail
+    # As in the pairs, every column has via1 along its whole length and its own metal2, so no
+    # finger's current runs along the metal1 alone. The two plates stay 0.5 um apart because the
+    # vss plate is wide metal3.
     set dev [place $tail 0.0 [expr {$sign * $tail_u}]]
-    set first [center_x [dict get $dev s1]]
-    set last [center_x [dict get $dev s7]]
-    set left_end [center_x [dict get $dev s0]]
-    set right_end [center_x [dict get $dev s8]]
-    set y1 [expr {$sign * ($tail_u - 1.2)}]
-    set y2 [expr {$sign * ($tail_u - 0.4)}]
-    strap $dev 1 [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] [expr {$first - 0.13}] [expr {$last + 0.13}]
-    c via2 $first [expr {$tail_u - 1.1}] $last [expr {$tail_u - 0.5}]
-    r metal3 -0.4 [expr {$clock_u + 0.4}] 0.4 [expr {$tail_u - 0.5}]
+    for {set k 0} {$k <= 8} {incr k} {
+        set x [center_x [dict get $dev s$k]]
+        cut via1 [expr {$x - 0.13}] [expr {$sign * $tail_u - 2.9}] [expr {$x + 0.13}] [expr {$sign * $tail_u + 2.9}]
+        if {$k % 2} {
+            r via2 [expr {$x - 0.14}] [expr {$tail_u - 2.85}] [expr {$x + 0.14}] [expr {$tail_u - 0.45}]
+        } else {
+            r via2 [expr {$x - 0.14}] [expr {$tail_u + 0.45}] [expr {$x + 0.14}] [expr {$tail_u + 2.85}]
+        }
+    }
+    r metal3 -3.4 [expr {$tail_u - 2.95}] 3.4 [expr {$tail_u - 0.25}]
+    r metal3 -0.4 [expr {$clock_u + 0.4}] 0.4 [expr {$tail_u - 2.95}]
     net $node metal3 0.0 [expr {$sign * ($clock_u + 1.0)}]
-    set y1 [expr {$sign * ($tail_u + 0.4)}]
-    set y2 [expr {$sign * ($tail_u + 1.2)}]
-    strap $dev 0 [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] [expr {$left_end - 0.13}] [expr {$right_end + 0.13}]
-    c via2 $left_end [expr {$tail_u + 0.5}] $right_end [expr {$tail_u + 1.1}]
-    r metal3 -4.0 [expr {$tail_u + 0.3}] 3.7 [lindex $rail_u 1]
+    r metal3 -4.0 [expr {$tail_u + 0.25}] 3.7 [lindex $rail_u 1]
     gate $dev
 
     # tail gate out to vbn
@@ -193,8 +193,8 @@ proc latch {sign inner outer left right inner_source outer_source node lines loa
     tie -2.185 [expr {min($y1, $y2)}] -2.015 [expr {max($y1, $y2)}]
 
     # vss rail
-    r metal3 -6.7 [lindex $rail_u 0] 6.4 [lindex $rail_u 1]
-    c via3 [expr {-$side_x - 0.3}] [expr {[lindex $rail_u 0] + 0.05}] [expr {-$side_x + 0.3}] [expr {[lindex $rail_u 1] - 0.05}]
+    r metal3 -7.1 [lindex $rail_u 0] 6.4 [lindex $rail_u 1]
+    c via3 [expr {-$side_x - 0.7}] [expr {[lindex $rail_u 0] + 0.05}] [expr {-$side_x + 0.7}] [expr {[lindex $rail_u 1] - 0.05}]
 }
 
 # level, line from, line to, stub, net

@@ -785,6 +785,12 @@ def test_the_route_from_each_port_label_holds_the_tail_current(drawn, rating, po
 # The other drawn blocks, each route from a port label held to the current that its gates carry at
 # 110 C: (block, port, the two nets on either side of those gates, their current in mA).
 DIVIDER_ROUTES = [
+    ("cml_div2", "vss", ("tm", "vss"), 0.6),
+    ("cml_div2", "vss", ("ts", "vss"), 0.6),
+    ("cml_div2", "outp", ("outp", "ss"), 0.6),
+    ("cml_div2", "outp", ("outp", "hs"), 0.6),
+    ("cml_div2", "outn", ("outn", "ss"), 0.6),
+    ("cml_div2", "outn", ("outn", "hs"), 0.6),
 ]
 
 PUMP_ROUTES = [
