@@ -95,9 +95,5 @@ XCD4 dummy vss sky130_fd_pr__cap_mim_m3_1 w=30 l=28
 XCBP vdd vbp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCCN vcn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCCP vdd vcp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* wire load estimate
-XCWC vctrl vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCWN sink_c vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCWP source_c vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 .ends
+
