@@ -247,8 +247,16 @@ proc column {row dev k net side} {
     set width [strip_width $net]
     if {$width > 0.33} {
         set start [expr {$side eq "up" ? $d + 0.2 : $b - 0.2}]
-        vertical $net [expr {$x - 0.165}] [expr {$x + 0.165}] $y1 $y2
-        vertical $net [expr {$x - 0.165}] [expr {$x + 0.165}] [expr {$side eq "up" ? $y2 : $y1}] $start
+        # Over the diffusion a strip widens to 0.56 um on the half it leaves by, where its
+        # neighbours, which leave the other way, narrow to 0.33 um.
+        set middle [expr {($y1 + $y2) / 2.0}]
+        if {$side eq "up"} {
+            vertical $net [expr {$x - 0.165}] [expr {$x + 0.165}] $y1 [expr {$middle + 0.08}]
+            vertical $net [expr {$x - 0.28}] [expr {$x + 0.28}] [expr {$middle + 0.08}] $start
+        } else {
+            vertical $net [expr {$x - 0.165}] [expr {$x + 0.165}] [expr {$middle - 0.08}] $y2
+            vertical $net [expr {$x - 0.28}] [expr {$x + 0.28}] $start [expr {$middle - 0.08}]
+        }
         lead $row $net $side $x $start $width
     } else {
         lead $row $net $side $x [expr {$side eq "up" ? $y1 : $y2}]

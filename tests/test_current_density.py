@@ -788,6 +788,12 @@ DIVIDER_ROUTES = [
 ]
 
 PUMP_ROUTES = [
+    ("charge_pump", "vss", ("sink_s", "vss"), 1.32),
+    ("charge_pump", "vdd", ("source_s", "vdd"), 1.32),
+    ("charge_pump", "vctrl", ("vctrl", "sink_c"), 1.32),
+    ("charge_pump", "vctrl", ("vctrl", "source_c"), 1.32),
+    ("charge_pump", "sink_c", ("vctrl", "sink_c"), 1.32),
+    ("charge_pump", "source_c", ("vctrl", "source_c"), 1.32),
 ]
 
 BLOCK_ROUTES = DIVIDER_ROUTES + PUMP_ROUTES
