@@ -40,6 +40,11 @@ let icp_dn_min_ua = vecmin(idn)*1e6
 let mismatch_pct = vecmax(mismatch)
 print icp_up_min_ua
 print icp_dn_min_ua
-print mismatch_pct
+* A sweep cut short leaves the figure unprinted, which fails the row.
+if length(iup) = 21
+  print mismatch_pct
+else
+  echo the vctrl sweep stopped short of its 21 points
+end
 .endc
 .end
