@@ -63,6 +63,8 @@ set rows {
         {XMCP1 n_tail vcp vbn vss}
         {XMCN2 n_bias_lvt vcn vcn vcn_r}
         {XRCN2 r45 vcn_r - vss}
+    }}
+    {misc n {
         {XMAT n_tail amp_n_tail vbn vss}
         {XMA1 n_input amp_n_l vctrl amp_n_tail}
         {XMA2 n_input amp_n_r dummy amp_n_tail}
@@ -72,6 +74,17 @@ set rows {
         {XMB4 n_load amp_p_r amp_p_r vss}
         {XMB6 n_load amp_p_m amp_p_r vss}
         {XMB5 n_load_output dummy amp_p_l vss}
+    }}
+    {misc p {
+        {XMBT p_tail amp_p_tail vbp vdd}
+        {XMB1 p_input amp_p_l vctrl amp_p_tail}
+        {XMB2 p_input amp_p_r dummy amp_p_tail}
+        {XMB7 p_load amp_p_m amp_p_m vdd}
+        {XMB8 p_load_output dummy amp_p_m vdd}
+        {XMA3 p_load amp_n_l amp_n_l vdd}
+        {XMA4 p_load amp_n_r amp_n_r vdd}
+        {XMA6 p_load amp_n_m amp_n_r vdd}
+        {XMA5 p_load_output dummy amp_n_l vdd}
     }}
     {misc p {
         {XMP3 p_switch vctrl sw_up_v source_c}
@@ -85,15 +98,6 @@ set rows {
         {XMPI p_small preset_b preset vdd}
         {XMCP2 p_bias vcp vcp vcp_r}
         {XMCN1 p_bias vcn vcp vcn_p}
-        {XMBT p_tail amp_p_tail vbp vdd}
-        {XMB1 p_input amp_p_l vctrl amp_p_tail}
-        {XMB2 p_input amp_p_r dummy amp_p_tail}
-        {XMB7 p_load amp_p_m amp_p_m vdd}
-        {XMB8 p_load_output dummy amp_p_m vdd}
-        {XMA3 p_load amp_n_l amp_n_l vdd}
-        {XMA4 p_load amp_n_r amp_n_r vdd}
-        {XMA6 p_load amp_n_m amp_n_r vdd}
-        {XMA5 p_load_output dummy amp_n_l vdd}
         {XRCP r35 vdd - vcp_r}
         {XRCN1 r35 vdd - vcn_p}
     }}
@@ -104,7 +108,7 @@ set rows {
 # wire classes: track width, riser width and strip width outside the diffusion
 set heavy {vss vdd vctrl dummy sink_c source_c sink_s source_s}
 proc track_width {net} { expr {$net in $::heavy ? 2.0 : ($net in {ref_s ref_p vbp} ? 1.0 : 0.6)} }
-proc riser_width {net} { expr {$net in $::heavy ? 2.0 : 0.6} }
+proc riser_width {net} { expr {$net in $::heavy ? 1.0 : 0.6} }
 proc strip_width {net} { expr {$net in {vctrl dummy sink_c source_c} ? 0.6 : 0.33} }
 
 # terminals
@@ -160,7 +164,7 @@ foreach row $rows {
 }
 
 # floorplan in um: rows and channels from the bottom
-set pitch_gap 0.4
+set pitch_gap 0.3
 set y 0.0
 set track_y {}
 set row_y {}
@@ -173,7 +177,7 @@ for {set k 0} {$k <= [llength $rows]} {incr k} {
             dict lappend track_y $net [list $k $half $y]
             set y [expr {$y + $w / 2.0}]
         }
-        set y [expr {$y + 0.8}]
+        set y [expr {$y + 0.5}]
     }
     if {$k == [llength $rows]} { break }
     set row [lindex $rows $k]
@@ -286,7 +290,7 @@ proc gate_lead {row dev kind net side x} {
 }
 
 # rows
-set match_center 45.0
+set match_center 28.0
 set left_edge 1e9
 set right_edge -1e9
 set row_index 0
@@ -413,15 +417,41 @@ foreach row $rows {
 
 
 # tracks, with a riser at the left for every net on more than one
-set riser_x [expr {$left_edge - 1.5}]
+# Risers whose spans do not overlap share a lane.
+set lanes {}
 set riser_of {}
 foreach net [lsort [dict keys $track_y]] {
-    if {[llength [dict get $track_y $net]] < 2} { continue }
+    set entries [dict get $track_y $net]
+    if {[llength $entries] < 2} { continue }
     set w [riser_width $net]
-    set riser_x [expr {$riser_x - $w / 2.0}]
-    dict set riser_of $net [list $riser_x $w]
-    set riser_x [expr {$riser_x - $w / 2.0 - 0.5}]
+    set ys [lmap entry $entries {lindex $entry 2}]
+    set low [expr {[tcl::mathfunc::min {*}$ys] - [track_width $net] / 2.0 - 0.6}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + [track_width $net] / 2.0 + 0.6}]
+    set home -1
+    for {set k 0} {$k < [llength $lanes]} {incr k} {
+        lassign [lindex $lanes $k] lane_w spans
+        if {$lane_w != $w} { continue }
+        set free 1
+        foreach {a b} $spans { if {$low < $b && $a < $high} { set free 0 } }
+        if {$free} { set home $k; break }
+    }
+    if {$home < 0} {
+        lappend lanes [list $w {}]
+        set home [expr {[llength $lanes] - 1}]
+    }
+    lassign [lindex $lanes $home] lane_w spans
+    lappend spans $low $high
+    lset lanes $home [list $lane_w $spans]
+    dict set riser_of $net [list $home $w]
 }
+set x [expr {$left_edge - 1.5}]
+set lane_x {}
+foreach lane $lanes {
+    set w [lindex $lane 0]
+    lappend lane_x [expr {$x - $w / 2.0}]
+    set x [expr {$x - $w - 0.5}]
+}
+dict for {net entry} $riser_of { dict set riser_of $net [list [lindex $lane_x [lindex $entry 0]] [lindex $entry 1]] }
 foreach net [dict keys $track_y] {
     set ys {}
     foreach entry [dict get $track_y $net] {
@@ -471,32 +501,48 @@ foreach {name info top bottom} $mims {
     lassign [dict get $cap top] ta tb tc td
     set strap_y [expr {$y - 2.0}]
     dict lappend straps $bottom [list $strap_y [expr {$mim_left + 0.5}]]
-    dict lappend straps $top [list [expr {$y + 2.0}] [expr {$mim_left - 2.6}]]
-    cut via3 [expr {$mim_left - 3.0}] [expr {$y + 1.6}] [expr {$mim_left - 2.2}] [expr {$y + 2.4}]
-    rect metal4 [expr {$mim_left - 3.05}] [expr {$y + 1.5}] [expr {$ta + 1.0}] [expr {$y + 2.5}]
+    dict lappend straps $top [list [expr {$y + 2.0}] [expr {$mim_left - 2.6}] [expr {$ta + 1.0}]]
     set y [expr {$d + 2.0}]
 }
 set mim_top $y
 
-# each feed's track runs on to its riser
-set feed_track {vss 0 vcp 3 vbp 4 vcn 2 vdd 6 dummy 3}
+# each feed's track runs on to its riser, from the track nearest its straps
+set feed_of {}
 foreach net $feeds {
-    lassign [dict get $right_riser $net] rx rw
-    set channel [dict get $feed_track $net]
-    set found {}
+    set target [tcl::mathfunc::max {*}[lmap strap [dict get $straps $net] {lindex $strap 0}]]
+    set best 1e9
     foreach entry [dict get $track_ends $net] {
         lassign $entry x1 x2 ty
-        foreach t [dict get $track_y $net] { if {abs([lindex $t 2] - $ty) < 1e-6 && [lindex $t 0] == $channel} { set found [list $x2 $ty] } }
+        if {abs($ty - $target) < $best} { set best [expr {abs($ty - $target)}]; dict set feed_of $net [list $x2 $ty] }
     }
-    lassign $found x2 ty
+}
+
+# straps step clear of the feeds and of each other
+set taken {}
+dict for {net feed} $feed_of { lappend taken [lindex $feed 1] [expr {[track_width $net] / 2.0}] }
+foreach net $feeds {
+    lassign [dict get $right_riser $net] rx rw
+    lassign [dict get $feed_of $net] x2 ty
     set w [track_width $net]
     rect metal3 $x2 [expr {$ty - $w / 2.0}] [expr {$rx + $rw / 2.0}] [expr {$ty + $w / 2.0}]
     cut via3 [expr {$rx - $rw / 2.0 + 0.06}] [expr {$ty - $w / 2.0 + 0.06}] [expr {$rx + $rw / 2.0 - 0.06}] [expr {$ty + $w / 2.0 - 0.06}]
     set ys [list [expr {$ty - $w / 2.0}] [expr {$ty + $w / 2.0}]]
     foreach strap [dict get $straps $net] {
-        lassign $strap sy end
+        lassign $strap sy end plate_x
+        set clear 0
+        while {!$clear} {
+            set clear 1
+            foreach {other half} $taken {
+                if {abs($sy - $other) < $half + 0.5 + 0.4} { set sy [expr {$sy + 1.0}]; set clear 0 }
+            }
+        }
+        lappend taken $sy 0.5
         rect metal3 [expr {$rx - $rw / 2.0}] [expr {$sy - 0.5}] $end [expr {$sy + 0.5}]
         cut via3 [expr {$rx - $rw / 2.0 + 0.06}] [expr {$sy - 0.44}] [expr {$rx + $rw / 2.0 - 0.06}] [expr {$sy + 0.44}]
+        if {$plate_x ne ""} {
+            cut via3 [expr {$end - 0.4}] [expr {$sy - 0.4}] [expr {$end + 0.4}] [expr {$sy + 0.4}]
+            rect metal4 [expr {$end - 0.45}] [expr {$sy - 0.5}] $plate_x [expr {$sy + 0.5}]
+        }
         lappend ys [expr {$sy - 0.5}] [expr {$sy + 0.5}]
     }
     rect metal4 [expr {$rx - $rw / 2.0}] [tcl::mathfunc::min {*}$ys] [expr {$rx + $rw / 2.0}] [tcl::mathfunc::max {*}$ys]
