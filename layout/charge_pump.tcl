@@ -44,7 +44,7 @@ set small_cap [capacitor charge_pump_mim_cascode 10 10]
 
 load charge_pump
 
-# netlist by row, bottom to top: {name cell drain gate source}
+# netlist by row from the bottom, each device as {name cell drain gate source}
 # The matched rows hold the reference in the middle of its four copies, with a shorted dummy at
 # each end.
 set rows {
@@ -105,7 +105,7 @@ set rows {
     {matched p source {XMP1a XMP1b XMR3 XMP1c XMP1d} {source_s source_s ref_p source_s source_s} vbp vdd}
 }
 
-# wire classes: track width, riser width and strip width outside the diffusion
+# wire widths by net
 set heavy {vss vdd vctrl dummy sink_c source_c sink_s source_s}
 proc track_width {net} { expr {$net in $::heavy ? 2.0 : ($net in {ref_s ref_p vbp} ? 1.0 : 0.6)} }
 proc riser_width {net} { expr {$net in $::heavy ? 1.0 : 0.6} }
@@ -113,10 +113,9 @@ proc strip_width {net} { expr {$net in {vctrl dummy sink_c source_c} ? 0.6 : 0.3
 
 # terminals
 # Every terminal leaves its row on a metal2 vertical to a metal3 track in the channel above or
-# below. Each channel is split: its lower tracks serve the row below, its upper tracks the row
-# above, so no vertical from one row can cross one from the other. A net in several places joins
-# on a metal4 riser at the left.
-set terminals {}
+# below. Each channel is split, with its lower tracks serving the row below and its upper tracks
+# the row above, so no vertical from one row can cross one from the other. A net in several places
+# joins on a metal4 riser at the left.
 proc want {row net side} {
     set channel [expr {$side eq "up" ? $row + 1 : $row}]
     set half [expr {$side eq "up" ? "low" : "high"}]
@@ -129,7 +128,7 @@ proc want {row net side} {
 set channels {}
 for {set k 0} {$k <= [llength $rows]} {incr k} { dict set channels $k [dict create low {} high {}] }
 
-# side of each terminal: ntype rows send vss down and the rest up, ptype rows the opposite
+# which way each terminal leaves its row
 proc side {kind net row_kind role} {
     if {$row_kind eq "matched"} {
         if {$role eq "gate"} { return [expr {$kind eq "n" ? "up" : "down"}] }
@@ -163,7 +162,7 @@ foreach row $rows {
     incr row_index
 }
 
-# floorplan in um: rows and channels from the bottom
+# floorplan in um, rows and channels from the bottom
 set pitch_gap 0.3
 set y 0.0
 set track_y {}
@@ -219,7 +218,7 @@ proc vertical {net x1 x2 y1 y2} {
     rect metal2 $x1 $a $x2 $b
 }
 
-# a track landing: via2 from the vertical onto the track, the track's x extent recorded
+# via2 onto a track
 set reach {}
 proc land {net channel half x half_width} {
     set y [track $net $channel $half]
@@ -229,7 +228,7 @@ proc land {net channel half x half_width} {
     return $y
 }
 
-# one terminal's vertical from (x, y0) to its track
+# vertical from a terminal to its track
 proc lead {row net side x y0 {width 0.33}} {
     lassign [want $row $net $side] channel half
     set y [track $net $channel $half]
@@ -240,7 +239,7 @@ proc lead {row net side x y0 {width 0.33}} {
     land $net $channel $half $x [expr {min($h, 0.25)}]
 }
 
-# a column: via1 along it, and its strip to the track
+# source and drain columns
 proc column {row dev k net side} {
     lassign [dict get $dev s$k] a b c d
     set x [expr {($a + $c) / 2.0}]
@@ -314,7 +313,7 @@ foreach row $rows {
         set right_edge [expr {max($right_edge, $right)}]
         set rail [ring_tie $first $kind $left $right $right]
 
-        # dummies: columns and gate pads onto the rail
+        # end dummies shorted to the rail
         foreach dev [list $first $last] {
             set nf [dict get $dev nf]
             lassign [dict get $dev s0] a b - d
@@ -323,7 +322,7 @@ foreach row $rows {
             tie_lead $row_index $kind [center_x [dict get $dev ring]] $rail
         }
 
-        # matched devices: gate bar across all five, one gate lead at each boundary
+        # one gate bar across the matched devices, a lead at each boundary
         set pads [expr {$kind eq "n" ? "pads" : "under"}]
         lassign [dict get [lindex $placed 1] $pads] - b - d
         set bar_left [expr {[lindex [dict get [lindex $placed 1] ring] 0] - 0.2}]
@@ -388,6 +387,8 @@ foreach row $rows {
             lassign [dict get $dev pads] - - - top_pad
             lassign [dict get $dev under] - bottom_pad - -
             rect metal1 [expr {$x_gate - 0.15}] [expr {$bottom_pad - 0.03}] [expr {$x_gate + 0.2}] [expr {$top_pad + 0.03}]
+            # In the wide pfets the fingers stop 0.03 um short of the upper poly bar, which is
+            # then drawn down over their ends.
             if {$kind eq "p" && [dict get $dev l] < 0.26 && [dict get $dev nf] > 1} {
                 lassign [dict get $dev pads] - b - -
                 set first [center_x [dict get $dev s0]]
@@ -548,7 +549,7 @@ foreach net $feeds {
     rect metal4 [expr {$rx - $rw / 2.0}] [tcl::mathfunc::min {*}$ys] [expr {$rx + $rw / 2.0}] [tcl::mathfunc::max {*}$ys]
 }
 
-# labels: ports on their tracks, every inner net once
+# port and net labels
 set ports {vdd 1 vss 2 vbn 3 up 4 up_b 5 dn 6 dn_b 7 preset 8 vctrl 9}
 foreach net [dict keys $track_ends] {
     set choice [expr {$net eq "vdd" ? "end" : 0}]
