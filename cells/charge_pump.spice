@@ -96,4 +96,3 @@ XCBP vdd vbp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCCN vcn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCCP vdd vcp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends
-
