@@ -44,7 +44,7 @@ extract: build/requirements.stamp layout
 	$(PYTHON) layout/extract.py $(BLOCKS)
 
 layout-png: layout
-	$(PYTHON_EXE) tools/plot_layout.py
+	$(PYTHON) tools/plot_layout.py
 
 # control logic through the stock OpenROAD flow
 flow:
