@@ -782,24 +782,24 @@ def test_the_route_from_each_port_label_holds_the_tail_current(drawn, rating, po
 
 
 
-# The other drawn blocks, each route from a port label held to the current that its gates carry at
-# 110 C: (block, port, the two nets on either side of those gates, their current in mA).
+# The other drawn blocks, each route from a port label held to the currents that its gates carry at
+# 110 C: (block, port, ((the two nets on either side of a group of gates, the group's current in mA), ...)).
+# Groups that conduct at once share the route.
 DIVIDER_ROUTES = [
-    ("cml_div2", "vss", ("tm", "vss"), 0.6),
-    ("cml_div2", "vss", ("ts", "vss"), 0.6),
-    ("cml_div2", "outp", ("outp", "ss"), 0.6),
-    ("cml_div2", "outp", ("outp", "hs"), 0.6),
-    ("cml_div2", "outn", ("outn", "ss"), 0.6),
-    ("cml_div2", "outn", ("outn", "hs"), 0.6),
+    ("cml_div2", "vss", ((("tm", "vss"), 0.6), (("ts", "vss"), 0.6))),
+    ("cml_div2", "outp", ((("outp", "ss"), 0.6),)),
+    ("cml_div2", "outp", ((("outp", "hs"), 0.6),)),
+    ("cml_div2", "outn", ((("outn", "ss"), 0.6),)),
+    ("cml_div2", "outn", ((("outn", "hs"), 0.6),)),
 ]
 
 PUMP_ROUTES = [
-    ("charge_pump", "vss", ("sink_s", "vss"), 1.32),
-    ("charge_pump", "vdd", ("source_s", "vdd"), 1.32),
-    ("charge_pump", "vctrl", ("vctrl", "sink_c"), 1.32),
-    ("charge_pump", "vctrl", ("vctrl", "source_c"), 1.32),
-    ("charge_pump", "sink_c", ("vctrl", "sink_c"), 1.32),
-    ("charge_pump", "source_c", ("vctrl", "source_c"), 1.32),
+    ("charge_pump", "vss", ((("sink_s", "vss"), 1.32), (("ref_s", "vss"), 0.33))),
+    ("charge_pump", "vdd", ((("source_s", "vdd"), 1.32), (("ref_p", "vdd"), 0.33))),
+    ("charge_pump", "vctrl", ((("vctrl", "sink_c"), 1.32),)),
+    ("charge_pump", "vctrl", ((("vctrl", "source_c"), 1.32),)),
+    ("charge_pump", "sink_c", ((("vctrl", "sink_c"), 1.32),)),
+    ("charge_pump", "source_c", ((("vctrl", "source_c"), 1.32),)),
 ]
 
 BLOCK_ROUTES = DIVIDER_ROUTES + PUMP_ROUTES
@@ -818,18 +818,25 @@ def block_layouts():
     return load
 
 
-@pytest.mark.parametrize("block, port, nets, current", BLOCK_ROUTES,
-                         ids=[f"{b}: {p} with the {' to '.join(n)} gates" for b, p, n, _ in BLOCK_ROUTES])
-def test_each_drawn_block_route_holds_its_current(block_layouts, rating, block, port, nets, current):
+@pytest.mark.parametrize("block, port, groups", BLOCK_ROUTES,
+                         ids=[f"{b}: {p} with the " + " and ".join(" to ".join(n) for n, _ in g) + " gates"
+                              for b, p, g in BLOCK_ROUTES])
+def test_each_drawn_block_route_holds_its_current(block_layouts, rating, block, port, groups):
     drawn = block_layouts(block)
-    gates, share = tail_gates(drawn, nets, current)
-    route = Route(drawn, port, share[port])
-    assert route.total == pytest.approx(current)
+    share, count = defaultdict(float), 0
+    for nets, current in groups:
+        gates, found = tail_gates(drawn, nets, current)
+        count += len(gates)
+        for key, value in found[port].items():
+            share[key] += value
+    route = Route(drawn, port, share)
+    assert route.total == pytest.approx(sum(current for _, current in groups))
     faults, margins = judge(route, rating)
-    print(f"{block} {port}: {len(gates)} gates, {len(route.slabs)} slabs, {len(route.loops)} loops carrying current")
+    print(f"{block} {port}: {count} gates, {len(route.slabs)} slabs, {len(route.loops)} loops carrying current")
     for layer, (margin, what) in sorted(margins.items()):
         print(f"  {layer:5} {margin:5.2f} times at {what}")
     assert not faults, "\n".join(faults[:20])
+
 
 # planted case
 FAULT = ROOT / "tests" / "faults" / "vss_pin_one_via3.patch"
