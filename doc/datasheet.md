@@ -86,7 +86,7 @@ kuslo_ctrl sits beside the macro and closes the calibration loop through its fla
           └────────────────────────────────────┘
 ```
 
-The divider chain is two CML divide-by-2 stages, a CML to CMOS converter and three TSPC divide-by-2 stages. The half-rate path takes clk_out after the output buffer, so it adds no load to the tank and stays apart from the loop's divider. The coils are outside vco_core and are modelled as pi networks. Only vco_core is drawn (see the layout section).
+The divider chain is two CML divide-by-2 stages, a CML to CMOS converter and three TSPC divide-by-2 stages. The half-rate path takes clk_out after the output buffer, so it adds no load to the tank and stays apart from the loop's divider. The coils are outside vco_core and are modelled as pi networks. vco_core, the first cml_div2 and the charge pump are drawn (see the layout section).
 
 ## Ports
 
@@ -175,12 +175,12 @@ clk_half runs at 2 GHz whenever half_rst is low and the loop runs. While half_rs
 
 ## Electrical characteristics
 
-The VCO, noise, model, loop and spur figures come from the clean-clone CI run (`signoff run` of every configuration) of the core with its bank-gate RCs at 10.0 µA of ibias, and the figures of the blocks it left unchanged from the earlier `signoff run --release`, at the three corners. The run column names the bench. vco_core is simulated from its extracted layout (capacitance only, with the drawn fingers merged back into the schematic devices) in every bench that holds it, and every other block from its schematic with junction areas and estimated wire loads. The source column says what each figure was simulated on.
+The VCO, noise, model, loop and spur figures come from the clean-clone CI run (`signoff run` of every configuration) of the core with its bank-gate RCs at 10.0 µA of ibias, and the figures of the blocks it left unchanged from the earlier `signoff run --release`, at the three corners. The run column names the bench. The three drawn blocks, vco_core, cml_div2 and charge_pump, are simulated from their extracted layouts (capacitance only, with the drawn fingers merged back into the schematic devices) in every bench that holds them, and every other block from its schematic with junction areas and estimated wire loads. The source column says what each figure was simulated on.
 
 | Source | Meaning |
 |---|---|
-| extracted | vco_core from its extracted layout, every other block from its schematic |
-| model | the linear and time-domain loop model, fed by the same corner's block runs with vco_core extracted |
+| extracted | vco_core, cml_div2 and charge_pump from their extracted layouts, every other block from its schematic |
+| model | the linear and time-domain loop model, fed by the same corner's block runs with the drawn blocks extracted |
 | schematic | schematic blocks only, no drawn block in the bench |
 | layout | the drawn cell itself |
 | RTL | kuslo_ctrl in Icarus Verilog |
@@ -313,9 +313,21 @@ The reference spur is taken from the 125 MHz component of vctrl in the pump benc
 
 ## Layout
 
-![Drawn vco_core](layout.png)
+![The three drawn blocks at one scale](layout.png)
 
-vco_core is the only drawn block. It is 216.8 × 302.5 µm and laid out as a mirror about the tank's differential axis, with the tank and the pair at the top, the bank and varactors beside them, the tail and its gate-filter resistor and preset switch in the middle, and the MIM array of the tail filter and the four varactor taps at the bottom, with the tail gate's MOS capacitors under the filter row. The coils are not drawn, so their area is not included. Each bank switch's gate RC (its resistor across the axis, its MIM above the switch) sits on the axis with the bank. The kit's KLayout deck finds no error and LVS matches 102 devices and 13 ports (kuslo_vco configuration, clean-clone CI run). The vss port is a label on the metal3 vss line at (3.6, 251.5) µm, clear of the MIMs, so a via3 from above can reach it. Every path of the tail current, traced from each port label to the device columns, carries 5 mA within the kit's technology-LEF ratings derated to 110 °C, with a 3 × 3 via4 array where tf comes down from the filter coil (tests/test_current_density.py). The other analog blocks are not drawn, so the area of kuslo_pll as a whole is not known. kuslo_ctrl is placed and routed by the OpenROAD flow in a core of 24,605 µm² with 1,380 cells, taps included (flow bench).
+vco_core, the first cml_div2 and the charge pump are drawn, each by its own Magic script from the kit's device generators, and each is delivered with its GDS, its extracted netlist and a LEF abstract. The LEF gives the block's size, every port as a pin on its labelled metal, and the rest of each metal layer as one obstruction. The coils are not drawn, so their area is not included, and the other analog blocks are not drawn, so the area of kuslo_pll as a whole is not known.
+
+| Block | Size, µm | Area, µm² | Run |
+|---|---|---|---|
+| vco_core | 216.8 × 302.5 | 65,599 | lvs of the kuslo_vco configuration |
+| cml_div2 | 30.0 × 78.4 | 2,352 | lvs of the kuslo_divider configuration |
+| charge_pump | 134.8 × 192.2 | 25,906 | lvs of the kuslo_pump configuration |
+
+vco_core is laid out as a mirror about the tank's differential axis, with the tank and the pair at the top, the bank and varactors beside them, the tail and its gate-filter resistor and preset switch in the middle, and the MIM array of the tail filter and the four varactor taps at the bottom, with the tail gate's MOS capacitors under the filter row. Each bank switch's gate RC (its resistor across the axis, its MIM above the switch) sits on the axis with the bank. The vss port is a label on the metal3 vss line at (3.6, 251.5) µm, clear of the MIMs, so a via3 from above can reach it.
+
+cml_div2 has its master and slave latches on one axis on either side of the vdd rail, every pair and load mirrored about it, and each clock input brought from its coupling MIM to the clock gates by a trunk that mirrors the other. The charge pump has its sink and source copies and both cascodes in four rows, each with the reference device in the middle of its four copies and a shorted dummy at each end, and its seven MIMs in one column beside them.
+
+The kit's KLayout deck and Magic's full rules find no error in cml_div2 and charge_pump, and in vco_core KLayout finds none and Magic only the licon.16 error of the kit's own varactor (see the open items). LVS matches every block. Every current path, traced from each port label to the device columns, holds its current within the kit's technology-LEF ratings derated to 110 °C (tests/test_current_density.py), with a 3 × 3 via4 array where tf comes down from the filter coil into vco_core. kuslo_ctrl is placed and routed by the OpenROAD flow in a core of 24,605 µm² with 1,380 cells, taps included (flow bench).
 
 ## Unmet and open items
 

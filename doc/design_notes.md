@@ -52,6 +52,18 @@ With the extracted core and the trimmed tank the loop keeps band 6, 3 and 10 at 
 
 The schematic now writes each varactor as m=13 instead of vm=13, because signoff's lvs multiplies by m alone. An AC run at 4 GHz gives the same conductance and 1.8 fF more capacitance with m, which is the terminal capacitance of the twelve extra fingers that the drawing has too (29.5 against 27.7 fF at 0 V).
 
+## Drawn divider and pump
+
+The first cml_div2 and the charge pump are drawn the way vco_core is, each by one Magic script (layout/cml_div2.tcl, layout/charge_pump.tcl) that places the kit's generators and wires them. The drawing procedures the three scripts share (boxes, cuts, labels, generator calls and placement) sit in layout/common.tcl. `make layout` draws the three blocks and writes each one's GDS and its LEF abstract (`lef write -hide`, pins on their labelled metal and one obstruction a layer), and `make extract` merges the fingers back as for the core. Both schematics lost their estimated wire loads, and signoff/kuslo.toml gives both cells their layout keys, so every PLL bench simulates the three blocks extracted. The core bench of the kuslo_vco configuration loads the tank with the drawn divider as well.
+
+The divider's two latches share one vertical axis, with the master above the vdd rail and the slave below it. Each latch runs outwards from the rail: loads, data and hold row, clock row, tail, vss rail. Every pair is mirrored about the axis. Each clock input runs from its coupling MIM down a metal3 trunk at the cell's edge to the two clock gates, and the right side is the mirror of the left. The two clock nets carry 18.36 and 18.32 fF of wiring. They differ in where it goes, because the vss line runs beside the ckp trunk (11.4 fF to vss) and the vbn line beside the ckn trunk (8.8 fF to vss and 2.3 fF to vbn). The cell is 30.0 × 78.4 µm.
+
+The wiring costs the divider speed. At 0.70 V differential peak through its own coupling, loaded by a second stage, the drawn stage divides up to 10.25, 7.75 and 13.25 GHz at typ, slow and fast (div2 bench), against 13.25 GHz at slow on the schematic without wire loads. The largest wiring capacitances are vbn, tm and ts to vss (15.6, 14.8 and 14.8 fF), which cost little, and ckp and ckn, which divide the clock swing with the 50 fF coupling MIMs and so set the speed. A shorter clock trunk is where more speed would come from.
+
+The pump's four matched rows (sink copies, sink cascodes, source cascodes, source copies) hold the reference device in the middle of its four copies, with a shorted dummy of the same cell at each end, every device in one orientation and every drain column leaving on the same metal2 strip to the same track height. The rows stack from vss to vdd with the switches, transmission gates and replica amplifier between them, each terminal reaches a metal3 track in the channel beside its row, and nets with tracks in several channels join on metal4 risers at the left. The seven MIMs stand in one column at the right. The l = 0.15 µm devices are drawn with 0.2 µm from gate to contact, in place of the kit's 0.145 µm, so that every column carries its own metal2 strip. layout/extract.py leaves the 36 dummy fingers out of the merge, as signoff's lvs drops shorted dummies. The cell is 134.8 × 192.2 µm, of which the MIMs take 3,960 µm², so the routing channels and the riser lanes rather than the MIMs set its size. The match is 2.11, 2.12 and 2.15% at typ, slow and fast (pumpcell bench), the same as the schematic's 2.11% at typ, because the bench is a DC sweep and the extraction keeps capacitance only. The extraction puts 94 fF on source_c, 82 fF on vctrl and 447 fF on the dummy node, against the 18, 50 and 0 fF that the schematic estimated.
+
+tests/test_current_density.py holds the new blocks' routes to their currents at 110 °C in the same way as the core's tail: the divider's vss to both tails at once (1.2 mA), its outputs to the data and hold pairs (0.6 mA each), the pump's vss and vdd to the four copies and their reference (1.65 mA), and vctrl, sink_c and source_c to the switches (1.32 mA). The bias branches of the pump's amplifier and cascodes are not traced. The narrowest margins are 1.89 times on the divider's output via3 and 1.12 times on the pump's 0.56 µm metal2 strips of the switch columns.
+
 ## Tail filter at the larger swing
 
 The review of the built design traced the filter's -5.3 dB to four things: the tail bias reached the tail unfiltered at 1 MHz, the reference deck kept the filter MIMs' wiring on cs, the filter coil resonated at 7.2 GHz, and the extraction counted shared junctions twice (R21 to R25 in the design review). Repairing those alone gained little, because at 0.8 V differential the pair barely enters triode and there is little for the filter to do (R36). The core now runs at about 1.2 V.
@@ -367,6 +379,25 @@ The full tuning sweep stays a make target (`make vco-sweep`). Its last runs gave
 | layout/extract.py | The flat extraction stopped on "1.22376k" | Magic writes the vss net's large perimeter with a k suffix | The reader takes k |
 | vco_core layout | One via4 cut carried the whole tail current (R26) | The tf drop was drawn as a single cut | 3 × 3 via4 on a 4.6 µm landing, 11 × 11 via3, a metal3 trunk and a strap for every tail row |
 | vco_core layout | Magic wrote no cut for the preset switch's via1 | The via1 regions were 0.23 µm wide | 0.26 µm, centred on the columns |
+| cml_div2 layout | lvs: vdd shorted to outp and outn | After a vertical flip, `place` keeps the generator's box names, so the slave's load stack landed on the vdd head | The stack always goes on the generator's top head |
+| cml_div2 layout | lvs: the clock bias strips floated | 0.26 µm stacks on their heads were too small for a via2 cut | Heads extended on metal1 to a 0.5 µm stack |
+| cml_div2 layout | lvs: the substrate came out as a net of its own | The tail's generator ring is bare li, so its via1 tie landed on nothing | Both joints to the ring land on mcon |
+| cml_div2 layout | lvs: mp, mn, inp and inn unlabelled | Labels over subcell metal only are moved off by Magic | Labels on shapes drawn in the top cell |
+| cml_div2 layout | KLayout m3.3cd and Magic met3.3d | Plates joined 3.9 µm wide count as wide metal3 against 0.3 µm gaps | Joined by 0.3 µm bridges at most 2.5 µm long |
+| cml_div2 layout | KLayout m4.2 | The slave's load stacks sat 0.16 µm from the vss and vbn lines | Lines moved out to ±6.3 µm, clock trunks to ±7.3 µm |
+| cml_div2 layout | Current check: each rail's joint to the vss line rated 0.45 mA against 0.6 mA | Two via3 cuts | A 1.4 µm array of six cuts |
+| cml_div2 layout | Current check: a tail section carried current on li alone | The straps covered 0.8 µm of the 6 µm columns | via1 along every column, as on the pairs |
+| div2 bench | Every step passed at fast, so the figure was the top of the grid | The grid stopped at 12 GHz | Grid to 20 GHz |
+| charge_pump layout | lvs: gates of XMP3 and XMP4 unlabelled | The generator alternates the gate contacts of short fingers, and the lower pad row was not joined to the upper | Both pad bars tied beside every device |
+| charge_pump layout | KLayout and Magic poly.2 in the wide pfets | The fingers stop 0.03 µm short of the poly bar that `gate` in layout/common.tcl draws | The script draws its own bar over the finger ends in the pfets only (on the nfets it broke poly.4) |
+| charge_pump layout | Magic capm.2b and capm.11 | A top-plate strap ended 1.1 µm from its MIM's plate | The strap climbs to metal4 2.2 µm from the plate |
+| charge_pump layout | KLayout mcon.2 | The matched rows' ring ties were drawn once along the row and again for each device | One tie along the row |
+| charge_pump layout | KLayout m1.6 | Lone gate pads of the 0.35 µm cascodes and the dummies | A bar over both pad rows of every matched device |
+| charge_pump layout | KLayout via2.5 and via2.4a | Tracks ended 0.025 µm past their via2, strips 0.03 µm | Tracks run 0.3 µm past their last via, the via2 0.15 µm inside |
+| charge_pump layout | Current check: a 0.33 µm metal2 strip over a switch column carried 0.66 mA, rated 0.436 mA | Every strip drawn at the minimum | The strips of vctrl, dummy, sink_c and source_c widen to 0.56 µm on the half they leave by |
+| charge_pump layout | The first clean floorplan measured 34,836 µm² | The switch, gate and amplifier devices stood in two long rows | Four shorter rows and shared riser lanes, 25,906 µm² |
+| charge_pump layout | KLayout m3.2 after that change | A MIM strap ran 0.26 µm from a feed track | Straps step clear of the feed tracks |
+| pumpcell bench | A sweep that stopped early would still have printed a mismatch | The figure came from the points reached | Printed only after all 21 points |
 | vco_core layout | KLayout m1.1 in 16 places | The generator's metal1 slivers at the guard-ring corners | Corners filled |
 | vco_core layout | KLayout m3.3cd and Magic met3.3c | 0.3 µm gaps beside the wide vss metal3 | 0.4 µm |
 | vco_core layout | KLayout m3.7 and m3.2 holes in the vss metal3 | An erase that reused the previous box | Removed |
