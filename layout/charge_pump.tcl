@@ -18,7 +18,6 @@ foreach {key device params} [list \
     source_cascode pfet_01v8_lvt {w 6 l 0.5 nf 6} \
     n_small nfet_01v8 [concat {w 0.5 l 0.15 nf 1} $wide] \
     n_gate nfet_01v8 [concat {w 1 l 0.15 nf 1} $wide] \
-    n_gate_up nfet_01v8 [concat {w 1 l 0.15 nf 2} $wide] \
     n_switch nfet_01v8 [concat {w 4 l 0.15 nf 4} $wide] \
     n_tail nfet_01v8 {w 2 l 0.5 nf 2} \
     n_bias_lvt nfet_01v8_lvt {w 6 l 0.35 nf 1} \
@@ -29,7 +28,6 @@ foreach {key device params} [list \
     n_load_output nfet_01v8_lvt {w 2 l 0.5 nf 9} \
     p_small pfet_01v8 [concat {w 1 l 0.15 nf 1} $wide] \
     p_gate pfet_01v8 [concat {w 2 l 0.15 nf 1} $wide] \
-    p_gate_up pfet_01v8 [concat {w 2 l 0.15 nf 2} $wide] \
     p_switch pfet_01v8 [concat {w 5 l 0.15 nf 8} $wide] \
     p_bias pfet_01v8_lvt {w 6 l 0.5 nf 2} \
     p_load pfet_01v8_lvt {w 4 l 0.5 nf 1} \
@@ -58,8 +56,8 @@ set rows {
         {XTDV1 n_gate dn preset_b sw_dn_v}
         {XTDV3 n_small sw_dn_v preset vss}
         {XTDD1 n_gate dn_b preset_b sw_dn_d}
-        {XTUV1 n_gate_up up_b preset_b sw_up_v}
-        {XTUD1 n_gate_up up preset_b sw_up_d}
+        {XTUV1 n_gate up_b preset_b sw_up_v}
+        {XTUD1 n_gate up preset_b sw_up_d}
         {XTUD3 n_small sw_up_d preset vss}
         {XMNI n_small preset_b preset vss}
         {XMCP1 n_tail vcp vbn vss}
@@ -91,9 +89,9 @@ set rows {
     {misc p {
         {XMP3 p_switch vctrl sw_up_v source_c}
         {XMP4 p_switch dummy sw_up_d source_c}
-        {XTUV2 p_gate_up up_b preset sw_up_v}
+        {XTUV2 p_gate up_b preset sw_up_v}
         {XTUV3 p_small sw_up_v preset_b vdd}
-        {XTUD2 p_gate_up up preset sw_up_d}
+        {XTUD2 p_gate up preset sw_up_d}
         {XTDV2 p_gate dn preset sw_dn_v}
         {XTDD2 p_gate dn_b preset sw_dn_d}
         {XTDD3 p_small sw_dn_d preset_b vdd}
