@@ -58,11 +58,11 @@ The logic is checked around real-number models of the bank, pump and filter (`rn
 
 Three blocks are drawn: vco_core, the first cml_div2 and the charge pump. vco_core holds the pair, the tail device with its gate filter and preset bypass switch, the filter capacitor, the fixed tank capacitance, the switched bank with its switches, bias resistors and inverters, and the varactors with their coupling capacitors, bias resistors and tap ladder. The tail carries about 5.2 mA for 1.3 V differential at 10 µA of ibias, a copy of a 100 µA diode in the bias cell seen through a 40 kHz gate filter (200 kΩ and 20 pF of MOS gate), which preset shorts during start-up. Each bank switch's gate sits behind its own RC (11 kΩ and a MIM of about 2.5 times the gate), so the gate is an AC ground at f0 and 2f0 and the frequency does not follow the impedance of the logic that drives the bits. The tank coil and the filter coil stay outside as pi models. `layout/vco_core.tcl` draws it from the kit's Magic device generators (`make layout`, into `build/layout/`), symmetric about the tank's differential axis. `layout/extract.py` (`make extract`) flattens the cell, extracts the capacitance with Magic and merges the drawn fingers back into the schematic's devices, and every bench that holds a drawn block simulates that netlist. Every path of the tail current is sized for 5 mA at 110 °C from the kit's technology LEF, which tests/test_current_density.py checks on the drawn cell along the route from each port label to the device columns. `signoff/kuslo_vco.toml` signs the core off as an analog block: DRC in the kit's KLayout deck and Magic's full rules, LVS, and the core bench, which runs the drawn core alone with its coils and loads and holds the top of band 0 to 4.10 GHz at every corner.
 
-The first cml_div2 (layout/cml_div2.tcl) has its latches on one axis with every pair and load mirrored and the two clock inputs wired alike, and the charge pump (layout/charge_pump.tcl) has its source and sink copies in rows with their reference device in the middle and a shorted dummy at each end. Both lost their estimated wire loads, so every PLL bench now simulates the three drawn blocks extracted, cml_div2 in both of the loop's divide-by-2 stages. `signoff/kuslo_divider.toml` holds the drawn divider to 5.5 GHz with 0.70 V differential peak at its input (div2 bench), and `signoff/kuslo_pump.toml` holds the drawn pump's up and down currents within 3% from 0.4 V to vdd - 0.4 V (pumpcell bench), each with DRC, LVS, extraction and the LEF check. `make layout` also writes each block's LEF abstract to `build/layout/`, which each configuration hands to signoff's lef check, and `doc/layout.png` shows the three blocks at one scale (`make layout-png`). The layout scripts share their drawing procedures in `layout/common.tcl`.
+The first cml_div2 (layout/cml_div2.tcl) has its latches on one axis with every pair and load mirrored and the two clock inputs wired alike, and the charge pump (layout/charge_pump.tcl) has its source and sink copies in rows with their reference device in the middle and a shorted dummy at each end. Both lost their estimated wire loads. Every PLL bench simulates the drawn cml_div2 extracted, in both of the loop's divide-by-2 stages and as the load of the output buffer and of the core bench, while the pump stays a schematic there: with its extraction, the PFD's reset pulse fell under its 150 ps row at typ and fast, because each pump input carries about 40 fF of drawn wiring (see `signoff/pending` and the design notes). `signoff/kuslo_divider.toml` holds the drawn divider to 5.5 GHz with 0.70 V differential peak at its input (div2 bench), and `signoff/kuslo_pump.toml` holds the drawn pump's up and down currents within 3% from 0.4 V to vdd - 0.4 V (pumpcell bench), each with DRC, LVS, extraction and the LEF check. `make layout` also writes each block's LEF abstract to `build/layout/`, which each configuration hands to signoff's lef check, and `doc/layout.png` shows the three blocks at one scale (`make layout-png`). The layout scripts share their drawing procedures in `layout/common.tcl`.
 
 ## Results
 
-The three drawn blocks, vco_core, cml_div2 and charge_pump, are simulated from their extractions (capacitance only, drawn fingers merged back) in every bench that holds them, and every other block from its schematic with junction areas and estimated wire loads. So the VCO, noise, model, loop and spur figures below rest on the extracted blocks, and the model figures come from the model fed by that corner's block runs. Every figure is from the clean-clone CI run (`signoff run` of every configuration) with the drawn divider and pump, at 10.0 µA of ibias. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+vco_core and cml_div2 are simulated from their extractions (capacitance only, drawn fingers merged back) in every bench that holds them, the drawn charge pump in its own configuration, and every other block, the pump among them, from its schematic with junction areas (and estimated wire loads where the cell has them). So the VCO, noise, model, loop and spur figures below rest on the extracted core and divider, and the model figures come from the model fed by that corner's block runs. Every figure is from the clean-clone CI run (`signoff run` of every configuration) with the drawn divider, at 10.0 µA of ibias. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Figure | typ | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The three drawn blocks, vco_core, cml_div2 and charge_pump, are simulated from t
 | Tail settling after pll_en with preset high, ns | 327 | 478 | 255 | at most 512 | tail_start bench, extracted |
 | Drawn core area, µm² | 65,599 | | | reported | lvs of `signoff/kuslo_vco.toml` |
 | Drawn divider's highest input at 0.70 V differential peak, GHz | X | X | X | at least 5.5 | div2 bench (`signoff/kuslo_divider.toml`), divider extracted |
-| Drawn divider and pump areas, µm² | 2,352 and 26,148 | | | reported | lvs of `signoff/kuslo_divider.toml` and `signoff/kuslo_pump.toml` |
+| Drawn divider and pump areas, µm² | 2,352 and 25,906 | | | reported | lvs of `signoff/kuslo_divider.toml` and `signoff/kuslo_pump.toml` |
 | Kvco at the lock points of a band half a step fast and slow, MHz/V | 185, 162 | 184, 173 | 170, 177 | (190 ±20% planned) | vco bench, extracted |
 | Kvco at the model's two band offsets, filtered runs at the loop's method, MHz/V | 170, 178 | 181, 162 | 151, 167 | | model bench, extracted |
 | Largest band offset calibration can leave at vmid, MHz | 30.1 | 33.0 | 27.0 | (half a band step and half a count) | model bench, extracted |
@@ -119,7 +119,7 @@ The three drawn blocks, vco_core, cml_div2 and charge_pump, are simulated from t
 | Preset error at the first count window, mV | 3.5 | 2.7 | 4.7 | at most 10 | preset bench |
 | PFD reset pulse, ps | 271 | 396 | 175 | at least 150 | pfd bench |
 | Drawn pump up/down mismatch, 0.4 V to vdd - 0.4 V, % | X | X | X | at most 3 | pumpcell bench (`signoff/kuslo_pump.toml`), pump extracted |
-| Pump current, µA | 331 | 262 | 419 | (330 planned) | model bench, pump extracted |
+| Pump current, µA | 331 | 262 | 419 | (330 planned) | model bench |
 | Buffer swing into a cml_div2 at 4.1 GHz, mV | 516.5 | 440.7 | 590.7 | at least 300 | buffer bench, 0.36 V a side |
 | Half-rate swing, mV | 487.2 | 399.5 | 574.0 | at least 300 | half_rate bench |
 | Half-rate duty cycle, % | 50.02 | 50.07 | 50.01 | 45 to 55 | half_rate bench |

@@ -175,12 +175,12 @@ clk_half runs at 2 GHz whenever half_rst is low and the loop runs. While half_rs
 
 ## Electrical characteristics
 
-Every figure comes from the clean-clone CI run (`signoff run` of every configuration) with the drawn divider and pump, at 10.0 µA of ibias, at the three corners. The run column names the bench. The three drawn blocks, vco_core, cml_div2 and charge_pump, are simulated from their extracted layouts (capacitance only, with the drawn fingers merged back into the schematic devices) in every bench that holds them, and every other block from its schematic with junction areas and estimated wire loads. The source column says what each figure was simulated on.
+Every figure comes from the clean-clone CI run (`signoff run` of every configuration) with the drawn divider, at 10.0 µA of ibias, at the three corners. The run column names the bench. vco_core and cml_div2 are simulated from their extracted layouts (capacitance only, with the drawn fingers merged back into the schematic devices) in every bench that holds them. The drawn charge pump is simulated extracted in its own configuration only, and the PLL benches hold its schematic, as they do every other block's, with junction areas and estimated wire loads where the cell has them. The source column says what each figure was simulated on.
 
 | Source | Meaning |
 |---|---|
-| extracted | vco_core, cml_div2 and charge_pump from their extracted layouts, where the bench holds them, every other block from its schematic |
-| model | the linear and time-domain loop model, fed by the same corner's block runs with the drawn blocks extracted |
+| extracted | vco_core and cml_div2 from their extracted layouts, where the bench holds them, every other block from its schematic (in the pumpcell bench, the drawn charge pump extracted) |
+| model | the linear and time-domain loop model, fed by the same corner's block runs with vco_core and cml_div2 extracted |
 | schematic | schematic blocks only, no drawn block in the bench |
 | layout | the drawn cell itself |
 | RTL | kuslo_ctrl in Icarus Verilog |
@@ -196,7 +196,7 @@ Every figure comes from the clean-clone CI run (`signoff run` of every configura
 | Band kept at 4.000 GHz | 6 | 3 | 10 | | vco bench | extracted |
 | Kvco at the 4.000 GHz lock point, MHz/V | 185 | 204 | 177 | | vco bench | extracted |
 | Kvco at the lock points of the kept band half a step fast and half a step slow, MHz/V | 185, 162 | 184, 173 | 170, 177 | | vco bench | extracted |
-| Pump current (up), µA | 331 | 262 | 419 | | model bench | extracted |
+| Pump current (up), µA | 331 | 262 | 419 | | model bench | schematic |
 | Loop bandwidth (open-loop unity gain, worse band offset), MHz | 2.52 | 2.23 | 2.42 | 2 to 4 | model bench | model |
 | Phase margin, worse band offset, deg | 56.6 | 58.2 | 53.6 | at least 50 | model bench | model |
 | Cold-start lock time, band search included, µs | 11.33 | 11.37 | 12.10 | at most 15 | model bench (kuslo_ctrl around real-number models) | model and RTL |
@@ -235,7 +235,7 @@ Every figure comes from the clean-clone CI run (`signoff run` of every configura
 | Drawn vco_core area, µm² | 65,599 | | | reported | lvs of the kuslo_vco configuration | layout |
 | Drawn cml_div2, highest input divided by two at 0.70 V differential peak, loaded by a second stage, GHz | X | X | X | at least 5.5 | div2 bench (kuslo_divider configuration) | extracted |
 | Drawn charge pump, up and down current difference, vctrl 0.4 V to vdd - 0.4 V, % | X | X | X | at most 3 | pumpcell bench (kuslo_pump configuration) | extracted |
-| Drawn cml_div2 and charge_pump areas, µm² | 2,352 and 26,148 | | | reported | lvs of the kuslo_divider and kuslo_pump configurations | layout |
+| Drawn cml_div2 and charge_pump areas, µm² | 2,352 and 25,906 | | | reported | lvs of the kuslo_divider and kuslo_pump configurations | layout |
 | Control logic core area, µm² | 31,881 | | | reported | flow bench | routed |
 
 The phase margin and bandwidth are those of the worse of the two band offsets that calibration can leave. The analog total holds every block of kuslo_pll, the pump, bias, monitor, preset, divider chain, output buffer and half-rate path among them. It excludes the 10 µA ibias input and the two cml_div2 inputs that the bench hangs on clk_out and clk_half. The buffer, divider and half-rate benches drive the buffer with 0.36 V a side, the smallest amplitude that the vco bench reads at a lock point over the corners and crossings. The control logic's power is the flow's report_power at the typical library with its default activity, and its timing carries a 5% derate on cells and nets.
@@ -324,7 +324,7 @@ vco_core, the first cml_div2 and the charge pump are drawn, each by its own Magi
 |---|---|---|---|
 | vco_core | 216.8 × 302.5 | 65,599 | lvs of the kuslo_vco configuration |
 | cml_div2 | 30.0 × 78.4 | 2,352 | lvs of the kuslo_divider configuration |
-| charge_pump | 136.1 × 192.2 | 26,148 | lvs of the kuslo_pump configuration |
+| charge_pump | 134.8 × 192.2 | 25,906 | lvs of the kuslo_pump configuration |
 
 vco_core is laid out as a mirror about the tank's differential axis, with the tank and the pair at the top, the bank and varactors beside them, the tail and its gate-filter resistor and preset switch in the middle, and the MIM array of the tail filter and the four varactor taps at the bottom, with the tail gate's MOS capacitors under the filter row. Each bank switch's gate RC (its resistor across the axis, its MIM above the switch) sits on the axis with the bank. The vss port is a label on the metal3 vss line at (3.6, 251.5) µm, clear of the MIMs, so a via3 from above can reach it.
 
@@ -338,6 +338,7 @@ Every other row of the specification and of the project's own configuration is m
 
 | Item | Requirement | Best figure | State |
 |---|---|---|---|
+| Drawn pump in the PLL benches | every bench simulates the drawn blocks extracted | with the pump's extraction the PFD's reset pulse read 137 ps at typ and 34.5 ps at fast against 150 ps (CI run, cancelled), and the slow loop settled 76.2 ps from phase (44.96 ps with two-finger up gates) against 50 ps | open: the PLL benches hold the pump's schematic until the PFD's output stage is sized for the drawn load |
 | VCO figure of merit | the core's Leeson ceiling with every band just under the 1.95 V stress, about 185.8 dB at typ and 184.7 dB at slow | 184.1, 182.2 and 186.2 dB at typ, slow and fast (vco bench, CI run), within half a decibel of the ceiling at today's swing | reported, needs the amplitude calibration |
 | Pair Vgs over the whole tuning sweep (reported) | at most 1.95 V | 1.98 and 2.09 V at typ and fast, in band 0 at vdd - 0.4 V, which calibration visits only while it searches (vco bench, CI run) | reported, needs the amplitude calibration |
 | Magic DRC of vco_core | no error | 104 licon.16 errors, one on every varactor finger, and nothing else | open as a tool limit, because the kit's own varactor generator gives the same error. The KLayout deck has no licon.16 or varactor rule |

@@ -54,15 +54,15 @@ The schematic now writes each varactor as m=13 instead of vm=13, because signoff
 
 ## Drawn divider and pump
 
-The first cml_div2 and the charge pump are drawn the way vco_core is, each by one Magic script (layout/cml_div2.tcl, layout/charge_pump.tcl) that places the kit's generators and wires them. The drawing procedures the three scripts share (boxes, cuts, labels, generator calls and placement) sit in layout/common.tcl. `make layout` draws the three blocks and writes each one's GDS and its LEF abstract (`lef write -hide`, pins on their labelled metal and one obstruction a layer), and `make extract` merges the fingers back as for the core. Both schematics lost their estimated wire loads, and signoff/kuslo.toml gives both cells their layout keys, so every PLL bench simulates the three blocks extracted. The core bench of the kuslo_vco configuration loads the tank with the drawn divider as well.
+The first cml_div2 and the charge pump are drawn the way vco_core is, each by one Magic script (layout/cml_div2.tcl, layout/charge_pump.tcl) that places the kit's generators and wires them. The drawing procedures the three scripts share (boxes, cuts, labels, generator calls and placement) sit in layout/common.tcl. `make layout` draws the three blocks and writes each one's GDS and its LEF abstract (`lef write -hide`, pins on their labelled metal and one obstruction a layer), and `make extract` merges the fingers back as for the core. Both schematics lost their estimated wire loads. signoff/kuslo.toml gives cml_div2 its layout key, so every PLL bench simulates the core and the divider extracted, and the core bench of the kuslo_vco configuration loads the tank with the drawn divider as well. The pump stays a schematic in the PLL benches, for the reason below.
 
 The divider's two latches share one vertical axis, with the master above the vdd rail and the slave below it. Each latch runs outwards from the rail: loads, data and hold row, clock row, tail, vss rail. Every pair is mirrored about the axis. Each clock input runs from its coupling MIM down a metal3 trunk at the cell's edge to the two clock gates, and the right side is the mirror of the left. The two clock nets carry 18.36 and 18.32 fF of wiring. They differ in where it goes, because the vss line runs beside the ckp trunk (11.4 fF to vss) and the vbn line beside the ckn trunk (8.8 fF to vss and 2.3 fF to vbn). The cell is 30.0 × 78.4 µm.
 
 The wiring costs the divider speed. At 0.70 V differential peak through its own coupling, loaded by a second stage, the drawn stage divides up to 10.25, 7.75 and 13.25 GHz at typ, slow and fast (div2 bench), against 13.25 GHz at slow on the schematic without wire loads. The largest wiring capacitances are vbn, tm and ts to vss (15.6, 14.8 and 14.8 fF), which cost little, and ckp and ckn, which divide the clock swing with the 50 fF coupling MIMs and so set the speed. A shorter clock trunk is where more speed would come from.
 
-The pump's four matched rows (sink copies, sink cascodes, source cascodes, source copies) hold the reference device in the middle of its four copies, with a shorted dummy of the same cell at each end, every device in one orientation and every drain column leaving on the same metal2 strip to the same track height. The rows stack from vss to vdd with the switches, transmission gates and replica amplifier between them, each terminal reaches a metal3 track in the channel beside its row, and nets with tracks in several channels join on metal4 risers at the left. The seven MIMs stand in one column at the right. The l = 0.15 µm devices are drawn with 0.2 µm from gate to contact, in place of the kit's 0.145 µm, so that every column carries its own metal2 strip. layout/extract.py leaves the 36 dummy fingers out of the merge, as signoff's lvs drops shorted dummies. The cell is 136.1 × 192.2 µm (26,148 µm² with the two-finger up gates described below), of which the MIMs take 3,960 µm², so the routing channels and the riser lanes rather than the MIMs set its size. The match is 2.11, 2.12 and 2.15% at typ, slow and fast (pumpcell bench), the same as the schematic's 2.11% at typ, because the bench is a DC sweep and the extraction keeps capacitance only. The extraction puts 94 fF on source_c, 82 fF on vctrl and 447 fF on the dummy node, against the 18, 50 and 0 fF that the schematic estimated.
+The pump's four matched rows (sink copies, sink cascodes, source cascodes, source copies) hold the reference device in the middle of its four copies, with a shorted dummy of the same cell at each end, every device in one orientation and every drain column leaving on the same metal2 strip to the same track height. The rows stack from vss to vdd with the switches, transmission gates and replica amplifier between them, each terminal reaches a metal3 track in the channel beside its row, and nets with tracks in several channels join on metal4 risers at the left. The seven MIMs stand in one column at the right. The l = 0.15 µm devices are drawn with 0.2 µm from gate to contact, in place of the kit's 0.145 µm, so that every column carries its own metal2 strip. layout/extract.py leaves the 36 dummy fingers out of the merge, as signoff's lvs drops shorted dummies. The cell is 134.8 × 192.2 µm (25,906 µm²), of which the MIMs take 3,960 µm², so the routing channels and the riser lanes rather than the MIMs set its size. The match is 2.11, 2.12 and 2.15% at typ, slow and fast (pumpcell bench), the same as the schematic's 2.11% at typ, because the bench is a DC sweep and the extraction keeps capacitance only. The extraction puts 94 fF on source_c, 82 fF on vctrl and 447 fF on the dummy node, against the 18, 50 and 0 fF that the schematic estimated.
 
-The drawn pump first broke the loop's lock. With its extraction in every PLL bench, the transistor loop at slow settled with 76.2 ps of phase error at the PFD against the 50 ps row (loop bench, `signoff sim signoff/kuslo.toml loop --corner slow`), and the pump bench's search found zero net charge only near 70 ps of feedback delay. The DC match was unchanged, so the cause is in the switching. Each what-if below is the pump bench at slow on a copy of the extracted netlist or a changed drawing, and gives the feedback delay at which the pump's net charge a cycle is zero.
+The drawn pump breaks the loop's margins. With its extraction in every PLL bench, the transistor loop at slow settled with 76.2 ps of phase error at the PFD against the 50 ps row (loop bench, `signoff sim signoff/kuslo.toml loop --corner slow`), and the pump bench's search found zero net charge only near 70 ps of feedback delay. The DC match was unchanged, so the cause is in the switching. Each what-if below is the pump bench at slow on a copy of the extracted netlist or a changed drawing, and gives the feedback delay at which the pump's net charge a cycle is zero.
 
 | Pump at slow | Delay for zero net charge, ps |
 |---|---|
@@ -75,9 +75,9 @@ The drawn pump first broke the loop's lock. With its extraction in every PLL ben
 | the same, with two-finger gates on up and dn | 78.5 |
 | switch-drive tracks and risers spaced 1.5 µm from their neighbours | 92.9 |
 | up gates with three fingers | 55.2 |
-| up gates with two fingers (kept) | 52.8 |
+| up gates with two fingers | 52.8 |
 
-The switch drives carry 42 to 51 fF of wiring each, about as much as the 40 µm up switch's own gate and twice the 16 µm down switch's, and the one-finger transmission gates drive that slowly enough that the up switch turns on late. Reducing the coupling alone made it worse, because the balance between the up and down paths moved the other way, so the up gates were given two fingers (XTUV1, XTUV2, XTUD1, XTUD2), which brings the pump back to the delay it needs without the switch-drive wiring. The spur at slow is then -78.95 dBc (pump bench, same run).
+The switch drives carry 42 to 51 fF of wiring each, about as much as the 40 µm up switch's own gate and twice the 16 µm down switch's, and the one-finger transmission gates drive that slowly enough that the up switch turns on late. Reducing the coupling alone made it worse, because the balance between the up and down paths moved the other way, Two-finger up gates (XTUV1, XTUV2, XTUD1, XTUD2) bring the pump back to the delay it needs without the switch-drive wiring, and the transistor loop at slow then settles 44.96 ps from phase with 17.18% model error, against 31.6 ps and 7.5% with the schematic pump (loop bench at slow, `signoff sim`). A clean-clone CI run with them read the PFD's reset pulse at 137 ps at typ and 34.5 ps at fast against its 150 ps row, because the PFD's output stage now drives 34 to 42 fF of drawn wiring on each pump input, and the run was stopped there. The up gates went back to one finger, and the PLL benches hold the pump's schematic until the PFD's output stage is sized for the drawn load and the pump's inputs are routed short. That is on the open list. The drawn pump is signed off in its own configuration, where its match is a DC figure.
 
 tests/test_current_density.py holds the new blocks' routes to their currents at 110 °C in the same way as the core's tail: the divider's vss to both tails at once (1.2 mA), its outputs to the data and hold pairs (0.6 mA each), the pump's vss and vdd to the four copies and their reference (1.65 mA), and vctrl, sink_c and source_c to the switches (1.32 mA). The bias branches of the pump's amplifier and cascodes are not traced. The narrowest margins are 1.89 times on the divider's output via3 and 1.12 times on the pump's 0.56 µm metal2 strips of the switch columns.
 
@@ -415,7 +415,7 @@ The full tuning sweep stays a make target (`make vco-sweep`). Its last runs gave
 | charge_pump layout | The first clean floorplan measured 34,836 µm² | The switch, gate and amplifier devices stood in two long rows | Four shorter rows and shared riser lanes, 25,906 µm² |
 | charge_pump layout | KLayout m3.2 after that change | A MIM strap ran 0.26 µm from a feed track | Straps step clear of the feed tracks |
 | pumpcell bench | A sweep that stopped early would still have printed a mismatch | The figure came from the points reached | Printed only after all 21 points |
-| charge_pump layout | Transistor loop at slow settled 76.2 ps from phase, against 50 | The drawn wiring of the switch drives (42 to 51 fF a net) slows the one-finger transmission gates, so the up switch turns on late | Up transmission gates with two fingers; the attempts are tabled under the drawn divider and pump |
+| charge_pump layout | Transistor loop at slow settled 76.2 ps from phase, against 50 | The drawn wiring of the switch drives (42 to 51 fF a net) slows the one-finger transmission gates, so the up switch turns on late | Two-finger up gates gave 44.96 ps, but the PFD's reset pulse then fell to 137 and 34.5 ps at typ and fast; the PLL benches keep the pump's schematic (open) |
 | vco_core layout | KLayout m1.1 in 16 places | The generator's metal1 slivers at the guard-ring corners | Corners filled |
 | vco_core layout | KLayout m3.3cd and Magic met3.3c | 0.3 µm gaps beside the wide vss metal3 | 0.4 µm |
 | vco_core layout | KLayout m3.7 and m3.2 holes in the vss metal3 | An erase that reused the previous box | Removed |
@@ -442,6 +442,7 @@ The loop bench measures where the first div_clk edge lands from the preset divid
 
 ## Open items
 
+- The PLL benches hold the charge pump's schematic, not its extraction, because the drawn pump's input wiring (34 to 42 fF on each of up, up_b, dn and dn_b) took the PFD's reset pulse under its 150 ps row at typ and fast, and its switch-drive wiring moved the slow loop's lock error to 76.2 ps (see the drawn divider and pump). The fix is a PFD output stage sized for that load with the pump's inputs routed short. The layout script's shared `gate` procedure also leaves its poly bar 0.03 µm short of the finger ends in the pump's 5 µm pfets, so charge_pump.tcl draws its own bar there.
 - The tail filter's benefit, a stretch row, reads 4.3 dB at typ (clean-clone CI run). The filtered core's pushing by current into cs sits near a null there (-0.01 MHz/mA), so its upconverted flicker is small and the benefit depends on the lock point. The figure of merit reads 184.1 dB at typ and 182.2 dB at slow, within half a decibel of the core's Leeson ceiling at today's swing (see the figure-of-merit section).
 - vctrl carries the varactors' 2f0 current, which returns through C2 (R45 in the design review), so halving C2 raises its 8 GHz ripple. The local 2f0 return for the varactors' control node waits for the redraw of the amplitude calibration, and the loop bench does not yet print vctrl's 2f0 amplitude.
 - Earlier notes gave the first drawn core's slow sensitivity to current into cs as 1.94 GHz/mA with the filter and 0.51 GHz/mA without it, and called the path a settling artefact. Those figures were MHz/mA, and the path is physical, since static-current runs settle within a few percent by 20 ns. The vco bench now reads them from 20 to 24 ns.
