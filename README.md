@@ -66,59 +66,59 @@ vco_core and cml_div2 are simulated from their extractions (capacitance only, dr
 
 | Figure | typ | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest frequency, GHz | 3.606 | 3.464 | 3.766 | at most 3.90 | vco bench, extracted |
-| Highest frequency, GHz | 4.400 | 4.238 | 4.564 | at least 4.10 | vco bench, extracted |
-| Top of band 0, drawn core alone, GHz | 4.400 | 4.238 | 4.563 | at least 4.10 | core bench (`signoff/kuslo_vco.toml`), extracted |
-| Smallest band overlap, MHz | 103.2 | 72.8 | 129.1 | at least 1 | vco bench, extracted |
-| Kvco at the 4.000 GHz lock point, MHz/V | 185 | 204 | 177 | (190 ±20% planned) | vco bench, extracted |
-| Frequency change at the lock point, bits from 0 Ω against 3 kΩ, MHz | 0.0009 | 0.0003 | 0.0027 | (0.5 aimed) | vco bench, extracted |
+| Lowest frequency, GHz | 3.600 | 3.459 | 3.759 | at most 3.90 | vco bench, extracted |
+| Highest frequency, GHz | 4.388 | 4.228 | 4.545 | at least 4.10 | vco bench, extracted |
+| Top of band 0, drawn core alone, GHz | MISSING | MISSING | MISSING | at least 4.10 | core bench (`signoff/kuslo_vco.toml`), extracted |
+| Smallest band overlap, MHz | 103.2 | 72.4 | 128.8 | at least 1 | vco bench, extracted |
+| Kvco at the 4.000 GHz lock point, MHz/V | 210 | 184 | 179 | (190 ±20% planned) | vco bench, extracted |
+| Frequency change at the lock point, bits from 0 Ω against 3 kΩ, MHz | 0.0010 | 0.0003 | 0.0012 | (0.5 aimed) | vco bench, extracted |
 | Current into ibias, µA | 9.999 | 9.999 | 9.999 | (10.0 planned) | vco bench |
-| Differential amplitude, V | 1.33 | 1.21 | 1.47 | (1.2 planned) | vco bench, extracted |
+| Differential amplitude, V | 1.34 | 1.22 | 1.47 | (1.2 planned) | vco bench, extracted |
 | VCO tail current, mA | 5.33 | 5.17 | 5.43 | (4.8 planned) | vco bench, extracted |
 | VCO core power, mW | 9.61 | 8.85 | 10.29 | at most 10 at slow | vco bench, extracted |
-| Largest pair Vgs and Vgd at the lock point, V | 1.61, 1.33 | 1.63, 1.21 | 1.65, 1.47 | at most 1.95 | vco bench, extracted |
-| Largest pair Vgs over every band and control voltage, V | 1.98 | 1.91 | 2.09 | reported | vco bench, extracted |
-| VCO phase noise at 1 MHz, dBc/Hz (estimate) | -121.9 | -119.7 | -124.3 | at most -106 at slow | vco bench, extracted |
-| Tail bias share of the 1 MHz phase noise, % (estimate) | 0.00019 | 0.026 | 0.32 | reported | vco bench, extracted |
-| VCO figure of merit, dB (estimate) | 184.1 | 182.2 | 186.2 | reported (the core's ceiling aimed at) | vco bench, extracted |
-| Tail filter benefit at 1 MHz, dB (estimate) | 4.3 |  |  | stretch, at least 4 at typ (met) | vco bench, extracted |
-| Pushing by current into cs with and without the filter, MHz/mA | -0.01, 9.24 |  |  | reported | vco bench, extracted |
+| Largest pair Vgs and Vgd at the lock point, V | 1.62, 1.34 | 1.63, 1.22 | 1.65, 1.47 | at most 1.95 | vco bench, extracted |
+| Largest pair Vgs over every band and control voltage, V | 1.98 | 1.91 | 2.10 | reported | vco bench, extracted |
+| VCO phase noise at 1 MHz, dBc/Hz (estimate) | -122.0 | -119.8 | -124.4 | at most -106 at slow | vco bench, extracted |
+| Tail bias share of the 1 MHz phase noise, % (estimate) | 0.088 | 0.029 | 0.18 | reported | vco bench, extracted |
+| VCO figure of merit, dB (estimate) | 184.2 | 182.4 | 186.3 | reported (the core's ceiling aimed at) | vco bench, extracted |
+| Tail filter benefit at 1 MHz, dB (estimate) | 4.6 |  |  | stretch, at least 4 at typ (met) | vco bench, extracted |
+| Pushing by current into cs with and without the filter, MHz/mA | 0.31, 9.56 |  |  | reported | vco bench, extracted |
 | Passive tank loss at f0, coil, varactors, bank and loads, mS, and Q | 1.790, 0.430, 0.128, 0.039; Q 8.12 |  |  | reported | vco bench, extracted |
-| Common source with the filter coil, resonance, GHz | 8.02 |  |  | reported (8 planned) | vco bench, extracted |
+| Common source with the filter coil, resonance, GHz | 8.03 |  |  | reported (8 planned) | vco bench, extracted |
 | Tail settling after pll_en with preset high, ns | 327 | 478 | 255 | at most 512 | tail_start bench, extracted |
 | Drawn core area, µm² | 65,599 | | | reported | lvs of `signoff/kuslo_vco.toml` |
-| Drawn divider's highest input at 0.70 V differential peak, GHz | X | X | X | at least 5.5 | div2 bench (`signoff/kuslo_divider.toml`), divider extracted |
+| Drawn divider's highest input at 0.70 V differential peak, GHz | MISSING | MISSING | MISSING | at least 5.5 | div2 bench (`signoff/kuslo_divider.toml`), divider extracted |
 | Drawn divider and pump areas, µm² | 2,352 and 25,906 | | | reported | lvs of `signoff/kuslo_divider.toml` and `signoff/kuslo_pump.toml` |
-| Kvco at the lock points of a band half a step fast and slow, MHz/V | 185, 162 | 184, 173 | 170, 177 | (190 ±20% planned) | vco bench, extracted |
-| Kvco at the model's two band offsets, filtered runs at the loop's method, MHz/V | 170, 178 | 181, 162 | 151, 167 | | model bench, extracted |
-| Largest band offset calibration can leave at vmid, MHz | 30.1 | 33.0 | 27.0 | (half a band step and half a count) | model bench, extracted |
-| Unity-gain frequency, worse band offset, MHz (model) | 2.52 | 2.23 | 2.42 | 2 to 4 | model bench, extracted |
-| Phase margin, worse band offset, deg (model) | 56.6 | 58.2 | 53.6 | at least 50 | model bench, extracted |
-| Closed-loop -3 dB bandwidth, MHz (model) | 4.25 | 3.73 | 4.00 |  | model bench, extracted |
-| Icp·R, V | 3.113 | 2.922 | 3.289 | (3.10·vdd/1.8 ±2% planned) | model bench |
-| Divider margin at the VCO's own swing, GHz | 7.84 | 4.45 | 9.13 | at least 0 | model bench, extracted |
-| Cold-start lock time, µs (model with the control RTL) | 11.33 | 11.37 | 12.10 | at most 15 | model bench, extracted |
+| Kvco at the lock points of a band half a step fast and slow, MHz/V | 184, 189 | 205, 173 | 169, 177 | (190 ±20% planned) | vco bench, extracted |
+| Kvco at the model's two band offsets, filtered runs at the loop's method, MHz/V | 171, 180 | 180, 160 | 150, 167 | | model bench, extracted |
+| Largest band offset calibration can leave at vmid, MHz | 29.9 | 32.8 | 26.8 | (half a band step and half a count) | model bench, extracted |
+| Unity-gain frequency, worse band offset, MHz (model) | 2.54 | 2.22 | 2.43 | 2 to 4 | model bench, extracted |
+| Phase margin, worse band offset, deg (model) | 57.0 | 58.9 | 53.9 | at least 50 | model bench, extracted |
+| Closed-loop -3 dB bandwidth, MHz (model) | 4.26 | 3.68 | 4.00 |  | model bench, extracted |
+| Icp·R, V | 3.112 | 2.921 | 3.289 | (3.10·vdd/1.8 ±2% planned) | model bench |
+| Divider margin at the VCO's own swing, GHz | 3.69 | 1.72 | 6.01 | at least 0 | model bench, extracted |
+| Cold-start lock time, µs (model with the control RTL) | 11.73 | 11.97 | 11.34 | at most 15 | model bench, extracted |
 | Cold-start lock time, longest of 16 start phases on each corner's bank table, µs | 12.13 | | | at most 15 | logic bench (RTL) |
 | Kept band's error beyond the nearest band's over those start phases, MHz | 0.000 | | | at most 15.625 | logic bench (RTL) |
-| Random jitter, 10 kHz to 62.5 MHz, ps (estimate) |  | 0.310 |  | at most 1.5 at slow (0.25 aimed) | model bench, extracted |
+| Random jitter, 10 kHz to 62.5 MHz, ps (estimate) |  | 0.308 |  | at most 1.5 at slow (0.25 aimed) | model bench, extracted |
 | Pump and bias share of the jitter variance, % (estimate) |  | 78 |  | reported | model bench, extracted |
-| Jitter figure of merit, dB (estimate) |  | -237.4 |  | reported | model bench, VCO extracted, P 18.9 mW (analog blocks at their operating point) |
-| Lock error, last 32 cycles of 0.9 µs, ps | 28.0 | 31.6 | 25.8 | at most 50 | loop bench, extracted |
-| Model against transistors, phase step, % | 6.5 | 7.5 | 4.3 | at most 20 | loop bench, extracted |
-| Loop's settled vctrl less the model's lock point, mV | -4.4 | -2.8 | -5.0 | reported | loop bench, extracted |
-| PLL analog power in lock, mW | 24.0 | 19.6 | 29.5 | at most 36 at typ | loop bench, extracted |
+| Jitter figure of merit, dB (estimate) |  | -237.5 |  | reported | model bench, VCO extracted, P 18.9 mW (analog blocks at their operating point) |
+| Lock error, last 32 cycles of 0.9 µs, ps | MISSING | MISSING | MISSING | at most 50 | loop bench, extracted |
+| Model against transistors, phase step, % | MISSING | MISSING | MISSING | at most 20 | loop bench, extracted |
+| Loop's settled vctrl less the model's lock point, mV | MISSING | MISSING | MISSING | reported | loop bench, extracted |
+| PLL analog power in lock, mW | MISSING | MISSING | MISSING | at most 36 at typ | loop bench, extracted |
 | Whole-PLL power, analog and logic, mW | 27.1 | | | at most 36 | loop and flow benches |
 | Control logic power, typical library, mW | 3.13 | | | reported | flow bench, routed |
 | Control logic slack, setup and hold at slow and at fast, ns | 0.415, 0.349 and 2.020, 0.151 | | | at least 0 | flow bench, routed, 5% derate |
 | Reference reset, recovery and removal slack at slow and at fast, ns | 4.873, 0.349 and 6.878, 0.151 | | | at least 0 | flow bench, routed, 5% derate |
 | Control logic routing violations, core area | 0, 31,881 µm² | | | 0, reported | flow bench, routed |
-| Reference spur, dBc | -76.8 | -68.3 | -90.1 | at most -42 | pump bench, extracted |
-| Reference spur, worst of ten mismatch samples, dBc | -75.1 | | | at most -42 | pump bench, extracted |
+| Reference spur, dBc | -73.2 | -66.0 | -81.9 | at most -42 | pump bench, extracted |
+| Reference spur, worst of ten mismatch samples, dBc | -71.9 | | | at most -42 | pump bench, extracted |
 | Logic bench failures, scenarios | 0, 12 | | | 0, at least 6 | logic bench (RTL) |
 | Output bits unknown after reset | 0 | | | 0 | reset test (RTL) |
-| Preset error at the first count window, mV | 3.5 | 2.7 | 4.7 | at most 10 | preset bench |
-| PFD reset pulse, ps | 271 | 396 | 175 | at least 150 | pfd bench |
-| Drawn pump up/down mismatch, 0.4 V to vdd - 0.4 V, % | X | X | X | at most 3 | pumpcell bench (`signoff/kuslo_pump.toml`), pump extracted |
+| Preset error at the first count window, mV | 3.5 | 2.6 | 4.7 | at most 10 | preset bench |
+| PFD reset pulse, ps | 272 | 396 | 175 | at least 150 | pfd bench |
+| Drawn pump up/down mismatch, 0.4 V to vdd - 0.4 V, % | MISSING | MISSING | MISSING | at most 3 | pumpcell bench (`signoff/kuslo_pump.toml`), pump extracted |
 | Pump current, µA | 331 | 262 | 419 | (330 planned) | model bench |
 | Buffer swing into a cml_div2 at 4.1 GHz, mV | 516.5 | 440.7 | 590.7 | at least 300 | buffer bench, 0.36 V a side |
 | Half-rate swing, mV | 487.2 | 399.5 | 574.0 | at least 300 | half_rate bench |

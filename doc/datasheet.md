@@ -188,27 +188,27 @@ Every figure comes from the clean-clone CI run (`signoff run` of every configura
 
 | Parameter | typ | slow | fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency, control 0.4 V to vdd - 0.4 V, GHz | 3.606 | 3.464 | 3.766 | at most 3.90 | vco bench | extracted |
-| Highest frequency, same control range, GHz | 4.400 | 4.238 | 4.564 | at least 4.10 | vco bench | extracted |
-| Top of band 0, drawn core alone with its coils and loads, GHz | | 4.238 | | at least 4.10 | core bench (kuslo_vco configuration) | extracted |
-| Largest band offset calibration can leave at vmid (half the band step at the kept band and half a 256-cycle count), MHz | 30.1 | 33.0 | 27.0 | | model bench | extracted |
-| Smallest overlap of adjacent bands, MHz | 103.2 | 72.8 | 129.1 | at least 1 | vco bench | extracted |
+| Lowest frequency, control 0.4 V to vdd - 0.4 V, GHz | 3.600 | 3.459 | 3.759 | at most 3.90 | vco bench | extracted |
+| Highest frequency, same control range, GHz | 4.388 | 4.228 | 4.545 | at least 4.10 | vco bench | extracted |
+| Top of band 0, drawn core alone with its coils and loads, GHz |  | MISSING |  | at least 4.10 | core bench (kuslo_vco configuration) | extracted |
+| Largest band offset calibration can leave at vmid (half the band step at the kept band and half a 256-cycle count), MHz | 29.9 | 32.8 | 26.8 | | model bench | extracted |
+| Smallest overlap of adjacent bands, MHz | 103.2 | 72.4 | 128.8 | at least 1 | vco bench | extracted |
 | Band kept at 4.000 GHz | 6 | 3 | 10 | | vco bench | extracted |
-| Kvco at the 4.000 GHz lock point, MHz/V | 185 | 204 | 177 | | vco bench | extracted |
-| Kvco at the lock points of the kept band half a step fast and half a step slow, MHz/V | 185, 162 | 184, 173 | 170, 177 | | vco bench | extracted |
+| Kvco at the 4.000 GHz lock point, MHz/V | 210 | 184 | 179 | | vco bench | extracted |
+| Kvco at the lock points of the kept band half a step fast and half a step slow, MHz/V | 184, 189 | 205, 173 | 169, 177 | | vco bench | extracted |
 | Pump current (up), µA | 331 | 262 | 419 | | model bench | schematic |
-| Loop bandwidth (open-loop unity gain, worse band offset), MHz | 2.52 | 2.23 | 2.42 | 2 to 4 | model bench | model |
-| Phase margin, worse band offset, deg | 56.6 | 58.2 | 53.6 | at least 50 | model bench | model |
-| Cold-start lock time, band search included, µs | 11.33 | 11.37 | 12.10 | at most 15 | model bench (kuslo_ctrl around real-number models) | model and RTL |
+| Loop bandwidth (open-loop unity gain, worse band offset), MHz | 2.54 | 2.22 | 2.43 | 2 to 4 | model bench | model |
+| Phase margin, worse band offset, deg | 57.0 | 58.9 | 53.9 | at least 50 | model bench | model |
+| Cold-start lock time, band search included, µs | 11.73 | 11.97 | 11.34 | at most 15 | model bench (kuslo_ctrl around real-number models) | model and RTL |
 | Cold-start lock time, longest of 16 start phases on each corner's bank table, µs | 12.13 | | | at most 15 | logic bench | model and RTL |
-| Divider margin above the VCO's highest frequency, at the VCO's smallest swing, GHz | 7.84 | 4.45 | at least 9.13 | at least 0 | model bench | extracted |
-| Phase error at the PFD in lock, last 32 cycles of 0.9 µs, ps | 28.0 | 31.6 | 25.8 | at most 50 | loop bench | extracted |
-| VCO phase noise at 1 MHz offset, dBc/Hz (estimate) | -121.9 | -119.7 | -124.3 | at most -106 at slow | vco bench | extracted |
-| Tail filter benefit at 1 MHz, dB (estimate) | 4.3 | | | stretch, at least 4 at typ (met) | vco bench | extracted |
-| Random jitter, 10 kHz to 62.5 MHz, ps rms (estimate) | | 0.310 | | at most 1.5 at slow | model bench | model |
-| Jitter figure of merit with the analog blocks' operating-point power (18.9 mW), dB (estimate) | | -237.4 | | reported | model bench | model |
-| Reference spur, untrimmed, dBc | -76.8 | -68.3 | -90.1 | at most -42 | pump bench | extracted |
-| Reference spur, worst of ten fixed-seed mismatch samples, dBc | -75.1 | | | at most -42 | pump bench | extracted |
+| Divider margin above the VCO's highest frequency, at the VCO's smallest swing, GHz | 3.69 | 1.72 | 6.01 | at least 0 | model bench | extracted |
+| Phase error at the PFD in lock, last 32 cycles of 0.9 µs, ps | MISSING | MISSING | MISSING | at most 50 | loop bench | extracted |
+| VCO phase noise at 1 MHz offset, dBc/Hz (estimate) | -122.0 | -119.8 | -124.4 | at most -106 at slow | vco bench | extracted |
+| Tail filter benefit at 1 MHz, dB (estimate) | 4.6 | | | stretch, at least 4 at typ (met) | vco bench | extracted |
+| Random jitter, 10 kHz to 62.5 MHz, ps rms (estimate) |  | 0.308 |  | at most 1.5 at slow | model bench | model |
+| Jitter figure of merit with the analog blocks' operating-point power (18.9 mW), dB (estimate) | | -237.5 | | reported | model bench | model |
+| Reference spur, untrimmed, dBc | -73.2 | -66.0 | -81.9 | at most -42 | pump bench | extracted |
+| Reference spur, worst of ten fixed-seed mismatch samples, dBc | -71.9 | | | at most -42 | pump bench | extracted |
 | Output swing into a cml_div2 at 4.1 GHz, differential peak, mV | 516.5 | 440.7 | 590.7 | at least 300 | buffer bench | schematic |
 | Half-rate swing at the converter's clock input, differential peak, mV | 487.2 | 399.5 | 574.0 | at least 300 | half_rate bench | schematic |
 | Half-rate duty cycle, % | 50.02 | 50.07 | 50.01 | 45 to 55 | half_rate bench | schematic |
@@ -216,16 +216,16 @@ Every figure comes from the clean-clone CI run (`signoff run` of every configura
 | Full-rate edges from the fall of half_rst to the first half-rate edge | 3 to 4 | 3 to 4 | 3 to 4 | 3 to 4 | half_rate bench | schematic |
 | Half-rate runts over a release sweep of one full-rate period | 0 | 0 | 0 | 0 | half_rate bench | schematic |
 | VCO core power, mW | 9.61 | 8.85 | 10.29 | at most 10 at slow | vco bench | extracted |
-| VCO differential amplitude at the lock point, V | 1.33 | 1.21 | 1.47 | | vco bench | extracted |
-| Largest pair Vgs and Vgd at the lock point, V | 1.61, 1.33 | 1.63, 1.21 | 1.65, 1.47 | at most 1.95 | vco bench | extracted |
-| VCO figure of merit, dB (estimate) | 184.1 | 182.2 | 186.2 | reported | vco bench | extracted |
+| VCO differential amplitude at the lock point, V | 1.34 | 1.22 | 1.47 | | vco bench | extracted |
+| Largest pair Vgs and Vgd at the lock point, V | 1.62, 1.34 | 1.63, 1.22 | 1.65, 1.47 | at most 1.95 | vco bench | extracted |
+| VCO figure of merit, dB (estimate) | 184.2 | 182.4 | 186.3 | reported | vco bench | extracted |
 | VCO tail settling after pll_en with preset high, ns | 327 | 478 | 255 | at most 512 | tail_start bench | extracted |
-| Model against transistors, phase step, % | 6.5 | 7.5 | 4.3 | at most 20 | loop bench | model and extracted |
+| Model against transistors, phase step, % | MISSING | MISSING | MISSING | at most 20 | loop bench | model and extracted |
 | PFD power, inputs in phase at 125 MHz, µW | 166 | 156 | 175 | | pfd bench | schematic |
 | Output buffer power, mW | 2.05 | 1.52 | 2.76 | reported | buffer bench | schematic |
-| Divider chain power, mW | 5.01 | 3.72 | 6.71 | reported | divider bench | schematic |
+| Divider chain power, mW | 4.98 | 3.69 | 6.68 | reported | divider bench | schematic |
 | Half-rate path power (half_rate_div2 and its cml_buffer), mW | 4.65 | 3.42 | 6.30 | reported | half_rate bench | schematic |
-| Analog power in lock, every block of kuslo_pll on vdd, mW | 23.97 | 19.63 | 29.45 | at most 36 at typ | loop bench | extracted |
+| Analog power in lock, every block of kuslo_pll on vdd, mW | MISSING | MISSING | MISSING | at most 36 at typ | loop bench | extracted |
 | Control logic power, default activity, mW | 3.13 | | | reported | flow bench | routed |
 | Whole-PLL power at typ, analog and logic, mW | 27.10 | | | at most 36 | loop and flow benches | extracted and routed |
 | Control logic routing and antenna violations | 0 | | | 0 | flow bench | routed |
@@ -233,8 +233,8 @@ Every figure comes from the clean-clone CI run (`signoff run` of every configura
 | Control logic setup and hold slack at the fast library (ff_n40C_1v95), ns | 2.020, 0.151 | | | at least 0 | flow bench | routed |
 | Reference reset recovery and removal slack at the slow and fast libraries, ns | 4.873, 0.349 and 6.878, 0.151 | | | at least 0 | flow bench | routed |
 | Drawn vco_core area, µm² | 65,599 | | | reported | lvs of the kuslo_vco configuration | layout |
-| Drawn cml_div2, highest input divided by two at 0.70 V differential peak, loaded by a second stage, GHz | X | X | X | at least 5.5 | div2 bench (kuslo_divider configuration) | extracted |
-| Drawn charge pump, up and down current difference, vctrl 0.4 V to vdd - 0.4 V, % | X | X | X | at most 3 | pumpcell bench (kuslo_pump configuration) | extracted |
+| Drawn cml_div2, highest input divided by two at 0.70 V differential peak, loaded by a second stage, GHz | MISSING | MISSING | MISSING | at least 5.5 | div2 bench (kuslo_divider configuration) | extracted |
+| Drawn charge pump, up and down current difference, vctrl 0.4 V to vdd - 0.4 V, % | MISSING | MISSING | MISSING | at most 3 | pumpcell bench (kuslo_pump configuration) | extracted |
 | Drawn cml_div2 and charge_pump areas, µm² | 2,352 and 25,906 | | | reported | lvs of the kuslo_divider and kuslo_pump configurations | layout |
 | Control logic core area, µm² | 31,881 | | | reported | flow bench | routed |
 
@@ -244,10 +244,10 @@ The same run also gives these figures, which an integrator will not normally nee
 
 | Parameter | typ | slow | fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| vctrl error from vdd/2 when the first count window opens, mV | 3.5 | 2.7 | 4.7 | at most 10 | preset bench | schematic |
-| PFD reset pulse, inputs in phase, ps | 271 | 396 | 175 | at least 150 | pfd bench | schematic |
+| vctrl error from vdd/2 when the first count window opens, mV | 3.5 | 2.6 | 4.7 | at most 10 | preset bench | schematic |
+| PFD reset pulse, inputs in phase, ps | 272 | 396 | 175 | at least 150 | pfd bench | schematic |
 | Phase error at which a late flag sets, up and down, ps | 310, 315 | 405, 412 | 223, 228 | | pfd bench | schematic |
-| Model against transistor loop, phase step, % | 6.5 | 7.5 | 4.3 | at most 20 | loop bench | extracted and model |
+| Model against transistor loop, phase step, % | MISSING | MISSING | MISSING | at most 20 | loop bench | extracted and model |
 | Logic bench failures, in 10 scenarios | 0 | | | 0 | logic bench | RTL |
 | kuslo_ctrl outputs unknown during or after reset | 0 | | | 0 | reset test | RTL |
 
@@ -266,9 +266,9 @@ Each block's shortest bench was run once at the four crossings (`make crossings`
 |---|---|---|---|---|---|
 | Lowest frequency, GHz | 3.836 | slow_low_rc | at most 3.90 | vco bench | extracted |
 | Highest frequency, GHz | 4.185 | fast_high_rc | at least 4.10 | vco bench | extracted |
-| Smallest overlap of adjacent bands, MHz | 78.5 | slow_cold | at least 1 | vco bench | extracted |
+| Smallest overlap of adjacent bands, MHz | 103.2 | 72.4 | 128.8 | vco bench | extracted |
 | VCO phase noise at 1 MHz, dBc/Hz (estimate) | -110.9 | fast_high_rc | at most -106 | vco bench | extracted |
-| VCO core power, mW | 5.86 | fast_high_rc | at most 10 | vco bench | extracted |
+| VCO core power, mW | 9.61 | 8.85 | 10.29 | vco bench | extracted |
 | Loop bandwidth, MHz | 2.21 and 2.85 | slow_low_rc and fast_high_rc | 2 to 4 | model bench | model |
 | Phase margin, deg | 50.13 | fast_high_rc | at least 50 | model bench | model |
 | Cold-start lock time, µs | 10.98 | slow_low_rc | at most 15 | model bench | model and RTL |
@@ -298,13 +298,13 @@ The jitter at slow splits by source as below (model bench, slow, clean-clone CI 
 
 | Source | Jitter, ps rms |
 |---|---|
-| pump and bias | 0.273 |
+| pump and bias | 0.272 |
 | of which the pump's reference device | 0.170 |
-| of which the output mirrors | 0.175 |
-| PFD, divider and reference | 0.099 |
-| filter resistor | 0.091 |
-| VCO | 0.056 |
-| total | 0.310 |
+| of which the output mirrors | 0.176 |
+| PFD, divider and reference | 0.098 |
+| filter resistor | 0.090 |
+| VCO | 0.055 |
+| total | 0.308 |
 
 ## Estimates
 
@@ -330,7 +330,7 @@ vco_core is laid out as a mirror about the tank's differential axis, with the ta
 
 cml_div2 has its master and slave latches on one axis on either side of the vdd rail, every pair and load mirrored about it, and each clock input brought from its coupling MIM to the clock gates by a trunk that mirrors the other. The charge pump has its sink and source copies and both cascodes in four rows, each with the reference device in the middle of its four copies and a shorted dummy at each end, and its seven MIMs in one column beside them.
 
-The kit's KLayout deck and Magic's full rules find no error in cml_div2 and charge_pump, and in vco_core KLayout finds none and Magic only the licon.16 error of the kit's own varactor (see the open items). LVS matches every block. Every current path, traced from each port label to the device columns, holds its current within the kit's technology-LEF ratings derated to 110 °C (tests/test_current_density.py), with a 3 × 3 via4 array where tf comes down from the filter coil into vco_core. kuslo_ctrl is placed and routed by the OpenROAD flow in a core of 24,605 µm² with 1,380 cells, taps included (flow bench).
+The kit's KLayout deck and Magic's full rules find no error in cml_div2 and charge_pump, and in vco_core KLayout finds none and Magic only the licon.16 error of the kit's own varactor (see the open items). LVS matches every block. Every current path, traced from each port label to the device columns, holds its current within the kit's technology-LEF ratings derated to 110 °C (tests/test_current_density.py), with a 3 × 3 via4 array where tf comes down from the filter coil into vco_core. kuslo_ctrl is placed and routed by the OpenROAD flow in a core of 31,881 µm² with 1,758 cells, taps included (flow bench).
 
 ## Unmet and open items
 
