@@ -175,7 +175,7 @@ clk_half runs at 2 GHz whenever half_rst is low and the loop runs. While half_rs
 
 ## Electrical characteristics
 
-Every figure comes from the clean-clone CI run (`signoff run` of every configuration) with the drawn divider, at 10.0 µA of ibias, at the three corners. The run column names the bench. vco_core and cml_div2 are simulated from their extracted layouts (capacitance only, with the drawn fingers merged back into the schematic devices) in every bench that holds them. The drawn charge pump is simulated extracted in its own configuration only, and the PLL benches hold its schematic, as they do every other block's, with junction areas and estimated wire loads where the cell has them. The source column says what each figure was simulated on.
+Every figure comes from the clean-clone CI run (`signoff run` of every configuration) with the drawn divider, at 10.0 µA of ibias, at the three corners, except the rows of the drawn core alone, the drawn divider and the drawn pump, which name their own runs, because that CI run had not reached their configurations when this was written. The run column names the bench. vco_core and cml_div2 are simulated from their extracted layouts (capacitance only, with the drawn fingers merged back into the schematic devices) in every bench that holds them. The drawn charge pump is simulated extracted in its own configuration only, and the PLL benches hold its schematic, as they do every other block's, with junction areas and estimated wire loads where the cell has them. The source column says what each figure was simulated on.
 
 | Source | Meaning |
 |---|---|
@@ -190,7 +190,7 @@ Every figure comes from the clean-clone CI run (`signoff run` of every configura
 |---|---|---|---|---|---|---|
 | Lowest frequency, control 0.4 V to vdd - 0.4 V, GHz | 3.600 | 3.459 | 3.759 | at most 3.90 | vco bench | extracted |
 | Highest frequency, same control range, GHz | 4.388 | 4.228 | 4.545 | at least 4.10 | vco bench | extracted |
-| Top of band 0, drawn core alone with its coils and loads, GHz |  | MISSING |  | at least 4.10 | core bench (kuslo_vco configuration) | extracted |
+| Top of band 0, drawn core alone with its coils and loads, GHz | | 4.228 | | at least 4.10 | core bench, `signoff sim` of the kuslo_vco configuration at slow | extracted |
 | Largest band offset calibration can leave at vmid (half the band step at the kept band and half a 256-cycle count), MHz | 29.9 | 32.8 | 26.8 | | model bench | extracted |
 | Smallest overlap of adjacent bands, MHz | 103.2 | 72.4 | 128.8 | at least 1 | vco bench | extracted |
 | Band kept at 4.000 GHz | 6 | 3 | 10 | | vco bench | extracted |
@@ -202,7 +202,7 @@ Every figure comes from the clean-clone CI run (`signoff run` of every configura
 | Cold-start lock time, band search included, µs | 11.73 | 11.97 | 11.34 | at most 15 | model bench (kuslo_ctrl around real-number models) | model and RTL |
 | Cold-start lock time, longest of 16 start phases on each corner's bank table, µs | 12.13 | | | at most 15 | logic bench | model and RTL |
 | Divider margin above the VCO's highest frequency, at the VCO's smallest swing, GHz | 3.69 | 1.72 | 6.01 | at least 0 | model bench | extracted |
-| Phase error at the PFD in lock, last 32 cycles of 0.9 µs, ps | MISSING | MISSING | MISSING | at most 50 | loop bench | extracted |
+| Phase error at the PFD in lock, last 32 cycles of 0.9 µs, ps | 24.9 | 28.9 | 24.4 | at most 50 | loop bench | extracted |
 | VCO phase noise at 1 MHz offset, dBc/Hz (estimate) | -122.0 | -119.8 | -124.4 | at most -106 at slow | vco bench | extracted |
 | Tail filter benefit at 1 MHz, dB (estimate) | 4.6 | | | stretch, at least 4 at typ (met) | vco bench | extracted |
 | Random jitter, 10 kHz to 62.5 MHz, ps rms (estimate) |  | 0.308 |  | at most 1.5 at slow | model bench | model |
@@ -220,12 +220,12 @@ Every figure comes from the clean-clone CI run (`signoff run` of every configura
 | Largest pair Vgs and Vgd at the lock point, V | 1.62, 1.34 | 1.63, 1.22 | 1.65, 1.47 | at most 1.95 | vco bench | extracted |
 | VCO figure of merit, dB (estimate) | 184.2 | 182.4 | 186.3 | reported | vco bench | extracted |
 | VCO tail settling after pll_en with preset high, ns | 327 | 478 | 255 | at most 512 | tail_start bench | extracted |
-| Model against transistors, phase step, % | MISSING | MISSING | MISSING | at most 20 | loop bench | model and extracted |
+| Model against transistors, phase step, % | 5.9 | 5.1 | 3.6 | at most 20 | loop bench | model and extracted |
 | PFD power, inputs in phase at 125 MHz, µW | 166 | 156 | 175 | | pfd bench | schematic |
 | Output buffer power, mW | 2.05 | 1.52 | 2.76 | reported | buffer bench | schematic |
 | Divider chain power, mW | 4.98 | 3.69 | 6.68 | reported | divider bench | schematic |
 | Half-rate path power (half_rate_div2 and its cml_buffer), mW | 4.65 | 3.42 | 6.30 | reported | half_rate bench | schematic |
-| Analog power in lock, every block of kuslo_pll on vdd, mW | MISSING | MISSING | MISSING | at most 36 at typ | loop bench | extracted |
+| Analog power in lock, every block of kuslo_pll on vdd, mW | 23.95 | 19.61 | 29.43 | at most 36 at typ | loop bench | extracted |
 | Control logic power, default activity, mW | 3.13 | | | reported | flow bench | routed |
 | Whole-PLL power at typ, analog and logic, mW | 27.10 | | | at most 36 | loop and flow benches | extracted and routed |
 | Control logic routing and antenna violations | 0 | | | 0 | flow bench | routed |
@@ -233,8 +233,8 @@ Every figure comes from the clean-clone CI run (`signoff run` of every configura
 | Control logic setup and hold slack at the fast library (ff_n40C_1v95), ns | 2.020, 0.151 | | | at least 0 | flow bench | routed |
 | Reference reset recovery and removal slack at the slow and fast libraries, ns | 4.873, 0.349 and 6.878, 0.151 | | | at least 0 | flow bench | routed |
 | Drawn vco_core area, µm² | 65,599 | | | reported | lvs of the kuslo_vco configuration | layout |
-| Drawn cml_div2, highest input divided by two at 0.70 V differential peak, loaded by a second stage, GHz | MISSING | MISSING | MISSING | at least 5.5 | div2 bench (kuslo_divider configuration) | extracted |
-| Drawn charge pump, up and down current difference, vctrl 0.4 V to vdd - 0.4 V, % | MISSING | MISSING | MISSING | at most 3 | pumpcell bench (kuslo_pump configuration) | extracted |
+| Drawn cml_div2, highest input divided by two at 0.70 V differential peak, loaded by a second stage, GHz | 10.25 | 7.75 | 13.25 | at least 5.5 | div2 bench, `signoff run` of the kuslo_divider configuration before the CI run | extracted |
+| Drawn charge pump, up and down current difference, vctrl 0.4 V to vdd - 0.4 V, % | 2.11 | 2.12 | 2.15 | at most 3 | pumpcell bench, `signoff run` of the kuslo_pump configuration before the CI run | extracted |
 | Drawn cml_div2 and charge_pump areas, µm² | 2,352 and 25,906 | | | reported | lvs of the kuslo_divider and kuslo_pump configurations | layout |
 | Control logic core area, µm² | 31,881 | | | reported | flow bench | routed |
 
@@ -247,7 +247,7 @@ The same run also gives these figures, which an integrator will not normally nee
 | vctrl error from vdd/2 when the first count window opens, mV | 3.5 | 2.6 | 4.7 | at most 10 | preset bench | schematic |
 | PFD reset pulse, inputs in phase, ps | 272 | 396 | 175 | at least 150 | pfd bench | schematic |
 | Phase error at which a late flag sets, up and down, ps | 310, 315 | 405, 412 | 223, 228 | | pfd bench | schematic |
-| Model against transistor loop, phase step, % | MISSING | MISSING | MISSING | at most 20 | loop bench | extracted and model |
+| Model against transistor loop, phase step, % | 5.9 | 5.1 | 3.6 | at most 20 | loop bench | extracted and model |
 | Logic bench failures, in 10 scenarios | 0 | | | 0 | logic bench | RTL |
 | kuslo_ctrl outputs unknown during or after reset | 0 | | | 0 | reset test | RTL |
 
