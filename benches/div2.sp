@@ -54,6 +54,7 @@ while k < steps
   let dt = period / 40
   let tstop = (settle + window + 1) * period
   tran $&dt $&tstop 0 $&dt
+  rusage time
   let t0 = (settle + 0.5) * period
   let t1 = (settle + window + 0.5) * period
   let n = length(time)

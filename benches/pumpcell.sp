@@ -32,6 +32,7 @@ Xdn vdd 0 vbn lo hi hi lo lo dn_out charge_pump
 .control
 set num_threads=1
 dc vsweep 0 1 0.05
+rusage time
 let iup = -i(vup_meter)
 let idn = i(vdn_meter)
 let mismatch = 200*abs(iup-idn)/(iup+idn)
