@@ -62,13 +62,13 @@ The first cml_div2 (layout/cml_div2.tcl) has its latches on one axis with every 
 
 ## Results
 
-vco_core and cml_div2 are simulated from their extractions (capacitance only, drawn fingers merged back) in every bench that holds them, the drawn charge pump in its own configuration, and every other block, the pump among them, from its schematic with junction areas (and estimated wire loads where the cell has them). So the VCO, noise, model, loop and spur figures below rest on the extracted core and divider, and the model figures come from the model fed by that corner's block runs. Every figure is from the clean-clone CI run (`signoff run` of every configuration) with the drawn divider, at 10.0 µA of ibias, except the rows of the drawn core alone, the drawn divider and the drawn pump, which name their own runs, because that CI run had not reached their configurations when this was written. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+vco_core and cml_div2 are simulated from their extractions (capacitance only, drawn fingers merged back) in every bench that holds them, the drawn charge pump in its own configuration, and every other block, the pump among them, from its schematic with junction areas (and estimated wire loads where the cell has them). So the VCO, noise, model, loop and spur figures below rest on the extracted core and divider, and the model figures come from the model fed by that corner's block runs. Every figure is from the clean-clone CI run (`signoff run` of every configuration) with the drawn divider, at 10.0 µA of ibias. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Figure | typ | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
 | Lowest frequency, GHz | 3.600 | 3.459 | 3.759 | at most 3.90 | vco bench, extracted |
 | Highest frequency, GHz | 4.388 | 4.228 | 4.545 | at least 4.10 | vco bench, extracted |
-| Top of band 0, drawn core alone, GHz |  | 4.228 |  | at least 4.10 | core bench (`signoff/kuslo_vco.toml`), extracted, `signoff sim` at slow with the drawn divider as load |
+| Top of band 0, drawn core alone, GHz | 4.387 | 4.228 | 4.551 | at least 4.10 | core bench (`signoff/kuslo_vco.toml`), extracted, drawn divider as load |
 | Smallest band overlap, MHz | 103.2 | 72.4 | 128.8 | at least 1 | vco bench, extracted |
 | Kvco at the 4.000 GHz lock point, MHz/V | 210 | 184 | 179 | (190 ±20% planned) | vco bench, extracted |
 | Frequency change at the lock point, bits from 0 Ω against 3 kΩ, MHz | 0.0010 | 0.0003 | 0.0012 | (0.5 aimed) | vco bench, extracted |
@@ -87,7 +87,7 @@ vco_core and cml_div2 are simulated from their extractions (capacitance only, dr
 | Common source with the filter coil, resonance, GHz | 8.03 |  |  | reported (8 planned) | vco bench, extracted |
 | Tail settling after pll_en with preset high, ns | 327 | 478 | 255 | at most 512 | tail_start bench, extracted |
 | Drawn core area, µm² | 65,599 | | | reported | lvs of `signoff/kuslo_vco.toml` |
-| Drawn divider's highest input at 0.70 V differential peak, GHz | 10.25 | 7.75 | 13.25 | at least 5.5 | div2 bench, `signoff run signoff/kuslo_divider.toml` before the CI run, divider extracted |
+| Drawn divider's highest input at 0.70 V differential peak, GHz | 10.25 | 7.75 | 13.25 | at least 5.5 | div2 bench (`signoff/kuslo_divider.toml`), divider extracted |
 | Drawn divider and pump areas, µm² | 2,352 and 25,906 | | | reported | lvs of `signoff/kuslo_divider.toml` and `signoff/kuslo_pump.toml` |
 | Kvco at the lock points of a band half a step fast and slow, MHz/V | 184, 189 | 205, 173 | 169, 177 | (190 ±20% planned) | vco bench, extracted |
 | Kvco at the model's two band offsets, filtered runs at the loop's method, MHz/V | 171, 180 | 180, 160 | 150, 167 | | model bench, extracted |
@@ -118,7 +118,7 @@ vco_core and cml_div2 are simulated from their extractions (capacitance only, dr
 | Output bits unknown after reset | 0 | | | 0 | reset test (RTL) |
 | Preset error at the first count window, mV | 3.5 | 2.6 | 4.7 | at most 10 | preset bench |
 | PFD reset pulse, ps | 272 | 396 | 175 | at least 150 | pfd bench |
-| Drawn pump up/down mismatch, 0.4 V to vdd - 0.4 V, % | 2.11 | 2.12 | 2.15 | at most 3 | pumpcell bench, `signoff run signoff/kuslo_pump.toml` before the CI run, pump extracted |
+| Drawn pump up/down mismatch, 0.4 V to vdd - 0.4 V, % | 2.11 | 2.12 | 2.15 | at most 3 | pumpcell bench (`signoff/kuslo_pump.toml`), pump extracted |
 | Pump current, µA | 331 | 262 | 419 | (330 planned) | model bench |
 | Buffer swing into a cml_div2 at 4.1 GHz, mV | 516.5 | 440.7 | 590.7 | at least 300 | buffer bench, 0.36 V a side |
 | Half-rate swing, mV | 487.2 | 399.5 | 574.0 | at least 300 | half_rate bench |

@@ -175,7 +175,7 @@ clk_half runs at 2 GHz whenever half_rst is low and the loop runs. While half_rs
 
 ## Electrical characteristics
 
-Every figure comes from the clean-clone CI run (`signoff run` of every configuration) with the drawn divider, at 10.0 µA of ibias, at the three corners, except the rows of the drawn core alone, the drawn divider and the drawn pump, which name their own runs, because that CI run had not reached their configurations when this was written. The run column names the bench. vco_core and cml_div2 are simulated from their extracted layouts (capacitance only, with the drawn fingers merged back into the schematic devices) in every bench that holds them. The drawn charge pump is simulated extracted in its own configuration only, and the PLL benches hold its schematic, as they do every other block's, with junction areas and estimated wire loads where the cell has them. The source column says what each figure was simulated on.
+Every figure comes from the clean-clone CI run (`signoff run` of every configuration) with the drawn divider, at 10.0 µA of ibias, at the three corners. The run column names the bench. vco_core and cml_div2 are simulated from their extracted layouts (capacitance only, with the drawn fingers merged back into the schematic devices) in every bench that holds them. The drawn charge pump is simulated extracted in its own configuration only, and the PLL benches hold its schematic, as they do every other block's, with junction areas and estimated wire loads where the cell has them. The source column says what each figure was simulated on.
 
 | Source | Meaning |
 |---|---|
@@ -190,7 +190,7 @@ Every figure comes from the clean-clone CI run (`signoff run` of every configura
 |---|---|---|---|---|---|---|
 | Lowest frequency, control 0.4 V to vdd - 0.4 V, GHz | 3.600 | 3.459 | 3.759 | at most 3.90 | vco bench | extracted |
 | Highest frequency, same control range, GHz | 4.388 | 4.228 | 4.545 | at least 4.10 | vco bench | extracted |
-| Top of band 0, drawn core alone with its coils and loads, GHz | | 4.228 | | at least 4.10 | core bench, `signoff sim` of the kuslo_vco configuration at slow | extracted |
+| Top of band 0, drawn core alone with its coils and loads, GHz | 4.387 | 4.228 | 4.551 | at least 4.10 | core bench (kuslo_vco configuration) | extracted |
 | Largest band offset calibration can leave at vmid (half the band step at the kept band and half a 256-cycle count), MHz | 29.9 | 32.8 | 26.8 | | model bench | extracted |
 | Smallest overlap of adjacent bands, MHz | 103.2 | 72.4 | 128.8 | at least 1 | vco bench | extracted |
 | Band kept at 4.000 GHz | 6 | 3 | 10 | | vco bench | extracted |
@@ -233,8 +233,8 @@ Every figure comes from the clean-clone CI run (`signoff run` of every configura
 | Control logic setup and hold slack at the fast library (ff_n40C_1v95), ns | 2.020, 0.151 | | | at least 0 | flow bench | routed |
 | Reference reset recovery and removal slack at the slow and fast libraries, ns | 4.873, 0.349 and 6.878, 0.151 | | | at least 0 | flow bench | routed |
 | Drawn vco_core area, µm² | 65,599 | | | reported | lvs of the kuslo_vco configuration | layout |
-| Drawn cml_div2, highest input divided by two at 0.70 V differential peak, loaded by a second stage, GHz | 10.25 | 7.75 | 13.25 | at least 5.5 | div2 bench, `signoff run` of the kuslo_divider configuration before the CI run | extracted |
-| Drawn charge pump, up and down current difference, vctrl 0.4 V to vdd - 0.4 V, % | 2.11 | 2.12 | 2.15 | at most 3 | pumpcell bench, `signoff run` of the kuslo_pump configuration before the CI run | extracted |
+| Drawn cml_div2, highest input divided by two at 0.70 V differential peak, loaded by a second stage, GHz | 10.25 | 7.75 | 13.25 | at least 5.5 | div2 bench (kuslo_divider configuration) | extracted |
+| Drawn charge pump, up and down current difference, vctrl 0.4 V to vdd - 0.4 V, % | 2.11 | 2.12 | 2.15 | at most 3 | pumpcell bench (kuslo_pump configuration) | extracted |
 | Drawn cml_div2 and charge_pump areas, µm² | 2,352 and 25,906 | | | reported | lvs of the kuslo_divider and kuslo_pump configurations | layout |
 | Control logic core area, µm² | 31,881 | | | reported | flow bench | routed |
 
