@@ -3,6 +3,7 @@
 
 import argparse
 import itertools
+import json
 import math
 import os
 import queue
@@ -16,36 +17,42 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kuslo import blocks, children_cpu_seconds, logic, loop, model, noise, spice, vco, wave  # noqa: E402
+from kuslo import blocks, children_cpu_seconds, logic, loop, model, noise, spice, vco, wave, workers  # noqa: E402
 
 TARGET_GHZ = 4.0
 # At 2.5 ps the loop takes about 1.95 s of CPU a nanosecond, so a run of 0.9 us stays under
 # 30 minutes a corner, and its last 32 cycles start after the first 0.64 us.
 STOP = 0.9e-6
-START_OFFSET = -1e-9
+# The zero leaves a tail of about 150 ns whose size follows the step, so the step is kept small
+# enough for the lock window to have settled within the run and large enough to stand well above
+# the cycle-to-cycle ripple of the PFD error.
+START_OFFSET = -100e-12
 SECANT_STEPS = 6
 TOLERANCE_GHZ = 0.5e-3
 # Filtered runs read 6 to 10 MHz slower than unfiltered ones at the same source voltage (36 to 60 mV
 # of control), so the lock search starts with two runs that far above the unfiltered estimate, together.
 LOCK_FIRST_OFFSETS = (0.02, 0.07)
-WORKERS = int(os.environ.get("KUSLO_WORKERS", 4))
 # one count of the 256-cycle comparison window, at the VCO
 COUNT_GHZ = loop.REFERENCE_HZ * loop.DIVIDE / 256 / 1e9
 MARGIN = 0.4
-BANK_VOLTAGES = 5
+# Every band runs at three control voltages for the cold start's bank table, and the kept band at
+# two more between them for the curve that places the band offsets' lock points.
+BANK_VOLTAGES = 3
+KEPT_BAND_VOLTAGES = 5
 KVCO_SPAN = 0.05
 BANDWIDTH_ROW_MHZ = (2.0, 4.0)
 # The jitter row is held at the slow corner alone, so in CI the noise budget runs there to save
 # time. The crossings of the corner ranges (make crossings) run it too.
 JITTER_CORNERS = ("slow", "slow_cold", "fast_hot", "slow_low_rc", "fast_high_rc")
 # The filtered VCO runs are read after the loop filter has settled. As the tank starts, the varactors'
-# rectified charge lifts vctrl by a few millivolts, which relaxes with the filter's 22 ns, so each
-# point's abscissa is also the window's own mean vctrl rather than the source's.
-FILTER_SETTLE = 80e-9
+# rectified charge lifts vctrl by about 16 mV, which relaxes with about 14 ns, so each point's
+# abscissa is also the window's own mean vctrl rather than the source's. At 40 ns the lift left is
+# under 1 mV, and the point lies within 0.05 MHz of the one read at 80 ns along the curve.
+FILTER_SETTLE = 40e-9
 # first guess of the lock search from a band's frequency at vmid
 KVCO_GUESS_GHZ_PER_V = 0.19
 # tuning points around the lock point for the time-domain model
-CURVE_OFFSETS = (-0.45, -0.3, -0.15, -0.05, 0.05, 0.15, 0.3, 0.45)
+CURVE_OFFSETS = (-0.45, -0.3, -0.15, 0.15, 0.3, 0.45)
 CURVE_LIMITS = (0.1, 0.1)
 COMPARE_CYCLES = 16
 # vctrl step of the tuning-lag run, about the swing of the loop's first cycles
@@ -65,10 +72,10 @@ def settle(future, function, args, kwargs):
 
 
 class RunPool:
-    """Calls that start ngspice, WORKERS at a time, the lowest priority first and in order within one.
+    """Calls that start ngspice, a fixed number at a time, the lowest priority first and in order within one.
 
     Every ngspice run of the bench goes through the one pool, so that the
-    bench never runs more than WORKERS at once whichever thread asks. A call
+    bench never runs more than its workers at once whichever thread asks. A call
     running in the pool must not wait on another call of the pool.
     """
 
@@ -115,7 +122,7 @@ _pool = None
 def pool():
     global _pool
     if _pool is None:
-        _pool = RunPool(WORKERS)
+        _pool = RunPool(workers())
     return _pool
 
 
@@ -145,19 +152,21 @@ def filtered_deck(text, vctrl):
 
 def vco_run(header, netlist, band, vctrl, vdd, folder, name, method, filtered, options="", step=loop.STEP):
     settle = FILTER_SETTLE if filtered else vco.SETTLE
+    # rounded, because the deck states the stop time in six digits and the window must end inside the run
+    stop = round(settle + vco.WINDOW, 15)
     vectors = vco.VECTORS + (("v(vctrl)",) if filtered else ())
     options = with_solver(options)
-    text = vco.deck(header, netlist, band, vctrl, vdd, name=name, stop=settle + vco.WINDOW, step=step, method=method,
+    text = vco.deck(header, netlist, band, vctrl, vdd, name=name, stop=stop, step=step, method=method,
                     options=options, vectors=vectors)
     if filtered:
         text = filtered_deck(text, vctrl)
     _, cpu = spice.run(text, folder, name)
     table = wave.read_table(Path(folder) / f"{name}.dat", expect=("time",) + vectors)
-    wave.require_span(table, settle + vco.WINDOW)
+    wave.require_span(table, stop)
     result = vco.measure(table, vdd, start=settle)
     result.update(band=band, vctrl=vctrl, source=vctrl, cpu_s=cpu)
     if filtered:
-        result["vctrl"] = wave.average(table["time"], table["v(vctrl)"], settle, settle + vco.WINDOW)
+        result["vctrl"] = wave.average(table["time"], table["v(vctrl)"], settle, stop)
     return result
 
 
@@ -274,6 +283,11 @@ def slopes(runs):
 
 def matched_slopes(runs, jobs, header, netlist, vdd, folder):
     """slopes() after both runs of every pair are brought to the same tolerance level."""
+    return slopes(matched_runs(runs, jobs, header, netlist, vdd, folder))
+
+
+def matched_runs(runs, jobs, header, netlist, vdd, folder):
+    """The runs of slope_jobs() pairs, each pair brought to one tolerance level."""
     runs = list(runs)
     for index in range(0, len(runs), 2):
         for _ in range(len(vco.LEVELS)):
@@ -287,7 +301,7 @@ def matched_slopes(runs, jobs, header, netlist, vdd, folder):
                                    folder, name=name, level=level, filtered=bool(filtered and filtered[0])).result()
         else:
             raise spice.SimulationError(f"the gain runs {jobs[index][2]} and {jobs[index + 1][2]} found no common tolerance level")
-    return slopes(runs)
+    return runs
 
 
 def band_step_ghz(scan, band):
@@ -433,6 +447,10 @@ def model_bench(header, netlist, vdd, folder):
     rows = run_many(jobs, header, netlist, vdd, vco_folder, priority=FIRST)
     scan = {band: rows[band * BANK_VOLTAGES + BANK_VOLTAGES // 2] for band in range(16)}
     band = kept_band(scan)
+    done = {round(row["vctrl"], 6) for row in rows if row["band"] == band}
+    extra = [(band, float(v), None) for v in np.linspace(MARGIN, vdd - MARGIN, KEPT_BAND_VOLTAGES)
+             if round(float(v), 6) not in done]
+    rows += run_many(extra, header, netlist, vdd, vco_folder, priority=FIRST)
     curve = [(row["vctrl"], row["frequency_ghz"]) for row in rows if row["band"] == band]
     # The lock point is a filtered run's, read later than the bank rows, so it is kept off their curve.
     lock = in_thread(lock_voltage, header, netlist, band, vdd, vco_folder, scan[band], known=curve)
@@ -535,21 +553,53 @@ def model_bench(header, netlist, vdd, folder):
 
 
 def loop_tuning(header, netlist, band, vctrl, target, vdd, folder):
-    """Futures of the kept band's tuning points around the lock point, for the time-domain model.
+    """The kept band's tuning points around the lock point, for the time-domain model.
 
     The points are run with the loop filter on vctrl, as the VCO sees it in
-    the loop. The last future is the static frequency at the lag run's
-    target, which is run with vctrl fed straight like the lag run itself.
+    the loop. The first two are the model bench's gain pair at the lock point
+    (slope_jobs), whose jobs are returned too. The last future is the static
+    frequency at the lag run's target, which is run with vctrl fed straight
+    like the lag run itself.
     """
     low, high = CURVE_LIMITS[0], vdd - CURVE_LIMITS[1]
+    gain_jobs = slope_jobs(band, [vctrl], vdd, "kvco", filtered=True)
     points = sorted({round(min(max(vctrl + offset, low), high), 4) for offset in (0.0,) + CURVE_OFFSETS})
-    jobs = [(band, v, f"curve_{index}", True) for index, v in enumerate(points)] + [(band, target, "lag_static")]
-    return submit_many(jobs, header, netlist, vdd, folder)
+    jobs = gain_jobs + [(band, v, f"curve_{index}", True) for index, v in enumerate(points)] + [(band, target, "lag_static")]
+    return gain_jobs, submit_many(jobs, header, netlist, vdd, folder)
 
 
 def tuning_curve(runs):
     curve = sorted((run["vctrl"], run["frequency_ghz"]) for run in runs)
     return model.TuningCurve([v for v, _ in curve], [1e9 * f for _, f in curve])
+
+
+def write_comparison(folder, reference, transistor, responses):
+    """The transistor loop and both models once a reference cycle, for the plot and the notes."""
+    timed, linear = responses["time"], responses["linear"]
+    with open(folder / "model_comparison.csv", "w") as handle:
+        handle.write("cycle,reference_s,transistor_error_s,model_error_s,linear_error_s,"
+                     "transistor_c1_v,model_c1_v,linear_c1_v\n")
+        for index, edge in enumerate(reference):
+            handle.write(f"{index},{edge:.6e},{transistor['errors'][index]:.6e},{timed['errors'][index]:.6e},"
+                         f"{linear['errors'][index]:.6e},{transistor['vc1'][index]:.6f},{timed['vc1'][index]:.6f},"
+                         f"{linear['vc1'][index]:.6f}\n")
+
+
+def write_model_inputs(path, transistor, p, tuning, vctrl, timing):
+    """What the comparison read, so that a test can replay it on changed inputs."""
+    inputs = {
+        "parameters": {name: float(getattr(p, name)) for name in model.LoopParameters.__dataclass_fields__},
+        "tuning_vctrl": tuning.vctrl.tolist(),
+        "tuning_hz": tuning.frequency.tolist(),
+        "lock_vctrl": vctrl,
+        "span": KVCO_SPAN,
+        "reset_pulse": timing["reset_pulse"],
+        "propagation": timing["pfd_delay"],
+        "start": list(transistor["start"]),
+        "errors": transistor["errors"].tolist(),
+        "vc1": transistor["vc1"].tolist(),
+    }
+    Path(path).write_text(json.dumps(inputs, indent=1) + "\n")
 
 
 def transistor_loop(header, netlist, band, vctrl, vdd, stop, state, folder):
@@ -594,17 +644,20 @@ def loop_bench(header, netlist, vdd, folder):
     # The closed loop takes one pool slot for most of the bench, and the model's inputs share the others.
     transistor = submit(transistor_loop, header, netlist, band, vctrl, vdd, stop, state, folder, priority=FIRST)
     target = lag_target(vctrl, vdd)
-    tuning_runs = loop_tuning(header, netlist, band, vctrl, target, vdd, vco_folder)
+    gain_jobs, tuning_runs = loop_tuning(header, netlist, band, vctrl, target, vdd, vco_folder)
     amplitude = scan[band]["amplitude_v"]
     small = submit(blocks.small_signal, header, netlist, vctrl, band, vdd, block_folder)
     divider = submit(blocks.divider_run, header, netlist, frequency * 1e9, amplitude / 2, vdd, block_folder, "divider")
     lag = submit(lag_waveform, header, netlist, band, vctrl, target, vdd, folder / "lag")
     *curve_runs, static = [future.result() for future in tuning_runs]
-    tuning = tuning_curve(curve_runs)
+    gain_runs = matched_runs(curve_runs[:2], gain_jobs, header, netlist, vdd, vco_folder)
+    kvco = slopes(gain_runs)[0]
+    tuning = tuning_curve(gain_runs + curve_runs[2:])
     small, timing, divider, lag = small.result(), timing.result(), divider.result(), lag.result()
     if not divider["correct"]:
         raise wave.WaveformError(f"the divider does not divide {frequency:.4f} GHz at {amplitude:.3f} V differential")
-    print(f"model_kvco_mhz_per_v = {tuning.slope(vctrl) / 1e6:.1f}")
+    print(f"model_kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"curve_kvco_mhz_per_v = {(tuning(vctrl + KVCO_SPAN / 2) - tuning(vctrl - KVCO_SPAN / 2)) / KVCO_SPAN / 1e6:.1f}")
     print(f"model inputs: VCO runs at {loop.METHOD}, {loop.STEP * 1e12:g} ps, band {band}")
     print_blocks(small, timing)
     print(f"divider_delay_ns = {divider['delay'] * 1e9:.4f}")
@@ -615,25 +668,24 @@ def loop_bench(header, netlist, vdd, folder):
     table, first_edge, loop_cpu = transistor.result()
     print(f"first_div_edge_ns = {first_edge * 1e9:.4f}")
     reference, errors = loop.phase_errors(table, vdd)
+    print(f"phase_step_ps = {errors[0] * 1e12:.1f}")
+    print(f"stop_us = {stop * 1e6:.3f}")
     for index, error in enumerate(errors[:3], start=1):
         print(f"first_error_{index}_ps = {error * 1e12:.1f}")
     print(f"loop_cpu_s = {loop_cpu:.1f}")
     print(f"loop_cpu_s_per_us = {loop_cpu / (stop * 1e6):.1f}")
 
-    # the model from the same first error
+    # both models from the same first error, on the gain and pump current of the model's rows
     if errors.size >= COMPARE_CYCLES:
         transistor = loop.sampled_response(table, reference, errors)
-        parameters_here = parameters(small, timing, tuning.slope(vctrl), divider["delay"], lag)
-        response = model.phase_step_response(parameters_here, tuning, *transistor["start"], errors[0], errors.size,
-                                             timing["reset_pulse"], timing["pfd_delay"])
-        comparison = loop.model_error(transistor, response)
-        with open(folder / "model_comparison.csv", "w") as handle:
-            handle.write("cycle,reference_s,transistor_error_s,model_error_s,transistor_c1_v,model_c1_v\n")
-            for index, edge in enumerate(reference):
-                handle.write(f"{index},{edge:.6e},{transistor['errors'][index]:.6e},{response['errors'][index]:.6e},"
-                             f"{transistor['vc1'][index]:.6f},{response['vc1'][index]:.6f}\n")
-        print(f"model_error_pfd_pct = {comparison['pfd']:.2f}")
-        print(f"model_error_c1_pct = {comparison['c1']:.2f}")
+        parameters_here = parameters(small, timing, kvco, divider["delay"], lag)
+        comparison = loop.compare_models(transistor, parameters_here, tuning, vctrl, KVCO_SPAN,
+                                         timing["reset_pulse"], timing["pfd_delay"])
+        write_comparison(folder, reference, transistor, comparison["responses"])
+        write_model_inputs(folder / "model_inputs.json", transistor, parameters_here, tuning, vctrl, timing)
+        for name in ("time", "linear"):
+            print(f"model_error_{name}_pfd_pct = {comparison[name]['pfd']:.2f}")
+            print(f"model_error_{name}_c1_pct = {comparison[name]['c1']:.2f}")
         print(f"model_error_pct = {comparison['worst']:.2f}")
 
     if stop < STOP:
@@ -646,6 +698,7 @@ def loop_bench(header, netlist, vdd, folder):
     print(f"ibias_ua = {figures['ibias'] * 1e6:.3f}")
     print(f"power_mw = {figures['power'] * 1e3:.3f}")
     print(f"lock_error_ps = {figures['lock_error'] * 1e12:.2f}")
+    print(f"lock_drift_ps = {figures['drift'] * 1e12:.2f}")
     high = [name for name, value in figures["flags"].items() if value]
     print(f"lock_flags_high = {len(high)}")
     print(f"cpu_s = {children_cpu_seconds():.1f}")

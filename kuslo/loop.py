@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from kuslo import spice, wave
+from kuslo import model, spice, wave
 
 REFERENCE_HZ = 125e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
@@ -21,6 +21,8 @@ METHOD = "gear"
 SOLVER = "klu"
 LOCK_CYCLES = 32
 FINAL_CYCLES = 8
+# cycles averaged at each end of the lock window for its drift
+DRIFT_CYCLES = 8
 EDGE = 50e-12
 # From DIVIDER_STATE the first div_clk edge came at 4.4 to 4.8 ns at every corner.
 FIRST_EDGE_RUN = 10e-9
@@ -148,7 +150,11 @@ def phase_errors(table, vdd):
 
 
 def lock_figures(table, vdd):
-    """Lock error, flags and power over the last LOCK_CYCLES reference cycles."""
+    """Lock error, drift, flags and power over the last LOCK_CYCLES reference cycles.
+
+    The drift is the mean error of the window's first DRIFT_CYCLES cycles less
+    that of its last, absolute, which stays small only in a settled loop.
+    """
     reference, errors = phase_errors(table, vdd)
     if errors.size < LOCK_CYCLES + 3:
         raise wave.WaveformError(f"only {errors.size} reference cycles were run")
@@ -159,9 +165,11 @@ def lock_figures(table, vdd):
     flags = {}
     for name in ("up_late", "dn_late", "vctrl_high", "vctrl_low"):
         flags[name] = float(np.max(table[f"v({name})"][window])) > 0.5 * vdd
+    window_errors = errors[-LOCK_CYCLES:]
     return {
         "errors": errors,
-        "lock_error": float(np.max(np.abs(errors[-LOCK_CYCLES:]))),
+        "lock_error": float(np.max(np.abs(window_errors))),
+        "drift": abs(float(np.mean(window_errors[:DRIFT_CYCLES]) - np.mean(window_errors[-DRIFT_CYCLES:]))),
         "flags": flags,
         "power": -vdd * wave.average(time, table["i(vsupply)"], start, stop),
         "vctrl": wave.average(time, table["v(xpll.vctrl)"], start, stop),
@@ -218,4 +226,30 @@ def model_error(transistor, model):
             raise wave.WaveformError(f"the transistor {key} does not move, so there is no response to compare")
         result[name] = 100 * float(np.max(np.abs(excursion(modelled) - excursion(measured)))) / reach
     result["worst"] = max(result["pfd"], result["c1"])
+    return result
+
+
+def compare_models(transistor, p, tuning, lock_vctrl, span, reset_pulse, propagation):
+    """Both models of the loop against the transistors' response to the same phase step.
+
+    The time-domain model runs on the measured tuning curve scaled to p.kvco
+    across span about the lock point, and the linear model is G itself, so
+    each sees the gain and pump current that set the bandwidth and phase
+    margin. The transistor loop settles at its static phase offset, which
+    neither model holds, so both start from the first error less that
+    settled error and answer the same step about their own equilibrium.
+    Returns each model's response and model_error() against the
+    transistors, and the worse of the two.
+    """
+    errors = np.asarray(transistor["errors"], dtype=float)
+    start = transistor["start"]
+    step = errors[0] - np.mean(errors[-FINAL_CYCLES:])
+    curve = tuning.scaled(lock_vctrl, p.kvco, span)
+    responses = {
+        "time": model.phase_step_response(p, curve, *start, step, errors.size, reset_pulse, propagation),
+        "linear": model.linear_step_response(p, *start, step, errors.size),
+    }
+    result = {name: model_error(transistor, response) for name, response in responses.items()}
+    result["responses"] = responses
+    result["worst"] = max(result["time"]["worst"], result["linear"]["worst"])
     return result

@@ -204,6 +204,14 @@ class TuningCurve:
         index = int(np.clip(np.searchsorted(self.vctrl, v) - 1, 0, self.vctrl.size - 2))
         return float((self.frequency[index + 1] - self.frequency[index]) / (self.vctrl[index + 1] - self.vctrl[index]))
 
+    def scaled(self, v, kvco, span):
+        """The same curve stretched about v so that its slope across span, centred on v, is kvco."""
+        slope = (self(v + span / 2) - self(v - span / 2)) / span
+        if not (math.isfinite(kvco) and kvco > 0 and slope > 0):
+            raise ValueError(f"cannot scale a slope of {slope:g} Hz/V to {kvco!r} Hz/V")
+        centre = self(v)
+        return TuningCurve(self.vctrl, centre + (self.frequency - centre) * kvco / slope)
+
 
 def _filter_step(p, vctrl, vc1, current, h):
     """Exact update of the two filter nodes over h with a constant pump current.
@@ -321,4 +329,68 @@ def phase_step_response(p, tuning, vctrl, vc1, first_error, cycles, reset_pulse,
         "errors": np.array(divider_edges[:cycles]) - reference,
         "vctrl": samples[:, 0],
         "vc1": samples[:, 1],
+    }
+
+
+# linear loop in time
+LINEAR_STEPS = 64
+
+
+def linear_step_response(p, vctrl, vc1, first_error, cycles, steps=LINEAR_STEPS):
+    """The linear loop G after a phase step, integrated in time and read at the reference edges.
+
+    This is the step through 1/(1 + G), with G's own parts: the PFD and pump
+    give the mean current Icp f_ref e of a phase error e (s, positive when
+    the divider is late) after p.delay, the filter integrates it, the VCO
+    sees vctrl less the share that the tuning lag holds off, and the divided
+    phase moves e by -Kvco dv / (N f_ref). The error is first_error from the
+    first reference edge on and nothing before it.
+    """
+    values = dict(vctrl=vctrl, vc1=vc1, first_error=first_error)
+    for name, value in values.items():
+        if not isinstance(value, (int, float, np.floating, np.integer)) or not math.isfinite(value):
+            raise ValueError(f"{name} is {value!r}")
+    if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 2:
+        raise ValueError(f"cycles must be an integer of 2 or more, not {cycles!r}")
+    if isinstance(steps, bool) or int(steps) != steps or steps < 4:
+        raise ValueError(f"steps must be an integer of 4 or more, not {steps!r}")
+    cycles, steps = int(cycles), int(steps)
+    period = 1 / p.f_ref
+    h = period / steps
+    total = cycles * steps
+    errors = np.empty(total + 1)
+    errors[0] = first_error
+    start = vctrl
+    held = 0.0
+    samples = []
+
+    def delayed(t, known):
+        """e(t) from the errors found so far, zero before the step."""
+        if t < 0:
+            return 0.0
+        position = min(t / h, known)
+        index = int(position)
+        if index >= known:
+            return errors[known]
+        return errors[index] + (position - index) * (errors[index + 1] - errors[index])
+
+    for j in range(total + 1):
+        if j % steps == 0:
+            samples.append((errors[j], vctrl, vc1))
+        if j == total:
+            break
+        current = p.icp * p.f_ref * delayed((j + 0.5) * h - p.delay, j)
+        new_vctrl, new_vc1 = _filter_step(p, vctrl, vc1, current, h)
+        new_held = _held_step(p, held, new_vctrl - vctrl, h)
+        before = vctrl - held - start
+        after = new_vctrl - new_held - start
+        errors[j + 1] = errors[j] - p.kvco / (p.n * p.f_ref) * 0.5 * (before + after) * h
+        vctrl, vc1, held = new_vctrl, new_vc1, new_held
+
+    samples = np.array(samples[:cycles])
+    return {
+        "time": period * np.arange(cycles),
+        "errors": samples[:, 0],
+        "vctrl": samples[:, 1],
+        "vc1": samples[:, 2],
     }

@@ -324,9 +324,14 @@ def test_tuning_points_hold_the_lock_point_and_the_lag_target():
     pll = bench()
     runs = []
     pll.run_vco = fake_vco(runs)
-    [future.result() for future in pll.loop_tuning(None, None, 6, 0.952, 0.652, 1.8, None)]
+    gain_jobs, futures = pll.loop_tuning(None, None, 6, 0.952, 0.652, 1.8, None)
+    [future.result() for future in futures]
     voltages = sorted(v for _, v, filtered in runs if filtered)
-    assert len(voltages) == len(pll.CURVE_OFFSETS) + 1 and 0.952 in voltages
+    assert len(voltages) == len(pll.CURVE_OFFSETS) + 3 and 0.952 in voltages
+    assert [job[1] for job in gain_jobs] == pytest.approx([0.927, 0.977])
+    pair = sorted((v, name) for name, v, filtered in runs if name.startswith("kvco0_"))
+    assert [name for _, name in pair] == ["kvco0_below", "kvco0_above"]
+    assert [v for v, _ in pair] == pytest.approx([0.927, 0.977])
     assert voltages[0] == pytest.approx(0.502) and voltages[-1] == pytest.approx(1.402)
     assert ("lag_static", 0.652, False) in runs
 

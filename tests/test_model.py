@@ -209,3 +209,65 @@ def test_tuning_lag_slows_the_first_correction():
                                         -1e-9, 150, 270e-12)
     assert lagging["errors"][2] < bare["errors"][2] < 0
     assert abs(lagging["errors"][-1]) < 1e-12 and abs(lagging["vc1"][-1] - 0.9) < 1e-3
+
+
+def test_scaled_curve_takes_the_new_slope_and_keeps_its_centre():
+    curve = model.TuningCurve([0.5, 0.85, 0.95, 1.3], [3.9e9, 3.97e9, 4.0e9, 4.06e9])
+    scaled = curve.scaled(0.9, 600e6, 0.1)
+    assert scaled(0.9) == pytest.approx(curve(0.9))
+    assert (scaled(0.95) - scaled(0.85)) / 0.1 == pytest.approx(600e6)
+    assert scaled(0.5) == pytest.approx(curve(0.9) - 2 * (curve(0.9) - 3.9e9))
+
+
+@pytest.mark.parametrize("kvco", [0.0, -1e8, float("nan")])
+def test_scaling_to_a_nonsense_gain_fails(kvco):
+    with pytest.raises(ValueError):
+        linear_curve().scaled(0.9, kvco, 0.05)
+
+
+# linear loop in time
+def second_order(p, first_error, time):
+    """Phase error of the type-II loop without C2 or delay after a step, zeta below 1."""
+    gain = p.icp * p.kvco / p.n
+    wn = math.sqrt(gain / p.c1)
+    zeta = gain * p.r / (2 * wn)
+    wd = wn * math.sqrt(1 - zeta**2)
+    return first_error * np.exp(-zeta * wn * time) * (np.cos(wd * time) - zeta * wn / wd * np.sin(wd * time))
+
+
+@pytest.mark.parametrize("error", [-1e-9, 100e-12])
+def test_linear_step_matches_the_second_order_closed_form(error):
+    p = nominal(r=4.7e3, c2=1e-16, pfd_delay=0.0, divider_delay=0.0)
+    response = model.linear_step_response(p, 0.9, 0.9, error, 100)
+    assert np.max(np.abs(response["errors"] - second_order(p, error, response["time"]))) < 1e-3 * abs(error)
+    assert response["errors"][0] == error
+
+
+def test_linear_step_follows_the_gain():
+    bare = model.linear_step_response(nominal(), 0.9, 0.9, -1e-9, 40)
+    doubled = model.linear_step_response(nominal(kvco=380e6), 0.9, 0.9, -1e-9, 40)
+    assert bare["errors"][5] < doubled["errors"][5] < 0
+    halved = model.linear_step_response(nominal(icp_up=165e-6, icp_dn=165e-6), 0.9, 0.9, -1e-9, 40)
+    assert halved["errors"][5] < bare["errors"][5]
+
+
+def test_linear_step_waits_for_the_delay():
+    p = nominal(pfd_delay=12e-9, divider_delay=0.0)
+    response = model.linear_step_response(p, 0.9, 0.9, -1e-9, 3)
+    assert response["errors"][1] == -1e-9
+    assert response["vc1"][1] == 0.9 and response["vc1"][2] < 0.9
+
+
+def test_linear_and_time_domain_models_agree_roughly():
+    timed = model.phase_step_response(nominal(), linear_curve(), 0.9, 0.9, -1e-9, 112, 270e-12, 100e-12)
+    linear = model.linear_step_response(nominal(), 0.9, 0.9, -1e-9, 112)
+    assert np.max(np.abs(linear["errors"] - timed["errors"])) < 0.15e-9
+    assert abs(linear["errors"][-1]) < 5e-12
+
+
+@pytest.mark.parametrize("change", [dict(vctrl=float("nan")), dict(cycles=1), dict(steps=2), dict(first_error=None)])
+def test_nonsense_linear_input_fails(change):
+    arguments = dict(p=nominal(), vctrl=0.9, vc1=0.9, first_error=-1e-9, cycles=20)
+    arguments.update(change)
+    with pytest.raises(ValueError):
+        model.linear_step_response(**arguments)
