@@ -2,7 +2,6 @@
 """Kuslo pump bench: the reference spur of the PFD, pump and filter held in lock, with this corner's VCO gain."""
 
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,10 +9,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kuslo import loop, spice, spur, vco, wave  # noqa: E402
+from kuslo import loop, spice, spur, vco, wave, workers  # noqa: E402
 
 TARGET_GHZ = 4.0
-WORKERS = int(os.environ.get("KUSLO_WORKERS", 4))
+WORKERS = workers()
 MARGIN = 0.4
 KVCO_SPAN = 0.05
 # used only to place the first runs: the band step at vmid is 34 to 50 MHz over the corners,

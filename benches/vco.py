@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kuslo import children_cpu_seconds, spice, vco, vco_noise, wave  # noqa: E402
+from kuslo import children_cpu_seconds, spice, vco, vco_noise, wave, workers  # noqa: E402
 
 # The frequency after 8 ns is within 0.3 MHz of its reading after 12 ns, which is close
 # enough for the tuning curves and saves a quarter of the sweep.
@@ -17,7 +17,7 @@ SWEEP_SETTLE = 8e-9
 KVCO_SPAN = 0.05
 TOLERANCE_GHZ = 0.001
 SECANT_STEPS = 3
-WORKERS = int(os.environ.get("KUSLO_WORKERS", 4))
+WORKERS = workers()
 BIT_DRIVES = {"0ohm": 0.0, "3kohm": 3e3}
 STRESS = ("vgs_max_v", "vds_max_v", "vgd_max_v")
 BANDS = range(16)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kuslo import spice, tank, vco, wave
+from kuslo import spice, tank, vco, wave, workers
 
 OFFSET = 1e6
 PROFILE = np.logspace(3, 8, 51)
@@ -755,7 +755,7 @@ def vco_figures(header, netlist, band, vctrl, vdd, folder, corner):
         return phase_noise(header, netlist, band, vctrl, vdd, folder / variant, variant=variant,
                            tag="vco" if variant == "filter" else variant)
 
-    with ThreadPoolExecutor(len(variants)) as pool:
+    with ThreadPoolExecutor(min(workers(), len(variants))) as pool:
         estimates = dict(zip(variants, pool.map(one, variants)))
 
     with_filter = estimates["filter"]
