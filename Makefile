@@ -5,7 +5,11 @@ BENCH ?= loop
 CORNER ?= typ
 PYTHON ?= python3
 
-.PHONY: all test layout extract layout-png flow crossings signoff sim plots loop-slice dead-vco loop-second-state vco-sweep bank-tables clean
+.PHONY: all test layout extract redraw layout-png flow crossings signoff sim plots loop-slice dead-vco loop-second-state vco-sweep bank-tables clean
+
+# A bench run alone may keep a pool of ngspice runs going, one a core. Under `signoff run`
+# every bench keeps one, because signoff already runs one bench a core.
+WORKERS ?= $(shell nproc)
 
 all: test signoff
 
@@ -30,18 +34,28 @@ signoff: build/requirements.stamp extract
 
 # drawn blocks, each with its GDS, its LEF abstract, and its netlist with the fingers merged back
 BLOCKS ?= vco_core cml_div2 charge_pump
-layout:
-	@mkdir -p build
-	@for block in $(BLOCKS); do \
-	    echo "magic layout/$$block.tcl"; \
-	    magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$block.tcl < /dev/null > build/layout_$$block.log 2>&1 \
-	        || { tail -20 build/layout_$$block.log; exit 1; }; \
-	    test -s build/layout/$$block.gds && test -s build/layout/$$block.lef \
-	        || { echo "layout/$$block.tcl wrote no GDS or LEF; see build/layout_$$block.log"; exit 1; }; \
-	done
+DRAWN := $(BLOCKS:%=build/layout/%.gds)
+EXTRACTED := $(BLOCKS:%=build/layout/%.spice)
 
-extract: build/requirements.stamp layout
-	$(PYTHON) layout/extract.py $(BLOCKS)
+build/layout/%.gds build/layout/%.lef: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	@echo "magic layout/$*.tcl"
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl < /dev/null > build/layout_$*.log 2>&1 \
+	    || { tail -20 build/layout_$*.log; exit 1; }
+	@test -s build/layout/$*.gds && test -s build/layout/$*.lef \
+	    || { echo "layout/$*.tcl wrote no GDS or LEF; see build/layout_$*.log"; exit 1; }
+
+build/layout/%.spice: build/layout/%.gds cells/%.spice layout/extract.py build/requirements.stamp
+	$(PYTHON) layout/extract.py $*
+
+layout: $(DRAWN)
+
+extract: $(EXTRACTED)
+
+# draws and extracts the blocks again whatever their files' times say, as a planted fault's build must
+redraw:
+	rm -f $(DRAWN) $(DRAWN:.gds=.lef) $(EXTRACTED)
+	$(MAKE) extract BLOCKS="$(BLOCKS)"
 
 layout-png: layout
 	$(PYTHON) tools/plot_layout.py
@@ -58,19 +72,19 @@ crossings: extract
 	signoff sim benches/crossings/kuslo_vco.toml core --corner $(CROSSINGS) -j 3 --out build/crossings/kuslo_vco
 
 sim:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	KUSLO_WORKERS=$(WORKERS) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # CPU of a 100 ns slice of the transistor loop
 loop-slice:
-	KUSLO_LOOP_NS=100 signoff sim $(CONFIG) loop --corner $(CORNER)
+	KUSLO_WORKERS=$(WORKERS) KUSLO_LOOP_NS=100 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # the loop bench with the VCO tail cut, which must fail
 dead-vco:
-	tests/run_dead_vco.sh $(CORNER)
+	KUSLO_WORKERS=$(WORKERS) tests/run_dead_vco.sh $(CORNER)
 
 # the loop from another divider start state
 loop-second-state:
-	KUSLO_DIVIDER_STATE=5 signoff sim $(CONFIG) loop --corner $(CORNER)
+	KUSLO_WORKERS=$(WORKERS) KUSLO_DIVIDER_STATE=5 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # the full tuning sweep, every band at every control point, which CI leaves out
 # It reads the extraction already in build/layout rather than making a new one, because Magic
@@ -79,7 +93,7 @@ loop-second-state:
 SWEEP_DIR ?= build/vco_sweep
 SWEEP_CORNERS ?= typ slow fast
 vco-sweep:
-	for corner in $(SWEEP_CORNERS); do KUSLO_VCO_SWEEP=full signoff sim $(CONFIG) vco --corner $$corner --out $(SWEEP_DIR)/$$corner || exit 1; done
+	for corner in $(SWEEP_CORNERS); do KUSLO_WORKERS=$(WORKERS) KUSLO_VCO_SWEEP=full signoff sim $(CONFIG) vco --corner $$corner --out $(SWEEP_DIR)/$$corner || exit 1; done
 
 # bank tables for the logic bench, from the full sweep at each corner
 bank-tables:
