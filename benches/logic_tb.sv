@@ -902,6 +902,65 @@ module logic_tb;
         ref_running = 1'b1;
     endtask
 
+    // 13. CONTROL written on each of the first five reference edges after reset
+    task automatic scenario_early_write();
+        logic [7:0] value;
+        int  kept;
+        begin_scenario(13, "CONTROL written on each of the first five reference edges after reset");
+
+        // Clearing auto_recal shows in the first loss of lock, which must then start nothing
+        for (int edge_number = 1; edge_number <= 5; edge_number++) begin
+            defaults();
+            bank.load(tables[0]);
+            power_on(1.3);
+            for (int i = 1; i < edge_number; i++) begin
+                read_register(3'd0, value);
+                check(value == 8'h03, $sformatf("edge %0d: CONTROL reads 0x%02h on edge %0d, 0x03 expected",
+                                                edge_number, value, i));
+            end
+            write_register(3'd0, 8'h01);
+            read_register(3'd0, value);
+            check(value == 8'h01, $sformatf("edge %0d: CONTROL reads 0x%02h after writing 0x01", edge_number, value));
+            wait_outcome(CASE_CYCLES);
+            kept = band;
+            check(locked === 1'b1, $sformatf("edge %0d: no lock", edge_number));
+
+            // 200 MHz down at once, so the loop loses lock within a few cycles
+            wait_cycles(50);
+            clear_monitors();
+            bank.offset_ghz = -0.2;
+            wait_unlocked(CASE_CYCLES);
+            wait_cycles(1000);
+            read_register(3'd2, value);
+            $display("  CONTROL 0x01 on edge %0d: STATUS 0x%02h after the step, band %0d then %0d, preset rises %0d",
+                     edge_number, value, kept, band, preset_rises);
+            check(value[3] === 1'b1 && locked !== 1'b1, $sformatf("edge %0d: lock not lost", edge_number));
+            check(preset_rises == 0 && band == kept, $sformatf("edge %0d: recalibrated with auto_recal clear",
+                                                               edge_number));
+        end
+
+        // A restart on the first two edges merges with the start that follows the synchroniser,
+        // and one on the third edge starts the sequence again a cycle after it began.
+        for (int edge_number = 1; edge_number <= 3; edge_number++) begin
+            defaults();
+            bank.load(tables[0]);
+            starts = 0;
+            power_on(1.3);
+            wait_cycles(edge_number - 1);
+            write_register(3'd0, 8'h0b);
+            wait_outcome(CASE_CYCLES);
+            read_register(3'd0, value);
+            $display("  restart on edge %0d: %0d starts, CONTROL 0x%02h, band %0d, locked %0d", edge_number, starts,
+                     value, band, locked);
+            check(starts == (edge_number < 3 ? 1 : 2), $sformatf("restart on edge %0d: %0d starts", edge_number,
+                                                                  starts));
+            check(value == 8'h03 && locked === 1'b1 && acceptable_band(band, nearest_band()),
+                  $sformatf("restart on edge %0d: CONTROL 0x%02h, band %0d, locked %0d", edge_number, value, band,
+                            locked));
+        end
+        end_scenario(13);
+    endtask
+
     // Single cold start for the model bench, parameters from plusargs
     task automatic run_cold_start();
         string path;
@@ -961,6 +1020,7 @@ module logic_tb;
             scenario_search_128();
             scenario_same_side();
             scenario_dropout();
+            scenario_early_write();
             $display("figure kept_excess_mhz %.4f", largest_excess_mhz);
             $display("figure lock_time_max_us %.4f", longest_lock_us);
             $display("logic bench done: failures %0d scenarios %0d", failures, scenarios);

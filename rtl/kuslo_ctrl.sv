@@ -1,8 +1,9 @@
 // Control logic of the Kuslo PLL. Every flop of the calibration, lock and register logic runs on
 // ref_clk, while the div_clk edge counter and the reference watchdog run on div_clk and cross in
 // Gray code and through two-flop synchronisers. Both domains leave reset through their own
-// synchroniser. The watchdog clears locked without the reference, so that a stopped reference
-// cannot leave it high.
+// synchroniser, except the register block, which takes rst_n itself so that the bus works from the
+// first reference edge. The watchdog clears locked without the reference, so that a stopped
+// reference cannot leave it high.
 module kuslo_ctrl (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -62,7 +63,9 @@ module kuslo_ctrl (
     logic       ref_lost_event;
 
     // Each domain releases rst_n through its own two flops, so no flop of the sequencer leaves
-    // reset an edge before another.
+    // reset an edge before another. The registers take rst_n itself, because a write on the first
+    // two edges would otherwise be lost. Unless written, they keep their reset values through the
+    // release, and the sequencer first reads them two edges later.
     kuslo_reset_sync ref_reset (
         .clk        (ref_clk),
         .rst_n      (rst_n),
@@ -117,7 +120,7 @@ module kuslo_ctrl (
     // registers
     kuslo_registers registers (
         .clk              (ref_clk),
-        .rst_n            (ref_rst_n),
+        .rst_n            (rst_n),
         .reg_addr         (reg_addr),
         .reg_wdata        (reg_wdata),
         .reg_write        (reg_write),

@@ -123,7 +123,7 @@ The loop bench drives ref_in through 50 Ω with 50 ps edges and loads clk_out_p 
 | locked | output | the loop is locked and the reference is running |
 | cal_fail | output | the band search or the lock attempt failed |
 
-Each clock domain leaves reset through its own two-flop synchroniser, so rst_n may be released at any time. A read returns the register that reg_addr selected at the previous rising ref_clk edge, one cycle of latency. reg_rdata reads 0 while rst_n is low and for two reference cycles after its release.
+Each clock domain leaves reset through its own two-flop synchroniser, so rst_n may be released at any time. The register block is the exception. It takes rst_n directly, so that the bus can be written and read from the first rising ref_clk edge after the release, and the sequence starts two edges later with whatever was written by then. For a write on that first edge, rst_n must rise at least a flip-flop's recovery time before it. A read returns the register that reg_addr selected at the previous rising ref_clk edge, one cycle of latency. reg_rdata reads 0 while rst_n is low.
 
 ## Registers
 
