@@ -961,6 +961,82 @@ module logic_tb;
         end_scenario(13);
     endtask
 
+    // Cycles within count in which band is not the given one or locked is low
+    task automatic hold_band(input int count, input int expected, output int moved, output int unlocked);
+        moved = 0;
+        unlocked = 0;
+        for (int i = 0; i < count; i++) begin
+            @(posedge bench_clk);
+            #0.5;
+            if (band != expected) moved++;
+            if (locked !== 1'b1) unlocked++;
+        end
+    endtask
+
+    // 14. BAND_MANUAL written while locked on a manual band
+    task automatic scenario_manual_write();
+        logic [7:0] value, band_register;
+        int  manual, written, moved, unlocked;
+        begin_scenario(14, "BAND_MANUAL written while locked on a manual band");
+        defaults();
+        bank.load(tables[0]);
+        manual = nearest_band();
+        power_on(1.3);
+        wait_cycles(8);
+        write_register(3'd1, manual);
+        write_register(3'd0, 8'h0f);
+        wait_outcome(CASE_CYCLES);
+        check(locked === 1'b1 && band == manual, $sformatf("band %0d, locked %0d on manual band %0d", band, locked,
+                                                          manual));
+
+        // three bands away, then one, and neither may move the locked loop
+        wait_cycles(50);
+        clear_monitors();
+        for (int step = 3; step >= 1; step -= 2) begin
+            written = manual + step;
+            write_register(3'd1, written);
+            hold_band(200, manual, moved, unlocked);
+            read_register(3'd1, value);
+            read_register(3'd3, band_register);
+            $display("  BAND_MANUAL %0d written while locked on %0d: band moved for %0d cycles, unlocked for %0d, BAND 0x%02h",
+                     written, manual, moved, unlocked, band_register);
+            check(moved == 0 && unlocked == 0, $sformatf("BAND_MANUAL %0d: band moved for %0d cycles, unlocked for %0d",
+                                                         written, moved, unlocked));
+            check(value == written && band_register[3:0] == manual,
+                  $sformatf("BAND_MANUAL %0d: BAND_MANUAL reads 0x%02h, BAND 0x%02h", written, value, band_register));
+        end
+        check(preset_rises == 0, $sformatf("%0d starts after BAND_MANUAL writes alone", preset_rises));
+
+        // A restart takes the last value written, and locked falls with the change
+        clear_monitors();
+        release_ns = $realtime;
+        write_register(3'd0, 8'h0f);
+        wait_cycles(1);
+        #0.5;
+        check(band == written && locked === 1'b0 && preset === 1'b1,
+              $sformatf("restart: band %0d, locked %0d, preset %0d on the edge after the write", band, locked, preset));
+        wait_outcome(CASE_CYCLES);
+        $display("  restart: band %0d, locked %0d, bands on the output 0x%04h, lock time %.2f us", band, locked,
+                 bands_seen, lock_time_us());
+        check(locked === 1'b1 && band == written && (bands_seen & ~((16'd1 << manual) | (16'd1 << written))) == 16'd0,
+              $sformatf("restart: band %0d, locked %0d, bands 0x%04h", band, locked, bands_seen));
+
+        // an automatic recalibration after the reference stops takes a new value too
+        write_register(3'd1, manual);
+        hold_band(50, written, moved, unlocked);
+        check(moved == 0 && unlocked == 0, $sformatf("BAND_MANUAL %0d: band moved for %0d cycles, unlocked for %0d",
+                                                     manual, moved, unlocked));
+        clear_monitors();
+        stop_reference(500.0);
+        wait_outcome(CASE_CYCLES);
+        read_register(3'd2, value);
+        $display("  recalibration after the reference stopped: band %0d, locked %0d, STATUS 0x%02h", band, locked,
+                 value);
+        check(preset_rises == 1 && locked === 1'b1 && band == manual,
+              $sformatf("recalibration: %0d starts, band %0d, locked %0d", preset_rises, band, locked));
+        end_scenario(14);
+    endtask
+
     // Single cold start for the model bench, parameters from plusargs
     task automatic run_cold_start();
         string path;
@@ -1021,6 +1097,7 @@ module logic_tb;
             scenario_same_side();
             scenario_dropout();
             scenario_early_write();
+            scenario_manual_write();
             $display("figure kept_excess_mhz %.4f", largest_excess_mhz);
             $display("figure lock_time_max_us %.4f", longest_lock_us);
             $display("logic bench done: failures %0d scenarios %0d", failures, scenarios);

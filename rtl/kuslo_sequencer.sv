@@ -105,7 +105,7 @@ module kuslo_sequencer (
     assign lock_lost = state == LOCKED && (rail_lost || late_lost);
 
     assign detect_clear = !(state == ACQUIRE || state == LOCKED);
-    assign band         = manual_run ? band_manual : search_band;
+    assign band         = search_band;
 
     // window results
     assign target     = count_long ? LONG_TARGET : SHORT_TARGET;
@@ -162,13 +162,14 @@ module kuslo_sequencer (
                 locked <= 1'b0;
 
             end else if (start_now) begin
-                // fresh start, every count cleared
+                // Fresh start, every count cleared. A manual run holds the band taken here, so a
+                // BAND_MANUAL write waits for the next start instead of moving a locked loop.
                 state            <= STARTUP;
                 phase            <= SEARCH;
                 timer            <= STARTUP_CYCLES - 1'b1;
                 manual_run       <= manual_band;
                 trial_bit        <= 2'd3;
-                search_band      <= 4'b1000;
+                search_band      <= manual_band ? band_manual : 4'b1000;
                 candidate        <= '0;
                 candidate_error  <= '0;
                 candidate_miss   <= 1'b0;

@@ -133,7 +133,7 @@ Each clock domain leaves reset through its own two-flop synchroniser, so rst_n m
 | | | 1 auto_recal | RW | 1 | restart the sequence after a loss of lock |
 | | | 2 manual_band | RW | 0 | skip the band search and use BAND_MANUAL |
 | | | 3 restart | W, reads 0 | 0 | writing 1 together with enable = 1 starts the sequence again, one cycle after the write |
-| 1 | BAND_MANUAL | 3:0 band | RW | 0 | band used when manual_band is set |
+| 1 | BAND_MANUAL | 3:0 band | RW | 0 | band used when manual_band is set, taken at each start of the sequence |
 | 2 | STATUS | 0 locked | R | 0 | same as the locked output |
 | | | 1 cal_done | R | 0 | the band is chosen |
 | | | 2 cal_fail | R | 0 | same as the cal_fail output |
@@ -143,7 +143,7 @@ Each clock domain leaves reset through its own two-flop synchroniser, so rst_n m
 | | | 7 window | R | 0 | window of COUNT, 0 for 128 cycles and 1 for 320 |
 | 4 | COUNT | 7:0 | R | 0 | last div_clk count minus its window's target, signed, saturated to ±127 |
 
-Unused bits and addresses 5 to 7 read 0. A CONTROL write sets enable, auto_recal and manual_band together, so software should write all three. A restart takes the manual_band value written with it. An event in the same cycle as a write-1 clear wins, so a sticky bit is never lost.
+Unused bits and addresses 5 to 7 read 0. A CONTROL write sets enable, auto_recal and manual_band together, so software should write all three. A restart takes the manual_band value written with it. BAND_MANUAL is taken in the same way, so a write while the loop runs acts only at the next start (a restart, enable rising or a recalibration) and never moves a locked loop. For example, a loop locked on manual band 6 stays locked on 6 after a write of 7, and a restart then drops locked at once and acquires on band 7. An event in the same cycle as a write-1 clear wins, so a sticky bit is never lost.
 
 ## Start-up and calibration
 
