@@ -358,7 +358,7 @@ The full tuning sweep stays a make target (`make vco-sweep`). Its last runs gave
 | loop model | The model corrected the 1 ns step too fast (13.8% on a 200 ns run at typ) | The varactor bias taps hold off about a fifth of a vctrl step and release it over 45 to 70 ns, which trap shows too | A VCO step run measures the share and the settling time, and both the model and its phase margin carry them |
 | loop model | C1 error 19.1% at typ | The transistor loop settles 18 mV above the lock point of the VCO runs, 8 mV of it from the filter's impedance on vctrl at 2f0 | The model's tuning points are run with the loop filter on vctrl (11.8%) |
 | kuslo_ctrl | A CONTROL write on the first or second reference edge after reset was lost, and the failure came back once the reference domain had its own reset synchroniser | The synchroniser held the registers for two more edges | The register block takes rst_n directly, and only the sequencer, counter and lock detector wait for the synchroniser |
-| kuslo_ctrl | A restart written together with manual_band left locked high for a cycle and read the old band | Restart was a registered pulse, one edge after the write | Restart acts on the writing edge, with the manual_band value being written |
+| kuslo_ctrl | A restart written together with manual_band read the old band | A restart taken on the writing edge latches manual_band before the write lands | Restart is a registered pulse that acts a cycle after the write, when manual_band holds the value written, so locked stays high for that cycle |
 | kuslo_sequencer | Locked on manual band 6, a BAND_MANUAL write of 7 left locked high for 14 reference cycles with the VCO up to 40 MHz off, and a write of 9 for 9 cycles at up to 120 MHz off before cal_fail | The band output followed the BAND_MANUAL register, while manual_band acted only at the next start | BAND_MANUAL is taken into the band at each start, like manual_band, so a write acts at the next start |
 | kuslo_ctrl | Setup -0.57 and -0.19 ns at ss_100C_1v60 before layout | The decision after each window, and the Gray decode with its subtraction, each took one cycle | An extra decision state, a registered sample and the subtraction in two halves (+2.01 ns) |
 | kuslo_sequencer | The search kept band 6 (29 MHz off) instead of band 7 (11 MHz off) in 4 of 64 start phases | A trial bit kept only above 128 counts leaves the next slower band up to one count above 4 GHz, outside the pair counted afresh (trials 8, 4, 6 and 5 read 126, 131, 128 and 130, then 261 and 258) | A count of 128 or more keeps the trial bit. The 256-cycle rule stays "above 256" |
