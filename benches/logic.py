@@ -11,7 +11,7 @@ from kuslo import children_cpu_seconds, logic  # noqa: E402
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/logic/bench"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/logic/bench")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     plusargs = logic.bench_tables(folder)
     vvp = logic.compile_bench(folder)
