@@ -902,6 +902,141 @@ module logic_tb;
         ref_running = 1'b1;
     endtask
 
+    // 13. CONTROL written on each of the first five reference edges after reset
+    task automatic scenario_early_write();
+        logic [7:0] value;
+        int  kept;
+        begin_scenario(13, "CONTROL written on each of the first five reference edges after reset");
+
+        // Clearing auto_recal shows in the first loss of lock, which must then start nothing
+        for (int edge_number = 1; edge_number <= 5; edge_number++) begin
+            defaults();
+            bank.load(tables[0]);
+            power_on(1.3);
+            for (int i = 1; i < edge_number; i++) begin
+                read_register(3'd0, value);
+                check(value == 8'h03, $sformatf("edge %0d: CONTROL reads 0x%02h on edge %0d, 0x03 expected",
+                                                edge_number, value, i));
+            end
+            write_register(3'd0, 8'h01);
+            read_register(3'd0, value);
+            check(value == 8'h01, $sformatf("edge %0d: CONTROL reads 0x%02h after writing 0x01", edge_number, value));
+            wait_outcome(CASE_CYCLES);
+            kept = band;
+            check(locked === 1'b1, $sformatf("edge %0d: no lock", edge_number));
+
+            // 200 MHz down at once, so the loop loses lock within a few cycles
+            wait_cycles(50);
+            clear_monitors();
+            bank.offset_ghz = -0.2;
+            wait_unlocked(CASE_CYCLES);
+            wait_cycles(1000);
+            read_register(3'd2, value);
+            $display("  CONTROL 0x01 on edge %0d: STATUS 0x%02h after the step, band %0d then %0d, preset rises %0d",
+                     edge_number, value, kept, band, preset_rises);
+            check(value[3] === 1'b1 && locked !== 1'b1, $sformatf("edge %0d: lock not lost", edge_number));
+            check(preset_rises == 0 && band == kept, $sformatf("edge %0d: recalibrated with auto_recal clear",
+                                                               edge_number));
+        end
+
+        // A restart on the first two edges merges with the start that follows the synchroniser,
+        // and one on the third edge starts the sequence again a cycle after it began.
+        for (int edge_number = 1; edge_number <= 3; edge_number++) begin
+            defaults();
+            bank.load(tables[0]);
+            starts = 0;
+            power_on(1.3);
+            wait_cycles(edge_number - 1);
+            write_register(3'd0, 8'h0b);
+            wait_outcome(CASE_CYCLES);
+            read_register(3'd0, value);
+            $display("  restart on edge %0d: %0d starts, CONTROL 0x%02h, band %0d, locked %0d", edge_number, starts,
+                     value, band, locked);
+            check(starts == (edge_number < 3 ? 1 : 2), $sformatf("restart on edge %0d: %0d starts", edge_number,
+                                                                  starts));
+            check(value == 8'h03 && locked === 1'b1 && acceptable_band(band, nearest_band()),
+                  $sformatf("restart on edge %0d: CONTROL 0x%02h, band %0d, locked %0d", edge_number, value, band,
+                            locked));
+        end
+        end_scenario(13);
+    endtask
+
+    // Cycles within count in which band is not the given one or locked is low
+    task automatic hold_band(input int count, input int expected, output int moved, output int unlocked);
+        moved = 0;
+        unlocked = 0;
+        for (int i = 0; i < count; i++) begin
+            @(posedge bench_clk);
+            #0.5;
+            if (band != expected) moved++;
+            if (locked !== 1'b1) unlocked++;
+        end
+    endtask
+
+    // 14. BAND_MANUAL written while locked on a manual band
+    task automatic scenario_manual_write();
+        logic [7:0] value, band_register;
+        int  manual, written, moved, unlocked;
+        begin_scenario(14, "BAND_MANUAL written while locked on a manual band");
+        defaults();
+        bank.load(tables[0]);
+        manual = nearest_band();
+        power_on(1.3);
+        wait_cycles(8);
+        write_register(3'd1, manual);
+        write_register(3'd0, 8'h0f);
+        wait_outcome(CASE_CYCLES);
+        check(locked === 1'b1 && band == manual, $sformatf("band %0d, locked %0d on manual band %0d", band, locked,
+                                                          manual));
+
+        // three bands away, then one, and neither may move the locked loop
+        wait_cycles(50);
+        clear_monitors();
+        for (int step = 3; step >= 1; step -= 2) begin
+            written = manual + step;
+            write_register(3'd1, written);
+            hold_band(200, manual, moved, unlocked);
+            read_register(3'd1, value);
+            read_register(3'd3, band_register);
+            $display("  BAND_MANUAL %0d written while locked on %0d: band moved for %0d cycles, unlocked for %0d, BAND 0x%02h",
+                     written, manual, moved, unlocked, band_register);
+            check(moved == 0 && unlocked == 0, $sformatf("BAND_MANUAL %0d: band moved for %0d cycles, unlocked for %0d",
+                                                         written, moved, unlocked));
+            check(value == written && band_register[3:0] == manual,
+                  $sformatf("BAND_MANUAL %0d: BAND_MANUAL reads 0x%02h, BAND 0x%02h", written, value, band_register));
+        end
+        check(preset_rises == 0, $sformatf("%0d starts after BAND_MANUAL writes alone", preset_rises));
+
+        // A restart takes the last value written, and locked falls with the change
+        clear_monitors();
+        release_ns = $realtime;
+        write_register(3'd0, 8'h0f);
+        wait_cycles(1);
+        #0.5;
+        check(band == written && locked === 1'b0 && preset === 1'b1,
+              $sformatf("restart: band %0d, locked %0d, preset %0d on the edge after the write", band, locked, preset));
+        wait_outcome(CASE_CYCLES);
+        $display("  restart: band %0d, locked %0d, bands on the output 0x%04h, lock time %.2f us", band, locked,
+                 bands_seen, lock_time_us());
+        check(locked === 1'b1 && band == written && (bands_seen & ~((16'd1 << manual) | (16'd1 << written))) == 16'd0,
+              $sformatf("restart: band %0d, locked %0d, bands 0x%04h", band, locked, bands_seen));
+
+        // an automatic recalibration after the reference stops takes a new value too
+        write_register(3'd1, manual);
+        hold_band(50, written, moved, unlocked);
+        check(moved == 0 && unlocked == 0, $sformatf("BAND_MANUAL %0d: band moved for %0d cycles, unlocked for %0d",
+                                                     manual, moved, unlocked));
+        clear_monitors();
+        stop_reference(500.0);
+        wait_outcome(CASE_CYCLES);
+        read_register(3'd2, value);
+        $display("  recalibration after the reference stopped: band %0d, locked %0d, STATUS 0x%02h", band, locked,
+                 value);
+        check(preset_rises == 1 && locked === 1'b1 && band == manual,
+              $sformatf("recalibration: %0d starts, band %0d, locked %0d", preset_rises, band, locked));
+        end_scenario(14);
+    endtask
+
     // Single cold start for the model bench, parameters from plusargs
     task automatic run_cold_start();
         string path;
@@ -961,6 +1096,8 @@ module logic_tb;
             scenario_search_128();
             scenario_same_side();
             scenario_dropout();
+            scenario_early_write();
+            scenario_manual_write();
             $display("figure kept_excess_mhz %.4f", largest_excess_mhz);
             $display("figure lock_time_max_us %.4f", longest_lock_us);
             $display("logic bench done: failures %0d scenarios %0d", failures, scenarios);
