@@ -20,13 +20,13 @@ sys.path.insert(0, str(ROOT))
 from kuslo import blocks, children_cpu_seconds, logic, loop, model, noise, spice, vco, wave, workers  # noqa: E402
 
 TARGET_GHZ = 4.0
-# At 2.5 ps the loop takes about 1.95 s of CPU a nanosecond, so a run of 0.9 us stays under
-# 30 minutes a corner, and its last 32 cycles start after the first 0.64 us.
-STOP = 0.9e-6
+# At 2.5 ps the loop takes about 1.4 s of CPU a nanosecond, so a run of 1 us stays under
+# 30 minutes a corner, and its last 32 cycles start after the first 0.74 us.
+STOP = 1.0e-6
 # The zero leaves a tail of about 150 ns whose size follows the step, so the step is kept small
-# enough for the lock window to have settled within the run and large enough to stand well above
-# the cycle-to-cycle ripple of the PFD error.
-START_OFFSET = -100e-12
+# enough for the lock window to have settled within the run. It must also stand well above what
+# the VCO's own start does to the first cycles (a few picoseconds), which the models do not hold.
+START_OFFSET = -200e-12
 SECANT_STEPS = 6
 TOLERANCE_GHZ = 0.5e-3
 # Filtered runs read 6 to 10 MHz slower than unfiltered ones at the same source voltage (36 to 60 mV

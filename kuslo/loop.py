@@ -235,19 +235,22 @@ def compare_models(transistor, p, tuning, lock_vctrl, span, reset_pulse, propaga
     The time-domain model runs on the measured tuning curve scaled to p.kvco
     across span about the lock point, and the linear model is G itself, so
     each sees the gain and pump current that set the bandwidth and phase
-    margin. The transistor loop settles at its static phase offset, which
-    neither model holds, so both start from the first error less that
-    settled error and answer the same step about their own equilibrium.
-    Returns each model's response and model_error() against the
-    transistors, and the worse of the two.
+    margin. The transistor loop settles at its static phase offset and at a
+    control voltage a few millivolts from lock_vctrl, where its VCO runs
+    found 4.000 GHz, neither of which the models hold. So both start from
+    the first error less the settled one, and both run at 4.000 GHz where
+    the transistors' C1 settles: each then answers the same phase and
+    frequency step about its own equilibrium. Returns each model's response
+    and model_error() against the transistors, and the worse of the two.
     """
     errors = np.asarray(transistor["errors"], dtype=float)
     start = transistor["start"]
     step = errors[0] - np.mean(errors[-FINAL_CYCLES:])
-    curve = tuning.scaled(lock_vctrl, p.kvco, span)
+    settled = float(np.mean(np.asarray(transistor["vc1"], dtype=float)[-FINAL_CYCLES:]))
+    curve = tuning.scaled(lock_vctrl, p.kvco, span).shifted(settled - lock_vctrl)
     responses = {
         "time": model.phase_step_response(p, curve, *start, step, errors.size, reset_pulse, propagation),
-        "linear": model.linear_step_response(p, *start, step, errors.size),
+        "linear": model.linear_step_response(p, *start, step, errors.size, lock_vctrl=settled),
     }
     result = {name: model_error(transistor, response) for name, response in responses.items()}
     result["responses"] = responses

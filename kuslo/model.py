@@ -204,6 +204,10 @@ class TuningCurve:
         index = int(np.clip(np.searchsorted(self.vctrl, v) - 1, 0, self.vctrl.size - 2))
         return float((self.frequency[index + 1] - self.frequency[index]) / (self.vctrl[index + 1] - self.vctrl[index]))
 
+    def shifted(self, dv):
+        """The same curve moved along vctrl by dv."""
+        return TuningCurve(self.vctrl + dv, self.frequency)
+
     def scaled(self, v, kvco, span):
         """The same curve stretched about v so that its slope across span, centred on v, is kvco."""
         slope = (self(v + span / 2) - self(v - span / 2)) / span
@@ -336,17 +340,20 @@ def phase_step_response(p, tuning, vctrl, vc1, first_error, cycles, reset_pulse,
 LINEAR_STEPS = 64
 
 
-def linear_step_response(p, vctrl, vc1, first_error, cycles, steps=LINEAR_STEPS):
+def linear_step_response(p, vctrl, vc1, first_error, cycles, lock_vctrl=None, steps=LINEAR_STEPS):
     """The linear loop G after a phase step, integrated in time and read at the reference edges.
 
     This is the step through 1/(1 + G), with G's own parts: the PFD and pump
     give the mean current Icp f_ref e of a phase error e (s, positive when
     the divider is late) after p.delay, the filter integrates it, the VCO
     sees vctrl less the share that the tuning lag holds off, and the divided
-    phase moves e by -Kvco dv / (N f_ref). The error is first_error from the
-    first reference edge on and nothing before it.
+    phase moves e by -Kvco dv / (N f_ref), dv being the VCO's control less
+    lock_vctrl, where it runs at N f_ref (vctrl, the start, by default). The
+    error is first_error from the first reference edge on and nothing before
+    it.
     """
-    values = dict(vctrl=vctrl, vc1=vc1, first_error=first_error)
+    lock_vctrl = vctrl if lock_vctrl is None else lock_vctrl
+    values = dict(vctrl=vctrl, vc1=vc1, first_error=first_error, lock_vctrl=lock_vctrl)
     for name, value in values.items():
         if not isinstance(value, (int, float, np.floating, np.integer)) or not math.isfinite(value):
             raise ValueError(f"{name} is {value!r}")
@@ -360,7 +367,6 @@ def linear_step_response(p, vctrl, vc1, first_error, cycles, steps=LINEAR_STEPS)
     total = cycles * steps
     errors = np.empty(total + 1)
     errors[0] = first_error
-    start = vctrl
     held = 0.0
     samples = []
 
@@ -382,8 +388,8 @@ def linear_step_response(p, vctrl, vc1, first_error, cycles, steps=LINEAR_STEPS)
         current = p.icp * p.f_ref * delayed((j + 0.5) * h - p.delay, j)
         new_vctrl, new_vc1 = _filter_step(p, vctrl, vc1, current, h)
         new_held = _held_step(p, held, new_vctrl - vctrl, h)
-        before = vctrl - held - start
-        after = new_vctrl - new_held - start
+        before = vctrl - held - lock_vctrl
+        after = new_vctrl - new_held - lock_vctrl
         errors[j + 1] = errors[j] - p.kvco / (p.n * p.f_ref) * 0.5 * (before + after) * h
         vctrl, vc1, held = new_vctrl, new_vc1, new_held
 
