@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -29,7 +30,15 @@ def main():
     top.set_ylabel("V")
     top.legend(loc="upper right")
     top.grid(alpha=0.3)
-    bottom.plot(reference * 1e6, errors * 1e12, ".-", markersize=2, linewidth=0.6)
+    bottom.plot(reference * 1e6, errors * 1e12, ".-", markersize=2, linewidth=0.6, label="transistors")
+    comparison = folder / "model_comparison.csv"
+    if comparison.is_file():
+        # The models answer the step about their own equilibrium, so they are drawn about the transistors' settled error.
+        models = np.genfromtxt(comparison, delimiter=",", names=True)
+        settled = np.mean(models["transistor_error_s"][-loop.FINAL_CYCLES:])
+        for column, label in (("model_error_s", "time-domain model"), ("linear_error_s", "linear model")):
+            bottom.plot(models["reference_s"] * 1e6, (models[column] + settled) * 1e12, linewidth=0.8, label=label)
+        bottom.legend(loc="upper right", fontsize=7)
     bottom.set_ylabel("PFD error, ps (fb late > 0)")
     bottom.set_xlabel("time, us")
     bottom.grid(alpha=0.3)

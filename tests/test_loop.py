@@ -1,10 +1,11 @@
 import importlib.util
+import json
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from kuslo import loop, wave
+from kuslo import loop, model, wave
 
 VDD = 1.8
 STEP = 5e-12
@@ -408,3 +409,41 @@ def test_slope_jobs_number_from_first_and_stay_in_range():
     assert [name for _, _, name, _ in jobs] == ["kvco1_below", "kvco1_above", "kvco2_below", "kvco2_above"]
     assert jobs[0][1] == pytest.approx(0.775) and jobs[1][1] == pytest.approx(0.825)
     assert jobs[3][1] == pytest.approx(1.4) and jobs[2][1] == pytest.approx(1.35)
+
+
+# both models against a stored transistor response
+CASE = Path(__file__).parent / "cases" / "loop_response_typ.json"
+
+
+def replay(**changes):
+    """compare_models() on the stored loop bench run, with Kvco or both pump currents scaled."""
+    case = json.loads(CASE.read_text())
+    fields = dict(case["parameters"], n=int(case["parameters"]["n"]))
+    fields["kvco"] *= changes.get("kvco", 1.0)
+    for side in ("icp_up", "icp_dn"):
+        fields[side] *= changes.get("icp", 1.0)
+    transistor = {"errors": np.array(case["errors"]), "vc1": np.array(case["vc1"]), "start": tuple(case["start"])}
+    tuning = model.TuningCurve(case["tuning_vctrl"], case["tuning_hz"])
+    return loop.compare_models(transistor, model.LoopParameters(**fields), tuning, case["lock_vctrl"], case["span"],
+                               case["reset_pulse"], case["propagation"])
+
+
+def test_stored_response_agrees_with_both_models():
+    comparison = replay()
+    assert comparison["worst"] <= 20
+    assert comparison["worst"] == max(comparison["time"]["worst"], comparison["linear"]["worst"])
+
+
+@pytest.mark.parametrize("changes", [dict(kvco=2.0), dict(kvco=0.5), dict(icp=2.0), dict(icp=0.5)])
+def test_a_wrong_gain_or_pump_current_fails_the_comparison(changes):
+    comparison = replay(**changes)
+    assert comparison["time"]["worst"] > 20 and comparison["linear"]["worst"] > 20
+
+
+def test_the_time_model_follows_the_gain_it_is_given():
+    case = json.loads(CASE.read_text())
+    tuning = model.TuningCurve(case["tuning_vctrl"], case["tuning_hz"])
+    doubled = tuning.scaled(case["lock_vctrl"], 2 * case["parameters"]["kvco"], case["span"])
+    span = case["span"]
+    slope = (doubled(case["lock_vctrl"] + span / 2) - doubled(case["lock_vctrl"] - span / 2)) / span
+    assert slope == pytest.approx(2 * case["parameters"]["kvco"])

@@ -124,7 +124,7 @@ The stretch row asks the filter to gain at least 4 dB at typ. Every attempt is e
 | 4 | a tail of shorter fingers (w = 260 µm, l = 0.25 µm, its bias diode of the same finger), what-if on copies of the extracted core and the bias cell | 7.3 | estimate at band 6, 0.89 V, typ, extracted copies |
 | 5 | the core of attempt 3 with the bank-gate RCs and the mended bias input, the design as built | 4.3 | vco bench, typ, clean-clone CI run, extracted |
 
-The fourth attempt was kept out of the design. Its benefit comes from the reference without the filter getting worse, because the short tail's flicker lifts that deck's tail group from -123.3 to -116.3 dBc/Hz, while the product core itself loses 0.3 dB (-121.25 against -121.56 dBc/Hz in the same driver, its flicker part from -138.2 to -135.0). A larger benefit bought with a noisier tail is not a better oscillator. The design as built then met the row at 4.3 dB (-121.9 dBc/Hz with the filter, -117.5 without). Between the third attempt's re-estimate and that run, the flicker part with the filter fell from -140.4 to -146.6 dBc/Hz and the pushing by current into cs from 0.75 to -0.01 MHz/mA, while the core without the filter still pushes 9.2 MHz/mA. The bank-gate RCs and the bias input are what changed. A pushing this close to its null depends on the lock point, so the 0.3 dB margin is thin.
+The fourth attempt was kept out of the design. Its benefit comes from the reference without the filter getting worse, because the short tail's flicker lifts that deck's tail group from -123.3 to -116.3 dBc/Hz, while the product core itself loses 0.3 dB (-121.25 against -121.56 dBc/Hz in the same driver, its flicker part from -138.2 to -135.0). A larger benefit bought with a noisier tail is not a better oscillator. The design as built then met the row at 4.3 dB (-121.9 dBc/Hz with the filter, -117.5 without). Between the third attempt's re-estimate and that run, the flicker part with the filter fell from -140.4 to -146.6 dBc/Hz and the pushing by current into cs from 0.75 to 0.31 MHz/mA (clean-clone CI run; an earlier reading of -0.01 MHz/mA was outp's sensitivity, not cs's), while the core without the filter still pushes 9.2 to 9.6 MHz/mA. The bank-gate RCs and the bias input are what changed. The benefit's margin rests on the reference deck without the filter, its 9.56 MHz/mA of pushing and its tail-bias noise at 1 MHz, rather than on the product core's pushing, so it moves with anything that changes that deck's flicker.
 
 
 ## The VCO as the loop runs it
@@ -444,7 +444,7 @@ The loop bench measures where the first div_clk edge lands from the preset divid
 ## Open items
 
 - The PLL benches hold the charge pump's schematic, not its extraction, because the drawn pump's input wiring (34 to 42 fF on each of up, up_b, dn and dn_b) took the PFD's reset pulse under its 150 ps row at typ and fast, and its switch-drive wiring moved the slow loop's lock error to 76.2 ps (see the drawn divider and pump). The fix is a PFD output stage sized for that load with the pump's inputs routed short. The layout script's shared `gate` procedure also leaves its poly bar 0.03 µm short of the finger ends in the pump's 5 µm pfets, so charge_pump.tcl draws its own bar there.
-- The tail filter's benefit, a stretch row, reads 4.3 dB at typ (clean-clone CI run). The filtered core's pushing by current into cs sits near a null there (-0.01 MHz/mA), so its upconverted flicker is small and the benefit depends on the lock point. The figure of merit reads 184.1 dB at typ and 182.2 dB at slow, within half a decibel of the core's Leeson ceiling at today's swing (see the figure-of-merit section).
+- The tail filter's benefit, a stretch row, reads 4.3 dB at typ (clean-clone CI run). The filtered core's pushing by current into cs is small there (0.31 MHz/mA against 9.56 without the filter), so its upconverted flicker is small, and the benefit's margin rests on the reference deck's pushing and tail-bias noise. The figure of merit reads 184.1 dB at typ and 182.2 dB at slow, within half a decibel of the core's Leeson ceiling at today's swing (see the figure-of-merit section).
 - vctrl carries the varactors' 2f0 current, which returns through C2 (R45 in the design review), so halving C2 raises its 8 GHz ripple. The local 2f0 return for the varactors' control node waits for the redraw of the amplitude calibration, and the loop bench does not yet print vctrl's 2f0 amplitude.
 - Earlier notes gave the first drawn core's slow sensitivity to current into cs as 1.94 GHz/mA with the filter and 0.51 GHz/mA without it, and called the path a settling artefact. Those figures were MHz/mA, and the path is physical, since static-current runs settle within a few percent by 20 ns. The vco bench now reads them from 20 to 24 ns.
 - Over every band and control voltage of the sweep, the pair's largest Vgs reaches 1.98, 1.91 and 2.09 V at typ, slow and fast at 10.0 µA (row pair_vgs_any_band, reported, clean-clone CI run), in band 0, which calibration visits only while it searches. At the lock point it stays at 1.65 V or less at every corner.
