@@ -242,7 +242,9 @@ def main():
 
     # phase noise at the lock point, estimated from the impulse sensitivity and .noise
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    estimate = vco_noise.vco_figures(header, netlist, band, guess, vdd, folder / "noise", corner)
+    # The capacitor-loaded tail is estimated only with the full sweep, since no row reads it.
+    estimate = vco_noise.vco_figures(header, netlist, band, guess, vdd, folder / "noise", corner,
+                                     capacitor_tail=sweep_mode() == "full")
     figures.update({name: value for name, value in estimate.items() if isinstance(value, float) and name != "cpu_s"})
     figures["fom_db"] = vco.figure_of_merit(figures["pn_1mhz_dbc"], 1e9 * point["frequency_ghz"], figures["core_power_mw"])
 

@@ -734,7 +734,7 @@ def group_share(estimate, group):
     return float(dbc(part)), 100 * part / total
 
 
-def vco_figures(header, netlist, band, vctrl, vdd, folder, corner):
+def vco_figures(header, netlist, band, vctrl, vdd, folder, corner, capacitor_tail=False):
     """Phase-noise figures at one corner, and at typ the same core with its tail filter shorted out.
 
     Every figure is an estimate: ngspice has no periodic noise analysis, so
@@ -744,12 +744,15 @@ def vco_figures(header, netlist, band, vctrl, vdd, folder, corner):
     sensitivity of cs from its static-current runs, positive when more
     current into cs raises the frequency. At typ, tail_filter_gain_db is the
     reference without the filter (no_filter in core_variant()) minus the
-    product core, so positive when the filter helps, and the capacitor-loaded
-    variant is reported on its own, as is the passive tank's loss by part
-    and its Q (tank.tank_loss()) at the product core's carrier.
+    product core, so positive when the filter helps, and the passive tank's
+    loss by part and its Q (tank.tank_loss()) are read at the product
+    core's carrier. With capacitor_tail, the capacitor-loaded tail, the
+    first reference, is estimated at typ too and reported on its own.
     """
     folder = Path(folder)
-    variants = ("filter", "no_filter", "capacitor_tail") if corner == "typ" else ("filter",)
+    variants = ("filter", "no_filter") if corner == "typ" else ("filter",)
+    if corner == "typ" and capacitor_tail:
+        variants += ("capacitor_tail",)
 
     def one(variant):
         return phase_noise(header, netlist, band, vctrl, vdd, folder / variant, variant=variant,
@@ -780,13 +783,14 @@ def vco_figures(header, netlist, band, vctrl, vdd, folder, corner):
                   {"total": with_filter["total"], **with_filter["groups"]})
 
     if corner == "typ":
-        bare, capacitor = estimates["no_filter"], estimates["capacitor_tail"]
+        bare = estimates["no_filter"]
         figures["pn_1mhz_no_filter_dbc"] = bare["pn_1mhz_dbc"]
         figures["pn_1mhz_no_filter_white_dbc"] = float(dbc(at_offset(bare["white"])))
         figures["pn_1mhz_no_filter_flicker_dbc"] = float(dbc(at_offset(bare["slow"])))
         figures["pushing_cs_no_filter_mhz_per_ma"] = pushing_mhz_per_ma(bare["series"]["cs"][0])
         figures["tail_filter_gain_db"] = bare["pn_1mhz_dbc"] - with_filter["pn_1mhz_dbc"]
-        figures["pn_1mhz_capacitor_tail_dbc"] = capacitor["pn_1mhz_dbc"]
+        if "capacitor_tail" in estimates:
+            figures["pn_1mhz_capacitor_tail_dbc"] = estimates["capacitor_tail"]["pn_1mhz_dbc"]
         write_profile(folder / "vco_phase_noise_no_filter.csv", bare["frequency"],
                       {"total": bare["total"], **bare["groups"]})
     cpu = sum(estimate["cpu_s"] for estimate in estimates.values())
