@@ -20,8 +20,8 @@ sys.path.insert(0, str(ROOT))
 from kuslo import blocks, children_cpu_seconds, logic, loop, model, noise, spice, vco, wave, workers  # noqa: E402
 
 TARGET_GHZ = 4.0
-# At 2.5 ps the loop takes about 1.4 s of CPU a nanosecond, so a run of 1 us stays under
-# 30 minutes a corner, and its last 32 cycles start after the first 0.74 us.
+# Under trap at 5 ps the loop takes about 0.8 s of CPU a nanosecond (1.4 s under gear at 2.5 ps),
+# so a run of 1 us stays under 30 minutes a corner, and its last 32 cycles start after 0.74 us.
 STOP = 1.0e-6
 # The zero leaves a tail of about 150 ns whose size follows the step, so the step is kept small
 # enough for the lock window to have settled within the run. It must also stand well above what
@@ -605,11 +605,12 @@ def write_model_inputs(path, transistor, p, tuning, vctrl, timing):
 def transistor_loop(header, netlist, band, vctrl, vdd, stop, state, folder):
     """The start run, which places the reference, and the closed loop after it, in one pool slot.
 
-    Returns the loop's table, the first div_clk edge of the start run and the loop's CPU seconds.
+    Returns the loop's table, the first div_clk edge of the start run, the loop's CPU seconds and
+    its level of loop.DECK_LEVELS.
     """
     probe = folder / "start.dat"
-    text = loop.deck(header, netlist, ROOT, band, vctrl, vdd, 100e-9, loop.FIRST_EDGE_RUN, loop.start_state(), probe)
-    spice.run(text, folder, "start")
+    _, level = loop.run_deck(lambda level: loop.deck(header, netlist, ROOT, band, vctrl, vdd, 100e-9, loop.FIRST_EDGE_RUN,
+                                                      loop.start_state(), probe, level), folder, "start")
     table = wave.read_table(probe, expect=loop.PROBES)
     wave.require_span(table, loop.FIRST_EDGE_RUN)
     first_edge = loop.edges(table, "v(div_clk)", vdd)
@@ -617,12 +618,14 @@ def transistor_loop(header, netlist, band, vctrl, vdd, stop, state, folder):
         raise wave.WaveformError("no div_clk edge in the start run; the VCO or the divider is dead")
     ref_delay = first_edge[0] - START_OFFSET - 0.5 * loop.EDGE
 
+    # The loop starts at the start run's level, so that its first edge comes where that run placed it.
     output = folder / "loop.dat"
-    text = loop.deck(header, netlist, ROOT, band, vctrl, vdd, ref_delay, stop, loop.start_state(state), output)
-    _, loop_cpu = spice.run(text, folder, "loop")
+    loop_cpu, level = loop.run_deck(lambda level: loop.deck(header, netlist, ROOT, band, vctrl, vdd, ref_delay, stop,
+                                                            loop.start_state(state), output, level),
+                                    folder, "loop", first=level)
     table = wave.read_table(output, expect=loop.PROBES)
     wave.require_span(table, stop)
-    return table, first_edge[0], loop_cpu
+    return table, first_edge[0], loop_cpu, level
 
 
 def loop_bench(header, netlist, vdd, folder):
@@ -665,7 +668,9 @@ def loop_bench(header, netlist, vdd, folder):
     sys.stdout.flush()
 
     # the closed loop
-    table, first_edge, loop_cpu = transistor.result()
+    table, first_edge, loop_cpu, level = transistor.result()
+    method, step, options = loop.DECK_LEVELS[level]
+    print(f"loop deck: {method} at {step * 1e12:g} ps{', ' + options if options else ''}")
     print(f"first_div_edge_ns = {first_edge * 1e9:.4f}")
     reference, errors = loop.phase_errors(table, vdd)
     print(f"phase_step_ps = {errors[0] * 1e12:.1f}")

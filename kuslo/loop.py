@@ -15,6 +15,15 @@ DIVIDE = 32
 # as in its own VCO runs.
 STEP = 2.5e-12
 METHOD = "gear"
+# The closed-loop deck itself runs trap at 5 ps, half the steps, from a 4 mV tank kick so that
+# the tank grows over about 3 ns. With 100 mV the operating point put 22 mA through each coil
+# half, the tank reached a 2.5 V peak within 80 ps, and trap overflowed the varactor's cosh in
+# 3 of 24 starts at typ. At normal tolerances trap at 5 ps and gear at 2.5 ps read the VCO
+# within 0.05 MHz and the loop's PFD errors within 0.2 ps, so the lock point of the gear VCO
+# runs holds. A start that still overflows (2 of 24 at slow) is run again with trtol=1, which
+# passed all 24 there, and last as gear at 2.5 ps. Tighter Newton tolerances are not used,
+# because reltol=1e-4 reads the VCO about 2.7 MHz fast.
+DECK_LEVELS = (("trap", 5e-12, ""), ("trap", 5e-12, "trtol=1"), ("gear", 2.5e-12, ""))
 # KLU reads the same waveforms as the default Sparse solver (div_clk edges within 0.1 fs over
 # 20 ns of the loop deck) for 15% less CPU on the loop and 5% on a VCO run. It breaks .noise,
 # so it goes on transient decks only.
@@ -26,7 +35,7 @@ DRIFT_CYCLES = 8
 EDGE = 50e-12
 # From DIVIDER_STATE the first div_clk edge came at 4.4 to 4.8 ns at every corner.
 FIRST_EDGE_RUN = 10e-9
-KICK = 0.05
+KICK = 0.002
 
 PROBES = ["v(ref_in)", "v(div_clk)", "v(xpll.vctrl)", "v(xpll.vc1)", "v(up_late)", "v(dn_late)",
           "v(vctrl_high)", "v(vctrl_low)", "i(vsupply)", "i(vibias_meter)"]
@@ -80,8 +89,9 @@ def band_levels(band, vdd):
     return [vdd if (band >> bit) & 1 else 0.0 for bit in range(4)]
 
 
-def deck(header, netlist, root, band, vctrl, vdd, ref_delay, stop, start_lines, output):
-    """The whole PLL at one corner, started in band with vctrl on both filter nodes."""
+def deck(header, netlist, root, band, vctrl, vdd, ref_delay, stop, start_lines, output, level=0):
+    """The whole PLL at one corner, started in band with vctrl on both filter nodes, at one of DECK_LEVELS."""
+    method, step, options = DECK_LEVELS[level]
     controls = "".join(spice.driven(f"band{bit}", f"band{bit}", level) for bit, level in enumerate(band_levels(band, vdd)))
     controls += spice.driven("enable", "pll_en", vdd) + spice.driven("preset", "preset", 0) + spice.driven("half_rst", "half_rst", 0)
     start = "\n".join(start_lines)
@@ -90,7 +100,7 @@ def deck(header, netlist, root, band, vctrl, vdd, ref_delay, stop, start_lines, 
 .include {header}
 .include {netlist}
 .include {root}/cells/kuslo_pll.spice
-.options method={METHOD} {SOLVER}
+.options method={method} {SOLVER}{' ' + options if options else ''}
 
 * supplies: the IP's own and the bench's
 vsupply vdd 0 {vdd}
@@ -128,7 +138,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {probes}
-tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}
+tran {step:.3e} {stop:.6e} 0 {step:.3e}
 wrdata {output} {probes}
 quit
 .endc
@@ -256,3 +266,19 @@ def compare_models(transistor, p, tuning, lock_vctrl, span, reset_pulse, propaga
     result["responses"] = responses
     result["worst"] = max(result["time"]["worst"], result["linear"]["worst"])
     return result
+
+
+def run_deck(make, folder, name, first=0):
+    """make(level) run at the first of DECK_LEVELS, from first on, whose run the varactor's cosh overflow does not stop.
+
+    Returns the completed run's CPU seconds and its level.
+    """
+    for level in range(first, len(DECK_LEVELS)):
+        label = name if level == 0 else f"{name}_level{level}"
+        try:
+            _, cpu = spice.run(make(level), folder, label)
+        except spice.SimulationError as error:
+            if spice.RINGING not in str(error) or level == len(DECK_LEVELS) - 1:
+                raise
+            continue
+        return cpu, level

@@ -447,3 +447,47 @@ def test_the_time_model_follows_the_gain_it_is_given():
     span = case["span"]
     slope = (doubled(case["lock_vctrl"] + span / 2) - doubled(case["lock_vctrl"] - span / 2)) / span
     assert slope == pytest.approx(2 * case["parameters"]["kvco"])
+
+
+# the loop deck's levels
+@pytest.mark.parametrize("failures, level", [(0, 0), (1, 1), (2, 2)])
+def test_deck_moves_on_a_level_for_each_overflow(monkeypatch, failures, level):
+    calls = []
+
+    def fake_run(text, folder, name):
+        calls.append(name)
+        if len(calls) <= failures:
+            raise loop.spice.SimulationError("ngspice reported 'Error: 1211.98 out of range for cosh' on loop.sp")
+        return None, 10.0
+
+    monkeypatch.setattr(loop.spice, "run", fake_run)
+    assert loop.run_deck(lambda level: f"deck {level}", None, "loop") == (10.0, level)
+    assert calls[-1] == ("loop" if level == 0 else f"loop_level{level}")
+
+
+def test_deck_overflow_at_every_level_fails(monkeypatch):
+    def fake_run(text, folder, name):
+        raise loop.spice.SimulationError("ngspice reported 'Error: 900.1 out of range for cosh' on loop.sp")
+
+    monkeypatch.setattr(loop.spice, "run", fake_run)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.run_deck(lambda level: "deck", None, "loop")
+
+
+def test_deck_stops_on_anything_but_the_overflow(monkeypatch):
+    calls = []
+
+    def fake_run(text, folder, name):
+        calls.append(name)
+        raise loop.spice.SimulationError("ngspice reported 'Error: timestep too small' on loop.sp")
+
+    monkeypatch.setattr(loop.spice, "run", fake_run)
+    with pytest.raises(loop.spice.SimulationError, match="timestep"):
+        loop.run_deck(lambda level: "deck", None, "loop")
+    assert calls == ["loop"]
+
+
+def test_deck_states_its_level_method_and_step():
+    text = loop.deck("header.spice", "cells.spice", Path("."), 6, 0.9, 1.8, 1e-9, 2e-8, [], "out.dat", level=1)
+    assert ".options method=trap klu trtol=1" in text and "tran 5.000e-12" in text
+    assert "method=gear" in loop.deck("h", "c", Path("."), 6, 0.9, 1.8, 1e-9, 2e-8, [], "o", level=2)
