@@ -239,6 +239,13 @@ def model_error(transistor, model):
     return result
 
 
+def one_period_late(response):
+    """A response sampled once a period, each sample taken from the period after, its last dropped."""
+    shifted = {key: np.asarray(value)[1:] for key, value in response.items() if key != "time"}
+    shifted["time"] = np.asarray(response["time"])[:-1]
+    return shifted
+
+
 def compare_models(transistor, p, tuning, lock_vctrl, span, reset_pulse, propagation):
     """Both models of the loop against the transistors' response to the same phase step.
 
@@ -250,8 +257,12 @@ def compare_models(transistor, p, tuning, lock_vctrl, span, reset_pulse, propaga
     found 4.000 GHz, neither of which the models hold. So both start from
     the first error less the settled one, and both run at 4.000 GHz where
     the transistors' C1 settles: each then answers the same phase and
-    frequency step about its own equilibrium. Returns each model's response
-    and model_error() against the transistors, and the worse of the two.
+    frequency step about its own equilibrium. The pump delivers each
+    cycle's charge at its reference edge, while G spreads it over the period
+    after its half-period sampling delay, so the linear model's charge for a
+    cycle is complete one period later, and its response is read there.
+    Returns each model's response and model_error() against the
+    transistors, and the worse of the two.
     """
     errors = np.asarray(transistor["errors"], dtype=float)
     start = transistor["start"]
@@ -260,7 +271,7 @@ def compare_models(transistor, p, tuning, lock_vctrl, span, reset_pulse, propaga
     curve = tuning.scaled(lock_vctrl, p.kvco, span).shifted(settled - lock_vctrl)
     responses = {
         "time": model.phase_step_response(p, curve, *start, step, errors.size, reset_pulse, propagation),
-        "linear": model.linear_step_response(p, *start, step, errors.size, lock_vctrl=settled),
+        "linear": one_period_late(model.linear_step_response(p, *start, step, errors.size + 1, lock_vctrl=settled)),
     }
     result = {name: model_error(transistor, response) for name, response in responses.items()}
     result["responses"] = responses

@@ -491,3 +491,10 @@ def test_deck_states_its_level_method_and_step():
     text = loop.deck("header.spice", "cells.spice", Path("."), 6, 0.9, 1.8, 1e-9, 2e-8, [], "out.dat", level=1)
     assert ".options method=trap klu trtol=1" in text and "tran 5.000e-12" in text
     assert "method=gear" in loop.deck("h", "c", Path("."), 6, 0.9, 1.8, 1e-9, 2e-8, [], "o", level=2)
+
+
+def test_one_period_late_takes_each_sample_from_the_next_period():
+    response = {"time": np.arange(4) * 8e-9, "errors": np.array([1.0, 2.0, 3.0, 4.0]), "vc1": np.array([5.0, 6.0, 7.0, 8.0])}
+    late = loop.one_period_late(response)
+    assert late["errors"].tolist() == [2.0, 3.0, 4.0] and late["vc1"].tolist() == [6.0, 7.0, 8.0]
+    assert late["time"].tolist() == pytest.approx([0.0, 8e-9, 16e-9])
