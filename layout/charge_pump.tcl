@@ -7,555 +7,1144 @@ cd build/layout
 foreach old [glob -nocomplain charge_pump*.mag charge_pump.gds charge_pump.lef] { file delete $old }
 drc off
 
+# Pump copies on each side of the reference, the one figure that sets the pump current
+set copies 4
+
+# switch driver finger widths, as in the schematic
+set drive {uv_n 4 uv_p 7.5 ud_p 9 ud_n 3 dv_p 8.5 dv_n 2.5 dd_n 1 dd_p 3}
+
 # generated devices
-# The l = 0.15 devices get a wider contact pitch, so that every source and drain column can carry
-# its own metal2 strip at 0.15 um spacing.
+# The l = 0.15 devices get a wider contact pitch, so that every column carries its own metal2.
 set wide {gate_to_diffcont 0.2}
 foreach {key device params} [list \
     sink nfet_01v8 {w 3.44 l 0.5 nf 2} \
     sink_cascode nfet_01v8_lvt {w 5 l 0.35 nf 2} \
     source pfet_01v8 {w 6 l 0.5 nf 8} \
     source_cascode pfet_01v8_lvt {w 6 l 0.5 nf 6} \
-    n_small nfet_01v8 [concat {w 0.5 l 0.15 nf 1} $wide] \
-    n_gate nfet_01v8 [concat {w 1 l 0.15 nf 1} $wide] \
     n_switch nfet_01v8 [concat {w 4 l 0.15 nf 4} $wide] \
+    p_switch pfet_01v8 [concat {w 5 l 0.15 nf 8} $wide] \
+    n_inverter nfet_01v8 [concat {w 0.5 l 0.15 nf 1} $wide] \
+    p_inverter pfet_01v8 [concat {w 1 l 0.15 nf 1} $wide] \
     n_tail nfet_01v8 {w 2 l 0.5 nf 2} \
-    n_bias_lvt nfet_01v8_lvt {w 6 l 0.35 nf 1} \
     n_input nfet_01v8_lvt {w 4 l 0.5 nf 2} \
     n_mirror nfet_01v8 {w 4 l 0.5 nf 1} \
     n_output nfet_01v8 {w 4 l 0.5 nf 9} \
     n_load nfet_01v8_lvt {w 2 l 0.5 nf 1} \
     n_load_output nfet_01v8_lvt {w 2 l 0.5 nf 9} \
-    p_small pfet_01v8 [concat {w 1 l 0.15 nf 1} $wide] \
-    p_gate pfet_01v8 [concat {w 2 l 0.15 nf 1} $wide] \
-    p_switch pfet_01v8 [concat {w 5 l 0.15 nf 8} $wide] \
-    p_bias pfet_01v8_lvt {w 6 l 0.5 nf 2} \
+    p_tail pfet_01v8 {w 3 l 0.5 nf 4} \
+    p_input pfet_01v8_lvt {w 4 l 0.5 nf 2} \
     p_load pfet_01v8_lvt {w 4 l 0.5 nf 1} \
     p_load_output pfet_01v8_lvt {w 4 l 0.5 nf 9} \
-    p_tail pfet_01v8 {w 6 l 0.5 nf 2} \
-    p_input pfet_01v8_lvt {w 4 l 0.5 nf 2}] {
+    n_bias nfet_01v8 {w 2 l 0.5 nf 2} \
+    n_bias_lvt nfet_01v8_lvt {w 6 l 0.35 nf 1} \
+    p_bias pfet_01v8_lvt {w 6 l 0.5 nf 2}] {
     set cell($key) [transistor charge_pump_$key $device $params]
 }
+
+# Each driver half is one two-finger device whose fingers keep their own gates: the first finger
+# is contacted below and takes the input, the second above and takes preset or preset_b. A stack
+# shares its middle column as the node between the two.
+foreach {key w} $drive {
+    set device [expr {[string index $key 3] eq "n" ? "nfet_01v8" : "pfet_01v8"}]
+    set cell($key) [transistor charge_pump_$key $device [concat [list w $w l 0.15 nf 2] $wide]]
+}
+
 set cell(r35) [resistor charge_pump_res35 3.5]
 set cell(r45) [resistor charge_pump_res45 4.5]
-set dummy_cap [capacitor charge_pump_mim_hold 30 28]
-set bias_cap [capacitor charge_pump_mim_vbp 20 20]
-set small_cap [capacitor charge_pump_mim_cascode 10 10]
+set filter_strips 80
+set cell(filter) [resistor charge_pump_filter 20 $filter_strips]
+set cell(bypass) [transistor charge_pump_bypass nfet_01v8 [concat {w 1 l 0.15 nf 1} $wide]]
+set cell(hold) [capacitor charge_pump_mim_hold 30 28]
+set cell(line) [capacitor charge_pump_mim_line 30 30]
+set cell(mim_vbp) [capacitor charge_pump_mim_vbp 20 20]
+set cell(mim_cascode) [capacitor charge_pump_mim_cascode 10 10]
+# The generator brings each bottom plate up to a metal4 strip along the right edge. That strip is
+# taken out, so the tops can be joined across the gaps, and the plates are joined in metal3.
+foreach key {hold line mim_vbp mim_cascode} {
+    load [dict get $cell($key) cell]
+    lassign [dict get $cell($key) boxes capm] a b c d
+    at [expr {$c + 0.3}] [expr {$b - 1.0}] [expr {$c + 3.0}] [expr {$d + 1.0}]
+    erase via3
+    erase metal4
+    lassign [dict get $cell($key) boxes plate] - f g h
+    at [expr {$c + 0.3}] $f $g $h
+    paint metal3
+}
 
 load charge_pump
 
-# netlist by row from the bottom, each device as {name cell drain gate source}
-# The matched rows hold the reference in the middle of its four copies, with a shorted dummy at
-# each end.
-set rows {
-    {matched n sink {XMN1a XMN1b XMR1 XMN1c XMN1d} {sink_s sink_s ref_s sink_s sink_s} vbn vss}
-    {matched n sink_cascode {XMN2a XMN2b XMR2 XMN2c XMN2d} {sink_c sink_c vbp sink_c sink_c} vcn {sink_s sink_s ref_s sink_s sink_s}}
-    {misc n {
-        {XMN3 n_switch vctrl sw_dn_v sink_c}
-        {XMN4 n_switch dummy sw_dn_d sink_c}
-        {XTDV1 n_gate dn preset_b sw_dn_v}
-        {XTDV3 n_small sw_dn_v preset vss}
-        {XTDD1 n_gate dn_b preset_b sw_dn_d}
-        {XTUV1 n_gate up_b preset_b sw_up_v}
-        {XTUD1 n_gate up preset_b sw_up_d}
-        {XTUD3 n_small sw_up_d preset vss}
-        {XMNI n_small preset_b preset vss}
-        {XMCP1 n_tail vcp vbn vss}
-        {XMCN2 n_bias_lvt vcn vcn vcn_r}
-        {XRCN2 r45 vcn_r - vss}
-    }}
-    {misc n {
-        {XMAT n_tail amp_n_tail vbn vss}
-        {XMA1 n_input amp_n_l vctrl amp_n_tail}
-        {XMA2 n_input amp_n_r dummy amp_n_tail}
-        {XMA7 n_mirror amp_n_m amp_n_m vss}
-        {XMA8 n_output dummy amp_n_m vss}
-        {XMB3 n_load amp_p_l amp_p_l vss}
-        {XMB4 n_load amp_p_r amp_p_r vss}
-        {XMB6 n_load amp_p_m amp_p_r vss}
-        {XMB5 n_load_output dummy amp_p_l vss}
-    }}
-    {misc p {
-        {XMBT p_tail amp_p_tail vbp vdd}
-        {XMB1 p_input amp_p_l vctrl amp_p_tail}
-        {XMB2 p_input amp_p_r dummy amp_p_tail}
-        {XMB7 p_load amp_p_m amp_p_m vdd}
-        {XMB8 p_load_output dummy amp_p_m vdd}
-        {XMA3 p_load amp_n_l amp_n_l vdd}
-        {XMA4 p_load amp_n_r amp_n_r vdd}
-        {XMA6 p_load amp_n_m amp_n_r vdd}
-        {XMA5 p_load_output dummy amp_n_l vdd}
-    }}
-    {misc p {
-        {XMP3 p_switch vctrl sw_up_v source_c}
-        {XMP4 p_switch dummy sw_up_d source_c}
-        {XTUV2 p_gate up_b preset sw_up_v}
-        {XTUV3 p_small sw_up_v preset_b vdd}
-        {XTUD2 p_gate up preset sw_up_d}
-        {XTDV2 p_gate dn preset sw_dn_v}
-        {XTDD2 p_gate dn_b preset sw_dn_d}
-        {XTDD3 p_small sw_dn_d preset_b vdd}
-        {XMPI p_small preset_b preset vdd}
-        {XMCP2 p_bias vcp vcp vcp_r}
-        {XMCN1 p_bias vcn vcp vcn_p}
-        {XRCP r35 vdd - vcp_r}
-        {XRCN1 r35 vdd - vcn_p}
-    }}
-    {matched p source_cascode {XMP2a XMP2b XMR4 XMP2c XMP2d} {source_c source_c vbp source_c source_c} vcp {source_s source_s ref_p source_s source_s}}
-    {matched p source {XMP1a XMP1b XMR3 XMP1c XMP1d} {source_s source_s ref_p source_s source_s} vbp vdd}
-}
-
-# wire widths by net
-set heavy {vss vdd vctrl dummy sink_c source_c sink_s source_s}
-proc track_width {net} { expr {$net in $::heavy ? 2.0 : ($net in {ref_s ref_p vbp} ? 1.0 : 0.6)} }
-proc riser_width {net} { expr {$net in $::heavy ? 1.0 : 0.6} }
-proc strip_width {net} { expr {$net in {vctrl dummy sink_c source_c} ? 0.6 : 0.33} }
-
-# terminals
-# Every terminal leaves its row on a metal2 vertical to a metal3 track in the channel above or
-# below. Each channel is split, with its lower tracks serving the row below and its upper tracks
-# the row above, so no vertical from one row can cross one from the other. A net in several places
-# joins on a metal4 riser at the left.
-proc want {row net side} {
-    set channel [expr {$side eq "up" ? $row + 1 : $row}]
-    set half [expr {$side eq "up" ? "low" : "high"}]
-    if {$net ni [dict get [dict get $::channels $channel] $half]} {
-        dict with ::channels $channel { lappend $half $net }
-    }
-    list $channel $half
-}
-
-set channels {}
-for {set k 0} {$k <= [llength $rows]} {incr k} { dict set channels $k [dict create low {} high {}] }
-
-# which way each terminal leaves its row
-proc side {kind net row_kind role} {
-    if {$row_kind eq "matched"} {
-        if {$role eq "gate"} { return [expr {$kind eq "n" ? "up" : "down"}] }
-        if {$role eq "drain"} { return [expr {$kind eq "n" ? "up" : "down"}] }
-        return [expr {$kind eq "n" ? "down" : "up"}]
-    }
-    if {$kind eq "n"} { return [expr {$net in {vss sink_c} ? "down" : "up"}] }
-    return [expr {$net in {vdd source_c} ? "up" : "down"}]
-}
-
-set row_index 0
-foreach row $rows {
-    lassign $row row_kind kind
-    want $row_index [expr {$kind eq "n" ? "vss" : "vdd"}] [expr {$kind eq "n" ? "down" : "up"}]
-    if {$row_kind eq "matched"} {
-        lassign $row - - key names drains gate sources
-        want $row_index $gate [side $kind $gate matched gate]
-        foreach drain $drains { want $row_index $drain [side $kind $drain matched drain] }
-        foreach source [lsort -unique $sources] { want $row_index $source [side $kind $source matched source] }
-    } else {
-        foreach entry [lindex $row 2] {
-            lassign $entry name key drain gate source
-            if {[string match r* $key]} {
-                want $row_index $drain up
-                want $row_index $source down
-                continue
-            }
-            foreach role {drain gate source} net [list $drain $gate $source] { want $row_index $net [side $kind $net misc $role] }
-        }
-    }
-    incr row_index
-}
-
-# floorplan in um, rows and channels from the bottom
-set pitch_gap 0.3
-set y 0.0
-set track_y {}
-set row_y {}
+# floorplan in um, x = 0 on the matched rows' axis, rows from the vss rail up
+# The switch rows take the height of their tallest cell, and everything above them follows.
 proc half_height {info} { lassign [dict get $info boxes ring] - b - d; expr {($d - $b) / 2.0} }
-for {set k 0} {$k <= [llength $rows]} {incr k} {
-    foreach half {low high} {
-        foreach net [dict get [dict get $channels $k] $half] {
-            set w [track_width $net]
-            set y [expr {$y + $pitch_gap + $w / 2.0}]
-            dict lappend track_y $net [list $k $half $y]
-            set y [expr {$y + $w / 2.0}]
+proc half_width {info} { lassign [dict get $info boxes ring] a - c -; expr {($c - $a) / 2.0} }
+proc tallest {keys} { tcl::mathfunc::max {*}[lmap key $keys {expr {2 * [half_height $::cell($key)]}}] }
+set n_height [tallest {n_switch dv_n dd_n dv_p dd_p n_inverter p_inverter n_input n_output}]
+set p_height [tallest {p_switch uv_p ud_p uv_n ud_n p_input p_load_output p_tail}]
+
+set sink_y 7.5
+set sink_cascode_y 17.3
+set vss_strap 23.45
+set n_switch_top [expr {$vss_strap + 1.2 + $n_height}]
+set p_switch_bottom [expr {$n_switch_top + 10.4}]
+set vdd_strap [expr {$p_switch_bottom + $p_height + 1.1}]
+set source_cascode_y [expr {$vdd_strap + 6.65}]
+set source_y [expr {$vdd_strap + 18.35}]
+set vss_rail {0.0 2.0}
+set vdd_rail [list [expr {$vdd_strap + 23.8}] [expr {$vdd_strap + 25.8}]]
+
+# metal3 tracks: net, y, width
+array set track {
+    vbn_f {2.8 0.6}
+    ref_s {10.9 0.6}
+    sink_s {12.0 0.9}
+    vcn {13.15 0.6}
+    vbp_low {21.5 0.6}
+    sink_c {22.65 0.9}
+}
+foreach {name offset width} {preset_n 0.8 0.6 preset_b_n 1.7 0.6 dn_b 2.6 0.6 dn 3.5 0.6 vctrl 4.6 0.8 dummy 5.8 0.8
+        up 6.9 0.6 up_b 7.8 0.6 preset_b 8.7 0.6 preset 9.6 0.6} {
+    set track($name) [list [expr {$n_switch_top + $offset}] $width]
+}
+foreach {name offset width} {source_c 0.7 0.9 vbp_mid 1.9 0.6 vcp 11.1 0.6 source_s 12.2 0.9 vbp_f 13.3 0.6 vbp 14.3 0.6} {
+    set track($name) [list [expr {$vdd_strap + $offset}] $width]
+}
+
+proc track_y {name} { lindex $::track($name) 0 }
+
+proc bus {name {x1 ""} {x2 ""}} {
+    lassign $::track($name) y w
+    if {$x1 eq ""} { set x1 [expr {[tcl::mathfunc::min {*}$::landed($name)] - 0.3}] }
+    if {$x2 eq ""} { set x2 [expr {[tcl::mathfunc::max {*}$::landed($name)] + 0.3}] }
+    # Landings closer than their vias allow share one via across the track, since the rows'
+    # pitches differ.
+    if {[info exists ::landed($name)]} {
+        set xs [lsort -real -unique $::landed($name)]
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a < 0.6} { cut via2 [expr {$a - 0.14}] [expr {$y - $w / 2.0 + 0.1}] [expr {$b + 0.14}] [expr {$y + $w / 2.0 - 0.1}] }
         }
-        set y [expr {$y + 0.5}]
     }
-    if {$k == [llength $rows]} { break }
-    set row [lindex $rows $k]
-    set height 0.0
-    if {[lindex $row 0] eq "matched"} {
-        set height [half_height $cell([lindex $row 2])]
-    } else {
-        foreach entry [lindex $row 2] {
-            set key [lindex $entry 1]
-            if {[string match r* $key]} { set height [expr {max($height, 4.2)}] } else { set height [expr {max($height, [half_height $cell($key)])}] }
-        }
-    }
-    set y [expr {$y + 1.2 + $height}]
-    lappend row_y $y
-    set y [expr {$y + $height + 1.2}]
-}
-set top_y $y
-
-proc track {net channel half} {
-    foreach entry [dict get $::track_y $net] {
-        lassign $entry k h y
-        if {$k == $channel && $h eq $half} { return $y }
-    }
-    error "no $net track in channel $channel $half"
+    rect metal3 $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
 }
 
-# metal2 verticals, each checked against the others
-set verticals {}
-proc vertical {net x1 x2 y1 y2} {
-    set a [expr {min($y1, $y2)}]
-    set b [expr {max($y1, $y2)}]
-    foreach other $::verticals {
-        lassign $other n p q r s
-        if {$n ne $net && $x1 < $q + 0.14 && $p < $x2 + 0.14 && $a < $s + 0.14 && $r < $b + 0.14} {
-            error "metal2 of $net at [grid $x1] [grid $a] runs into $n"
-        }
-    }
-    lappend ::verticals [list $net $x1 $x2 $a $b]
-    rect metal2 $x1 $a $x2 $b
-}
+# supply spines on metal4 at each side
+set vss_spine 17.0
+set vdd_spine 19.0
+set spine_width 1.2
 
-# via2 onto a track
-set reach {}
-proc land {net channel half x half_width} {
-    set y [track $net $channel $half]
-    set w [track_width $net]
-    rect via2 [expr {$x - $half_width + 0.025}] [expr {$y - $w / 2.0 + 0.15}] [expr {$x + $half_width - 0.025}] [expr {$y + $w / 2.0 - 0.15}]
-    dict lappend ::reach "$net $channel $half" [expr {$x - $half_width - 0.3}] [expr {$x + $half_width + 0.3}]
-    return $y
-}
-
-# vertical from a terminal to its track
-proc lead {row net side x y0 {width 0.33}} {
-    lassign [want $row $net $side] channel half
-    set y [track $net $channel $half]
-    set w [track_width $net]
-    set end [expr {$side eq "up" ? $y + $w / 2.0 - 0.02 : $y - $w / 2.0 + 0.02}]
-    set h [expr {$width / 2.0}]
-    vertical $net [expr {$x - $h}] [expr {$x + $h}] $y0 $end
-    land $net $channel $half $x [expr {min($h, 0.25)}]
-}
-
-# source and drain columns
-proc column {row dev k net side} {
+# wiring
+# A column gets via1 along its length and a metal2 strip on to the y it is taken to.
+proc column {dev k y} {
     lassign [dict get $dev s$k] a b c d
     set x [expr {($a + $c) / 2.0}]
-    set y1 [expr {$b + 0.05}]
-    set y2 [expr {$d - 0.05}]
-    if {$y2 - $y1 < 0.26} { set y1 [expr {($b + $d) / 2.0 - 0.13}]; set y2 [expr {$y1 + 0.26}] }
-    cut via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-    set width [strip_width $net]
-    if {$width > 0.33} {
-        set start [expr {$side eq "up" ? $d + 0.2 : $b - 0.2}]
-        # Over the diffusion a strip widens to 0.56 um on the half it leaves by, where its
-        # neighbours, which leave the other way, narrow to 0.33 um.
-        set middle [expr {($y1 + $y2) / 2.0}]
-        if {$side eq "up"} {
-            vertical $net [expr {$x - 0.165}] [expr {$x + 0.165}] $y1 [expr {$middle + 0.08}]
-            vertical $net [expr {$x - 0.28}] [expr {$x + 0.28}] [expr {$middle + 0.08}] $start
-        } else {
-            vertical $net [expr {$x - 0.165}] [expr {$x + 0.165}] [expr {$middle - 0.08}] $y2
-            vertical $net [expr {$x - 0.28}] [expr {$x + 0.28}] $start [expr {$middle - 0.08}]
-        }
-        lead $row $net $side $x $start $width
-    } else {
-        lead $row $net $side $x [expr {$side eq "up" ? $y1 : $y2}]
+    cut via1 [expr {$x - 0.13}] [expr {$b + 0.05}] [expr {$x + 0.13}] [expr {$d - 0.05}]
+    rect metal2 [expr {$x - 0.165}] [expr {min($y, $b)}] [expr {$x + 0.165}] [expr {max($y, $d)}]
+    return $x
+}
+
+# via2 from a metal2 strip at x onto a track
+proc land {name x} {
+    lappend ::landed($name) $x
+    lassign $::track($name) y w
+    cut via2 [expr {$x - 0.14}] [expr {$y - $w / 2.0 + 0.1}] [expr {$x + 0.14}] [expr {$y + $w / 2.0 - 0.1}]
+}
+
+# metal2 from a track up or down to y, landed at x
+proc stub {name x y} {
+    lassign $::track($name) ty w
+    set end [expr {$y > $ty ? $ty - $w / 2.0 + 0.05 : $ty + $w / 2.0 - 0.05}]
+    rect metal2 [expr {$x - 0.165}] [expr {min($y, $end)}] [expr {$x + 0.165}] [expr {max($y, $end)}]
+    land $name $x
+}
+
+# a column taken to its track
+proc drop {dev k name} {
+    lassign $::track($name) y w
+    set end [expr {$y > [lindex [dict get $dev s$k] 1] ? $y + $w / 2.0 - 0.05 : $y - $w / 2.0 + 0.05}]
+    land $name [column $dev $k $end]
+}
+
+# via stack from metal1 up to a metal4 spine
+proc spine_tap {x y} {
+    stack 1 4 $x $y 0.6
+}
+
+# matched rows
+# Each row holds the reference in the middle of its copies, with a shorted dummy at each end, every
+# device in one orientation. The gate bar runs along one pad row across the copies, the drains
+# leave on one side and the sources on the other.
+proc matched {key y gate_side {split 0}} {
+    global copies
+    set info $::cell($key)
+    lassign [dict get $info boxes ring] r1 - r3 -
+    set step [expr {$r3 - $r1 - 0.17}]
+    set half [expr {$copies / 2 + 1}]
+    set row {}
+    for {set k -$half} {$k <= $half} {incr k} { lappend row [place $info [expr {$k * $step}] $y] }
+    set first [lindex $row 0]
+    set last [lindex $row end]
+
+    # gate bar, and metal1 on the other pad row of each device for the area rule
+    set bar [expr {$gate_side eq "top" ? "pads" : "under"}]
+    set other [expr {$gate_side eq "top" ? "under" : "pads"}]
+    if {!$split} {
+        lassign [dict get [lindex $row 1] $bar] left b - d
+        set right [lindex [dict get [lindex $row end-1] $bar] 2]
+        rect metal1 [expr {$left - 0.06}] [expr {$b - 0.03}] [expr {$right + 0.06}] [expr {$d + 0.03}]
     }
+    foreach dev [lrange $row 1 end-1] {
+        lassign [dict get $dev $other] a b2 c d2
+        rect metal1 [expr {$a - 0.06}] [expr {$b2 - 0.03}] [expr {$c + 0.06}] [expr {$d2 + 0.03}]
+    }
+
+    # dummies: every column and both pad rows on one metal1 plate with the ring
+    foreach dev [list $first $last] {
+        lassign [dict get $dev ring] a b c d
+        rect metal1 [expr {$a + 0.2}] [expr {$b + 0.1}] [expr {$c - 0.2}] [expr {$d - 0.1}]
+        tie [expr {$a + 0.35}] [expr {$b + 0.05}] [expr {$c - 0.35}] [expr {$b + 0.22}]
+        tie [expr {$a + 0.35}] [expr {$d - 0.22}] [expr {$c - 0.35}] [expr {$d - 0.05}]
+    }
+    return $row
 }
 
-# ring tie along the bar nearest the row's own rail
-proc ring_tie {dev kind x1 x2 {right ""}} {
-    lassign [dict get $dev ring] r1 r2 r3 r4
-    if {$right ne ""} { set r3 $right }
-    set y [expr {$kind eq "n" ? $r2 + 0.085 : $r4 - 0.085}]
-    tie [expr {max($x1, $r1 + 0.1)}] [expr {$y - 0.085}] [expr {min($x2, $r3 - 0.1)}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x1 - 0.06}] [expr {$y - 0.145}] [expr {$x2 + 0.06}] [expr {$y + 0.145}]
-    return $y
-}
-
-proc tie_lead {row kind x y} {
-    cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    lead $row [expr {$kind eq "n" ? "vss" : "vdd"}] [expr {$kind eq "n" ? "down" : "up"}] $x $y
-}
-
-proc gate_lead {row dev kind net side x} {
-    lassign [dict get $dev [expr {$kind eq "n" ? "pads" : "under"}]] - b - d
+# the row's gate leads: via1 on the bar at each boundary between copies, metal2 to the track
+proc gate_leads {row gate_side name} {
+    set bar [expr {$gate_side eq "top" ? "pads" : "under"}]
+    lassign [dict get [lindex $row 1] $bar] - b - d
     set y [expr {($b + $d) / 2.0}]
+    for {set k 1} {$k < [llength $row] - 2} {incr k} {
+        set x [expr {[lindex [dict get [lindex $row $k] ring] 2] - 0.085}]
+        cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        stub $name $x $y
+    }
+}
+
+# In the outer rows the copies' gates take the filtered line and the reference keeps its own, so
+# the bar is cut either side of the reference, which is led out from its middle.
+proc split_leads {row gate_side copies_name reference_name} {
+    set bar [expr {$gate_side eq "top" ? "pads" : "under"}]
+    set middle [expr {[llength $row] / 2}]
+    foreach {first last} [list 1 [expr {$middle - 1}] [expr {$middle + 1}] [expr {[llength $row] - 2}]] {
+        lassign [dict get [lindex $row $first] $bar] left b - d
+        set right [lindex [dict get [lindex $row $last] $bar] 2]
+        rect metal1 [expr {$left - 0.06}] [expr {$b - 0.03}] [expr {$right + 0.06}] [expr {$d + 0.03}]
+        set y [expr {($b + $d) / 2.0}]
+        for {set k $first} {$k < $last} {incr k} {
+            set x [expr {[lindex [dict get [lindex $row $k] ring] 2] - 0.085}]
+            cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+            stub $copies_name $x $y
+        }
+    }
+    set dev [lindex $row $middle]
+    lassign [dict get $dev $bar] left b - d
+    set right [lindex [dict get $dev $bar] 2]
+    rect metal1 [expr {$left - 0.06}] [expr {$b - 0.03}] [expr {$right + 0.06}] [expr {$d + 0.03}]
+    # the reference's via sits off the bar, clear of its drain column's end
+    set x [center_x [dict get $dev ring]]
+    set y [expr {($b + $d) / 2.0 + ($gate_side eq "top" ? 0.2 : -0.2)}]
     cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    lead $row $net $side $x $y
+    stub $reference_name $x $y
 }
 
-# rows
-set match_center 28.0
-set left_edge 1e9
-set right_edge -1e9
-set row_index 0
-foreach row $rows {
-    lassign $row row_kind kind
-    set y [lindex $row_y $row_index]
-    if {$row_kind eq "matched"} {
-        lassign $row - - key names drains gate sources
-        set info $cell($key)
-        lassign [dict get $info boxes ring] r1 - r3 -
-        set step [expr {$r3 - $r1 - 0.17}]
-        set count [expr {[llength $names] + 2}]
-        set x0 [expr {$match_center - ($count - 1) * $step / 2.0}]
-        set placed {}
-        for {set k 0} {$k < $count} {incr k} { lappend placed [place $info [expr {$x0 + $k * $step}] $y] }
-        set first [lindex $placed 0]
-        set last [lindex $placed end]
-        set left [lindex [dict get $first ring] 0]
-        set right [lindex [dict get $last ring] 2]
-        set left_edge [expr {min($left_edge, $left)}]
-        set right_edge [expr {max($right_edge, $right)}]
-        set rail [ring_tie $first $kind $left $right $right]
+# the ring's tie along its bar on one side, across the whole row
+proc ring_bar {row side} {
+    lassign [dict get [lindex $row 0] ring] a b - d
+    lassign [dict get [lindex $row end] ring] - - c -
+    if {$side eq "bottom"} {
+        tie [expr {$a + 0.35}] [expr {$b + 0.05}] [expr {$c - 0.35}] [expr {$b + 0.22}]
+        return [expr {$b + 0.135}]
+    }
+    tie [expr {$a + 0.35}] [expr {$d - 0.22}] [expr {$c - 0.35}] [expr {$d - 0.05}]
+    return [expr {$d - 0.135}]
+}
 
-        # end dummies shorted to the rail
-        foreach dev [list $first $last] {
-            set nf [dict get $dev nf]
-            lassign [dict get $dev s0] a b - d
-            lassign [dict get $dev s$nf] - - c -
-            if {$kind eq "n"} { rect metal1 $a $rail $c [expr {$b + 0.3}] } else { rect metal1 $a [expr {$d - 0.3}] $c $rail }
-            tie_lead $row_index $kind [center_x [dict get $dev ring]] $rail
+proc reference {row} { lindex $row [expr {[llength $row] / 2}] }
+proc copies_of {row} {
+    set middle [expr {[llength $row] / 2}]
+    concat [lrange $row 1 [expr {$middle - 1}]] [lrange $row [expr {$middle + 1}] end-1]
+}
+
+# sink row: sources down to the vss rail, drains up, gates on vbn below
+set sink [matched sink $sink_y bottom]
+gate_leads $sink bottom vbn_f
+set vss_top [lindex $vss_rail 1]
+foreach dev [lrange $sink 1 end-1] {
+    foreach k {0 2} {
+        set x [column $dev $k [expr {$vss_top - 0.3}]]
+        cut via2 [expr {$x - 0.14}] 0.2 [expr {$x + 0.14}] [expr {$vss_top - 0.2}]
+    }
+}
+foreach dev [copies_of $sink] { drop $dev 1 sink_s }
+drop [reference $sink] 1 ref_s
+set ring_y [ring_bar $sink bottom]
+foreach dev [lrange $sink 1 end-1] {
+    foreach k {0 2} {
+        set x [center_x [dict get $dev s$k]]
+        cut via1 [expr {$x - 0.13}] [expr {$ring_y - 0.13}] [expr {$x + 0.13}] [expr {$ring_y + 0.13}]
+    }
+}
+
+# sink cascode row: sources down, drains up, gates on vcn below
+set sink_cascode [matched sink_cascode $sink_cascode_y bottom]
+gate_leads $sink_cascode bottom vcn
+foreach dev [copies_of $sink_cascode] { drop $dev 0 sink_s; drop $dev 2 sink_s; drop $dev 1 sink_c }
+set dev [reference $sink_cascode]
+drop $dev 0 ref_s
+drop $dev 2 ref_s
+drop $dev 1 vbp_low
+set ring_y [ring_bar $sink_cascode top]
+rect metal1 [expr {-$vss_spine - 0.5}] [expr {$ring_y - 0.145}] [lindex [dict get [lindex $sink_cascode 0] ring] 0] [expr {$ring_y + 0.145}]
+rect metal1 [lindex [dict get [lindex $sink_cascode end] ring] 2] [expr {$ring_y - 0.145}] [expr {$vss_spine + 0.5}] [expr {$ring_y + 0.145}]
+spine_tap -$vss_spine $ring_y
+spine_tap $vss_spine $ring_y
+
+# source cascode row: drains down, sources up, gates on vcp above
+set source_cascode [matched source_cascode $source_cascode_y top]
+gate_leads $source_cascode top vcp
+foreach dev [copies_of $source_cascode] {
+    foreach k {1 3 5} { drop $dev $k source_c }
+    foreach k {0 2 4 6} { drop $dev $k source_s }
+}
+# The reference's drains take via1 on their lower half only, so that its sources can be joined in
+# metal2 across the top of the device.
+set dev [reference $source_cascode]
+foreach k {1 3 5} {
+    lassign [dict get $dev s$k] a b c d
+    set x [expr {($a + $c) / 2.0}]
+    set middle [expr {($b + $d) / 2.0}]
+    cut via1 [expr {$x - 0.13}] [expr {$b + 0.05}] [expr {$x + 0.13}] $middle
+    lassign $track(vbp_mid) y w
+    rect metal2 [expr {$x - 0.165}] [expr {$y - $w / 2.0 + 0.05}] [expr {$x + 0.165}] [expr {$middle + 0.035}]
+    land vbp_mid $x
+}
+lassign [dict get $dev s0] a - - d
+lassign [dict get $dev s6] - - c -
+rect metal2 [expr {$a - 0.05}] [expr {$d - 0.365}] [expr {$c + 0.05}] [expr {$d - 0.035}]
+set ring_y [ring_bar $source_cascode bottom]
+foreach side {-1 1} {
+    spine_tap [expr {$side * $vdd_spine}] $ring_y
+}
+
+# source row: drains down, sources up to the vdd rail, gates on vbp below
+set source [matched source $source_y bottom 1]
+split_leads $source bottom vbp_f vbp
+set vdd_bottom [lindex $vdd_rail 0]
+foreach dev [lrange $source 1 end-1] {
+    foreach k {0 2 4 6 8} {
+        set x [column $dev $k [expr {$vdd_bottom + 0.3}]]
+        cut via2 [expr {$x - 0.14}] [expr {$vdd_bottom + 0.2}] [expr {$x + 0.14}] [expr {[lindex $vdd_rail 1] - 0.2}]
+    }
+}
+foreach dev [copies_of $source] { foreach k {1 3 5 7} { drop $dev $k source_s } }
+
+# the source row's ring on its sources, along its top bar
+set ring_y [ring_bar $source top]
+foreach dev [lrange $source 1 end-1] {
+    foreach k {0 2 4 6 8} {
+        set x [center_x [dict get $dev s$k]]
+        cut via1 [expr {$x - 0.13}] [expr {$ring_y - 0.13}] [expr {$x + 0.13}] [expr {$ring_y + 0.13}]
+    }
+}
+
+# The reference's drains in the source row run straight down onto its cascode's sources, which
+# sit at the same x.
+set top_dev [reference $source]
+set low_dev [reference $source_cascode]
+foreach k {1 3 5 7} j {0 2 4 6} {
+    set x [center_x [dict get $top_dev s$k]]
+    cut via1 [expr {$x - 0.13}] [expr {[lindex [dict get $top_dev s$k] 1] + 0.05}] [expr {$x + 0.13}] [expr {[lindex [dict get $top_dev s$k] 3] - 0.05}]
+    cut via1 [expr {$x - 0.13}] [expr {[lindex [dict get $low_dev s$j] 1] + 0.05}] [expr {$x + 0.13}] [expr {[lindex [dict get $low_dev s$j] 3] - 0.05}]
+    rect metal2 [expr {$x - 0.165}] [lindex [dict get $low_dev s$j] 1] [expr {$x + 0.165}] [lindex [dict get $top_dev s$k] 3]
+}
+
+# switch rows
+# XMP3 and XMP4 abut on the axis above the bundle and XMN3 and XMN4 below it, each with its driver
+# on its outer side: the driver half of the switch's own type next to the switch, the other half
+# beyond it. A metal1 strap beyond each row carries the supply of the halves next to the
+# switches, and the outer halves reach the spines.
+
+set p_center [expr {$p_switch_bottom + [half_height $cell(p_switch)]}]
+set n_center [expr {$n_switch_top - [half_height $cell(n_switch)]}]
+set p_step [expr {[half_width $cell(p_switch)] - 0.085}]
+set n_step [expr {[half_width $cell(n_switch)] - 0.085}]
+set xmp3 [place $cell(p_switch) -$p_step $p_center]
+set xmp4 [place $cell(p_switch) $p_step $p_center]
+set xmn3 [place $cell(n_switch) -$n_step $n_center]
+set xmn4 [place $cell(n_switch) $n_step $n_center]
+
+foreach dev [list $xmp3 $xmp4] name {vctrl dummy} {
+    for {set k 0} {$k <= 8} {incr k} { drop $dev $k [expr {$k % 2 ? $name : "source_c"}] }
+}
+foreach dev [list $xmn3 $xmn4] name {vctrl dummy} {
+    for {set k 0} {$k <= 4} {incr k} { drop $dev $k [expr {$k % 2 ? $name : "sink_c"}] }
+}
+
+# switch gates: both pad rows tied beside the switch, on its driver's side
+proc switch_gate {dev side} {
+    lassign [dict get $dev ring] a - c -
+    set x [expr {$side < 0 ? $a - 0.45 : $c + 0.45}]
+    if {$side < 0} { gate $dev [expr {$x - 0.2}] -1e9 } else { gate $dev 1e9 [expr {$x + 0.2}] }
+    lassign [dict get $dev pads] - - - top
+    lassign [dict get $dev under] - bottom - -
+    rect metal1 [expr {$x - 0.175}] [expr {$bottom - 0.03}] [expr {$x + 0.175}] [expr {$top + 0.03}]
+    return $x
+}
+
+# In the wide pfets the fingers stop 0.03 um short of the upper poly bar, which is then drawn
+# down over their ends.
+proc finger_ends {dev} {
+    lassign [dict get $dev pads] - b - -
+    set first [center_x [dict get $dev s0]]
+    set last [center_x [dict get $dev s[dict get $dev nf]]]
+    set half [expr {[dict get $dev pitch] / 2.0}]
+    set l [dict get $dev l]
+    rect poly [expr {$first + $half - $l / 2}] [expr {$b - 0.16}] [expr {$last - $half + $l / 2}] $b
+}
+
+set tie(xmp3) [switch_gate $xmp3 -1]
+set tie(xmp4) [switch_gate $xmp4 1]
+set tie(xmn3) [switch_gate $xmn3 -1]
+set tie(xmn4) [switch_gate $xmn4 1]
+finger_ends $xmp3
+finger_ends $xmp4
+
+# the far ring bar of a device tied in metal1, and an apron from just beyond the ring out to y,
+# joined to the tie by a neck at its left end and by the supply columns' vias
+# The apron keeps 0.35 um off the ring so that, wider than 3 um, it stays clear of the pad row.
+proc apron {dev face y} {
+    lassign [dict get $dev ring] a b c d
+    set far [expr {$face < 0 ? $d : $b}]
+    set y1 [expr {$far + $face * 0.05}]
+    set y2 [expr {$far + $face * 0.22}]
+    tie [expr {$a + 0.35}] [expr {min($y1, $y2)}] [expr {$c - 0.35}] [expr {max($y1, $y2)}]
+    set start [expr {$far - $face * 0.35}]
+    rect metal1 [expr {$a + 0.29}] [expr {min($start, $y)}] [expr {$c - 0.29}] [expr {max($start, $y)}]
+    rect metal1 [expr {$a + 0.29}] [expr {min($far, $start)}] [expr {$a + 0.59}] [expr {max($far, $start)}]
+}
+
+apron $xmp3 -1 [expr {$vdd_strap + 0.15}]
+apron $xmp4 -1 [expr {$vdd_strap + 0.15}]
+apron $xmn3 1 [expr {$vss_strap - 0.15}]
+apron $xmn4 1 [expr {$vss_strap - 0.15}]
+
+# the pad row on the bundle's side, and the second finger's own contact drawn there beside the
+# first's, so that both gates are reached from the bundle
+proc near_pads {dev face} {
+    set one [dict get $dev pads]
+    set two [dict get $dev under]
+    set near [expr {($face > 0) == ([lindex $one 1] > [lindex $two 1]) ? $one : $two}]
+    set far [expr {$near eq $one ? $two : $one}]
+    lassign [center $near] x0 y
+    set x1 [expr {([center_x [dict get $dev s1]] + [center_x [dict get $dev s2]]) / 2.0}]
+    lassign [dict get $dev s1] - b - d
+    set end [expr {$face < 0 ? $b : $d}]
+    set l [dict get $dev l]
+    rect poly [expr {$x1 - $l / 2}] [expr {min($y, $end)}] [expr {$x1 + $l / 2}] [expr {max($y, $end)}]
+    rect poly [expr {$x1 - 0.165}] [expr {$y - 0.135}] [expr {$x1 + 0.165}] [expr {$y + 0.135}]
+    rect polycont [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x1 + 0.085}] [expr {$y + 0.085}]
+    rect locali [expr {$x1 - 0.165}] [expr {$y - 0.085}] [expr {$x1 + 0.165}] [expr {$y + 0.085}]
+    rect viali [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x1 + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x1 - 0.145}] [expr {$y - 0.115}] [expr {$x1 + 0.145}] [expr {$y + 0.115}]
+    # the unused far contact gets enough metal1 for the area rule
+    lassign [center $far] xf yf
+    rect metal1 [expr {$xf - 0.25}] [expr {$yf - 0.115}] [expr {$xf + 0.25}] [expr {$yf + 0.115}]
+    list $x0 $x1 $y
+}
+
+# One driver: stack and parallel are the placed cells, inner the one next to the switch. The
+# output runs on metal2 across the near ends of the columns, the supply columns leave by the far
+# ends, and each gate goes down or up to its track from its pad.
+proc driver {stack parallel inner face input preset out mid tie spine_x} {
+    set outer [expr {$inner eq "stack" ? $parallel : $stack}]
+    set inner_dev [expr {$inner eq "stack" ? $stack : $parallel}]
+    lassign [dict get $stack s0] a b c d
+    set near [expr {$face < 0 ? $b : $d}]
+    set y_out [expr {$near - $face * 0.18}]
+
+    # output
+    set xs [list $tie]
+    foreach {dev k} [list $stack 0 $parallel 1] {
+        set x [center_x [dict get $dev s$k]]
+        cut via1 [expr {$x - 0.13}] [expr {min($near - $face * 0.05, $near - $face * 0.31)}] [expr {$x + 0.13}] [expr {max($near - $face * 0.05, $near - $face * 0.31)}]
+        lappend xs $x
+    }
+    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.165}] [expr {$y_out - 0.165}] [expr {[tcl::mathfunc::max {*}$xs] + 0.165}] [expr {$y_out + 0.165}]
+    cut via1 [expr {$tie - 0.13}] [expr {$y_out - 0.13}] [expr {$tie + 0.13}] [expr {$y_out + 0.13}]
+    net $out metal2 [lindex $xs 1] $y_out
+    # the label needs metal1 of the top cell under it
+    lassign [center [dict get $stack s1]] x y
+    rect metal1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    net $mid metal1 $x $y
+
+    # supply columns to the far side
+    foreach {dev k} [list $stack 2 $parallel 0 $parallel 2] {
+        lassign [dict get $dev s$k] a b c d
+        lassign [dict get $dev ring] - rb - rd
+        set x [expr {($a + $c) / 2.0}]
+        set far [expr {$face < 0 ? $d : $b}]
+        set ring_far [expr {$face < 0 ? $rd : $rb}]
+        set start [expr {$near - $face * 0.6}]
+        # a short column keeps one cut at its far end
+        if {abs($start - $far) < 0.31} { set start [expr {$far + $face * 0.31}] }
+        cut via1 [expr {$x - 0.13}] [expr {min($start, $far + $face * 0.05)}] [expr {$x + 0.13}] [expr {max($start, $far + $face * 0.05)}]
+        set outside [expr {$ring_far - $face * 0.18}]
+        rect metal2 [expr {$x - 0.165}] [expr {min($start, $outside)}] [expr {$x + 0.165}] [expr {max($start, $outside)}]
+        cut via1 [expr {$x - 0.13}] [expr {$outside - 0.2}] [expr {$x + 0.13}] [expr {$outside + 0.2}]
+    }
+
+    # gates: the first finger of each cell to the input, the second to preset
+    foreach dev [list $stack $parallel] {
+        lassign [near_pads $dev $face] x0 x1 y
+        set y [expr {$y + $face * 0.2}]
+        foreach x [list $x0 $x1] name [list $input $preset] {
+            cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+            stub $name $x $y
         }
+    }
 
-        # one gate bar across the matched devices, a lead at each boundary
-        set pads [expr {$kind eq "n" ? "pads" : "under"}]
-        lassign [dict get [lindex $placed 1] $pads] - b - d
-        set bar_left [expr {[lindex [dict get [lindex $placed 1] ring] 0] - 0.2}]
-        set bar_right [expr {[lindex [dict get [lindex $placed end-1] ring] 2] + 0.2}]
-        rect metal1 $bar_left [expr {$b - 0.03}] $bar_right [expr {$d + 0.03}]
-        set other [expr {$kind eq "n" ? "under" : "pads"}]
-        lassign [dict get [lindex $placed 1] $other] - ob - od
-        rect metal1 $bar_left [expr {$ob - 0.03}] $bar_right [expr {$od + 0.03}]
-        foreach dev $placed {
-            foreach row_name {pads under} {
-                lassign [dict get $dev $row_name] a b2 c d2
-                rect metal1 [expr {$a - 0.06}] [expr {$b2 - 0.03}] [expr {$c + 0.06}] [expr {$d2 + 0.03}]
+    # rings: the inner cell's apron joins the row's strap, the outer cell's runs to its spine
+    lassign [dict get $outer ring] oa ob oc od
+    lassign [dict get $inner_dev ring] ia - ic -
+    set side [expr {$oa > $ia ? 1 : -1}]
+    set ring_far [expr {$face < 0 ? $od : $ob}]
+    set y_spine [expr {$ring_far - $face * 0.4}]
+    apron $outer $face [expr {$y_spine - $face * 0.15}]
+    set x_end [expr {$side > 0 ? $oc - 0.29 : $oa + 0.29}]
+    rect metal1 [expr {min($x_end, $spine_x)}] [expr {$y_spine - 0.15}] [expr {max($x_end, $spine_x)}] [expr {$y_spine + 0.15}]
+    spine_tap $spine_x $y_spine
+}
+
+# driver cells beside each switch, with the gap between a cell of each type
+proc place_beside {key face edge x_edge side orient} {
+    set info $::cell($key)
+    set x [expr {$x_edge + $side * [half_width $info]}]
+    set y [expr {$face < 0 ? $edge + [half_height $info] : $edge - [half_height $info]}]
+    place $info $x $y $orient
+}
+
+set well_gap 0.7
+set x [expr {$tie(xmp3) - 0.45}]
+set uv_p [place_beside uv_p -1 $p_switch_bottom $x -1 0]
+set x [expr {[lindex [dict get $uv_p ring] 0] - $well_gap}]
+set uv_n [place_beside uv_n -1 $p_switch_bottom $x -1 h]
+driver $uv_n $uv_p parallel -1 up preset_b sw_up_v up_v_mid $tie(xmp3) -$vss_spine
+
+set x [expr {$tie(xmp4) + 0.45}]
+set ud_p [place_beside ud_p -1 $p_switch_bottom $x 1 0]
+set x [expr {[lindex [dict get $ud_p ring] 2] + $well_gap}]
+set ud_n [place_beside ud_n -1 $p_switch_bottom $x 1 0]
+driver $ud_p $ud_n stack -1 up_b preset sw_up_d up_d_mid $tie(xmp4) $vss_spine
+
+set x [expr {$tie(xmn3) - 0.45}]
+set dv_n [place_beside dv_n 1 $n_switch_top $x -1 v]
+set x [expr {[lindex [dict get $dv_n ring] 0] - $well_gap}]
+set dv_p [place_beside dv_p 1 $n_switch_top $x -1 180]
+driver $dv_p $dv_n parallel 1 dn_b preset_n sw_dn_v dn_v_mid $tie(xmn3) -$vdd_spine
+
+set x [expr {$tie(xmn4) + 0.45}]
+set dd_n [place_beside dd_n 1 $n_switch_top $x 1 v]
+set x [expr {[lindex [dict get $dd_n ring] 2] + $well_gap}]
+set dd_p [place_beside dd_p 1 $n_switch_top $x 1 v]
+driver $dd_n $dd_p stack 1 dn preset_b_n sw_dn_d dn_d_mid $tie(xmn4) $vdd_spine
+
+# inner cells' aprons to the straps
+apron $uv_p -1 [expr {$vdd_strap + 0.15}]
+apron $ud_p -1 [expr {$vdd_strap + 0.15}]
+apron $dv_n 1 [expr {$vss_strap - 0.15}]
+apron $dd_n 1 [expr {$vss_strap - 0.15}]
+foreach side {-1 1} {
+    spine_tap [expr {$side * $vdd_spine}] $vdd_strap
+    spine_tap [expr {$side * $vss_spine}] $vss_strap
+}
+
+# wells of the switch rows
+foreach group [list [list $uv_p $xmp3 $xmp4 $ud_p] [list $dv_p] [list $dd_p]] {
+    set boxes [lmap dev $group {dict get $dev ring}]
+    set a [tcl::mathfunc::min {*}[lmap box $boxes {lindex $box 0}]]
+    set b [tcl::mathfunc::min {*}[lmap box $boxes {lindex $box 1}]]
+    set c [tcl::mathfunc::max {*}[lmap box $boxes {lindex $box 2}]]
+    set d [tcl::mathfunc::max {*}[lmap box $boxes {lindex $box 3}]]
+    rect nwell [expr {$a - 0.2}] [expr {$b - 0.2}] [expr {$c + 0.2}] [expr {$d + 0.2}]
+}
+
+# replica amplifier
+# Its NMOS devices stand in a row beside the n switches and its PMOS devices beside the p
+# switches, so vctrl and dummy run straight on from the switches and the amplifier's inner nets
+# cross between the rows on the bundle's track heights, which the bundle leaves free here. Every
+# gate is tied beside its device on the right.
+set amp_left 21.8
+foreach {name level} {amp_p_l preset_n amp_p_m_n preset_b_n amp_p_r_n dn_b amp_n_m_n preset_n amp_n_l_n preset_b_n
+        amp_n_r_n preset_n amp_p_m preset amp_p_l_p preset_b amp_p_r preset amp_n_l preset amp_n_r preset_b amp_n_m up_b} {
+    set track($name) $track($level)
+}
+set track(amp_n_tail) [list [expr {$vss_strap + 2.85}] 0.6]
+set track(amp_p_tail) [list [expr {$vdd_strap - 1.6}] 0.6]
+
+# a device in a row, its ring's left edge at x, and the x of its gate tie
+proc row_device {key face edge x} {
+    place_beside $key $face $edge $x 1 0
+}
+
+proc tie_x {dev} { expr {[lindex [dict get $dev ring] 2] + 0.45} }
+proc next_x {dev} { expr {[lindex [dict get $dev ring] 2] + 1.2} }
+
+# both pad rows joined beside the device, and a via on the side facing y
+proc gate_tie {dev toward} {
+    set x [tie_x $dev]
+    gate $dev 1e9 [expr {$x + 0.2}]
+    lassign [dict get $dev pads] - - - top
+    lassign [dict get $dev under] - bottom - -
+    rect metal1 [expr {$x - 0.175}] [expr {$bottom - 0.03}] [expr {$x + 0.175}] [expr {$top + 0.03}]
+    set y [expr {$toward > ($bottom + $top) / 2.0 ? $top + 0.2 : $bottom - 0.2}]
+    rect metal1 [expr {$x - 0.175}] [expr {min($y, ($bottom + $top) / 2.0)}] [expr {$x + 0.175}] [expr {max($y, ($bottom + $top) / 2.0)}]
+    cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    list $x $y
+}
+
+proc gate_to {dev name} {
+    lassign [gate_tie $dev [track_y $name]] x y
+    stub $name $x $y
+}
+
+# a supply column out past the far ring bar, onto the device's apron
+proc supply {dev k face} {
+    lassign [dict get $dev s$k] a b c d
+    lassign [dict get $dev ring] - rb - rd
+    set x [expr {($a + $c) / 2.0}]
+    set ring_far [expr {$face < 0 ? $rd : $rb}]
+    # the via spans the gap between the ring's tie and the apron
+    set outside [expr {$ring_far - $face * 0.18}]
+    cut via1 [expr {$x - 0.13}] [expr {$b + 0.05}] [expr {$x + 0.13}] [expr {$d - 0.05}]
+    rect metal2 [expr {$x - 0.165}] [expr {min($b, $outside)}] [expr {$x + 0.165}] [expr {max($d, $outside)}]
+    cut via1 [expr {$x - 0.13}] [expr {$outside - 0.2}] [expr {$x + 0.13}] [expr {$outside + 0.2}]
+}
+
+# NMOS row: near side up
+set x $amp_left
+foreach {name key} {XMB5 n_load_output XMB3 n_load XMB4 n_load XMB6 n_load XMA7 n_mirror XMA8 n_output XMA1 n_input XMAT n_tail XMA2 n_input} {
+    set amp($name) [row_device $key 1 $n_switch_top $x]
+    set x [next_x $amp($name)]
+    apron $amp($name) 1 [expr {$vss_strap - 0.15}]
+}
+set amp_n_right [tie_x $amp(XMA2)]
+
+# PMOS row: near side down
+set x $amp_left
+foreach {name key} {XMB8 p_load_output XMB7 p_load XMB1 p_input XMBT p_tail XMB2 p_input XMA3 p_load XMA4 p_load XMA6 p_load XMA5 p_load_output} {
+    set amp($name) [row_device $key -1 $p_switch_bottom $x]
+    set x [next_x $amp($name)]
+    apron $amp($name) -1 [expr {$vdd_strap + 0.15}]
+}
+set amp_p_right [tie_x $amp(XMA5)]
+
+# output devices: drains on dummy, sources on the rails
+foreach {name face} {XMB5 1 XMA8 1 XMB8 -1 XMA5 -1} {
+    for {set k 0} {$k <= 9} {incr k} {
+        if {$k % 2} { drop $amp($name) $k dummy } else { supply $amp($name) $k $face }
+    }
+}
+gate_to $amp(XMB5) amp_p_l
+gate_to $amp(XMA8) amp_n_m_n
+gate_to $amp(XMB8) amp_p_m
+gate_to $amp(XMA5) amp_n_l
+
+# diode loads and mirrors, one finger each: drain on its own net, source on the rail
+foreach {name net gate face} {XMB3 amp_p_l amp_p_l 1 XMB4 amp_p_r_n amp_p_r_n 1 XMB6 amp_p_m_n amp_p_r_n 1
+        XMA7 amp_n_m_n amp_n_m_n 1 XMB7 amp_p_m amp_p_m -1 XMA3 amp_n_l amp_n_l -1 XMA4 amp_n_r amp_n_r -1
+        XMA6 amp_n_m amp_n_r -1} {
+    drop $amp($name) 1 $net
+    supply $amp($name) 0 $face
+    gate_to $amp($name) $gate
+}
+
+# input pairs and tails
+foreach {name net gate tail} {XMA1 amp_n_l_n vctrl amp_n_tail XMA2 amp_n_r_n dummy amp_n_tail
+        XMB1 amp_p_l_p vctrl amp_p_tail XMB2 amp_p_r dummy amp_p_tail} {
+    drop $amp($name) 1 $net
+    drop $amp($name) 0 $tail
+    drop $amp($name) 2 $tail
+    gate_to $amp($name) $gate
+}
+
+# Each inner net has a piece on the lower row's side of the channel and one on the upper row's,
+# joined on metal4, so that no stub from one row crosses a stub from the other.
+foreach {lower upper x} {amp_p_l amp_p_l_p 34.9 amp_p_m_n amp_p_m 35.8 amp_p_r_n amp_p_r 42.0
+        amp_n_m_n amp_n_m 54.5 amp_n_l_n amp_n_l 55.4 amp_n_r_n amp_n_r 60.0} {
+    foreach name [list $lower $upper] {
+        lappend landed($name) $x
+        stack 3 4 $x [track_y $name] 0.4
+    }
+    rect metal4 [expr {$x - 0.3}] [expr {[track_y $lower] - 0.3}] [expr {$x + 0.3}] [expr {[track_y $upper] + 0.3}]
+}
+drop $amp(XMAT) 1 amp_n_tail
+supply $amp(XMAT) 0 1
+supply $amp(XMAT) 2 1
+foreach k {1 3} { drop $amp(XMBT) $k amp_p_tail }
+foreach k {0 2 4} { supply $amp(XMBT) $k -1 }
+
+# The tails' gates are led out on the far side, onto metal4 risers to vbn and vbp.
+set bias_tie(vbn) [gate_tie $amp(XMAT) 0]
+set bias_tie(vbp) [gate_tie $amp(XMBT) 100]
+foreach name {vbn vbp} {
+    lassign $bias_tie($name) x y
+    stack 1 4 $x $y 0.5
+}
+
+# tracks of the amplifier
+foreach name {amp_n_tail amp_p_tail amp_p_l amp_p_r amp_p_m amp_n_l amp_n_r amp_n_m amp_p_l_p amp_p_m_n amp_p_r_n amp_n_m_n amp_n_l_n amp_n_r_n} { bus $name }
+set amp_right [expr {max($amp_n_right, $amp_p_right)}]
+set boxes [lmap name {XMB8 XMA5} {dict get $amp($name) ring}]
+set top [tcl::mathfunc::max {*}[lmap name {XMB8 XMB7 XMB1 XMBT XMB2 XMA3 XMA4 XMA6 XMA5} {lindex [dict get $amp($name) ring] 3}]]
+rect nwell [expr {[lindex $boxes 0 0] - 0.2}] [expr {$p_switch_bottom - 0.2}] [expr {[lindex $boxes 1 2] + 0.2}] [expr {$top + 0.2}]
+
+# preset inverter, left of the dn_v driver
+set inverter_p [place_beside p_inverter 1 $n_switch_top [expr {[lindex [dict get $dv_p ring] 0] - 1.15}] -1 180]
+set inverter_n [place_beside n_inverter 1 $n_switch_top [expr {[lindex [dict get $inverter_p ring] 0] - $well_gap}] -1 v]
+set pads {}
+foreach dev [list $inverter_p $inverter_n] {
+    set one [dict get $dev pads]
+    set two [dict get $dev under]
+    set near [expr {[lindex $one 1] > [lindex $two 1] ? $one : $two}]
+    set far [expr {$near eq $one ? $two : $one}]
+    lassign [center $near] x y
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.315}]
+    cut via1 [expr {$x - 0.13}] [expr {$y + 0.07}] [expr {$x + 0.13}] [expr {$y + 0.33}]
+    stub preset_n $x [expr {$y + 0.2}]
+    lassign [center $far] xf yf
+    rect metal1 [expr {$xf - 0.25}] [expr {$yf - 0.115}] [expr {$xf + 0.25}] [expr {$yf + 0.115}]
+}
+lassign [dict get $inverter_p s1] a - c d
+set y_out [expr {$d - 0.18}]
+set xs {}
+foreach dev [list $inverter_p $inverter_n] {
+    set x [center_x [dict get $dev s1]]
+    cut via1 [expr {$x - 0.13}] [expr {$d - 0.31}] [expr {$x + 0.13}] [expr {$d - 0.05}]
+    lappend xs $x
+}
+set x_line [expr {([lindex [dict get $inverter_p ring] 0] + [lindex [dict get $inverter_n ring] 2]) / 2.0}]
+rect metal2 [expr {[lindex $xs 1] - 0.165}] [expr {$y_out - 0.165}] [expr {[lindex $xs 0] + 0.165}] [expr {$y_out + 0.165}]
+stub preset_b_n $x_line $y_out
+# preset_b up to the upper rows' track on metal4
+stack 3 4 $x_line [track_y preset_b_n] 0.4
+stack 3 4 $x_line [track_y preset_b] 0.4
+rect metal4 [expr {$x_line - 0.3}] [expr {[track_y preset_b_n] - 0.3}] [expr {$x_line + 0.3}] [expr {[track_y preset_b] + 0.3}]
+lappend landed(preset_b) $x_line
+supply $inverter_p 0 1
+supply $inverter_n 0 1
+apron $inverter_p 1 [expr {[lindex [dict get $dv_p ring] 1] - 0.4}]
+set y [expr {[lindex [dict get $inverter_n ring] 1] - 0.8}]
+apron $inverter_n 1 [expr {$y - 0.15}]
+rect metal1 [expr {-$vss_spine}] [expr {$y - 0.15}] [expr {[lindex [dict get $inverter_n ring] 2] - 0.29}] [expr {$y + 0.15}]
+spine_tap -$vss_spine $y
+lassign [dict get $inverter_n ring] a b c d
+lassign [dict get $inverter_p ring] - - c2 d2
+rect nwell [expr {[lindex [dict get $inverter_p ring] 0] - 0.2}] [expr {[lindex [dict get $inverter_p ring] 1] - 0.2}] [expr {[lindex [dict get $dv_p ring] 0]}] [expr {$d2 + 0.2}]
+
+# vbp spine: the sink cascode reference's drain, the source cascode reference's drain and the
+# source reference's gate, on metal4 over the axis
+set vbp_x 0.8
+foreach name {vbp_low vbp_mid vbp} {
+    lappend landed($name) $vbp_x
+    stack 3 4 $vbp_x [track_y $name] 0.4
+}
+rect metal4 [expr {$vbp_x - 0.3}] [expr {[track_y vbp_low] - 0.3}] [expr {$vbp_x + 0.3}] [expr {[track_y vbp] + 0.3}]
+
+# cascode bias, below the amplifier
+# The vcp and vcn tracks cross the row at mid height and take the drains and gates from there.
+set bias_y 12.5
+array set track {
+    vcp_low {11.8 0.6}
+}
+set x 23.0
+foreach {name key} {XMCP2 p_bias XMCN1 p_bias} {
+    set bias($name) [place $cell($key) [expr {$x + [half_width $cell($key)]}] $bias_y]
+    set x [expr {[next_x $bias($name)] + 1.6}]
+}
+set x [expr {$x + 0.6}]
+foreach {name key} {XMCP1 n_bias XMCN2 n_bias_lvt} {
+    set bias($name) [place $cell($key) [expr {$x + [half_width $cell($key)]}] $bias_y]
+    set x [next_x $bias($name)]
+}
+set bias_right $x
+set bias(XRCP) [place $cell(r35) [expr {[lindex [dict get $bias(XMCP2) ring] 0] - 1.0}] $bias_y]
+set bias(XRCN1) [place $cell(r35) [expr {[lindex [dict get $bias(XMCN1) ring] 0] - 1.0}] $bias_y]
+set bias(XRCN2) [place $cell(r45) [expr {$bias_right + 0.5}] $bias_y]
+set bias_right [expr {$bias_right + 1.5}]
+
+# mid-height taps of a column or a gate tie onto a track
+proc tap_column {dev k name} {
+    lassign [dict get $dev s$k] a b c d
+    set x [expr {($a + $c) / 2.0}]
+    cut via1 [expr {$x - 0.13}] [expr {$b + 0.05}] [expr {$x + 0.13}] [expr {$d - 0.05}]
+    rect metal2 [expr {$x - 0.165}] $b [expr {$x + 0.165}] $d
+    land $name $x
+}
+
+proc tap_gate {dev name} {
+    set x [tie_x $dev]
+    gate $dev 1e9 [expr {$x + 0.2}]
+    lassign [dict get $dev pads] - - - top
+    lassign [dict get $dev under] - bottom - -
+    rect metal1 [expr {$x - 0.175}] [expr {$bottom - 0.03}] [expr {$x + 0.175}] [expr {$top + 0.03}]
+    stack 1 3 $x [track_y $name] 0.3
+    lappend ::landed($name) $x
+}
+
+tap_column $bias(XMCP2) 1 vcp_low
+tap_gate $bias(XMCP2) vcp_low
+tap_gate $bias(XMCN1) vcp_low
+tap_column $bias(XMCP1) 1 vcp_low
+tap_column $bias(XMCN1) 1 vcn
+tap_column $bias(XMCN2) 1 vcn
+tap_gate $bias(XMCN2) vcn
+
+# sources down to their resistors
+proc to_resistor {dev columns res end y} {
+    set xs {}
+    foreach k $columns {
+        lassign [dict get $dev s$k] a b c d
+        set x [expr {($a + $c) / 2.0}]
+        cut via1 [expr {$x - 0.13}] [expr {$b + 0.05}] [expr {$x + 0.13}] [expr {$d - 0.05}]
+        rect metal2 [expr {$x - 0.165}] [expr {min($b, $y)}] [expr {$x + 0.165}] [expr {max($d, $y)}]
+        lappend xs $x
+    }
+    lassign [dict get $res $end] a b c d
+    set x [expr {($a + $c) / 2.0}]
+    set y_cut [expr {$end eq "bottom0" ? $b + 0.3 : $d - 0.3}]
+    cut via1 $a [expr {$y_cut - 0.15}] $c [expr {$y_cut + 0.15}]
+    rect metal2 [expr {$x - 0.165}] [expr {min($y, $y_cut)}] [expr {$x + 0.165}] [expr {max($y, $y_cut)}]
+    lappend xs $x
+    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.165}] [expr {$y - 0.165}] [expr {[tcl::mathfunc::max {*}$xs] + 0.165}] [expr {$y + 0.165}]
+}
+lassign [dict get $bias(XMCP2) ring] - b - -
+to_resistor $bias(XMCP2) {0 2} $bias(XRCP) bottom0 [expr {$b - 0.5}]
+to_resistor $bias(XMCN1) {0 2} $bias(XRCN1) bottom0 [expr {$b - 0.5}]
+lassign [dict get $bias(XMCN2) ring] - - - d
+to_resistor $bias(XMCN2) {0} $bias(XRCN2) top0 [expr {$d + 0.5}]
+
+# bias supplies: vdd above the PMOS devices, vss below the NMOS devices
+set bias_vdd [expr {$bias_y + 5.2}]
+set bias_vss [expr {$bias_y - 5.0}]
+foreach name {XMCP2 XMCN1} { apron $bias($name) -1 [expr {$bias_vdd + 0.15}] }
+foreach name {XMCP1 XMCN2} { apron $bias($name) 1 [expr {$bias_vss - 0.15}] }
+supply $bias(XMCP1) 0 1
+supply $bias(XMCP1) 2 1
+foreach {name end y} [list XRCP top0 $bias_vdd XRCN1 top0 $bias_vdd XRCN2 bottom0 $bias_vss] {
+    lassign [dict get $bias($name) $end] a b c d
+    rect metal1 [expr {$a - 0.05}] [expr {min($b, $y)}] [expr {$c + 0.05}] [expr {max($d, $y)}]
+}
+rect metal1 [expr {$vdd_spine - 0.5}] [expr {$bias_vdd - 0.15}] [expr {[lindex [dict get $bias(XMCN1) ring] 2]}] [expr {$bias_vdd + 0.15}]
+rect metal1 [expr {$vss_spine - 0.5}] [expr {$bias_vss - 0.15}] $bias_right [expr {$bias_vss + 0.15}]
+spine_tap $vdd_spine $bias_vdd
+spine_tap $vss_spine $bias_vss
+foreach name {XMCP2 XMCN1} {
+    lassign [dict get $bias($name) ring] a b c d
+    rect nwell [expr {$a - 0.2}] [expr {$b - 0.2}] [expr {$c + 0.2}] [expr {$d + 0.2}]
+}
+
+# XMCP1's gate on vbn_f, below the row
+lassign [gate_tie $bias(XMCP1) 0] x y
+stub vbn_f $x $y
+
+# vcp rises to the source cascodes' track on metal4 at the amplifier's left
+set vcp_x 20.6
+foreach name {vcp_low vcp} {
+    lappend landed($name) $vcp_x
+    stack 3 4 $vcp_x [track_y $name] 0.4
+}
+rect metal4 [expr {$vcp_x - 0.3}] [expr {[track_y vcp_low] - 0.3}] [expr {$vcp_x + 0.3}] [expr {[track_y vcp] + 0.3}]
+
+# vbn_f to the amplifier's tail, and vbp down to its PMOS tail
+lassign $bias_tie(vbn) x y
+set vbn_x [expr {$bias_right + 0.8}]
+lappend landed(vbn_f) $vbn_x
+stack 3 4 $vbn_x [track_y vbn_f] 0.4
+rect metal4 [expr {$vbn_x - 0.3}] [expr {[track_y vbn_f] - 0.3}] [expr {$vbn_x + 0.3}] [expr {$y - 2.5}]
+rect metal4 [expr {$vbn_x - 0.3}] [expr {$y - 3.1}] [expr {$x + 0.3}] [expr {$y - 2.5}]
+rect metal4 [expr {$x - 0.3}] [expr {$y - 3.1}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+lassign $bias_tie(vbp) x y
+lappend landed(vbp) $x
+stack 3 4 $x [track_y vbp] 0.4
+rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {[track_y vbp] + 0.3}]
+
+# supply spines, on the rails at their ends
+foreach side {-1 1} {
+    set x [expr {$side * $vss_spine}]
+    rect metal4 [expr {$x - $spine_width / 2}] 0.0 [expr {$x + $spine_width / 2}] [expr {$vdd_strap - 0.6}]
+    cut via3 [expr {$x - 0.45}] 0.3 [expr {$x + 0.45}] 1.7
+    set x [expr {$side * $vdd_spine}]
+    rect metal4 [expr {$x - $spine_width / 2}] [expr {$side > 0 ? $bias_vdd - 0.5 : 23.5}] [expr {$x + $spine_width / 2}] [lindex $vdd_rail 1]
+    cut via3 [expr {$x - 0.45}] [expr {[lindex $vdd_rail 0] + 0.3}] [expr {$x + 0.45}] [expr {[lindex $vdd_rail 1] - 0.3}]
+}
+
+# the straps run on across the amplifier
+rect metal1 [expr {-$vdd_spine - 0.5}] [expr {$vdd_strap - 0.15}] [expr {$amp_right}] [expr {$vdd_strap + 0.15}]
+rect metal1 [expr {-$vss_spine - 0.5}] [expr {$vss_strap - 0.15}] [expr {$amp_right}] [expr {$vss_strap + 0.15}]
+
+# gate-line filters
+# Each resistor is one serpentine of strips under the rails' ends, both ends on its row of heads
+# nearest the core. The bypass switches stand at the left, where preset comes down on metal4.
+set left_edge -27.5
+set preset_x -26.0
+proc serpentine {info x_left y orient} {
+    lassign [dict get $info boxes top0] a - - -
+    set res [place $info [expr {$x_left - $a + 0.2}] $y $orient]
+    set n [dict get $info nx]
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set end [expr {$k % 2 ? "bottom" : "top"}]
+        lassign [dict get $res $end$k] a b c d
+        lassign [dict get $res $end[expr {$k + 1}]] e - g -
+        rect metal1 [expr {min($a, $e) + 0.005}] $b [expr {max($c, $g) - 0.005}] $d
+    }
+    return $res
+}
+
+# a resistor end taken up or down to a track on metal2
+proc end_to {res end name} {
+    lassign [dict get $res $end] a b c d
+    set x [expr {($a + $c) / 2.0}]
+    set y [expr {[track_y $name] > $d ? $d - 0.3 : $b + 0.3}]
+    cut via1 $a [expr {$y - 0.15}] $c [expr {$y + 0.15}]
+    stub $name $x $y
+}
+
+set last [expr {$filter_strips - 1}]
+set vbn_filter [serpentine $cell(filter) [expr {$left_edge + 2.4}] -13.8 v]
+set vbp_filter [serpentine $cell(filter) [expr {$left_edge + 2.4}] [expr {[lindex $vdd_rail 1] + 13.0}] 0]
+array set track {
+    vbn {3.8 0.6}
+}
+end_to $vbn_filter bottom0 vbn
+end_to $vbn_filter bottom$last vbn_f
+
+# The vbp filter's ends come down to its own short tracks above the rail, and from there on metal4
+# to the core's vbp and vbp_f tracks.
+lassign [dict get $vbp_filter bottom0] a b c d
+set x [expr {($a + $c) / 2.0}]
+cut via1 $a [expr {$d - 0.45}] $c [expr {$d - 0.15}]
+rect metal2 [expr {$x - 0.165}] [expr {$d - 0.5}] [expr {$x + 0.165}] [expr {$d + 0.2}]
+stack 2 4 $x [expr {$d + 0.2}] 0.4
+set vbp_riser [expr {$x + 0.0}]
+rect metal4 [expr {$x - 0.3}] [expr {[track_y vbp] - 0.3}] [expr {$x + 0.3}] [expr {$d + 0.5}]
+stack 3 4 $x [track_y vbp] 0.4
+lappend landed(vbp) $x
+lassign [dict get $vbp_filter bottom$last] a b c d
+set x [expr {($a + $c) / 2.0}]
+cut via1 $a [expr {$d - 0.45}] $c [expr {$d - 0.15}]
+rect metal2 [expr {$x - 0.165}] [expr {$d - 0.5}] [expr {$x + 0.165}] [expr {$d + 0.2}]
+stack 2 4 $x [expr {$d + 0.2}] 0.4
+rect metal4 [expr {$x - 0.3}] [expr {[track_y vbp_f] - 0.3}] [expr {$x + 0.3}] [expr {$d + 0.5}]
+stack 3 4 $x [track_y vbp_f] 0.4
+lappend landed(vbp_f) $x
+
+# bypass switches, gates on preset, each between its line and the line's source
+proc bypass {x y line source} {
+    set dev [place $::cell(bypass) $x $y]
+    drop $dev 0 $source
+    drop $dev 1 $line
+    lassign [dict get $dev pads] - - - top
+    lassign [dict get $dev under] - bottom - -
+    set x_gate [expr {[lindex [dict get $dev ring] 0] - 0.45}]
+    gate $dev [expr {$x_gate - 0.2}] -1e9
+    rect metal1 [expr {$x_gate - 0.175}] [expr {$bottom - 0.03}] [expr {$x_gate + 0.175}] [expr {$top + 0.03}]
+    set y_gate [expr {($bottom + $top) / 2.0}]
+    rect metal1 [expr {$::preset_x - 0.3}] [expr {$y_gate - 0.15}] $x_gate [expr {$y_gate + 0.15}]
+    stack 1 4 $::preset_x $y_gate 0.4
+    apron $dev 1 [expr {[lindex [dict get $dev ring] 1] - 0.5}]
+    return $dev
+}
+set vbn_bypass [bypass -22.0 9.0 vbn_f vbn]
+set vbp_bypass [bypass -23.0 [expr {$source_cascode_y - 1.15}] vbp_f vbp]
+rect metal4 [expr {$preset_x - 0.3}] 8.5 [expr {$preset_x + 0.3}] [expr {$source_cascode_y - 0.65}]
+stack 3 4 $preset_x [track_y preset] 0.4
+stack 3 4 $preset_x [track_y preset_n] 0.4
+
+# the bypass switches' rings to vss: the lower one on the spine, the upper one, beside the source
+# rows, on a riser of its own up from the rail
+lassign [dict get $vbn_bypass ring] a b c d
+set y [expr {$b - 0.5}]
+rect metal1 [expr {$c - 0.29}] [expr {$y - 0.15}] [expr {-$vss_spine}] [expr {$y + 0.15}]
+spine_tap -$vss_spine $y
+set vss_riser -24.6
+lassign [dict get $vbp_bypass ring] a b c d
+set y [expr {$b - 0.5}]
+rect metal1 [expr {$vss_riser - 0.3}] [expr {$y - 0.15}] [expr {$c - 0.29}] [expr {$y + 0.15}]
+spine_tap $vss_riser $y
+rect metal4 [expr {$vss_riser - 0.3}] [lindex $vss_rail 0] [expr {$vss_riser + 0.3}] [expr {$y + 0.3}]
+cut via3 [expr {$vss_riser - 0.25}] 0.3 [expr {$vss_riser + 0.25}] 1.7
+
+# capacitor field
+# Sixteen MIMs in four rows at the right: the vbn_f line's six at the bottom, the hold capacitors
+# on the dummy node in the middle next to the amplifier, and the vbp_f line's six at the top.
+# Neighbouring plates of one net are joined, bottoms in metal3 and tops in metal4.
+set field_x 77.0
+set field_y -26.0
+set column_pitch 34.4
+set row_pitch 33.4
+set field {
+    {line vbn_f vss} {line vbn_f vss} {line vbn_f vss} {line vbn_f vss}
+    {hold dummy vss} {hold dummy vss} {line vbn_f vss} {line vbn_f vss}
+    {hold dummy vss} {hold dummy vss} {line vdd vbp_f} {line vdd vbp_f}
+    {line vdd vbp_f} {line vdd vbp_f} {line vdd vbp_f} {line vdd vbp_f}
+}
+for {set k 0} {$k < 16} {incr k} {
+    lassign [lindex $field $k] key top bottom
+    set i [expr {$k % 4}]
+    set j [expr {$k / 4}]
+    set info $cell($key)
+    lassign [dict get $info boxes plate] a b - -
+    set mims($i,$j) [list [place $info [expr {$field_x + $i * $column_pitch - $a}] [expr {$field_y + $j * $row_pitch - $b}]] $top $bottom]
+}
+
+# joins between neighbours of one net
+for {set j 0} {$j < 4} {incr j} {
+    for {set i 0} {$i < 4} {incr i} {
+        lassign $mims($i,$j) one top bottom
+        foreach {di dj} {1 0 0 1} {
+            set ni [expr {$i + $di}]
+            set nj [expr {$j + $dj}]
+            if {![info exists mims($ni,$nj)]} { continue }
+            lassign $mims($ni,$nj) two top2 bottom2
+            lassign [dict get $one plate] a b c d
+            lassign [dict get $two plate] e f g h
+            if {$bottom eq $bottom2} {
+                if {$di} { rect metal3 $c [expr {$b + 2.0}] $e [expr {$b + 6.0}] } else { rect metal3 [expr {$a + 2.0}] $d [expr {$a + 6.0}] $f }
+            }
+            if {$top eq $top2} {
+                lassign [dict get $one capm] a b c d
+                lassign [dict get $two capm] e f g h
+                if {$di} { rect metal4 [expr {$c - 1.0}] [expr {$b + 8.0}] [expr {$e + 1.0}] [expr {$b + 12.0}] } else { rect metal4 [expr {$a + 8.0}] [expr {$d - 1.0}] [expr {$a + 12.0}] [expr {$f + 1.0}] }
             }
         }
-        for {set k 1} {$k < $count} {incr k} {
-            set x [lindex [dict get [lindex $placed $k] ring] 0]
-            set x [expr {$x + 0.085}]
-            gate_lead $row_index [lindex $placed 1] $kind $gate [side $kind $gate matched gate] $x
-        }
-        if {[llength $sources] == 1} { set sources [lrepeat 5 $sources] }
-        foreach dev [lrange $placed 1 end-1] drain $drains source $sources name $names {
-            for {set k 0} {$k <= [dict get $dev nf]} {incr k} {
-                if {$k % 2} { column $row_index $dev $k $drain [side $kind $drain matched drain] } else { column $row_index $dev $k $source [side $kind $source matched source] }
-            }
-        }
-        if {$kind eq "p"} {
-            lassign [dict get $first ring] - b - d
-            rect nwell [expr {$left - 0.2}] [expr {$b - 0.2}] [expr {$right + 0.2}] [expr {$d + 0.2}]
-        }
-    } else {
-        set x 0.0
-        set well {}
-        foreach entry [lindex $row 2] {
-            lassign $entry name key drain gate source
-            if {[string match r* $key]} {
-                set x [expr {$x + 2.0}]
-                set dev [place $cell($key) [expr {$x + 0.6}] $y]
-                lassign [dict get $dev top0] a b c d
-                cut via1 $a [expr {$d - 0.4}] $c $d
-                lead $row_index $drain up [expr {($a + $c) / 2.0}] [expr {$d - 0.4}]
-                lassign [dict get $dev bottom0] a b c d
-                cut via1 $a $b $c [expr {$b + 0.4}]
-                lead $row_index $source down [expr {($a + $c) / 2.0}] [expr {$b + 0.4}]
-                set x [expr {$x + 3.2}]
-                continue
-            }
-            set info $cell($key)
-            lassign [dict get $info boxes ring] r1 - r3 -
-            set x [expr {$x + 1.2 - $r1}]
-            set dev [place $info $x $y]
-            lassign [dict get $dev ring] r1 r2 r3 r4
-            set x $r3
-            set x_tie [expr {$r1 - 0.45}]
-            set x_gate [expr {$r3 + 0.45}]
-            lappend well $r1 $r2 $r3 $r4
-
-            set rail [ring_tie $dev $kind [expr {$x_tie - 0.165}] $r3]
-            tie_lead $row_index $kind $x_tie $rail
-            gate $dev 1e9 [expr {$x_gate + 0.2}]
-            # Short fingers alternate their contacts and the two rows are not always joined in
-            # poly, so both metal1 bars are tied together beside the device.
-            lassign [dict get $dev pads] - - - top_pad
-            lassign [dict get $dev under] - bottom_pad - -
-            rect metal1 [expr {$x_gate - 0.15}] [expr {$bottom_pad - 0.03}] [expr {$x_gate + 0.2}] [expr {$top_pad + 0.03}]
-            # In the wide pfets the fingers stop 0.03 um short of the upper poly bar, which is
-            # then drawn down over their ends.
-            if {$kind eq "p" && [dict get $dev l] < 0.26 && [dict get $dev nf] > 1} {
-                lassign [dict get $dev pads] - b - -
-                set first [center_x [dict get $dev s0]]
-                set last [center_x [dict get $dev s[dict get $dev nf]]]
-                set half [expr {[dict get $dev pitch] / 2.0}]
-                set l [dict get $dev l]
-                rect poly [expr {$first + $half - $l / 2}] [expr {$b - 0.16}] [expr {$last - $half + $l / 2}] $b
-            }
-            gate_lead $row_index $dev $kind $gate [side $kind $gate misc gate] $x_gate
-            for {set k 0} {$k <= [dict get $dev nf]} {incr k} {
-                set net [expr {$k % 2 ? $drain : $source}]
-                column $row_index $dev $k $net [side $kind $net misc column]
-            }
-            set x [expr {$x + 0.7}]
-        }
-        set right_edge [expr {max($right_edge, $x)}]
-        set left_edge [expr {min($left_edge, 0.0)}]
-        if {$kind eq "p"} {
-            set xs [lmap {a b c d} $well {list $a $c}]
-            set ys [lmap {a b c d} $well {list $b $d}]
-            rect nwell [expr {[tcl::mathfunc::min {*}[join $xs]] - 0.2}] [expr {[tcl::mathfunc::min {*}[join $ys]] - 0.2}] \
-                [expr {[tcl::mathfunc::max {*}[join $xs]] + 0.2}] [expr {[tcl::mathfunc::max {*}[join $ys]] + 0.2}]
-        }
-    }
-    incr row_index
-}
-
-
-# tracks, with a riser at the left for every net on more than one
-# Risers whose spans do not overlap share a lane.
-set lanes {}
-set riser_of {}
-foreach net [lsort [dict keys $track_y]] {
-    set entries [dict get $track_y $net]
-    if {[llength $entries] < 2} { continue }
-    set w [riser_width $net]
-    set ys [lmap entry $entries {lindex $entry 2}]
-    set low [expr {[tcl::mathfunc::min {*}$ys] - [track_width $net] / 2.0 - 0.6}]
-    set high [expr {[tcl::mathfunc::max {*}$ys] + [track_width $net] / 2.0 + 0.6}]
-    set home -1
-    for {set k 0} {$k < [llength $lanes]} {incr k} {
-        lassign [lindex $lanes $k] lane_w spans
-        if {$lane_w != $w} { continue }
-        set free 1
-        foreach {a b} $spans { if {$low < $b && $a < $high} { set free 0 } }
-        if {$free} { set home $k; break }
-    }
-    if {$home < 0} {
-        lappend lanes [list $w {}]
-        set home [expr {[llength $lanes] - 1}]
-    }
-    lassign [lindex $lanes $home] lane_w spans
-    lappend spans $low $high
-    lset lanes $home [list $lane_w $spans]
-    dict set riser_of $net [list $home $w]
-}
-set x [expr {$left_edge - 1.5}]
-set lane_x {}
-foreach lane $lanes {
-    set w [lindex $lane 0]
-    lappend lane_x [expr {$x - $w / 2.0}]
-    set x [expr {$x - $w - 0.5}]
-}
-dict for {net entry} $riser_of { dict set riser_of $net [list [lindex $lane_x [lindex $entry 0]] [lindex $entry 1]] }
-foreach net [dict keys $track_y] {
-    set ys {}
-    foreach entry [dict get $track_y $net] {
-        lassign $entry channel half y
-        set w [track_width $net]
-        set xs [dict get $reach "$net $channel $half"]
-        set x1 [tcl::mathfunc::min {*}$xs]
-        set x2 [tcl::mathfunc::max {*}$xs]
-        if {[dict exists $riser_of $net]} {
-            lassign [dict get $riser_of $net] rx rw
-            set x1 [expr {$rx - $rw / 2.0}]
-            cut via3 [expr {$rx - $rw / 2.0 + 0.06}] [expr {$y - $w / 2.0 + 0.06}] [expr {$rx + $rw / 2.0 - 0.06}] [expr {$y + $w / 2.0 - 0.06}]
-        }
-        rect metal3 $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
-        lappend ys $y
-        dict lappend track_ends $net [list $x1 $x2 $y]
-    }
-    if {[dict exists $riser_of $net]} {
-        lassign [dict get $riser_of $net] rx rw
-        set w [track_width $net]
-        rect metal4 [expr {$rx - $rw / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - $w / 2.0}] [expr {$rx + $rw / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + $w / 2.0}]
     }
 }
 
-
-# MIM column at the right, fed from a metal4 riser for each of its nets
-# Bottom plates are reached on metal3 straps. A top plate's strap stops short of the MIM and climbs
-# to metal4 there, because the plate below it belongs to another net.
-set mims [list \
-    XCD1 $dummy_cap dummy vss XCD2 $dummy_cap dummy vss XCD3 $dummy_cap dummy vss XCD4 $dummy_cap dummy vss \
-    XCCN $small_cap vcn vss XCBP $bias_cap vdd vbp XCCP $small_cap vdd vcp]
-set feeds {vss vcp vbp vcn vdd dummy}
-set x [expr {$right_edge + 2.0}]
-foreach net $feeds {
-    set w [riser_width $net]
-    dict set right_riser $net [list [expr {$x + $w / 2.0}] $w]
-    set x [expr {$x + $w + 0.6}]
+# the field's feeds: vss from the rail into the bottom row, vbn_f on metal4 under the small MIMs,
+# dummy from its track, vdd from its rail, and vbp_f round the top of the hold capacitors
+lassign [dict get [lindex $mims(0,0) 0] plate] a b c d
+rect metal3 [expr {$a - 0.5}] [lindex $vss_rail 0] [expr {$a + 1.0}] [lindex $vss_rail 1]
+lassign [dict get [lindex $mims(0,0) 0] capm] a b c d
+rect metal4 $vbn_x 0.7 [expr {$a + 2.0}] 1.3
+rect metal4 [expr {$vbn_x - 0.3}] 0.7 [expr {$vbn_x + 0.3}] [track_y vbn_f]
+lassign [dict get [lindex $mims(0,1) 0] capm] a b c d
+set y [track_y dummy]
+set x [expr {$field_x - 2.5}]
+lappend landed(dummy) $x
+stack 3 4 $x $y 0.4
+rect metal4 [expr {$x - 0.3}] [expr {$y + 0.3}] [expr {$x + 0.3}] [expr {$d - 3.0}]
+rect metal4 [expr {$x - 0.3}] [expr {$d - 4.0}] [expr {$a + 2.0}] [expr {$d - 3.0}]
+lassign [dict get [lindex $mims(0,3) 0] capm] a b c d
+set y [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}]
+cut via3 [expr {$x - 0.45}] [expr {$y - 0.6}] [expr {$x + 0.45}] [expr {$y + 0.6}]
+rect metal4 [expr {$x - 0.5}] [expr {$y - 0.7}] [expr {$a + 2.0}] [expr {$y + 0.7}]
+set vdd_right [expr {$x + 0.5}]
+lassign [dict get [lindex $mims(2,2) 0] plate] a b c d
+lassign [dict get [lindex $mims(0,3) 0] plate] - f - -
+set y_gap [expr {($d + $f) / 2.0}]
+set x [expr {$field_x - 5.0}]
+lappend landed(vbp_f) $x
+stack 3 4 $x [track_y vbp_f] 0.4
+rect metal4 [expr {$x - 0.3}] [expr {[track_y vbp_f] - 0.3}] [expr {$x + 0.3}] [expr {$y_gap + 0.3}]
+stack 3 4 $x $y_gap 0.4
+lassign [dict get [lindex $mims(2,2) 0] plate] a2 - - d2
+rect metal3 [expr {$x - 0.3}] [expr {$y_gap - 0.3}] [lindex [dict get [lindex $mims(3,3) 0] plate] 2] [expr {$y_gap + 0.3}]
+for {set i 0} {$i < 4} {incr i} {
+    lassign [dict get [lindex $mims($i,3) 0] plate] a - - f
+    rect metal3 [expr {$a + 2.0}] [expr {$y_gap}] [expr {$a + 6.0}] [lindex [dict get [lindex $mims($i,3) 0] plate] 1]
 }
-set mim_left [expr {$x + 4.0}]
-set y 0.0
-set straps {}
-foreach {name info top bottom} $mims {
-    lassign [dict get $info boxes plate] a b c d
-    set y [expr {$y - $b}]
-    set cap [place $info [expr {$mim_left - $a}] $y]
-    lassign [dict get $cap plate] - b - d
-    lassign [dict get $cap top] ta tb tc td
-    set strap_y [expr {$y - 2.0}]
-    dict lappend straps $bottom [list $strap_y [expr {$mim_left + 0.5}]]
-    dict lappend straps $top [list [expr {$y + 2.0}] [expr {$mim_left - 2.6}] [expr {$ta + 1.0}]]
-    set y [expr {$d + 2.0}]
-}
-set mim_top $y
-
-# each feed's track runs on to its riser, from the track nearest its straps
-set feed_of {}
-foreach net $feeds {
-    set target [tcl::mathfunc::max {*}[lmap strap [dict get $straps $net] {lindex $strap 0}]]
-    set best 1e9
-    foreach entry [dict get $track_ends $net] {
-        lassign $entry x1 x2 ty
-        if {abs($ty - $target) < $best} { set best [expr {abs($ty - $target)}]; dict set feed_of $net [list $x2 $ty] }
-    }
+foreach i {2 3} {
+    lassign [dict get [lindex $mims($i,2) 0] plate] a - - d
+    rect metal3 [expr {$a + 2.0}] $d [expr {$a + 6.0}] $y_gap
 }
 
-# straps step clear of the feeds and of each other
-set taken {}
-dict for {net feed} $feed_of { lappend taken [lindex $feed 1] [expr {[track_width $net] / 2.0}] }
-foreach net $feeds {
-    lassign [dict get $right_riser $net] rx rw
-    lassign [dict get $feed_of $net] x2 ty
-    set w [track_width $net]
-    rect metal3 $x2 [expr {$ty - $w / 2.0}] [expr {$rx + $rw / 2.0}] [expr {$ty + $w / 2.0}]
-    cut via3 [expr {$rx - $rw / 2.0 + 0.06}] [expr {$ty - $w / 2.0 + 0.06}] [expr {$rx + $rw / 2.0 - 0.06}] [expr {$ty + $w / 2.0 - 0.06}]
-    set ys [list [expr {$ty - $w / 2.0}] [expr {$ty + $w / 2.0}]]
-    foreach strap [dict get $straps $net] {
-        lassign $strap sy end plate_x
-        set clear 0
-        while {!$clear} {
-            set clear 1
-            foreach {other half} $taken {
-                if {abs($sy - $other) < $half + 0.5 + 0.4} { set sy [expr {$sy + 1.0}]; set clear 0 }
-            }
-        }
-        lappend taken $sy 0.5
-        rect metal3 [expr {$rx - $rw / 2.0}] [expr {$sy - 0.5}] $end [expr {$sy + 0.5}]
-        cut via3 [expr {$rx - $rw / 2.0 + 0.06}] [expr {$sy - 0.44}] [expr {$rx + $rw / 2.0 - 0.06}] [expr {$sy + 0.44}]
-        if {$plate_x ne ""} {
-            cut via3 [expr {$end - 0.4}] [expr {$sy - 0.4}] [expr {$end + 0.4}] [expr {$sy + 0.4}]
-            rect metal4 [expr {$end - 0.45}] [expr {$sy - 0.5}] $plate_x [expr {$sy + 0.5}]
-        }
-        lappend ys [expr {$sy - 0.5}] [expr {$sy + 0.5}]
-    }
-    rect metal4 [expr {$rx - $rw / 2.0}] [tcl::mathfunc::min {*}$ys] [expr {$rx + $rw / 2.0}] [tcl::mathfunc::max {*}$ys]
+# small MIMs: vcp's and vcn's below the amplifier, vbp's above the rail
+set x [expr {$vbn_x + 1.5}]
+lassign [dict get $cell(mim_cascode) boxes plate] a b c d
+set mim_vcp [place $cell(mim_cascode) [expr {$x - $a}] [expr {3.8 - $b}]]
+lassign [dict get $mim_vcp plate] a b c d
+set mim_vcn [place $cell(mim_cascode) [expr {$c + 1.5 - [lindex [dict get $cell(mim_cascode) boxes plate] 0]}] [expr {3.8 - [lindex [dict get $cell(mim_cascode) boxes plate] 1]}]]
+rect metal3 [lindex $landed(vcp_low) 0] [expr {[track_y vcp_low] - 0.3}] [expr {$a + 0.5}] [expr {[track_y vcp_low] + 0.3}]
+lassign [dict get $mim_vcn plate] a b c d
+rect metal3 [expr {$a + 1.0}] [lindex $vss_rail 1] [expr {$a + 4.0}] $b
+lassign [dict get $mim_vcp capm] a b c d
+stack 1 4 [expr {($a + $c) / 2.0}] $bias_vdd 0.5
+rect metal4 [expr {($a + $c) / 2.0 - 1.0}] [expr {$d - 1.0}] [expr {($a + $c) / 2.0 + 1.0}] [expr {$bias_vdd + 0.3}]
+rect metal1 [expr {$vdd_spine - 0.5}] [expr {$bias_vdd - 0.15}] [expr {($a + $c) / 2.0 + 0.3}] [expr {$bias_vdd + 0.15}]
+set x [expr {[lindex $landed(vcn) end] + 0.0}]
+set x_vcn [expr {[tcl::mathfunc::max {*}$landed(vcn)] + 0.8}]
+lappend landed(vcn) $x_vcn
+lassign [dict get $mim_vcn capm] a b c d
+# vcn goes over the vcp MIM in metal3, across the vbn_f riser, and down into its own MIM in metal4
+set y [expr {$bias_vdd - 1.5}]
+rect metal3 [expr {$x_vcn - 0.3}] [expr {[track_y vcn] - 0.3}] [expr {$x_vcn + 0.3}] [expr {$y + 0.3}]
+rect metal3 [expr {$x_vcn - 0.3}] [expr {$y - 0.3}] [expr {$a + 3.0}] [expr {$y + 0.3}]
+stack 3 4 [expr {$a + 2.5}] $y 0.4
+rect metal4 [expr {$a + 2.0}] [expr {$d - 1.0}] [expr {$a + 3.0}] [expr {$y + 0.3}]
+
+lassign [dict get $cell(mim_vbp) boxes plate] a b c d
+set mim_vbp [place $cell(mim_vbp) [expr {[lindex $bias_tie(vbp) 0] - 1.0 - $a}] [expr {[lindex $vdd_rail 1] + 1.2 - $b}]]
+lassign [dict get $mim_vbp plate] a b c d
+set x [lindex $bias_tie(vbp) 0]
+rect metal4 [expr {$x - 0.3}] [track_y vbp] [expr {$x + 0.3}] [expr {$b - 0.1}]
+rect metal3 [expr {$x - 0.5}] [expr {$b - 0.8}] [expr {$x + 0.5}] [expr {$b + 0.5}]
+cut via3 [expr {$x - 0.25}] [expr {$b - 0.65}] [expr {$x + 0.25}] [expr {$b - 0.15}]
+lassign [dict get $mim_vbp capm] a b c d
+set x [expr {$c - 3.0}]
+rect metal4 [expr {$x - 1.0}] [expr {[lindex $vdd_rail 0] + 0.2}] [expr {$x + 1.0}] [expr {$b + 1.0}]
+cut via3 [expr {$x - 0.6}] [expr {[lindex $vdd_rail 0] + 0.4}] [expr {$x + 0.6}] [expr {[lindex $vdd_rail 1] - 0.4}]
+
+# rails and wells
+rect metal3 $left_edge [lindex $vss_rail 0] $field_x [lindex $vss_rail 1]
+rect metal3 $left_edge [lindex $vdd_rail 0] $vdd_right [lindex $vdd_rail 1]
+foreach row [list $source_cascode $source] {
+    lassign [dict get [lindex $row 0] ring] a b - d
+    lassign [dict get [lindex $row end] ring] - - c -
+    rect nwell [expr {$a - 0.2}] [expr {$b - 0.2}] [expr {$c + 0.2}] [expr {$d + 0.2}]
 }
 
-# port and net labels
-set ports {vdd 1 vss 2 vbn 3 up 4 up_b 5 dn 6 dn_b 7 preset 8 vctrl 9}
-foreach net [dict keys $track_ends] {
-    set choice [expr {$net eq "vdd" ? "end" : 0}]
-    lassign [lindex [dict get $track_ends $net] $choice] x1 x2 ty
-    set x [expr {$x1 + 0.5}]
-    if {[dict exists $ports $net]} { pin $net metal3 $x $ty [dict get $ports $net] } else { net $net metal3 $x $ty }
+# tracks across the matched rows
+bus preset $left_edge
+bus preset_n $left_edge
+bus preset_b_n
+bus preset_b
+bus dn_b $left_edge
+bus dn $left_edge
+bus up $left_edge
+bus up_b $left_edge
+bus vctrl
+bus dummy
+bus ref_s
+bus sink_s [expr {-2.72 * 2 - 0.6}] [expr {2.72 * 2 + 0.6}]
+bus vcn
+bus vbn_f
+bus vcp_low
+bus vbn
+bus vbp_low
+bus sink_c
+bus source_c
+bus vbp_mid
+bus vcp
+bus source_s
+bus vbp
+bus vbp_f
+
+# ports and inner nets
+set x [expr {$left_edge + 0.3}]
+pin vdd metal3 $x [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}] 1
+pin vss metal3 $x [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2.0}] 2
+pin vbn metal3 [expr {[tcl::mathfunc::min {*}$landed(vbn)] - 0.1}] [track_y vbn] 3
+foreach {name index} {up 4 up_b 5 dn 6 dn_b 7 preset 8} { pin $name metal3 $x [track_y $name] $index }
+pin vctrl metal3 [expr {[tcl::mathfunc::min {*}$landed(vctrl)] - 0.1}] [track_y vctrl] 9
+net vbp metal3 [expr {$vbp_x + 0.5}] [track_y vbp]
+foreach name {ref_s sink_s vcn vbn_f sink_c dummy preset_b source_c vcp source_s vbp_f
+        amp_p_l amp_p_r amp_p_m amp_n_l amp_n_r amp_n_m amp_n_tail amp_p_tail} {
+    net $name metal3 [expr {[tcl::mathfunc::min {*}$landed($name)] - 0.1}] [track_y $name]
+}
+set dev [reference $source]
+lassign [dict get $dev s1] a b c d
+net ref_p metal2 [expr {($a + $c) / 2.0}] [expr {$b - 0.5}]
+foreach {name dev k} [list vcp_r $bias(XMCP2) 0 vcn_p $bias(XMCN1) 0 vcn_r $bias(XMCN2) 0] {
+    lassign [dict get $dev s$k] a b c d
+    net $name metal2 [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]
 }
 
 # outputs

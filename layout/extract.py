@@ -14,6 +14,8 @@ MIM = re.compile(r"^sky130_fd_pr__cap_mim", re.IGNORECASE)
 VARACTOR = re.compile(r"^sky130_fd_pr__cap_var", re.IGNORECASE)
 RESISTOR = re.compile(r"^sky130_fd_pr__res_", re.IGNORECASE)
 SUBSTRATE = "VSUBS"
+# nets whose wiring capacitance the extraction prints, for the blocks whose neighbours drive them
+REPORTED = {"charge_pump": ("up", "up_b", "dn", "dn_b", "sw_up_v", "sw_up_d", "sw_dn_v", "sw_dn_d")}
 TOLERANCE = 0.01
 UNITS = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9, "k": 1e3}
 
@@ -274,6 +276,28 @@ def netlist(cell, ports, schematic, drawn, capacitors, source):
     return "\n".join(lines) + "\n", wiring_ff, dropped, dropped_ff
 
 
+def wiring_of(text, nets):
+    """Each net's whole wiring capacitance in fF, from the cwire cards of an extracted netlist."""
+    totals = dict.fromkeys(nets, 0.0)
+    found = set()
+    for words in cards(text):
+        if not words[0].lower().startswith("cwire"):
+            continue
+        if len(words) != 4:
+            raise ExtractionError(f"unexpected wiring card: {' '.join(words)}")
+        try:
+            value = number(words[3]) * 1e15
+        except ValueError:
+            raise ExtractionError(f"unreadable wiring card: {' '.join(words)}") from None
+        for net in {words[1].lower(), words[2].lower()} & set(totals):
+            totals[net] += value
+            found.add(net)
+    missing = [net for net in nets if net not in found]
+    if missing:
+        raise ExtractionError(f"no wiring capacitance on {', '.join(missing)}")
+    return totals
+
+
 def unlabelled(drawn, known):
     nets = {net for device in drawn for net in device.nets}
     return sorted(net for net in nets if net not in known)
@@ -314,6 +338,9 @@ def extract(cell, gds, schematic_path, output, magic_file=None):
     print(f"{output}: {len(schematic)} devices from {len(drawn)} drawn pieces ({len(dummies)} shorted dummies left out), "
           f"{wiring_ff:.1f} fF of wiring capacitance, {dropped} capacitors ({dropped_ff:.2f} fF) to floating "
           "pieces left out")
+    if cell in REPORTED:
+        wiring = wiring_of(text, REPORTED[cell])
+        print(f"{output}: wiring " + ", ".join(f"{net} {value:.1f} fF" for net, value in wiring.items()))
 
 
 def main():

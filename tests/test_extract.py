@@ -139,6 +139,38 @@ def test_a_merge_that_moves_junction_area_between_nets_fails(monkeypatch):
         gate_cap_netlist()
 
 
+# wiring capacitance printed for a block's nets
+WIRES = """\
+* wiring of a known answer
+cwire0 up up_b 2f
+cwire1 up vss 1.5f
+cwire2 up_b vdd 0.25f
+cwire3 dn vss 4e-15
+"""
+
+
+def test_each_nets_wiring_sums_its_capacitors():
+    assert extract.wiring_of(WIRES, ("up", "up_b", "dn")) == pytest.approx({"up": 3.5, "up_b": 2.25, "dn": 4.0})
+
+
+def test_a_net_with_no_wiring_fails():
+    with pytest.raises(extract.ExtractionError, match="no wiring capacitance on sw_up_v"):
+        extract.wiring_of(WIRES, ("up", "sw_up_v"))
+
+
+def test_an_unreadable_wiring_card_fails():
+    with pytest.raises(extract.ExtractionError, match="unreadable"):
+        extract.wiring_of(WIRES + "cwire4 up dn lots\n", ("up",))
+
+
+def test_the_extracted_pump_prints_its_inputs_and_drives():
+    netlist = ROOT / "build" / "layout" / "charge_pump.spice"
+    assert netlist.is_file(), f"{netlist} is missing; make extract writes it"
+    wiring = extract.wiring_of(netlist.read_text(), extract.REPORTED["charge_pump"])
+    assert set(wiring) == {"up", "up_b", "dn", "dn_b", "sw_up_v", "sw_up_d", "sw_dn_v", "sw_dn_d"}
+    assert all(0.5 < value < 20.0 for value in wiring.values()), wiring
+
+
 # the drawn core, against Magic's own flat extraction
 GDS = ROOT / "build" / "layout" / "vco_core.gds"
 RCFILE = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
