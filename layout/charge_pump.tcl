@@ -85,7 +85,7 @@ set sink_y 7.5
 set sink_cascode_y 17.3
 set vss_strap 23.45
 set n_switch_top [expr {$vss_strap + 1.2 + $n_height}]
-set p_switch_bottom [expr {$n_switch_top + 10.4}]
+set p_switch_bottom [expr {$n_switch_top + 10.55}]
 set vdd_strap [expr {$p_switch_bottom + $p_height + 1.1}]
 set source_cascode_y [expr {$vdd_strap + 6.65}]
 set source_y [expr {$vdd_strap + 18.35}]
@@ -101,8 +101,8 @@ array set track {
     vbp_low {21.5 0.6}
     sink_c {22.65 0.9}
 }
-foreach {name offset width} {preset_n 0.8 0.6 preset_b_n 1.7 0.6 dn_b 2.6 0.6 dn 3.5 0.6 vctrl 4.6 0.8 dummy 5.8 0.8
-        up 6.9 0.6 up_b 7.8 0.6 preset_b 8.7 0.6 preset 9.6 0.6} {
+foreach {name offset width} {preset_n 0.8 0.6 preset_b_n 1.7 0.6 dn_b 2.6 0.6 dn 3.5 0.6 vctrl 4.65 1.0 dummy 5.95 1.0
+        up 7.05 0.6 up_b 7.95 0.6 preset_b 8.85 0.6 preset 9.75 0.6} {
     set track($name) [list [expr {$n_switch_top + $offset}] $width]
 }
 foreach {name offset width} {source_c 0.7 0.9 vbp_mid 1.9 0.6 vcp 11.1 0.6 source_s 12.2 0.9 vbp_f 13.3 0.6 vbp 14.3 0.6} {

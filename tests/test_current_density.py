@@ -34,7 +34,7 @@ CUTS = {"mcon": (67, 44), "via": (68, 44), "via2": (69, 44), "via3": (70, 44), "
 STACK = [("li1", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4"),
          ("met4", "via4", "met5")]
 LABELS = {(67, 5): "li1", (68, 5): "met1", (69, 5): "met2", (70, 5): "met3", (71, 5): "met4", (72, 5): "met5"}
-DIFF, POLY, CAPM = (65, 20), (66, 20), (89, 44)
+DIFF, POLY, CAPM, POLY_RESISTOR = (65, 20), (66, 20), (89, 44), (66, 13)
 
 # floorplan of the drawn core, in um
 PAIR_Y = 280.0
@@ -132,6 +132,9 @@ class Drawn:
         self.cut = {name: region(key) for name, key in CUTS.items()}
         self.diff, self.poly = region(DIFF).merged(), region(POLY).merged()
         self.licon = region(LICON).inside(self.diff)
+        # a resistor's ends: the contacts on a poly piece that carries a poly resistor marker
+        self.resistors = self.poly.interacting(region(POLY_RESISTOR))
+        self.heads = region(LICON).inside(self.resistors)
         self.gates = [gate.bbox() for gate in (self.diff & self.poly).merged().each() if gate.is_box()]
         # a via3 over capm is the MIM's top contact and does not join metal3
         self.cut["via3"] = self.cut["via3"].not_interacting(region(CAPM))
@@ -418,6 +421,16 @@ class Index:
         return None
 
 
+# A resistor's contacts are slots (0.19 by 2 um in the kit's poly resistors). A slot is rated as
+# the square 0.17 um cuts that would fit along it at their minimum pitch.
+SQUARE_CUT, CUT_PITCH = 0.17, 0.34
+
+
+def square_cuts(box, dbu):
+    length = max(box.width(), box.height()) * dbu
+    return max(1, int((length + SQUARE_CUT + 1e-6) // CUT_PITCH))
+
+
 def edges_of(box):
     return (box.left, box.bottom, box.right, box.top)
 
@@ -433,6 +446,41 @@ def columns_of(drawn, net):
         assert home is not None, f"{net}: a licon at {box.to_dtype(drawn.dbu)} lands on no li1 slab"
         found[home].append(box)
     return found
+
+
+def heads_of(drawn, net):
+    """The net's resistor ends, each an li1 slab with the licon cuts it lands on a resistor's poly."""
+    pieces, _ = drawn.net(net)
+    index = Index({edges_of(box): box for box in slabs(pieces["li1"])})
+    found = defaultdict(list)
+    for polygon in drawn.heads.interacting(pieces["li1"]).each():
+        box = polygon.bbox()
+        home = index.find(box.center())
+        assert home is not None, f"{net}: a resistor contact at {box.to_dtype(drawn.dbu)} lands on no li1 slab"
+        found[home].append(box)
+    return found
+
+
+def load_ends(drawn, nets, current):
+    """The resistors with one end on each of the two nets, and each end's share of the current."""
+    ends = {net: heads_of(drawn, net) for net in nets}
+    share = defaultdict(lambda: defaultdict(float))
+    count = 0
+    for body in drawn.resistors.each():
+        region = db.Region(body)
+        sides = {net: [key for key, boxes in found.items()
+                       if not region.interacting(db.Region([db.Box(*edges_of(b)) for b in boxes])).is_empty()]
+                 for net, found in ends.items()}
+        if all(sides.values()):
+            count += 1
+            for net, keys in sides.items():
+                for key in keys:
+                    share[net][key] += current / len(keys)
+    assert count, f"no resistor between {nets[0]} and {nets[1]}"
+    for net in nets:
+        for key in share[net]:
+            share[net][key] /= count
+    return count, share
 
 
 def tail_gates(drawn, nets, current):
@@ -543,10 +591,12 @@ class Route:
 
         # device columns, each a sink behind its licon cuts
         self.sinks = {}
-        for key, boxes in columns_of(drawn, net).items():
+        for key, boxes in list(columns_of(drawn, net).items()) + list(heads_of(drawn, net).items()):
             slab = self.index["li1"].find(db.Point((key[0] + key[2]) // 2, (key[1] + key[3]) // 2))
             column = ("column", key)
-            self.join(slab, column, kind="cut", layer="licon", spans=[edges_of(b) for b in boxes], count=len(boxes))
+            count = sum(square_cuts(box, self.dbu) for box in boxes)
+            self.join(slab, column, kind="cut", layer="licon", spans=[edges_of(b) for b in boxes], count=count,
+                      cuts=len(boxes))
             self.sinks[column] = share.get(key, 0.0)
         assert abs(sum(self.sinks.values()) - sum(share.values())) < 1e-9, f"{net}: a column with a share is not on the net"
 
@@ -692,7 +742,7 @@ def judge(route, rating):
 
     def contact(key):
         """The largest current one cut on this li1 slab carries, which is all li1 may carry sideways."""
-        cuts = [route.flow[frozenset((key, other))][1] / edge["count"]
+        cuts = [route.flow[frozenset((key, other))][1] / edge.get("cuts", edge["count"])
                 for other, edge in route.adjacency[key].items() if edge["kind"] == "cut"]
         return max(cuts, default=0.0)
 
@@ -784,23 +834,36 @@ def test_the_route_from_each_port_label_holds_the_tail_current(drawn, rating, po
 
 # The other drawn blocks, each route from a port label held to the currents that its gates carry at
 # 110 C: (block, port, ((the two nets on either side of a group of gates, the group's current in mA), ...)).
-# Groups that conduct at once share the route.
-DIVIDER_ROUTES = [
-    ("cml_div2", "vss", ((("tm", "vss"), 0.6), (("ts", "vss"), 0.6))),
-    ("cml_div2", "outp", ((("outp", "ss"), 0.6),)),
-    ("cml_div2", "outp", ((("outp", "hs"), 0.6),)),
-    ("cml_div2", "outn", ((("outn", "ss"), 0.6),)),
-    ("cml_div2", "outn", ((("outn", "hs"), 0.6),)),
-]
+# A group of resistors is named by LOAD and its two nets instead. Groups that conduct at once share
+# the route, and a label in the middle of a net gets a row for each way its current can leave.
+LOAD = "load"
 
+# Each latch of the divider steers its 0.6 mA tail through one side: a load, a data or hold device
+# and a clock device.
+DIVIDER_MA = 0.6
+DIVIDER_ROUTES = [
+    ("cml_div2", "vss", ((("tm", "vss"), DIVIDER_MA), (("ts", "vss"), DIVIDER_MA))),
+    ("cml_div2", "outp", ((("outp", "ss"), DIVIDER_MA),)),
+    ("cml_div2", "outp", ((("outp", "hs"), DIVIDER_MA),)),
+    ("cml_div2", "outn", ((("outn", "ss"), DIVIDER_MA),)),
+    ("cml_div2", "outn", ((("outn", "hs"), DIVIDER_MA),)),
+] + [("cml_div2", "vdd", (((LOAD, "vdd", master), DIVIDER_MA), ((LOAD, "vdd", slave), DIVIDER_MA)))
+     for master in ("mp", "mn") for slave in ("outp", "outn")] + [
+    ("cml_div2", net, (((LOAD, net, "vdd"), DIVIDER_MA),)) for net in ("mp", "mn", "outp", "outn")] + [
+    ("cml_div2", net, (((net, other), DIVIDER_MA),)) for net, others in (
+        ("mp", ("sm", "hm")), ("mn", ("sm", "hm")), ("sm", ("mp", "mn", "tm")), ("hm", ("mp", "mn", "tm")),
+        ("tm", ("sm", "hm", "vss")), ("ss", ("outp", "outn", "ts")), ("hs", ("outp", "outn", "ts")),
+        ("ts", ("ss", "hs", "vss"))) for other in others]
+
+# The pump's copies carry a quarter of its current each and the reference as much as one copy.
+# Every path is held to the largest pump current of the three corners (419 uA, at fast). The dummy
+# node and its switches carry the whole pump current whenever the pump is idle.
+PUMP_MA = 0.42
 PUMP_ROUTES = [
-    ("charge_pump", "vss", ((("sink_s", "vss"), 1.32), (("ref_s", "vss"), 0.33))),
-    ("charge_pump", "vdd", ((("source_s", "vdd"), 1.32), (("ref_p", "vdd"), 0.33))),
-    ("charge_pump", "vctrl", ((("vctrl", "sink_c"), 1.32),)),
-    ("charge_pump", "vctrl", ((("vctrl", "source_c"), 1.32),)),
-    ("charge_pump", "sink_c", ((("vctrl", "sink_c"), 1.32),)),
-    ("charge_pump", "source_c", ((("vctrl", "source_c"), 1.32),)),
-]
+    ("charge_pump", "vss", ((("sink_s", "vss"), PUMP_MA), (("ref_s", "vss"), PUMP_MA / 4))),
+    ("charge_pump", "vdd", ((("source_s", "vdd"), PUMP_MA), (("ref_p", "vdd"), PUMP_MA / 4))),
+] + [("charge_pump", port, (((output, side), PUMP_MA),))
+     for output in ("vctrl", "dummy") for side in ("sink_c", "source_c") for port in (output, side)]
 
 BLOCK_ROUTES = DIVIDER_ROUTES + PUMP_ROUTES
 
@@ -819,20 +882,24 @@ def block_layouts():
 
 
 @pytest.mark.parametrize("block, port, groups", BLOCK_ROUTES,
-                         ids=[f"{b}: {p} with the " + " and ".join(" to ".join(n) for n, _ in g) + " gates"
+                         ids=[f"{b}: {p} with the " + " and ".join(" to ".join(n) for n, _ in g) + " devices"
                               for b, p, g in BLOCK_ROUTES])
 def test_each_drawn_block_route_holds_its_current(block_layouts, rating, block, port, groups):
     drawn = block_layouts(block)
     share, count = defaultdict(float), 0
     for nets, current in groups:
-        gates, found = tail_gates(drawn, nets, current)
-        count += len(gates)
+        if nets[0] == LOAD:
+            loads, found = load_ends(drawn, nets[1:], current)
+            count += loads
+        else:
+            gates, found = tail_gates(drawn, nets, current)
+            count += len(gates)
         for key, value in found[port].items():
             share[key] += value
     route = Route(drawn, port, share)
     assert route.total == pytest.approx(sum(current for _, current in groups))
     faults, margins = judge(route, rating)
-    print(f"{block} {port}: {count} gates, {len(route.slabs)} slabs, {len(route.loops)} loops carrying current")
+    print(f"{block} {port}: {count} devices, {len(route.slabs)} slabs, {len(route.loops)} loops carrying current")
     for layer, (margin, what) in sorted(margins.items()):
         print(f"  {layer:5} {margin:5.2f} times at {what}")
     assert not faults, "\n".join(faults[:20])
