@@ -31,41 +31,20 @@ XDDN2 dn_d_mid preset_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 XDDP1 sw_dn_d dn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ turns XMN4 on as XMN3 goes off
 XDDP2 sw_dn_d preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ holds sw_dn_d high in preset
 
-* filtered gate lines
-* The sink side's vbn and the source copies' vbp each pass an RC (1.5 Mohm and 10.8 pF, 10 kHz)
-* far below the loop's 2.5 MHz, so the reference branch's noise and the bias cell's reach the
-* copies only below it. preset shorts both resistors, so the lines settle with the bias at start-up.
-XRG vbn vbn_f vss sky130_fd_pr__res_high_po_0p35 l=1600 $ 80 strips of 20 um
-XSG vbn_f preset vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ shorts XRG while preset is high
-XCG1 vbn_f vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG2 vbn_f vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG3 vbn_f vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG4 vbn_f vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG5 vbn_f vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCG6 vbn_f vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XRF vbp vbp_f vss sky130_fd_pr__res_high_po_0p35 l=1600 $ 80 strips of 20 um
-XSF vbp_f preset vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ shorts XRF while preset is high
-XCF1 vdd vbp_f sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCF2 vdd vbp_f sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCF3 vdd vbp_f sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCF4 vdd vbp_f sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCF5 vdd vbp_f sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCF6 vdd vbp_f sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
 * Sink and source are four copies of the reference devices, not wider ones, so each copy
 * matches the reference finger for finger.
 
 * reference branch
-XMR1 ref_s vbn_f vss vss sky130_fd_pr__nfet_01v8 w=6.88 l=0.5 nf=2 ad=0.9976 as=1.9952 pd=7.46 ps=14.92 $ 6.88 wide for 330 uA at the 0.25 V drain of the sink, where the unit diode sits at 0.86 V
+XMR1 ref_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.88 l=0.5 nf=2 ad=0.9976 as=1.9952 pd=7.46 ps=14.92 $ 6.88 wide for 330 uA at the 0.25 V drain of the sink, where the unit diode sits at 0.86 V
 XMR2 vbp vcn ref_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMR3 ref_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 XMR4 vbp vcp ref_p vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
 
 * sink
-XMN1a sink_s vbn_f vss vss sky130_fd_pr__nfet_01v8 w=6.88 l=0.5 nf=2 ad=0.9976 as=1.9952 pd=7.46 ps=14.92
-XMN1b sink_s vbn_f vss vss sky130_fd_pr__nfet_01v8 w=6.88 l=0.5 nf=2 ad=0.9976 as=1.9952 pd=7.46 ps=14.92
-XMN1c sink_s vbn_f vss vss sky130_fd_pr__nfet_01v8 w=6.88 l=0.5 nf=2 ad=0.9976 as=1.9952 pd=7.46 ps=14.92
-XMN1d sink_s vbn_f vss vss sky130_fd_pr__nfet_01v8 w=6.88 l=0.5 nf=2 ad=0.9976 as=1.9952 pd=7.46 ps=14.92
+XMN1a sink_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.88 l=0.5 nf=2 ad=0.9976 as=1.9952 pd=7.46 ps=14.92
+XMN1b sink_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.88 l=0.5 nf=2 ad=0.9976 as=1.9952 pd=7.46 ps=14.92
+XMN1c sink_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.88 l=0.5 nf=2 ad=0.9976 as=1.9952 pd=7.46 ps=14.92
+XMN1d sink_s vbn vss vss sky130_fd_pr__nfet_01v8 w=6.88 l=0.5 nf=2 ad=0.9976 as=1.9952 pd=7.46 ps=14.92
 XMN2a sink_c vcn sink_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMN2b sink_c vcn sink_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMN2c sink_c vcn sink_s vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -74,10 +53,10 @@ XMN3 vctrl sw_dn_v sink_c vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 a
 XMN4 dummy sw_dn_d sink_c vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * source
-XMP1a source_s vbp_f vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-XMP1b source_s vbp_f vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-XMP1c source_s vbp_f vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-XMP1d source_s vbp_f vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMP1a source_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMP1b source_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMP1c source_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMP1d source_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 XMP2a source_c vcp source_s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
 XMP2b source_c vcp source_s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
 XMP2c source_c vcp source_s vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
@@ -87,7 +66,7 @@ XMP4 dummy sw_up_d source_c vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 
 
 * cascode gate bias
 * vcn takes its current from the vcp branch, not from vbp, so the cascodes cannot latch off with vbp at vdd.
-XMCP1 vcp vbn_f vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMCP1 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMCP2 vcp vcp vcp_r vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XRCP vdd vcp_r vss sky130_fd_pr__res_high_po_0p35 l=3.5
 XMCN1 vcn vcp vcn_p vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
@@ -96,7 +75,7 @@ XMCN2 vcn vcn vcn_r vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1
 XRCN2 vcn_r vss vss sky130_fd_pr__res_high_po_0p35 l=4.5
 
 * replica amplifier, NMOS input half
-XMAT amp_n_tail vbn_f vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMAT amp_n_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMA1 amp_n_l vctrl amp_n_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMA2 amp_n_r dummy amp_n_tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMA3 amp_n_l amp_n_l vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

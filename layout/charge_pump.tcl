@@ -51,16 +51,12 @@ foreach {key w} $drive {
 
 set cell(r35) [resistor charge_pump_res35 3.5]
 set cell(r45) [resistor charge_pump_res45 4.5]
-set filter_strips 80
-set cell(filter) [resistor charge_pump_filter 20 $filter_strips]
-set cell(bypass) [transistor charge_pump_bypass nfet_01v8 [concat {w 1 l 0.15 nf 1} $wide]]
 set cell(hold) [capacitor charge_pump_mim_hold 30 28]
-set cell(line) [capacitor charge_pump_mim_line 30 30]
 set cell(mim_vbp) [capacitor charge_pump_mim_vbp 20 20]
 set cell(mim_cascode) [capacitor charge_pump_mim_cascode 10 10]
 # The generator brings each bottom plate up to a metal4 strip along the right edge. That strip is
 # taken out, so the tops can be joined across the gaps, and the plates are joined in metal3.
-foreach key {hold line mim_vbp mim_cascode} {
+foreach key {hold mim_vbp mim_cascode} {
     load [dict get $cell($key) cell]
     lassign [dict get $cell($key) boxes capm] a b c d
     at [expr {$c + 0.3}] [expr {$b - 1.0}] [expr {$c + 3.0}] [expr {$d + 1.0}]
@@ -90,11 +86,12 @@ set vdd_strap [expr {$p_switch_bottom + $p_height + 1.1}]
 set source_cascode_y [expr {$vdd_strap + 6.65}]
 set source_y [expr {$vdd_strap + 18.35}]
 set vss_rail {0.0 2.0}
-set vdd_rail [list [expr {$vdd_strap + 23.8}] [expr {$vdd_strap + 25.8}]]
+set vdd_rail [list [expr {$vdd_strap + 22.8}] [expr {$vdd_strap + 24.8}]]
+set left_edge -27.5
 
 # metal3 tracks: net, y, width
 array set track {
-    vbn_f {2.8 0.6}
+    vbn {2.8 0.6}
     ref_s {10.9 0.6}
     sink_s {12.0 0.9}
     vcn {13.15 0.6}
@@ -105,7 +102,7 @@ foreach {name offset width} {preset_n 0.8 0.6 preset_b_n 1.7 0.6 dn_b 2.6 0.6 dn
         up 7.05 0.6 up_b 7.95 0.6 preset_b 8.85 0.6 preset 9.75 0.6} {
     set track($name) [list [expr {$n_switch_top + $offset}] $width]
 }
-foreach {name offset width} {source_c 0.7 0.9 vbp_mid 1.9 0.6 vcp 11.1 0.6 source_s 12.2 0.9 vbp_f 13.3 0.6 vbp 14.3 0.6} {
+foreach {name offset width} {source_c 0.7 0.9 vbp_mid 1.9 0.6 vcp 11.1 0.6 source_s 12.2 0.9 vbp 13.3 0.6} {
     set track($name) [list [expr {$vdd_strap + $offset}] $width]
 }
 
@@ -172,7 +169,7 @@ proc spine_tap {x y} {
 # Each row holds the reference in the middle of its copies, with a shorted dummy at each end, every
 # device in one orientation. The gate bar runs along one pad row across the copies, the drains
 # leave on one side and the sources on the other.
-proc matched {key y gate_side {split 0}} {
+proc matched {key y gate_side} {
     global copies
     set info $::cell($key)
     lassign [dict get $info boxes ring] r1 - r3 -
@@ -186,11 +183,9 @@ proc matched {key y gate_side {split 0}} {
     # gate bar, and metal1 on the other pad row of each device for the area rule
     set bar [expr {$gate_side eq "top" ? "pads" : "under"}]
     set other [expr {$gate_side eq "top" ? "under" : "pads"}]
-    if {!$split} {
-        lassign [dict get [lindex $row 1] $bar] left b - d
-        set right [lindex [dict get [lindex $row end-1] $bar] 2]
-        rect metal1 [expr {$left - 0.06}] [expr {$b - 0.03}] [expr {$right + 0.06}] [expr {$d + 0.03}]
-    }
+    lassign [dict get [lindex $row 1] $bar] left b - d
+    set right [lindex [dict get [lindex $row end-1] $bar] 2]
+    rect metal1 [expr {$left - 0.06}] [expr {$b - 0.03}] [expr {$right + 0.06}] [expr {$d + 0.03}]
     foreach dev [lrange $row 1 end-1] {
         lassign [dict get $dev $other] a b2 c d2
         rect metal1 [expr {$a - 0.06}] [expr {$b2 - 0.03}] [expr {$c + 0.06}] [expr {$d2 + 0.03}]
@@ -218,33 +213,6 @@ proc gate_leads {row gate_side name} {
     }
 }
 
-# In the outer rows the copies' gates take the filtered line and the reference keeps its own, so
-# the bar is cut either side of the reference, which is led out from its middle.
-proc split_leads {row gate_side copies_name reference_name} {
-    set bar [expr {$gate_side eq "top" ? "pads" : "under"}]
-    set middle [expr {[llength $row] / 2}]
-    foreach {first last} [list 1 [expr {$middle - 1}] [expr {$middle + 1}] [expr {[llength $row] - 2}]] {
-        lassign [dict get [lindex $row $first] $bar] left b - d
-        set right [lindex [dict get [lindex $row $last] $bar] 2]
-        rect metal1 [expr {$left - 0.06}] [expr {$b - 0.03}] [expr {$right + 0.06}] [expr {$d + 0.03}]
-        set y [expr {($b + $d) / 2.0}]
-        for {set k $first} {$k < $last} {incr k} {
-            set x [expr {[lindex [dict get [lindex $row $k] ring] 2] - 0.085}]
-            cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-            stub $copies_name $x $y
-        }
-    }
-    set dev [lindex $row $middle]
-    lassign [dict get $dev $bar] left b - d
-    set right [lindex [dict get $dev $bar] 2]
-    rect metal1 [expr {$left - 0.06}] [expr {$b - 0.03}] [expr {$right + 0.06}] [expr {$d + 0.03}]
-    # the reference's via sits off the bar, clear of its drain column's end
-    set x [center_x [dict get $dev ring]]
-    set y [expr {($b + $d) / 2.0 + ($gate_side eq "top" ? 0.2 : -0.2)}]
-    cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    stub $reference_name $x $y
-}
-
 # the ring's tie along its bar on one side, across the whole row
 proc ring_bar {row side} {
     lassign [dict get [lindex $row 0] ring] a b - d
@@ -265,7 +233,7 @@ proc copies_of {row} {
 
 # sink row: sources down to the vss rail, drains up, gates on vbn below
 set sink [matched sink $sink_y bottom]
-gate_leads $sink bottom vbn_f
+gate_leads $sink bottom vbn
 set vss_top [lindex $vss_rail 1]
 foreach dev [lrange $sink 1 end-1] {
     foreach k {0 2} {
@@ -325,8 +293,8 @@ foreach side {-1 1} {
 }
 
 # source row: drains down, sources up to the vdd rail, gates on vbp below
-set source [matched source $source_y bottom 1]
-split_leads $source bottom vbp_f vbp
+set source [matched source $source_y bottom]
+gate_leads $source bottom vbp
 set vdd_bottom [lindex $vdd_rail 0]
 foreach dev [lrange $source 1 end-1] {
     foreach k {0 2 4 6 8} {
@@ -841,9 +809,9 @@ foreach name {XMCP2 XMCN1} {
     rect nwell [expr {$a - 0.2}] [expr {$b - 0.2}] [expr {$c + 0.2}] [expr {$d + 0.2}]
 }
 
-# XMCP1's gate on vbn_f, below the row
+# XMCP1's gate on vbn, below the row
 lassign [gate_tie $bias(XMCP1) 0] x y
-stub vbn_f $x $y
+stub vbn $x $y
 
 # vcp rises to the source cascodes' track on metal4 at the amplifier's left
 set vcp_x 20.6
@@ -853,12 +821,12 @@ foreach name {vcp_low vcp} {
 }
 rect metal4 [expr {$vcp_x - 0.3}] [expr {[track_y vcp_low] - 0.3}] [expr {$vcp_x + 0.3}] [expr {[track_y vcp] + 0.3}]
 
-# vbn_f to the amplifier's tail, and vbp down to its PMOS tail
+# vbn to the amplifier's tail, and vbp down to its PMOS tail
 lassign $bias_tie(vbn) x y
 set vbn_x [expr {$bias_right + 0.8}]
-lappend landed(vbn_f) $vbn_x
-stack 3 4 $vbn_x [track_y vbn_f] 0.4
-rect metal4 [expr {$vbn_x - 0.3}] [expr {[track_y vbn_f] - 0.3}] [expr {$vbn_x + 0.3}] [expr {$y - 2.5}]
+lappend landed(vbn) $vbn_x
+stack 3 4 $vbn_x [track_y vbn] 0.4
+rect metal4 [expr {$vbn_x - 0.3}] [expr {[track_y vbn] - 0.3}] [expr {$vbn_x + 0.3}] [expr {$y - 2.5}]
 rect metal4 [expr {$vbn_x - 0.3}] [expr {$y - 3.1}] [expr {$x + 0.3}] [expr {$y - 2.5}]
 rect metal4 [expr {$x - 0.3}] [expr {$y - 3.1}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 lassign $bias_tie(vbp) x y
@@ -880,181 +848,11 @@ foreach side {-1 1} {
 rect metal1 [expr {-$vdd_spine - 0.5}] [expr {$vdd_strap - 0.15}] [expr {$amp_right}] [expr {$vdd_strap + 0.15}]
 rect metal1 [expr {-$vss_spine - 0.5}] [expr {$vss_strap - 0.15}] [expr {$amp_right}] [expr {$vss_strap + 0.15}]
 
-# gate-line filters
-# Each resistor is one serpentine of strips under the rails' ends, both ends on its row of heads
-# nearest the core. The bypass switches stand at the left, where preset comes down on metal4.
-set left_edge -27.5
+# preset comes in on the upper rows' track and reaches the lower rows' on metal4 at the edge
 set preset_x -26.0
-proc serpentine {info x_left y orient} {
-    lassign [dict get $info boxes top0] a - - -
-    set res [place $info [expr {$x_left - $a + 0.2}] $y $orient]
-    set n [dict get $info nx]
-    for {set k 0} {$k < $n - 1} {incr k} {
-        set end [expr {$k % 2 ? "bottom" : "top"}]
-        lassign [dict get $res $end$k] a b c d
-        lassign [dict get $res $end[expr {$k + 1}]] e - g -
-        rect metal1 [expr {min($a, $e) + 0.005}] $b [expr {max($c, $g) - 0.005}] $d
-    }
-    return $res
-}
-
-# a resistor end taken up or down to a track on metal2
-proc end_to {res end name} {
-    lassign [dict get $res $end] a b c d
-    set x [expr {($a + $c) / 2.0}]
-    set y [expr {[track_y $name] > $d ? $d - 0.3 : $b + 0.3}]
-    cut via1 $a [expr {$y - 0.15}] $c [expr {$y + 0.15}]
-    stub $name $x $y
-}
-
-set last [expr {$filter_strips - 1}]
-set vbn_filter [serpentine $cell(filter) [expr {$left_edge + 2.4}] -13.8 v]
-set vbp_filter [serpentine $cell(filter) [expr {$left_edge + 2.4}] [expr {[lindex $vdd_rail 1] + 13.0}] 0]
-array set track {
-    vbn {3.8 0.6}
-}
-end_to $vbn_filter bottom0 vbn
-end_to $vbn_filter bottom$last vbn_f
-
-# The vbp filter's ends come down to its own short tracks above the rail, and from there on metal4
-# to the core's vbp and vbp_f tracks.
-lassign [dict get $vbp_filter bottom0] a b c d
-set x [expr {($a + $c) / 2.0}]
-cut via1 $a [expr {$d - 0.45}] $c [expr {$d - 0.15}]
-rect metal2 [expr {$x - 0.165}] [expr {$d - 0.5}] [expr {$x + 0.165}] [expr {$d + 0.2}]
-stack 2 4 $x [expr {$d + 0.2}] 0.4
-set vbp_riser [expr {$x + 0.0}]
-rect metal4 [expr {$x - 0.3}] [expr {[track_y vbp] - 0.3}] [expr {$x + 0.3}] [expr {$d + 0.5}]
-stack 3 4 $x [track_y vbp] 0.4
-lappend landed(vbp) $x
-lassign [dict get $vbp_filter bottom$last] a b c d
-set x [expr {($a + $c) / 2.0}]
-cut via1 $a [expr {$d - 0.45}] $c [expr {$d - 0.15}]
-rect metal2 [expr {$x - 0.165}] [expr {$d - 0.5}] [expr {$x + 0.165}] [expr {$d + 0.2}]
-stack 2 4 $x [expr {$d + 0.2}] 0.4
-rect metal4 [expr {$x - 0.3}] [expr {[track_y vbp_f] - 0.3}] [expr {$x + 0.3}] [expr {$d + 0.5}]
-stack 3 4 $x [track_y vbp_f] 0.4
-lappend landed(vbp_f) $x
-
-# bypass switches, gates on preset, each between its line and the line's source
-proc bypass {x y line source} {
-    set dev [place $::cell(bypass) $x $y]
-    drop $dev 0 $source
-    drop $dev 1 $line
-    lassign [dict get $dev pads] - - - top
-    lassign [dict get $dev under] - bottom - -
-    set x_gate [expr {[lindex [dict get $dev ring] 0] - 0.45}]
-    gate $dev [expr {$x_gate - 0.2}] -1e9
-    rect metal1 [expr {$x_gate - 0.175}] [expr {$bottom - 0.03}] [expr {$x_gate + 0.175}] [expr {$top + 0.03}]
-    set y_gate [expr {($bottom + $top) / 2.0}]
-    rect metal1 [expr {$::preset_x - 0.3}] [expr {$y_gate - 0.15}] $x_gate [expr {$y_gate + 0.15}]
-    stack 1 4 $::preset_x $y_gate 0.4
-    apron $dev 1 [expr {[lindex [dict get $dev ring] 1] - 0.5}]
-    return $dev
-}
-set vbn_bypass [bypass -22.0 9.0 vbn_f vbn]
-set vbp_bypass [bypass -23.0 [expr {$source_cascode_y - 1.15}] vbp_f vbp]
-rect metal4 [expr {$preset_x - 0.3}] 8.5 [expr {$preset_x + 0.3}] [expr {$source_cascode_y - 0.65}]
 stack 3 4 $preset_x [track_y preset] 0.4
 stack 3 4 $preset_x [track_y preset_n] 0.4
-
-# the bypass switches' rings to vss: the lower one on the spine, the upper one, beside the source
-# rows, on a riser of its own up from the rail
-lassign [dict get $vbn_bypass ring] a b c d
-set y [expr {$b - 0.5}]
-rect metal1 [expr {$c - 0.29}] [expr {$y - 0.15}] [expr {-$vss_spine}] [expr {$y + 0.15}]
-spine_tap -$vss_spine $y
-set vss_riser -24.6
-lassign [dict get $vbp_bypass ring] a b c d
-set y [expr {$b - 0.5}]
-rect metal1 [expr {$vss_riser - 0.3}] [expr {$y - 0.15}] [expr {$c - 0.29}] [expr {$y + 0.15}]
-spine_tap $vss_riser $y
-rect metal4 [expr {$vss_riser - 0.3}] [lindex $vss_rail 0] [expr {$vss_riser + 0.3}] [expr {$y + 0.3}]
-cut via3 [expr {$vss_riser - 0.25}] 0.3 [expr {$vss_riser + 0.25}] 1.7
-
-# capacitor field
-# Sixteen MIMs in four rows at the right: the vbn_f line's six at the bottom, the hold capacitors
-# on the dummy node in the middle next to the amplifier, and the vbp_f line's six at the top.
-# Neighbouring plates of one net are joined, bottoms in metal3 and tops in metal4.
-set field_x 77.0
-set field_y -26.0
-set column_pitch 34.4
-set row_pitch 33.4
-set field {
-    {line vbn_f vss} {line vbn_f vss} {line vbn_f vss} {line vbn_f vss}
-    {hold dummy vss} {hold dummy vss} {line vbn_f vss} {line vbn_f vss}
-    {hold dummy vss} {hold dummy vss} {line vdd vbp_f} {line vdd vbp_f}
-    {line vdd vbp_f} {line vdd vbp_f} {line vdd vbp_f} {line vdd vbp_f}
-}
-for {set k 0} {$k < 16} {incr k} {
-    lassign [lindex $field $k] key top bottom
-    set i [expr {$k % 4}]
-    set j [expr {$k / 4}]
-    set info $cell($key)
-    lassign [dict get $info boxes plate] a b - -
-    set mims($i,$j) [list [place $info [expr {$field_x + $i * $column_pitch - $a}] [expr {$field_y + $j * $row_pitch - $b}]] $top $bottom]
-}
-
-# joins between neighbours of one net
-for {set j 0} {$j < 4} {incr j} {
-    for {set i 0} {$i < 4} {incr i} {
-        lassign $mims($i,$j) one top bottom
-        foreach {di dj} {1 0 0 1} {
-            set ni [expr {$i + $di}]
-            set nj [expr {$j + $dj}]
-            if {![info exists mims($ni,$nj)]} { continue }
-            lassign $mims($ni,$nj) two top2 bottom2
-            lassign [dict get $one plate] a b c d
-            lassign [dict get $two plate] e f g h
-            if {$bottom eq $bottom2} {
-                if {$di} { rect metal3 $c [expr {$b + 2.0}] $e [expr {$b + 6.0}] } else { rect metal3 [expr {$a + 2.0}] $d [expr {$a + 6.0}] $f }
-            }
-            if {$top eq $top2} {
-                lassign [dict get $one capm] a b c d
-                lassign [dict get $two capm] e f g h
-                if {$di} { rect metal4 [expr {$c - 1.0}] [expr {$b + 8.0}] [expr {$e + 1.0}] [expr {$b + 12.0}] } else { rect metal4 [expr {$a + 8.0}] [expr {$d - 1.0}] [expr {$a + 12.0}] [expr {$f + 1.0}] }
-            }
-        }
-    }
-}
-
-# the field's feeds: vss from the rail into the bottom row, vbn_f on metal4 under the small MIMs,
-# dummy from its track, vdd from its rail, and vbp_f round the top of the hold capacitors
-lassign [dict get [lindex $mims(0,0) 0] plate] a b c d
-rect metal3 [expr {$a - 0.5}] [lindex $vss_rail 0] [expr {$a + 1.0}] [lindex $vss_rail 1]
-lassign [dict get [lindex $mims(0,0) 0] capm] a b c d
-rect metal4 $vbn_x 0.7 [expr {$a + 2.0}] 1.3
-rect metal4 [expr {$vbn_x - 0.3}] 0.7 [expr {$vbn_x + 0.3}] [track_y vbn_f]
-lassign [dict get [lindex $mims(0,1) 0] capm] a b c d
-set y [track_y dummy]
-set x [expr {$field_x - 2.5}]
-lappend landed(dummy) $x
-stack 3 4 $x $y 0.4
-rect metal4 [expr {$x - 0.3}] [expr {$y + 0.3}] [expr {$x + 0.3}] [expr {$d - 3.0}]
-rect metal4 [expr {$x - 0.3}] [expr {$d - 4.0}] [expr {$a + 2.0}] [expr {$d - 3.0}]
-lassign [dict get [lindex $mims(0,3) 0] capm] a b c d
-set y [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}]
-cut via3 [expr {$x - 0.45}] [expr {$y - 0.6}] [expr {$x + 0.45}] [expr {$y + 0.6}]
-rect metal4 [expr {$x - 0.5}] [expr {$y - 0.7}] [expr {$a + 2.0}] [expr {$y + 0.7}]
-set vdd_right [expr {$x + 0.5}]
-lassign [dict get [lindex $mims(2,2) 0] plate] a b c d
-lassign [dict get [lindex $mims(0,3) 0] plate] - f - -
-set y_gap [expr {($d + $f) / 2.0}]
-set x [expr {$field_x - 5.0}]
-lappend landed(vbp_f) $x
-stack 3 4 $x [track_y vbp_f] 0.4
-rect metal4 [expr {$x - 0.3}] [expr {[track_y vbp_f] - 0.3}] [expr {$x + 0.3}] [expr {$y_gap + 0.3}]
-stack 3 4 $x $y_gap 0.4
-lassign [dict get [lindex $mims(2,2) 0] plate] a2 - - d2
-rect metal3 [expr {$x - 0.3}] [expr {$y_gap - 0.3}] [lindex [dict get [lindex $mims(3,3) 0] plate] 2] [expr {$y_gap + 0.3}]
-for {set i 0} {$i < 4} {incr i} {
-    lassign [dict get [lindex $mims($i,3) 0] plate] a - - f
-    rect metal3 [expr {$a + 2.0}] [expr {$y_gap}] [expr {$a + 6.0}] [lindex [dict get [lindex $mims($i,3) 0] plate] 1]
-}
-foreach i {2 3} {
-    lassign [dict get [lindex $mims($i,2) 0] plate] a - - d
-    rect metal3 [expr {$a + 2.0}] $d [expr {$a + 6.0}] $y_gap
-}
+rect metal4 [expr {$preset_x - 0.3}] [expr {[track_y preset_n] - 0.3}] [expr {$preset_x + 0.3}] [expr {[track_y preset] + 0.3}]
 
 # small MIMs: vcp's and vcn's below the amplifier, vbp's above the rail
 set x [expr {$vbn_x + 1.5}]
@@ -1073,27 +871,59 @@ set x [expr {[lindex $landed(vcn) end] + 0.0}]
 set x_vcn [expr {[tcl::mathfunc::max {*}$landed(vcn)] + 0.8}]
 lappend landed(vcn) $x_vcn
 lassign [dict get $mim_vcn capm] a b c d
-# vcn goes over the vcp MIM in metal3, across the vbn_f riser, and down into its own MIM in metal4
+# vcn goes over the vcp MIM in metal3, across the vbn riser, and down into its own MIM in metal4
 set y [expr {$bias_vdd - 1.5}]
 rect metal3 [expr {$x_vcn - 0.3}] [expr {[track_y vcn] - 0.3}] [expr {$x_vcn + 0.3}] [expr {$y + 0.3}]
 rect metal3 [expr {$x_vcn - 0.3}] [expr {$y - 0.3}] [expr {$a + 3.0}] [expr {$y + 0.3}]
 stack 3 4 [expr {$a + 2.5}] $y 0.4
 rect metal4 [expr {$a + 2.0}] [expr {$d - 1.0}] [expr {$a + 3.0}] [expr {$y + 0.3}]
 
+# vbp's MIM above the amplifier, its plate on the end of the vbp track
 lassign [dict get $cell(mim_vbp) boxes plate] a b c d
-set mim_vbp [place $cell(mim_vbp) [expr {[lindex $bias_tie(vbp) 0] - 1.0 - $a}] [expr {[lindex $vdd_rail 1] + 1.2 - $b}]]
+set mim_vbp [place $cell(mim_vbp) [expr {[lindex $bias_tie(vbp) 0] + 2.0 - $a}] [expr {$vdd_strap + 1.0 - $b}]]
 lassign [dict get $mim_vbp plate] a b c d
-set x [lindex $bias_tie(vbp) 0]
-rect metal4 [expr {$x - 0.3}] [track_y vbp] [expr {$x + 0.3}] [expr {$b - 0.1}]
-rect metal3 [expr {$x - 0.5}] [expr {$b - 0.8}] [expr {$x + 0.5}] [expr {$b + 0.5}]
-cut via3 [expr {$x - 0.25}] [expr {$b - 0.65}] [expr {$x + 0.25}] [expr {$b - 0.15}]
+lappend landed(vbp) [expr {$a + 1.0}]
 lassign [dict get $mim_vbp capm] a b c d
 set x [expr {$c - 3.0}]
-rect metal4 [expr {$x - 1.0}] [expr {[lindex $vdd_rail 0] + 0.2}] [expr {$x + 1.0}] [expr {$b + 1.0}]
+set vdd_right [expr {$c + 1.0}]
+rect metal4 [expr {$x - 1.0}] [expr {$d - 1.0}] [expr {$x + 1.0}] [expr {[lindex $vdd_rail 1] - 0.2}]
 cut via3 [expr {$x - 0.6}] [expr {[lindex $vdd_rail 0] + 0.4}] [expr {$x + 0.6}] [expr {[lindex $vdd_rail 1] - 0.4}]
 
+# hold capacitors on the dummy node, two by two at the right, tops joined in metal4 and plates in
+# metal3, fed from the dummy track and down to the vss rail
+lassign [dict get $mim_vcn plate] - - c -
+set hold_x [expr {max($c, $amp_right) + 3.0}]
+set hold_y 8.0
+lassign [dict get $cell(hold) boxes plate] a b c d
+for {set i 0} {$i < 2} {incr i} {
+    for {set j 0} {$j < 2} {incr j} {
+        set hold($i,$j) [place $cell(hold) [expr {$hold_x + $i * 34.4 - $a}] [expr {$hold_y + $j * 31.4 - $b}]]
+    }
+}
+foreach {one two} {0,0 1,0 0,1 1,1 0,0 0,1 1,0 1,1} {
+    lassign [dict get $hold($one) plate] a b c d
+    lassign [dict get $hold($two) plate] e f g h
+    lassign [dict get $hold($one) capm] p q r s
+    lassign [dict get $hold($two) capm] w x y z
+    if {$e > $c} {
+        rect metal3 $c [expr {$b + 2.0}] $e [expr {$b + 6.0}]
+        rect metal4 [expr {$r - 1.0}] [expr {$q + 8.0}] [expr {$w + 1.0}] [expr {$q + 12.0}]
+    } else {
+        rect metal3 [expr {$a + 2.0}] $d [expr {$a + 6.0}] $f
+        rect metal4 [expr {$p + 8.0}] [expr {$s - 1.0}] [expr {$p + 12.0}] [expr {$x + 1.0}]
+    }
+}
+lassign [dict get $hold(0,0) plate] a b c d
+rect metal3 [expr {$a + 2.0}] [lindex $vss_rail 1] [expr {$a + 6.0}] $b
+set hold_right [lindex [dict get $hold(1,0) plate] 2]
+lassign [dict get $hold(0,1) capm] a b c d
+set x [expr {$hold_x - 1.5}]
+lappend landed(dummy) $x
+stack 3 4 $x [track_y dummy] 0.4
+rect metal4 [expr {$x - 0.3}] [expr {[track_y dummy] - 0.5}] [expr {$a + 2.0}] [expr {[track_y dummy] + 0.5}]
+
 # rails and wells
-rect metal3 $left_edge [lindex $vss_rail 0] $field_x [lindex $vss_rail 1]
+rect metal3 $left_edge [lindex $vss_rail 0] $hold_right [lindex $vss_rail 1]
 rect metal3 $left_edge [lindex $vdd_rail 0] $vdd_right [lindex $vdd_rail 1]
 foreach row [list $source_cascode $source] {
     lassign [dict get [lindex $row 0] ring] a b - d
@@ -1115,9 +945,8 @@ bus dummy
 bus ref_s
 bus sink_s [expr {-2.72 * 2 - 0.6}] [expr {2.72 * 2 + 0.6}]
 bus vcn
-bus vbn_f
+bus vbn $left_edge
 bus vcp_low
-bus vbn
 bus vbp_low
 bus sink_c
 bus source_c
@@ -1125,17 +954,16 @@ bus vbp_mid
 bus vcp
 bus source_s
 bus vbp
-bus vbp_f
 
 # ports and inner nets
 set x [expr {$left_edge + 0.3}]
 pin vdd metal3 $x [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}] 1
 pin vss metal3 $x [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2.0}] 2
-pin vbn metal3 [expr {[tcl::mathfunc::min {*}$landed(vbn)] - 0.1}] [track_y vbn] 3
+pin vbn metal3 $x [track_y vbn] 3
 foreach {name index} {up 4 up_b 5 dn 6 dn_b 7 preset 8} { pin $name metal3 $x [track_y $name] $index }
 pin vctrl metal3 [expr {[tcl::mathfunc::min {*}$landed(vctrl)] - 0.1}] [track_y vctrl] 9
 net vbp metal3 [expr {$vbp_x + 0.5}] [track_y vbp]
-foreach name {ref_s sink_s vcn vbn_f sink_c dummy preset_b source_c vcp source_s vbp_f
+foreach name {ref_s sink_s vcn sink_c dummy preset_b source_c vcp source_s
         amp_p_l amp_p_r amp_p_m amp_n_l amp_n_r amp_n_m amp_n_tail amp_p_tail} {
     net $name metal3 [expr {[tcl::mathfunc::min {*}$landed($name)] - 0.1}] [track_y $name]
 }
