@@ -201,7 +201,7 @@ proc matched {key y gate_side} {
     return $row
 }
 
-# the row's gate leads: via1 on the bar at each boundary between copies, metal2 to the track
+# the row's gate leads: via1 on the bar at each boundary inside the row, metal2 to the track
 proc gate_leads {row gate_side name} {
     set bar [expr {$gate_side eq "top" ? "pads" : "under"}]
     lassign [dict get [lindex $row 1] $bar] - b - d

@@ -60,9 +60,9 @@ The divider's two latches share one vertical axis, with the master above the vdd
 
 The wiring costs the divider speed. At 0.70 V differential peak through its own coupling, loaded by a second stage, the drawn stage divides up to 10.25, 7.75 and 13.25 GHz at typ, slow and fast (div2 bench), against 13.25 GHz at slow on the schematic without wire loads. The largest wiring capacitances are vbn, tm and ts to vss (15.6, 14.8 and 14.8 fF), which cost little, and ckp and ckn, which divide the clock swing with the 50 fF coupling MIMs and so set the speed. A shorter clock trunk is where more speed would come from.
 
-The pump's four matched rows (sink copies, sink cascodes, source cascodes, source copies) hold the reference device in the middle of its four copies, with a shorted dummy of the same cell at each end, every device in one orientation and every drain column leaving on the same metal2 strip to the same track height. The rows stack from vss to vdd with the switches, transmission gates and replica amplifier between them, each terminal reaches a metal3 track in the channel beside its row, and nets with tracks in several channels join on metal4 risers at the left. The seven MIMs stand in one column at the right. The l = 0.15 µm devices are drawn with 0.2 µm from gate to contact, in place of the kit's 0.145 µm, so that every column carries its own metal2 strip. layout/extract.py leaves the 36 dummy fingers out of the merge, as signoff's lvs drops shorted dummies. The cell is 134.8 × 192.2 µm (25,906 µm²), of which the MIMs take 3,960 µm², so the routing channels and the riser lanes rather than the MIMs set its size. The match is 2.11, 2.12 and 2.15% at typ, slow and fast (pumpcell bench), the same as the schematic's 2.11% at typ, because the bench is a DC sweep and the extraction keeps capacitance only. The extraction puts 94 fF on source_c, 82 fF on vctrl and 447 fF on the dummy node, against the 18, 50 and 0 fF that the schematic estimated.
+The pump's four matched rows (sink copies, sink cascodes, source cascodes, source copies) hold the reference device in the middle of its four copies, with a shorted dummy of the same cell at each end and every device in one orientation. They stack on one axis from the vss rail up, and the switches sit between the cascode rows: XMP3 and XMP4 abut above a channel, XMN3 and XMN4 below it. Each switch is driven by a NAND or NOR placed on its outer side (see the redrawn pump below), with the driver's half of the switch's own type next to the switch. A driver half is one two-finger device whose fingers keep their own gates, so a stack shares its middle diffusion as the node between its two devices. The inputs and preset come in from the left edge on metal3 tracks in the channel. Stubs from the lower row stay in the channel's lower half and stubs from the upper row in its upper half, with vctrl and dummy between the halves, so no stub of one row can cross a stub of the other. The replica amplifier's NMOS and PMOS devices continue the two switch rows to the right, and its inner nets cross the channel on metal4. The cascode bias sits below the amplifier and the four hold MIMs stand at the right. Every strap is placed by hand in layout/charge_pump.tcl, and the copies are one number there (`copies`). The l = 0.15 µm devices are drawn with 0.2 µm from gate to contact, in place of the kit's 0.145 µm, so that every column carries its own metal2 strip. layout/extract.py leaves the 36 dummy fingers out of the merge, as signoff's lvs drops shorted dummies. The cell is 13,820 µm². The match is 2.11, 2.12 and 2.15% at typ, slow and fast (pumpcell bench), the same as the schematic's, because the bench is a DC sweep and the extraction keeps capacitance only.
 
-The drawn pump breaks the loop's margins. With its extraction in every PLL bench, the transistor loop at slow settled with 76.2 ps of phase error at the PFD against the 50 ps row (loop bench, `signoff sim signoff/kuslo.toml loop --corner slow`), and the pump bench's search found zero net charge only near 70 ps of feedback delay. The DC match was unchanged, so the cause is in the switching. Each what-if below is the pump bench at slow on a copy of the extracted netlist or a changed drawing, and gives the feedback delay at which the pump's net charge a cycle is zero.
+The pump as first drawn broke the loop's margins. With its extraction in every PLL bench, the transistor loop at slow settled with 76.2 ps of phase error at the PFD against the 50 ps row (loop bench, `signoff sim signoff/kuslo.toml loop --corner slow`), and the pump bench's search found zero net charge only near 70 ps of feedback delay. The DC match was unchanged, so the cause is in the switching. Each what-if below is the pump bench at slow on a copy of the extracted netlist or a changed drawing, and gives the feedback delay at which the pump's net charge a cycle is zero.
 
 | Pump at slow | Delay for zero net charge, ps |
 |---|---|
@@ -79,7 +79,18 @@ The drawn pump breaks the loop's margins. With its extraction in every PLL bench
 
 The switch drives carry 42 to 51 fF of wiring each, about as much as the 40 µm up switch's own gate and twice the 16 µm down switch's, and the one-finger transmission gates drive that slowly enough that the up switch turns on late. Reducing the coupling alone made it worse, because the balance between the up and down paths moved the other way, Two-finger up gates (XTUV1, XTUV2, XTUD1, XTUD2) bring the pump back to the delay it needs without the switch-drive wiring, and the transistor loop at slow then settles 44.96 ps from phase with 17.18% model error, against 31.6 ps and 7.5% with the schematic pump (loop bench at slow, `signoff sim`). A clean-clone CI run with them read the PFD's reset pulse at 137 ps at typ and 34.5 ps at fast against its 150 ps row, because the PFD's output stage now drives 34 to 42 fF of drawn wiring on each pump input, and the run was stopped there. The up gates went back to one finger, and the PLL benches hold the pump's schematic until the PFD's output stage is sized for the drawn load and the pump's inputs are routed short. That is on the open list. The drawn pump is signed off in its own configuration, where its match is a DC figure.
 
-tests/test_current_density.py holds the new blocks' routes to their currents at 110 °C in the same way as the core's tail: the divider's vss to both tails at once (1.2 mA), its outputs to the data and hold pairs (0.6 mA each), the pump's vss and vdd to the four copies and their reference (1.65 mA), and vctrl, sink_c and source_c to the switches (1.32 mA). The bias branches of the pump's amplifier and cascodes are not traced. The narrowest margins are 1.89 times on the divider's output via3 and 1.12 times on the pump's 0.56 µm metal2 strips of the switch columns.
+The first drawing split each transmission gate between the two switch rows, with the amplifier rows between them, and joined the halves on 59 to 76 µm metal4 risers beside nets of the other phase, so each input carried 34 to 42 fF of wiring and each switch drive 42 to 51 fF. With that extraction the switches behind the one-finger gates never turned on at fast: up reached 1.14 V and dn 1.23 V at the pins, sw_up_v fell only to 1.29 V and sw_dn_v rose only to 0.78 V, and the net charge of a comparison was 0.004 fC from -15 to +30 ps of phase error. The pump was redrawn around a driver beside each switch:
+
+| Switch | Drive | Driver | Input |
+|---|---|---|---|
+| XMP3, to vctrl | sw_up_v | NAND(up, preset_b) | up |
+| XMP4, to dummy | sw_up_d | NOR(up_b, preset) | up_b |
+| XMN3, to vctrl | sw_dn_v | NOR(dn_b, preset) | dn_b |
+| XMN4, to dummy | sw_dn_d | NAND(dn, preset_b) | dn |
+
+While preset is high every switch is parked towards the dummy node, as the transmission gates did. The four drives are labelled in the top cell, so a bench can probe them in the extraction. `make extract` prints the wiring of the inputs and drives: 5.9, 9.2, 8.8 and 6.6 fF on up, up_b, dn and dn_b, and 10.0, 9.5, 6.7 and 5.1 fF on sw_up_v, sw_up_d, sw_dn_v and sw_dn_d. With the PFD's schematic driving the extracted pump and vctrl held at vdd/2, every drive swings from rail to rail at every corner, and the charge of a comparison grows at 0.345, 0.268 and 0.468 fC/ps at typ, slow and fast, 1.01 to 1.08 times the pump current on each side within 30 ps of zero, crossing zero 0.2, -2.4 and -0.7 ps from zero phase. The delays from up to sw_up_v and from dn to sw_dn_v are 67.1 and 69.3 ps at typ when the switches turn on and 64.1 and 66.5 ps when they turn off, but the NAND turns its switch on through NMOS and the NOR through PMOS, so the two drift apart by 6 to 9 ps at slow and fast. The sizes were chosen for the charge, not the delays: XMN4's NAND is slow on purpose, because the sink otherwise broke before it made, sink_c fell while both sink switches were off, and each comparison lost 7.3 fC into vctrl when XMN3 closed.
+
+tests/test_current_density.py holds the new blocks' routes to their currents at 110 °C in the same way as the core's tail. For the divider these are vss to both tails at once (1.2 mA), the vdd rail through one load of each latch (1.2 mA), and each load, drain and inner node to the 0.6 mA of its latch. The pump's vss and vdd run to the copies and their reference, and vctrl, dummy, sink_c and source_c to the switches, each at the largest pump current of the three corners (0.42 mA). A resistor's ends join the routes as sinks, and its slot contacts are rated as the square cuts that fit along them. The bias branches of the pump's amplifier and cascodes are not traced. The narrowest margins are 1.32 times on the divider's metal1 vdd rail and 2.16 times on the via2 where the pump's switch drains land.
 
 ## Tail filter at the larger swing
 
@@ -154,6 +165,7 @@ The aim is 0.25 ps at slow, about 3.2 dB less pump noise than the corrected budg
 | Reset-delay PMOS at l = 0.4, pulse 244, 361 and 154 ps at typ, slow and fast | 0.294 | 4 ps above the pulse's 150 ps row at fast | no |
 | Both together | 0.264 (best) | as above | no |
 | Capacitors on the mirrors' sources | 0.30 to 0.32 | the cascodes' own noise passes | no |
+| RC gate lines of 1.5 MΩ and 10.8 pF (10 kHz) on vbn for the whole pump and on vbp for the source copies, shorted while preset is high | about 0.23, scaled from the pump's noise (27.6 against 53.6 pA/√Hz at 1 MHz), no model run | vbn's capacitor hangs on the shared vbn line during preset, which then reached 95% at 452 ns at typ and 536 ns at slow against 74 and 99 ns, and the source copies were still off when preset fell | no, does not start in time |
 
 The reset loop's own gates take 260 ps at slow and 88 ps at fast, a ratio of 2.9, so even a delay that did not vary over corners could not bring the pulse under about 330 ps at slow while fast stays at 155 ps. The mirrors' thermal noise and that pulse are what is left.
 
@@ -436,6 +448,13 @@ The full tuning sweep stays a make target (`make vco-sweep`). Its last runs gave
 | pump bench | C1's drift moved by 0.95 µV a cycle at chgtol = 1e-16 and 2.2 µV at 1e-15 | The charge tolerance is coarse against the pump's few femtocoulombs a cycle | Every pump run keeps chgtol = 1e-17 (0.04 µV from 1e-18) |
 | kuslo_ctrl | Setup slack of -0.95 ns at slow after reg_rdata was registered | The watchdog's stall flag gated locked ahead of the read register, a div_clk path ending on a reference flop | STATUS takes the sequencer's locked, and the stall flag acts after the read register |
 | vco bench | Two `make extract` runs differed in one wire by 0.000001 fF, which moved some runs to another retry level and their frequency by up to 5.7 MHz (band 1 at 1.4 V) | The varactor's overflow retries tighten the tolerances, and the retry level a run needs is not stable against tiny changes | `make vco-sweep` reads the extraction in build/layout and does not extract again, so a sweep and a bench run compare on one netlist. The vco bench's Kvco at the high offset read 216.9 against 162.0 MHz/V when one run of its pair needed a retry and the other did not, and it does not yet bring both to one level |
+| charge_pump | With its extraction the vctrl-side switches never turned on at fast and the net charge of a comparison was 0.004 fC from -15 to +30 ps of phase error, a dead zone | 34 to 42 fF of drawn wiring on each input and 42 to 51 fF on each switch drive behind one-finger transmission gates | A NAND or NOR beside each switch, which also parks it for preset, and the layout redrawn around them: 5.1 to 10.0 fF on every input and drive, full swing and about the pump current's slope at every corner |
+| charge_pump | Each in-phase comparison of the redrawn pump put -7.3 fC into vctrl at typ, so the charge crossed zero 21 ps from zero phase | XMN4's NAND turned it off before XMN3 was on, sink_c fell while both sink switches were off, and it drew from vctrl when XMN3 closed | XMN4's NAND made slow (1 µm) and XMP4's NOR wider: -0.08 fC at typ, and zero charge within 2.4 ps of zero phase at every corner |
+| pfd bench | The reset pulse passed its 150 ps row at slow (298.7 ps) while the pump's switch gates reached only half swing | The row read 50% crossings at the PFD's pins, where a runt passes | The pump's four switch drives are labelled in its top cell, so a bench can read the pulse where the switches are, and each drive now reaches 10% and 90% of vdd at every corner |
+| charge_pump layout | The layout script held a table of device terminals, gave every net a channel and a track, checked metal2 collisions and packed metal4 risers into lanes, and its row split made the long input and drive wiring | It was written as a general router rather than a drawing of this block | Redrawn by hand: each driver beside its switch, the inputs in one bundle from the left edge, explicit straps |
+| charge_pump layout | Stubs from the upper and lower switch rows crossed in their shared channel and shorted dn to preset and four of the amplifier's nets together | The two rows' pads fell within a strip's width of each other in x, and both rows' stubs ran through the whole channel | Each row's stubs reach only its own half of the channel, vctrl and dummy run between the halves, and a net with pins on both rows joins its two tracks on metal4 |
+| charge_pump layout | Every column landed on its track was open in the extraction | Via2 drawn 0.18 µm wide is under Magic's contact size, and Magic wrote no cut for it | Via2 drawn 0.28 µm wide, and landings closer than their vias allow share one |
+| charge_pump layout | The drivers' middle nets named the substrate and the wells in the extraction | A label over metal1 of a generator's subcell has no metal1 of the top cell to sit on, and Magic put it on the top cell's nwell | A patch of metal1 in the top cell under each such label |
 
 ## Start conditions
 
@@ -443,14 +462,14 @@ The loop bench measures where the first div_clk edge lands from the preset divid
 
 ## Open items
 
-- The PLL benches hold the charge pump's schematic, not its extraction, because the drawn pump's input wiring (34 to 42 fF on each of up, up_b, dn and dn_b) took the PFD's reset pulse under its 150 ps row at typ and fast, and its switch-drive wiring moved the slow loop's lock error to 76.2 ps (see the drawn divider and pump). The fix is a PFD output stage sized for that load with the pump's inputs routed short. The layout script's shared `gate` procedure also leaves its poly bar 0.03 µm short of the finger ends in the pump's 5 µm pfets, so charge_pump.tcl draws its own bar there.
+- The PLL benches hold the charge pump's schematic, not its extraction, because the first drawn pump's input wiring (34 to 42 fF on each of up, up_b, dn and dn_b) took the PFD's reset pulse under its 150 ps row at typ and fast, and its switch-drive wiring moved the slow loop's lock error to 76.2 ps (see the drawn divider and pump). The redrawn pump's inputs carry 5.9 to 9.2 fF, and the PFD's output stage is to be sized for them. The layout script's shared `gate` procedure also leaves its poly bar 0.03 µm short of the finger ends in the pump's 5 µm pfets, so charge_pump.tcl draws its own bar there.
 - The tail filter's benefit, a stretch row, reads 4.3 dB at typ (clean-clone CI run). The filtered core's pushing by current into cs sits near a null there (-0.01 MHz/mA), so its upconverted flicker is small and the benefit depends on the lock point. The figure of merit reads 184.1 dB at typ and 182.2 dB at slow, within half a decibel of the core's Leeson ceiling at today's swing (see the figure-of-merit section).
 - vctrl carries the varactors' 2f0 current, which returns through C2 (R45 in the design review), so halving C2 raises its 8 GHz ripple. The local 2f0 return for the varactors' control node waits for the redraw of the amplitude calibration, and the loop bench does not yet print vctrl's 2f0 amplitude.
 - Earlier notes gave the first drawn core's slow sensitivity to current into cs as 1.94 GHz/mA with the filter and 0.51 GHz/mA without it, and called the path a settling artefact. Those figures were MHz/mA, and the path is physical, since static-current runs settle within a few percent by 20 ns. The vco bench now reads them from 20 to 24 ns.
 - Over every band and control voltage of the sweep, the pair's largest Vgs reaches 1.98, 1.91 and 2.09 V at typ, slow and fast at 10.0 µA (row pair_vgs_any_band, reported, clean-clone CI run), in band 0, which calibration visits only while it searches. At the lock point it stays at 1.65 V or less at every corner.
 - Magic's DRC on the hierarchical .mag (not flattened) shows layer-overlap errors where via4 crosses the MIM top-plate contacts of the generator cells. signoff and tests/test_layout.py check the flattened GDS, where they do not appear.
 - Magic's full rules flag licon.16 once on every varactor finger (104 in all), and the kit's own cap_var_lvt generator gives the same error on its own, so the item stays open as a tool limit in `signoff/pending`. The KLayout deck is clean, and tests/test_layout.py checks that licon.16 is the only Magic error and that it falls exactly once a finger.
-- The jitter misses its 0.25 ps aim (the pump attempts section). An RC on vbp, which earlier notes gave as a likely fix, does not help, because the resistor's own noise reaches the source mirror unfiltered below the RC's corner (234 to 339 fs for 100 kΩ and 10 pF).
+- The jitter misses its 0.25 ps aim (the pump attempts section). An RC on vbp, which earlier notes gave as a likely fix, does not help, because the resistor's own noise reaches the source mirror unfiltered below the RC's corner (234 to 339 fs for 100 kΩ and 10 pF). It also breaks the cancellation of vbn's noise between the source and the sink, which both follow vbn while both sides are on, so vbn needs the same RC. With both lines filtered the pump's noise halves, but vbn's capacitor then slows the bias of every vbn-fed block at start-up.
 - The vco bench reads the amplitude 12 to 16 ns after the kick, before the decoupled varactor taps have settled, which reads 0.5% high at slow and 2% high at fast against 200 ns runs.
 - At the 1.2 V swing, trap at 5 ps overflows the varactor model in 10 to 14 of the 151 runs of a vco bench corner with the extracted core, and such runs are repeated with tighter tolerances, then at half the step, then with gear at half the step (see the failures table).
 - The vco bench does not yet bring both runs of a gain pair to the same tolerance level, as the model bench does, so a repeated run can move its printed Kvco by tens of MHz/V. No row reads that figure, and the model bench's gains are matched.
