@@ -905,6 +905,23 @@ def test_each_drawn_block_route_holds_its_current(block_layouts, rating, block, 
     assert not faults, "\n".join(faults[:20])
 
 
+def test_a_slot_contact_counts_as_the_square_cuts_along_it():
+    assert square_cuts(db.Box(0, 0, 170, 170), 0.001) == 1
+    assert square_cuts(db.Box(0, 0, 190, 2000), 0.001) == 6
+    assert square_cuts(db.Box(0, 0, 2000, 190), 0.001) == 6
+
+
+def test_each_divider_load_is_found_between_its_nets(block_layouts):
+    drawn = block_layouts("cml_div2")
+    for net in ("mp", "mn", "outp", "outn"):
+        count, share = load_ends(drawn, ("vdd", net), DIVIDER_MA)
+        assert count == 1
+        assert sum(share[net].values()) == pytest.approx(DIVIDER_MA)
+        assert sum(share["vdd"].values()) == pytest.approx(DIVIDER_MA)
+    with pytest.raises(AssertionError, match="no resistor between mp and mn"):
+        load_ends(drawn, ("mp", "mn"), DIVIDER_MA)
+
+
 # planted case
 FAULT = ROOT / "tests" / "faults" / "vss_pin_one_via3.patch"
 RCFILE = PDK / "sky130A/libs.tech/magic/sky130A.magicrc"
