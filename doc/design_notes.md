@@ -90,7 +90,7 @@ The first drawing split each transmission gate between the two switch rows, with
 
 While preset is high every switch is parked towards the dummy node, as the transmission gates did. The four drives are labelled in the top cell, so a bench can probe them in the extraction. `make extract` prints the wiring of the inputs and drives: 5.9, 9.2, 8.8 and 6.6 fF on up, up_b, dn and dn_b, and 10.0, 9.5, 6.7 and 5.1 fF on sw_up_v, sw_up_d, sw_dn_v and sw_dn_d. With the PFD's schematic driving the extracted pump and vctrl held at vdd/2, every drive swings from rail to rail at every corner, and the charge of a comparison grows at 0.345, 0.268 and 0.468 fC/ps at typ, slow and fast, 1.01 to 1.08 times the pump current on each side within 30 ps of zero, crossing zero 0.2, -2.4 and -0.7 ps from zero phase. The delays from up to sw_up_v and from dn to sw_dn_v are 67.1 and 69.3 ps at typ when the switches turn on and 64.1 and 66.5 ps when they turn off, but the NAND turns its switch on through NMOS and the NOR through PMOS, so the two drift apart by 6 to 9 ps at slow and fast. The sizes were chosen for the charge, not the delays: XMN4's NAND is slow on purpose, because the sink otherwise broke before it made, sink_c fell while both sink switches were off, and each comparison lost 7.3 fC into vctrl when XMN3 closed.
 
-tests/test_current_density.py holds the new blocks' routes to their currents at 110 °C in the same way as the core's tail. For the divider these are vss to both tails at once (1.2 mA), the vdd rail through one load of each latch (1.2 mA), and each load, drain and inner node to the 0.6 mA of its latch. The pump's vss and vdd run to the copies and their reference, and vctrl, dummy, sink_c and source_c to the switches, each at the largest pump current of the three corners (0.42 mA). A resistor's ends join the routes as sinks, and its slot contacts are rated as the square cuts that fit along them. The bias branches of the pump's amplifier and cascodes are not traced. The narrowest margins are 1.32 times on the divider's metal1 vdd rail and 2.16 times on the via2 where the pump's switch drains land.
+tests/test_current_density.py holds the new blocks' routes to their currents at 110 °C in the same way as the core's tail. For the divider these are vss to both tails at once (1.2 mA), the vdd rail through one load of each latch (1.2 mA), and each load, drain and inner node to the 0.6 mA of its latch. The pump's vss and vdd run to the copies and their reference, and vctrl, dummy, sink_c and source_c to the switches, each at the largest pump current of the three corners (0.42 mA). Before the redraw the test held these routes to 1.32 mA, because it took each of the four copies to carry the whole pump current, where each carries a quarter of it; the first drawn pump passed that figure, and the redrawn one fails it on vctrl, which never carries more than the pump current. A resistor's ends join the routes as sinks, and its slot contacts are rated as the square cuts that fit along them. The bias branches of the pump's amplifier and cascodes are not traced. The narrowest margins are 1.32 times on the divider's metal1 vdd rail and 2.16 times on the via2 where the pump's switch drains land.
 
 ## Tail filter at the larger swing
 
