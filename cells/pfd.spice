@@ -37,40 +37,40 @@ XMrs5n reset reset_late_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.2
 XCreset reset vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1  $ wire load estimate
 
 * up and up_b drivers
-XMupo0p up_s up_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ keeps the driver load off the dynamic node
-XMupo0n up_s up_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMupo1p up_a up_s vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMupo1n up_a up_s vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-XMupo2n up_t vdd up_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ matched to the delay of o1
-XMupo2p up_t vss up_s vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMupo3p up up_a vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ PMOS pump switches, P/N set for equal edges
-XMupo3n up up_a vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XMupo4p up_b up_t vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMupo4n up_b up_t vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMupo0p up_s up_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=2 ad=0.7308 as=1.4616 pd=5.62 ps=11.24  $ keeps the driver load off the dynamic node, and three times the first cut so that up rises early
+XMupo0n up_s up_n vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMupo1p up_a up_s vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=2 ad=0.7308 as=1.4616 pd=5.62 ps=11.24  $ drives the larger last stage
+XMupo1n up_a up_s vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMupo2n up_t vdd up_s vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ matched to the delay of o1
+XMupo2p up_t vss up_s vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=2 ad=0.7308 as=1.4616 pd=5.62 ps=11.24
+XMupo3p up up_a vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 nf=2 ad=1.5225 as=3.045 pd=11.08 ps=22.16  $ drives a local gate in the pump (11.5 um of gate), 6 fF of its wiring and the wire estimate below, with edges near 40 ps at fast
+XMupo3n up up_a vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
+XMupo4p up_b up_t vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 nf=2 ad=1.5225 as=3.045 pd=11.08 ps=22.16  $ the same for up_b (12 um of gate, 9 fF)
+XMupo4n up_b up_t vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
 XMupo5p up_t up_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ cross-coupled pair pulls the edges together
 XMupo5n up_t up_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMupo6p up_a up_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMupo6n up_a up_t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCup up vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ wire load estimate
-XCupb up_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ wire load estimate
+XCup up vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ estimate of the route to the pump, which the pump's extraction does not hold
+XCupb up_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ estimate of the route to the pump, which the pump's extraction does not hold
 
 * dn and dn_b drivers
-XMdno0p dn_s dn_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ keeps the driver load off the dynamic node
-XMdno0n dn_s dn_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMdno1p dn_a dn_s vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMdno1n dn_a dn_s vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-XMdno2n dn_t vdd dn_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ matched to the delay of o1
-XMdno2p dn_t vss dn_s vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMdno3p dn dn_a vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18  $ NMOS pump switches, P/N set for equal edges
-XMdno3n dn dn_a vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-XMdno4p dn_b dn_t vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
-XMdno4n dn_b dn_t vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 nf=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
+XMdno0p dn_s dn_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=2 ad=0.7308 as=1.4616 pd=5.62 ps=11.24  $ as on the up side
+XMdno0n dn_s dn_n vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMdno1p dn_a dn_s vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=2 ad=0.7308 as=1.4616 pd=5.62 ps=11.24  $ drives the larger last stage
+XMdno1n dn_a dn_s vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMdno2n dn_t vdd dn_s vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ matched to the delay of o1
+XMdno2p dn_t vss dn_s vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=2 ad=0.7308 as=1.4616 pd=5.62 ps=11.24
+XMdno3p dn dn_a vdd vdd sky130_fd_pr__pfet_01v8 w=9.9 l=0.15 nf=2 ad=1.4355 as=2.871 pd=10.48 ps=20.96  $ sized as up for equal edges, though dn's local gate is light (4 um of gate)
+XMdno3n dn dn_a vss vss sky130_fd_pr__nfet_01v8 w=4.95 l=0.15 nf=2 ad=0.7177 as=1.4355 pd=5.53 ps=11.06
+XMdno4p dn_b dn_t vdd vdd sky130_fd_pr__pfet_01v8 w=9.9 l=0.15 nf=2 ad=1.4355 as=2.871 pd=10.48 ps=20.96  $ drives 11 um of local gate and 7 fF of wiring
+XMdno4n dn_b dn_t vss vss sky130_fd_pr__nfet_01v8 w=4.95 l=0.15 nf=2 ad=0.7177 as=1.4355 pd=5.53 ps=11.06
 XMdno5p dn_t dn_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ cross-coupled pair pulls the edges together
 XMdno5n dn_t dn_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdno6p dn_a dn_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMdno6n dn_a dn_t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCdn dn vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ wire load estimate
-XCdnb dn_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ wire load estimate
+XCdn dn vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ estimate of the route to the pump, which the pump's extraction does not hold
+XCdnb dn_b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ estimate of the route to the pump, which the pump's extraction does not hold
 
 * ref window delay
 XMrefd0p ref_n ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ cells see a falling input, as in the reset path
