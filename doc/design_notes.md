@@ -81,6 +81,41 @@ The switch drives carry 42 to 51 fF of wiring each, about as much as the 40 µm 
 
 tests/test_current_density.py holds the new blocks' routes to their currents at 110 °C in the same way as the core's tail: the divider's vss to both tails at once (1.2 mA), its outputs to the data and hold pairs (0.6 mA each), the pump's vss and vdd to the four copies and their reference (1.65 mA), and vctrl, sink_c and source_c to the switches (1.32 mA). The bias branches of the pump's amplifier and cascodes are not traced. The narrowest margins are 1.89 times on the divider's output via3 and 1.12 times on the pump's 0.56 µm metal2 strips of the switch columns.
 
+## PFD and the drawn pump's switching
+
+The pump's DC match cannot see whether its switches switch, so the pfd bench now judges them with the PFD driving the drawn pump, extracted, as every PLL bench simulates it (the charge_pump entry among the drawn cells of signoff/kuslo.toml). vctrl is held at vdd/2 by a source that also meters the pump's output, and each run integrates that current over the reference period around the second comparison, after the first has set the PFD's state.
+
+The reset pulse is now read where the switches are. It is the time during which both vctrl-side switch gates are past 90% of their swing (sw_up_v under 10% of vdd and sw_dn_v over 90%) with the inputs in phase. Each of up, up_b, dn, dn_b and the four switch gates must pass 10% and 90% of vdd in that comparison, or the figure is not printed and pfd_reset_pulse fails. The 50% crossings at the PFD's pins, which the row read before, passed a runt: behind the first drawn pump they gave 298.7 ps at slow while the switch gates reached half swing.
+
+pump_gain_min is the charge slope about lock. The bench finds the feedback offset at which the net charge is zero (a Newton step on the pump current, then two secant steps), runs 13 offsets 5 ps apart over 30 ps either side of it, and divides each step's slope by the pump current of its side, the up current where fb is late and the down current where fb is early (in proportion for a step that crosses zero). Each current is the charge difference between offsets of 1.2 and 0.6 ns, two pulses that both switch fully, so the charge of the switching edges cancels. A pump that follows the phase reads 1, and a dead zone reads near 0. The pump_gain bench of signoff/kuslo_pump.toml runs the same search and sweep on the drawn pump behind the PFD's schematic, and its row drawn_pump_gain_min holds it to 0.5, so the pump's own configuration fails a dead zone as well. tests/test_pfd_decks.py runs both decks on an ideal PFD and pump, where the slope, the currents, the zero-charge point and the overlap have known answers, and on a slow switch, a runt and a dead pump, which must fail.
+
+ngspice's default charge tolerance is 10 fC, against about 2 fC between neighbouring sweep points, and with it the slope scattered by 20% from step to step at fast. The charge runs set it to 1e-18 C, which leaves about 3% and costs a quarter more time. The option is set again after every reset, because reset restores the deck's own options.
+
+The first drawn pump had a dead zone behind the first-cut PFD. Its one-finger transmission gates left every pin and switch gate short of 10% or 90% of vdd at every corner, so the overlap could not be measured, and pump_gain_min read 0.019, 0.353 and -0.003 at typ, slow and fast (pfd bench). The redrawn pump drives each switch from a NAND or NOR beside it, with 6.0 to 9.3 fF of wiring on each input. Behind the first-cut PFD its overlap at the switch gates read 108.8 ps at fast, where up took 101 ps to rise from 10% to 90%. The first inverter after the dynamic node, the predriver and the last stage of each output were then made larger, and the table gives the attempts (in-phase runs of the pfd bench's first comparison, the pump extracted).
+
+| PFD output chain, multiples of the first cut (first inverter, predriver, last stage) | Overlap at the switches, fast, ps | at slow, ps | Pulse at the pins at slow, ps | PFD power at fast, µW | Kept |
+|---|---|---|---|---|---|
+| 1, 1, 1 | 108.8 | 288.1 | 398.6 | 173 | no, under the row |
+| 1.5, 2, 1.5 | 133.6 | 309.0 | 426.2 | 187 | no |
+| 1.5, 2.67, 2 | 116.2 | 307.1 | 425.2 | 201 | no |
+| 2, 3, 3 | 136.6 | 313.3 | 435.5 | 219 | no |
+| 3, 4, 3 | 167.3 | 333.5 | 453.8 | 228 | yes |
+| 3, 4, 3 with the reset delay's PMOS at l = 0.45 | 158.7 | 317.2 | 437.5 | 228 | no, 9 ps from the row |
+| 3, 4, 3 with the reset delay's PMOS at l = 0.4 | 149.3 | 301.2 | 421.5 | 228 | no, under the row |
+
+Most of the gain came with the first inverter, which makes up and dn rise earlier. The reset delay cell is unchanged. What is left of the loss at fast is the rise of sw_dn_v (73 ps, through the two series PMOS of its NOR), so a faster NOR would let the reset delay shorten. The pulse at the PFD's pins, which the model bench reads for the pump noise's duty cycle, grows at slow from 398.6 to 453.8 ps, and at the switch gates from 288.1 to 333.5 ps.
+
+| Figure, pfd bench, pump extracted | typ | slow | fast |
+|---|---|---|---|
+| Reset overlap at the switch gates, ps | 234.1 | 333.5 | 167.3 |
+| pump_gain_min | 0.971 | 0.907 | 0.968 |
+| Zero-charge offset of fb, ps | -11.9 | -15.4 | -12.3 |
+| Pump current up and down from the charge, µA | 329.9, 330.8 | 261.4, 261.0 | 417.1, 419.2 |
+| Late-flag windows, up and down, ps | 272.5, 278.3 | 358.0, 365.0 | 195.1, 197.5 |
+| PFD power, inputs in phase, µW | 212.5 | 199.4 | 226.9 |
+
+drawn_pump_gain_min reads 0.969, 0.928 and 0.978 at typ, slow and fast (pump_gain bench). The late-flag windows shrank from 310, 405 and 223 ps on the up side. The sampler's delay is unchanged (594 ps at fast), so the flip-flop's output now clears about 28 ps later after the fb edge at fast, with the larger first inverter on the same dynamic node. The flags stay clear in phase and set at 1.2 ns.
+
 ## Tail filter at the larger swing
 
 The review of the built design traced the filter's -5.3 dB to four things: the tail bias reached the tail unfiltered at 1 MHz, the reference deck kept the filter MIMs' wiring on cs, the filter coil resonated at 7.2 GHz, and the extraction counted shared junctions twice (R21 to R25 in the design review). Repairing those alone gained little, because at 0.8 V differential the pair barely enters triode and there is little for the filter to do (R36). The core now runs at about 1.2 V.
@@ -435,6 +470,10 @@ The full tuning sweep stays a make target (`make vco-sweep`). Its last runs gave
 | pump bench | The offset search took four or five 6-cycle runs at slow | C1's drift in a run started with vctrl at vc1 settles through R into C2 and the varactors for about 13 ns, and its error grows with the drift | The search reads the pump's metered net charge a cycle, which settles within a cycle, and C1's drift stays the hold's check |
 | pump bench | C1's drift moved by 0.95 µV a cycle at chgtol = 1e-16 and 2.2 µV at 1e-15 | The charge tolerance is coarse against the pump's few femtocoulombs a cycle | Every pump run keeps chgtol = 1e-17 (0.04 µV from 1e-18) |
 | kuslo_ctrl | Setup slack of -0.95 ns at slow after reg_rdata was registered | The watchdog's stall flag gated locked ahead of the read register, a div_clk path ending on a reference flop | STATUS takes the sequencer's locked, and the stall flag acts after the read register |
+| pfd bench | pfd_reset_pulse passed a pump whose switches never switch, 298.7 ps at slow while the switch gates reached half swing | The pulse was read at 50% crossings of the PFD's pins, with no check that they reach the rails | The overlap is read at the vctrl-side switch gates past 90% of their swing, and a pin or switch gate that misses 10% or 90% of vdd leaves it unmeasured |
+| charge_pump, drawn | Dead zone behind the PFD: pump_gain_min -0.003, 0.019 and 0.353 at fast, typ and slow, and no pin or switch gate at full swing | One-finger transmission gates drove each switch through 42 to 51 fF of drive wiring, and each PFD output carried 34 to 42 fF | A NAND or NOR beside each switch, inputs routed short, and the PFD's output stage sized for them |
+| pfd | The overlap at the redrawn pump's switch gates read 108.8 ps at fast against 150 | up took 101 ps to rise at fast through the first-cut output chain | First inverter, predriver and last stage three, four and three times larger: 167.3 ps |
+| pfd bench | The charge slope scattered by 20% between neighbouring 5 ps points at fast | ngspice's default charge tolerance (10 fC) against about 2 fC between points, and an `option` set before a reset is lost | The charge runs set chgtol to 1e-18 after every reset |
 | vco bench | Two `make extract` runs differed in one wire by 0.000001 fF, which moved some runs to another retry level and their frequency by up to 5.7 MHz (band 1 at 1.4 V) | The varactor's overflow retries tighten the tolerances, and the retry level a run needs is not stable against tiny changes | `make vco-sweep` reads the extraction in build/layout and does not extract again, so a sweep and a bench run compare on one netlist. The vco bench's Kvco at the high offset read 216.9 against 162.0 MHz/V when one run of its pair needed a retry and the other did not, and it does not yet bring both to one level |
 
 ## Start conditions
@@ -443,7 +482,7 @@ The loop bench measures where the first div_clk edge lands from the preset divid
 
 ## Open items
 
-- The PLL benches hold the charge pump's schematic, not its extraction, because the drawn pump's input wiring (34 to 42 fF on each of up, up_b, dn and dn_b) took the PFD's reset pulse under its 150 ps row at typ and fast, and its switch-drive wiring moved the slow loop's lock error to 76.2 ps (see the drawn divider and pump). The fix is a PFD output stage sized for that load with the pump's inputs routed short. The layout script's shared `gate` procedure also leaves its poly bar 0.03 µm short of the finger ends in the pump's 5 µm pfets, so charge_pump.tcl draws its own bar there.
+- Every PLL bench now simulates the redrawn pump extracted, behind the PFD's larger output stage (see the PFD and the drawn pump's switching). The loop, model and pump benches have not yet been run with it. The layout script's shared `gate` procedure also leaves its poly bar 0.03 µm short of the finger ends in the pump's 5 µm pfets, so charge_pump.tcl draws its own bar there.
 - The tail filter's benefit, a stretch row, reads 4.3 dB at typ (clean-clone CI run). The filtered core's pushing by current into cs sits near a null there (-0.01 MHz/mA), so its upconverted flicker is small and the benefit depends on the lock point. The figure of merit reads 184.1 dB at typ and 182.2 dB at slow, within half a decibel of the core's Leeson ceiling at today's swing (see the figure-of-merit section).
 - vctrl carries the varactors' 2f0 current, which returns through C2 (R45 in the design review), so halving C2 raises its 8 GHz ripple. The local 2f0 return for the varactors' control node waits for the redraw of the amplitude calibration, and the loop bench does not yet print vctrl's 2f0 amplitude.
 - Earlier notes gave the first drawn core's slow sensitivity to current into cs as 1.94 GHz/mA with the filter and 0.51 GHz/mA without it, and called the path a settling artefact. Those figures were MHz/mA, and the path is physical, since static-current runs settle within a few percent by 20 ns. The vco bench now reads them from 20 to 24 ns.
