@@ -225,8 +225,8 @@ end
 
 * Zero-charge point: a Newton step on the side's current, then secant steps where the last two
 * points give a plausible slope, three runs in all, each step held within 200 ps. The default
-* charge tolerance (10 fC) is coarse against the 2 fC between sweep points and scatters the
-* slope by 20%, so the charge runs set 1e-18 C after each reset, which clears it.
+* tolerances (10 fC of charge, 1e-3 relative) scatter the slope by up to 20% between sweep
+* points 2 fC apart, so the charge runs tighten both after each reset, which restores them.
 let icp_up = $icp_up
 let icp_dn = $icp_dn
 if icp_up lt 10e-6 or icp_dn lt 10e-6
@@ -266,8 +266,8 @@ while count lt 4
     set shift = "$&shift"
     alterparam fb_shift = $shift
     reset
-    option chgtol=1e-18
-    tran 10p 13n
+    option chgtol=1e-18 reltol=5e-4
+    tran 20p 13n
     rusage time
     let run_charge = 1
     meas tran run_charge integ vhold#branch from=5n to=13n
@@ -297,8 +297,8 @@ while count lt 13
   let shift = $zero_charge + (count - 6)*spacing
   alterparam fb_shift = $&shift
   reset
-  option chgtol=1e-18
-  tran 10p 13n
+  option chgtol=1e-18 reltol=5e-4
+  tran 20p 13n
   rusage time
   let run_charge = 1
   meas tran run_charge integ vhold#branch from=5n to=13n

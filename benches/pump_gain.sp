@@ -49,7 +49,8 @@ let index = 0
 foreach shift 0 1.2e-9 0.6e-9 -0.6e-9 -1.2e-9
   alterparam fb_shift = $shift
   reset
-  tran 10p 13n
+  option chgtol=1e-18 reltol=5e-4
+  tran 20p 13n
   rusage time
   let run_charge = 1
   meas tran run_charge integ vhold#branch from=5n to=13n
@@ -73,8 +74,8 @@ end
 
 * Zero-charge point: a Newton step on the side's current, then secant steps where the last two
 * points give a plausible slope, three runs in all, each step held within 200 ps. The default
-* charge tolerance (10 fC) is coarse against the 2 fC between sweep points and scatters the
-* slope by 20%, so the charge runs set 1e-18 C after each reset, which clears it.
+* tolerances (10 fC of charge, 1e-3 relative) scatter the slope by up to 20% between sweep
+* points 2 fC apart, so the charge runs tighten both after each reset, which restores them.
 let step_limit = 200e-12
 let shift_last = 0
 let charge_last = start_charges[0]
@@ -106,8 +107,8 @@ while count lt 4
     set shift = "$&shift"
     alterparam fb_shift = $shift
     reset
-    option chgtol=1e-18
-    tran 10p 13n
+    option chgtol=1e-18 reltol=5e-4
+    tran 20p 13n
     rusage time
     let run_charge = 1
     meas tran run_charge integ vhold#branch from=5n to=13n
@@ -137,8 +138,8 @@ while count lt 13
   let shift = $zero_charge + (count - 6)*spacing
   alterparam fb_shift = $&shift
   reset
-  option chgtol=1e-18
-  tran 10p 13n
+  option chgtol=1e-18 reltol=5e-4
+  tran 20p 13n
   rusage time
   let run_charge = 1
   meas tran run_charge integ vhold#branch from=5n to=13n

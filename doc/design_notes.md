@@ -100,9 +100,9 @@ The reset pulse is now read where the switches are. It is the time during which 
 
 pump_gain_min is the charge slope about lock. The bench finds the feedback offset at which the net charge is zero (a Newton step on the pump current, then two secant steps), runs 13 offsets 5 ps apart over 30 ps either side of it, and divides each step's slope by the pump current of its side, the up current where fb is late and the down current where fb is early (in proportion for a step that crosses zero). Each current is the charge difference between offsets of 1.2 and 0.6 ns, two pulses that both switch fully, so the charge of the switching edges cancels. A pump that follows the phase reads 1, and a dead zone reads near 0. The pump_gain bench of signoff/kuslo_pump.toml runs the same search and sweep on the drawn pump behind the PFD's schematic, and its row drawn_pump_gain_min holds it to 0.5, so the pump's own configuration fails a dead zone as well. tests/test_pfd_decks.py runs both decks on an ideal PFD and pump, where the slope, the currents, the zero-charge point and the overlap have known answers, and on a slow switch, a runt and a dead pump, which must fail.
 
-ngspice's default charge tolerance is 10 fC, against about 2 fC between neighbouring sweep points, and with it the slope scattered by 20% from step to step at fast. The charge runs set it to 1e-18 C, which leaves about 3% and costs a quarter more time. The option is set again after every reset, because reset restores the deck's own options.
+ngspice's default tolerances (10 fC of charge and 1e-3 relative) are coarse against about 2 fC between neighbouring sweep points, and with them the slope scattered by 20% from step to step at fast. A charge tolerance of 1e-18 C alone left 7 to 15% at slow. The charge runs set it together with a relative tolerance of 5e-4, which leaves 2 to 4% at every corner and takes about 1.7 times as long as a default run. The options are set again after every reset, because reset restores the deck's own.
 
-The first drawn pump had a dead zone behind the first-cut PFD. Its one-finger transmission gates left every pin and switch gate short of 10% or 90% of vdd at every corner, so the overlap could not be measured, and pump_gain_min read 0.019, 0.353 and -0.003 at typ, slow and fast (pfd bench). The redrawn pump drives each switch from a NAND or NOR beside it, with 6.0 to 9.3 fF of wiring on each input. Behind the first-cut PFD its overlap at the switch gates read 108.8 ps at fast, where up took 101 ps to rise from 10% to 90%. The first inverter after the dynamic node, the predriver and the last stage of each output were then made larger, and the table gives the attempts (in-phase runs of the pfd bench's first comparison, the pump extracted).
+The first drawn pump had a dead zone behind the first-cut PFD. Its one-finger transmission gates left every pin and switch gate short of 10% or 90% of vdd at every corner, so the overlap could not be measured, and pump_gain_min read 0.019, 0.353 and -0.003 at typ, slow and fast (pfd bench). The redrawn pump drives each switch from a NAND or NOR beside it, with 5.9 to 9.2 fF of wiring on each input. Behind the first-cut PFD its overlap at the switch gates read 108.8 ps at fast, where up took 101 ps to rise from 10% to 90%. The first inverter after the dynamic node, the predriver and the last stage of each output were then made larger, and the table gives the attempts (in-phase runs of the pfd bench's first comparison, the pump extracted).
 
 | PFD output chain, multiples of the first cut (first inverter, predriver, last stage) | Overlap at the switches, fast, ps | at slow, ps | Pulse at the pins at slow, ps | PFD power at fast, µW | Kept |
 |---|---|---|---|---|---|
@@ -119,13 +119,16 @@ Most of the gain came with the first inverter, which makes up and dn rise earlie
 | Figure, pfd bench, pump extracted | typ | slow | fast |
 |---|---|---|---|
 | Reset overlap at the switch gates, ps | 234.1 | 333.5 | 167.3 |
-| pump_gain_min | 0.971 | 0.907 | 0.968 |
-| Zero-charge offset of fb, ps | -11.9 | -15.4 | -12.3 |
-| Pump current up and down from the charge, µA | 329.9, 330.8 | 261.4, 261.0 | 417.1, 419.2 |
+| pump_gain_min | 0.981 | 0.969 | 0.993 |
+| Zero-charge offset of fb, ps | -11.8 | -15.3 | -12.4 |
+| Pump current up and down from the charge, µA | 330.3, 330.7 | 261.6, 261.0 | 417.6, 419.1 |
 | Late-flag windows, up and down, ps | 272.5, 278.3 | 358.0, 365.0 | 195.1, 197.5 |
-| PFD power, inputs in phase, µW | 212.5 | 199.4 | 226.9 |
+| PFD power, inputs in phase, µW | 212.4 | 199.3 | 226.8 |
+| CPU of the deck, s | 124 | 129 | 119 |
 
-drawn_pump_gain_min reads 0.969, 0.928 and 0.978 at typ, slow and fast (pump_gain bench). The late-flag windows shrank from 310, 405 and 223 ps on the up side. The sampler's delay is unchanged (594 ps at fast), so the flip-flop's output now clears about 28 ps later after the fb edge at fast, with the larger first inverter on the same dynamic node. The flags stay clear in phase and set at 1.2 ns.
+drawn_pump_gain_min reads 0.978, 0.984 and 0.983 at typ, slow and fast (pump_gain bench, 83 to 90 s of CPU a corner). With the pump current halved or doubled at the bias cell's diode (a what-if on the pfd bench's deck, run before the pump's gate-line filters were taken out, with the same switches and wiring), the currents read 165.6 and 654.8 µA at typ and pump_gain_min 0.956 and 0.988, and at fast 252.8 and 746.6 µA with 0.974 and 0.972, so the slope follows the current that the bench measures. With the planted short reset delay the overlap at fast falls to 96.3 ps.
+
+The late-flag windows shrank from 310, 405 and 223 ps on the up side. The sampler's delay is unchanged (594 ps at fast), so the flip-flop's output now clears about 28 ps later after the fb edge at fast, with the larger first inverter on the same dynamic node. The flags stay clear in phase and set at 1.2 ns.
 
 ## Tail filter at the larger swing
 
@@ -485,7 +488,7 @@ The full tuning sweep stays a make target (`make vco-sweep`). Its last runs gave
 | pfd bench | pfd_reset_pulse passed a pump whose switches never switch, 298.7 ps at slow while the switch gates reached half swing | The pulse was read at 50% crossings of the PFD's pins, with no check that they reach the rails | The overlap is read at the vctrl-side switch gates past 90% of their swing, and a pin or switch gate that misses 10% or 90% of vdd leaves it unmeasured |
 | charge_pump, drawn | Dead zone behind the PFD: pump_gain_min -0.003, 0.019 and 0.353 at fast, typ and slow, and no pin or switch gate at full swing | One-finger transmission gates drove each switch through 42 to 51 fF of drive wiring, and each PFD output carried 34 to 42 fF | A NAND or NOR beside each switch, inputs routed short, and the PFD's output stage sized for them |
 | pfd | The overlap at the redrawn pump's switch gates read 108.8 ps at fast against 150 | up took 101 ps to rise at fast through the first-cut output chain | First inverter, predriver and last stage three, four and three times larger: 167.3 ps |
-| pfd bench | The charge slope scattered by 20% between neighbouring 5 ps points at fast | ngspice's default charge tolerance (10 fC) against about 2 fC between points, and an `option` set before a reset is lost | The charge runs set chgtol to 1e-18 after every reset |
+| pfd bench | The charge slope scattered by 20% between neighbouring 5 ps points at fast | ngspice's default tolerances (10 fC of charge, 1e-3 relative) against about 2 fC between points, and an `option` set before a reset is lost | The charge runs set chgtol 1e-18 and reltol 5e-4 after every reset |
 | vco bench | Two `make extract` runs differed in one wire by 0.000001 fF, which moved some runs to another retry level and their frequency by up to 5.7 MHz (band 1 at 1.4 V) | The varactor's overflow retries tighten the tolerances, and the retry level a run needs is not stable against tiny changes | `make vco-sweep` reads the extraction in build/layout and does not extract again, so a sweep and a bench run compare on one netlist. The vco bench's Kvco at the high offset read 216.9 against 162.0 MHz/V when one run of its pair needed a retry and the other did not, and it does not yet bring both to one level |
 | charge_pump | With its extraction the vctrl-side switches never turned on at fast and the net charge of a comparison was 0.004 fC from -15 to +30 ps of phase error, a dead zone | 34 to 42 fF of drawn wiring on each input and 42 to 51 fF on each switch drive behind one-finger transmission gates | A NAND or NOR beside each switch, which also parks it for preset, and the layout redrawn around them: 5.1 to 10.0 fF on every input and drive, full swing and about the pump current's slope at every corner |
 | charge_pump | Each in-phase comparison of the redrawn pump put -7.3 fC into vctrl at typ, so the charge crossed zero 21 ps from zero phase | XMN4's NAND turned it off before XMN3 was on, sink_c fell while both sink switches were off, and it drew from vctrl when XMN3 closed | XMN4's NAND made slow (1 µm) and XMP4's NOR wider: -0.08 fC at typ, and zero charge within 2.4 ps of zero phase at every corner |
