@@ -102,7 +102,7 @@ pump_gain_min is the charge slope about lock. The bench finds the feedback offse
 
 ngspice's default tolerances (10 fC of charge and 1e-3 relative) are coarse against about 2 fC between neighbouring sweep points, and with them the slope scattered by 20% from step to step at fast. A charge tolerance of 1e-18 C alone left 7 to 15% at slow. The charge runs set it together with a relative tolerance of 5e-4, which leaves 2 to 4% at every corner and takes about 1.7 times as long as a default run. The options are set again after every reset, because reset restores the deck's own.
 
-The first drawn pump had a dead zone behind the first-cut PFD. Its one-finger transmission gates left every pin and switch gate short of 10% or 90% of vdd at every corner, so the overlap could not be measured, and pump_gain_min read 0.019, 0.353 and -0.003 at typ, slow and fast (pfd bench). The redrawn pump drives each switch from a NAND or NOR beside it, with 5.9 to 9.2 fF of wiring on each input. Behind the first-cut PFD its overlap at the switch gates read 108.8 ps at fast, where up took 101 ps to rise from 10% to 90%. The first inverter after the dynamic node, the predriver and the last stage of each output were then made larger, and the table gives the attempts (in-phase runs of the pfd bench's first comparison, the pump extracted).
+The first drawn pump had a dead zone behind the first-cut PFD. Its one-finger transmission gates left every pin and switch gate short of 10% or 90% of vdd at every corner, so the overlap could not be measured, and pump_gain_min read 0.026, 0.357 and -0.004 at typ, slow and fast (pfd bench, with drawn_pump_gain_min 0.024, 0.357 and -0.001). The redrawn pump drives each switch from a NAND or NOR beside it, with 5.9 to 9.2 fF of wiring on each input. Behind the first-cut PFD its overlap at the switch gates read 108.8 ps at fast, where up took 101 ps to rise from 10% to 90%. The first inverter after the dynamic node, the predriver and the last stage of each output were then made larger, and the table gives the attempts (in-phase runs of the pfd bench's first comparison, the pump extracted).
 
 | PFD output chain, multiples of the first cut (first inverter, predriver, last stage) | Overlap at the switches, fast, ps | at slow, ps | Pulse at the pins at slow, ps | PFD power at fast, µW | Kept |
 |---|---|---|---|---|---|
@@ -486,7 +486,7 @@ The full tuning sweep stays a make target (`make vco-sweep`). Its last runs gave
 | pump bench | C1's drift moved by 0.95 µV a cycle at chgtol = 1e-16 and 2.2 µV at 1e-15 | The charge tolerance is coarse against the pump's few femtocoulombs a cycle | Every pump run keeps chgtol = 1e-17 (0.04 µV from 1e-18) |
 | kuslo_ctrl | Setup slack of -0.95 ns at slow after reg_rdata was registered | The watchdog's stall flag gated locked ahead of the read register, a div_clk path ending on a reference flop | STATUS takes the sequencer's locked, and the stall flag acts after the read register |
 | pfd bench | pfd_reset_pulse passed a pump whose switches never switch, 298.7 ps at slow while the switch gates reached half swing | The pulse was read at 50% crossings of the PFD's pins, with no check that they reach the rails | The overlap is read at the vctrl-side switch gates past 90% of their swing, and a pin or switch gate that misses 10% or 90% of vdd leaves it unmeasured |
-| charge_pump, drawn | Dead zone behind the PFD: pump_gain_min -0.003, 0.019 and 0.353 at fast, typ and slow, and no pin or switch gate at full swing | One-finger transmission gates drove each switch through 42 to 51 fF of drive wiring, and each PFD output carried 34 to 42 fF | A NAND or NOR beside each switch, inputs routed short, and the PFD's output stage sized for them |
+| charge_pump, drawn | Dead zone behind the PFD: pump_gain_min -0.004, 0.026 and 0.357 at fast, typ and slow, and no pin or switch gate at full swing | One-finger transmission gates drove each switch through 42 to 51 fF of drive wiring, and each PFD output carried 34 to 42 fF | A NAND or NOR beside each switch, inputs routed short, and the PFD's output stage sized for them |
 | pfd | The overlap at the redrawn pump's switch gates read 108.8 ps at fast against 150 | up took 101 ps to rise at fast through the first-cut output chain | First inverter, predriver and last stage three, four and three times larger: 167.3 ps |
 | pfd bench | The charge slope scattered by 20% between neighbouring 5 ps points at fast | ngspice's default tolerances (10 fC of charge, 1e-3 relative) against about 2 fC between points, and an `option` set before a reset is lost | The charge runs set chgtol 1e-18 and reltol 5e-4 after every reset |
 | vco bench | Two `make extract` runs differed in one wire by 0.000001 fF, which moved some runs to another retry level and their frequency by up to 5.7 MHz (band 1 at 1.4 V) | The varactor's overflow retries tighten the tolerances, and the retry level a run needs is not stable against tiny changes | `make vco-sweep` reads the extraction in build/layout and does not extract again, so a sweep and a bench run compare on one netlist. The vco bench's Kvco at the high offset read 216.9 against 162.0 MHz/V when one run of its pair needed a retry and the other did not, and it does not yet bring both to one level |
