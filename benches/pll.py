@@ -55,6 +55,10 @@ KVCO_GUESS_GHZ_PER_V = 0.19
 CURVE_OFFSETS = (-0.45, -0.3, -0.15, 0.15, 0.3, 0.45)
 CURVE_LIMITS = (0.1, 0.1)
 COMPARE_CYCLES = 16
+# The tank grows from its kick over the first few nanoseconds, and the varactors' charge moves
+# vctrl by up to 65 mV before the first comparison, which neither model holds. The models start
+# from the transistors' state at the third reference edge, when that has passed.
+COMPARE_FROM = 2
 # vctrl step of the tuning-lag run, about the swing of the loop's first cycles
 LAG_STEP = 0.3
 
@@ -680,13 +684,14 @@ def loop_bench(header, netlist, vdd, folder):
     print(f"loop_cpu_s = {loop_cpu:.1f}")
     print(f"loop_cpu_s_per_us = {loop_cpu / (stop * 1e6):.1f}")
 
-    # both models from the same first error, on the gain and pump current of the model's rows
-    if errors.size >= COMPARE_CYCLES:
-        transistor = loop.sampled_response(table, reference, errors)
+    # both models from the same error, on the gain and pump current of the model's rows
+    if errors.size >= COMPARE_FROM + COMPARE_CYCLES:
+        compared = reference[COMPARE_FROM:]
+        transistor = loop.sampled_response(table, compared, errors[COMPARE_FROM:])
         parameters_here = parameters(small, timing, kvco, divider["delay"], lag)
         comparison = loop.compare_models(transistor, parameters_here, tuning, vctrl, KVCO_SPAN,
                                          timing["reset_pulse"], timing["pfd_delay"])
-        write_comparison(folder, reference, transistor, comparison["responses"])
+        write_comparison(folder, compared, transistor, comparison["responses"])
         write_model_inputs(folder / "model_inputs.json", transistor, parameters_here, tuning, vctrl, timing)
         for name in ("time", "linear"):
             print(f"model_error_{name}_pfd_pct = {comparison[name]['pfd']:.2f}")

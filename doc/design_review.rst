@@ -242,6 +242,51 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - a once-met row on the pending list
      - R37 to R39, and the row is off the pending list.
      - CI: `signoff run` holds model_agreement at every corner.
+   * - R47
+     - With the first drawn pump extracted behind the first-cut PFD, the vctrl-side switches never turned on at fast (sw_up_v fell only to 1.29 V, sw_dn_v rose only to 0.78 V), and the net charge per comparison was 0.004 fC from -15 to +30 ps of phase error.
+     - dead zone in the drawn pump
+     - A NAND or NOR beside each switch drives it and parks it for preset, the pump is redrawn by hand with 5.9 to 9.2 fF on each input, and the PFD's output chain is three to four times the first cut. Every PLL bench simulates the drawn pump extracted.
+     - The locked row pump_gain_min (pfd bench, at every corner), drawn_pump_gain_min in signoff/kuslo_pump.toml, and the transistor loop at every corner on the extracted pump. On the first drawn pump the pfd bench reads 0.026, 0.357 and -0.004.
+   * - R48
+     - model_agreement ran the time-domain model on the loop bench's own tuning curve, so a Kvco twice or half the one behind loop_bandwidth and phase_margin still read 0.0%.
+     - a row that could not fail on its fault
+     - The time-domain model runs on the tuning curve scaled to the lock point's gain pair (the model bench's kvco runs, repeated in the loop bench), and the linear model's own step response through 1/(1+G) is compared too; model_error_pct is the worse of the two. Both models answer the step about the transistors' settled error and C1, and the linear model is read one period late, where G's held and delayed charge for a cycle is complete.
+     - tests/test_loop.py replays a stored loop bench response (tests/cases/loop_response_typ.json) with Kvco and both pump currents doubled and halved, and each pushes both models past 20%. CI holds model_agreement at every corner.
+   * - R49
+     - layout/charge_pump.tcl held a table of device terminals, assigned channels and tracks, checked collisions and packed risers, and its row split made the drive wiring (59 to 76 µm metal4 risers beside nets of the other phase).
+     - a router in a block script, and the wiring of R47
+     - The script places and wires the pump by hand: each driver beside its switch, the four inputs in one bundle from one edge, the matched rows kept, the copies' finger count one number.
+     - `make extract` prints the wiring on up, up_b, dn, dn_b and the four drives (at most 10.0 fF), and signoff/kuslo_pump.toml passes DRC, LVS, LEF and its rows.
+   * - R50
+     - pfd_reset_pulse took 50% crossings at the PFD's pins, so a runt passed (298.7 ps at slow while the switch gates reached half swing), and drawn_pump_match, a DC sweep, signed off the pump of R47.
+     - rows blind to the switching
+     - The pfd bench reads the overlap where both vctrl-side switch gates are past 90% of their swing, and a pin or gate that misses 10% or 90% of vdd leaves the figure unprinted. The pump's own configuration drives the drawn pump from the PFD's schematic and prints its charge slope.
+     - pfd_reset_pulse and pump_gain_min (pfd bench), drawn_pump_gain_min (pump_gain bench of signoff/kuslo_pump.toml), and tests/test_pfd_decks.py, where a runt, a slow switch and a dead pump must fail.
+   * - R51
+     - The typ lock window's PFD error fell from 24.9 to 17.0 ps across its 32 cycles, the tail of the zero after a 1 ns step.
+     - lock error read from an unsettled loop
+     - The step is 200 ps and the loop runs 1 µs, and the bench prints lock_drift_ps with the step and the stop time.
+     - The locked row transistor_lock_settled (at most 2 ps at every corner), in CI.
+   * - R52
+     - The locked rows listed the loops last, the scripted benches ran up to four ngspice runs each inside signoff's one-a-core slots (10 to 26 processes on 8 cores), the pump fault reran the model bench at three corners, and CI took about 23,000 s of CPU, over three hours on two cores.
+     - CI that two cores cannot land
+     - The loop rows come first, every bench keeps one ngspice run at a time unless KUSLO_WORKERS says more (the noise variants too), the pump fault is aimed at loop_bandwidth_slow, the loop deck runs trap at 5 ps with levels for the varactor's overflow, filtered VCO runs are read at 40 ns, the model bench runs the bank at three voltages, and the drawn blocks are file targets.
+     - CI prints each bench run's start, wall time and CPU (tools/bench_cpu.py) and its own total CPU and wall time; the pending row review_R35 carries the figures.
+   * - R53
+     - CONTROL written at the first or second reference edge after rst_n rose was lost, because the register block reset on the synchronised reset.
+     - lost register writes
+     - The register flops take rst_n directly, and the sequencer, counter and detector wait for the synchroniser.
+     - Logic bench scenario 13 writes CONTROL at each of the first five edges in five resets and checks each write and its effect.
+   * - R54
+     - Locked in manual mode, a BAND_MANUAL write moved the band at once while locked stayed high.
+     - a locked flag over a wrong band
+     - band_manual is taken at each start of the sequence, as manual_band is, and the datasheet's register table says so.
+     - Logic bench scenario 14.
+   * - R56
+     - The figure-of-merit ceiling used the typ tank's Q at every corner, the noise variants ignored KUSLO_WORKERS, the current-density test left out the pump's idle branches and the divider's rail, loads and inner nets, CI drew and extracted the blocks twice, and the notes misstated the filtered core's pushing, the restart's timing and a fixed failure.
+     - small gaps
+     - Each in place: the ceiling per corner's own Q (vco bench), the variants through one pool, the new routes in the test at their real currents, file targets for the layout, and the notes corrected.
+     - The vco bench at every corner, tests/test_current_density.py, and CI's single draw and extraction.
    * - L1
      - With bands 40 MHz apart (band 6 at 4.029 GHz, band 7 at 3.989 GHz) the search read 126, 131, 128 and 130 on bands 8, 4, 6 and 5, ended on band 5 and compared it with band 6, so band 7, the nearest, was never counted. It happened in 4 of 64 VCO start phases.
      - wrong band (within the cal_fail limit)
