@@ -39,7 +39,10 @@ MIN_PUMP_GAIN = 50e-18 / 1e-12
 # 1 uV a cycle left over is about 0.1 ps of offset, a few microvolts of tone at most.
 MAX_RESIDUAL_DRIFT = 1e-6
 HOLD_STEPS = 3
-SETTLE_CYCLES = 2
+# The varactors take charge from vctrl for several cycles after the start in lock, as their bias
+# nodes follow the pump's pulses on vctrl (52, 28, 19, 14 and 9 aC in the first cycles at typ,
+# with the drawn pump), so the tones are read after six.
+SETTLE_CYCLES = 6
 TONE_CYCLES = 3
 
 
