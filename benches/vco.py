@@ -54,19 +54,36 @@ def slope(pair):
     return 1e3 * (above["frequency_ghz"] - below["frequency_ghz"]) / (above["vctrl"] - below["vctrl"])
 
 
-def bit_drive_shift(runs, header, netlist, vdd, folder):
-    """Frequency change in MHz between the bits driven from 3 kohm and from 0 ohm, and the runs compared.
+def at_one_level(runs, header, netlist, vdd, folder, prefix):
+    """The runs, each repeated where needed at the level that the hardest of them needed.
 
-    A run that needed a tighter level is compared with its partner repeated at
-    that level, because the half step and gear move the frequency by more
-    than the shift being read.
+    The tighter levels read up to 3 MHz higher, more than a Kvco step or
+    the shift being read, so runs that are compared must share one. A
+    repeat that rings again raises the level for all of them.
     """
-    level = max(run["retries"] for run in runs.values())
-    for label, run in runs.items():
-        if run["retries"] != level:
-            runs[label] = vco.simulate(header, netlist, run["band"], run["vctrl"], vdd, folder, name=f"drive_{label}",
+    runs = dict(runs)
+    for _ in range(len(vco.LEVELS)):
+        level = max(run["retries"] for run in runs.values())
+        behind = [label for label, run in runs.items() if run["retries"] != level]
+        if not behind:
+            return runs
+        for label in behind:
+            run = runs[label]
+            runs[label] = vco.simulate(header, netlist, run["band"], run["vctrl"], vdd, folder, name=f"{prefix}{label}",
                                        bit_ohms=run["bit_ohms"], level=level)
+    raise wave.WaveformError(f"the runs {', '.join(runs)} did not settle on one tolerance level")
+
+
+def bit_drive_shift(runs, header, netlist, vdd, folder):
+    """Frequency change in MHz between the bits driven from 3 kohm and from 0 ohm, and the runs compared."""
+    runs = at_one_level(runs, header, netlist, vdd, folder, "drive_")
     return 1e3 * (runs["3kohm"]["frequency_ghz"] - runs["0ohm"]["frequency_ghz"]), list(runs.values())
+
+
+def matched_slope(runs, header, netlist, vdd, folder, label):
+    """Kvco in MHz/V from a below and above pair at one level, and the pair as compared."""
+    pair = at_one_level({"below": runs[0], "above": runs[1]}, header, netlist, vdd, folder, f"kvco_{label}_")
+    return slope((pair["below"], pair["above"])), [pair["below"], pair["above"]]
 
 
 def curves_of(results):
@@ -231,14 +248,17 @@ def main():
     slope_runs = run_all(jobs, header, netlist, vdd, folder)
     drive_runs = dict(zip(BIT_DRIVES, slope_runs[6:]))
     slope_runs = slope_runs[:6]
-    results.extend(slope_runs)
     figures["bit_drive_shift_mhz"], drive_runs = bit_drive_shift(drive_runs, header, netlist, vdd, folder)
-    figures["kvco_mhz_per_v"] = slope(slope_runs[0:2])
-    figures["kvco_low_mhz_per_v"] = slope(slope_runs[2:4])
-    figures["kvco_high_mhz_per_v"] = slope(slope_runs[4:6])
+    levels = {}
+    for index, label in enumerate(("lock", "low", "high")):
+        name = "kvco_mhz_per_v" if label == "lock" else f"kvco_{label}_mhz_per_v"
+        figures[name], pair = matched_slope(slope_runs[2 * index:2 * index + 2], header, netlist, vdd, folder, label)
+        levels[label] = pair[0]["retries"]
+        results.extend(pair)
     for name in ("amplitude_v", "tail_ma", "core_power_mw", "ibias_ua") + STRESS:
         figures[name] = point[name]
     figures.update(sweep_maxima(results))
+    cpu_tuning = children_cpu_seconds()
 
     # phase noise at the lock point, estimated from the impulse sensitivity and .noise
     corner = os.environ.get("SIGNOFF_CORNER", "")
@@ -246,7 +266,14 @@ def main():
     estimate = vco_noise.vco_figures(header, netlist, band, guess, vdd, folder / "noise", corner,
                                      capacitor_tail=sweep_mode() == "full")
     figures.update({name: value for name, value in estimate.items() if isinstance(value, float) and name != "cpu_s"})
-    figures["fom_db"] = vco.figure_of_merit(figures["pn_1mhz_dbc"], 1e9 * point["frequency_ghz"], figures["core_power_mw"])
+    carrier = 1e9 * point["frequency_ghz"]
+    figures["fom_db"] = vco.figure_of_merit(figures["pn_1mhz_dbc"], carrier, figures["core_power_mw"])
+    figures["fom_no_network_db"] = vco.figure_of_merit(figures["pn_1mhz_no_network_dbc"], carrier,
+                                                       figures["core_power_mw"])
+    figures["fom_ceiling_db"] = vco.fom_ceiling(figures["tank_q"], 1e-3 * figures["tank_loss_ms"], point["amplitude_v"],
+                                                figures["core_power_mw"], vco.temperature(header))
+
+    cpu_noise = children_cpu_seconds() - cpu_tuning
 
     # filter coil against the common source as it runs
     if corner == "typ":
@@ -255,15 +282,25 @@ def main():
 
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["band", "vctrl_v", "frequency_ghz", "amplitude_v", "tail_ma", "core_power_mw"])
-        for result in sorted(results, key=lambda r: (r["band"], r["vctrl"])):
+        writer.writerow(["band", "vctrl_v", "frequency_ghz", "amplitude_v", "tail_ma", "core_power_mw", "level"])
+        for result in sorted(results, key=lambda r: (r["band"], r["vctrl"], r["retries"])):
             writer.writerow([result["band"], f"{result['vctrl']:.4f}", f"{result['frequency_ghz']:.6f}",
-                             f"{result['amplitude_v']:.4f}", f"{result['tail_ma']:.4f}", f"{result['core_power_mw']:.4f}"])
+                             f"{result['amplitude_v']:.4f}", f"{result['tail_ma']:.4f}",
+                             f"{result['core_power_mw']:.4f}", result["retries"]])
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     cpu = children_cpu_seconds()
     print(f"cpu_s = {cpu:.1f}")
+    print(f"vco bench: CPU {cpu_tuning:.0f} s for the tuning, lock and gain runs, {cpu_noise:.0f} s for the noise "
+          f"estimate and {cpu - cpu_tuning - cpu_noise:.0f} s for the common source", file=sys.stderr)
+    print(f"vco bench: Kvco pairs at levels {levels}; at 1 MHz the network reads {figures['pn_network_1mhz_dbc']:.1f} "
+          f"dBc/Hz ({figures['network_share_pct']:.0f}%), the pair {figures['pn_pair_1mhz_dbc']:.1f} "
+          f"({figures['pair_share_pct']:.0f}%) and the tank {figures['pn_tank_1mhz_dbc']:.1f} "
+          f"({figures['tank_share_pct']:.0f}%); the varactor nodes add up to {figures['varactor_sum_mhz_per_v']:.1f} "
+          f"MHz/V against {figures['vctrl_static_mhz_per_v']:.1f} from vctrl in the same runs and a Kvco of "
+          f"{figures['kvco_mhz_per_v']:.1f}; largest network sources "
+          + ", ".join(f"{source} {value:.1f}" for source, value in estimate["network_sources"][:5]), file=sys.stderr)
     repeated = sum(1 for result in results + drive_runs if result["retries"])
     drives = ", ".join(f"{run['frequency_ghz']:.6f} GHz from {run['bit_ohms']:g} ohm" for run in drive_runs)
     print(f"vco bench: band {band} locks at {guess:.4f} V, band step {step_ghz * 1e3:.1f} MHz, offset lock points "

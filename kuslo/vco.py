@@ -59,8 +59,8 @@ def has_cells(names, *paths):
     return all(f".subckt {name} " in text for name in names)
 
 
-def _bias():
-    return f"""{spice.ibias_source("vdd_load")}{spice.driven("enable", "pll_en", "{vdd}")}xbias vdd_load 0 pll_en ibias vb_tail vbn bias
+def _bias(rail="{vdd}"):
+    return f"""{spice.ibias_source("vdd_load")}{spice.driven("enable", "pll_en", rail)}xbias vdd_load 0 pll_en ibias vb_tail vbn bias
 """
 
 
@@ -80,19 +80,24 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w={side:.3g} l={side:.3g}
 
 
 def deck(header, netlist, band, vctrl, vdd, name="vco", stop=SETTLE + WINDOW, step=STEP, method="trap", options="",
-         vectors=VECTORS, bit_ohms=spice.DRIVER_OHMS):
+         vectors=VECTORS, bit_ohms=spice.DRIVER_OHMS, supply_step=0.0, supply_ac=False):
     """An ngspice deck that runs the core at one band code and control voltage.
 
     vcore feeds the core and the tank centre tap alone, so its current is the
     core's. The band bits and preset come through bit_ohms, the logic driver's
     resistance, as in the loop. The tank starts from a differential offset of
-    2*KICK.
+    2*KICK. supply_step moves both supplies, pll_en and the high bits
+    together, as the one supply would, and supply_ac puts 1 V of ac on each
+    of them.
     """
     if not has_cells(("bias",), header, netlist):
         raise wave.WaveformError("the VCO deck needs the bias cell, which feeds the tail from ibias")
-    bits = "".join(spice.driven(f"bit{k}", f"b{k}", vdd if (band >> k) & 1 else 0, bit_ohms) for k in range(4))
+    ac = " ac 1" if supply_ac else ""
+    rail = (f"{{vdd{supply_step:+.6g}}}" if supply_step else "{vdd}") + ac
+    high = f"{vdd + supply_step:g}{ac}"
+    bits = "".join(spice.driven(f"bit{k}", f"b{k}", high if (band >> k) & 1 else 0, bit_ohms) for k in range(4))
     bits += spice.driven("preset", "preset", 0)
-    bias = _bias()
+    bias = _bias(rail)
     loads = _loads(has_cells(("cml_div2", "cml_buffer"), header, netlist))
     control = spice.control_block([
         f"tran {step:g} {stop:g} 0 {step:g}",
@@ -103,8 +108,8 @@ def deck(header, netlist, band, vctrl, vdd, name="vco", stop=SETTLE + WINDOW, st
 .include {netlist}
 .options method={method}{' ' + options if options else ''}
 
-vcore vdd_core 0 {{vdd}}
-vload vdd_load 0 {{vdd}}
+vcore vdd_core 0 {rail}
+vload vdd_load 0 {rail}
 vcontrol vctrl 0 {vctrl:.6f}
 {bits}
 
@@ -115,7 +120,7 @@ vtail cs cs_meter 0
 xfilter cs_meter tf filter_coil
 
 {loads}
-.ic v(outp)={vdd + KICK:g} v(outn)={vdd - KICK:g}
+.ic v(outp)={vdd + supply_step + KICK:g} v(outn)={vdd + supply_step - KICK:g}
 
 {control}.end
 """
@@ -146,6 +151,37 @@ def measure(table, vdd, start=SETTLE):
         "ibias_ua": 1e6 * wave.average(t, table["i(vibias_meter)"], first, last),
         **pair_stress(table["v(outp)"][inside], table["v(outn)"][inside], table["v(cs)"][inside]),
     }
+
+
+# white-noise gamma of the kit's nfet_01v8 at the pair's length, from .noise at 2 to 5 mA
+GAMMA = 1.7
+BOLTZMANN = 1.380649e-23
+
+
+def temperature(header):
+    """The temperature in degrees C that the corner's header sets with .temp."""
+    found = re.findall(r"^\s*\.temp\s+(\S+)", Path(header).read_text(), re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise wave.WaveformError(f"{header} sets the temperature {len(found)} times, expected once")
+    return float(found[0])
+
+
+def fom_ceiling(q, conductance, amplitude, power_mw, celsius, gamma=GAMMA):
+    """Leeson's bound on the figure of merit in dB, from the tank's Q and loss, the swing and the core's power.
+
+    10 log(eta) + 20 log(2Q) - 10 log(2FkT/1 mW), with F = 1 + gamma and
+    eta the share of the core's power that the differential peak amplitude
+    delivers into the tank's conductance.
+    """
+    values = (q, conductance, amplitude, power_mw, celsius, gamma)
+    if not all(math.isfinite(value) for value in values) or min(q, conductance, amplitude, power_mw, gamma) <= 0:
+        raise ValueError("a ceiling needs a finite temperature and a positive Q, loss, swing, power and gamma")
+    kelvin = celsius + 273.15
+    if kelvin <= 0:
+        raise ValueError(f"{celsius} degrees C is below absolute zero")
+    efficiency = amplitude ** 2 / 2 * conductance / (power_mw * 1e-3)
+    return (10 * math.log10(efficiency) + 20 * math.log10(2 * q)
+            - 10 * math.log10(2 * (1 + gamma) * BOLTZMANN * kelvin / 1e-3))
 
 
 def figure_of_merit(pn_dbc, carrier_hz, power_mw, offset_hz=1e6):
@@ -200,11 +236,12 @@ def at_tighter_levels(run, level=0):
 
 
 def simulate(header, netlist, band, vctrl, vdd, folder, name=None, step=STEP, method="trap", settle=SETTLE,
-             bit_ohms=spice.DRIVER_OHMS, level=0):
+             bit_ohms=spice.DRIVER_OHMS, level=0, supply_step=0.0):
     """Run one band and control voltage and return its measurements and CPU seconds.
 
     The band bits come through bit_ohms. level is the first tolerance level
     tried, so that a run can be repeated at the level another one needed.
+    supply_step moves the supply (deck()).
     """
     name = name or f"vco_b{band:02d}_v{round(vctrl * 1000):04d}"
 
@@ -212,14 +249,14 @@ def simulate(header, netlist, band, vctrl, vdd, folder, name=None, step=STEP, me
         run_name = f"{name}_retry{attempt}" if attempt else name
         _, cpu = spice.run(deck(header, netlist, band, vctrl, vdd, name=run_name, stop=settle + WINDOW,
                                 step=level_step(attempt, step), method=level_method(attempt, method),
-                                options=options, bit_ohms=bit_ohms),
+                                options=options, bit_ohms=bit_ohms, supply_step=supply_step),
                            folder, run_name)
         return run_name, cpu
 
     (name, cpu), retries = at_tighter_levels(run, level)
     table = wave.read_table(Path(folder) / f"{name}.dat", expect=("time",) + VECTORS)
     wave.require_span(table, settle + WINDOW)
-    result = measure(table, vdd, start=settle)
+    result = measure(table, vdd + supply_step, start=settle)
     result.update(band=band, vctrl=vctrl, bit_ohms=bit_ohms, cpu_s=cpu, retries=retries)
     return result
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kuslo import spice, tank, vco, wave, workers
+from kuslo import bias_nodes, spice, tank, vco, wave, workers
 
 OFFSET = 1e6
 PROFILE = np.logspace(3, 8, 51)
@@ -17,6 +17,7 @@ PROFILE = np.logspace(3, 8, 51)
 ISF_STEP = 1.25e-12
 KICKS = 20
 SPACING = 12
+WALK = 1.5
 KICK_CHARGE = {"outp": 4e-15, "cs": 4e-15}
 HARMONICS = 5
 
@@ -45,6 +46,9 @@ GROUPS = (
     ("varactors", r"^xvco\.(x(var|couple|div|ladder)|rloss_)"),
     ("loads", r"^x(div|buffer|adcdiv|load|unit|diode)|^iunit"),
 )
+
+# the passive tank's own loss
+TANK_GROUPS = ("tank coil", "varactors", "bank", "loads")
 
 # sources whose noise follows the swing, weighted by the whole sensitivity at each phase
 CYCLOSTATIONARY = r"^xvco\.x(pair|switch)"
@@ -479,19 +483,21 @@ def _kick_plan(f0):
         times = []
         for k in range(KICKS):
             index += 1
-            times.append(vco.SETTLE + (index * SPACING + 1.5 * k / KICKS) * period)
+            times.append(vco.SETTLE + (index * SPACING + WALK * k / KICKS) * period)
         plan[node] = times
     # whole picoseconds, so that the deck's printed stop time is the same number
     stop = math.ceil((vco.SETTLE + (index + 1) * SPACING * period + period) * 1e12) * 1e-12
     return plan, stop
 
 
-def sensitivity(header, netlist, band, vctrl, vdd, folder, variant="filter", tag="vco"):
+def sensitivity(header, netlist, band, vctrl, vdd, folder, variant="filter", tag="vco", carrier=None):
     """Phase per charge (rad/C) into outp and cs as Fourier series, and the cycle before the kicks.
 
     Two runs with kicks of opposite sign share the time grid, so the shift of
     their crossings is the kicks' effect alone and is free of even-order terms.
     The dc terms come from two more runs with steady currents of either sign.
+    The kicks are planned on carrier (Hz) where it is given, and otherwise on
+    a short unkicked run at the kick runs' own step and options.
     """
     folder = Path(folder)
     settle = vco.SETTLE + vco.WINDOW
@@ -501,15 +507,17 @@ def sensitivity(header, netlist, band, vctrl, vdd, folder, variant="filter", tag
     def run(attempt, options):
         cpu = 0.0
         tables = {}
-        # The kicks walk through the cycle only if they are planned on the run's own
-        # frequency, so a short unkicked run at the same step measures it first.
-        name = f"{tag}_isf_frequency" + (f"_retry{attempt}" if attempt else "")
-        deck = _base_deck(header, netlist, band, vctrl, vdd, name, settle, variant, folder, options)
-        _, seconds = spice.run(deck, folder, name)
-        cpu += seconds
-        table = wave.read_table(folder / f"{name}.dat", expect=("time", "v(outp)", "v(outn)"))
-        wave.require_span(table, settle)
-        f0 = wave.frequency(table["time"], table["v(outp)"] - table["v(outn)"], start=vco.SETTLE)
+        # The kicks walk through the cycle only if they are planned within 0.1% of the
+        # run's own frequency.
+        f0 = carrier
+        if f0 is None:
+            name = f"{tag}_isf_frequency" + (f"_retry{attempt}" if attempt else "")
+            deck = _base_deck(header, netlist, band, vctrl, vdd, name, settle, variant, folder, options)
+            _, seconds = spice.run(deck, folder, name)
+            cpu += seconds
+            table = wave.read_table(folder / f"{name}.dat", expect=("time", "v(outp)", "v(outn)"))
+            wave.require_span(table, settle)
+            f0 = wave.frequency(table["time"], table["v(outp)"] - table["v(outn)"], start=vco.SETTLE)
         plan, stop = _kick_plan(f0)
         for sign, label in ((1, "plus"), (-1, "minus")):
             name = f"{tag}_isf_{label}" + (f"_retry{attempt}" if attempt else "")
@@ -635,7 +643,26 @@ def combine(frozen, multiples, sweep, cyclostationary=is_cyclostationary):
     return parts
 
 
-def phase_noise(header, netlist, band, vctrl, vdd, folder, variant="filter", tag="vco"):
+def totals(parts, network):
+    """L(f) by group with the network as a group of its own, and the white, slow and whole totals.
+
+    parts is combine()'s {source: (white, slow)}, network the result of
+    bias_nodes.network(), whose noise reaches the frequency by a path of its
+    own and so adds in power.
+    """
+    if "total" not in network or np.shape(network["total"]) != PROFILE.shape:
+        raise NoiseError("the network term does not follow the profile")
+    groups = {}
+    for source, (white, slow) in parts.items():
+        group = group_of(source)
+        groups[group] = groups.get(group, 0.0) + white + slow
+    groups["network"] = network["total"]
+    white = sum(part[0] for part in parts.values())
+    slow = sum(part[1] for part in parts.values())
+    return groups, white, slow, white + slow + network["total"]
+
+
+def phase_noise(header, netlist, band, vctrl, vdd, folder, variant="filter", tag="vco", network=None):
     """Single-sideband phase noise of the VCO at one band and control voltage, by source group.
 
     The sensitivities of outp (and so outn) and cs are Fourier series in
@@ -668,14 +695,26 @@ def phase_noise(header, netlist, band, vctrl, vdd, folder, variant="filter", tag
     term in quadrature with the dc term. The varactors' loss noise is taken at their quiescent bias, which
     the frozen decks keep since the coupling capacitors hold their dc.
 
-    Returns a dict with the profile (frequency, L by group, the white and
-    slow totals, all in 1/Hz), L at 1 MHz in dBc/Hz, the sensitivity series
-    and summary, the varactors' conductances, and the CPU seconds.
+    The coupling capacitors also block the slow path by which the bias
+    network's noise moves the varactors' bias, so that term comes from
+    bias_nodes.network(), run here unless network gives one already, and
+    is added as the group "network".
+
+    Returns a dict with the profile (frequency, L by group, the white, slow
+    and network totals, all in 1/Hz), L at 1 MHz in dBc/Hz with and without
+    the network, the sensitivity series and summary, the varactors'
+    conductances, the network's result, and the CPU seconds.
     """
     folder = Path(folder)
-    isf = sensitivity(header, netlist, band, vctrl, vdd, folder, variant, tag)
+    cpu = 0.0
+    if network is None:
+        network = bias_nodes.network(header, netlist, band, vctrl, vdd, folder / "network")
+        cpu += network["cpu_s"]
+    # The network's baseline ran the product core at gear's level, within 0.01% of the kick runs.
+    carrier = 1e9 * network["baseline_ghz"] if variant == "filter" else None
+    isf = sensitivity(header, netlist, band, vctrl, vdd, folder, variant, tag, carrier)
     f0 = isf["frequency"]
-    cpu = isf["cpu_s"]
+    cpu += isf["cpu_s"]
     losses, _, seconds = tank.varactor_conductance(header, netlist, band, vctrl, vdd, folder / "tank", f0)
     cpu += seconds
 
@@ -698,25 +737,20 @@ def phase_noise(header, netlist, band, vctrl, vdd, folder, variant="filter", tag
                 raise NoiseError(f"{name}: the noise sweep's frequencies changed")
         frozen.append(run)
 
-    parts = combine(frozen, multiples, sweep)
-    groups = {}
-    for source, (white, slow) in parts.items():
-        group = group_of(source)
-        groups[group] = groups.get(group, 0.0) + white + slow
-    white = sum(part[0] for part in parts.values())
-    slow = sum(part[1] for part in parts.values())
-    total = white + slow
+    groups, white, slow, total = totals(combine(frozen, multiples, sweep), network)
 
     grid = np.linspace(0, 2 * np.pi, 256, endpoint=False)
     sensitivity_rms = {node: float(np.sqrt(np.mean(fourier_eval(isf["series"][node], grid) ** 2)) * 1e-12)
                        for node in ("outp", "cs")}
     return {
         "pn_1mhz_dbc": float(dbc(at_offset(total))),
+        "pn_1mhz_no_network_dbc": float(dbc(at_offset(white + slow))),
         "frequency": PROFILE.copy(),
         "groups": groups,
         "total": total,
         "white": white,
         "slow": slow,
+        "network": network,
         "carrier_hz": float(f0),
         "amplitude_v": float(isf["amplitude"]),
         "sensitivity_rad_per_pc": sensitivity_rms,
@@ -728,10 +762,48 @@ def phase_noise(header, netlist, band, vctrl, vdd, folder, variant="filter", tag
 
 def group_share(estimate, group):
     """L(1 MHz) of one source group in dBc/Hz and its share of the total in percent."""
-    if group not in estimate["groups"]:
-        raise NoiseError(f"no source of the group '{group}' reached the estimate")
-    part, total = at_offset(estimate["groups"][group]), at_offset(estimate["total"])
+    return groups_share(estimate, (group,))
+
+
+def groups_share(estimate, groups):
+    """L(1 MHz) of several source groups together in dBc/Hz, and their share of the total in percent."""
+    missing = [group for group in groups if group not in estimate["groups"]]
+    if missing:
+        raise NoiseError(f"no source of the group '{missing[0]}' reached the estimate")
+    part = sum(at_offset(estimate["groups"][group]) for group in groups)
+    total = at_offset(estimate["total"])
     return float(dbc(part)), 100 * part / total
+
+
+def parts_dbc(estimate, prefix):
+    """The white, slow and network parts of an estimate at 1 MHz, in dBc/Hz, named after prefix."""
+    return {f"{prefix}_white_dbc": float(dbc(at_offset(estimate["white"]))),
+            f"{prefix}_flicker_dbc": float(dbc(at_offset(estimate["slow"]))),
+            f"{prefix}_network_dbc": float(dbc(at_offset(estimate["network"]["total"])))}
+
+
+def network_figures(network):
+    """The network's sensitivities in MHz/V, their sum against vctrl's, and the supply pushing."""
+    figures = {f"sensitivity_{label}_mhz_per_v": value / 1e6 for label, value in network["sensitivities"].items()}
+    figures["varactor_sum_mhz_per_v"] = network["varactor_sum"] / 1e6
+    figures["vctrl_static_mhz_per_v"] = network["control"] / 1e6
+    figures["varactor_sum_error_pct"] = 100 * network["sum_error"]
+    for name in ("supply_static", "supply_network_low", "supply_network_unity"):
+        if name in network:
+            figures[f"{name.replace('supply_', 'supply_pushing_')}_mhz_per_v"] = network[name] / 1e6
+    return figures
+
+
+def network_sources(path, network):
+    """Write each network source's L(1 MHz) in dBc/Hz, largest first, and return them in that order."""
+    ranked = sorted(((float(dbc(at_offset(values))), source) for source, values in network["sources"].items()),
+                    reverse=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["source", "pn_1mhz_dbc"])
+        for value, source in ranked:
+            writer.writerow([source, f"{value:.2f}"])
+    return [(source, value) for value, source in ranked]
 
 
 def vco_figures(header, netlist, band, vctrl, vdd, folder, corner, capacitor_tail=False):
@@ -739,45 +811,59 @@ def vco_figures(header, netlist, band, vctrl, vdd, folder, corner, capacitor_tai
 
     Every figure is an estimate: ngspice has no periodic noise analysis, so
     the phase noise is built from the simulated impulse sensitivity and the
-    devices' .noise at frozen phases of the cycle. The white and flicker
-    parts are phase_noise()'s harmonic and slow parts. Pushing is the dc
-    sensitivity of cs from its static-current runs, positive when more
-    current into cs raises the frequency. At typ, tail_filter_gain_db is the
-    reference without the filter (no_filter in core_variant()) minus the
-    product core, so positive when the filter helps, and the passive tank's
-    loss by part and its Q (tank.tank_loss()) are read at the product
-    core's carrier. With capacitor_tail, the capacitor-loaded tail, the
-    first reference, is estimated at typ too and reported on its own.
+    devices' .noise at frozen phases of the cycle, and the bias network's
+    term from static sensitivities and one weighted .noise run
+    (bias_nodes.network(), with the taps, the tail gate and the supply too).
+    The white and flicker parts are phase_noise()'s harmonic and slow parts,
+    and the network is a third. Pushing is the dc sensitivity of cs from its
+    static-current runs, positive when more current into cs raises the
+    frequency. At typ, tail_filter_gain_db is the reference without the
+    filter (no_filter in core_variant()) minus the product core, so positive
+    when the filter helps; the reference gets the product core's network
+    term, since the two share the network. The passive tank's loss by part
+    and its Q (tank.tank_loss()) are read at the product core's carrier at
+    every corner. With capacitor_tail, the capacitor-loaded tail, the first
+    reference, is estimated at typ too and reported on its own.
     """
     folder = Path(folder)
     variants = ("filter", "no_filter") if corner == "typ" else ("filter",)
     if corner == "typ" and capacitor_tail:
         variants += ("capacitor_tail",)
+    network = bias_nodes.network(header, netlist, band, vctrl, vdd, folder / "network", full=True)
 
     def one(variant):
         return phase_noise(header, netlist, band, vctrl, vdd, folder / variant, variant=variant,
-                           tag="vco" if variant == "filter" else variant)
+                           tag="vco" if variant == "filter" else variant, network=network)
 
     with ThreadPoolExecutor(min(workers(), len(variants))) as pool:
         estimates = dict(zip(variants, pool.map(one, variants)))
 
     with_filter = estimates["filter"]
     tail_bias_dbc, tail_bias_pct = group_share(with_filter, "tail bias")
-    pair_dbc, _ = group_share(with_filter, "pair")
+    pair_dbc, pair_pct = group_share(with_filter, "pair")
     varactors_dbc, _ = group_share(with_filter, "varactors")
+    network_dbc, network_pct = group_share(with_filter, "network")
+    tank_dbc, tank_pct = groups_share(with_filter, TANK_GROUPS)
     figures = {
         "pn_1mhz_dbc": with_filter["pn_1mhz_dbc"],
-        "pn_1mhz_white_dbc": float(dbc(at_offset(with_filter["white"]))),
-        "pn_1mhz_flicker_dbc": float(dbc(at_offset(with_filter["slow"]))),
+        "pn_1mhz_no_network_dbc": with_filter["pn_1mhz_no_network_dbc"],
+        **parts_dbc(with_filter, "pn_1mhz"),
         "pn_tail_bias_1mhz_dbc": tail_bias_dbc,
         "tail_bias_share_pct": tail_bias_pct,
         "pn_pair_1mhz_dbc": pair_dbc,
+        "pair_share_pct": pair_pct,
+        "pn_tank_1mhz_dbc": tank_dbc,
+        "tank_share_pct": tank_pct,
+        "pn_network_1mhz_dbc": network_dbc,
+        "network_share_pct": network_pct,
         "pn_varactors_1mhz_dbc": varactors_dbc,
         "pn_carrier_ghz": with_filter["carrier_hz"] / 1e9,
         "isf_outp_rad_per_pc": with_filter["sensitivity_rad_per_pc"]["outp"],
         "isf_cs_rad_per_pc": with_filter["sensitivity_rad_per_pc"]["cs"],
         "pushing_cs_mhz_per_ma": pushing_mhz_per_ma(with_filter["series"]["cs"][0]),
+        **network_figures(network),
         "profile": {"frequency": with_filter["frequency"], "total": with_filter["total"], **with_filter["groups"]},
+        "network_sources": network_sources(folder / "network_sources.csv", network),
     }
     write_profile(folder / "vco_phase_noise.csv", with_filter["frequency"],
                   {"total": with_filter["total"], **with_filter["groups"]})
@@ -785,20 +871,21 @@ def vco_figures(header, netlist, band, vctrl, vdd, folder, corner, capacitor_tai
     if corner == "typ":
         bare = estimates["no_filter"]
         figures["pn_1mhz_no_filter_dbc"] = bare["pn_1mhz_dbc"]
-        figures["pn_1mhz_no_filter_white_dbc"] = float(dbc(at_offset(bare["white"])))
-        figures["pn_1mhz_no_filter_flicker_dbc"] = float(dbc(at_offset(bare["slow"])))
+        figures["pn_1mhz_no_filter_no_network_dbc"] = bare["pn_1mhz_no_network_dbc"]
+        figures.update(parts_dbc(bare, "pn_1mhz_no_filter"))
         figures["pushing_cs_no_filter_mhz_per_ma"] = pushing_mhz_per_ma(bare["series"]["cs"][0])
         figures["tail_filter_gain_db"] = bare["pn_1mhz_dbc"] - with_filter["pn_1mhz_dbc"]
+        figures["tail_filter_gain_no_network_db"] = (bare["pn_1mhz_no_network_dbc"]
+                                                     - with_filter["pn_1mhz_no_network_dbc"])
         if "capacitor_tail" in estimates:
             figures["pn_1mhz_capacitor_tail_dbc"] = estimates["capacitor_tail"]["pn_1mhz_dbc"]
         write_profile(folder / "vco_phase_noise_no_filter.csv", bare["frequency"],
                       {"total": bare["total"], **bare["groups"]})
-    cpu = sum(estimate["cpu_s"] for estimate in estimates.values())
+    cpu = network["cpu_s"] + sum(estimate["cpu_s"] for estimate in estimates.values())
 
-    # tank loss by part, at typ alone
-    if corner == "typ":
-        loss = tank.tank_loss(header, netlist, band, vctrl, vdd, folder / "tank", with_filter["carrier_hz"])
-        figures.update(loss["figures"])
-        cpu += loss["cpu_s"]
+    # tank loss by part, for the figure-of-merit ceiling
+    loss = tank.tank_loss(header, netlist, band, vctrl, vdd, folder / "tank", with_filter["carrier_hz"])
+    figures.update(loss["figures"])
+    cpu += loss["cpu_s"]
     figures["cpu_s"] = float(cpu)
     return figures

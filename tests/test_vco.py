@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -249,6 +251,39 @@ def test_figure_of_merit_refuses_bad_inputs(args):
         vco.figure_of_merit(*args)
 
 
+def test_fom_ceiling_known_answer():
+    # Q 8.12, 2.389 mS, 1.33 V into it from 9.61 mW (efficiency 0.22), gamma 1.7 at 27 C
+    ceiling = vco.fom_ceiling(8.12, 2.389e-3, 1.33, 9.61, 27.0)
+    efficiency = 1.33 ** 2 / 2 * 2.389e-3 / 9.61e-3
+    assert efficiency == pytest.approx(0.2199, abs=1e-4)
+    noise_floor = 10 * math.log10(2 * 2.7 * 1.380649e-23 * 300.15 / 1e-3)
+    expected = 10 * math.log10(efficiency) + 20 * math.log10(16.24) - noise_floor
+    assert ceiling == pytest.approx(expected, abs=1e-9)
+    assert ceiling == pytest.approx(184.14, abs=0.01)
+    # twice the Q is 6 dB, twice the swing at the same loss 6 dB, and 110 C costs 1.06 dB against 27 C
+    assert vco.fom_ceiling(16.24, 2.389e-3, 1.33, 9.61, 27.0) == pytest.approx(ceiling + 6.0206, abs=1e-3)
+    assert vco.fom_ceiling(8.12, 2.389e-3, 2.66, 9.61, 27.0) == pytest.approx(ceiling + 6.0206, abs=1e-3)
+    assert vco.fom_ceiling(8.12, 2.389e-3, 1.33, 9.61, 110.0) == pytest.approx(
+        ceiling - 10 * math.log10(383.15 / 300.15), abs=1e-6)
+
+
+@pytest.mark.parametrize("args", [(0.0, 2.4e-3, 1.3, 9.6, 27.0), (8.1, -2.4e-3, 1.3, 9.6, 27.0),
+                                  (8.1, 2.4e-3, float("nan"), 9.6, 27.0), (8.1, 2.4e-3, 1.3, 9.6, -300.0)])
+def test_fom_ceiling_refuses_bad_inputs(args):
+    with pytest.raises(ValueError):
+        vco.fom_ceiling(*args)
+
+
+def test_temperature_from_the_header(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text(".option seed=1\n.temp 110\n.param vdd=1.71\n")
+    assert vco.temperature(path) == 110.0
+    for text in (".param vdd=1.8\n", ".temp 27\n.temp 110\n"):
+        path.write_text(text)
+        with pytest.raises(wave.WaveformError):
+            vco.temperature(path)
+
+
 # common-source impedance
 
 def parallel_tank(frequency, inductance=5.0e-9, capacitance=70e-15, resistance=30.0):
@@ -319,6 +354,19 @@ def test_deck_drives_the_bits_through_the_chosen_resistance(tmp_path):
     assert "vbit0 b0 0 1.8\nvbit1 b1 0 0\nvbit2 b2 0 1.8\nvbit3 b3 0 0\n" in ideal
     assert "vpreset preset_source 0 0\nrpreset preset_source preset 1000\n" in ideal
     assert "ribias ibias_source 0 1e+09\nvibias_meter ibias_source ibias 0\n" in ideal
+
+
+def test_deck_moves_the_whole_supply_together(tmp_path):
+    text = vco.deck(header(tmp_path), netlist(tmp_path), 5, 0.9, 1.8, supply_step=-0.03)
+    assert "vcore vdd_core 0 {vdd-0.03}\nvload vdd_load 0 {vdd-0.03}\n" in text
+    assert "vbit0 b0_source 0 1.77\n" in text and "vbit1 b1_source 0 0\n" in text
+    assert "venable pll_en_source 0 {vdd-0.03}\n" in text and "vcontrol vctrl 0 0.900000\n" in text
+    assert ".ic v(outp)=1.82 v(outn)=1.72" in text
+    text = vco.deck(header(tmp_path), netlist(tmp_path), 5, 0.9, 1.8, supply_ac=True)
+    assert "vcore vdd_core 0 {vdd} ac 1\nvload vdd_load 0 {vdd} ac 1\n" in text
+    assert "vbit0 b0_source 0 1.8 ac 1\n" in text and "vbit1 b1_source 0 0\n" in text
+    assert "venable pll_en_source 0 {vdd} ac 1\n" in text and "vpreset preset_source 0 0\n" in text
+    assert "vcore vdd_core 0 {vdd}\n" in vco.deck(header(tmp_path), netlist(tmp_path), 5, 0.9, 1.8)
 
 
 def test_simulate_passes_the_bit_drive_and_starts_at_the_asked_level(tmp_path, monkeypatch):
@@ -534,3 +582,24 @@ def test_bounded_bands_read_the_gate_drain_stress_too():
     assert bench.bounded_bands(results) == []
     next(r for r in results if r["band"] == 0 and abs(r["vctrl"] - 0.525) < 1e-9)["vgd_max_v"] = 1.3
     assert bench.bounded_bands(results) == [0]
+
+
+def test_pairs_are_compared_at_one_level_even_when_a_repeat_rings_again(monkeypatch):
+    bench = vco_bench()
+    repeated = []
+    # the below run passes only from level 3 on, whatever level it is started at
+    def fake_simulate(header, netlist, band, vctrl, vdd, folder, name=None, bit_ohms=None, level=0, **others):
+        repeated.append((name, level))
+        reached = max(level, 3) if vctrl < 0.9 else level
+        return {"band": band, "vctrl": vctrl, "bit_ohms": bit_ohms, "retries": reached,
+                "frequency_ghz": 4.0 + 0.185 * (vctrl - 0.9) + 0.001 * reached}
+
+    monkeypatch.setattr(bench.vco, "simulate", fake_simulate)
+    below = {"band": 6, "vctrl": 0.85, "bit_ohms": 1e3, "retries": 0, "frequency_ghz": 3.99075}
+    above = {"band": 6, "vctrl": 0.95, "bit_ohms": 1e3, "retries": 2, "frequency_ghz": 4.01125}
+    kvco, pair = bench.matched_slope([below, above], "header", "netlist", 1.8, "folder", "lock")
+    assert repeated == [("kvco_lock_below", 2), ("kvco_lock_above", 3)]
+    assert [run["retries"] for run in pair] == [3, 3]
+    assert kvco == pytest.approx(185.0)
+    # read across the two levels it would have been 205 MHz/V
+    assert bench.slope((below, above)) == pytest.approx(205.0)

@@ -625,3 +625,61 @@ def test_only_the_frozen_decks_carry_the_varactor_loss(tmp_path):
         static = vco_noise.static_deck(header(tmp_path), netlist, 3, 0.8, 1.8, "static", "cs", 1e-4, variant, folder)
         for text in (kicked, static):
             assert "varactor_loss" not in text
+
+
+# the bias network's term
+
+def flat(value):
+    return np.full_like(vco_noise.PROFILE, value)
+
+
+def test_the_network_adds_as_a_group_of_its_own():
+    parts = {"xvco.xpairp": (flat(1e-12), flat(1e-14)), "xtank.rhalfp": (flat(2e-12), flat(0.0))}
+    groups, white, slow, total = vco_noise.totals(parts, {"total": flat(4e-12)})
+    assert set(groups) == {"pair", "tank coil", "network"}
+    assert white == pytest.approx(flat(3e-12)) and slow == pytest.approx(flat(1e-14))
+    assert total == pytest.approx(flat(7.01e-12))
+    for garbled in ({}, {"total": np.ones(3)}):
+        with pytest.raises(vco_noise.NoiseError):
+            vco_noise.totals(parts, garbled)
+
+
+def fake_estimate(white, slow, network, pair=0.5):
+    groups = {"pair": flat(pair * white), "tank coil": flat((1 - pair) * white + slow), "tail bias": flat(1e-24),
+              "varactors": flat(1e-24), "bank": flat(1e-24), "loads": flat(1e-24), "network": network["total"]}
+    return {"pn_1mhz_dbc": 10 * math.log10(white + slow + network["total"][0]),
+            "pn_1mhz_no_network_dbc": 10 * math.log10(white + slow), "frequency": vco_noise.PROFILE.copy(),
+            "groups": groups, "total": sum(groups.values()), "white": flat(white), "slow": flat(slow),
+            "network": network, "carrier_hz": 4e9, "sensitivity_rad_per_pc": {"outp": 0.36, "cs": 0.26},
+            "series": {"outp": [0.0], "cs": [2 * math.pi * 1e9 * 0.3]}, "cpu_s": 10.0}
+
+
+def test_both_decks_get_the_one_network_term(tmp_path, monkeypatch):
+    network = {"total": flat(3e-12), "sensitivities": {"varp1": -4.9e6, "varb1": -9.8e6}, "varactor_sum": -186e6,
+               "control": 185e6, "sum_error": -1 / 185, "supply_static": -142.7e6, "supply_network_low": -127.5e6,
+               "supply_network_unity": 9.9e6, "sources": {"xvco.xvarrp3": flat(1e-12)}, "cpu_s": 200.0}
+    given = {}
+
+    def fake_phase_noise(header, netlist, band, vctrl, vdd, folder, variant="filter", tag="vco", network=None):
+        given[variant] = network
+        return fake_estimate(1e-12, 1e-24, network) if variant == "filter" else fake_estimate(1e-12, 1e-12, network)
+
+    monkeypatch.setattr(vco_noise.bias_nodes, "network", lambda *args, **others: network)
+    monkeypatch.setattr(vco_noise, "phase_noise", fake_phase_noise)
+    monkeypatch.setattr(vco_noise.tank, "tank_loss", lambda *args: {"figures": {"tank_q": 8.1}, "cpu_s": 1.0})
+    figures = vco_noise.vco_figures("header", "netlist", 6, 0.89, 1.8, tmp_path, "typ")
+    assert given["filter"] is network and given["no_filter"] is network
+    assert figures["pn_1mhz_dbc"] == pytest.approx(10 * math.log10(4e-12))
+    assert figures["pn_1mhz_no_network_dbc"] == pytest.approx(-120.0)
+    assert figures["pn_1mhz_network_dbc"] == pytest.approx(10 * math.log10(3e-12))
+    assert figures["network_share_pct"] == pytest.approx(75.0)
+    assert figures["pair_share_pct"] == pytest.approx(12.5)
+    assert figures["tank_share_pct"] == pytest.approx(12.5)
+    # 5e-12 against 4e-12 with the network, 2e-12 against 1e-12 without it
+    assert figures["tail_filter_gain_db"] == pytest.approx(10 * math.log10(5 / 4))
+    assert figures["tail_filter_gain_no_network_db"] == pytest.approx(10 * math.log10(2))
+    assert figures["sensitivity_varp1_mhz_per_v"] == pytest.approx(-4.9)
+    assert figures["supply_pushing_static_mhz_per_v"] == pytest.approx(-142.7)
+    assert figures["supply_pushing_network_unity_mhz_per_v"] == pytest.approx(9.9)
+    assert figures["tank_q"] == 8.1 and figures["cpu_s"] == pytest.approx(221.0)
+    assert (tmp_path / "network_sources.csv").read_text().startswith("source,pn_1mhz_dbc\nxvco.xvarrp3,-120.00\n")
