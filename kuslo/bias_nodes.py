@@ -11,12 +11,15 @@ import numpy as np
 
 from kuslo import spice, tank, vco, vco_noise, wave, workers
 
-# Every static run takes one step from a shared baseline at the gear level, which cannot ring.
-# At trap's levels a third of these runs rang, and the level they ended at moved the frequency by
-# 1 to 3 MHz, a hundred times the step's own effect.
+# Every static run takes one step from a baseline at its own tolerance level, since the levels
+# read 1 to 3 MHz apart, a hundred times the step's own effect. The runs start at trap's half-step
+# level, where they seldom ring: at the first levels a third of them did, and gear at the half
+# step costs twice as much.
 STEP = 0.01
 SUPPLY_STEP = 0.03
-LEVEL = vco.GEAR_LEVEL
+LEVEL = vco.HALF_STEP_LEVEL
+# Read after 8 ns, as the tuning sweep is: the varactor nodes sum to 1% less than when read after 12 ns.
+SETTLE = 8e-9
 SUM_TOLERANCE = 0.05
 
 SWEEP = "dec 10 1e3 1e8"
@@ -286,30 +289,67 @@ def output_weights(nodes, sensitivities):
     return weights
 
 
-def static_runs(header, netlist, band, vctrl, vdd, folder, nodes, supply=False):
-    """Baseline, every node stepped, vctrl stepped and, with supply, vdd either side, all at LEVEL.
+def matched(runs, rerun):
+    """Each run with a baseline at its own level, repeating a run or the baseline where needed.
 
-    Returns {label: run}, with the baseline under 'baseline', vctrl under
-    'vctrl' and the supply under 'vdd_high' and 'vdd_low'.
+    runs maps labels to runs, the baseline among them; rerun(label, level)
+    repeats one from that level on. A baseline that rang at a level can have
+    no partner there, so the runs at that level move up to the next level it
+    passed. Returns the other runs and the baselines by level.
+    """
+    baseline = runs["baseline"]
+    baselines = {baseline["retries"]: baseline}
+    ringing = set(range(LEVEL, baseline["retries"]))
+    others = {label: run for label, run in runs.items() if label != "baseline"}
+    for _ in range(2 * len(vco.LEVELS) * max(1, len(others))):
+        unmatched = [label for label, run in others.items() if run["retries"] not in baselines]
+        if not unmatched:
+            return others, baselines
+        label = unmatched[0]
+        level = others[label]["retries"]
+        if level in ringing:
+            others[label] = rerun(label, min(above for above in range(level + 1, len(vco.LEVELS))
+                                             if above not in ringing))
+        else:
+            repeated = rerun("baseline", level)
+            baselines[repeated["retries"]] = repeated
+            ringing.update(range(level, repeated["retries"]))
+    raise BiasError("the static runs did not settle on matched levels")
+
+
+def static_runs(header, netlist, band, vctrl, vdd, folder, nodes, supply=False):
+    """Baseline, every node stepped, vctrl stepped and, with supply, vdd either side, each with its baseline.
+
+    Returns the runs by label (vctrl under 'vctrl', the supply under
+    'vdd_high' and 'vdd_low'), the baselines by level (matched()) and the
+    CPU seconds of every run that finished, repeats included.
     """
     folder = Path(folder)
-    jobs = [("baseline", netlist, vctrl, 0.0), ("vctrl", netlist, vctrl + STEP, 0.0)]
-    jobs += [(node.label, stepped_netlist(netlist, folder, node, STEP), vctrl, 0.0) for node in nodes]
+    jobs = {"baseline": (netlist, vctrl, 0.0), "vctrl": (netlist, vctrl + STEP, 0.0)}
+    jobs.update({node.label: (stepped_netlist(netlist, folder, node, STEP), vctrl, 0.0) for node in nodes})
     if supply:
-        jobs += [("vdd_high", netlist, vctrl, SUPPLY_STEP), ("vdd_low", netlist, vctrl, -SUPPLY_STEP)]
+        jobs.update({"vdd_high": (netlist, vctrl, SUPPLY_STEP), "vdd_low": (netlist, vctrl, -SUPPLY_STEP)})
 
-    def one(job):
-        label, cells, control, supply_step = job
+    finished = []
+
+    def rerun(label, level=LEVEL):
+        cells, control, supply_step = jobs[label]
         name = "bias_" + re.sub(r"\W", "_", label)
-        return label, vco.simulate(header, cells, band, control, vdd, folder, name=name, level=LEVEL,
-                                   supply_step=supply_step)
+        run = vco.simulate(header, cells, band, control, vdd, folder, name=name, settle=SETTLE, level=level,
+                           supply_step=supply_step)
+        finished.append(run["cpu_s"])
+        return run
 
     with ThreadPoolExecutor(workers()) as pool:
-        runs = dict(pool.map(one, jobs))
-    off_level = [label for label, run in runs.items() if run["retries"] != LEVEL]
-    if off_level:
-        raise BiasError(f"{', '.join(off_level)} did not run at level {LEVEL}")
-    return runs
+        runs = dict(zip(jobs, pool.map(rerun, jobs)))
+    return (*matched(runs, rerun), sum(finished))
+
+
+def against_baseline(run, baselines, step=STEP):
+    """A run's sensitivity in Hz/V against the baseline at its own level."""
+    if run["retries"] not in baselines:
+        raise BiasError(f"no baseline at level {run['retries']}")
+    return sensitivity(baselines[run["retries"]]["frequency_ghz"], run["frequency_ghz"], step)
 
 
 # weighted output
@@ -425,11 +465,9 @@ def network(header, netlist, band, vctrl, vdd, folder, full=False):
     folder = Path(folder)
     nodes = bias_nodes(netlist)
     stepped = nodes if full else [node for node in nodes if node.weighted]
-    runs = static_runs(header, netlist, band, vctrl, vdd, folder, stepped, supply=full)
-    cpu = sum(run["cpu_s"] for run in runs.values())
-    base = runs["baseline"]["frequency_ghz"]
-    sensitivities = {node.label: sensitivity(base, runs[node.label]["frequency_ghz"]) for node in stepped}
-    control = sensitivity(base, runs["vctrl"]["frequency_ghz"])
+    runs, baselines, cpu = static_runs(header, netlist, band, vctrl, vdd, folder, stepped, supply=full)
+    sensitivities = {node.label: against_baseline(runs[node.label], baselines) for node in stepped}
+    control = against_baseline(runs["vctrl"], baselines)
     total = varactor_sum(stepped, sensitivities)
     error = check_sum(total, control)
     weights = output_weights(stepped, sensitivities)
@@ -449,12 +487,13 @@ def network(header, netlist, band, vctrl, vdd, folder, full=False):
         "frequency_noise": (frequency, density),
         "total": on_profile(frequency, ssb(frequency, density)),
         "sources": sources,
-        "baseline_ghz": base,
+        "baseline_ghz": baselines[min(baselines)]["frequency_ghz"],
+        "levels": sorted(run["retries"] for run in runs.values()),
     }
 
     if full:
-        result["supply_static"] = 1e9 * (runs["vdd_high"]["frequency_ghz"] - runs["vdd_low"]["frequency_ghz"]) / (
-            2 * SUPPLY_STEP)
+        result["supply_static"] = 0.5 * (against_baseline(runs["vdd_high"], baselines, SUPPLY_STEP)
+                                         + against_baseline(runs["vdd_low"], baselines, -SUPPLY_STEP))
         name = "network_supply"
         _, seconds = spice.run(supply_deck(header, netlist, band, vctrl, vdd, name, weights), folder, name)
         cpu += seconds

@@ -14,10 +14,12 @@ OFFSET = 1e6
 PROFILE = np.logspace(3, 8, 51)
 
 # impulse sensitivity run: trap at 200 steps a cycle
+# 16 kicks 8 cycles apart read L(1 MHz) within 0.05 dB of 20 kicks 12 cycles apart, with and without
+# the tail filter, in 58% of the run.
 ISF_STEP = 1.25e-12
-KICKS = 20
-SPACING = 12
-WALK = 1.5
+KICKS = 16
+SPACING = 8
+WALK = 1.25
 KICK_CHARGE = {"outp": 4e-15, "cs": 4e-15}
 HARMONICS = 5
 
@@ -471,11 +473,11 @@ def frozen_deck(header, netlist, band, vctrl, vdd, name, voltages, weights, f0, 
 # VCO phase noise
 
 def _kick_plan(f0):
-    """Kick times for each node, SPACING cycles and 1.5/KICKS of a cycle apart.
+    """Kick times for each node, SPACING cycles and WALK/KICKS of a cycle apart.
 
     An error in f0 adds SPACING times itself to each step. The kicks walk
-    through one and a half cycles, so that f0 within 0.1% of the run's own
-    frequency still leaves no wide gap.
+    through WALK cycles, so that f0 within 0.1% of the run's own frequency
+    still leaves no wide gap.
     """
     period = 1 / f0
     plan, index = {}, 0

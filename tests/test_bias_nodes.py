@@ -238,3 +238,36 @@ def test_ssb_and_profile_refuse_what_they_cannot_use():
             bias_nodes.ssb(frequency, density)
     with pytest.raises(bias_nodes.BiasError):
         bias_nodes.on_profile(frequency[10:], np.ones(41))
+
+
+# tolerance levels
+
+def fake_runs(levels):
+    return {label: {"retries": level, "frequency_ghz": 4.0 + 1e-3 * level} for label, level in levels.items()}
+
+
+def test_each_run_gets_a_baseline_at_its_own_level():
+    level = bias_nodes.LEVEL
+    repeats = []
+
+    def rerun(label, at):
+        repeats.append((label, at))
+        return {"retries": at, "frequency_ghz": 4.0 + 1e-3 * at}
+
+    others, baselines = bias_nodes.matched(fake_runs({"baseline": level, "varp1": level, "varp2": level + 1}), rerun)
+    assert repeats == [("baseline", level + 1)]
+    assert sorted(baselines) == [level, level + 1]
+    assert all(bias_nodes.against_baseline(run, baselines) == 0.0 for run in others.values())
+
+
+def test_runs_at_a_level_where_the_baseline_rang_move_up():
+    level = bias_nodes.LEVEL
+    repeats = []
+
+    def rerun(label, at):
+        repeats.append((label, at))
+        return {"retries": at, "frequency_ghz": 4.0 + 1e-3 * at}
+
+    others, baselines = bias_nodes.matched(fake_runs({"baseline": level + 1, "varp1": level, "varp2": level + 1}), rerun)
+    assert repeats == [("varp1", level + 1)]
+    assert list(baselines) == [level + 1] and {run["retries"] for run in others.values()} == {level + 1}

@@ -8,7 +8,10 @@ from kuslo import vco_noise, wave
 
 # impulse sensitivity
 
-def kicked_runs(steps, f0=4e9, spacing=12, points_per_cycle=200):
+SETTLE = vco_noise.SPACING // 2
+
+
+def kicked_runs(steps, f0=4e9, spacing=vco_noise.SPACING, points_per_cycle=200):
     """Two tank waveforms whose phase jumps by +step and -step at each kick."""
     period = 1 / f0
     kicks = 5e-9 + period * (spacing * np.arange(1, len(steps) + 1) + np.linspace(0.05, 0.95, len(steps)))
@@ -23,7 +26,7 @@ def kicked_runs(steps, f0=4e9, spacing=12, points_per_cycle=200):
 def test_phase_steps_and_kick_phases_are_recovered():
     steps = np.array([1e-3, -2e-3, 0.5e-3, 3e-3, -1e-3])
     t, plus, minus, kicks, period = kicked_runs(steps)
-    found, phases = vco_noise.phase_shifts(t, plus, minus, kicks, period, settle=6 * period)
+    found, phases = vco_noise.phase_shifts(t, plus, minus, kicks, period, settle=SETTLE * period)
     assert found == pytest.approx(steps, abs=2e-5)
     assert phases == pytest.approx(2 * np.pi * np.linspace(0.05, 0.95, 5), abs=1e-3)
 
@@ -31,14 +34,14 @@ def test_phase_steps_and_kick_phases_are_recovered():
 def test_a_kick_on_a_crossing_keeps_its_phase():
     # the second kick lands 0.2 mrad after a rising crossing, so its own step puts the
     # plus run's crossing before it and the minus run's after it
-    f0, spacing = 4e9, 12
+    f0, spacing = 4e9, vco_noise.SPACING
     period = 1 / f0
     kicks = 5e-9 + period * (spacing * np.arange(1, 4) + np.array([0.5, 2e-4 / (2 * np.pi), 0.5]))
     steps = np.array([1e-3, 1e-3, 1e-3])
     t = np.arange(0, kicks[-1] + (spacing + 2) * period, period / 200)
     jumps = sum(step * (t > kick) for step, kick in zip(steps, kicks))
     plus, minus = np.sin(2 * np.pi * f0 * t + jumps), np.sin(2 * np.pi * f0 * t - jumps)
-    _, phases = vco_noise.phase_shifts(t, plus, minus, kicks, period, settle=6 * period)
+    _, phases = vco_noise.phase_shifts(t, plus, minus, kicks, period, settle=SETTLE * period)
     wrapped = np.angle(np.exp(1j * phases))
     assert wrapped[1] == pytest.approx(2e-4, abs=5e-5)
     assert np.abs(wrapped[[0, 2]]) == pytest.approx([np.pi, np.pi], abs=5e-3)
@@ -47,7 +50,7 @@ def test_a_kick_on_a_crossing_keeps_its_phase():
 def test_swapped_runs_give_the_opposite_sign():
     steps = np.array([1e-3, 2e-3, -3e-3])
     t, plus, minus, kicks, period = kicked_runs(steps)
-    found, _ = vco_noise.phase_shifts(t, minus, plus, kicks, period, settle=6 * period)
+    found, _ = vco_noise.phase_shifts(t, minus, plus, kicks, period, settle=SETTLE * period)
     assert found == pytest.approx(-steps, abs=2e-5)
 
 
@@ -56,13 +59,13 @@ def test_phase_shifts_refuse_garbled_runs():
     broken = plus.copy()
     broken[1000] = np.nan
     with pytest.raises(wave.WaveformError):
-        vco_noise.phase_shifts(t, broken, minus, kicks, period, settle=6 * period)
+        vco_noise.phase_shifts(t, broken, minus, kicks, period, settle=SETTLE * period)
     with pytest.raises(wave.WaveformError):
-        vco_noise.phase_shifts(t[:-3000], plus[:-3000], minus[:-3000], kicks, period, settle=6 * period)
+        vco_noise.phase_shifts(t[:-3000], plus[:-3000], minus[:-3000], kicks, period, settle=SETTLE * period)
     with pytest.raises(wave.WaveformError):
-        vco_noise.phase_shifts(t, plus, np.zeros_like(minus), kicks, period, settle=6 * period)
+        vco_noise.phase_shifts(t, plus, np.zeros_like(minus), kicks, period, settle=SETTLE * period)
     with pytest.raises(wave.WaveformError):
-        vco_noise.phase_shifts(t, plus, minus, [], period, settle=6 * period)
+        vco_noise.phase_shifts(t, plus, minus, [], period, settle=SETTLE * period)
 
 
 def test_fourier_fit_recovers_a_known_series():
