@@ -301,6 +301,9 @@ def main():
           f"MHz/V against {figures['vctrl_static_mhz_per_v']:.1f} from vctrl in the same runs and a Kvco of "
           f"{figures['kvco_mhz_per_v']:.1f}; largest network sources "
           + ", ".join(f"{source} {value:.1f}" for source, value in estimate["network_sources"][:5]), file=sys.stderr)
+    print("vco bench: each tap against the varactor nodes it feeds, MHz/V: "
+          + ", ".join(f"{tap} {own / 1e6:.1f} against {fed / 1e6:.1f}" for tap, (own, fed) in estimate["taps"].items()),
+          file=sys.stderr)
     repeated = sum(1 for result in results + drive_runs if result["retries"])
     drives = ", ".join(f"{run['frequency_ghz']:.6f} GHz from {run['bit_ohms']:g} ohm" for run in drive_runs)
     print(f"vco bench: band {band} locks at {guess:.4f} V, band step {step_ghz * 1e3:.1f} MHz, offset lock points "

@@ -273,6 +273,19 @@ def check_sum(total, control, tolerance=SUM_TOLERANCE):
     return error
 
 
+def tap_sums(nodes, sensitivities):
+    """Each tap's own sensitivity beside the sum of the varactor nodes it feeds, both in Hz/V."""
+    fed = {name: node.label for node in nodes if node.kind == "varactor" for name, _ in node.terminals}
+    sums = {}
+    for node in nodes:
+        if node.kind == "tap":
+            members = [fed[name] for name, _ in node.terminals if name in fed]
+            if not members or any(label not in sensitivities for label in members + [node.label]):
+                raise BiasError(f"no sensitivities to compare with the tap {node.label}")
+            sums[node.label] = (sensitivities[node.label], sum(sensitivities[label] for label in members))
+    return sums
+
+
 def output_weights(nodes, sensitivities):
     """Gain on each net's voltage in the weighted output, in Hz/V, for the nodes that enter it."""
     weights = {}
@@ -492,6 +505,7 @@ def network(header, netlist, band, vctrl, vdd, folder, full=False):
     }
 
     if full:
+        result["taps"] = tap_sums(stepped, sensitivities)
         result["supply_static"] = 0.5 * (against_baseline(runs["vdd_high"], baselines, SUPPLY_STEP)
                                          + against_baseline(runs["vdd_low"], baselines, -SUPPLY_STEP))
         name = "network_supply"

@@ -866,6 +866,7 @@ def vco_figures(header, netlist, band, vctrl, vdd, folder, corner, capacitor_tai
         **network_figures(network),
         "profile": {"frequency": with_filter["frequency"], "total": with_filter["total"], **with_filter["groups"]},
         "network_sources": network_sources(folder / "network_sources.csv", network),
+        "taps": network["taps"],
     }
     write_profile(folder / "vco_phase_noise.csv", with_filter["frequency"],
                   {"total": with_filter["total"], **with_filter["groups"]})

@@ -271,3 +271,13 @@ def test_runs_at_a_level_where_the_baseline_rang_move_up():
     others, baselines = bias_nodes.matched(fake_runs({"baseline": level + 1, "varp1": level, "varp2": level + 1}), rerun)
     assert repeats == [("varp1", level + 1)]
     assert list(baselines) == [level + 1] and {run["retries"] for run in others.values()} == {level + 1}
+
+
+def test_a_tap_is_compared_with_the_varactor_nodes_it_feeds(cells):
+    nodes = bias_nodes.bias_nodes(cells)
+    sensitivities = {node.label: -1e6 * (index + 1) for index, node in enumerate(nodes)}
+    sums = bias_nodes.tap_sums(nodes, sensitivities)
+    assert sums["tap1"] == (sensitivities["tap1"], sensitivities["varp1"] + sensitivities["varn1"])
+    del sensitivities["varn2"]
+    with pytest.raises(bias_nodes.BiasError):
+        bias_nodes.tap_sums(nodes, sensitivities)

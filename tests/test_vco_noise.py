@@ -660,7 +660,8 @@ def fake_estimate(white, slow, network, pair=0.5):
 def test_both_decks_get_the_one_network_term(tmp_path, monkeypatch):
     network = {"total": flat(3e-12), "sensitivities": {"varp1": -4.9e6, "varb1": -9.8e6}, "varactor_sum": -186e6,
                "control": 185e6, "sum_error": -1 / 185, "supply_static": -142.7e6, "supply_network_low": -127.5e6,
-               "supply_network_unity": 9.9e6, "sources": {"xvco.xvarrp3": flat(1e-12)}, "cpu_s": 200.0}
+               "supply_network_unity": 9.9e6, "sources": {"xvco.xvarrp3": flat(1e-12)}, "cpu_s": 200.0,
+               "taps": {"varb1": (-9.8e6, -9.8e6)}}
     given = {}
 
     def fake_phase_noise(header, netlist, band, vctrl, vdd, folder, variant="filter", tag="vco", network=None):
