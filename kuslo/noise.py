@@ -464,6 +464,10 @@ def jitter_figures(header, netlist, params, band, vctrl, vdd, folder, reset_puls
         ssb = pump_path(params, PROFILE) * gated_density(pump_frequency, density, reset_pulse, params.f_ref, PROFILE)
         figures[f"{group}_ps"] = 1e12 * jitter_seconds(PROFILE, ssb, carrier)
     figures["vco_pn_1mhz_dbc"] = estimate["pn_1mhz_dbc"]
+    figures["vco_pn_1mhz_no_network_dbc"] = estimate["pn_1mhz_no_network_dbc"]
+    bare = loop_sources(params, estimate["total"] - estimate["network"]["total"], (pump_frequency, sum(pump.values())),
+                        resistor_density, edges, reset_pulse)["vco"]
+    figures["vco_no_network_ps"] = 1e12 * jitter_seconds(PROFILE, bare, carrier)
     figures["reference_edge_fs"] = 1e15 * edges["ref"]
     figures["feedback_edge_fs"] = 1e15 * edges["fb"]
 
