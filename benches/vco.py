@@ -264,7 +264,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     # The capacitor-loaded tail is estimated only with the full sweep, since no row reads it.
     estimate = vco_noise.vco_figures(header, netlist, band, guess, vdd, folder / "noise", corner,
-                                     capacitor_tail=sweep_mode() == "full")
+                                     capacitor_tail=sweep_mode() == "full", kvco=1e6 * figures["kvco_mhz_per_v"])
     figures.update({name: value for name, value in estimate.items() if isinstance(value, float) and name != "cpu_s"})
     carrier = 1e9 * point["frequency_ghz"]
     figures["fom_db"] = vco.figure_of_merit(figures["pn_1mhz_dbc"], carrier, figures["core_power_mw"])
@@ -298,8 +298,7 @@ def main():
           f"dBc/Hz ({figures['network_share_pct']:.0f}%), the pair {figures['pn_pair_1mhz_dbc']:.1f} "
           f"({figures['pair_share_pct']:.0f}%) and the tank {figures['pn_tank_1mhz_dbc']:.1f} "
           f"({figures['tank_share_pct']:.0f}%); the varactor nodes add up to {figures['varactor_sum_mhz_per_v']:.1f} "
-          f"MHz/V against {figures['vctrl_static_mhz_per_v']:.1f} from vctrl in the same runs and a Kvco of "
-          f"{figures['kvco_mhz_per_v']:.1f}; largest network sources "
+          f"MHz/V against a Kvco of {figures['kvco_mhz_per_v']:.1f}; largest network sources "
           + ", ".join(f"{source} {value:.1f}" for source, value in estimate["network_sources"][:5]), file=sys.stderr)
     print("vco bench: each tap against the varactor nodes it feeds, MHz/V: "
           + ", ".join(f"{tap} {own / 1e6:.1f} against {fed / 1e6:.1f}" for tap, (own, fed) in estimate["taps"].items()),

@@ -18,8 +18,14 @@ from kuslo import spice, tank, vco, vco_noise, wave, workers
 STEP = 0.01
 SUPPLY_STEP = 0.03
 LEVEL = vco.HALF_STEP_LEVEL
-# Read after 8 ns, as the tuning sweep is: the varactor nodes sum to 1% less than when read after 12 ns.
-SETTLE = 8e-9
+# Read from 6 to 10 ns: every node but the tail gate reads the same there as from 8 to 12 ns.
+# The tail gate moves the frequency through the tail current and the common source, which are
+# still settling at 12 ns, so it runs as long as the static-current runs into cs, against a
+# baseline of its own length. The first 12 ns of a longer run read up to 7 kHz away from a
+# 12 ns run, as much as a millivolt's effect, so no baseline serves both lengths.
+SETTLE = 6e-9
+LONG_SETTLE = vco_noise.STATIC_SETTLE
+LONG = ("tail gate",)
 SUM_TOLERANCE = 0.05
 
 SWEEP = "dec 10 1e3 1e8"
@@ -260,7 +266,7 @@ def varactor_sum(nodes, sensitivities):
 
 
 def check_sum(total, control, tolerance=SUM_TOLERANCE):
-    """Fail unless the varactor nodes add up to minus the control voltage's own sensitivity.
+    """Fail unless the varactor nodes add up to minus the control voltage's sensitivity.
 
     Each varactor sees its node less vctrl, so the two must cancel.
     """
@@ -268,8 +274,8 @@ def check_sum(total, control, tolerance=SUM_TOLERANCE):
         raise BiasError("the sum check needs finite sensitivities and a control sensitivity")
     error = (total + control) / abs(control)
     if abs(error) > tolerance:
-        raise BiasError(f"the varactor nodes add up to {total / 1e6:.1f} MHz/V against {-control / 1e6:.1f} "
-                        f"from vctrl, {100 * error:+.1f}%")
+        raise BiasError(f"the varactor nodes add up to {total / 1e6:.1f} MHz/V against {-control / 1e6:.1f}, "
+                        f"{100 * error:+.1f}%")
     return error
 
 
@@ -330,36 +336,54 @@ def matched(runs, rerun):
     raise BiasError("the static runs did not settle on matched levels")
 
 
-def static_runs(header, netlist, band, vctrl, vdd, folder, nodes, supply=False):
-    """Baseline, every node stepped, vctrl stepped and, with supply, vdd either side, each with its baseline.
+def static_runs(header, netlist, band, vctrl, vdd, folder, nodes, supply=False, control=True):
+    """Baselines, every node stepped and, with control and supply, vctrl stepped and vdd either side.
 
     Returns the runs by label (vctrl under 'vctrl', the supply under
-    'vdd_high' and 'vdd_low'), the baselines by level (matched()) and the
-    CPU seconds of every run that finished, repeats included.
+    'vdd_high' and 'vdd_low'), each with the baselines by level that it is
+    read against (matched()), and the CPU seconds of every run that
+    finished, repeats included.
     """
     folder = Path(folder)
-    jobs = {"baseline": (netlist, vctrl, 0.0), "vctrl": (netlist, vctrl + STEP, 0.0)}
-    jobs.update({node.label: (stepped_netlist(netlist, folder, node, STEP), vctrl, 0.0) for node in nodes})
+    jobs = {"baseline": (netlist, vctrl, 0.0, SETTLE)}
+    if control:
+        jobs["vctrl"] = (netlist, vctrl + STEP, 0.0, SETTLE)
+    long = [node.label for node in nodes if node.kind in LONG]
+    if long:
+        jobs["baseline_long"] = (netlist, vctrl, 0.0, LONG_SETTLE)
+    jobs.update({node.label: (stepped_netlist(netlist, folder, node, STEP), vctrl, 0.0,
+                              LONG_SETTLE if node.kind in LONG else SETTLE) for node in nodes})
     if supply:
-        jobs.update({"vdd_high": (netlist, vctrl, SUPPLY_STEP), "vdd_low": (netlist, vctrl, -SUPPLY_STEP)})
-
+        jobs.update({"vdd_high": (netlist, vctrl, SUPPLY_STEP, SETTLE),
+                     "vdd_low": (netlist, vctrl, -SUPPLY_STEP, SETTLE)})
     finished = []
 
     def rerun(label, level=LEVEL):
-        cells, control, supply_step = jobs[label]
+        cells, control, supply_step, settle = jobs[label]
         name = "bias_" + re.sub(r"\W", "_", label)
-        run = vco.simulate(header, cells, band, control, vdd, folder, name=name, settle=SETTLE, level=level,
+        run = vco.simulate(header, cells, band, control, vdd, folder, name=name, settle=settle, level=level,
                            supply_step=supply_step)
         finished.append(run["cpu_s"])
         return run
 
     with ThreadPoolExecutor(workers()) as pool:
         runs = dict(zip(jobs, pool.map(rerun, jobs)))
-    return (*matched(runs, rerun), sum(finished))
+
+    groups = {"baseline": [label for label in jobs if label not in long and not label.startswith("baseline")]}
+    if long:
+        groups["baseline_long"] = long
+    read = {}
+    for baseline, labels in groups.items():
+        group = {"baseline": runs[baseline], **{label: runs[label] for label in labels}}
+        others, baselines = matched(group, lambda label, level: rerun(baseline if label == "baseline" else label,
+                                                                       level))
+        read.update({label: (run, baselines) for label, run in others.items()})
+    return read, sum(finished)
 
 
-def against_baseline(run, baselines, step=STEP):
-    """A run's sensitivity in Hz/V against the baseline at its own level."""
+def against_baseline(read, step=STEP):
+    """A run's sensitivity in Hz/V against the baseline of its length at its own level."""
+    run, baselines = read
     if run["retries"] not in baselines:
         raise BiasError(f"no baseline at level {run['retries']}")
     return sensitivity(baselines[run["retries"]]["frequency_ghz"], run["frequency_ghz"], step)
@@ -459,28 +483,30 @@ def write_sensitivities(path, nodes, sensitivities):
                              f"{sensitivities[node.label] / 1e6:.4f}"])
 
 
-def network(header, netlist, band, vctrl, vdd, folder, full=False):
+def network(header, netlist, band, vctrl, vdd, folder, full=False, kvco=None):
     """The tuning network's frequency noise at one lock point, from the static sensitivities.
 
     Every node's sensitivity comes from one run with the node stepped by
-    STEP, against a shared baseline, and vctrl is stepped too, so that the
-    varactor nodes can be held to minus its sensitivity. The weighted output
+    STEP, against a shared baseline. The varactor nodes must add up to minus
+    kvco (Hz/V), or where it is not given to minus the sensitivity of vctrl
+    stepped in the same way. The weighted output
     sums the varactor nodes, bank gates and bank channels times their
     sensitivities, so one .noise run gives the network's frequency noise
     with every correlation in it. Taps and the tail gate are measured only
     with full, which also runs the supply either side and its ac gain into
     the weighted output.
 
-    Returns the nodes, sensitivities (Hz/V), their sum and vctrl's, the
+    Returns the nodes, sensitivities (Hz/V), their sum and what it was held to, the
     profile of L(f) (1/Hz on PROFILE) in total and by source, S_f at each
     sweep point, and the CPU seconds; with full, the supply pushing.
     """
     folder = Path(folder)
     nodes = bias_nodes(netlist)
     stepped = nodes if full else [node for node in nodes if node.weighted]
-    runs, baselines, cpu = static_runs(header, netlist, band, vctrl, vdd, folder, stepped, supply=full)
-    sensitivities = {node.label: against_baseline(runs[node.label], baselines) for node in stepped}
-    control = against_baseline(runs["vctrl"], baselines)
+    read, cpu = static_runs(header, netlist, band, vctrl, vdd, folder, stepped, supply=full, control=kvco is None)
+    sensitivities = {node.label: against_baseline(read[node.label]) for node in stepped}
+    control = against_baseline(read["vctrl"]) if kvco is None else kvco
+    baselines = read[stepped[0].label][1]
     total = varactor_sum(stepped, sensitivities)
     error = check_sum(total, control)
     weights = output_weights(stepped, sensitivities)
@@ -495,19 +521,20 @@ def network(header, netlist, band, vctrl, vdd, folder, full=False):
         "sensitivities": sensitivities,
         "varactor_sum": total,
         "control": control,
+        "control_from": "vctrl" if kvco is None else "kvco",
         "sum_error": error,
         "weights": weights,
         "frequency_noise": (frequency, density),
         "total": on_profile(frequency, ssb(frequency, density)),
         "sources": sources,
         "baseline_ghz": baselines[min(baselines)]["frequency_ghz"],
-        "levels": sorted(run["retries"] for run in runs.values()),
+        "levels": sorted(run["retries"] for run, _ in read.values()),
     }
 
     if full:
         result["taps"] = tap_sums(stepped, sensitivities)
-        result["supply_static"] = 0.5 * (against_baseline(runs["vdd_high"], baselines, SUPPLY_STEP)
-                                         + against_baseline(runs["vdd_low"], baselines, -SUPPLY_STEP))
+        result["supply_static"] = 0.5 * (against_baseline(read["vdd_high"], SUPPLY_STEP)
+                                         + against_baseline(read["vdd_low"], -SUPPLY_STEP))
         name = "network_supply"
         _, seconds = spice.run(supply_deck(header, netlist, band, vctrl, vdd, name, weights), folder, name)
         cpu += seconds

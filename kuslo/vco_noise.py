@@ -26,6 +26,7 @@ HARMONICS = 5
 # static-current runs for the dc term, read after the tail network has settled
 STATIC_CURRENT = 100e-6
 STATIC_SETTLE = 20e-9
+STATIC_STEP = ISF_STEP
 
 # frozen operating points for .noise
 PHASES = 16
@@ -364,8 +365,8 @@ def with_varactor_loss(netlist, folder, conductances):
     return tank.write_netlist(folder, f"{netlist.stem}_varactor_loss", lines)
 
 
-def _base_deck(header, netlist, band, vctrl, vdd, name, stop, variant, folder, options="", losses=None):
-    text = vco.deck(header, netlist, band, vctrl, vdd, name=name, stop=stop, step=ISF_STEP, options=options)
+def _base_deck(header, netlist, band, vctrl, vdd, name, stop, variant, folder, options="", losses=None, step=None):
+    text = vco.deck(header, netlist, band, vctrl, vdd, name=name, stop=stop, step=step or ISF_STEP, options=options)
     core = core_variant(netlist, folder, variant)
     if losses is not None:
         core = with_varactor_loss(core, folder, losses)
@@ -398,7 +399,8 @@ def kick_deck(header, netlist, band, vctrl, vdd, name, kicks, sign, stop, varian
 
 def static_deck(header, netlist, band, vctrl, vdd, name, node, current, variant, folder, options=""):
     """The VCO deck with a steady current into one node, run long enough to settle."""
-    text = _base_deck(header, netlist, band, vctrl, vdd, name, STATIC_SETTLE + vco.WINDOW, variant, folder, options)
+    text = _base_deck(header, netlist, band, vctrl, vdd, name, STATIC_SETTLE + vco.WINDOW, variant, folder, options,
+                      step=STATIC_STEP)
     return _replace_once(text, "\n.ic ", f"\nistatic 0 {node} dc {current:g}\n.ic ")
 
 
@@ -788,7 +790,8 @@ def network_figures(network):
     """The network's sensitivities in MHz/V, their sum against vctrl's, and the supply pushing."""
     figures = {f"sensitivity_{label}_mhz_per_v": value / 1e6 for label, value in network["sensitivities"].items()}
     figures["varactor_sum_mhz_per_v"] = network["varactor_sum"] / 1e6
-    figures["vctrl_static_mhz_per_v"] = network["control"] / 1e6
+    if network["control_from"] == "vctrl":
+        figures["vctrl_static_mhz_per_v"] = network["control"] / 1e6
     figures["varactor_sum_error_pct"] = 100 * network["sum_error"]
     for name in ("supply_static", "supply_network_low", "supply_network_unity"):
         if name in network:
@@ -808,7 +811,7 @@ def network_sources(path, network):
     return [(source, value) for value, source in ranked]
 
 
-def vco_figures(header, netlist, band, vctrl, vdd, folder, corner, capacitor_tail=False):
+def vco_figures(header, netlist, band, vctrl, vdd, folder, corner, capacitor_tail=False, kvco=None):
     """Phase-noise figures at one corner, and at typ the same core with its tail filter shorted out.
 
     Every figure is an estimate: ngspice has no periodic noise analysis, so
@@ -825,13 +828,15 @@ def vco_figures(header, netlist, band, vctrl, vdd, folder, corner, capacitor_tai
     term, since the two share the network. The passive tank's loss by part
     and its Q (tank.tank_loss()) are read at the product core's carrier at
     every corner. With capacitor_tail, the capacitor-loaded tail, the first
-    reference, is estimated at typ too and reported on its own.
+    reference, is estimated at typ too and reported on its own. kvco (Hz/V),
+    where given, is what the varactor nodes are held to instead of a run
+    with vctrl stepped.
     """
     folder = Path(folder)
     variants = ("filter", "no_filter") if corner == "typ" else ("filter",)
     if corner == "typ" and capacitor_tail:
         variants += ("capacitor_tail",)
-    network = bias_nodes.network(header, netlist, band, vctrl, vdd, folder / "network", full=True)
+    network = bias_nodes.network(header, netlist, band, vctrl, vdd, folder / "network", full=True, kvco=kvco)
 
     def one(variant):
         return phase_noise(header, netlist, band, vctrl, vdd, folder / variant, variant=variant,

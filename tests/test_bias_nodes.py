@@ -257,7 +257,7 @@ def test_each_run_gets_a_baseline_at_its_own_level():
     others, baselines = bias_nodes.matched(fake_runs({"baseline": level, "varp1": level, "varp2": level + 1}), rerun)
     assert repeats == [("baseline", level + 1)]
     assert sorted(baselines) == [level, level + 1]
-    assert all(bias_nodes.against_baseline(run, baselines) == 0.0 for run in others.values())
+    assert all(bias_nodes.against_baseline((run, baselines)) == 0.0 for run in others.values())
 
 
 def test_runs_at_a_level_where_the_baseline_rang_move_up():
@@ -281,3 +281,31 @@ def test_a_tap_is_compared_with_the_varactor_nodes_it_feeds(cells):
     del sensitivities["varn2"]
     with pytest.raises(bias_nodes.BiasError):
         bias_nodes.tap_sums(nodes, sensitivities)
+
+
+def test_the_tail_gate_is_read_against_a_baseline_of_its_own_length(cells, tmp_path, monkeypatch):
+    # each stepped node moves the frequency by its own known slope, and the longer runs read 7 kHz apart
+    slopes = {"varp0": -48.5e6, "tap0": -97e6, "switchg0": 0.3e6, "tailg": -11e6}
+    calls = []
+
+    def fake_simulate(header, netlist, band, vctrl, vdd, folder, name=None, settle=None, level=0, supply_step=0.0):
+        calls.append((name, settle, level))
+        label = name[len("bias_"):]
+        shift = bias_nodes.STEP * slopes.get(label, 0.0) + 183e6 * (vctrl - 0.89) + 120e6 * supply_step
+        offset = 7e3 if settle == bias_nodes.LONG_SETTLE else 0.0
+        return {"frequency_ghz": 4.0 + 1e-9 * (shift + offset), "retries": level, "cpu_s": 1.0}
+
+    monkeypatch.setattr(bias_nodes.vco, "simulate", fake_simulate)
+    nodes = [node for node in bias_nodes.bias_nodes(cells) if node.label in slopes]
+    read, cpu = bias_nodes.static_runs("header", cells, 6, 0.89, 1.8, tmp_path, nodes, supply=True)
+    for label, slope in slopes.items():
+        assert bias_nodes.against_baseline(read[label]) == pytest.approx(slope, rel=1e-6)
+    assert bias_nodes.against_baseline(read["vctrl"]) == pytest.approx(183e6, rel=1e-6)
+    assert bias_nodes.against_baseline(read["vdd_high"], bias_nodes.SUPPLY_STEP) == pytest.approx(120e6, rel=1e-6)
+    settles = {name: settle for name, settle, _ in calls}
+    assert settles["bias_tailg"] == settles["bias_baseline_long"] == bias_nodes.LONG_SETTLE
+    assert settles["bias_varp0"] == settles["bias_baseline"] == bias_nodes.SETTLE
+    assert cpu == len(calls) == len(slopes) + 5
+    calls.clear()
+    read, _ = bias_nodes.static_runs("header", cells, 6, 0.89, 1.8, tmp_path, nodes[:1], control=False)
+    assert [name for name, _, _ in calls] == ["bias_baseline", f"bias_{nodes[0].label}"] and set(read) == {nodes[0].label}

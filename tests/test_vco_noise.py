@@ -659,7 +659,7 @@ def fake_estimate(white, slow, network, pair=0.5):
 
 def test_both_decks_get_the_one_network_term(tmp_path, monkeypatch):
     network = {"total": flat(3e-12), "sensitivities": {"varp1": -4.9e6, "varb1": -9.8e6}, "varactor_sum": -186e6,
-               "control": 185e6, "sum_error": -1 / 185, "supply_static": -142.7e6, "supply_network_low": -127.5e6,
+               "control": 185e6, "control_from": "kvco", "sum_error": -1 / 185, "supply_static": -142.7e6, "supply_network_low": -127.5e6,
                "supply_network_unity": 9.9e6, "sources": {"xvco.xvarrp3": flat(1e-12)}, "cpu_s": 200.0,
                "taps": {"varb1": (-9.8e6, -9.8e6)}}
     given = {}
@@ -668,11 +668,19 @@ def test_both_decks_get_the_one_network_term(tmp_path, monkeypatch):
         given[variant] = network
         return fake_estimate(1e-12, 1e-24, network) if variant == "filter" else fake_estimate(1e-12, 1e-12, network)
 
-    monkeypatch.setattr(vco_noise.bias_nodes, "network", lambda *args, **others: network)
+    asked = {}
+
+    def fake_network(*args, **others):
+        asked.update(others)
+        return network
+
+    monkeypatch.setattr(vco_noise.bias_nodes, "network", fake_network)
     monkeypatch.setattr(vco_noise, "phase_noise", fake_phase_noise)
     monkeypatch.setattr(vco_noise.tank, "tank_loss", lambda *args: {"figures": {"tank_q": 8.1}, "cpu_s": 1.0})
-    figures = vco_noise.vco_figures("header", "netlist", 6, 0.89, 1.8, tmp_path, "typ")
+    figures = vco_noise.vco_figures("header", "netlist", 6, 0.89, 1.8, tmp_path, "typ", kvco=185e6)
+    assert asked == {"full": True, "kvco": 185e6}
     assert given["filter"] is network and given["no_filter"] is network
+    assert figures["varactor_sum_mhz_per_v"] == pytest.approx(-186.0) and "vctrl_static_mhz_per_v" not in figures
     assert figures["pn_1mhz_dbc"] == pytest.approx(10 * math.log10(4e-12))
     assert figures["pn_1mhz_no_network_dbc"] == pytest.approx(-120.0)
     assert figures["pn_1mhz_network_dbc"] == pytest.approx(10 * math.log10(3e-12))
