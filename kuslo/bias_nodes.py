@@ -24,7 +24,7 @@ LEVEL = vco.HALF_STEP_LEVEL
 # baseline of its own length. The first 12 ns of a longer run read up to 7 kHz away from a
 # 12 ns run, as much as a millivolt's effect, so no baseline serves both lengths.
 SETTLE = 6e-9
-LONG_SETTLE = vco_noise.STATIC_SETTLE
+LONG_SETTLE = 20e-9
 LONG = ("tail gate",)
 SUM_TOLERANCE = 0.05
 

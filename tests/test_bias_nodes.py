@@ -309,3 +309,12 @@ def test_the_tail_gate_is_read_against_a_baseline_of_its_own_length(cells, tmp_p
     calls.clear()
     read, _ = bias_nodes.static_runs("header", cells, 6, 0.89, 1.8, tmp_path, nodes[:1], control=False)
     assert [name for name, _, _ in calls] == ["bias_baseline", f"bias_{nodes[0].label}"] and set(read) == {nodes[0].label}
+
+
+@pytest.mark.parametrize("first", ["kuslo.vco_noise", "kuslo.bias_nodes", "kuslo.noise"])
+def test_the_noise_modules_import_in_any_order(first):
+    import subprocess
+    import sys
+
+    root = Path(__file__).resolve().parent.parent
+    subprocess.run([sys.executable, "-c", f"import {first}"], cwd=root, check=True)
