@@ -24,9 +24,11 @@ KICK_CHARGE = {"outp": 4e-15, "cs": 4e-15}
 HARMONICS = 5
 
 # static-current runs for the dc term, read after the tail network has settled
+# They read a frequency, so they take twice the kick runs' step: L(1 MHz) and the filter's benefit
+# read the same to 0.01 dB, and the pushing into cs 2% lower with the filter.
 STATIC_CURRENT = 100e-6
 STATIC_SETTLE = 20e-9
-STATIC_STEP = ISF_STEP
+STATIC_STEP = 2.5e-12
 
 # frozen operating points for .noise
 PHASES = 16
