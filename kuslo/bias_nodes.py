@@ -13,7 +13,7 @@ from kuslo import spice, tank, vco, vco_noise, wave, workers
 
 # Every static run takes one step from a baseline at its own tolerance level, since the levels
 # read 1 to 3 MHz apart, a hundred times the step's own effect. The runs start at trap's half-step
-# level, where they seldom ring: at the first levels a third of them did, and gear at the half
+# level, where they seldom ring: at the first level about half of them did, and gear at the half
 # step costs twice as much.
 STEP = 0.01
 SUPPLY_STEP = 0.03

@@ -28,11 +28,34 @@ The loop bench compares the model's PFD error and C1 voltage with the transistor
 
 ## Noise budget
 
-Phase noise and random jitter are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The VCO's impulse sensitivity comes from two trap runs at 1.25 ps with 20 charge kicks each into the tank and the common source, fitted as a five-harmonic series, and its dc term from runs with ±100 µA steady into each node. Sixteen `.noise` runs at frozen phases of the cycle give each device's and resistor's noise, flicker included, and the two combine into L(f). The loop jitter adds the pump and bias noise (`.noise` with both pump sides on, gated by the reset pulse as below), the filter resistor, the reference edge and the divider's last stage through the model's transfer functions, and integrates from 10 kHz to 62.5 MHz. The PFD's inner gates and the divider stages before the last are left out.
+Phase noise and random jitter are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The VCO's impulse sensitivity comes from two trap runs at 1.25 ps with 16 charge kicks each into the tank and the common source, 8 cycles apart, fitted as a five-harmonic series, and its dc term from runs at 2.5 ps with ±100 µA steady into each node. The bias network's noise is added from its own static sensitivities, as the next section describes. Sixteen `.noise` runs at frozen phases of the cycle give each device's and resistor's noise, flicker included, and the two combine into L(f). The loop jitter adds the pump and bias noise (`.noise` with both pump sides on, gated by the reset pulse as below), the filter resistor, the reference edge and the divider's last stage through the model's transfer functions, and integrates from 10 kHz to 62.5 MHz. The PFD's inner gates and the divider stages before the last are left out.
 
 The pair devices and bank switches are cyclostationary, and their noise bands at the harmonics of f0 are correlated, so adding them in power overstated the pair by 2.3 dB (R40 in the design review). They now take their white part from one more `.noise` output at each frozen phase, weighted by the whole sensitivity and read at f0, which gives the mean of Γ²S over the cycle, and their slow part counts only what lies above each phase's own density at 100 MHz. The stationary sources behind networks (tail, tail bias, coils, varactor and ladder resistors, loads) keep the reading band by band. The kit's varactor loss is silent in `.noise`, so the frozen decks add a 4kTG source across each varactor, with G from an AC run of that varactor at the lock point and f0. That moves the varactor group from about -141.7 to -132.9 dBc/Hz at typ. The vco bench also prints the tank's loss by part at typ (kuslo/tank.py, AC runs of the passive tank with the pair and tail removed).
 
 The pump delivers current only during the reset pulse, a duty d of 0.02 to 0.05, so its noise reaches the filter multiplied by a rectangular pulse train. The budget first scaled the whole density by d. Flicker far below the reference frequency passes only through the train's mean and keeps d²·S, while the white part keeps d·S, aliased from every harmonic of the reference up to the pulse's own bandwidth (R27). kuslo/noise.py now sums the density at each offset from every harmonic k of the reference with the weight d² sinc²(kd), and the pump deck's sweep runs to 100 GHz, because the density stays at 12 to 13 pA/√Hz from 0.3 to 30 GHz at slow. That took the jitter at slow from 0.87 ps to 0.31 ps. Holding the 100 MHz density out to the pulse's bandwidth would have read 0.37 ps. The pump and bias still dominate, 78% of the variance at slow: the reference device's flicker reaching the PMOS source through vbp (170 fs) and the output mirrors (175 fs, the sink 150 and the source 92). In the first drawn core the VCO's largest source at fast was the tail bias, whose noise passed the 40 kΩ and 2 pF tail-gate filter (a corner near 2 MHz). The tail gate is now filtered at 40 kHz. An earlier version of these notes said that the tail device's share at 1 MHz fell by about 27 dB with the filter. That was wrong: in the CI run of that core its total fell by 1.0 dB. Without the filter the old core swung 0.92 V instead of 0.81 V at the same tail current, so the pair and tank noise fell by 1 to 2 dB and the stretch row's benefit was small. The section on the tail filter at the larger swing gives the present core.
+
+## Bias network noise
+
+Each varactor's bias is its AC-coupled node (varp1 to varp4, varn1 to varn4) less vctrl, so a slow voltage on that node moves the frequency exactly as vctrl does. The 20 kΩ bias resistors, the ladder and the bank's bias resistors reach the frequency that way. The frozen decks cannot see this path, because they weight only currents into the tank and cs, the coupling capacitors block the slow current, and the held tank keeps every varactor at its quiescent bias. Counted, the network is the largest source of the VCO's phase noise at every corner.
+
+kuslo/bias_nodes.py finds the bias nodes from the cell's devices, so a redesigned network is followed without a list of names: the c0 node of every varactor, the taps at the far ends of their feed resistors, the gate and the two channel nodes of every bank switch, and the tail gate. Each node is raised by 10 mV through a source in series with its feed (for a tap, between the tap and its varactor resistors), and the frequency is read from 6 to 10 ns against a baseline run at the same tolerance level. These runs start at trap's half-step level, where none of the 75 runs at the three corners rang. About half of them rang at level 0 and a third at level 2, and a level change moves the frequency by 1 to 3 MHz, a hundred times the step's own effect. The tail current is still settling at 10 ns, so the tail gate runs to 24 ns against a baseline of its own length. The two channel nodes of a switch are raised together, since an on switch ties them, and each takes half of the pair's sensitivity. The varactor nodes must add up to minus the bench's Kvco within 5%, or the bench fails. One `.noise` run whose output is a B-source summing the varactor nodes, bank gates and channel nodes times their sensitivities then gives the network's frequency noise S_f with every correlation in it, and L(f) = S_f/(2f²) joins the estimate as a group of its own. The taps act only through their varactor nodes, and the tail gate's noise already reaches the frozen decks as tail current into cs, so both are measured and printed but left out of the output. So are the varactors' own loss sources, whose conductance is the value at f0. The reference core without the tail filter gets the same network term, since the two share the network. The model bench's jitter budget counts the network too, with the weighted nodes and vctrl stepped in place of Kvco.
+
+| Figure, vco bench, extracted | typ | slow | fast |
+|---|---|---|---|
+| Lock band and control voltage | 6, 0.8906 V | 3, 0.8569 V | 10, 0.9444 V |
+| L(1 MHz) with the network, dBc/Hz (row at most -106 at slow) | -116.8 | -115.1 | -118.8 |
+| L(1 MHz) without it, dBc/Hz | -122.0 | -119.9 | -124.4 |
+| Network, pair and tank at 1 MHz, dBc/Hz (share) | -118.4 (70%), -124.2 (18%), -126.1 (12%) | -116.9 (67%), -122.1 (20%), -123.9 (13%) | -120.2 (72%), -126.8 (16%), -128.3 (11%) |
+| varp1 to varp4, MHz/V | -4.6, -26.8, -48.7, -11.2 | -1.7, -13.2, -43.5, -33.1 | -11.0, -36.1, -40.8, -1.7 |
+| varn1 to varn4, MHz/V | -5.0, -29.5, -48.8, -9.3 | -2.0, -16.6, -46.0, -28.9 | -11.8, -37.2, -39.1, -1.1 |
+| Taps 1 to 4, MHz/V | -9.6, -56.5, -97.4, -20.3 | -3.5, -29.4, -89.2, -61.9 | -22.9, -73.3, -80.2, -3.1 |
+| Varactor nodes added up, against Kvco at one level, MHz/V | -184.0, 184.9 | -185.1, 183.6 | -178.8, 178.6 |
+| Largest bank sensitivity (channel nodes), MHz/V | 4.0 (bit 3) | 5.3 (bit 3) | 1.6 (bit 2) |
+| Tail gate, MHz/V | -10.7 | -9.0 | 19.7 |
+| Supply pushing, static at vdd ±30 mV, MHz/V | -120.3 | -134.2 | -107.6 |
+| Supply into the weighted nodes at 1 kHz and 2.5 MHz, MHz/V | -122.3, 6.3 | -136.2, 8.2 | -107.8, 4.9 |
+
+Each tap reads within 0.4 MHz/V of its two varactor nodes added up. The largest sources at typ are the tap-3 bias resistors (-124.2 dBc/Hz each), the ladder resistor above tap 3 (-127.9) and the tap-2 resistors (-128.5 and -129.4). S_f is flat to about 20 MHz, where the varactor nodes' own poles set in, so L falls as 1/f² over the whole loop band. Nearly all of the static supply pushing comes through the ladder, whose taps follow vdd, and the tap capacitors take it down to 5 to 8 MHz/V at the loop's 2.5 MHz. Moving the header's vdd parameter instead of the deck's supply sources gives the same -120.1 MHz/V at typ. The bank's gates and channels read below 1 MHz/V except the channels of an off switch, whose junctions follow their bias, and the bank's bias resistors stay under 0.5% of the network's noise (-145.0 dBc/Hz for the bit-3 pair at typ).
 
 ## Reference spur
 
@@ -134,8 +157,9 @@ The stretch row asks the filter to gain at least 4 dB at typ. Every attempt is e
 | 3, re-estimated | the same core at 10.0 µA of ibias, with the estimate corrected for the pair's correlated bands and the varactors' loss | 3.8 | vco bench, typ, extracted |
 | 4 | a tail of shorter fingers (w = 260 µm, l = 0.25 µm, its bias diode of the same finger), what-if on copies of the extracted core and the bias cell | 7.3 | estimate at band 6, 0.89 V, typ, extracted copies |
 | 5 | the core of attempt 3 with the bank-gate RCs and the mended bias input, the design as built | 4.3 | vco bench, typ, clean-clone CI run, extracted |
+| 5, re-estimated | the same core, with the bias network's noise counted in both decks | 2.0 (4.6 without the network) | vco bench, typ, extracted |
 
-The fourth attempt was kept out of the design. Its benefit comes from the reference without the filter getting worse, because the short tail's flicker lifts that deck's tail group from -123.3 to -116.3 dBc/Hz, while the product core itself loses 0.3 dB (-121.25 against -121.56 dBc/Hz in the same driver, its flicker part from -138.2 to -135.0). A larger benefit bought with a noisier tail is not a better oscillator. The design as built then met the row at 4.3 dB (-121.9 dBc/Hz with the filter, -117.5 without). Between the third attempt's re-estimate and that run, the flicker part with the filter fell from -140.4 to -146.6 dBc/Hz and the pushing by current into cs from 0.75 to 0.31 MHz/mA (clean-clone CI run; an earlier reading of -0.01 MHz/mA was outp's sensitivity, not cs's), while the core without the filter still pushes 9.2 to 9.6 MHz/mA. The bank-gate RCs and the bias input are what changed. The benefit's margin rests on the reference deck without the filter, its 9.56 MHz/mA of pushing and its tail-bias noise at 1 MHz, rather than on the product core's pushing, so it moves with anything that changes that deck's flicker.
+The fourth attempt was kept out of the design. Its benefit comes from the reference without the filter getting worse, because the short tail's flicker lifts that deck's tail group from -123.3 to -116.3 dBc/Hz, while the product core itself loses 0.3 dB (-121.25 against -121.56 dBc/Hz in the same driver, its flicker part from -138.2 to -135.0). A larger benefit bought with a noisier tail is not a better oscillator. The design as built then met the row at 4.3 dB (-121.9 dBc/Hz with the filter, -117.5 without). Between the third attempt's re-estimate and that run, the flicker part with the filter fell from -140.4 to -146.6 dBc/Hz and the pushing by current into cs from 0.75 to 0.31 MHz/mA (clean-clone CI run; an earlier reading of -0.01 MHz/mA was outp's sensitivity, not cs's), while the core without the filter still pushes 9.2 to 9.6 MHz/mA. The bank-gate RCs and the bias input are what changed. The benefit's margin rests on the reference deck without the filter, its 9.56 MHz/mA of pushing and its tail-bias noise at 1 MHz, rather than on the product core's pushing, so it moves with anything that changes that deck's flicker. With the bias network counted, both decks carry the same -118.4 dBc/Hz from the network, so the filter's 4.6 dB on the rest shrinks to 2.0 dB (-116.8 dBc/Hz with the filter, -114.8 without), and the stretch row is missed until the network's noise comes down.
 
 
 ## The VCO as the loop runs it
@@ -152,7 +176,7 @@ The phase margin at fast was 0.75° above its row. C2 is now 0.56 pF instead of 
 
 ## Figure of merit and its ceiling
 
-Leeson's formula with the tank's measured loss bounds the figure of merit at 10 log(η) + 20 log(2Q) - 10 log(2FkT/1 mW), with F = 1 + γ and η the share of the core's power that reaches the tank. At typ the passive tank loses 2.389 mS at f0 (coil 1.790, varactor branches 0.430, bank 0.128, loads 0.039, so Q is 8.12), the kit's pair has γ of about 1.7, and 1.33 V of swing into that loss is 2.13 mW of the core's 9.61 mW, an efficiency of 0.22. That gives a ceiling of 184.2 dB, and the estimate reads 184.1 dB. With the typ tank's Q the ceilings at slow (1.21 V, 8.85 mW, 110 °C) and fast (1.47 V, 10.29 mW, -40 °C) are 182.6 and 185.8 dB, against 182.2 and 186.2 dB estimated (vco bench, clean-clone CI run, extracted). So the core sits within half a decibel of what its tank, pair and swing allow at every corner. An NMOS-only pair has η of about Vd/(π vdd), so the one large lever left is the swing, and the pair's gate-drain stress equals the differential peak. With every band held at the 1.95 V limit (the amplitude calibration) η would reach about 0.32 and the ceiling about 185.8 dB at typ and 184.7 dB at slow. The 186 dB first aimed at slow is past that, so the aim is now the ceiling itself. Reaching it needs the amplitude calibration, because today's tail already takes band 0 to 2.09 V of Vgs at fast.
+Leeson's formula with the tank's measured loss bounds the figure of merit at 10 log(η) + 20 log(2Q) - 10 log(2FkT/1 mW), with F = 1 + γ and η the share of the core's power that reaches the tank. At typ the passive tank loses 2.389 mS at f0 (coil 1.790, varactor branches 0.430, bank 0.128, loads 0.039, so Q is 8.12), the kit's pair has γ of about 1.7, and 1.33 V of swing into that loss is 2.13 mW of the core's 9.61 mW, an efficiency of 0.22. That gives a ceiling of 184.2 dB, and the estimate reads 184.1 dB. The vco bench now reads the tank's loss at every corner and prints each corner's own ceiling: 184.2 dB at typ (Q 8.15), 182.5 at slow (7.73, 1.22 V, 8.85 mW, 110 °C) and 186.1 at fast (8.57, 1.47 V, 10.29 mW, -40 °C). Without the bias network the estimate reads 184.2, 182.4 and 186.3 dB, on its ceiling at every corner and 0.2 dB over it at fast, which is within the estimate's accuracy. With the network counted it reads 179.0, 177.7 and 180.7 dB, about 5 dB under the ceiling (vco bench, `signoff sim` at each corner, extracted). More swing raises the ceiling and the pair's and tank's share, but not the network's, so the network has to come down before the swing is worth raising. An NMOS-only pair has η of about Vd/(π vdd), so the one large lever left is the swing, and the pair's gate-drain stress equals the differential peak. With every band held at the 1.95 V limit (the amplitude calibration) η would reach about 0.32 and the ceiling about 185.8 dB at typ and 184.7 dB at slow. The 186 dB first aimed at slow is past that, so the aim is now the ceiling itself. Reaching it needs the amplitude calibration, because today's tail already takes band 0 to 2.09 V of Vgs at fast.
 
 ## Pump noise: attempts
 
@@ -333,6 +357,16 @@ The clean-clone CI run after the calibration repairs took 65.7 minutes (`.ci/run
 | pump, ten mismatch samples at typ | 99 to 142 each | | |
 | logic (Icarus, 16 start phases on each corner's bank table) | 390 | | |
 
+The vco bench with the bias network counted took 1,069, 742 and 840 s at typ, slow and fast (`signoff sim` with one worker, the three corners at once on a shared machine), 2,651 s against 2,615 in the last clean-clone CI run. Each corner adds 25 static runs of the bias nodes (about 220 s) and the tank's loss at slow and fast. To pay for them the impulse sensitivity takes 16 kicks 8 cycles apart instead of 20 kicks 12 cycles apart, the static-current runs take 2.5 ps, and the product core's kicks are planned on the network's baseline instead of a run of their own. The estimate without the network reads the same before and after (the old settings in a scratch estimate of the extracted core, the new ones in the vco bench at typ).
+
+| Estimate at typ, extracted, without the network | 20 kicks 12 cycles apart, static runs at 1.25 ps | 16 kicks 8 cycles apart, static runs at 2.5 ps |
+|---|---|---|
+| L(1 MHz) with the filter, and its white and flicker parts, dBc/Hz | -121.97 (-122.00, -144.0) | -122.01 (-122.05, -142.6) |
+| L(1 MHz) without the filter, and its white and flicker parts, dBc/Hz | -117.36 (-121.67, -119.4) | -117.38 (-121.63, -119.4) |
+| Filter's benefit, dB | 4.61 | 4.63 |
+| Pushing by current into cs with and without the filter, MHz/mA | 0.314, 9.561 | 0.310, 9.571 |
+| CPU of the kick runs and of the static runs, one estimate, s | 275, 87 | 140, 48 |
+
 The full tuning sweep stays a make target (`make vco-sweep`). Its last runs gave 3.6057 to 4.40122 GHz with a smallest overlap of 103.2 MHz and a largest pair Vgs of 1.979 V at typ, and 3.46386 to 4.23797 GHz, 72.8 MHz and 1.909 V at slow (`make vco-sweep`, VCO extracted), equal to the CI subset's figures at both corners. The fast corner was not swept again. CI's earlier full sweep there gave 3.766 to 4.564 GHz, 129.1 MHz and 2.092 V, and the subset reads the same range, overlap and Vgs.
 
 ## Failures and fixes
@@ -447,7 +481,8 @@ The full tuning sweep stays a make target (`make vco-sweep`). Its last runs gave
 | pump bench | The offset search took four or five 6-cycle runs at slow | C1's drift in a run started with vctrl at vc1 settles through R into C2 and the varactors for about 13 ns, and its error grows with the drift | The search reads the pump's metered net charge a cycle, which settles within a cycle, and C1's drift stays the hold's check |
 | pump bench | C1's drift moved by 0.95 µV a cycle at chgtol = 1e-16 and 2.2 µV at 1e-15 | The charge tolerance is coarse against the pump's few femtocoulombs a cycle | Every pump run keeps chgtol = 1e-17 (0.04 µV from 1e-18) |
 | kuslo_ctrl | Setup slack of -0.95 ns at slow after reg_rdata was registered | The watchdog's stall flag gated locked ahead of the read register, a div_clk path ending on a reference flop | STATUS takes the sequencer's locked, and the stall flag acts after the read register |
-| vco bench | Two `make extract` runs differed in one wire by 0.000001 fF, which moved some runs to another retry level and their frequency by up to 5.7 MHz (band 1 at 1.4 V) | The varactor's overflow retries tighten the tolerances, and the retry level a run needs is not stable against tiny changes | `make vco-sweep` reads the extraction in build/layout and does not extract again, so a sweep and a bench run compare on one netlist. The vco bench's Kvco at the high offset read 216.9 against 162.0 MHz/V when one run of its pair needed a retry and the other did not, and it does not yet bring both to one level |
+| VCO noise estimate | At typ the estimate read the varactors' 20 kΩ bias resistors at -152 dBc/Hz and missed the bias network's -118.4 dBc/Hz at 1 MHz, so L(1 MHz), the filter's benefit and the figure of merit read 5.2, 2.6 and 5.2 dB better than the core | It weighted only currents into the tank and cs, the coupling capacitors block the slow path, and the frozen decks hold the varactors at their quiescent bias | Every bias node's static sensitivity is measured with a step in series with its feed, and one `.noise` run of their weighted sum adds the network's frequency noise to every VCO figure and to the jitter (bias network section) |
+| vco bench | Two `make extract` runs differed in one wire by 0.000001 fF, which moved some runs to another retry level and their frequency by up to 5.7 MHz (band 1 at 1.4 V) | The varactor's overflow retries tighten the tolerances, and the retry level a run needs is not stable against tiny changes | `make vco-sweep` reads the extraction in build/layout and does not extract again, so a sweep and a bench run compare on one netlist. The vco bench's Kvco at the high offset read 216.9 against 162.0 MHz/V when one run of its pair needed a retry and the other did not. The bench now repeats the easier run of each gain pair at the level the other needed, as it does for the bit-drive pair, and writes each tuning point's level to tuning.csv. At typ Kvco reads 184.9 MHz/V at one level, where it read 210.1 across levels 0 and 2 |
 | charge_pump | With its extraction the vctrl-side switches never turned on at fast and the net charge of a comparison was 0.004 fC from -15 to +30 ps of phase error, a dead zone | 34 to 42 fF of drawn wiring on each input and 42 to 51 fF on each switch drive behind one-finger transmission gates | A NAND or NOR beside each switch, which also parks it for preset, and the layout redrawn around them: 5.1 to 10.0 fF on every input and drive, full swing and about the pump current's slope at every corner |
 | charge_pump | Each in-phase comparison of the redrawn pump put -7.3 fC into vctrl at typ, so the charge crossed zero 21 ps from zero phase | XMN4's NAND turned it off before XMN3 was on, sink_c fell while both sink switches were off, and it drew from vctrl when XMN3 closed | XMN4's NAND made slow (1 µm) and XMP4's NOR wider: -0.08 fC at typ, and zero charge within 2.4 ps of zero phase at every corner |
 | pfd bench | The reset pulse passed its 150 ps row at slow (298.7 ps) while the pump's switch gates reached only half swing | The row read 50% crossings at the PFD's pins, where a runt passes | The pump's four switch drives are labelled in its top cell, so a bench can read the pulse where the switches are, and each drive now reaches 10% and 90% of vdd at every corner |
@@ -472,7 +507,7 @@ The loop bench measures where the first div_clk edge lands from the preset divid
 - The jitter misses its 0.25 ps aim (the pump attempts section). An RC on vbp, which earlier notes gave as a likely fix, does not help, because the resistor's own noise reaches the source mirror unfiltered below the RC's corner (234 to 339 fs for 100 kΩ and 10 pF). It also breaks the cancellation of vbn's noise between the source and the sink, which both follow vbn while both sides are on, so vbn needs the same RC. With both lines filtered the pump's noise halves, but vbn's capacitor then slows the bias of every vbn-fed block at start-up.
 - The vco bench reads the amplitude 12 to 16 ns after the kick, before the decoupled varactor taps have settled, which reads 0.5% high at slow and 2% high at fast against 200 ns runs.
 - At the 1.2 V swing, trap at 5 ps overflows the varactor model in 10 to 14 of the 151 runs of a vco bench corner with the extracted core, and such runs are repeated with tighter tolerances, then at half the step, then with gear at half the step (see the failures table).
-- The vco bench does not yet bring both runs of a gain pair to the same tolerance level, as the model bench does, so a repeated run can move its printed Kvco by tens of MHz/V. No row reads that figure, and the model bench's gains are matched.
+- The bias network is 67 to 72% of the VCO's phase noise at 1 MHz, and the static supply pushing is 107 to 134 MHz/V, 60 to 75% of Kvco (bias network section). Neither is designed down yet.
 - The static phase offset in lock is 32 to 41 ps (pump bench), because the sink turns on before the source in the reset overlap. The lock error of the transistor loop, 20 to 25 ps, stays well inside its 50 ps row.
 - The monitor thresholds are vdd/4 and 3 vdd/4 from a resistor divider, which is 0.45 V and vdd - 0.45 V at 1.8 V only. At 1.71 V they sit 22 mV away from the planned points. The up/up_b skew reaches 17.6 ps at ss, 1.71 V and -40 °C (one in-phase PFD run).
 - The band search keeps a trial bit at 128 counts or more, and the watchdog uses toggle-level thermometers, both departures from the plan's wording that the design review lists (L1 and R20).
