@@ -19,10 +19,10 @@ STEP = 0.01
 SUPPLY_STEP = 0.03
 LEVEL = vco.HALF_STEP_LEVEL
 # Read from 6 to 10 ns: every node but the tail gate reads the same there as from 8 to 12 ns.
-# The tail gate moves the frequency through the tail current and the common source, which are
-# still settling at 12 ns, so it runs as long as the static-current runs into cs, against a
-# baseline of its own length. The first 12 ns of a longer run read up to 7 kHz away from a
-# 12 ns run, as much as a millivolt's effect, so no baseline serves both lengths.
+# The tail gate acts through the tail current and the common source, which still settle at 12 ns,
+# so it runs as long as the static-current runs into cs, against a baseline of its own length.
+# The early window of a longer run reads up to 7 kHz away from a short run, a millivolt's effect,
+# so one baseline cannot serve both.
 SETTLE = 6e-9
 LONG_SETTLE = 20e-9
 LONG = ("tail gate",)
