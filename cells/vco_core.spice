@@ -78,18 +78,26 @@ xbiasn3 bankn3 bitn3 vss sky130_fd_pr__res_high_po_0p35 l=49
 xinvp3 bitn3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ loaded by resistors only
 xinvn3 bitn3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ loaded by resistors only
 
-* varactor bias taps
-xladder4 vdd varb4 vss sky130_fd_pr__res_high_po_0p35 l=9.7 $ taps at 0.35, 0.55, 0.75 and 0.95 vdd, 10 uA
-xladder3 varb4 varb3 vss sky130_fd_pr__res_high_po_0p35 l=38.8
-xladder2 varb3 varb2 vss sky130_fd_pr__res_high_po_0p35 l=38.8
-xladder1 varb2 varb1 vss sky130_fd_pr__res_high_po_0p35 l=38.8
-xladder0 varb1 vss vss sky130_fd_pr__res_high_po_0p35 l=67.8
+* varactor bias ladder
+xladder4 vdd lad4 vss sky130_fd_pr__res_high_po_0p35 l=9.7 $ taps at 0.35, 0.55, 0.75 and 0.95 vdd, 10 uA
+xladder3 lad4 lad3 vss sky130_fd_pr__res_high_po_0p35 l=38.8
+xladder2 lad3 lad2 vss sky130_fd_pr__res_high_po_0p35 l=38.8
+xladder1 lad2 lad1 vss sky130_fd_pr__res_high_po_0p35 l=38.8
+xladder0 lad1 vss vss sky130_fd_pr__res_high_po_0p35 l=67.8
+
+* tap filters
+* Each tap takes the ladder through 1 Mohm into its 10 pF, a 16 kHz corner, so the ladder's own
+* noise and the supply reach the varactors more than 40 dB down at the loop's 2.5 MHz. The taps
+* reach 1% of their value 80 us after the supply comes up (slow corner), so vdd must be up that long
+* before calibration starts.
+xtapfilter1 lad1 varb1 vss sky130_fd_pr__res_high_po_0p35 l=1004 $ 1 Mohm, twenty 50.2 um strips
+xtapfilter2 lad2 varb2 vss sky130_fd_pr__res_high_po_0p35 l=1004
+xtapfilter3 lad3 varb3 vss sky130_fd_pr__res_high_po_0p35 l=1004
+xtapfilter4 lad4 varb4 vss sky130_fd_pr__res_high_po_0p35 l=1004
 
 * tap decoupling, 10 pF a tap
-* A vctrl step pushes charge through the varactors onto the taps, and the ladder's 40 kohm alone
-* takes 50 to 70 ns to return it. With 10 pF a tap moves by about 2% of the step and recovers
-* with a 0.4 MHz corner, far enough below the 2.5 MHz unity-gain frequency to cost little phase.
-* More ladder current would move that corner up towards the loop, so the ladder stays at 10 uA.
+* A vctrl step pushes charge through the varactors onto the taps. With 10 pF a tap moves by about
+* 1.5% of the step, and the filter returns it over 10 us, far below the loop's bandwidth.
 xtapc1_0 varb1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF unit, five to a tap, about 50 times the two varactors on it
 xtapc1_1 varb1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xtapc1_2 varb1 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
@@ -114,29 +122,32 @@ xtapc4_4 varb4 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * varactors
 * Each tap sits 0.2 vdd above the next, about the width of one varactor's C-V step, so the steps
 * add up to a straight line and the kit's 0.11 V corner shift of the step barely moves the slope.
+* A bias resistor's thermal noise moves the frequency through its node's share of Kvco, and near
+* the lock point taps 2 and 3 hold most of it, so their resistors are the smallest the tank's loss
+* allows.
 xcouplep1 outp varp1 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77 $ 232 fF, about twice the varactor's largest capacitance
 xvarp1 varp1 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=13 $ short fingers for the lowest well resistance, 13 fingers (m) for 190 MHz/V from the eight
-xvarrp1 varp1 varb1 vss sky130_fd_pr__res_high_po_0p35 l=21.5 $ 20 kohm, the four on a side load the tank with about 8.5 kohm
+xvarrp1 varp1 varb1 vss sky130_fd_pr__res_high_po_0p35 l=9.1 $ 10 kohm, taps 1 and 4 tune only towards the ends of the range
 xcouplep2 outp varp2 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
 xvarp2 varp2 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=13
-xvarrp2 varp2 varb2 vss sky130_fd_pr__res_high_po_0p35 l=21.5
+xvarrp2 varp2 varb2 vss sky130_fd_pr__res_high_po_0p35 l=2.35 $ 3.3 kohm
 xcouplep3 outp varp3 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
 xvarp3 varp3 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=13
-xvarrp3 varp3 varb3 vss sky130_fd_pr__res_high_po_0p35 l=21.5
+xvarrp3 varp3 varb3 vss sky130_fd_pr__res_high_po_0p35 l=2.35
 xcouplep4 outp varp4 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
 xvarp4 varp4 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=13
-xvarrp4 varp4 varb4 vss sky130_fd_pr__res_high_po_0p35 l=21.5
+xvarrp4 varp4 varb4 vss sky130_fd_pr__res_high_po_0p35 l=9.1
 xcouplen1 outn varn1 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
 xvarn1 varn1 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=13
-xvarrn1 varn1 varb1 vss sky130_fd_pr__res_high_po_0p35 l=21.5
+xvarrn1 varn1 varb1 vss sky130_fd_pr__res_high_po_0p35 l=9.1
 xcouplen2 outn varn2 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
 xvarn2 varn2 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=13
-xvarrn2 varn2 varb2 vss sky130_fd_pr__res_high_po_0p35 l=21.5
+xvarrn2 varn2 varb2 vss sky130_fd_pr__res_high_po_0p35 l=2.35
 xcouplen3 outn varn3 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
 xvarn3 varn3 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=13
-xvarrn3 varn3 varb3 vss sky130_fd_pr__res_high_po_0p35 l=21.5
+xvarrn3 varn3 varb3 vss sky130_fd_pr__res_high_po_0p35 l=2.35
 xcouplen4 outn varn4 sky130_fd_pr__cap_mim_m3_1 w=10.77 l=10.77
 xvarn4 varn4 vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 m=13
-xvarrn4 varn4 varb4 vss sky130_fd_pr__res_high_po_0p35 l=21.5
+xvarrn4 varn4 varb4 vss sky130_fd_pr__res_high_po_0p35 l=9.1
 
 .ends vco_core

@@ -64,7 +64,11 @@ for {set k 0} {$k < 13} {incr k} {
 
 # Each 49 um bank bias resistor is drawn as five 9.8 um strips in series.
 set bias [resistor vco_core_bias 9.8 5]
-set branch_res [resistor vco_core_branch 21.5]
+set branch_res(2) [resistor vco_core_branch_low 2.35]
+set branch_res(1) [resistor vco_core_branch_high 9.1]
+set branch_res(3) $branch_res(2)
+set branch_res(4) $branch_res(1)
+set tap_filter [resistor vco_core_tap_filter 50.2 20]
 set tail_res [resistor vco_core_tail_res 39 5]
 foreach {name l} {0 67.8 1 38.8 4 9.7} { set ladder($name) [resistor vco_core_ladder$name $l] }
 set ladder(2) $ladder(1)
@@ -254,7 +258,7 @@ proc branch {tap s} {
 
     # bias resistor to the tap line
     set y_resistor [expr {$y - 3.5}]
-    set res [place $branch_res [expr {$s * 58.5}] $y_resistor [expr {$s < 0 ? 90 : 270}]]
+    set res [place $branch_res($tap) [expr {$s * 58.5}] $y_resistor [expr {$s < 0 ? 90 : 270}]]
     lassign [dict get $res top0] a b c d
     cut via1 $a [expr {$y_resistor - 0.13}] $c [expr {$y_resistor + 0.13}]
     rect metal2 [expr {$s * 42.5}] [expr {$y_resistor - 0.15}] [expr {$s < 0 ? $a : $c}] [expr {$y_resistor + 0.15}]
@@ -409,17 +413,48 @@ cut via2 -90.8 [expr {$switch_y - 0.4}] -90.2 [expr {$switch_y + 0.2}]
 # varactor bias ladder
 set tops {4 203.71 3 172.3 2 126.3 1 80.3 0 19.8}
 foreach {name y} $tops { set rung($name) [place $ladder($name) $ladder_x $y] }
+# Each ladder point runs down its own metal2 track to its tap's filter under the MIM array. The
+# tracks are ordered so that no point's stub crosses another tap's track.
+foreach tap {4 3 2 1} x {107.0 107.7 108.4 109.1} { set track($tap) $x }
 foreach upper {4 3 2 1} lower {3 2 1 0} tap {4 3 2 1} {
     set y1 [lindex [dict get $rung($upper) bottom0] 1]
     set y2 [lindex [dict get $rung($lower) top0] 3]
     set y [expr {($y1 + $y2) / 2.0}]
     rect metal1 [expr {$ladder_x - 0.125}] $y2 [expr {$ladder_x + 0.125}] $y1
     cut via1 [expr {$ladder_x - 0.15}] [expr {$y - 0.2}] [expr {$ladder_x + 0.15}] [expr {$y + 0.2}]
+    rect metal2 $track($tap) [expr {$y - 0.2}] [expr {$ladder_x + 0.15}] [expr {$y + 0.2}]
+    set ladder_y($tap) $y
+}
+
+# tap filters under the tap rows: twenty strips each, both ends at the right
+# The strips join at the left heads after even strips and at the right heads after odd ones.
+foreach tap {1 2 3 4} array_row {4 3 2 1} {
+    set y [lindex $array_rows $array_row]
+    set res [place $tap_filter 55.0 $y 270]
+    for {set k 0} {$k < 19} {incr k} {
+        set end [expr {$k % 2 ? "bottom" : "top"}]
+        lassign [dict get $res $end$k] a b c d
+        lassign [dict get $res $end[expr {$k + 1}]] e f g h
+        rect metal1 [expr {min($a, $e)}] [expr {min($b, $f) + 0.005}] [expr {max($c, $g)}] [expr {max($d, $h) - 0.005}]
+    }
+
+    # ladder end to its track
+    lassign [dict get $res bottom0] a b c d
+    set y_ladder [expr {($b + $d) / 2.0}]
+    cut via1 $a $b $c $d
+    rect metal2 $a [expr {$y_ladder - 0.2}] [expr {$track($tap) + 0.3}] [expr {$y_ladder + 0.2}]
+    rect metal2 $track($tap) [expr {min($y_ladder, $ladder_y($tap)) - 0.2}] [expr {$track($tap) + 0.3}] [expr {max($y_ladder, $ladder_y($tap)) + 0.2}]
+    net lad$tap metal2 [expr {$track($tap) + 0.15}] [expr {($y_ladder + $ladder_y($tap)) / 2.0}]
+
+    # tap end to its line
+    lassign [dict get $res bottom19] a b c d
+    set y_tap [expr {($b + $d) / 2.0}]
+    cut via1 $a $b $c $d
     set u $line($tap)
-    rect metal2 [expr {$u + 0.1}] [expr {$y - 0.2}] [expr {$ladder_x + 0.15}] [expr {$y + 0.2}]
-    net varb$tap metal2 [expr {($u + $ladder_x) / 2.0}] $y
-    rect metal2 [expr {$u + 0.1}] [expr {$y - 0.7}] [expr {$u + 1.5}] [expr {$y + 0.7}]
-    stack 2 5 [expr {$u + 0.8}] $y 1.3
+    rect metal2 $a [expr {$y_tap - 0.2}] [expr {$u + 1.5}] [expr {$y_tap + 0.2}]
+    rect metal2 [expr {$u + 0.1}] [expr {$y_tap - 0.7}] [expr {$u + 1.5}] [expr {$y_tap + 0.7}]
+    stack 2 5 [expr {$u + 0.8}] $y_tap 1.3
+    net varb$tap metal2 [expr {($c + $u) / 2.0}] $y_tap
 }
 lassign [dict get $rung(0) bottom0] a b c d
 set y [expr {($b + $d) / 2.0}]

@@ -88,5 +88,5 @@ def test_the_drawn_core_holds_the_schematics_pieces():
                                              re.IGNORECASE | re.MULTILINE))
     capacitors = len(re.findall(r"^x\S+\s.*sky130_fd_pr__cap_mim_m3_1\s", schematic, re.IGNORECASE | re.MULTILINE))
     assert (fingers, capacitors) == (369, 48)
-    # the bank bias and tail gate resistors are drawn in five strips each
-    assert (gates, mims, strips) == (369, 48, 62)
+    # the bank bias and tail gate resistors are drawn in five strips each, the tap filters in twenty
+    assert (gates, mims, strips) == (369, 48, 142)
