@@ -8,7 +8,10 @@ from kuslo import vco_noise, wave
 
 # impulse sensitivity
 
-def kicked_runs(steps, f0=4e9, spacing=12, points_per_cycle=200):
+SETTLE = vco_noise.SPACING // 2
+
+
+def kicked_runs(steps, f0=4e9, spacing=vco_noise.SPACING, points_per_cycle=200):
     """Two tank waveforms whose phase jumps by +step and -step at each kick."""
     period = 1 / f0
     kicks = 5e-9 + period * (spacing * np.arange(1, len(steps) + 1) + np.linspace(0.05, 0.95, len(steps)))
@@ -23,7 +26,7 @@ def kicked_runs(steps, f0=4e9, spacing=12, points_per_cycle=200):
 def test_phase_steps_and_kick_phases_are_recovered():
     steps = np.array([1e-3, -2e-3, 0.5e-3, 3e-3, -1e-3])
     t, plus, minus, kicks, period = kicked_runs(steps)
-    found, phases = vco_noise.phase_shifts(t, plus, minus, kicks, period, settle=6 * period)
+    found, phases = vco_noise.phase_shifts(t, plus, minus, kicks, period, settle=SETTLE * period)
     assert found == pytest.approx(steps, abs=2e-5)
     assert phases == pytest.approx(2 * np.pi * np.linspace(0.05, 0.95, 5), abs=1e-3)
 
@@ -31,14 +34,14 @@ def test_phase_steps_and_kick_phases_are_recovered():
 def test_a_kick_on_a_crossing_keeps_its_phase():
     # the second kick lands 0.2 mrad after a rising crossing, so its own step puts the
     # plus run's crossing before it and the minus run's after it
-    f0, spacing = 4e9, 12
+    f0, spacing = 4e9, vco_noise.SPACING
     period = 1 / f0
     kicks = 5e-9 + period * (spacing * np.arange(1, 4) + np.array([0.5, 2e-4 / (2 * np.pi), 0.5]))
     steps = np.array([1e-3, 1e-3, 1e-3])
     t = np.arange(0, kicks[-1] + (spacing + 2) * period, period / 200)
     jumps = sum(step * (t > kick) for step, kick in zip(steps, kicks))
     plus, minus = np.sin(2 * np.pi * f0 * t + jumps), np.sin(2 * np.pi * f0 * t - jumps)
-    _, phases = vco_noise.phase_shifts(t, plus, minus, kicks, period, settle=6 * period)
+    _, phases = vco_noise.phase_shifts(t, plus, minus, kicks, period, settle=SETTLE * period)
     wrapped = np.angle(np.exp(1j * phases))
     assert wrapped[1] == pytest.approx(2e-4, abs=5e-5)
     assert np.abs(wrapped[[0, 2]]) == pytest.approx([np.pi, np.pi], abs=5e-3)
@@ -47,7 +50,7 @@ def test_a_kick_on_a_crossing_keeps_its_phase():
 def test_swapped_runs_give_the_opposite_sign():
     steps = np.array([1e-3, 2e-3, -3e-3])
     t, plus, minus, kicks, period = kicked_runs(steps)
-    found, _ = vco_noise.phase_shifts(t, minus, plus, kicks, period, settle=6 * period)
+    found, _ = vco_noise.phase_shifts(t, minus, plus, kicks, period, settle=SETTLE * period)
     assert found == pytest.approx(-steps, abs=2e-5)
 
 
@@ -56,13 +59,13 @@ def test_phase_shifts_refuse_garbled_runs():
     broken = plus.copy()
     broken[1000] = np.nan
     with pytest.raises(wave.WaveformError):
-        vco_noise.phase_shifts(t, broken, minus, kicks, period, settle=6 * period)
+        vco_noise.phase_shifts(t, broken, minus, kicks, period, settle=SETTLE * period)
     with pytest.raises(wave.WaveformError):
-        vco_noise.phase_shifts(t[:-3000], plus[:-3000], minus[:-3000], kicks, period, settle=6 * period)
+        vco_noise.phase_shifts(t[:-3000], plus[:-3000], minus[:-3000], kicks, period, settle=SETTLE * period)
     with pytest.raises(wave.WaveformError):
-        vco_noise.phase_shifts(t, plus, np.zeros_like(minus), kicks, period, settle=6 * period)
+        vco_noise.phase_shifts(t, plus, np.zeros_like(minus), kicks, period, settle=SETTLE * period)
     with pytest.raises(wave.WaveformError):
-        vco_noise.phase_shifts(t, plus, minus, [], period, settle=6 * period)
+        vco_noise.phase_shifts(t, plus, minus, [], period, settle=SETTLE * period)
 
 
 def test_fourier_fit_recovers_a_known_series():
@@ -625,3 +628,62 @@ def test_only_the_frozen_decks_carry_the_varactor_loss(tmp_path):
         static = vco_noise.static_deck(header(tmp_path), netlist, 3, 0.8, 1.8, "static", "cs", 1e-4, variant, folder)
         for text in (kicked, static):
             assert "varactor_loss" not in text
+
+
+# the bias network's term
+
+def flat(value):
+    return np.full_like(vco_noise.PROFILE, value)
+
+
+def test_the_network_adds_as_a_group_of_its_own():
+    parts = {"xvco.xpairp": (flat(1e-12), flat(1e-14)), "xtank.rhalfp": (flat(2e-12), flat(0.0))}
+    groups, white, slow, total = vco_noise.totals(parts, {"total": flat(4e-12)})
+    assert set(groups) == {"pair", "tank coil", "network"}
+    assert white == pytest.approx(flat(3e-12)) and slow == pytest.approx(flat(1e-14))
+    assert total == pytest.approx(flat(7.01e-12))
+    for garbled in ({}, {"total": np.ones(3)}):
+        with pytest.raises(vco_noise.NoiseError):
+            vco_noise.totals(parts, garbled)
+
+
+def fake_estimate(white, slow, network, pair=0.5):
+    groups = {"pair": flat(pair * white), "tank coil": flat((1 - pair) * white + slow), "tail bias": flat(1e-24),
+              "varactors": flat(1e-24), "bank": flat(1e-24), "loads": flat(1e-24), "network": network["total"]}
+    return {"pn_1mhz_dbc": 10 * math.log10(white + slow + network["total"][0]),
+            "pn_1mhz_no_network_dbc": 10 * math.log10(white + slow), "frequency": vco_noise.PROFILE.copy(),
+            "groups": groups, "total": sum(groups.values()), "white": flat(white), "slow": flat(slow),
+            "network": network, "carrier_hz": 4e9, "sensitivity_rad_per_pc": {"outp": 0.36, "cs": 0.26},
+            "series": {"outp": [0.0], "cs": [2 * math.pi * 1e9 * 0.3]}, "cpu_s": 10.0}
+
+
+def test_both_decks_get_the_one_network_term(tmp_path, monkeypatch):
+    network = {"total": flat(3e-12), "sensitivities": {"varp1": -4.9e6, "varb1": -9.8e6}, "varactor_sum": -186e6,
+               "control": 185e6, "sum_error": -1 / 185, "supply_static": -142.7e6, "supply_network_low": -127.5e6,
+               "supply_network_unity": 9.9e6, "sources": {"xvco.xvarrp3": flat(1e-12)}, "cpu_s": 200.0,
+               "taps": {"varb1": (-9.8e6, -9.8e6)}}
+    given = {}
+
+    def fake_phase_noise(header, netlist, band, vctrl, vdd, folder, variant="filter", tag="vco", network=None):
+        given[variant] = network
+        return fake_estimate(1e-12, 1e-24, network) if variant == "filter" else fake_estimate(1e-12, 1e-12, network)
+
+    monkeypatch.setattr(vco_noise.bias_nodes, "network", lambda *args, **others: network)
+    monkeypatch.setattr(vco_noise, "phase_noise", fake_phase_noise)
+    monkeypatch.setattr(vco_noise.tank, "tank_loss", lambda *args: {"figures": {"tank_q": 8.1}, "cpu_s": 1.0})
+    figures = vco_noise.vco_figures("header", "netlist", 6, 0.89, 1.8, tmp_path, "typ")
+    assert given["filter"] is network and given["no_filter"] is network
+    assert figures["pn_1mhz_dbc"] == pytest.approx(10 * math.log10(4e-12))
+    assert figures["pn_1mhz_no_network_dbc"] == pytest.approx(-120.0)
+    assert figures["pn_1mhz_network_dbc"] == pytest.approx(10 * math.log10(3e-12))
+    assert figures["network_share_pct"] == pytest.approx(75.0)
+    assert figures["pair_share_pct"] == pytest.approx(12.5)
+    assert figures["tank_share_pct"] == pytest.approx(12.5)
+    # 5e-12 against 4e-12 with the network, 2e-12 against 1e-12 without it
+    assert figures["tail_filter_gain_db"] == pytest.approx(10 * math.log10(5 / 4))
+    assert figures["tail_filter_gain_no_network_db"] == pytest.approx(10 * math.log10(2))
+    assert figures["sensitivity_varp1_mhz_per_v"] == pytest.approx(-4.9)
+    assert figures["supply_pushing_static_mhz_per_v"] == pytest.approx(-142.7)
+    assert figures["supply_pushing_network_unity_mhz_per_v"] == pytest.approx(9.9)
+    assert figures["tank_q"] == 8.1 and figures["cpu_s"] == pytest.approx(221.0)
+    assert (tmp_path / "network_sources.csv").read_text().startswith("source,pn_1mhz_dbc\nxvco.xvarrp3,-120.00\n")
