@@ -20,6 +20,8 @@ TOLERANCE_GHZ = 0.001
 LOCK_STEPS = 5
 # lock searches stay inside the span that the VCO runs model well
 LIMIT = 0.1
+# Read after 8 ns, as the vco bench's tuning sweep is, within 0.3 MHz of a reading after 12 ns.
+SETTLE = 8e-9
 
 
 # The runs take the loop's gear at 2.5 ps. Cold, the cosh overflow still stops some of them, and a
@@ -50,7 +52,7 @@ class Runs:
             temp, band, vctrl = point
             name = f"t{self.label(temp)}_b{band:02d}_v{round(vctrl * 1e4):05d}_l{self.level}"
             return vco.simulate(self.headers[temp], self.netlist, band, vctrl, self.vdd, self.folder, name=name,
-                                step=loop.STEP, method=loop.METHOD, level=self.level)
+                                step=loop.STEP, method=loop.METHOD, settle=SETTLE, level=self.level)
 
         with ThreadPoolExecutor(workers()) as pool:
             return dict(zip(points, pool.map(one, points)))
@@ -64,8 +66,9 @@ class Runs:
             if reached == self.level:
                 return [self.done[point] for point in points]
             self.level = reached
-            self.repeated += len(self.done)
-            self.done = self._simulate(list(self.done))
+            behind = [point for point, result in self.done.items() if result["retries"] < reached]
+            self.repeated += len(behind)
+            self.done.update(self._simulate(behind))
         raise spice.SimulationError(f"the runs found no common tolerance level (last {self.level})")
 
 
