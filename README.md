@@ -56,7 +56,7 @@ The logic is checked around real-number models of the bank, pump and filter (`rn
 
 ## Drawn blocks
 
-Three blocks are drawn: vco_core, the first cml_div2 and the charge pump. vco_core holds the pair, the tail device with its gate filter and preset bypass switch, the filter capacitor, the fixed tank capacitance, the switched bank with its switches, bias resistors and inverters, and the varactors with their coupling capacitors, bias resistors and tap ladder. The tail carries about 5.2 mA for 1.3 V differential at 10 µA of ibias, a copy of a 100 µA diode in the bias cell seen through a 40 kHz gate filter (200 kΩ and 20 pF of MOS gate), which preset shorts during start-up. Each bank switch's gate sits behind its own RC (11 kΩ and a MIM of about 2.5 times the gate), so the gate is an AC ground at f0 and 2f0 and the frequency does not follow the impedance of the logic that drives the bits. The tank coil and the filter coil stay outside as pi models. `layout/vco_core.tcl` draws it from the kit's Magic device generators (`make layout`, into `build/layout/`), symmetric about the tank's differential axis. `layout/extract.py` (`make extract`) flattens the cell, extracts the capacitance with Magic and merges the drawn fingers back into the schematic's devices, and every bench that holds a drawn block simulates that netlist. Every path of the tail current is sized for 5 mA at 110 °C from the kit's technology LEF, which tests/test_current_density.py checks on the drawn cell along the route from each port label to the device columns. `signoff/kuslo_vco.toml` signs the core off as an analog block: DRC in the kit's KLayout deck and Magic's full rules, LVS, and the core bench, which runs the drawn core alone with its coils and loads and holds the top of band 0 to 4.10 GHz at every corner.
+Three blocks are drawn: vco_core, the first cml_div2 and the charge pump. vco_core holds the pair, the tail device with its gate filter and preset bypass switch, the filter capacitor, the fixed tank capacitance, the switched bank with its switches, bias resistors and inverters, and the varactors with their coupling capacitors, bias resistors and tap ladder, each tap behind a 1 MΩ filter into its 10 pF. The tail carries about 5.2 mA for 1.3 V differential at 10 µA of ibias, a copy of a 100 µA diode in the bias cell seen through a 40 kHz gate filter (200 kΩ and 20 pF of MOS gate), which preset shorts during start-up. Each bank switch's gate sits behind its own RC (11 kΩ and a MIM of about 2.5 times the gate), so the gate is an AC ground at f0 and 2f0 and the frequency does not follow the impedance of the logic that drives the bits. The tank coil and the filter coil stay outside as pi models, their series resistance on the kit's met5 temperature law. `layout/vco_core.tcl` draws it from the kit's Magic device generators (`make layout`, into `build/layout/`), symmetric about the tank's differential axis. `layout/extract.py` (`make extract`) flattens the cell, extracts the capacitance with Magic and merges the drawn fingers back into the schematic's devices, and every bench that holds a drawn block simulates that netlist. Every path of the tail current is sized for 5 mA at 110 °C from the kit's technology LEF, which tests/test_current_density.py checks on the drawn cell along the route from each port label to the device columns. `signoff/kuslo_vco.toml` signs the core off as an analog block: DRC in the kit's KLayout deck and Magic's full rules, LVS, and the core bench, which runs the drawn core alone with its coils and loads and holds the top of band 0 to 4.10 GHz at every corner.
 
 The first cml_div2 (layout/cml_div2.tcl) has its latches on one axis with every pair and load mirrored and the two clock inputs wired alike, and the charge pump (layout/charge_pump.tcl) has its source and sink copies in rows with their reference device in the middle and a shorted dummy at each end. Both lost their estimated wire loads. Every PLL bench simulates the drawn cml_div2 extracted, in both of the loop's divide-by-2 stages and as the load of the output buffer and of the core bench, while the pump stays a schematic there: with its extraction, the PFD's reset pulse fell under its 150 ps row at typ and fast, because each pump input carries about 40 fF of drawn wiring (see `signoff/pending` and the design notes). `signoff/kuslo_divider.toml` holds the drawn divider to 5.5 GHz with 0.70 V differential peak at its input (div2 bench), and `signoff/kuslo_pump.toml` holds the drawn pump's up and down currents within 3% from 0.4 V to vdd - 0.4 V (pumpcell bench), each with DRC, LVS, extraction and the LEF check. `make layout` also writes each block's LEF abstract to `build/layout/`, which each configuration hands to signoff's lef check, and `doc/layout.png` shows the three blocks at one scale (`make layout-png`). The layout scripts share their drawing procedures in `layout/common.tcl`.
 
@@ -142,7 +142,7 @@ make test       # installs the Python packages, draws and extracts the three dra
 make signoff    # signoff run on every configuration in signoff/, with each bench's CPU
 ```
 
-`make sim BENCH=loop CORNER=typ` runs one bench at one corner. `make flow` runs the OpenROAD flow into `build/flow/`. `make crossings` runs each block's bench once at the crossings of the corner ranges (slow and cold, fast and hot at the low supply, and slow or fast devices against low or high resistors and capacitors), which CI does not run. The crossing where the first half-rate cell stopped dividing (ss, 1.71 V, 110 °C with low R and C) is held by `signoff/kuslo_crossing.toml`, a configuration of its own with that corner and the half-rate rows, which CI runs. The model bench (`make sim BENCH=model`) runs the block benches at the corner, fits the loop model and the noise budget to them, and runs a cold start of kuslo_ctrl around the real-number models fed with the corner's own bank table. `KUSLO_WORKERS` sets how many ngspice runs the vco, model, loop and pump benches start at once (4 by default). `make plots` redraws the lock transient and the phase noise in `doc/` from a whole `signoff run`, and the tuning curves from `make vco-sweep`. `make loop-slice` times 100 ns of the transistor loop, `make loop-second-state` starts the loop from a second divider state, and `make dead-vco` runs the loop bench on a copy with the VCO tail cut, simulated from its schematic where the cut is, which must fail. In CI the vco bench runs only the tuning points its figures read (every band's two ends, the bands that reach 4 GHz at vmid, and the lock band's whole curve), about 43 runs where the full sweep takes 144. `make vco-sweep` runs the full sweep at each corner (`KUSLO_VCO_SWEEP=full`) into `build/vco_sweep/`, and `make bank-tables` then rewrites the logic bench's bank tables in `tests/cases/` from it.
+`make sim BENCH=loop CORNER=typ` runs one bench at one corner. `make flow` runs the OpenROAD flow into `build/flow/`. `make crossings` runs each block's bench once at the crossings of the corner ranges (slow and cold, fast and hot at the low supply, and slow or fast devices against low or high resistors and capacitors), which CI does not run. The crossing where the first half-rate cell stopped dividing (ss, 1.71 V, 110 °C with low R and C) is held by `signoff/kuslo_crossing.toml`, a configuration of its own with that corner and the half-rate rows, which CI runs. The model bench (`make sim BENCH=model`) runs the block benches at the corner, fits the loop model and the noise budget to them, and runs a cold start of kuslo_ctrl around the real-number models fed with the corner's own bank table. `KUSLO_WORKERS` sets how many ngspice runs the vco, model, loop and pump benches start at once (4 by default). `make plots` redraws the lock transient and the phase noise in `doc/` from a whole `signoff run`, and the tuning curves from `make vco-sweep`. `make loop-slice` times 100 ns of the transistor loop, `make loop-second-state` starts the loop from a second divider state, and `make dead-vco` runs the loop bench on a copy with the VCO tail cut, simulated from its schematic where the cut is, which must fail. In CI the vco bench runs only the tuning points its figures read (every band's two ends, the bands that reach 4 GHz at vmid, and the lock band's whole curve), about 43 runs where the full sweep takes 144. The drift bench keeps the band that calibration picks at one end of -40 to 110 °C, leaves it off by the largest offset calibration allows, and locks it at the other end, both ways, at each corner's process and supply. Its row, drift_room, holds the lock point inside the vctrl monitor's window. `make vco-sweep` runs the full sweep at each corner (`KUSLO_VCO_SWEEP=full`) into `build/vco_sweep/`, and `make bank-tables` then rewrites the logic bench's bank tables in `tests/cases/` from it.
 
 The logic bench and the reset test run kuslo_ctrl in Icarus Verilog 13. `make test` also runs the div_clk counter's known-answer test, the firing test of every real-number model's assertions, the junction-area check of every cell and the known-answer tests of the measurement, model and noise code. Six faults are planted by patches in `tests/faults/`: a PFD reset delay cell at the minimum length (pfd_reset_pulse must fail), one pump sink copy's drain moved to vss in the schematic and the layout script, with the pump drawn and extracted again (loop_bandwidth must fail), the half-rate divider's reset sequencer fed by half_rst without the synchroniser (half_rate_runts must fail), the final band comparison deciding on each band's own window with ties to the slower band, where the joint count must decide (logic_bench must fail), the gate of the largest bank switch left off its b3 line in the layout script (lvs of `signoff/kuslo_vco.toml` must fail), all run by `signoff run`, and the VCO tail cut for `make dead-vco`.
 

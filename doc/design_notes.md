@@ -154,6 +154,71 @@ The phase margin at fast was 0.75° above its row. C2 is now 0.56 pF instead of 
 
 Leeson's formula with the tank's measured loss bounds the figure of merit at 10 log(η) + 20 log(2Q) - 10 log(2FkT/1 mW), with F = 1 + γ and η the share of the core's power that reaches the tank. At typ the passive tank loses 2.389 mS at f0 (coil 1.790, varactor branches 0.430, bank 0.128, loads 0.039, so Q is 8.12), the kit's pair has γ of about 1.7, and 1.33 V of swing into that loss is 2.13 mW of the core's 9.61 mW, an efficiency of 0.22. That gives a ceiling of 184.2 dB, and the estimate reads 184.1 dB. With the typ tank's Q the ceilings at slow (1.21 V, 8.85 mW, 110 °C) and fast (1.47 V, 10.29 mW, -40 °C) are 182.6 and 185.8 dB, against 182.2 and 186.2 dB estimated (vco bench, clean-clone CI run, extracted). So the core sits within half a decibel of what its tank, pair and swing allow at every corner. An NMOS-only pair has η of about Vd/(π vdd), so the one large lever left is the swing, and the pair's gate-drain stress equals the differential peak. With every band held at the 1.95 V limit (the amplitude calibration) η would reach about 0.32 and the ceiling about 185.8 dB at typ and 184.7 dB at slow. The 186 dB first aimed at slow is past that, so the aim is now the ceiling itself. Reaching it needs the amplitude calibration, because today's tail already takes band 0 to 2.09 V of Vgs at fast.
 
+## Coils over temperature
+
+The coils' loss is mostly the winding's metal, so their series resistors carry the kit's met5 law (the sky130_fd_pr__res_generic_m5 model: tc1 3.5e-3 and tc2 -7.5e-7 about tnom = 30 °C) at full weight, with 2.285 Ω a tank half and 23.8 Ω in the filter coil at 30 °C. Before, every corner ran the room-temperature Q.
+
+| Corner | Temperature, °C | Tank coil, Ω a half | Filter coil, Ω | Tank coil Q at 4 GHz |
+|---|---|---|---|---|
+| fast | -40 | 1.717 | 17.88 | 14.6 |
+| typ | 27 | 2.261 | 23.55 | 11.1 |
+| slow | 110 | 2.914 | 30.35 | 8.6 |
+
+On the core as it was, the cold coil took the swing at fast from 1.47 to 1.81 V and the pair's Vgs at the lock point to 1.949 V against its 1.95 V row, and the hot coil took the swing at slow from 1.21 to 0.98 V (vco bench at slow and fast, extracted). The larger swing also flattened the tuning curve at fast, to about 160 MHz/V at the lock point. The tuning network below adds tank loss and brings the fast swing back to 1.67 V.
+
+## Drift after calibration
+
+Calibration picks its band at whatever temperature the chip has then, and the loop must then hold lock over the whole range. The drift bench (benches/drift.py) runs each corner's process and supply at -40 and 110 °C, with `.temp` written after the corner's header. At one end it finds the band nearest 4.000 GHz at vmid and its band step, takes the largest offset that calibration can leave, half the step plus half a 256-cycle count (the model bench's rule), and sets the band that far fast and that far slow. At the other end it finds the vctrl at which that band reaches 4.000 GHz and prints its room inside the vctrl monitor's window (vdd/4 to 3 vdd/4), the smaller distance to either edge. It does this both ways, and the row drift_room holds the smallest of the four at 0 or more at every corner. The VCO runs take the loop's gear at 2.5 ps, and every run of a corner is kept at one tolerance level, because the cold runs overflow the varactor model and a tighter level moves the frequency by up to 2.5 MHz.
+
+| Figure, drift bench, extracted | typ | slow | fast |
+|---|---|---|---|
+| Drift of the kept band at vmid from -40 to 110 °C, MHz | -16.2 | -18.5 | -16.6 |
+| Lock points, calibrated cold and locked hot, left fast and slow, V | 0.825, 1.150 | 0.778, 1.144 | 0.883, 1.190 |
+| Lock points, calibrated hot and locked cold, left fast and slow, V | 0.642, 0.974 | 0.580, 0.932 | 0.676, 1.005 |
+| Room in the window, V (row drift_room, at least 0) | 0.192 | 0.139 | 0.204 |
+| Room on the core before the network redesign, V | 0.179 | 0.118 | 0.194 |
+| CPU, s | 115 | 369 | 94 |
+
+The slow corner costs most, because its cold runs overflow the varactor model and take every run of the corner to the third tolerance level. With the metal law the kept band runs 16 to 19 MHz faster at -40 °C than at 110 °C at every corner.
+
+## Tuning network noise
+
+Each varactor's bias is its coupled node less vctrl, so a slow voltage on a node or its tap moves the frequency as vctrl does, and the network's frequency noise is the sum of K²·4kTR over its nodes. On the core as it was, taps 2 and 3 held 153 of the 184 MHz/V at the lock point, and their 20 kΩ bias resistors and the ladder behind them read -118.5 dBc/Hz at 1 MHz at typ, 6 dB above the pair. We kept Kvco, because the calibration offset and the drift need its range inside the monitor's window, and worked on the resistances instead.
+
+The ladder now reaches each tap through 1 MΩ into the tap's 10 pF, a corner of 16 kHz, so neither the ladder's resistors nor the supply reach the varactors at the loop's bandwidth. The filter resistors are twenty 50.2 µm strips each, drawn under the tap rows of the MIM array. The bias resistors of taps 2 and 3 went from 20 kΩ to 3.3 kΩ, which costs about 0.17 mS of tank loss, and those of taps 1 and 4, which tune little near the lock point, to 10 kΩ. A resistor's noise at its node falls with its value while its loss rises, and spreading the tuning over more taps at a fixed loss gains only the unevenness of today's split (about 1.8 dB at typ), so the resistance was the lever used.
+
+The supply now pushes the frequency by 4.9 MHz/V at 2.5 MHz at typ, against -122 MHz/V static, which the loop takes out. The taps settle to 1% of their value 80 µs after the supply comes up at slow (57 µs at typ), against 8 µs before (schematic runs of a 100 ns supply ramp), so vdd must be up that long before calibration starts. A preset bypass across each filter was tried and dropped (failures table).
+
+| Figure, vco bench, extracted | typ | slow | fast |
+|---|---|---|---|
+| Lowest and highest frequency, GHz (rows at most 3.90 and at least 4.10) | 3.597, 4.381 | 3.445, 4.215 | 3.766, 4.542 |
+| Smallest band overlap, MHz (row at least 1) | 103.6 | 74.3 | 124.1 |
+| Kvco at the lock point and at the two band offsets, MHz/V (190 ±20% planned) | 183.5, 181.5, 185.0 | 179.8, 184.9, 179.0 | 172.8, 169.6, 173.2 |
+| Differential amplitude at the lock point, V | 1.258 | 0.902 | 1.668 |
+| Pair Vgs, Vds and Vgd at the lock point, V (rows at most 1.95) | 1.568, 1.568, 1.258 | 1.538, 1.538, 0.902 | 1.817, 1.817, 1.669 |
+| Largest pair Vgs over the sweep, V (reported) | 1.833 | 1.622 | 2.236 |
+| Core power, mW (row at most 10 at slow) | 9.60 | 8.69 | 10.30 |
+| L(1 MHz), dBc/Hz, with the network and without it (estimate) | -120.1, -121.1 | -115.6, -116.5 | -123.8, -125.4 |
+| Network, pair and tank at 1 MHz, dBc/Hz (estimate) | -127.0, -123.3, -125.3 | -123.3, -118.7, -120.5 | -129.0, -127.3, -130.0 |
+| Supply pushing, static and at 2.5 MHz, MHz/V | -122, 4.9 | -138, 4.8 | -101, 5.9 |
+| Tank Q at f0 | 7.63 | 6.20 | 9.76 |
+| Figure of merit and its ceiling, dB (estimate) | 182.4, 183.4 | 178.3, 178.9 | 185.7, 187.7 |
+
+The typ gain pairs ran at one tolerance level, and at fast the offset pairs at levels 2 and 3, where 22 of the 52 runs overflowed the varactor model. At fast the varactor nodes add up to 180.3 MHz/V against 174.0 from vctrl in the same runs. The tail filter's benefit, a stretch row, reads 2.7 dB at typ with the network counted in both decks (3.2 dB without it).
+
+## Tuning network: attempts
+
+The aim is the network's share at 1 MHz at least 3 dB under the pair's at typ, with Kvco at the lock point and the band offsets within 190 MHz/V ±20% and the range, overlap, stress, power and drift rows met. Attempts 1 and 2 are what-if copies of the extracted core with the resistors changed, judged by a quick estimate (static sensitivity of each tap from ±30 mV steps at one tolerance level, and one .noise of the weighted sum) and by the phase-noise estimate of that time for the pair. Attempt 3 is the design as drawn, from the vco bench with the counted estimate.
+
+| Attempt | Change | Network at 1 MHz, typ, dBc/Hz | Pair, dBc/Hz | Kvco at lock, typ, MHz/V | Range, GHz, and overlap, MHz | Met |
+|---|---|---|---|---|---|---|
+| 0 | the core as it was, 20 kΩ on every varactor node, taps straight on the ladder | -118.5 | -124.3 | 183.6 | not run at typ (slow 3.447 to 4.218, 73.6) | no, 5.8 dB over the pair |
+| 1 | 1 MΩ tap filters, taps 2 and 3 at 6.3 kΩ | -124.6 | -123.8 | 183.7 | not run | no, 0.8 dB under the pair |
+| 2 | 1 MΩ tap filters, taps 2 and 3 at 3.3 kΩ, taps 1 and 4 at 10 kΩ | -127.2 | -123.3 | 184.4 (174.3 at fast) | not run | yes, 3.9 dB |
+| 3 | attempt 2 drawn and extracted | -127.0 | -123.3 | 183.5 (181.5 and 185.0 at the offsets) | 3.597 to 4.381, 103.6 | yes, 3.7 dB |
+
+The drawn filters and shorter resistors move the typ lock point from 0.884 to 0.921 V (band 6), about 7 MHz, which leaves both range rows 3% inside their limits, so the fixed tank capacitance was not trimmed. The drawn core keeps its 216.8 × 302.5 µm outline (65,599 µm²), because the filters sit under the tap MIMs.
+
 ## Pump noise: attempts
 
 The aim is 0.25 ps at slow, about 3.2 dB less pump noise than the corrected budget's. None of the attempts below reached it, so none is in the product. Each is a what-if of the pump's noise deck at slow, on a copy of the pump or the PFD, put into the budget of the model bench's slow run. The other rows were checked by pump_match, the bias and pfd decks at every corner and the pump bench at typ.
@@ -455,6 +520,12 @@ The full tuning sweep stays a make target (`make vco-sweep`). Its last runs gave
 | charge_pump layout | Stubs from the upper and lower switch rows crossed in their shared channel and shorted dn to preset and four of the amplifier's nets together | The two rows' pads fell within a strip's width of each other in x, and both rows' stubs ran through the whole channel | Each row's stubs reach only its own half of the channel, vctrl and dummy run between the halves, and a net with pins on both rows joins its two tracks on metal4 |
 | charge_pump layout | Every column landed on its track was open in the extraction | Via2 drawn 0.18 µm wide is under Magic's contact size, and Magic wrote no cut for it | Via2 drawn 0.28 µm wide, and landings closer than their vias allow share one |
 | charge_pump layout | The drivers' middle nets named the substrate and the wells in the extraction | A label over metal1 of a generator's subcell has no metal1 of the top cell to sit on, and Magic put it on the top cell's nwell | A patch of metal1 in the top cell under each such label |
+| tank_coil, filter_coil | Every corner ran the coils' room-temperature Q, so the cold swing, the pair's stress at fast and the drift over temperature were modelled at the wrong loss | Fixed series resistors | The kit's met5 law on both resistors, about 30 °C. The fast swing then reached 1.81 V and the pair's Vgs 1.949 V against 1.95, until the network's added loss took them to 1.67 and 1.82 V |
+| vco_core | The tuning network read -118.5 dBc/Hz at 1 MHz at typ, 6 dB above the pair | 20 kΩ on the varactor nodes of taps 2 and 3, which hold most of Kvco at the lock point, and the ladder's 40 kΩ straight on the taps | 1 MΩ filters from the ladder to the taps, 3.3 kΩ on taps 2 and 3 and 10 kΩ on taps 1 and 4 (-127.0 dBc/Hz, 3.7 dB under the pair) |
+| vco_core | A preset bypass across the tap filters left tap 2 at 0.16 V 1 µs into a supply ramp, against 0.99 V | Its lvt PMOS, gated by preset's inverse, does not turn on while the tap and the ladder are still low | The bypass was dropped. Before it the taps took 8 µs to settle through the ladder after the supply ramp, and with the filters they take 80 µs at slow, which vdd must be up ahead of calibration |
+| drift bench | The first run stopped with its target 0.4 MHz beyond the nearest point and no point past it | The lock point was read only between two points that bracket the target | The secant through the two nearest points, once the nearer is within 1 MHz of the target |
+| drift bench | The cold lock search wandered, with 4.0255 GHz at 0.9624 V and 4.0236 GHz at 0.9689 V | The cold runs overflowed the varactor model under gear at 2.5 ps, and the run repeated at reltol 1e-4 read about 2.5 MHz higher than its neighbours | Every run of a corner is kept at one tolerance level, and the figures are taken again after the level is raised |
+| tuning network estimate | Tap 4 read +67.9 MHz/V, and the taps added up to -71 MHz/V against a Kvco of 183 | The two runs of tap 4's ±20 mV pair had overflowed to levels 1 and 3, which read a few MHz apart | Both runs of a pair at one level, and ±30 mV steps (-184.2 against 183.6 MHz/V) |
 
 ## Start conditions
 
@@ -464,7 +535,7 @@ The loop bench measures where the first div_clk edge lands from the preset divid
 
 - The PLL benches hold the charge pump's schematic, not its extraction, because the first drawn pump's input wiring (34 to 42 fF on each of up, up_b, dn and dn_b) took the PFD's reset pulse under its 150 ps row at typ and fast, and its switch-drive wiring moved the slow loop's lock error to 76.2 ps (see the drawn divider and pump). The redrawn pump's inputs carry 5.9 to 9.2 fF, and the PFD's output stage is to be sized for them. The layout script's shared `gate` procedure also leaves its poly bar 0.03 µm short of the finger ends in the pump's 5 µm pfets, so charge_pump.tcl draws its own bar there.
 - The tail filter's benefit, a stretch row, reads 4.3 dB at typ (clean-clone CI run). The filtered core's pushing by current into cs is small there (0.31 MHz/mA against 9.56 without the filter), so its upconverted flicker is small, and the benefit's margin rests on the reference deck's pushing and tail-bias noise. The figure of merit reads 184.1 dB at typ and 182.2 dB at slow, within half a decibel of the core's Leeson ceiling at today's swing (see the figure-of-merit section).
-- vctrl carries the varactors' 2f0 current, which returns through C2 (R45 in the design review), so halving C2 raises its 8 GHz ripple. The local 2f0 return for the varactors' control node waits for the redraw of the amplitude calibration, and the loop bench does not yet print vctrl's 2f0 amplitude.
+- vctrl carries the varactors' 2f0 current, which returns through C2 (R45 in the design review), so halving C2 raises its 8 GHz ripple. The local 2f0 return for the varactors' control node waits for the redraw of the amplitude calibration, and the loop bench does not yet print vctrl's 2f0 amplitude. The tuning network's redesign left it out too, because a capacitor on vctrl inside the core adds to the loop filter's C2 (0.56 pF beside the varactors' 0.9 to 1.0 pF), which sets the filter's pole and the phase margin, so it has to come with a change of the filter.
 - Earlier notes gave the first drawn core's slow sensitivity to current into cs as 1.94 GHz/mA with the filter and 0.51 GHz/mA without it, and called the path a settling artefact. Those figures were MHz/mA, and the path is physical, since static-current runs settle within a few percent by 20 ns. The vco bench now reads them from 20 to 24 ns.
 - Over every band and control voltage of the sweep, the pair's largest Vgs reaches 1.98, 1.91 and 2.09 V at typ, slow and fast at 10.0 µA (row pair_vgs_any_band, reported, clean-clone CI run), in band 0, which calibration visits only while it searches. At the lock point it stays at 1.65 V or less at every corner.
 - Magic's DRC on the hierarchical .mag (not flattened) shows layer-overlap errors where via4 crosses the MIM top-plate contacts of the generator cells. signoff and tests/test_layout.py check the flattened GDS, where they do not appear.
@@ -476,3 +547,5 @@ The loop bench measures where the first div_clk edge lands from the preset divid
 - The static phase offset in lock is 32 to 41 ps (pump bench), because the sink turns on before the source in the reset overlap. The lock error of the transistor loop, 20 to 25 ps, stays well inside its 50 ps row.
 - The monitor thresholds are vdd/4 and 3 vdd/4 from a resistor divider, which is 0.45 V and vdd - 0.45 V at 1.8 V only. At 1.71 V they sit 22 mV away from the planned points. The up/up_b skew reaches 17.6 ps at ss, 1.71 V and -40 °C (one in-phase PFD run).
 - The band search keeps a trial bit at 128 counts or more, and the watchdog uses toggle-level thermometers, both departures from the plan's wording that the design review lists (L1 and R20).
+- The tap filters take 80 µs at slow to settle after the supply comes up, so vdd must be up that long before rst_n releases calibration. No bench starts from a supply ramp, and the datasheet does not yet state the wait.
+- With the tuning network counted in both decks, the tail filter's benefit at typ reads 2.7 dB (vco bench, extracted core with the tap filters), under the stretch row's 4 dB.
