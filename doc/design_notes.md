@@ -187,7 +187,7 @@ Each varactor's bias is its coupled node less vctrl, so a slow voltage on a node
 
 The ladder now reaches each tap through 1 MΩ into the tap's 10 pF, a corner of 16 kHz, so neither the ladder's resistors nor the supply reach the varactors at the loop's bandwidth. The filter resistors are twenty 50.2 µm strips each, drawn under the tap rows of the MIM array. The bias resistors of taps 2 and 3 went from 20 kΩ to 3.3 kΩ, which costs about 0.17 mS of tank loss, and those of taps 1 and 4, which tune little near the lock point, to 10 kΩ. A resistor's noise at its node falls with its value while its loss rises, and spreading the tuning over more taps at a fixed loss gains only the unevenness of today's split (about 1.8 dB at typ), so the resistance was the lever used.
 
-The supply now pushes the frequency by 4.9 MHz/V at 2.5 MHz at typ, against -122 MHz/V static, which the loop takes out. The taps settle to 1% of their value 80 µs after the supply comes up at slow (57 µs at typ), against 8 µs before (schematic runs of a 100 ns supply ramp), so vdd must be up that long before calibration starts. A preset bypass across each filter was tried and dropped (failures table).
+The supply now pushes the frequency by 6.3 MHz/V at 2.5 MHz at typ, against -122 MHz/V static, which the loop takes out. The taps settle to 1% of their value 80 µs after the supply comes up at slow (57 µs at typ), against 8 µs before (schematic runs of a 100 ns supply ramp), so vdd must be up that long before calibration starts. A preset bypass across each filter was tried and dropped (failures table).
 
 | Figure, vco bench, extracted | typ | slow | fast |
 |---|---|---|---|
@@ -200,11 +200,11 @@ The supply now pushes the frequency by 4.9 MHz/V at 2.5 MHz at typ, against -122
 | Core power, mW (row at most 10 at slow) | 9.60 | 8.69 | 10.30 |
 | L(1 MHz), dBc/Hz, with the network and without it (estimate) | -120.1, -121.1 | -115.6, -116.5 | -123.8, -125.4 |
 | Network, pair and tank at 1 MHz, dBc/Hz (estimate) | -127.0, -123.3, -125.3 | -123.3, -118.7, -120.5 | -129.0, -127.3, -130.0 |
-| Supply pushing, static and at 2.5 MHz, MHz/V | -122, 4.9 | -138, 4.8 | -101, 5.9 |
+| Supply pushing, static and at 2.5 MHz, MHz/V | -122, 6.3 | -138, 4.8 | -101, 6.3 |
 | Tank Q at f0 | 7.63 | 6.20 | 9.76 |
 | Figure of merit and its ceiling, dB (estimate) | 182.4, 183.4 | 178.3, 178.9 | 185.7, 187.7 |
 
-The typ gain pairs ran at one tolerance level, and at fast the offset pairs at levels 2 and 3, where 22 of the 52 runs overflowed the varactor model. At fast the varactor nodes add up to 180.3 MHz/V against 174.0 from vctrl in the same runs. The tail filter's benefit, a stretch row, reads 2.7 dB at typ with the network counted in both decks (3.2 dB without it).
+The typ gain pairs ran at one tolerance level, and at fast the offset pairs at levels 2 and 3, where 22 of the 52 runs overflowed the varactor model. At fast the varactor nodes add up to -179.2 MHz/V against a Kvco of 172.8 MHz/V. The tail filter's benefit, a stretch row, reads 2.7 dB at typ with the network counted in both decks (3.2 dB without it). Every figure of the table comes from `signoff sim` runs of the vco bench at each corner with the estimator that counts the network.
 
 ## Tuning network: attempts
 
