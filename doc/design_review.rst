@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second reading of the plan and the specification found two more cases (S1 and S2). The first transistor loop was then reviewed from its netlists, waveforms and figures (R12 to R20), and the logic bench found one more case in the band search (L1). The half-rate output path, which changes the architecture, was reviewed in the same way from its netlist, bench and runs at the crossings of the corner ranges (H1 to H6). With every row built, the whole design was reviewed once more from its cells, benches, logic, layout script, extraction, model and noise code, with reruns at one corner and held-out bank tables (R21 to R36). The rows below hold its findings on the VCO, its noise estimate and the drawn core (R21 to R26, R28 and R36), and on the jitter budget, the calibration, the logic's reset and timing, the set-up and CI's time (R27, R29 to R35). The 1.2 V core was then reviewed from reruns of the loop deck held open and closed, of the noise estimate on copies of the core, and of the drawn core's sign-off (R37 to R45). R45, the varactors' 2f0 current on vctrl, waits for the redraw of the amplitude calibration and stands in the pending list. Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding whose test is not run yet says so, and stands in the pending list until it is.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second reading of the plan and the specification found two more cases (S1 and S2). The first transistor loop was then reviewed from its netlists, waveforms and figures (R12 to R20), and the logic bench found one more case in the band search (L1). The half-rate output path, which changes the architecture, was reviewed in the same way from its netlist, bench and runs at the crossings of the corner ranges (H1 to H6). With every row built, the whole design was reviewed once more from its cells, benches, logic, layout script, extraction, model and noise code, with reruns at one corner and held-out bank tables (R21 to R36). The rows below hold its findings on the VCO, its noise estimate and the drawn core (R21 to R26, R28 and R36), and on the jitter budget, the calibration, the logic's reset and timing, the set-up and CI's time (R27, R29 to R35). The 1.2 V core was then reviewed from reruns of the loop deck held open and closed, of the noise estimate on copies of the core, and of the drawn core's sign-off (R37 to R45). R45, the varactors' 2f0 current on vctrl, waits for the redraw of the amplitude calibration and stands in the pending list. The drawn divider and pump were then reviewed from reruns of the pfd, pumpcell and div2 benches on the extracted blocks, the extracted core's frequency against each varactor bias node and at both temperature ends, the loop model with its inputs changed one at a time, and held-out bank tables (R46 to R59). Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding whose test is not run yet says so, and stands in the pending list until it is.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +242,11 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - a once-met row on the pending list
      - R37 to R39, and the row is off the pending list.
      - CI: `signoff run` holds model_agreement at every corner.
+   * - R46
+     - Each varactor's bias is its AC-coupled node less vctrl, so the 20 kΩ bias resistors and the tap ladder move the frequency as vctrl does (together -186 MHz/V at typ). One .noise run of the nodes' weighted sum read -118.4 dBc/Hz at 1 MHz, where the estimate read those resistors at -152, so the typ figure was about 5 dB optimistic.
+     - every VCO noise figure, the benefit, the figure of merit, the jitter
+     - The estimate measures every bias node's static sensitivity (varactor nodes, taps, bank gates and channels, tail gate) with a step in series with its feed, checks that the varactor nodes add up to -Kvco, and adds one .noise run of their weighted sum to the phase noise of both decks and to the jitter. The tuning network is then designed for noise: each tap reaches its varactors through a 1 MΩ filter into its 10 pF, and the varactor nodes' bias resistors are 3.3 kΩ on taps 2 and 3 and 10 kΩ on taps 1 and 4.
+     - tests/test_vco_noise.py's known answers (K²·4kTR on a node, two nodes on one resistor adding coherently, a missing or garbled sensitivity failing), and the vco bench at every corner, which prints the network's, the pair's and the tank's shares at 1 MHz.
    * - R47
      - With the first drawn pump extracted behind the first-cut PFD, the vctrl-side switches never turned on at fast (sw_up_v fell only to 1.29 V, sw_dn_v rose only to 0.78 V), and the net charge per comparison was 0.004 fC from -15 to +30 ps of phase error.
      - dead zone in the drawn pump
@@ -282,11 +287,31 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - a locked flag over a wrong band
      - band_manual is taken at each start of the sequence, as manual_band is, and the datasheet's register table says so.
      - Logic bench scenario 14.
+   * - R55
+     - At vdd ± 30 mV the typ core moved by about -120 to -143 MHz/V, most of it through the tap ladder, and no figure told an integrator.
+     - supply noise outside the loop's bandwidth
+     - The 1 MΩ tap filters (16 kHz) keep the ladder's supply ripple off the varactors above the loop's bandwidth, and the vco bench prints the pushing static and at 2.5 MHz.
+     - The vco bench at every corner (static and 2.5 MHz pushing), and the datasheet's supply-pushing row.
    * - R56
      - The figure-of-merit ceiling used the typ tank's Q at every corner, the noise variants ignored KUSLO_WORKERS, the current-density test left out the pump's idle branches and the divider's rail, loads and inner nets, CI drew and extracted the blocks twice, and the notes misstated the filtered core's pushing, the restart's timing and a fixed failure.
      - small gaps
      - Each in place: the ceiling per corner's own Q (vco bench), the variants through one pool, the new routes in the test at their real currents, file targets for the layout, and the notes corrected.
      - The vco bench at every corner, tests/test_current_density.py, and CI's single draw and extraction.
+   * - R57
+     - The coils' series resistors had no temperature coefficient, so every corner ran the room-temperature Q; with the kit's met5 law the old core's pair Vgs at fast, -40 °C, reached 1.94 to 1.95 V and the drift from -40 to 110 °C at typ was -18.5 MHz instead of +4.6.
+     - stress and drift modelled at the wrong loss
+     - Both coils' resistors follow the kit's met5 law (tc1 3.5e-3, tc2 -7.5e-7, about 30 °C), and a drift bench calibrates at one end of the temperature range and locks at the other, both ways, from the largest offset calibration can leave.
+     - The vco bench at every corner (pair stress rows), and the project row drift_room (drift bench, at least 0 V of room in the vctrl monitor's window at every corner).
+   * - R58
+     - A halved Kvco leaves 0.019 V of room or less at slow after the bank's calibration offset and a full temperature swing, and puts the offset lock points where the curve flattens (1.4 MHz of bandwidth).
+     - a lower-noise plan that breaks lock range and bandwidth
+     - Kvco stays. The network's noise is cut through its resistances and a filtered ladder instead, and the pump's reference device through its gate line was tried (recorded in the design notes, not kept).
+     - drift_room, loop_bandwidth and phase_margin at every corner, and the network's share printed beside the pair's.
+   * - R59
+     - The vco bench's Kvco read 210.1 MHz/V at typ from a point at tolerance level 0 and one at level 2; at one level the slope was 185.0.
+     - a gain figure mixing numerics
+     - The bench repeats the easier run of each gain pair at the level the other needed, and writes each tuning point's level to tuning.csv.
+     - The vco bench's Kvco at every corner against the model bench's.
    * - L1
      - With bands 40 MHz apart (band 6 at 4.029 GHz, band 7 at 3.989 GHz) the search read 126, 131, 128 and 130 on bands 8, 4, 6 and 5, ended on band 5 and compared it with band 6, so band 7, the nearest, was never counted. It happened in 4 of 64 VCO start phases.
      - wrong band (within the cal_fail limit)
