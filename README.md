@@ -58,7 +58,7 @@ The logic is checked around real-number models of the bank, pump and filter (`rn
 
 Three blocks are drawn: vco_core, the first cml_div2 and the charge pump. vco_core holds the pair, the tail device with its gate filter and preset bypass switch, the filter capacitor, the fixed tank capacitance, the switched bank with its switches, bias resistors and inverters, and the varactors with their coupling capacitors, bias resistors and tap ladder, each tap behind a 1 MΩ filter into its 10 pF. The tail carries about 5.2 mA for 1.3 V differential at 10 µA of ibias, a copy of a 100 µA diode in the bias cell seen through a 40 kHz gate filter (200 kΩ and 20 pF of MOS gate), which preset shorts during start-up. Each bank switch's gate sits behind its own RC (11 kΩ and a MIM of about 2.5 times the gate), so the gate is an AC ground at f0 and 2f0 and the frequency does not follow the impedance of the logic that drives the bits. The tank coil and the filter coil stay outside as pi models, their series resistance on the kit's met5 temperature law. `layout/vco_core.tcl` draws it from the kit's Magic device generators (`make layout`, into `build/layout/`), symmetric about the tank's differential axis. `layout/extract.py` (`make extract`) flattens the cell, extracts the capacitance with Magic and merges the drawn fingers back into the schematic's devices, and every bench that holds a drawn block simulates that netlist. Every path of the tail current is sized for 5 mA at 110 °C from the kit's technology LEF, which tests/test_current_density.py checks on the drawn cell along the route from each port label to the device columns. `signoff/kuslo_vco.toml` signs the core off as an analog block: DRC in the kit's KLayout deck and Magic's full rules, LVS, and the core bench, which runs the drawn core alone with its coils and loads and holds the top of band 0 to 4.10 GHz at every corner.
 
-The first cml_div2 (layout/cml_div2.tcl) has its latches on one axis with every pair and load mirrored and the two clock inputs wired alike, and the charge pump (layout/charge_pump.tcl) has its source and sink copies in rows with their reference device in the middle and a shorted dummy at each end. Both lost their estimated wire loads. Every PLL bench simulates the drawn cml_div2 extracted, in both of the loop's divide-by-2 stages and as the load of the output buffer and of the core bench, while the pump stays a schematic there: with its extraction, the PFD's reset pulse fell under its 150 ps row at typ and fast, because each pump input carries about 40 fF of drawn wiring (see `signoff/pending` and the design notes). `signoff/kuslo_divider.toml` holds the drawn divider to 5.5 GHz with 0.70 V differential peak at its input (div2 bench), and `signoff/kuslo_pump.toml` holds the drawn pump's up and down currents within 3% from 0.4 V to vdd - 0.4 V (pumpcell bench), each with DRC, LVS, extraction and the LEF check. `make layout` also writes each block's LEF abstract to `build/layout/`, which each configuration hands to signoff's lef check, and `doc/layout.png` shows the three blocks at one scale (`make layout-png`). The layout scripts share their drawing procedures in `layout/common.tcl`.
+The first cml_div2 (layout/cml_div2.tcl) has its latches on one axis with every pair and load mirrored and the two clock inputs wired alike. The charge pump (layout/charge_pump.tcl) is placed and wired by hand: its source and sink copies sit in rows with their reference device in the middle and a shorted dummy at each end, each of its four switches is driven by a NAND or NOR beside it that also parks it for preset, and the four inputs come in as one bundle from one edge, so each input carries 5.9 to 9.2 fF of wiring and each switch drive 5.1 to 10.0 fF (`make extract` prints them). The copies' finger count is one number in the script. Both blocks lost their estimated wire loads, and every PLL bench simulates both extracted: the divider in both of the loop's divide-by-2 stages and as the load of the output buffer and of the core bench, the pump behind the PFD, whose output chain is sized for the pump's drawn inputs. `signoff/kuslo_divider.toml` holds the drawn divider to 5.5 GHz with 0.70 V differential peak at its input (div2 bench), and `signoff/kuslo_pump.toml` holds the drawn pump's up and down currents within 3% from 0.4 V to vdd - 0.4 V (pumpcell bench) and its charge slope about lock, driven from the PFD's schematic, to at least half the pump current (pump_gain bench), each with DRC, LVS, extraction and the LEF check. `make layout` also writes each block's LEF abstract to `build/layout/`, which each configuration hands to signoff's lef check, and `doc/layout.png` shows the three blocks at one scale (`make layout-png`). The layout scripts share their drawing procedures in `layout/common.tcl`.
 
 ## Results
 
@@ -127,7 +127,7 @@ vco_core and cml_div2 are simulated from their extractions (capacitance only, dr
 | Half-rate start, full-rate edges, and runts | 3 to 4, 0 | 3 to 4, 0 | 3 to 4, 0 | 3 to 4, 0 | half_rate bench, release swept over a period |
 | Half-rate path power, mW | 4.65 | 3.42 | 6.30 | reported | half_rate bench |
 
-The transistor loop starts 1 ns early at the PFD in the band and at the control voltage where its own VCO runs find 4.000 GHz with the loop filter on vctrl, read after 80 ns against their mean vctrl, and runs 0.9 µs on the whole transistor deck (gear at 2.5 ps, which the varactor model needs at the 1.2 V swing). `doc/lock_transient.png` shows the typ run. The VCO figures use trap at 5 ps. The model takes its band, lock point and Kvco from VCO runs at the loop's own method, filtered and read the same way. Every deck feeds ibias from one 10 µA source with 1 GΩ of source impedance (9.999 µA into the pin) and drives the band bits, preset and pll_en through the logic driver's 1 kΩ. The jitter is estimated at the slow corner alone, where its row is held, with the pump's noise gated by its reset pulse as a pulse train (flicker by the square of the duty cycle, the white floor by the duty cycle).
+The transistor loop starts 200 ps early at the PFD in the band and at the control voltage where its own VCO runs find 4.000 GHz with the loop filter on vctrl (read after 40 ns against their mean vctrl), and runs 1 µs on the whole transistor deck, trap at 5 ps from a 4 mV tank kick, again with trtol=1 and last as gear at 2.5 ps where the varactor model's cosh overflows. The step is small enough that the zero's tail has died out of the lock window (lock_drift_ps) and large enough to stand above what the VCO's own start does to the first cycles. `doc/lock_transient.png` shows the typ run with both models. The time-domain model runs on the loop bench's tuning curve scaled to the lock point's gain pair, the same gain that sets the model's bandwidth and phase margin, and the linear model is the step through 1/(1+G) itself. Both start from the transistors' state at the third reference edge and answer the step about the transistors' settled error and C1, and the linear model is read one period late, where G's held and delayed charge for a cycle is complete. model_error_pct is the worse of the two. The VCO figures use trap at 5 ps, and the model takes its band, lock point and Kvco from VCO runs at gear at 2.5 ps, filtered and read the same way. Every deck feeds ibias from one 10 µA source with 1 GΩ of source impedance (9.999 µA into the pin) and drives the band bits, preset and pll_en through the logic driver's 1 kΩ. The jitter is estimated at the slow corner alone, where its row is held, with the pump's noise gated by its reset pulse as a pulse train (flicker by the square of the duty cycle, the white floor by the duty cycle), and the VCO's phase noise counts its tuning network: every bias node's static frequency sensitivity, checked to add up to -Kvco, weights one .noise run of the network.
 
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`. The figure of merit is aimed at the core's own Leeson ceiling, which the amplitude calibration (not yet built) is to reach, and the pair's largest Vgs over the whole tuning sweep, a reported row, passes 1.95 V in band 0 at typ and fast. The design notes give both.
 
@@ -142,11 +142,11 @@ make test       # installs the Python packages, draws and extracts the three dra
 make signoff    # signoff run on every configuration in signoff/, with each bench's CPU
 ```
 
-`make sim BENCH=loop CORNER=typ` runs one bench at one corner. `make flow` runs the OpenROAD flow into `build/flow/`. `make crossings` runs each block's bench once at the crossings of the corner ranges (slow and cold, fast and hot at the low supply, and slow or fast devices against low or high resistors and capacitors), which CI does not run. The crossing where the first half-rate cell stopped dividing (ss, 1.71 V, 110 °C with low R and C) is held by `signoff/kuslo_crossing.toml`, a configuration of its own with that corner and the half-rate rows, which CI runs. The model bench (`make sim BENCH=model`) runs the block benches at the corner, fits the loop model and the noise budget to them, and runs a cold start of kuslo_ctrl around the real-number models fed with the corner's own bank table. `KUSLO_WORKERS` sets how many ngspice runs the vco, model, loop and pump benches start at once (4 by default). `make plots` redraws the lock transient and the phase noise in `doc/` from a whole `signoff run`, and the tuning curves from `make vco-sweep`. `make loop-slice` times 100 ns of the transistor loop, `make loop-second-state` starts the loop from a second divider state, and `make dead-vco` runs the loop bench on a copy with the VCO tail cut, simulated from its schematic where the cut is, which must fail. In CI the vco bench runs only the tuning points its figures read (every band's two ends, the bands that reach 4 GHz at vmid, and the lock band's whole curve), about 43 runs where the full sweep takes 144. The drift bench keeps the band that calibration picks at one end of -40 to 110 °C, leaves it off by the largest offset calibration allows, and locks it at the other end, both ways, at each corner's process and supply. Its row, drift_room, holds the lock point inside the vctrl monitor's window. `make vco-sweep` runs the full sweep at each corner (`KUSLO_VCO_SWEEP=full`) into `build/vco_sweep/`, and `make bank-tables` then rewrites the logic bench's bank tables in `tests/cases/` from it.
+`make sim BENCH=loop CORNER=typ` runs one bench at one corner. `make flow` runs the OpenROAD flow into `build/flow/`. `make crossings` runs each block's bench once at the crossings of the corner ranges (slow and cold, fast and hot at the low supply, and slow or fast devices against low or high resistors and capacitors), which CI does not run. The crossing where the first half-rate cell stopped dividing (ss, 1.71 V, 110 °C with low R and C) is held by `signoff/kuslo_crossing.toml`, a configuration of its own with that corner and the half-rate rows, which CI runs. The model bench (`make sim BENCH=model`) runs the block benches at the corner, fits the loop model and the noise budget to them, and runs a cold start of kuslo_ctrl around the real-number models fed with the corner's own bank table. `KUSLO_WORKERS` sets how many ngspice runs the vco, model, loop and pump benches keep going at once. It is 1 under `signoff run`, which already runs one bench a core, so the rows never run more simulators than the machine has cores, and `make sim` and the other make targets set it to the number of cores. `make plots` redraws the lock transient and the phase noise in `doc/` from a whole `signoff run`, and the tuning curves from `make vco-sweep`. `make loop-slice` times 100 ns of the transistor loop, `make loop-second-state` starts the loop from a second divider state, and `make dead-vco` runs the loop bench on a copy with the VCO tail cut, simulated from its schematic where the cut is, which must fail. In CI the vco bench runs only the tuning points its figures read (every band's two ends, the bands that reach 4 GHz at vmid, and the lock band's whole curve), about 43 runs where the full sweep takes 144. The drift bench keeps the band that calibration picks at one end of -40 to 110 °C, leaves it off by the largest offset calibration allows, and locks it at the other end, both ways, at each corner's process and supply. Its row, drift_room, holds the lock point inside the vctrl monitor's window. `make vco-sweep` runs the full sweep at each corner (`KUSLO_VCO_SWEEP=full`) into `build/vco_sweep/`, and `make bank-tables` then rewrites the logic bench's bank tables in `tests/cases/` from it.
 
-The logic bench and the reset test run kuslo_ctrl in Icarus Verilog 13. `make test` also runs the div_clk counter's known-answer test, the firing test of every real-number model's assertions, the junction-area check of every cell and the known-answer tests of the measurement, model and noise code. Six faults are planted by patches in `tests/faults/`: a PFD reset delay cell at the minimum length (pfd_reset_pulse must fail), one pump sink copy's drain moved to vss in the schematic and the layout script, with the pump drawn and extracted again (loop_bandwidth must fail), the half-rate divider's reset sequencer fed by half_rst without the synchroniser (half_rate_runts must fail), the final band comparison deciding on each band's own window with ties to the slower band, where the joint count must decide (logic_bench must fail), the gate of the largest bank switch left off its b3 line in the layout script (lvs of `signoff/kuslo_vco.toml` must fail), all run by `signoff run`, and the VCO tail cut for `make dead-vco`.
+The logic bench and the reset test run kuslo_ctrl in Icarus Verilog 13. `make test` also runs the div_clk counter's known-answer test, the firing test of every real-number model's assertions, the junction-area check of every cell and the known-answer tests of the measurement, model and noise code. Six faults are planted by patches in `tests/faults/`: a PFD reset delay cell at the minimum length (pfd_reset_pulse_fast, the reset-pulse row at the fast corner alone, must fail), one pump sink copy's drain moved off the sink in the schematic and the layout script, with the pump drawn and extracted again (loop_bandwidth_slow, the bandwidth row at the slow corner alone, must fail, so the fault reruns one model run), the half-rate divider's reset sequencer fed by half_rst without the synchroniser (half_rate_runts must fail), the final band comparison deciding on each band's own window with ties to the slower band, where the joint count must decide (logic_bench must fail), the gate of the largest bank switch left off its b3 line in the layout script (lvs of `signoff/kuslo_vco.toml` must fail), all run by `signoff run`, and the VCO tail cut for `make dead-vco`.
 
-CI (`.ci/run`) installs the Python packages (and Icarus from Debian where it is missing), checks that OpenROAD, Yosys and OpenROAD-flow-scripts are in place, draws and extracts the three drawn blocks (`make extract`), runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints the pending list and the CPU time of each bench.
+CI (`.ci/run`) installs the Python packages (and Icarus from Debian where it is missing), checks that OpenROAD, Yosys and OpenROAD-flow-scripts are in place, draws and extracts the three drawn blocks (`make extract`), runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints the pending list, each bench run's start, wall time and CPU (tools/bench_cpu.py), and its own total CPU and wall time. The drawn blocks' GDS, LEF and extracted netlists are file targets, so `make test` and `make signoff` draw and extract once.
 
 ## Documents
 

@@ -151,6 +151,8 @@ The sequence starts when enable rises (and so on the first reference edge after 
 
 With manual_band set, the 64-cycle start-up is followed directly by acquisition on BAND_MANUAL.
 
+The VCO's varactor bias taps are fed from vdd through 1 MΩ filters, whether or not the macro is enabled, and settle to 1% of their value 57 µs at typ and 80 µs at slow after vdd comes up (schematic runs of a 100 ns supply ramp). vdd must therefore be up for at least 80 µs before rst_n of kuslo_ctrl rises, or the band search counts with the taps still moving.
+
 | Step | Reference cycles | Time at 125 MHz |
 |---|---|---|
 | Start-up with preset held | 64 | 0.512 µs |
