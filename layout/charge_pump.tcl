@@ -555,13 +555,19 @@ proc row_device {key face edge x} {
 proc tie_x {dev} { expr {[lindex [dict get $dev ring] 2] + 0.45} }
 proc next_x {dev} { expr {[lindex [dict get $dev ring] 2] + 1.2} }
 
-# both pad rows joined beside the device, and a via on the side facing y
-proc gate_tie {dev toward} {
+# both pad rows joined by a metal1 strap beside the device; returns the strap's x, bottom and top
+proc gate_strap {dev} {
     set x [tie_x $dev]
     gate $dev 1e9 [expr {$x + 0.2}]
     lassign [dict get $dev pads] - - - top
     lassign [dict get $dev under] - bottom - -
     rect metal1 [expr {$x - 0.175}] [expr {$bottom - 0.03}] [expr {$x + 0.175}] [expr {$top + 0.03}]
+    return [list $x $bottom $top]
+}
+
+# the strap, and a via on the side facing y
+proc gate_tie {dev toward} {
+    lassign [gate_strap $dev] x bottom top
     set y [expr {$toward > ($bottom + $top) / 2.0 ? $top + 0.2 : $bottom - 0.2}]
     rect metal1 [expr {$x - 0.175}] [expr {min($y, ($bottom + $top) / 2.0)}] [expr {$x + 0.175}] [expr {max($y, ($bottom + $top) / 2.0)}]
     cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
@@ -748,11 +754,7 @@ proc tap_column {dev k name} {
 }
 
 proc tap_gate {dev name} {
-    set x [tie_x $dev]
-    gate $dev 1e9 [expr {$x + 0.2}]
-    lassign [dict get $dev pads] - - - top
-    lassign [dict get $dev under] - bottom - -
-    rect metal1 [expr {$x - 0.175}] [expr {$bottom - 0.03}] [expr {$x + 0.175}] [expr {$top + 0.03}]
+    lassign [gate_strap $dev] x
     stack 1 3 $x [track_y $name] 0.3
     lappend ::landed($name) $x
 }

@@ -435,30 +435,27 @@ def edges_of(box):
     return (box.left, box.bottom, box.right, box.top)
 
 
-def columns_of(drawn, net):
-    """The net's device columns, each an li1 slab with the licon cuts it lands on the diffusion."""
+def landings(drawn, net, cuts, what):
+    """The net's li1 slabs that land cuts of the given region, each with its cuts."""
     pieces, _ = drawn.net(net)
     index = Index({edges_of(box): box for box in slabs(pieces["li1"])})
     found = defaultdict(list)
-    for polygon in drawn.licon.interacting(pieces["li1"]).each():
+    for polygon in cuts.interacting(pieces["li1"]).each():
         box = polygon.bbox()
         home = index.find(box.center())
-        assert home is not None, f"{net}: a licon at {box.to_dtype(drawn.dbu)} lands on no li1 slab"
+        assert home is not None, f"{net}: {what} at {box.to_dtype(drawn.dbu)} lands on no li1 slab"
         found[home].append(box)
     return found
+
+
+def columns_of(drawn, net):
+    """The net's device columns, each an li1 slab with the licon cuts it lands on the diffusion."""
+    return landings(drawn, net, drawn.licon, "a licon")
 
 
 def heads_of(drawn, net):
     """The net's resistor ends, each an li1 slab with the licon cuts it lands on a resistor's poly."""
-    pieces, _ = drawn.net(net)
-    index = Index({edges_of(box): box for box in slabs(pieces["li1"])})
-    found = defaultdict(list)
-    for polygon in drawn.heads.interacting(pieces["li1"]).each():
-        box = polygon.bbox()
-        home = index.find(box.center())
-        assert home is not None, f"{net}: a resistor contact at {box.to_dtype(drawn.dbu)} lands on no li1 slab"
-        found[home].append(box)
-    return found
+    return landings(drawn, net, drawn.heads, "a resistor contact")
 
 
 def load_ends(drawn, nets, current):
