@@ -2,8 +2,8 @@
 .subckt vco_core vdd vss outp outn cs tf vctrl vb_tail preset b0 b1 b2 b3
 
 * cross-coupled pair
-xpairp outp outn cs vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ gm four times the start-up need
-xpairn outn outp cs vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ gm four times the start-up need
+xpairp outp outn cs vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ gm 1.5 times the eight-finger pair, which let band 15 die at slow and 110 C
+xpairn outn outp cs vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ gm 1.5 times the eight-finger pair, which let band 15 die at slow and 110 C
 
 * tail source and its gate filter
 * The gate filter's corner sits at 40 kHz, so the bias chain's noise reaches the tail 28 dB down
@@ -26,9 +26,9 @@ xfilterc3 tf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xfilterc4 tf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xfilterc5 tf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* fixed tank capacitance, 370 fF differential
-xfixed0 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.61 l=9.61 $ trimmed after extraction to re-centre the bands, 370 fF differential with xfixed1
-xfixed1 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.61 l=9.61
+* fixed tank capacitance, 356 fF differential
+xfixed0 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43 $ trimmed after extraction to re-centre the bands, 356 fF differential with xfixed1
+xfixed1 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.43 l=9.43
 
 * An off switch has both plates biased to vdd through the resistors, so the
 * tank swing cannot forward-bias its junctions or turn it on.

@@ -27,6 +27,8 @@ SETTLE = 12e-9
 WINDOW = 4e-9
 KICK = 0.05
 MIN_AMPLITUDE = 0.1
+# a ring whose last quarter swings under this share of its first is dying, not oscillating
+MIN_ENVELOPE_RATIO = 0.8
 TARGET_GHZ = 4.0
 MARGIN = 0.4
 SWEEP_POINTS = 9
@@ -140,9 +142,13 @@ def measure(table, vdd, start=SETTLE):
     first, last = edges[0], edges[-1]
     inside = t >= first
     amplitude = wave.amplitude(t[inside], differential[inside])
-    # a dying ring still crosses zero, so a dead tank is told by its swing
+    # a dying ring still crosses zero, so a dead tank is told by its swing and by its envelope
     if amplitude < MIN_AMPLITUDE:
         raise wave.WaveformError(f"differential peak {amplitude:.3g} V after {start:g} s, the tank is not oscillating")
+    ratio = envelope_ratio(t, differential, edges)
+    if ratio < MIN_ENVELOPE_RATIO:
+        raise wave.WaveformError(f"the differential peak falls to {ratio:.2f} of itself across the window after "
+                                 f"{start:g} s, so the ring is dying and the tank is not oscillating")
     return {
         "frequency_ghz": (edges.size - 1) / (last - first) / 1e9,
         "amplitude_v": amplitude,
@@ -151,6 +157,16 @@ def measure(table, vdd, start=SETTLE):
         "ibias_ua": 1e6 * wave.average(t, table["i(vibias_meter)"], first, last),
         **pair_stress(table["v(outp)"][inside], table["v(outn)"][inside], table["v(cs)"][inside]),
     }
+
+
+def envelope_ratio(t, differential, edges):
+    """Peak of the last quarter of the whole cycles between edges over that of the first quarter."""
+    quarter = (edges.size - 1) // 4
+    if quarter < 1:
+        raise wave.WaveformError(f"{edges.size} rising crossings are too few to read the envelope")
+    early = (t >= edges[0]) & (t <= edges[quarter])
+    late = (t >= edges[-1 - quarter]) & (t <= edges[-1])
+    return float(np.ptp(differential[late]) / np.ptp(differential[early]))
 
 
 # white-noise gamma of the kit's nfet_01v8 at the pair's length, from .noise at 2 to 5 mA

@@ -12,12 +12,13 @@ drc off
 # source columns above it, long enough for the via1 and via2 cuts of the whole tail current at
 # 110 C. The gate is contacted on a poly bar under the fingers at every source column. The via2
 # are painted without the cut margin, which would close the 0.15 um gaps between the columns.
-make vco_core_pair nfet_01v8 {w 3 l 0.15 nf 8 min_allc 0 topc 0 botc 0 set_y_to_guard 2.12
-    viagb 100 viagt 100 viagl 100 viagr 100}
+set pair_nf 12
+make vco_core_pair nfet_01v8 [list w 3 l 0.15 nf $pair_nf min_allc 0 topc 0 botc 0 set_y_to_guard 2.12 \
+    viagb 100 viagt 100 viagl 100 viagr 100]
 lassign [extent ndiffc] x1 - x2 -
-set pitch [expr {($x2 - $x1 - 0.17) / 8}]
+set pitch [expr {($x2 - $x1 - 0.17) / $pair_nf}]
 rect poly [expr {$x1 - 0.08}] -1.965 [expr {$x2 + 0.08}] -1.6
-for {set k 0} {$k <= 8} {incr k} {
+for {set k 0} {$k <= $pair_nf} {incr k} {
     set x [expr {$x1 + 0.085 + $k * $pitch}]
     if {$k % 2} {
         cut via1 [expr {$x - 0.13}] -2.85 [expr {$x + 0.13}] 1.45
@@ -36,6 +37,16 @@ lassign [extent psubdiffcont] r1 r2 r3 r4
 # the ring's metal1 is filled out at the corners, where the generator leaves slivers
 foreach {a b c d} [list $r1 $r2 [expr {$r1 + 0.17}] $r4 [expr {$r3 - 0.17}] $r2 $r3 $r4 $r1 $r2 $r3 [expr {$r2 + 0.17}] $r1 [expr {$r4 - 0.17}] $r3 $r4] {
     rect metal1 [expr {$a - 0.03}] [expr {$b - 0.03}] [expr {$c + 0.03}] [expr {$d + 0.03}]
+}
+# At twelve fingers the generator's ring puts a top or bottom row cut 0.165 um from the side
+# column's last cut (mcon.2); that cut is taken out at each corner.
+lassign [extent viali] m1 m2 m3 m4
+foreach {a b} [list [expr {$m3 - 0.38}] [expr {$m4 - 0.17}] [expr {$m1 + 0.21}] [expr {$m4 - 0.17}] \
+        [expr {$m3 - 0.38}] $m2 [expr {$m1 + 0.21}] $m2] {
+    at $a $b [expr {$a + 0.17}] [expr {$b + 0.17}]
+    erase viali
+    paint locali
+    paint metal1
 }
 rect metal3 [expr {$r1 - 0.18}] -2.95 [expr {$r3 + 0.18}] -0.15
 rect metal3 [expr {$r1 - 0.18}] 0.15 [expr {$r3 + 0.18}] 2.95
@@ -75,7 +86,7 @@ set ladder(2) $ladder(1)
 set ladder(3) $ladder(1)
 
 set unit [capacitor vco_core_mim_unit 32 32]
-set fixed_cap [capacitor vco_core_mim_fixed 9.61 9.61]
+set fixed_cap [capacitor vco_core_mim_fixed 9.43 9.43]
 set coupling_cap [capacitor vco_core_mim_coupling 10.77 10.77]
 foreach bit {0 1 2 3} size {4.47 6.32 8.94 12.6} { set bank_cap($bit) [capacitor vco_core_mim_bank$bit $size $size] }
 foreach bit {0 1 2 3} {w l} {5.3 5.3 7.5 7.5 12 9.4 15.5 14.5} { set switch_cap($bit) [capacitor vco_core_mim_switch$bit $w $l] }
@@ -105,9 +116,11 @@ rect metal3 1.6 185.0 5.6 262.0
 rect metal3 1.6 262.0 2.8 278.0
 
 # cross-coupled pair
-# Drains leave outwards on metal3 to the tank buses, sources inwards to cs.
+# Drains leave outwards on metal3 to the tank buses, sources inwards to cs. Each half keeps its
+# inner edge where the eight-finger pair had it and grows outwards.
+set pair_grow [expr {($pair_nf - 8) * $pitch}]
 foreach s {-1 1} wire [list $outn_y $outp_y] {
-    set x [expr {$s * 6.0}]
+    set x [expr {$s * (6.0 + $pair_grow / 2.0)}]
     set dev [place $pair $x $pair_y]
     rect metal3 [expr {$s * 3.245}] [expr {$pair_y - 2.95}] [expr {$s * 30.0}] [expr {$pair_y - 0.15}]
     cut via3 [expr {$s * 27.1}] [expr {$pair_y - 2.75}] [expr {$s * 29.9}] [expr {$pair_y - 0.35}]
@@ -119,7 +132,7 @@ foreach s {-1 1} wire [list $outn_y $outp_y] {
     rect metal3 [expr {$x - 0.25}] [expr {$wire - 0.3}] [expr {$x + 0.25}] [expr {$pair_y - 4.2}]
     stack 3 4 $x $wire
 }
-rect metal3 -8.755 [expr {$pair_y + 0.15}] 8.755 [expr {$pair_y + 2.95}]
+rect metal3 [expr {-8.755 - $pair_grow}] [expr {$pair_y + 0.15}] [expr {8.755 + $pair_grow}] [expr {$pair_y + 2.95}]
 pin cs metal3 0.0 [expr {$pair_y + 1.55}] 5
 
 # guard rings to vss

@@ -43,6 +43,26 @@ def test_measure_dead_tank_fails():
         vco.measure(table, 1.8)
 
 
+def decaying(table, halving):
+    """The tank's swing falling by half every halving seconds, as a ring below its start-up gain does."""
+    t = table["time"]
+    swing = (table["v(outp)"] - 1.8) * 2.0 ** (-t / halving)
+    return {**table, "v(outp)": 1.8 + swing, "v(outn)": 1.8 - swing}
+
+
+def test_measure_dying_ring_above_the_swing_floor_fails():
+    # 0.73 V at the start, halving every 5 ns: still 0.13 V when the window opens at 12 ns
+    table = decaying(tank(amplitude=0.73 / 2), 5e-9)
+    with pytest.raises(wave.WaveformError, match="dying"):
+        vco.measure(table, 1.8)
+
+
+def test_measure_slow_droop_passes():
+    # 2% over the window, as a common source still settling gives
+    result = vco.measure(decaying(tank(), 150e-9), 1.8)
+    assert result["amplitude_v"] > 0.7
+
+
 def test_measure_flat_tank_fails():
     table = tank()
     table["v(outp)"] = np.full_like(table["time"], 1.8)
