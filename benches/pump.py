@@ -31,8 +31,9 @@ SEARCH_SKIP = 1
 # The secant's error is second order in its two points' distances from the zero, under
 # 0.01 ps once a step moves less than 0.3 ps, and the hold checks C1 itself.
 SEARCH_TOLERANCE = 0.3e-12
-# a smaller step from the hold means its charge and C1 disagree
-MIN_HOLD_STEP = 0.005e-12
+# C1 and C2 of the loop filter at typ (loop bench, about 24.5 pF), to turn C1's drift into the
+# charge the pump must add; the hold repeats, so the corners' spread only slows it a little
+FILTER_CAPACITANCE = 24.5e-12
 # A working pump moves its net charge by 280 to 900 aC a cycle for each picosecond of
 # feedback delay over the corners, so less than 50 is a dead or reversed pump.
 MIN_PUMP_GAIN = 50e-18 / 1e-12
@@ -41,7 +42,9 @@ MAX_RESIDUAL_DRIFT = 1e-6
 HOLD_STEPS = 3
 # The varactors take charge from vctrl for several cycles after the start in lock, as their bias
 # nodes follow the pump's pulses on vctrl (52, 28, 19, 14 and 9 aC in the first cycles at typ,
-# with the drawn pump), so the tones are read after six.
+# with the drawn pump), so the tones are read after six. About 12 aC a cycle goes on for
+# microseconds, as the tap filters take up the varactor nodes' shift; the hold has the pump make
+# it up, as the loop would.
 SETTLE_CYCLES = 6
 TONE_CYCLES = 3
 
@@ -192,11 +195,13 @@ def search_offset(header, netlist, band, lock, vdd, folder, polarity):
 
 
 def hold_lock(header, netlist, band, lock, vdd, folder, offset, gain):
-    """Longer runs until C1 no longer drifts, each step moving the offset by the pump's charge over its gain.
+    """Longer runs until C1 no longer drifts, each step moving the offset by the charge that C1's drift
+    asks of the pump, over the pump's gain.
 
-    The charge's zero and C1's agree within about 0.02 ps at typ, so the first run
-    normally holds. Returns the offset, the drift left, the net charge a cycle, the tones,
-    the mean current into ibias over the tone windows and the CPU seconds.
+    The varactors' slow pull on vctrl (about 12 aC a cycle at typ) moves C1's zero from the
+    pump's by about 0.04 ps, so the first run normally holds. Returns the offset, the drift
+    left, the net charge a cycle, the tones, the mean current into ibias over the tone
+    windows and the CPU seconds.
     """
     cpu = 0.0
     cycles = SETTLE_CYCLES + 2 * TONE_CYCLES
@@ -212,10 +217,7 @@ def hold_lock(header, netlist, band, lock, vdd, folder, offset, gain):
             stop = start + 2 * TONE_CYCLES * spur.REFERENCE_PERIOD
             ibias = wave.average(table["time"], table["i(vibias_meter)"], start, min(stop, table["time"][-1]))
             return offset, residual, charge, tones, ibias, cpu
-        if abs(charge / gain) < MIN_HOLD_STEP:
-            raise wave.WaveformError(f"C1 drifts {residual * 1e6:.2f} uV a cycle while the pump's net charge is "
-                                     f"{charge * 1e18:.2f} aC a cycle, so the loop is not held by the pump")
-        offset -= charge / gain
+        offset -= residual * FILTER_CAPACITANCE / gain
     raise wave.WaveformError(f"C1 still drifts {residual * 1e6:.2f} uV a cycle after {HOLD_STEPS} runs, "
                              "so the loop is not held in lock")
 

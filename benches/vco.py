@@ -16,7 +16,9 @@ from kuslo import children_cpu_seconds, spice, vco, vco_noise, wave, workers  # 
 SWEEP_SETTLE = 8e-9
 KVCO_SPAN = 0.05
 TOLERANCE_GHZ = 0.001
-SECANT_STEPS = 3
+SECANT_STEPS = 4
+# the tuning slope near the lock point at typ, for a step from a single lock run
+NOMINAL_KVCO_GHZ_PER_V = 0.18
 WORKERS = workers()
 BIT_DRIVES = {"0ohm": 0.0, "3kohm": 3e3}
 STRESS = ("vgs_max_v", "vds_max_v", "vgd_max_v")
@@ -47,6 +49,16 @@ def slope_jobs(band, centre, low, high, label):
     below, above = max(low, centre - KVCO_SPAN), min(high, centre + KVCO_SPAN)
     return [(band, below, f"kvco_{label}_below", vco.SETTLE, spice.DRIVER_OHMS),
             (band, above, f"kvco_{label}_above", vco.SETTLE, spice.DRIVER_OHMS)]
+
+
+def secant_guess(runs):
+    """The control voltage for the target from the two runs nearest it, or from the tuning slope with one."""
+    near = sorted(runs, key=lambda run: abs(run["frequency_ghz"] - vco.TARGET_GHZ))[:2]
+    if len(near) == 1 or near[0]["frequency_ghz"] == near[1]["frequency_ghz"]:
+        run = near[0]
+        return run["vctrl"] + (vco.TARGET_GHZ - run["frequency_ghz"]) / NOMINAL_KVCO_GHZ_PER_V
+    (v0, f0), (v1, f1) = ((run["vctrl"], run["frequency_ghz"]) for run in near)
+    return v0 + (vco.TARGET_GHZ - f0) * (v1 - v0) / (f1 - f0)
 
 
 def slope(pair):
@@ -229,13 +241,20 @@ def main():
 
     # lock point in the kept band
     band, step_ghz, lower, higher = lock_plan(curves, mid)
-    search = list(curves[band])
+    # The first guess comes from the tuning curve. The later ones come from the lock runs alone, at
+    # the tolerance level the hardest of them needed, because the levels read up to 4 MHz apart
+    # (at_one_level).
+    lock_runs = []
+    level = 0
     point = None
     for step in range(SECANT_STEPS):
-        guess = vco.control_at(search, vco.TARGET_GHZ)
-        point = vco.simulate(header, netlist, band, guess, vdd, folder, name=f"lock_{step}")
+        guess = vco.control_at(curves[band], vco.TARGET_GHZ) if not lock_runs else secant_guess(lock_runs)
+        point = vco.simulate(header, netlist, band, guess, vdd, folder, name=f"lock_{step}", level=level)
         results.append(point)
-        search.append((guess, point["frequency_ghz"]))
+        if point["retries"] > level:
+            level = point["retries"]
+            lock_runs = [run for run in lock_runs if run["retries"] == level]
+        lock_runs.append(point)
         if abs(point["frequency_ghz"] - vco.TARGET_GHZ) <= TOLERANCE_GHZ:
             break
     else:

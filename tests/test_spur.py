@@ -370,21 +370,32 @@ def test_search_that_does_not_settle_fails(monkeypatch, zero):
         pump.search_offset("header", "netlist", 6, 0.848, 1.8, "folder", 1)
 
 
-def test_hold_steps_by_the_charge_left(monkeypatch):
-    # started 0.2 ps late, C1 drifts 3.4 uV a cycle, so the first hold fails and the second holds
+def test_hold_steps_by_the_charge_of_the_drift(monkeypatch):
+    # started 0.2 ps late, C1 drifts 3.4 uV a cycle, so the first hold fails; the step takes
+    # C1's drift over the bench's 24.5 pF, against the fake's 26.8, and the second holds
     pump = bench()
     log = []
     monkeypatch.setattr(pump, "run_pump", fake_pump(33.76e-12, 460e-6, log=log))
     offset, residual, *_ = pump.hold_lock("header", "netlist", 8, 0.9, 1.8, "folder", 33.96e-12, 460e-6)
-    assert [round(trial * 1e12, 3) for trial, _ in log] == [33.96, 33.76]
-    assert offset == pytest.approx(33.76e-12, abs=1e-16)
-    assert abs(residual) < 1e-9
+    assert [round(trial * 1e12, 3) for trial, _ in log] == [33.96, 33.777]
+    assert abs(residual) < pump.MAX_RESIDUAL_DRIFT
 
 
-def test_drift_without_pump_charge_fails(monkeypatch):
+def test_a_pull_besides_the_pump_is_made_up_by_the_pump(monkeypatch):
+    # 2 uV a cycle leaves C1 with the pump's charge at zero, as the varactors' slow pull does
     pump = bench()
-    monkeypatch.setattr(pump, "run_pump", fake_pump(33.76e-12, 460e-6, leak=2e-6))
-    with pytest.raises(wave.WaveformError, match="not held by the pump"):
+    log = []
+    monkeypatch.setattr(pump, "run_pump", fake_pump(33.76e-12, 460e-6, leak=-2e-6, log=log))
+    offset, residual, charge, *_ = pump.hold_lock("header", "netlist", 8, 0.9, 1.8, "folder", 33.76e-12, 460e-6)
+    assert len(log) == 2
+    assert abs(residual) < pump.MAX_RESIDUAL_DRIFT
+    assert charge == pytest.approx(2e-6 * FILTER_FARADS, rel=0.1)
+
+
+def test_drift_the_pump_does_not_move_fails(monkeypatch):
+    pump = bench()
+    monkeypatch.setattr(pump, "run_pump", fake_pump(33.76e-12, 0.0, leak=2e-6))
+    with pytest.raises(wave.WaveformError, match="still drifts"):
         pump.hold_lock("header", "netlist", 8, 0.9, 1.8, "folder", 33.76e-12, 460e-6)
 
 
