@@ -228,6 +228,19 @@ The coils' loss is mostly the winding's metal, so their series resistors carry t
 
 On the core as it was, the cold coil took the swing at fast from 1.47 to 1.81 V and the pair's Vgs at the lock point to 1.949 V against its 1.95 V row, and the hot coil took the swing at slow from 1.21 to 0.98 V (vco bench at slow and fast, extracted). The larger swing also flattened the tuning curve at fast, to about 160 MHz/V at the lock point. The tuning network below adds tank loss and brings the fast swing back to 1.67 V.
 
+## Start-up in the low bands
+
+With the coils on their metal law the hot tank lost its ring in band 15, the lowest, at slow (110 °C, 1.71 V) and 0.4 V of vctrl. From 0.71 V the swing halved about every 5 ns, so it was still 0.13 V when the vco bench opened its 12 to 16 ns window, over the 0.1 V floor that told a dead tank, and the bench passed it. The model bench caught it: its divider check at the bank's smallest swing read 0.1 V. The core as it was without the coils' coefficient held 0.78 V there. At slow the pair runs 1.17 V of Vgs at 2.5 mA a side (cs at 0.53 V), so its gm grows nearly with its width, and the hot band-15 tank needs about 1.2 times the eight-finger pair's.
+
+| Pair width, µm | Band 15 at 0.4 V, slow, differential peak after 60 ns, V | cs, V |
+|---|---|---|
+| 24 (8 fingers) | 0.000 (halving every 5 ns) | 0.53 |
+| 30 | 0.594 | 0.59 |
+| 36 (12 fingers) | 0.684 | 0.65 |
+| 48 | 0.736 | 0.72 |
+
+These are what-if ngspice runs on copies of the extracted core with only the pair's width changed, 60 ns from a 0.73 V start. The pair is now 12 fingers (36 µm), growing outwards from its inner edge in layout/vco_core.tcl, and the fixed MIMs go from 9.61 to 9.43 µm for the added gate and junction capacitance. The generator's ring at 12 fingers puts a row cut 0.165 µm from the side column's last one (mcon.2), so the script takes one cut out at each corner. The vco bench now also fails a ring whose last quarter of the window swings under 0.8 of its first quarter; the eight-finger pair's run reads 0.68 there and the twelve-finger one 1.00 (tests/test_vco.py holds a ring that halves every 5 ns). On the new pair the vco bench reads 1.017 V of swing at the slow lock point (0.902 before), -116.2 dBc/Hz and 178.7 dB, and 1.696 V at fast, where the pair's largest Vgs at the lock point is 1.793 V against its 1.95 V row and 2.203 V over the whole sweep, in band 0 (the reported row, open until the amplitude calibration). The range is 3.440 to 4.212 GHz at slow and 3.756 to 4.518 GHz at fast, and the core takes 8.97 mW at slow, under its 10 mW row (vco bench, `signoff sim` at slow and fast, extracted).
+
 ## Drift after calibration
 
 Calibration picks its band at whatever temperature the chip has then, and the loop must then hold lock over the whole range. The drift bench (benches/drift.py) runs each corner's process and supply at -40 and 110 °C, with `.temp` written after the corner's header. At one end it finds the band nearest 4.000 GHz at vmid and its band step, takes the largest offset that calibration can leave, half the step plus half a 256-cycle count (the model bench's rule), and sets the band that far fast and that far slow. At the other end it finds the vctrl at which that band reaches 4.000 GHz and prints its room inside the vctrl monitor's window (vdd/4 to 3 vdd/4), the smaller distance to either edge. It does this both ways, and the row drift_room holds the smallest of the four at 0 or more at every corner. The VCO runs take the loop's gear at 2.5 ps, and every run of a corner is kept at one tolerance level, because the cold runs overflow the varactor model and a tighter level moves the frequency by up to 2.5 MHz.
@@ -603,6 +616,9 @@ The full tuning sweep stays a make target (`make vco-sweep`). Its last runs gave
 | drift bench | The first run stopped with its target 0.4 MHz beyond the nearest point and no point past it | The lock point was read only between two points that bracket the target | The secant through the two nearest points, once the nearer is within 1 MHz of the target |
 | drift bench | The cold lock search wandered, with 4.0255 GHz at 0.9624 V and 4.0236 GHz at 0.9689 V | The cold runs overflowed the varactor model under gear at 2.5 ps, and the run repeated at reltol 1e-4 read about 2.5 MHz higher than its neighbours | Every run of a corner is kept at one tolerance level, and the figures are taken again after the level is raised |
 | tuning network estimate | Tap 4 read +67.9 MHz/V, and the taps added up to -71 MHz/V against a Kvco of 183 | The two runs of tap 4's ±20 mV pair had overflowed to levels 1 and 3, which read a few MHz apart | Both runs of a pair at one level, and ±30 mV steps (-184.2 against 183.6 MHz/V) |
+| vco_core | Band 15 lost its ring at slow once the coils followed temperature, and the vco bench passed it | The hot tank needs about 1.2 times the eight-finger pair's gm, and the bench told a dead tank only by a 0.1 V floor, which a ring halving every 5 ns still cleared 12 ns in | Twelve fingers (36 µm) and the fixed MIMs trimmed for them; the vco bench fails a ring whose envelope falls under 0.8 across its window |
+| vco bench | The lock search at fast ended 1.8 MHz off after three steps | Runs repeated at tighter tolerance levels read up to 4 MHz higher than level-0 runs at the same vctrl, and the secant mixed them with the tuning curve | After the first guess the secant takes the lock runs alone, all at the level the hardest of them needed, with a fourth step |
+| pump bench | One mismatch sample at typ stopped with C1 drifting 1.76 µV a cycle while the pump's net charge was 0.03 aC | The hold drove the pump's own charge to zero, but C1 loses charge besides the pump: the VCO's control pin alone takes 2.2 nA there for microseconds as the tap filters take up the varactor nodes' shift, and meters on the VCO, monitor and preset account for 2.3 of the 5.3 nA that the drift asks | The hold steps the offset by the charge that C1's drift asks of the pump, as the loop would, and that sample holds at -14.28 ps with 40 aC a cycle from the pump and -69.98 dBc (the sample's cells from the earlier CI run, rerun by hand) |
 
 ## Start conditions
 
