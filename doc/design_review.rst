@@ -140,7 +140,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R24
      - The filter coil resonated at 7.2 GHz with the common source as extracted.
      - tail filter tuning
-     - The coil is 5.2 nH (23.8 Ω, Q 11 at 8 GHz) for the 65.6 fF that the extracted cs carries at the lock point, averaged over 16 frozen phases, plus its own 10 fF port.
+     - The coil is 3.87 nH (17.7 Ω, Q 11 at 8 GHz) for the 92.2 fF that the extracted cs carries at the lock point with the twelve-finger pair, averaged over 16 frozen phases, plus its own 10 fF port.
      - The vco bench prints the resonance of cs with the coil and cs's own capacitance at typ (row cs_resonance, reported).
    * - R25
      - The hierarchical extraction gave a net's whole junction area to more than one instance (cs read 9.66 µm² of source on xpairn and 4.83 µm² on xpairp).

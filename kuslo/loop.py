@@ -21,9 +21,13 @@ METHOD = "gear"
 # 3 of 24 starts at typ. At normal tolerances trap at 5 ps and gear at 2.5 ps read the VCO
 # within 0.05 MHz and the loop's PFD errors within 0.2 ps, so the lock point of the gear VCO
 # runs holds. A start that still overflows (2 of 24 at slow) is run again with trtol=1, which
-# passed all 24 there, and last as gear at 2.5 ps. Tighter Newton tolerances are not used,
-# because reltol=1e-4 reads the VCO about 2.7 MHz fast.
-DECK_LEVELS = (("trap", 5e-12, ""), ("trap", 5e-12, "trtol=1"), ("gear", 2.5e-12, ""))
+# passed all 24 there, then as gear at 2.5 ps, and last as gear at 2.5 ps with trtol=1. With
+# the twelve-finger pair the fast loop overflowed at both 5 ps levels (42 and 67 ns), under
+# gear at 2.5 ps (140 ns) and under trap at 2.5 ps with trtol=1 (396 ns), and ran the whole
+# microsecond as gear at 2.5 ps with trtol=1. Trap with xmu below 0.5 also ran it, but its
+# damping read the tank 4.6% (xmu 0.45, 2.5 ps) and 17% (xmu 0.4, 5 ps) low against gear.
+# Tighter Newton tolerances are not used, because reltol=1e-4 reads the VCO about 2.7 MHz fast.
+DECK_LEVELS = (("trap", 5e-12, ""), ("trap", 5e-12, "trtol=1"), ("gear", 2.5e-12, ""), ("gear", 2.5e-12, "trtol=1"))
 # KLU reads the same waveforms as the default Sparse solver (div_clk edges within 0.1 fs over
 # 20 ns of the loop deck) for 15% less CPU on the loop and 5% on a VCO run. It breaks .noise,
 # so it goes on transient decks only.

@@ -161,7 +161,7 @@ The tail is 520 µm at l = 1 µm (260 fingers of w = 2 µm), a copy of a 100 µA
 
 The pair keeps w = 24 µm. What-if runs on copies of the old extracted core with the tail at 1.5 times gave 1.21 V at typ with it, and 1.12 and 0.89 V with w = 16 and 12 µm, where the tail went into triode.
 
-The filter coil is retuned to the common source as it runs. The vco bench freezes 16 phases of a settled cycle at the lock point, drives cs with an ac current, and averages its admittance over the phases. The extracted cs carries 65.6 fF there, plus the coil's own 10 fF port, so the old 6.6 nH coil resonated at 7.10 GHz. The coil is now 5.2 nH with 23.8 Ω (Q 11 at 8 GHz), which gives 8.007 GHz (vco bench, typ, row cs_resonance).
+The filter coil is retuned to the common source as it runs. The vco bench freezes 16 phases of a settled cycle at the lock point, drives cs with an ac current, and averages its admittance over the phases. The extracted cs carries 65.6 fF there, plus the coil's own 10 fF port, so the old 6.6 nH coil resonated at 7.10 GHz. The coil was then 5.2 nH with 23.8 Ω (Q 11 at 8 GHz), which gave 8.007 GHz (vco bench, typ, row cs_resonance). The twelve-finger pair took cs to 92.2 fF (6.90 GHz with that coil, signoff sim of the vco bench at typ), and the coil is now 3.87 nH with 17.7 Ω.
 
 
 The estimate at typ gives -119.8 dBc/Hz at 1 MHz with the filter and -117.4 without it, so the filter gains 2.4 dB, short of the stretch row's 4 dB. The white parts are -119.8 and -119.9 dBc/Hz, so the whole benefit is upconverted flicker (-140.4 with the filter against -121.0 dBc/Hz without it). The filter holds the pushing by current into cs at -0.72 MHz/mA, where the core without it pushes 7.8 MHz/mA. The capacitor-loaded tail, the old reference, reads -117.7 dBc/Hz. An earlier run of the schematic with the gate capacitors wired backwards (a corner near 265 kHz) read 8.7 dB, because there the bias chain's flicker reached the tail at 1 MHz and the core without the filter upconverted it. With the bias filtered at 40 kHz there is less slow noise for the filter to keep out. The tail bias is 0.27% of the noise at typ, 0.05% at slow and 0.03% at fast.
@@ -618,6 +618,8 @@ The full tuning sweep stays a make target (`make vco-sweep`). Its last runs gave
 | tuning network estimate | Tap 4 read +67.9 MHz/V, and the taps added up to -71 MHz/V against a Kvco of 183 | The two runs of tap 4's ±20 mV pair had overflowed to levels 1 and 3, which read a few MHz apart | Both runs of a pair at one level, and ±30 mV steps (-184.2 against 183.6 MHz/V) |
 | vco_core | Band 15 lost its ring at slow once the coils followed temperature, and the vco bench passed it | The hot tank needs about 1.2 times the eight-finger pair's gm, and the bench told a dead tank only by a 0.1 V floor, which a ring halving every 5 ns still cleared 12 ns in | Twelve fingers (36 µm) and the fixed MIMs trimmed for them; the vco bench fails a ring whose envelope falls under 0.8 across its window |
 | vco bench | The lock search at fast ended 1.8 MHz off after three steps | Runs repeated at tighter tolerance levels read up to 4 MHz higher than level-0 runs at the same vctrl, and the secant mixed them with the tuning curve | After the first guess the secant takes the lock runs alone, all at the level the hardest of them needed, with a fourth step |
+| filter_coil | With the twelve-finger pair the common source resonated at 6.90 GHz (vco bench at typ) and the filtered pushing rose to 3.9 MHz/mA | The wider pair's sources took cs from 65.6 to 92.2 fF at the lock point | 3.87 nH and 17.7 Ω, Q 11 at 8 GHz again |
+| loop bench | With the twelve-finger pair the fast loop deck overflowed the varactor's cosh under trap at 5 ps (42 ns in, 67 ns with trtol=1), under gear at 2.5 ps (140 ns) and under trap at 2.5 ps with trtol=1 (396 ns) | The larger pair drives a larger swing at fast, and the varactor model's sub-picosecond inner node rings or its Newton steps run away at those settings | A last level, gear at 2.5 ps with trtol=1, which ran the whole fast deck (what-if copies of the deck). Trap with xmu 0.4 at 5 ps and 0.45 at 2.5 ps also ran it, but their damping read the tank 17% and 4.6% low against gear at 2.5 ps over 35 ns, so they are not used |
 | pump bench | One mismatch sample at typ stopped with C1 drifting 1.76 µV a cycle while the pump's net charge was 0.03 aC | The hold drove the pump's own charge to zero, but C1 loses charge besides the pump: the VCO's control pin alone takes 2.2 nA there for microseconds as the tap filters take up the varactor nodes' shift, and meters on the VCO, monitor and preset account for 2.3 of the 5.3 nA that the drift asks | The hold steps the offset by the charge that C1's drift asks of the pump, as the loop would, and that sample holds at -14.28 ps with 40 aC a cycle from the pump and -69.98 dBc (the sample's cells from the earlier CI run, rerun by hand) |
 
 ## Start conditions
