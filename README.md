@@ -62,7 +62,7 @@ The first cml_div2 (layout/cml_div2.tcl) has its latches on one axis with every 
 
 ## Results
 
-vco_core and cml_div2 are simulated from their extractions (capacitance only, drawn fingers merged back) in every bench that holds them, the drawn charge pump in its own configuration, and every other block, the pump among them, from its schematic with junction areas (and estimated wire loads where the cell has them). So the VCO, noise, model, loop and spur figures below rest on the extracted core and divider, and the model figures come from the model fed by that corner's block runs. Every figure is from the clean-clone CI run (`signoff run` of every configuration) with the drawn divider, at 10.0 µA of ibias. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+vco_core, cml_div2 and the charge pump are simulated from their extractions (capacitance only, drawn fingers merged back) in every bench that holds them, and every other block from its schematic with junction areas (and estimated wire loads where the cell has them). So the VCO, noise, model, loop and spur figures below rest on the extracted core, divider and pump, and the model figures come from the model fed by that corner's block runs. Every figure is from the clean-clone CI run (`signoff run` of every configuration) with the drawn divider, at 10.0 µA of ibias. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Figure | typ | slow | fast | Limit | Run |
 |---|---|---|---|---|---|

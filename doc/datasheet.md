@@ -177,12 +177,12 @@ clk_half runs at 2 GHz whenever half_rst is low and the loop runs. While half_rs
 
 ## Electrical characteristics
 
-Every figure comes from the clean-clone CI run (`signoff run` of every configuration) with the drawn divider, at 10.0 µA of ibias, at the three corners. The run column names the bench. vco_core and cml_div2 are simulated from their extracted layouts (capacitance only, with the drawn fingers merged back into the schematic devices) in every bench that holds them. The drawn charge pump is simulated extracted in its own configuration only, and the PLL benches hold its schematic, as they do every other block's, with junction areas and estimated wire loads where the cell has them. The source column says what each figure was simulated on.
+Every figure comes from the clean-clone CI run (`signoff run` of every configuration) with the drawn divider, at 10.0 µA of ibias, at the three corners. The run column names the bench. vco_core, cml_div2 and the charge pump are simulated from their extracted layouts (capacitance only, with the drawn fingers merged back into the schematic devices) in every bench that holds them. Every other block is simulated from its schematic, with junction areas and estimated wire loads where the cell has them. The source column says what each figure was simulated on.
 
 | Source | Meaning |
 |---|---|
-| extracted | vco_core and cml_div2 from their extracted layouts, where the bench holds them, every other block from its schematic (in the pumpcell bench, the drawn charge pump extracted) |
-| model | the linear and time-domain loop model, fed by the same corner's block runs with vco_core and cml_div2 extracted |
+| extracted | vco_core, cml_div2 and the charge pump from their extracted layouts, where the bench holds them, every other block from its schematic |
+| model | the linear and time-domain loop model, fed by the same corner's block runs with the drawn blocks extracted |
 | schematic | schematic blocks only, no drawn block in the bench |
 | layout | the drawn cell itself |
 | RTL | kuslo_ctrl in Icarus Verilog |
@@ -340,7 +340,6 @@ Every other row of the specification and of the project's own configuration is m
 
 | Item | Requirement | Best figure | State |
 |---|---|---|---|
-| Drawn pump in the PLL benches | every bench simulates the drawn blocks extracted | with the pump's extraction the PFD's reset pulse read 137 ps at typ and 34.5 ps at fast against 150 ps (CI run, cancelled), and the slow loop settled 76.2 ps from phase (44.96 ps with two-finger up gates) against 50 ps | open: the PLL benches hold the pump's schematic until the PFD's output stage is sized for the drawn load |
 | VCO figure of merit | the core's Leeson ceiling with every band just under the 1.95 V stress, about 185.8 dB at typ and 184.7 dB at slow | 184.1, 182.2 and 186.2 dB at typ, slow and fast (vco bench, CI run), within half a decibel of the ceiling at today's swing | reported, needs the amplitude calibration |
 | Pair Vgs over the whole tuning sweep (reported) | at most 1.95 V | 1.98 and 2.09 V at typ and fast, in band 0 at vdd - 0.4 V, which calibration visits only while it searches (vco bench, CI run) | reported, needs the amplitude calibration |
 | Magic DRC of vco_core | no error | 104 licon.16 errors, one on every varactor finger, and nothing else | open as a tool limit, because the kit's own varactor generator gives the same error. The KLayout deck has no licon.16 or varactor rule |

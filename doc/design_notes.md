@@ -196,6 +196,7 @@ The stretch row asks the filter to gain at least 4 dB at typ. Every attempt is e
 | 4 | a tail of shorter fingers (w = 260 µm, l = 0.25 µm, its bias diode of the same finger), what-if on copies of the extracted core and the bias cell | 7.3 | estimate at band 6, 0.89 V, typ, extracted copies |
 | 5 | the core of attempt 3 with the bank-gate RCs and the mended bias input, the design as built | 4.3 | vco bench, typ, clean-clone CI run, extracted |
 | 5, re-estimated | the same core, with the bias network's noise counted in both decks | 2.0 (4.6 without the network) | vco bench, typ, extracted |
+| 6 | the twelve-finger pair (36 µm), its filter coil retuned to 8.01 GHz, the tap filters and the coils' metal law, network counted in both decks | 6.1 (-120.3 dBc/Hz with the filter, -114.2 without) | vco bench, typ, signoff sim, extracted |
 
 The fourth attempt was kept out of the design. Its benefit comes from the reference without the filter getting worse, because the short tail's flicker lifts that deck's tail group from -123.3 to -116.3 dBc/Hz, while the product core itself loses 0.3 dB (-121.25 against -121.56 dBc/Hz in the same driver, its flicker part from -138.2 to -135.0). A larger benefit bought with a noisier tail is not a better oscillator. The design as built then met the row at 4.3 dB (-121.9 dBc/Hz with the filter, -117.5 without). Between the third attempt's re-estimate and that run, the flicker part with the filter fell from -140.4 to -146.6 dBc/Hz and the pushing by current into cs from 0.75 to 0.31 MHz/mA (clean-clone CI run; an earlier reading of -0.01 MHz/mA was outp's sensitivity, not cs's), while the core without the filter still pushes 9.2 to 9.6 MHz/mA. The bank-gate RCs and the bias input are what changed. The benefit's margin rests on the reference deck without the filter, its 9.56 MHz/mA of pushing and its tail-bias noise at 1 MHz, rather than on the product core's pushing, so it moves with anything that changes that deck's flicker. With the bias network counted, both decks carry the same -118.4 dBc/Hz from the network, so the filter's 4.6 dB on the rest shrinks to 2.0 dB (-116.8 dBc/Hz with the filter, -114.8 without), and the stretch row is missed until the network's noise comes down.
 
@@ -279,7 +280,7 @@ The supply now pushes the frequency by 6.3 MHz/V at 2.5 MHz at typ, against -122
 | Tank Q at f0 | 7.63 | 6.20 | 9.76 |
 | Figure of merit and its ceiling, dB (estimate) | 182.4, 183.4 | 178.3, 178.9 | 185.7, 187.7 |
 
-The typ gain pairs ran at one tolerance level, and at fast the offset pairs at levels 2 and 3, where 22 of the 52 runs overflowed the varactor model. At fast the varactor nodes add up to -179.2 MHz/V against a Kvco of 172.8 MHz/V. The tail filter's benefit, a stretch row, reads 2.7 dB at typ with the network counted in both decks (3.2 dB without it). Every figure of the table comes from `signoff sim` runs of the vco bench at each corner with the estimator that counts the network.
+The typ gain pairs ran at one tolerance level, and at fast the offset pairs at levels 2 and 3, where 22 of the 52 runs overflowed the varactor model. At fast the varactor nodes add up to -179.2 MHz/V against a Kvco of 172.8 MHz/V. The tail filter's benefit, a stretch row, reads 2.7 dB at typ with the network counted in both decks (3.2 dB without it). Every figure of the table comes from `signoff sim` runs of the vco bench at each corner with the estimator that counts the network. The sixth row is the core as built after the pair grew to twelve fingers. The filtered core gained 0.9 dB at 1 MHz from the wider pair (-120.3 dBc/Hz, its flicker part -131.2), and the reference deck without the filter lost more, its flicker part -115.6 dBc/Hz with 15.0 MHz/mA of pushing by current into cs against 2.2 with the filter, so the margin still rests on that deck.
 
 ## Tuning network: attempts
 
@@ -291,8 +292,9 @@ The aim is the network's share at 1 MHz at least 3 dB under the pair's at typ, w
 | 1 | 1 MΩ tap filters, taps 2 and 3 at 6.3 kΩ | -124.6 | -123.8 | 183.7 | not run | no, 0.8 dB under the pair |
 | 2 | 1 MΩ tap filters, taps 2 and 3 at 3.3 kΩ, taps 1 and 4 at 10 kΩ | -127.2 | -123.3 | 184.4 (174.3 at fast) | not run | yes, 3.9 dB |
 | 3 | attempt 2 drawn and extracted | -127.0 | -123.3 | 183.5 (181.5 and 185.0 at the offsets) | 3.597 to 4.381, 103.6 | yes, 3.7 dB |
+| 4 | attempt 3's network with the twelve-finger pair and its retuned filter coil, drawn and extracted | -127.0 | -124.1 | 182.9 (182.8 and 186.2 at the offsets) | 3.589 to 4.369, 105.2 | no, 2.8 dB |
 
-The drawn filters and shorter resistors move the typ lock point from 0.884 to 0.921 V (band 6), about 7 MHz, which leaves both range rows 3% inside their limits, so the fixed tank capacitance was not trimmed. The drawn core keeps its 216.8 × 302.5 µm outline (65,599 µm²), because the filters sit under the tap MIMs.
+The drawn filters and shorter resistors move the typ lock point from 0.884 to 0.921 V (band 6), about 7 MHz, which leaves both range rows 3% inside their limits, so the fixed tank capacitance was not trimmed. The drawn core keeps its 216.8 × 302.5 µm outline (65,599 µm²), because the filters sit under the tap MIMs. Attempt 4 is not a change of the network: the wider pair lowered the pair's own part by 0.8 dB (its larger gm for the same tail current), so the network, unchanged at -127.0 dBc/Hz, now stands 2.8 dB under it, and the aim is missed on the core as built (vco bench at typ, signoff sim). The best figure is attempt 3's 3.7 dB on the eight-finger pair, and attempts 0, 1 and 4 miss, so the aim stands on the pending list. The next lever is lower bias resistance on taps 2 and 3 against their loss in the tank.
 
 ## Pump noise: attempts
 
