@@ -21,13 +21,15 @@ METHOD = "gear"
 # 3 of 24 starts at typ. At normal tolerances trap at 5 ps and gear at 2.5 ps read the VCO
 # within 0.05 MHz and the loop's PFD errors within 0.2 ps, so the lock point of the gear VCO
 # runs holds. A start that still overflows (2 of 24 at slow) is run again with trtol=1, which
-# passed all 24 there, then as gear at 2.5 ps, and last as gear at 2.5 ps with trtol=1. With
-# the twelve-finger pair the fast loop overflowed at both 5 ps levels (42 and 67 ns), under
-# gear at 2.5 ps (140 ns) and under trap at 2.5 ps with trtol=1 (396 ns), and ran the whole
-# microsecond as gear at 2.5 ps with trtol=1. Trap with xmu below 0.5 also ran it, but its
-# damping read the tank 4.6% (xmu 0.45, 2.5 ps) and 17% (xmu 0.4, 5 ps) low against gear.
+# passed all 24 there, then as gear at 2.5 ps, and last as trap at 5 ps with xmu=0.4. With the
+# twelve-finger pair the fast deck overflowed at every undamped setting tried (trap at 5 ps at
+# 12 to 85 ns, with trtol=1 at 4 to 67 ns, gear at 2.5 ps at 128 to 140 ns, trap at 2.5 ps
+# with trtol=1 at 396 ns, gear at 2.5 ps with trtol=1 once at 537 ns and once not), and trap
+# with xmu at 0.4 or below ran the whole microsecond in each of five decks. Its damping reads
+# the fast tank 17% low and 1.3 MHz high against gear at 2.5 ps (35 ns runs), and the loop
+# 42.2 ps from phase with 0.9 ps of drift, so it is the last level, not the first.
 # Tighter Newton tolerances are not used, because reltol=1e-4 reads the VCO about 2.7 MHz fast.
-DECK_LEVELS = (("trap", 5e-12, ""), ("trap", 5e-12, "trtol=1"), ("gear", 2.5e-12, ""), ("gear", 2.5e-12, "trtol=1"))
+DECK_LEVELS = (("trap", 5e-12, ""), ("trap", 5e-12, "trtol=1"), ("gear", 2.5e-12, ""), ("trap", 5e-12, "xmu=0.4"))
 # KLU reads the same waveforms as the default Sparse solver (div_clk edges within 0.1 fs over
 # 20 ns of the loop deck) for 15% less CPU on the loop and 5% on a VCO run. It breaks .noise,
 # so it goes on transient decks only.

@@ -492,7 +492,7 @@ def test_deck_states_its_level_method_and_step():
     assert ".options method=trap klu trtol=1" in text and "tran 5.000e-12" in text
     assert "method=gear" in loop.deck("h", "c", Path("."), 6, 0.9, 1.8, 1e-9, 2e-8, [], "o", level=2)
     last = loop.deck("h", "c", Path("."), 6, 0.9, 1.8, 1e-9, 2e-8, [], "o", level=3)
-    assert ".options method=gear klu trtol=1" in last and "tran 2.500e-12" in last
+    assert ".options method=trap klu xmu=0.4" in last and "tran 5.000e-12" in last
 
 
 def test_one_period_late_takes_each_sample_from_the_next_period():

@@ -127,7 +127,7 @@ vco_core, cml_div2 and the charge pump are simulated from their extractions (cap
 | Half-rate start, full-rate edges, and runts | 3 to 4, 0 | 3 to 4, 0 | 3 to 4, 0 | 3 to 4, 0 | half_rate bench, release swept over a period |
 | Half-rate path power, mW | 4.65 | 3.42 | 6.30 | reported | half_rate bench |
 
-The transistor loop starts 200 ps early at the PFD in the band and at the control voltage where its own VCO runs find 4.000 GHz with the loop filter on vctrl (read after 40 ns against their mean vctrl), and runs 1 µs on the whole transistor deck, trap at 5 ps from a 4 mV tank kick, again with trtol=1, then as gear at 2.5 ps, and last as gear at 2.5 ps with trtol=1 where the varactor model's cosh overflows. The step is small enough that the zero's tail has died out of the lock window (lock_drift_ps) and large enough to stand above what the VCO's own start does to the first cycles. `doc/lock_transient.png` shows the typ run with both models. The time-domain model runs on the loop bench's tuning curve scaled to the lock point's gain pair, the same gain that sets the model's bandwidth and phase margin, and the linear model is the step through 1/(1+G) itself. Both start from the transistors' state at the third reference edge and answer the step about the transistors' settled error and C1, and the linear model is read one period late, where G's held and delayed charge for a cycle is complete. model_error_pct is the worse of the two. The VCO figures use trap at 5 ps, and the model takes its band, lock point and Kvco from VCO runs at gear at 2.5 ps, filtered and read the same way. Every deck feeds ibias from one 10 µA source with 1 GΩ of source impedance (9.999 µA into the pin) and drives the band bits, preset and pll_en through the logic driver's 1 kΩ. The jitter is estimated at the slow corner alone, where its row is held, with the pump's noise gated by its reset pulse as a pulse train (flicker by the square of the duty cycle, the white floor by the duty cycle), and the VCO's phase noise counts its tuning network: every bias node's static frequency sensitivity, checked to add up to -Kvco, weights one .noise run of the network.
+The transistor loop starts 200 ps early at the PFD in the band and at the control voltage where its own VCO runs find 4.000 GHz with the loop filter on vctrl (read after 40 ns against their mean vctrl), and runs 1 µs on the whole transistor deck, trap at 5 ps from a 4 mV tank kick, again with trtol=1, then as gear at 2.5 ps, and last as trap at 5 ps with xmu=0.4 where the varactor model's cosh overflows (the bench prints the level it ran; xmu's damping reads the fast tank 17% low against gear). The step is small enough that the zero's tail has died out of the lock window (lock_drift_ps) and large enough to stand above what the VCO's own start does to the first cycles. `doc/lock_transient.png` shows the typ run with both models. The time-domain model runs on the loop bench's tuning curve scaled to the lock point's gain pair, the same gain that sets the model's bandwidth and phase margin, and the linear model is the step through 1/(1+G) itself. Both start from the transistors' state at the third reference edge and answer the step about the transistors' settled error and C1, and the linear model is read one period late, where G's held and delayed charge for a cycle is complete. model_error_pct is the worse of the two. The VCO figures use trap at 5 ps, and the model takes its band, lock point and Kvco from VCO runs at gear at 2.5 ps, filtered and read the same way. Every deck feeds ibias from one 10 µA source with 1 GΩ of source impedance (9.999 µA into the pin) and drives the band bits, preset and pll_en through the logic driver's 1 kΩ. The jitter is estimated at the slow corner alone, where its row is held, with the pump's noise gated by its reset pulse as a pulse train (flicker by the square of the duty cycle, the white floor by the duty cycle), and the VCO's phase noise counts its tuning network: every bias node's static frequency sensitivity, checked to add up to -Kvco, weights one .noise run of the network.
 
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`. The figure of merit is aimed at the core's own Leeson ceiling, which the amplitude calibration (not yet built) is to reach, and the pair's largest Vgs over the whole tuning sweep, a reported row, passes 1.95 V in band 0 at typ and fast. The design notes give both.
 

@@ -621,7 +621,7 @@ The full tuning sweep stays a make target (`make vco-sweep`). Its last runs gave
 | vco_core | Band 15 lost its ring at slow once the coils followed temperature, and the vco bench passed it | The hot tank needs about 1.2 times the eight-finger pair's gm, and the bench told a dead tank only by a 0.1 V floor, which a ring halving every 5 ns still cleared 12 ns in | Twelve fingers (36 µm) and the fixed MIMs trimmed for them; the vco bench fails a ring whose envelope falls under 0.8 across its window |
 | vco bench | The lock search at fast ended 1.8 MHz off after three steps | Runs repeated at tighter tolerance levels read up to 4 MHz higher than level-0 runs at the same vctrl, and the secant mixed them with the tuning curve | After the first guess the secant takes the lock runs alone, all at the level the hardest of them needed, with a fourth step |
 | filter_coil | With the twelve-finger pair the common source resonated at 6.90 GHz (vco bench at typ) and the filtered pushing rose to 3.9 MHz/mA | The wider pair's sources took cs from 65.6 to 92.2 fF at the lock point | 3.87 nH and 17.7 Ω, Q 11 at 8 GHz again |
-| loop bench | With the twelve-finger pair the fast loop deck overflowed the varactor's cosh under trap at 5 ps (42 ns in, 67 ns with trtol=1), under gear at 2.5 ps (140 ns) and under trap at 2.5 ps with trtol=1 (396 ns) | The larger pair drives a larger swing at fast, and the varactor model's sub-picosecond inner node rings or its Newton steps run away at those settings | A last level, gear at 2.5 ps with trtol=1, which ran the whole fast deck (what-if copies of the deck). Trap with xmu 0.4 at 5 ps and 0.45 at 2.5 ps also ran it, but their damping read the tank 17% and 4.6% low against gear at 2.5 ps over 35 ns, so they are not used |
+| loop bench | With the twelve-finger pair the fast loop deck overflowed the varactor's cosh at every undamped setting tried: trap at 5 ps (12 to 85 ns in), with trtol=1 (4 to 67 ns), gear at 2.5 ps (128 to 140 ns), trap at 2.5 ps with trtol=1 (396 ns), and gear at 2.5 ps with trtol=1 (537 ns in the bench's deck, though a copy of the deck before the filter coil's retune ran through) | The larger pair drives a 1.7 V swing at fast, and the varactor model's sub-picosecond inner node rings or its Newton steps run away; where it happens moves with any change of the deck | A last level, trap at 5 ps with xmu=0.4, which ran the whole fast deck in each of five what-if decks (xmu 0.3 and 0.4, with and without trtol=1, on the decks before and after the retune). Its damping reads the fast tank 17% low and 1.3 MHz high against gear at 2.5 ps over 35 ns, and the loop 42.2 ps from phase with 0.9 ps of drift. xmu 0.45 at 5 ps overflowed; at 2.5 ps with trtol=1 it ran through with 4.6% less swing, at twice the CPU |
 | pump bench | One mismatch sample at typ stopped with C1 drifting 1.76 µV a cycle while the pump's net charge was 0.03 aC | The hold drove the pump's own charge to zero, but C1 loses charge besides the pump: the VCO's control pin alone takes 2.2 nA there for microseconds as the tap filters take up the varactor nodes' shift, and meters on the VCO, monitor and preset account for 2.3 of the 5.3 nA that the drift asks | The hold steps the offset by the charge that C1's drift asks of the pump, as the loop would, and that sample holds at -14.28 ps with 40 aC a cycle from the pump and -69.98 dBc (the sample's cells from the earlier CI run, rerun by hand) |
 
 ## Start conditions
