@@ -38,7 +38,7 @@ DIFF, POLY, CAPM, POLY_RESISTOR = (65, 20), (66, 20), (89, 44), (66, 13)
 
 # floorplan of the drawn core, in um
 PAIR_Y = 280.0
-PAIRS = {-1: (-8.8, 275.9, -3.2, 284.1), 1: (3.2, 275.9, 8.8, 284.1)}
+PAIRS = {-1: (-10.3, 275.9, -3.6, 284.1), 1: (3.6, 275.9, 10.3, 284.1)}
 TAIL = (-40.0, 157.0, 40.0, 181.0)
 TRUNK_TOP = 179.45
 
@@ -53,7 +53,7 @@ LEGS = [
     ("vss", "right metal3 spine", "met3", (37.4, 157.75, 41.7, 185.5), "y"),
     ("vss", "metal3 strap over the tail", "met3", (-41.7, 179.85, 41.7, 185.5), "x"),
     ("vss", "metal3 line to the port", "met3", (1.6, 185.5, 5.6, 260.0), "y"),
-    ("cs", "metal3 plate between the pair's sources", "met3", (-8.755, 280.15, 8.755, 282.95), "x"),
+    ("cs", "metal3 plate between the pair's sources", "met3", (-10.675, 280.15, 10.675, 282.95), "x"),
     ("outp", "metal3 plate from the drains to the bus", "met3", (-30.0, 277.05, -3.245, 279.85), "x"),
     ("outn", "metal3 plate from the drains to the bus", "met3", (3.245, 277.05, 30.0, 279.85), "x"),
     ("outp", "metal4 bus from the port to the landing", "met4", (-30.0, 240.0, -27.0, 277.05), "y"),

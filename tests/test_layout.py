@@ -64,8 +64,9 @@ def test_each_pair_guard_ring_is_strapped_in_metal1():
     top = layout.top_cell()
     region = lambda layer, kind: db.Region(top.begin_shapes_rec(layout.layer(layer, kind))).merged()
     tap, mcon, metal1 = region(65, 44), db.Region(top.begin_shapes_rec(layout.layer(67, 44))), region(68, 20)
-    for middle in (-6.0, 6.0):
-        frame = db.Region(db.DBox(middle - 3.0, 275.8, middle + 3.0, 284.2).to_itype(layout.dbu))
+    # the twelve-finger pair's rings span 3.425 to 10.495 um either side of the axis
+    for middle in (-6.96, 6.96):
+        frame = db.Region(db.DBox(middle - 3.6, 275.8, middle + 3.6, 284.2).to_itype(layout.dbu))
         ring = tap & frame
         assert ring.area() * layout.dbu ** 2 > 4.0
         assert (ring - metal1).is_empty(), f"the ring of the pair device at x = {middle} is not covered in metal1"
@@ -87,6 +88,6 @@ def test_the_drawn_core_holds_the_schematics_pieces():
     fingers = sum(int(n) for n in re.findall(r"^x\S+\s.*sky130_fd_pr__[np]fet_01v8\s.*\bnf=(\d+)", schematic,
                                              re.IGNORECASE | re.MULTILINE))
     capacitors = len(re.findall(r"^x\S+\s.*sky130_fd_pr__cap_mim_m3_1\s", schematic, re.IGNORECASE | re.MULTILINE))
-    assert (fingers, capacitors) == (369, 48)
+    assert (fingers, capacitors) == (377, 48)
     # the bank bias and tail gate resistors are drawn in five strips each, the tap filters in twenty
-    assert (gates, mims, strips) == (369, 48, 142)
+    assert (gates, mims, strips) == (377, 48, 142)
