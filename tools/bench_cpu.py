@@ -34,8 +34,13 @@ def span_of(run):
 
 
 def bench_runs(root):
-    """Every folder under root that holds a bench's log, the rows' runs and any planted fault's reruns alike."""
-    return sorted({path.parent for name in LOGS for path in root.rglob(name)})
+    """Every bench run folder under root (spec/BENCH/CORNER), the rows' runs and any planted fault's reruns alike.
+
+    A fault's own folder holds signoff's run.log of its rerun, and the flow bench's folder holds
+    the flow's run.log; neither is a bench run, so only folders two below a spec folder count.
+    """
+    return sorted({path.parent for name in LOGS for path in root.rglob(name)
+                   if len(path.parent.parts) >= 3 and path.parent.parts[-3] == "spec"})
 
 
 def main():

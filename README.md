@@ -66,64 +66,69 @@ vco_core, cml_div2 and the charge pump are simulated from their extractions (cap
 
 | Figure | typ | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest frequency, GHz | 3.600 | 3.459 | 3.759 | at most 3.90 | vco bench, extracted |
-| Highest frequency, GHz | 4.388 | 4.228 | 4.545 | at least 4.10 | vco bench, extracted |
+| Lowest frequency, GHz | 3.589 | 3.439 | 3.754 | at most 3.90 | vco bench, extracted |
+| Highest frequency, GHz | 4.369 | 4.215 | 4.527 | at least 4.10 | vco bench, extracted |
 | Top of band 0, drawn core alone, GHz | 4.387 | 4.228 | 4.551 | at least 4.10 | core bench (`signoff/kuslo_vco.toml`), extracted, drawn divider as load |
-| Smallest band overlap, MHz | 103.2 | 72.4 | 128.8 | at least 1 | vco bench, extracted |
-| Kvco at the 4.000 GHz lock point, MHz/V | 210 | 184 | 179 | (190 ±20% planned) | vco bench, extracted |
-| Frequency change at the lock point, bits from 0 Ω against 3 kΩ, MHz | 0.0010 | 0.0003 | 0.0012 | (0.5 aimed) | vco bench, extracted |
+| Smallest band overlap, MHz | 105.2 | 75.8 | 123.0 | at least 1 | vco bench, extracted |
+| Kvco at the 4.000 GHz lock point, MHz/V | 183 | 184 | 171 | (190 ±20% planned) | vco bench, extracted |
+| Frequency change at the lock point, bits from 0 Ω against 3 kΩ, MHz | 0.0011 | 0.0002 | 0.0039 | (0.5 aimed) | vco bench, extracted |
 | Current into ibias, µA | 9.999 | 9.999 | 9.999 | (10.0 planned) | vco bench |
-| Differential amplitude, V | 1.34 | 1.22 | 1.47 | (1.2 planned) | vco bench, extracted |
-| VCO tail current, mA | 5.33 | 5.17 | 5.43 | (4.8 planned) | vco bench, extracted |
-| VCO core power, mW | 9.61 | 8.85 | 10.29 | at most 10 at slow | vco bench, extracted |
-| Largest pair Vgs and Vgd at the lock point, V | 1.62, 1.34 | 1.63, 1.22 | 1.65, 1.47 | at most 1.95 | vco bench, extracted |
-| Largest pair Vgs over every band and control voltage, V | 1.98 | 1.91 | 2.10 | reported | vco bench, extracted |
-| VCO phase noise at 1 MHz, dBc/Hz (estimate) | -122.0 | -119.8 | -124.4 | at most -106 at slow | vco bench, extracted |
-| Tail bias share of the 1 MHz phase noise, % (estimate) | 0.088 | 0.029 | 0.18 | reported | vco bench, extracted |
-| VCO figure of merit, dB (estimate) | 184.2 | 182.4 | 186.3 | reported (the core's ceiling aimed at) | vco bench, extracted |
-| Tail filter benefit at 1 MHz, dB (estimate) | 4.6 |  |  | stretch, at least 4 at typ (met) | vco bench, extracted |
-| Pushing by current into cs with and without the filter, MHz/mA | 0.31, 9.56 |  |  | reported | vco bench, extracted |
-| Passive tank loss at f0, coil, varactors, bank and loads, mS, and Q | 1.790, 0.430, 0.128, 0.039; Q 8.12 |  |  | reported | vco bench, extracted |
-| Common source with the filter coil, resonance, GHz | 8.03 |  |  | reported (8 planned) | vco bench, extracted |
-| Tail settling after pll_en with preset high, ns | 327 | 478 | 255 | at most 512 | tail_start bench, extracted |
+| Differential amplitude, V | 1.31 | 1.02 | 1.68 | (1.2 planned) | vco bench, extracted |
+| VCO tail current, mA | 5.41 | 5.27 | 5.49 | (4.8 planned) | vco bench, extracted |
+| VCO core power, mW | 9.75 | 9.02 | 10.39 | at most 10 at slow | vco bench, extracted |
+| Largest pair Vgs and Vgd at the lock point, V | 1.50, 1.31 | 1.42, 1.02 | 1.78, 1.68 | at most 1.95 | vco bench, extracted |
+| Largest pair Vgs over every band and control voltage, V | 1.79 | 1.55 | 2.19 | reported | vco bench, extracted |
+| VCO phase noise at 1 MHz, dBc/Hz (estimate) | -120.3 | -116.1 | -124.1 | at most -106 at slow | vco bench, extracted |
+| Tail bias share of the 1 MHz phase noise, % (estimate) | 3.1 | 0.023 | 3.6 | reported | vco bench, extracted |
+| VCO figure of merit, dB (estimate) | 182.5 | 178.6 | 186.0 | reported (each corner's ceiling 183.6, 179.9, 187.8) | vco bench, extracted |
+| Tail filter benefit at 1 MHz, dB (estimate) | 6.1 |  |  | stretch, at least 4 at typ (met) | vco bench, extracted |
+| Pushing by current into cs with and without the filter, MHz/mA | 2.19, 14.96 |  |  | reported | vco bench, extracted |
+| Passive tank loss at f0, coil, varactors, bank and loads, mS, and Q | 1.774, 0.611, 0.429, 0.039; Q 7.60 | 2.271, 0.661, 0.503, 0.040; Q 6.22 | 1.350, 0.471, 0.118, 0.038; Q 9.87 | reported | vco bench, extracted |
+| Common source with the filter coil, resonance, GHz | 8.01 |  |  | reported (8 planned) | vco bench, extracted |
+| Tuning network, pair and tank shares of the 1 MHz phase noise, % (estimate) | 21.6, 41.5, 30.7 | 23.2, 46.3, 30.1 | 28.8, 38.3, 25.8 | reported (network 3 dB under the pair at typ aimed) | vco bench, extracted |
+| Supply pushing, static and at 2.5 MHz, MHz/V | -126.2, 4.6 | -143.8, 5.3 | -105.9, 5.5 | reported | vco bench, extracted |
+| Lock point's room in the vctrl monitor's window, calibrated at one temperature end and run at the other, V | 0.188 | 0.151 | 0.203 | at least 0 | drift bench, extracted |
+| Tail settling after pll_en with preset high, ns | 326 | 482 | 254 | at most 512 | tail_start bench, extracted |
 | Drawn core area, µm² | 65,599 | | | reported | lvs of `signoff/kuslo_vco.toml` |
 | Drawn divider's highest input at 0.70 V differential peak, GHz | 10.25 | 7.75 | 13.25 | at least 5.5 | div2 bench (`signoff/kuslo_divider.toml`), divider extracted |
 | Drawn divider and pump areas, µm² | 2,352 and 25,906 | | | reported | lvs of `signoff/kuslo_divider.toml` and `signoff/kuslo_pump.toml` |
-| Kvco at the lock points of a band half a step fast and slow, MHz/V | 184, 189 | 205, 173 | 169, 177 | (190 ±20% planned) | vco bench, extracted |
-| Kvco at the model's two band offsets, filtered runs at the loop's method, MHz/V | 171, 180 | 180, 160 | 150, 167 | | model bench, extracted |
-| Largest band offset calibration can leave at vmid, MHz | 29.9 | 32.8 | 26.8 | (half a band step and half a count) | model bench, extracted |
-| Unity-gain frequency, worse band offset, MHz (model) | 2.54 | 2.22 | 2.43 | 2 to 4 | model bench, extracted |
-| Phase margin, worse band offset, deg (model) | 57.0 | 58.9 | 53.9 | at least 50 | model bench, extracted |
-| Closed-loop -3 dB bandwidth, MHz (model) | 4.26 | 3.68 | 4.00 |  | model bench, extracted |
-| Icp·R, V | 3.112 | 2.921 | 3.289 | (3.10·vdd/1.8 ±2% planned) | model bench |
-| Divider margin at the VCO's own swing, GHz | 3.69 | 1.72 | 6.01 | at least 0 | model bench, extracted |
-| Cold-start lock time, µs (model with the control RTL) | 11.73 | 11.97 | 11.34 | at most 15 | model bench, extracted |
-| Cold-start lock time, longest of 16 start phases on each corner's bank table, µs | 12.13 | | | at most 15 | logic bench (RTL) |
-| Kept band's error beyond the nearest band's over those start phases, MHz | 0.000 | | | at most 15.625 | logic bench (RTL) |
-| Random jitter, 10 kHz to 62.5 MHz, ps (estimate) |  | 0.308 |  | at most 1.5 at slow (0.25 aimed) | model bench, extracted |
+| Kvco at the lock points of a band half a step fast and slow, MHz/V | 183, 186 | 189, 184 | 168, 170 | (190 ±20% planned) | vco bench, extracted |
+| Kvco at the model's two band offsets, filtered runs at the loop's method, MHz/V | 169, 181 | 183, 179 | 138, 162 |  | model bench, extracted |
+| Largest band offset calibration can leave at vmid, MHz | 29.8 | 32.8 | 26.5 | (half a band step and half a count) | model bench, extracted |
+| Unity-gain frequency, worse band offset, MHz (model) | 2.49 | 2.44 | 2.22 | 2 to 4 | model bench, extracted |
+| Phase margin, worse band offset, deg (model) | 58.6 | 60.5 | 54.5 | at least 50 | model bench, extracted |
+| Closed-loop -3 dB bandwidth, MHz (model) | 4.05 | 3.99 | 3.55 |  | model bench, extracted |
+| Icp·R, V | 3.111 | 2.919 | 3.287 | (3.10·vdd/1.8 ±2% planned) | model bench |
+| Divider margin at the VCO's own swing, GHz | 3.71 | 1.70 | 6.00 | at least 0 | model bench, extracted |
+| Cold-start lock time, µs (model with the control RTL) | 11.91 | 11.33 | 11.82 | at most 15 | model bench, extracted |
+| Cold-start lock time, longest of 16 start phases on each corner's bank table, µs | 12.13 |  |  | at most 15 | logic bench (RTL) |
+| Kept band's error beyond the nearest band's over those start phases, MHz | 0.000 |  |  | at most 15.625 | logic bench (RTL) |
+| Random jitter, 10 kHz to 62.5 MHz, ps (estimate) |  | 0.338 |  | at most 1.5 at slow (0.25 aimed) | model bench, extracted |
 | Pump and bias share of the jitter variance, % (estimate) |  | 78 |  | reported | model bench, extracted |
-| Jitter figure of merit, dB (estimate) |  | -237.5 |  | reported | model bench, VCO extracted, P 18.9 mW (analog blocks at their operating point) |
-| Lock error, last 32 cycles of 0.9 µs, ps | 24.9 | 28.9 | 24.4 | at most 50 | loop bench, extracted |
-| Model against transistors, phase step, % | 5.9 | 5.1 | 3.6 | at most 20 | loop bench, extracted |
-| Loop's settled vctrl less the model's lock point, mV | -3.0 | -1.4 | -4.2 | reported | loop bench, extracted |
-| PLL analog power in lock, mW | 23.9 | 19.6 | 29.4 | at most 36 at typ | loop bench, extracted |
-| Whole-PLL power, analog and logic, mW | 27.1 | | | at most 36 | loop and flow benches |
-| Control logic power, typical library, mW | 3.13 | | | reported | flow bench, routed |
-| Control logic slack, setup and hold at slow and at fast, ns | 0.415, 0.349 and 2.020, 0.151 | | | at least 0 | flow bench, routed, 5% derate |
-| Reference reset, recovery and removal slack at slow and at fast, ns | 4.873, 0.349 and 6.878, 0.151 | | | at least 0 | flow bench, routed, 5% derate |
-| Control logic routing violations, core area | 0, 31,881 µm² | | | 0, reported | flow bench, routed |
-| Reference spur, dBc | -73.2 | -66.0 | -81.9 | at most -42 | pump bench, extracted |
-| Reference spur, worst of ten mismatch samples, dBc | -71.9 | | | at most -42 | pump bench, extracted |
-| Logic bench failures, scenarios | 0, 12 | | | 0, at least 6 | logic bench (RTL) |
+| Jitter figure of merit, dB (estimate) |  | -236.6 |  | reported | model bench, VCO extracted, P 19.1 mW (analog blocks at their operating point) |
+| Lock error, last 32 cycles of 1 µs, ps | 23.9 | 34.8 | 23.2 | at most 50 | loop bench, extracted |
+| Lock window drift, first 8 cycles less last 8, ps | 0.55 | 1.29 | 0.02 | at most 2 | loop bench, extracted |
+| Model against transistors, phase step, % | 11.6 | 9.1 | 8.3 | at most 20 | loop bench, extracted |
+| Loop's settled vctrl less the model's lock point, mV | -3.9 | -3.1 | -46.5 | reported (fast: the deck's last level, trap with xmu=0.4) | loop bench, extracted |
+| PLL analog power in lock, mW | 24.2 | 19.9 | 29.7 | at most 36 at typ | loop bench, extracted |
+| Whole-PLL power, analog and logic, mW | 27.5 |  |  | at most 36 | loop and flow benches |
+| Control logic power, typical library, mW | 3.30 |  |  | reported | flow bench, routed |
+| Control logic slack, setup and hold at slow and at fast, ns | 0.445, 0.333 and 1.908, 0.140 |  |  | at least 0 | flow bench, routed, 5% derate |
+| Reference reset, recovery and removal slack at slow and at fast, ns | 5.019, 0.333 and 6.935, 0.142 |  |  | at least 0 | flow bench, routed, 5% derate |
+| Control logic routing violations, core area | 0, 32,454 µm² |  |  | 0, reported | flow bench, routed |
+| Reference spur, dBc | -71.0 | -69.2 | -72.4 | at most -42 | pump bench, extracted |
+| Reference spur, worst of ten mismatch samples, dBc | -70.0 |  |  | at most -42 | pump bench, extracted |
+| Logic bench failures, scenarios | 0, 14 |  |  | 0, at least 6 | logic bench (RTL) |
 | Output bits unknown after reset | 0 | | | 0 | reset test (RTL) |
 | Preset error at the first count window, mV | 3.5 | 2.6 | 4.7 | at most 10 | preset bench |
-| PFD reset pulse, ps | 272 | 396 | 175 | at least 150 | pfd bench |
+| PFD reset pulse, ps | 234 | 333 | 167 | at least 150 | pfd bench |
+| Smallest pump charge slope about lock, share of the pump current | 0.981 | 0.969 | 0.993 | at least 0.5 | pfd bench, pump extracted |
 | Drawn pump up/down mismatch, 0.4 V to vdd - 0.4 V, % | 2.11 | 2.12 | 2.15 | at most 3 | pumpcell bench (`signoff/kuslo_pump.toml`), pump extracted |
 | Pump current, µA | 331 | 262 | 419 | (330 planned) | model bench |
-| Buffer swing into a cml_div2 at 4.1 GHz, mV | 516.5 | 440.7 | 590.7 | at least 300 | buffer bench, 0.36 V a side |
-| Half-rate swing, mV | 487.2 | 399.5 | 574.0 | at least 300 | half_rate bench |
-| Half-rate duty cycle, % | 50.02 | 50.07 | 50.01 | 45 to 55 | half_rate bench |
-| Half-rate edge delay after clk_out, ps | 46.5 | 58.8 | 35.4 | at most 62.5 | half_rate bench |
+| Buffer swing into a cml_div2 at 4.1 GHz, mV | 503.1 | 425.7 | 579.4 | at least 300 | buffer bench, 0.36 V a side |
+| Half-rate swing, mV | 484.5 | 394.5 | 567.5 | at least 300 | half_rate bench |
+| Half-rate duty cycle, % | 50.00 | 50.07 | 50.01 | 45 to 55 | half_rate bench |
+| Half-rate edge delay after clk_out, ps | 48.7 | 61.0 | 37.3 | at most 62.5 | half_rate bench |
 | Half-rate start, full-rate edges, and runts | 3 to 4, 0 | 3 to 4, 0 | 3 to 4, 0 | 3 to 4, 0 | half_rate bench, release swept over a period |
 | Half-rate path power, mW | 4.65 | 3.42 | 6.30 | reported | half_rate bench |
 

@@ -190,55 +190,61 @@ Every figure comes from the clean-clone CI run (`signoff run` of every configura
 
 | Parameter | typ | slow | fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency, control 0.4 V to vdd - 0.4 V, GHz | 3.600 | 3.459 | 3.759 | at most 3.90 | vco bench | extracted |
-| Highest frequency, same control range, GHz | 4.388 | 4.228 | 4.545 | at least 4.10 | vco bench | extracted |
+| Lowest frequency, control 0.4 V to vdd - 0.4 V, GHz | 3.589 | 3.439 | 3.754 | at most 3.90 | vco bench | extracted |
+| Highest frequency, same control range, GHz | 4.369 | 4.215 | 4.527 | at least 4.10 | vco bench | extracted |
 | Top of band 0, drawn core alone with its coils and loads, GHz | 4.387 | 4.228 | 4.551 | at least 4.10 | core bench (kuslo_vco configuration) | extracted |
-| Largest band offset calibration can leave at vmid (half the band step at the kept band and half a 256-cycle count), MHz | 29.9 | 32.8 | 26.8 | | model bench | extracted |
-| Smallest overlap of adjacent bands, MHz | 103.2 | 72.4 | 128.8 | at least 1 | vco bench | extracted |
-| Band kept at 4.000 GHz | 6 | 3 | 10 | | vco bench | extracted |
-| Kvco at the 4.000 GHz lock point, MHz/V | 210 | 184 | 179 | | vco bench | extracted |
-| Kvco at the lock points of the kept band half a step fast and half a step slow, MHz/V | 184, 189 | 205, 173 | 169, 177 | | vco bench | extracted |
-| Pump current (up), µA | 331 | 262 | 419 | | model bench | schematic |
-| Loop bandwidth (open-loop unity gain, worse band offset), MHz | 2.54 | 2.22 | 2.43 | 2 to 4 | model bench | model |
-| Phase margin, worse band offset, deg | 57.0 | 58.9 | 53.9 | at least 50 | model bench | model |
-| Cold-start lock time, band search included, µs | 11.73 | 11.97 | 11.34 | at most 15 | model bench (kuslo_ctrl around real-number models) | model and RTL |
-| Cold-start lock time, longest of 16 start phases on each corner's bank table, µs | 12.13 | | | at most 15 | logic bench | model and RTL |
-| Divider margin above the VCO's highest frequency, at the VCO's smallest swing, GHz | 3.69 | 1.72 | 6.01 | at least 0 | model bench | extracted |
-| Phase error at the PFD in lock, last 32 cycles of 0.9 µs, ps | 24.9 | 28.9 | 24.4 | at most 50 | loop bench | extracted |
-| VCO phase noise at 1 MHz offset, dBc/Hz (estimate) | -122.0 | -119.8 | -124.4 | at most -106 at slow | vco bench | extracted |
-| Tail filter benefit at 1 MHz, dB (estimate) | 4.6 | | | stretch, at least 4 at typ (met) | vco bench | extracted |
-| Random jitter, 10 kHz to 62.5 MHz, ps rms (estimate) |  | 0.308 |  | at most 1.5 at slow | model bench | model |
-| Jitter figure of merit with the analog blocks' operating-point power (18.9 mW), dB (estimate) | | -237.5 | | reported | model bench | model |
-| Reference spur, untrimmed, dBc | -73.2 | -66.0 | -81.9 | at most -42 | pump bench | extracted |
-| Reference spur, worst of ten fixed-seed mismatch samples, dBc | -71.9 | | | at most -42 | pump bench | extracted |
-| Output swing into a cml_div2 at 4.1 GHz, differential peak, mV | 516.5 | 440.7 | 590.7 | at least 300 | buffer bench | schematic |
-| Half-rate swing at the converter's clock input, differential peak, mV | 487.2 | 399.5 | 574.0 | at least 300 | half_rate bench | schematic |
-| Half-rate duty cycle, % | 50.02 | 50.07 | 50.01 | 45 to 55 | half_rate bench | schematic |
-| Half-rate edge delay after the full-rate rising edge, ps | 46.5 | 58.8 | 35.4 | at most 62.5 | half_rate bench | schematic |
+| Largest band offset calibration can leave at vmid (half the band step at the kept band and half a 256-cycle count), MHz | 29.8 | 32.8 | 26.5 |  | model bench | extracted |
+| Smallest overlap of adjacent bands, MHz | 105.2 | 75.8 | 123.0 | at least 1 | vco bench | extracted |
+| Band kept at 4.000 GHz | 6 | 3 | 10 |  | vco bench | extracted |
+| Kvco at the 4.000 GHz lock point, MHz/V | 183 | 184 | 171 |  | vco bench | extracted |
+| Kvco at the lock points of the kept band half a step fast and half a step slow, MHz/V | 183, 186 | 189, 184 | 168, 170 |  | vco bench | extracted |
+| Pump current (up), µA | 331 | 262 | 419 |  | model bench | extracted |
+| Loop bandwidth (open-loop unity gain, worse band offset), MHz | 2.49 | 2.44 | 2.22 | 2 to 4 | model bench | model |
+| Phase margin, worse band offset, deg | 58.6 | 60.5 | 54.5 | at least 50 | model bench | model |
+| Cold-start lock time, band search included, µs | 11.91 | 11.33 | 11.82 | at most 15 | model bench (kuslo_ctrl around real-number models) | model and RTL |
+| Cold-start lock time, longest of 16 start phases on each corner's bank table, µs | 12.13 |  |  | at most 15 | logic bench | model and RTL |
+| Divider margin above the VCO's highest frequency, at the VCO's smallest swing, GHz | 3.71 | 1.70 | 6.00 | at least 0 | model bench | extracted |
+| Phase error at the PFD in lock, last 32 cycles of 1 µs, ps | 23.9 | 34.8 | 23.2 | at most 50 | loop bench | extracted |
+| VCO phase noise at 1 MHz offset, dBc/Hz (estimate) | -120.3 | -116.1 | -124.1 | at most -106 at slow | vco bench | extracted |
+| Tail filter benefit at 1 MHz, dB (estimate) | 6.1 |  |  | stretch, at least 4 at typ (met) | vco bench | extracted |
+| Random jitter, 10 kHz to 62.5 MHz, ps rms (estimate) |  | 0.338 |  | at most 1.5 at slow | model bench | model |
+| Jitter figure of merit with the analog blocks' operating-point power (19.1 mW), dB (estimate) |  | -236.6 |  | reported | model bench | model |
+| Reference spur, untrimmed, dBc | -71.0 | -69.2 | -72.4 | at most -42 | pump bench | extracted |
+| Reference spur, worst of ten fixed-seed mismatch samples, dBc | -70.0 |  |  | at most -42 | pump bench | extracted |
+| Output swing into a cml_div2 at 4.1 GHz, differential peak, mV | 503.1 | 425.7 | 579.4 | at least 300 | buffer bench | schematic |
+| Half-rate swing at the converter's clock input, differential peak, mV | 484.5 | 394.5 | 567.5 | at least 300 | half_rate bench | schematic |
+| Half-rate duty cycle, % | 50.00 | 50.07 | 50.01 | 45 to 55 | half_rate bench | schematic |
+| Half-rate edge delay after the full-rate rising edge, ps | 48.7 | 61.0 | 37.3 | at most 62.5 | half_rate bench | schematic |
 | Full-rate edges from the fall of half_rst to the first half-rate edge | 3 to 4 | 3 to 4 | 3 to 4 | 3 to 4 | half_rate bench | schematic |
 | Half-rate runts over a release sweep of one full-rate period | 0 | 0 | 0 | 0 | half_rate bench | schematic |
-| VCO core power, mW | 9.61 | 8.85 | 10.29 | at most 10 at slow | vco bench | extracted |
-| VCO differential amplitude at the lock point, V | 1.34 | 1.22 | 1.47 | | vco bench | extracted |
-| Largest pair Vgs and Vgd at the lock point, V | 1.62, 1.34 | 1.63, 1.22 | 1.65, 1.47 | at most 1.95 | vco bench | extracted |
-| VCO figure of merit, dB (estimate) | 184.2 | 182.4 | 186.3 | reported | vco bench | extracted |
-| VCO tail settling after pll_en with preset high, ns | 327 | 478 | 255 | at most 512 | tail_start bench | extracted |
-| Model against transistors, phase step, % | 5.9 | 5.1 | 3.6 | at most 20 | loop bench | model and extracted |
-| PFD power, inputs in phase at 125 MHz, µW | 166 | 156 | 175 | | pfd bench | schematic |
-| Output buffer power, mW | 2.05 | 1.52 | 2.76 | reported | buffer bench | schematic |
+| VCO phase noise shares at 1 MHz, tuning network, pair and tank, % (estimate) | 21.6, 41.5, 30.7 | 23.2, 46.3, 30.1 | 28.8, 38.3, 25.8 | reported | vco bench | extracted |
+| VCO supply pushing, static and at 2.5 MHz, MHz/V | -126.2, 4.6 | -143.8, 5.3 | -105.9, 5.5 | reported | vco bench | extracted |
+| VCO drift from -40 to 110 °C at the lock point, calibrated cold and run hot, MHz | -16.6 | -16.9 | -18.1 | reported | drift bench | extracted |
+| Lock point's room in the vctrl monitor's window after that drift, either way, V | 0.188 | 0.151 | 0.203 | at least 0 | drift bench | extracted |
+| VCO core power, mW | 9.75 | 9.02 | 10.39 | at most 10 at slow | vco bench | extracted |
+| VCO differential amplitude at the lock point, V | 1.31 | 1.02 | 1.68 |  | vco bench | extracted |
+| Largest pair Vgs and Vgd at the lock point, V | 1.50, 1.31 | 1.42, 1.02 | 1.78, 1.68 | at most 1.95 | vco bench | extracted |
+| VCO figure of merit, dB (estimate) | 182.5 | 178.6 | 186.0 | reported (each corner's ceiling 183.6, 179.9, 187.8) | vco bench | extracted |
+| VCO tail settling after pll_en with preset high, ns | 326 | 482 | 254 | at most 512 | tail_start bench | extracted |
+| Phase error drift across the lock window, first 8 cycles less last 8, ps | 0.55 | 1.29 | 0.02 | at most 2 | loop bench | extracted |
+| Smallest pump charge slope about lock, share of the pump current | 0.981 | 0.969 | 0.993 | at least 0.5 | pfd bench | extracted |
+| Model against transistors, phase step, % | 11.6 | 9.1 | 8.3 | at most 20 | loop bench | model and extracted |
+| PFD power, inputs in phase at 125 MHz, µW | 212 | 199 | 227 |  | pfd bench | extracted |
+| Output buffer power, mW | 2.05 | 1.52 | 2.77 | reported | buffer bench | schematic |
 | Divider chain power, mW | 4.98 | 3.69 | 6.68 | reported | divider bench | schematic |
 | Half-rate path power (half_rate_div2 and its cml_buffer), mW | 4.65 | 3.42 | 6.30 | reported | half_rate bench | schematic |
-| Analog power in lock, every block of kuslo_pll on vdd, mW | 23.95 | 19.61 | 29.43 | at most 36 at typ | loop bench | extracted |
-| Control logic power, default activity, mW | 3.13 | | | reported | flow bench | routed |
-| Whole-PLL power at typ, analog and logic, mW | 27.10 | | | at most 36 | loop and flow benches | extracted and routed |
+| Analog power in lock, every block of kuslo_pll on vdd, mW | 24.23 | 19.88 | 29.72 | at most 36 at typ | loop bench | extracted |
+| Control logic power, default activity, mW | 3.30 |  |  | reported | flow bench | routed |
+| Whole-PLL power at typ, analog and logic, mW | 27.53 |  |  | at most 36 | loop and flow benches | extracted and routed |
 | Control logic routing and antenna violations | 0 | | | 0 | flow bench | routed |
-| Control logic setup and hold slack at the slow library (ss_100C_1v60), ns | 0.415, 0.349 | | | at least 0 | flow bench | routed |
-| Control logic setup and hold slack at the fast library (ff_n40C_1v95), ns | 2.020, 0.151 | | | at least 0 | flow bench | routed |
-| Reference reset recovery and removal slack at the slow and fast libraries, ns | 4.873, 0.349 and 6.878, 0.151 | | | at least 0 | flow bench | routed |
+| Control logic setup and hold slack at the slow library (ss_100C_1v60), ns | 0.445, 0.333 |  |  | at least 0 | flow bench | routed |
+| Control logic setup and hold slack at the fast library (ff_n40C_1v95), ns | 1.908, 0.140 |  |  | at least 0 | flow bench | routed |
+| Reference reset recovery and removal slack at the slow and fast libraries, ns | 5.019, 0.333 and 6.935, 0.142 |  |  | at least 0 | flow bench | routed |
 | Drawn vco_core area, µm² | 65,599 | | | reported | lvs of the kuslo_vco configuration | layout |
 | Drawn cml_div2, highest input divided by two at 0.70 V differential peak, loaded by a second stage, GHz | 10.25 | 7.75 | 13.25 | at least 5.5 | div2 bench (kuslo_divider configuration) | extracted |
 | Drawn charge pump, up and down current difference, vctrl 0.4 V to vdd - 0.4 V, % | 2.11 | 2.12 | 2.15 | at most 3 | pumpcell bench (kuslo_pump configuration) | extracted |
 | Drawn cml_div2 and charge_pump areas, µm² | 2,352 and 25,906 | | | reported | lvs of the kuslo_divider and kuslo_pump configurations | layout |
-| Control logic core area, µm² | 31,881 | | | reported | flow bench | routed |
+| Control logic core area, µm² | 32,454 |  |  | reported | flow bench | routed |
 
 The phase margin and bandwidth are those of the worse of the two band offsets that calibration can leave. The analog total holds every block of kuslo_pll, the pump, bias, monitor, preset, divider chain, output buffer and half-rate path among them. It excludes the 10 µA ibias input and the two cml_div2 inputs that the bench hangs on clk_out and clk_half. The buffer, divider and half-rate benches drive the buffer with 0.36 V a side, the smallest amplitude that the vco bench reads at a lock point over the corners and crossings. The control logic's power is the flow's report_power at the typical library with its default activity, and its timing carries a 5% derate on cells and nets.
 
@@ -246,11 +252,11 @@ The same run also gives these figures, which an integrator will not normally nee
 
 | Parameter | typ | slow | fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| vctrl error from vdd/2 when the first count window opens, mV | 3.5 | 2.6 | 4.7 | at most 10 | preset bench | schematic |
-| PFD reset pulse, inputs in phase, ps | 272 | 396 | 175 | at least 150 | pfd bench | schematic |
-| Phase error at which a late flag sets, up and down, ps | 310, 315 | 405, 412 | 223, 228 | | pfd bench | schematic |
-| Model against transistor loop, phase step, % | 5.9 | 5.1 | 3.6 | at most 20 | loop bench | extracted and model |
-| Logic bench failures, in 10 scenarios | 0 | | | 0 | logic bench | RTL |
+| vctrl error from vdd/2 when the first count window opens, mV | 3.5 | 2.6 | 4.7 | at most 10 | preset bench | extracted |
+| PFD reset pulse, inputs in phase, ps | 234 | 333 | 167 | at least 150 | pfd bench | extracted |
+| Phase error at which a late flag sets, up and down, ps | 272, 278 | 358, 365 | 195, 197 |  | pfd bench | extracted |
+| Model against transistor loop, phase step, % | 11.6 | 9.1 | 8.3 | at most 20 | loop bench | extracted and model |
+| Logic bench failures, in 14 scenarios | 0 |  |  | 0 | logic bench | RTL |
 | kuslo_ctrl outputs unknown during or after reset | 0 | | | 0 | reset test | RTL |
 
 ### Crossings of the corner ranges
@@ -268,9 +274,9 @@ Each block's shortest bench was run once at the four crossings (`make crossings`
 |---|---|---|---|---|---|
 | Lowest frequency, GHz | 3.836 | slow_low_rc | at most 3.90 | vco bench | extracted |
 | Highest frequency, GHz | 4.185 | fast_high_rc | at least 4.10 | vco bench | extracted |
-| Smallest overlap of adjacent bands, MHz | 103.2 | 72.4 | 128.8 | vco bench | extracted |
+| Smallest overlap of adjacent bands, MHz | 105.2 | 75.8 | 123.0 | vco bench | extracted |
 | VCO phase noise at 1 MHz, dBc/Hz (estimate) | -110.9 | fast_high_rc | at most -106 | vco bench | extracted |
-| VCO core power, mW | 9.61 | 8.85 | 10.29 | vco bench | extracted |
+| VCO core power, mW | 9.75 | 9.02 | 10.39 | vco bench | extracted |
 | Loop bandwidth, MHz | 2.21 and 2.85 | slow_low_rc and fast_high_rc | 2 to 4 | model bench | model |
 | Phase margin, deg | 50.13 | fast_high_rc | at least 50 | model bench | model |
 | Cold-start lock time, µs | 10.98 | slow_low_rc | at most 15 | model bench | model and RTL |
@@ -296,17 +302,17 @@ The lock transient starts the transistor loop in band 6 at its 4.000 GHz control
 
 The phase noise plot shows the locked loop's estimated noise by source at slow. Inside the loop bandwidth it is set by the pump and bias, whose noise reaches the filter only during the reset pulse (flicker by the square of the duty cycle, the white floor by the duty cycle), and the shaded region is the jitter integration band.
 
-The jitter at slow splits by source as below (model bench, slow, clean-clone CI run).
+The jitter at slow splits by source as below (model bench, slow, clean-clone CI run, VCO, divider and pump extracted, the VCO's tuning network counted).
 
 | Source | Jitter, ps rms |
 |---|---|
-| pump and bias | 0.272 |
-| of which the pump's reference device | 0.170 |
-| of which the output mirrors | 0.176 |
-| PFD, divider and reference | 0.098 |
+| pump and bias | 0.299 |
+| of which the pump's reference device | 0.192 |
+| of which the output mirrors | 0.187 |
+| PFD, divider and reference | 0.100 |
 | filter resistor | 0.090 |
-| VCO | 0.055 |
-| total | 0.308 |
+| VCO | 0.082 |
+| total | 0.338 |
 
 ## Estimates
 
@@ -340,6 +346,8 @@ Every other row of the specification and of the project's own configuration is m
 
 | Item | Requirement | Best figure | State |
 |---|---|---|---|
-| VCO figure of merit | the core's Leeson ceiling with every band just under the 1.95 V stress, about 185.8 dB at typ and 184.7 dB at slow | 184.1, 182.2 and 186.2 dB at typ, slow and fast (vco bench, CI run), within half a decibel of the ceiling at today's swing | reported, needs the amplitude calibration |
-| Pair Vgs over the whole tuning sweep (reported) | at most 1.95 V | 1.98 and 2.09 V at typ and fast, in band 0 at vdd - 0.4 V, which calibration visits only while it searches (vco bench, CI run) | reported, needs the amplitude calibration |
+| VCO figure of merit | the core's Leeson ceiling with every band just under the 1.95 V stress, about 185.8 dB at typ and 184.7 dB at slow | 182.5, 178.6 and 186.0 dB at typ, slow and fast against the ceilings of today's swing, 183.6, 179.9 and 187.8 dB (vco bench, CI run, tuning network counted) | reported, needs the amplitude calibration |
+| Pair Vgs over the whole tuning sweep (reported) | at most 1.95 V | 1.79, 1.55 and 2.19 V at typ, slow and fast, over it at fast in band 0 at vdd - 0.4 V, which calibration visits only while it searches (vco bench, CI run) | reported, needs the amplitude calibration |
+| Tuning network noise (aim) | 3 dB under the pair's part at 1 MHz at typ | 2.8 dB (-127.0 against -124.1 dBc/Hz, vco bench, CI run); 3.7 dB before the pair grew to twelve fingers | open after three recorded attempts (design notes) |
+| Random jitter (aim) | 0.25 ps at slow | 0.338 ps (model bench, CI run), the pump and its bias 78% of the variance | open after three recorded attempts (design notes) |
 | Magic DRC of vco_core | no error | 104 licon.16 errors, one on every varactor finger, and nothing else | open as a tool limit, because the kit's own varactor generator gives the same error. The KLayout deck has no licon.16 or varactor rule |

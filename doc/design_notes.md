@@ -199,7 +199,7 @@ The stretch row asks the filter to gain at least 4 dB at typ. Every attempt is e
 | 6 | the twelve-finger pair (36 µm), its filter coil retuned to 8.01 GHz, the tap filters and the coils' metal law, network counted in both decks | 6.1 (-120.3 dBc/Hz with the filter, -114.2 without) | vco bench, typ, signoff sim, extracted |
 
 The fourth attempt was kept out of the design. Its benefit comes from the reference without the filter getting worse, because the short tail's flicker lifts that deck's tail group from -123.3 to -116.3 dBc/Hz, while the product core itself loses 0.3 dB (-121.25 against -121.56 dBc/Hz in the same driver, its flicker part from -138.2 to -135.0). A larger benefit bought with a noisier tail is not a better oscillator. The design as built then met the row at 4.3 dB (-121.9 dBc/Hz with the filter, -117.5 without). Between the third attempt's re-estimate and that run, the flicker part with the filter fell from -140.4 to -146.6 dBc/Hz and the pushing by current into cs from 0.75 to 0.31 MHz/mA (clean-clone CI run; an earlier reading of -0.01 MHz/mA was outp's sensitivity, not cs's), while the core without the filter still pushes 9.2 to 9.6 MHz/mA. The bank-gate RCs and the bias input are what changed. The benefit's margin rests on the reference deck without the filter, its 9.56 MHz/mA of pushing and its tail-bias noise at 1 MHz, rather than on the product core's pushing, so it moves with anything that changes that deck's flicker. With the bias network counted, both decks carry the same -118.4 dBc/Hz from the network, so the filter's 4.6 dB on the rest shrinks to 2.0 dB (-116.8 dBc/Hz with the filter, -114.8 without), and the stretch row is missed until the network's noise comes down.
-
+ The sixth row is the core as built after the pair grew to twelve fingers. The filtered core gained 0.9 dB at 1 MHz from the wider pair (-120.3 dBc/Hz, its flicker part -131.2), and the reference deck without the filter lost more, its flicker part -115.6 dBc/Hz with 15.0 MHz/mA of pushing by current into cs against 2.2 with the filter, so the margin still rests on that deck.
 
 ## The VCO as the loop runs it
 
@@ -215,7 +215,7 @@ The phase margin at fast was 0.75° above its row. C2 is now 0.56 pF instead of 
 
 ## Figure of merit and its ceiling
 
-Leeson's formula with the tank's measured loss bounds the figure of merit at 10 log(η) + 20 log(2Q) - 10 log(2FkT/1 mW), with F = 1 + γ and η the share of the core's power that reaches the tank. At typ the passive tank loses 2.389 mS at f0 (coil 1.790, varactor branches 0.430, bank 0.128, loads 0.039, so Q is 8.12), the kit's pair has γ of about 1.7, and 1.33 V of swing into that loss is 2.13 mW of the core's 9.61 mW, an efficiency of 0.22. That gives a ceiling of 184.2 dB, and the estimate reads 184.1 dB. The vco bench now reads the tank's loss at every corner and prints each corner's own ceiling: 184.2 dB at typ (Q 8.15), 182.5 at slow (7.73, 1.22 V, 8.85 mW, 110 °C) and 186.1 at fast (8.57, 1.47 V, 10.29 mW, -40 °C). Without the bias network the estimate reads 184.2, 182.4 and 186.3 dB, on its ceiling at every corner and 0.2 dB over it at fast, which is within the estimate's accuracy. With the network counted it reads 179.0, 177.7 and 180.7 dB, about 5 dB under the ceiling (vco bench, `signoff sim` at each corner, extracted). More swing raises the ceiling and the pair's and tank's share, but not the network's, so the network has to come down before the swing is worth raising. An NMOS-only pair has η of about Vd/(π vdd), so the one large lever left is the swing, and the pair's gate-drain stress equals the differential peak. With every band held at the 1.95 V limit (the amplitude calibration) η would reach about 0.32 and the ceiling about 185.8 dB at typ and 184.7 dB at slow. The 186 dB first aimed at slow is past that, so the aim is now the ceiling itself. Reaching it needs the amplitude calibration, because today's tail already takes band 0 to 2.09 V of Vgs at fast.
+Leeson's formula with the tank's measured loss bounds the figure of merit at 10 log(η) + 20 log(2Q) - 10 log(2FkT/1 mW), with F = 1 + γ and η the share of the core's power that reaches the tank. At typ the passive tank loses 2.389 mS at f0 (coil 1.790, varactor branches 0.430, bank 0.128, loads 0.039, so Q is 8.12), the kit's pair has γ of about 1.7, and 1.33 V of swing into that loss is 2.13 mW of the core's 9.61 mW, an efficiency of 0.22. That gives a ceiling of 184.2 dB, and the estimate reads 184.1 dB. The vco bench now reads the tank's loss at every corner and prints each corner's own ceiling: 184.2 dB at typ (Q 8.15), 182.5 at slow (7.73, 1.22 V, 8.85 mW, 110 °C) and 186.1 at fast (8.57, 1.47 V, 10.29 mW, -40 °C). Without the bias network the estimate reads 184.2, 182.4 and 186.3 dB, on its ceiling at every corner and 0.2 dB over it at fast, which is within the estimate's accuracy. With the network counted it reads 179.0, 177.7 and 180.7 dB, about 5 dB under the ceiling (vco bench, `signoff sim` at each corner, extracted). More swing raises the ceiling and the pair's and tank's share, but not the network's, so the network has to come down before the swing is worth raising. An NMOS-only pair has η of about Vd/(π vdd), so the one large lever left is the swing, and the pair's gate-drain stress equals the differential peak. With every band held at the 1.95 V limit (the amplitude calibration) η would reach about 0.32 and the ceiling about 185.8 dB at typ and 184.7 dB at slow. The 186 dB first aimed at slow is past that, so the aim is now the ceiling itself. Reaching it needs the amplitude calibration, because today's tail already takes band 0 to 2.19 V of Vgs at fast. With the twelve-finger pair the clean-clone CI run reads 182.5, 178.6 and 186.0 dB with the network counted, against each corner's own ceiling of 183.6, 179.9 and 187.8 dB (Q 7.60, 6.22 and 9.87), 1.1 to 1.8 dB under it.
 
 ## Coils over temperature
 
@@ -240,7 +240,7 @@ With the coils on their metal law the hot tank lost its ring in band 15, the low
 | 36 (12 fingers) | 0.684 | 0.65 |
 | 48 | 0.736 | 0.72 |
 
-These are what-if ngspice runs on copies of the extracted core with only the pair's width changed, 60 ns from a 0.73 V start. The pair is now 12 fingers (36 µm), growing outwards from its inner edge in layout/vco_core.tcl, and the fixed MIMs go from 9.61 to 9.43 µm for the added gate and junction capacitance. The generator's ring at 12 fingers puts a row cut 0.165 µm from the side column's last one (mcon.2), so the script takes one cut out at each corner. The vco bench now also fails a ring whose last quarter of the window swings under 0.8 of its first quarter; the eight-finger pair's run reads 0.68 there and the twelve-finger one 1.00 (tests/test_vco.py holds a ring that halves every 5 ns). On the new pair the vco bench reads 1.017 V of swing at the slow lock point (0.902 before), -116.2 dBc/Hz and 178.7 dB, and 1.696 V at fast, where the pair's largest Vgs at the lock point is 1.793 V against its 1.95 V row and 2.203 V over the whole sweep, in band 0 (the reported row, open until the amplitude calibration). The range is 3.440 to 4.212 GHz at slow and 3.756 to 4.518 GHz at fast, and the core takes 8.97 mW at slow, under its 10 mW row (vco bench, `signoff sim` at slow and fast, extracted).
+These are what-if ngspice runs on copies of the extracted core with only the pair's width changed, 60 ns from a 0.73 V start. The pair is now 12 fingers (36 µm), growing outwards from its inner edge in layout/vco_core.tcl, and the fixed MIMs go from 9.61 to 9.43 µm for the added gate and junction capacitance. The generator's ring at 12 fingers puts a row cut 0.165 µm from the side column's last one (mcon.2), so the script takes one cut out at each corner. The vco bench now also fails a ring whose last quarter of the window swings under 0.8 of its first quarter; the eight-finger pair's run reads 0.68 there and the twelve-finger one 1.00 (tests/test_vco.py holds a ring that halves every 5 ns). On the new pair the vco bench reads 1.017 V of swing at the slow lock point (0.902 before), -116.2 dBc/Hz and 178.7 dB, and 1.696 V at fast, where the pair's largest Vgs at the lock point is 1.793 V against its 1.95 V row and 2.203 V over the whole sweep, in band 0 (the reported row, open until the amplitude calibration). The range is 3.440 to 4.212 GHz at slow and 3.756 to 4.518 GHz at fast, and the core takes 8.97 mW at slow, under its 10 mW row (vco bench, `signoff sim` at slow and fast, extracted). The wider pair's sources also took cs from 65.6 to 92.2 fF, so the filter coil went from 5.2 to 3.87 nH to keep cs at 8 GHz. With that coil the clean-clone CI run reads 1.02, 1.31 and 1.68 V of swing at slow, typ and fast, -116.1, -120.3 and -124.1 dBc/Hz, a range of 3.439 to 4.215 GHz at slow and 3.754 to 4.527 GHz at fast, 9.02 mW at slow, and 1.78 V of Vgs at the fast lock point (2.19 V over the sweep), and the transistor loop at fast runs at its last deck level (failures table).
 
 ## Drift after calibration
 
@@ -254,6 +254,16 @@ Calibration picks its band at whatever temperature the chip has then, and the lo
 | Room in the window, V (row drift_room, at least 0) | 0.192 | 0.139 | 0.204 |
 | Room on the core before the network redesign, V | 0.179 | 0.118 | 0.194 |
 | CPU, s | 115 | 369 | 94 |
+
+The clean-clone CI run of the twelve-finger core reads these (drift bench, extracted).
+
+| Figure, drift bench, CI run, extracted | typ | slow | fast |
+|---|---|---|---|
+| Drift of the kept band at vmid from -40 to 110 °C, MHz | -16.6 | -16.9 | -18.1 |
+| Lock points, calibrated cold and locked hot, left fast and slow, V | 0.829, 1.149 | 0.771, 1.131 | 0.894, 1.197 |
+| Lock points, calibrated hot and locked cold, left fast and slow, V | 0.638, 0.972 | 0.588, 0.941 | 0.675, 0.996 |
+| Room in the window, V (row drift_room, at least 0) | 0.188 | 0.151 | 0.203 |
+| CPU, s | 68 | 73 | 86 |
 
 The slow corner costs most, because its cold runs overflow the varactor model and take every run of the corner to the third tolerance level. With the metal law the kept band runs 16 to 19 MHz faster at -40 °C than at 110 °C at every corner.
 
@@ -280,7 +290,27 @@ The supply now pushes the frequency by 6.3 MHz/V at 2.5 MHz at typ, against -122
 | Tank Q at f0 | 7.63 | 6.20 | 9.76 |
 | Figure of merit and its ceiling, dB (estimate) | 182.4, 183.4 | 178.3, 178.9 | 185.7, 187.7 |
 
-The typ gain pairs ran at one tolerance level, and at fast the offset pairs at levels 2 and 3, where 22 of the 52 runs overflowed the varactor model. At fast the varactor nodes add up to -179.2 MHz/V against a Kvco of 172.8 MHz/V. The tail filter's benefit, a stretch row, reads 2.7 dB at typ with the network counted in both decks (3.2 dB without it). Every figure of the table comes from `signoff sim` runs of the vco bench at each corner with the estimator that counts the network. The sixth row is the core as built after the pair grew to twelve fingers. The filtered core gained 0.9 dB at 1 MHz from the wider pair (-120.3 dBc/Hz, its flicker part -131.2), and the reference deck without the filter lost more, its flicker part -115.6 dBc/Hz with 15.0 MHz/mA of pushing by current into cs against 2.2 with the filter, so the margin still rests on that deck.
+The typ gain pairs ran at one tolerance level, and at fast the offset pairs at levels 2 and 3, where 22 of the 52 runs overflowed the varactor model. At fast the varactor nodes add up to -179.2 MHz/V against a Kvco of 172.8 MHz/V. The tail filter's benefit, a stretch row, reads 2.7 dB at typ with the network counted in both decks (3.2 dB without it). Every figure of the table comes from `signoff sim` runs of the vco bench at each corner with the estimator that counts the network.
+
+The clean-clone CI run of the twelve-finger core, with its filter coil at 3.87 nH, reads these (vco bench at each corner, extracted).
+
+| Figure, vco bench, CI run, extracted | typ | slow | fast |
+|---|---|---|---|
+| Lowest and highest frequency, GHz | 3.589, 4.369 | 3.439, 4.215 | 3.754, 4.527 |
+| Smallest band overlap, MHz | 105.2 | 75.8 | 123.0 |
+| Kvco at the lock point and at the two band offsets, MHz/V | 182.9, 182.8, 186.2 | 184.1, 188.9, 183.8 | 170.5, 168.2, 169.9 |
+| Differential amplitude at the lock point, V | 1.306 | 1.024 | 1.682 |
+| Pair Vgs and Vgd at the lock point, V | 1.504, 1.306 | 1.421, 1.025 | 1.779, 1.682 |
+| Largest pair Vgs over the sweep, V | 1.792 | 1.547 | 2.186 |
+| Core power, mW | 9.75 | 9.02 | 10.39 |
+| L(1 MHz), dBc/Hz, with the network (estimate) | -120.3 | -116.1 | -124.1 |
+| Network, pair and tank at 1 MHz, dBc/Hz (estimate) | -127.0, -124.1, -125.4 | -122.5, -119.5, -121.4 | -129.5, -128.2, -130.0 |
+| Network, pair and tank shares, % | 21.6, 41.5, 30.7 | 23.2, 46.3, 30.1 | 28.8, 38.3, 25.8 |
+| Supply pushing, static and at 2.5 MHz, MHz/V | -126.2, 4.6 | -143.8, 5.3 | -105.9, 5.5 |
+| Tank Q at f0 | 7.60 | 6.22 | 9.87 |
+| Figure of merit and its ceiling, dB (estimate) | 182.5, 183.6 | 178.6, 179.9 | 186.0, 187.8 |
+
+The tail filter's benefit reads 6.1 dB at typ (tail filter attempts). The network stands 2.8 dB under the pair at typ, 3.0 at slow and 1.2 at fast.
 
 ## Tuning network: attempts
 
@@ -621,6 +651,7 @@ The full tuning sweep stays a make target (`make vco-sweep`). Its last runs gave
 | vco_core | Band 15 lost its ring at slow once the coils followed temperature, and the vco bench passed it | The hot tank needs about 1.2 times the eight-finger pair's gm, and the bench told a dead tank only by a 0.1 V floor, which a ring halving every 5 ns still cleared 12 ns in | Twelve fingers (36 µm) and the fixed MIMs trimmed for them; the vco bench fails a ring whose envelope falls under 0.8 across its window |
 | vco bench | The lock search at fast ended 1.8 MHz off after three steps | Runs repeated at tighter tolerance levels read up to 4 MHz higher than level-0 runs at the same vctrl, and the secant mixed them with the tuning curve | After the first guess the secant takes the lock runs alone, all at the level the hardest of them needed, with a fourth step |
 | filter_coil | With the twelve-finger pair the common source resonated at 6.90 GHz (vco bench at typ) and the filtered pushing rose to 3.9 MHz/mA | The wider pair's sources took cs from 65.6 to 92.2 fF at the lock point | 3.87 nH and 17.7 Ω, Q 11 at 8 GHz again |
+| CI | The clean-clone run of the twelve-finger core exited 1 after every configuration passed (kuslo_vco open on its tool item) | tools/bench_cpu.py took every folder with a run.log for a bench run, so each planted fault's own folder and the flow's inner folder read as runs without a CPU figure | Only folders two below a spec folder are bench runs, which tests/test_bench_cpu.py holds, with a run that prints no CPU still failing |
 | loop bench | With the twelve-finger pair the fast loop deck overflowed the varactor's cosh at every undamped setting tried: trap at 5 ps (12 to 85 ns in), with trtol=1 (4 to 67 ns), gear at 2.5 ps (128 to 140 ns), trap at 2.5 ps with trtol=1 (396 ns), and gear at 2.5 ps with trtol=1 (537 ns in the bench's deck, though a copy of the deck before the filter coil's retune ran through) | The larger pair drives a 1.7 V swing at fast, and the varactor model's sub-picosecond inner node rings or its Newton steps run away; where it happens moves with any change of the deck | A last level, trap at 5 ps with xmu=0.4, which ran the whole fast deck in each of five what-if decks (xmu 0.3 and 0.4, with and without trtol=1, on the decks before and after the retune). Its damping reads the fast tank 17% low and 1.3 MHz high against gear at 2.5 ps over 35 ns, and the loop 42.2 ps from phase with 0.9 ps of drift. xmu 0.45 at 5 ps overflowed; at 2.5 ps with trtol=1 it ran through with 4.6% less swing, at twice the CPU |
 | pump bench | One mismatch sample at typ stopped with C1 drifting 1.76 µV a cycle while the pump's net charge was 0.03 aC | The hold drove the pump's own charge to zero, but C1 loses charge besides the pump: the VCO's control pin alone takes 2.2 nA there for microseconds as the tap filters take up the varactor nodes' shift, and meters on the VCO, monitor and preset account for 2.3 of the 5.3 nA that the drift asks | The hold steps the offset by the charge that C1's drift asks of the pump, as the loop would, and that sample holds at -14.28 ps with 40 aC a cycle from the pump and -69.98 dBc (the sample's cells from the earlier CI run, rerun by hand) |
 
@@ -630,19 +661,20 @@ The loop bench measures where the first div_clk edge lands from the preset divid
 
 ## Open items
 
-- Every PLL bench now simulates the redrawn pump extracted, whose inputs carry 5.9 to 9.2 fF of wiring, behind the PFD's larger output stage (see the PFD and the drawn pump's switching). The loop, model and pump benches have not yet been run with it. The layout script's shared `gate` procedure also leaves its poly bar 0.03 µm short of the finger ends in the pump's 5 µm pfets, so charge_pump.tcl draws its own bar there.
-- The tail filter's benefit, a stretch row, reads 4.3 dB at typ (clean-clone CI run). The filtered core's pushing by current into cs is small there (0.31 MHz/mA against 9.56 without the filter), so its upconverted flicker is small, and the benefit's margin rests on the reference deck's pushing and tail-bias noise. The figure of merit reads 184.1 dB at typ and 182.2 dB at slow, within half a decibel of the core's Leeson ceiling at today's swing (see the figure-of-merit section).
+- The layout script's shared `gate` procedure leaves its poly bar 0.03 µm short of the finger ends in the pump's 5 µm pfets, so charge_pump.tcl draws its own bar there.
+- The tail filter's benefit, a stretch row, reads 6.1 dB at typ with the tuning network counted in both decks (clean-clone CI run). The filtered core's pushing by current into cs is 2.2 MHz/mA against 15.0 without the filter, so the margin rests on the reference deck's pushing and flicker.
+- The figure of merit reads 182.5, 178.6 and 186.0 dB at typ, slow and fast, 1.1 to 1.8 dB under each corner's ceiling at today's swing (figure-of-merit section).
 - vctrl carries the varactors' 2f0 current, which returns through C2 (R45 in the design review), so halving C2 raises its 8 GHz ripple. The local 2f0 return for the varactors' control node waits for the redraw of the amplitude calibration, and the loop bench does not yet print vctrl's 2f0 amplitude. The tuning network's redesign left it out too, because a capacitor on vctrl inside the core adds to the loop filter's C2 (0.56 pF beside the varactors' 0.9 to 1.0 pF), which sets the filter's pole and the phase margin, so it has to come with a change of the filter.
 - Earlier notes gave the first drawn core's slow sensitivity to current into cs as 1.94 GHz/mA with the filter and 0.51 GHz/mA without it, and called the path a settling artefact. Those figures were MHz/mA, and the path is physical, since static-current runs settle within a few percent by 20 ns. The vco bench now reads them from 20 to 24 ns.
-- Over every band and control voltage of the sweep, the pair's largest Vgs reaches 1.98, 1.91 and 2.09 V at typ, slow and fast at 10.0 µA (row pair_vgs_any_band, reported, clean-clone CI run), in band 0, which calibration visits only while it searches. At the lock point it stays at 1.65 V or less at every corner.
+- Over every band and control voltage of the sweep, the pair's largest Vgs reaches 1.79, 1.55 and 2.19 V at typ, slow and fast at 10.0 µA (row pair_vgs_any_band, reported, clean-clone CI run), in band 0, which calibration visits only while it searches. At the lock point it stays at 1.78 V or less at every corner.
 - Magic's DRC on the hierarchical .mag (not flattened) shows layer-overlap errors where via4 crosses the MIM top-plate contacts of the generator cells. signoff and tests/test_layout.py check the flattened GDS, where they do not appear.
 - Magic's full rules flag licon.16 once on every varactor finger (104 in all), and the kit's own cap_var_lvt generator gives the same error on its own, so the item stays open as a tool limit in `signoff/pending`. The KLayout deck is clean, and tests/test_layout.py checks that licon.16 is the only Magic error and that it falls exactly once a finger.
-- The jitter misses its 0.25 ps aim (the pump attempts section). An RC on vbp, which earlier notes gave as a likely fix, does not help, because the resistor's own noise reaches the source mirror unfiltered below the RC's corner (234 to 339 fs for 100 kΩ and 10 pF). It also breaks the cancellation of vbn's noise between the source and the sink, which both follow vbn while both sides are on, so vbn needs the same RC. With both lines filtered the pump's noise halves, but vbn's capacitor then slows the bias of every vbn-fed block at start-up.
+- The jitter misses its 0.25 ps aim, at 0.338 ps at slow (the pump attempts section). An RC on vbp, which earlier notes gave as a likely fix, does not help, because the resistor's own noise reaches the source mirror unfiltered below the RC's corner (234 to 339 fs for 100 kΩ and 10 pF). It also breaks the cancellation of vbn's noise between the source and the sink, which both follow vbn while both sides are on, so vbn needs the same RC. With both lines filtered the pump's noise halves, but vbn's capacitor then slows the bias of every vbn-fed block at start-up.
+- The tuning network stands 2.8 dB under the pair at typ, against the 3 dB aimed at (tuning network attempts).
 - The vco bench reads the amplitude 12 to 16 ns after the kick, before the decoupled varactor taps have settled, which reads 0.5% high at slow and 2% high at fast against 200 ns runs.
-- At the 1.2 V swing, trap at 5 ps overflows the varactor model in 10 to 14 of the 151 runs of a vco bench corner with the extracted core, and such runs are repeated with tighter tolerances, then at half the step, then with gear at half the step (see the failures table).
-- The bias network is 67 to 72% of the VCO's phase noise at 1 MHz, and the static supply pushing is 107 to 134 MHz/V, 60 to 75% of Kvco (bias network section). Neither is designed down yet.
-- The static phase offset in lock is 32 to 41 ps (pump bench), because the sink turns on before the source in the reset overlap. The lock error of the transistor loop, 20 to 25 ps, stays well inside its 50 ps row.
+- Trap at 5 ps overflows the varactor model in some VCO runs of every corner, and such runs are repeated with tighter tolerances, then at half the step, then with gear at half the step (see the failures table). At fast the transistor loop runs at its last deck level, trap at 5 ps with xmu=0.4, whose damping reads the tank 17% low and puts the settled vctrl 46.5 mV under the model's lock point from gear runs (clean-clone CI run); the loop's rows at fast rest on that deck.
+- The static supply pushing is 106 to 144 MHz/V, 60 to 80% of Kvco, which the loop takes out; at 2.5 MHz it is 4.6 to 5.5 MHz/V behind the tap filters (clean-clone CI run).
 - The monitor thresholds are vdd/4 and 3 vdd/4 from a resistor divider, which is 0.45 V and vdd - 0.45 V at 1.8 V only. At 1.71 V they sit 22 mV away from the planned points. The up/up_b skew reaches 17.6 ps at ss, 1.71 V and -40 °C (one in-phase PFD run).
 - The band search keeps a trial bit at 128 counts or more, and the watchdog uses toggle-level thermometers, both departures from the plan's wording that the design review lists (L1 and R20).
-- The tap filters take 80 µs at slow to settle after the supply comes up, so vdd must be up that long before rst_n releases calibration. No bench starts from a supply ramp, and the datasheet does not yet state the wait.
-- With the tuning network counted in both decks, the tail filter's benefit at typ reads 2.7 dB (vco bench, extracted core with the tap filters), under the stretch row's 4 dB.
+- The tap filters take 80 µs at slow to settle after the supply comes up, so vdd must be up that long before rst_n releases calibration. No bench starts from a supply ramp.
+- The logic bench's bank tables (tests/cases) come from vco bench runs of the 1.2 V core and have not been made again from the twelve-finger core's full sweep, so calibration_excess and calibration_lock_time are judged on that older bank.
