@@ -68,7 +68,7 @@ vco_core, cml_div2 and the charge pump are simulated from their extractions (cap
 |---|---|---|---|---|---|
 | Lowest frequency, GHz | 3.589 | 3.439 | 3.754 | at most 3.90 | vco bench, extracted |
 | Highest frequency, GHz | 4.369 | 4.215 | 4.527 | at least 4.10 | vco bench, extracted |
-| Top of band 0, drawn core alone, GHz | 4.387 | 4.228 | 4.551 | at least 4.10 | core bench (`signoff/kuslo_vco.toml`), extracted, drawn divider as load |
+| Top of band 0, drawn core alone, GHz | 4.369 | 4.214 | 4.527 | at least 4.10 | core bench (`signoff/kuslo_vco.toml`), extracted, drawn divider as load |
 | Smallest band overlap, MHz | 105.2 | 75.8 | 123.0 | at least 1 | vco bench, extracted |
 | Kvco at the 4.000 GHz lock point, MHz/V | 183 | 184 | 171 | (190 ±20% planned) | vco bench, extracted |
 | Frequency change at the lock point, bits from 0 Ω against 3 kΩ, MHz | 0.0011 | 0.0002 | 0.0039 | (0.5 aimed) | vco bench, extracted |
@@ -91,7 +91,7 @@ vco_core, cml_div2 and the charge pump are simulated from their extractions (cap
 | Tail settling after pll_en with preset high, ns | 326 | 482 | 254 | at most 512 | tail_start bench, extracted |
 | Drawn core area, µm² | 65,599 | | | reported | lvs of `signoff/kuslo_vco.toml` |
 | Drawn divider's highest input at 0.70 V differential peak, GHz | 10.25 | 7.75 | 13.25 | at least 5.5 | div2 bench (`signoff/kuslo_divider.toml`), divider extracted |
-| Drawn divider and pump areas, µm² | 2,352 and 25,906 | | | reported | lvs of `signoff/kuslo_divider.toml` and `signoff/kuslo_pump.toml` |
+| Drawn divider and pump areas, µm² | 2,352 and 13,820 | | | reported | lvs of `signoff/kuslo_divider.toml` and `signoff/kuslo_pump.toml` |
 | Kvco at the lock points of a band half a step fast and slow, MHz/V | 183, 186 | 189, 184 | 168, 170 | (190 ±20% planned) | vco bench, extracted |
 | Kvco at the model's two band offsets, filtered runs at the loop's method, MHz/V | 169, 181 | 183, 179 | 138, 162 |  | model bench, extracted |
 | Largest band offset calibration can leave at vmid, MHz | 29.8 | 32.8 | 26.5 | (half a band step and half a count) | model bench, extracted |

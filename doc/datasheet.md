@@ -192,7 +192,7 @@ Every figure comes from the clean-clone CI run (`signoff run` of every configura
 |---|---|---|---|---|---|---|
 | Lowest frequency, control 0.4 V to vdd - 0.4 V, GHz | 3.589 | 3.439 | 3.754 | at most 3.90 | vco bench | extracted |
 | Highest frequency, same control range, GHz | 4.369 | 4.215 | 4.527 | at least 4.10 | vco bench | extracted |
-| Top of band 0, drawn core alone with its coils and loads, GHz | 4.387 | 4.228 | 4.551 | at least 4.10 | core bench (kuslo_vco configuration) | extracted |
+| Top of band 0, drawn core alone with its coils and loads, GHz | 4.369 | 4.214 | 4.527 | at least 4.10 | core bench (kuslo_vco configuration) | extracted |
 | Largest band offset calibration can leave at vmid (half the band step at the kept band and half a 256-cycle count), MHz | 29.8 | 32.8 | 26.5 |  | model bench | extracted |
 | Smallest overlap of adjacent bands, MHz | 105.2 | 75.8 | 123.0 | at least 1 | vco bench | extracted |
 | Band kept at 4.000 GHz | 6 | 3 | 10 |  | vco bench | extracted |
@@ -243,7 +243,7 @@ Every figure comes from the clean-clone CI run (`signoff run` of every configura
 | Drawn vco_core area, µm² | 65,599 | | | reported | lvs of the kuslo_vco configuration | layout |
 | Drawn cml_div2, highest input divided by two at 0.70 V differential peak, loaded by a second stage, GHz | 10.25 | 7.75 | 13.25 | at least 5.5 | div2 bench (kuslo_divider configuration) | extracted |
 | Drawn charge pump, up and down current difference, vctrl 0.4 V to vdd - 0.4 V, % | 2.11 | 2.12 | 2.15 | at most 3 | pumpcell bench (kuslo_pump configuration) | extracted |
-| Drawn cml_div2 and charge_pump areas, µm² | 2,352 and 25,906 | | | reported | lvs of the kuslo_divider and kuslo_pump configurations | layout |
+| Drawn cml_div2 and charge_pump areas, µm² | 2,352 and 13,820 | | | reported | lvs of the kuslo_divider and kuslo_pump configurations | layout |
 | Control logic core area, µm² | 32,454 |  |  | reported | flow bench | routed |
 
 The phase margin and bandwidth are those of the worse of the two band offsets that calibration can leave. The analog total holds every block of kuslo_pll, the pump, bias, monitor, preset, divider chain, output buffer and half-rate path among them. It excludes the 10 µA ibias input and the two cml_div2 inputs that the bench hangs on clk_out and clk_half. The buffer, divider and half-rate benches drive the buffer with 0.36 V a side, the smallest amplitude that the vco bench reads at a lock point over the corners and crossings. The control logic's power is the flow's report_power at the typical library with its default activity, and its timing carries a 5% derate on cells and nets.
@@ -332,7 +332,7 @@ vco_core, the first cml_div2 and the charge pump are drawn, each by its own Magi
 |---|---|---|---|
 | vco_core | 216.8 × 302.5 | 65,599 | lvs of the kuslo_vco configuration |
 | cml_div2 | 30.0 × 78.4 | 2,352 | lvs of the kuslo_divider configuration |
-| charge_pump | 134.8 × 192.2 | 25,906 | lvs of the kuslo_pump configuration |
+| charge_pump | 168.0 × 82.3 | 13,820 | lvs of the kuslo_pump configuration |
 
 vco_core is laid out as a mirror about the tank's differential axis, with the tank and the pair at the top, the bank and varactors beside them, the tail and its gate-filter resistor and preset switch in the middle, and the MIM array of the tail filter and the four varactor taps at the bottom, with the tail gate's MOS capacitors under the filter row. Each bank switch's gate RC (its resistor across the axis, its MIM above the switch) sits on the axis with the bank. The vss port is a label on the metal3 vss line at (3.6, 251.5) µm, clear of the MIMs, so a via3 from above can reach it.
 

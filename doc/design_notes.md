@@ -517,6 +517,20 @@ The vco bench with the bias network counted took 1,069, 742 and 840 s at typ, sl
 
 The full tuning sweep stays a make target (`make vco-sweep`). Its last runs gave 3.6057 to 4.40122 GHz with a smallest overlap of 103.2 MHz and a largest pair Vgs of 1.979 V at typ, and 3.46386 to 4.23797 GHz, 72.8 MHz and 1.909 V at slow (`make vco-sweep`, VCO extracted), equal to the CI subset's figures at both corners. The fast corner was not swept again. CI's earlier full sweep there gave 3.766 to 4.564 GHz, 129.1 MHz and 2.092 V, and the subset reads the same range, overlap and Vgs.
 
+The clean-clone CI run of the twelve-finger core took 4,129 s on 8 cores with an empty HOME and 19,278 s of CPU by its own count, against the 12,000 s aimed at so that two cores land it (about 160 minutes there, against 120). The three loop runs start first. The fast loop's bench cost 2,116 s, because its deck overflowed at two levels before it ran through at the last (failures table). The ten mismatch samples cost 2,257 s, and the faults 2,220 s, 1,539 of it the pump fault's slow model run with its noise budget.
+
+| Bench, twelve-finger core, CPU s | typ | slow | fast |
+|---|---|---|---|
+| loop (1 µs transistor deck and the comparison's block runs) | 1543 | 1516 | 2116 |
+| loop, the deck alone at the level it ran | 1072 | 1060 | 1141 |
+| model (bank scan, filtered runs, blocks, cold start, and the noise budget at slow) | 900 | 1540 | 1102 |
+| vco | 1069 | 669 | 1120 |
+| pump, at the corner | 216 | 218 | 210 |
+| pump, ten mismatch samples at typ | 190 to 332 each | | |
+| pfd | 139 | 145 | 139 |
+| drift | 68 | 73 | 86 |
+| logic (Icarus), flow (OpenROAD) | 466, 350 | | |
+
 ## Failures and fixes
 
 | Block | Failure | Cause | Fix |
@@ -678,3 +692,4 @@ The loop bench measures where the first div_clk edge lands from the preset divid
 - The band search keeps a trial bit at 128 counts or more, and the watchdog uses toggle-level thermometers, both departures from the plan's wording that the design review lists (L1 and R20).
 - The tap filters take 80 µs at slow to settle after the supply comes up, so vdd must be up that long before rst_n releases calibration. No bench starts from a supply ramp.
 - The logic bench's bank tables (tests/cases) come from vco bench runs of the 1.2 V core and have not been made again from the twelve-finger core's full sweep, so calibration_excess and calibration_lock_time are judged on that older bank.
+- doc/tuning_curves.png comes from the full sweep of the core with its bank-gate RCs, before the tap filters and the twelve-finger pair, and was not drawn again; the tables above give the present range and overlap.
