@@ -196,7 +196,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The clean-clone CI run took 50 to 55 minutes (75.7 after the 1.2 V core), because the benches' CPU alone filled 30 minutes of 8 cores and the loop benches started after the vco, pump and model runs.
      - CI time
      - The pump bench searches on the pump's net charge a cycle with 2-cycle runs and fewer VCO runs (105 to 129 s a run, from 286 to 388). The vco bench runs only the tuning points its figures read (about 43 runs, from 144), with the full sweep kept as `make vco-sweep`. The loop and model benches share one run pool, search the lock point two filtered runs at a time and start the transistor loop about 2 minutes in, beside the comparison's block runs. .ci/run prints its own wall time.
-     - The clean-clone CI run took 65.7 minutes by its own count (3,940 s, from 75.7), 45.7 of them for the rows and 18.3 for the faults. Since then the loops start first, each bench keeps one ngspice run under `signoff run`, and the pump fault reruns one slow model run (R52). The clean-clone run of the twelve-finger core took 4,129 s on 8 cores and 19,278 s of CPU against the 12,000 s aimed at for two cores, so R35 stays in the pending list with what holds the rest (the transistor decks, the ten mismatch samples and the benches' own block runs).
+     - The clean-clone CI run took 65.7 minutes by its own count (3,940 s, from 75.7), 45.7 of them for the rows and 18.3 for the faults. Since then the loops start first, each bench keeps one ngspice run under `signoff run`, and the pump fault reruns one slow model run (R52). The green clean-clone run of the twelve-finger core took 3,853 s on 8 cores and 18,032 s of CPU against the 12,000 s aimed at for two cores, so R35 stays in the pending list with what holds the rest (the transistor decks, the ten mismatch samples and the benches' own block runs).
    * - R36
      - At a 0.8 V swing the repaired filter gained 0.1 dB in the review's estimate, because the pair barely entered triode.
      - tail_filter_benefit out of reach at the old swing

@@ -517,7 +517,7 @@ The vco bench with the bias network counted took 1,069, 742 and 840 s at typ, sl
 
 The full tuning sweep stays a make target (`make vco-sweep`). Its last runs gave 3.6057 to 4.40122 GHz with a smallest overlap of 103.2 MHz and a largest pair Vgs of 1.979 V at typ, and 3.46386 to 4.23797 GHz, 72.8 MHz and 1.909 V at slow (`make vco-sweep`, VCO extracted), equal to the CI subset's figures at both corners. The fast corner was not swept again. CI's earlier full sweep there gave 3.766 to 4.564 GHz, 129.1 MHz and 2.092 V, and the subset reads the same range, overlap and Vgs.
 
-The clean-clone CI run of the twelve-finger core took 4,129 s on 8 cores with an empty HOME and 19,278 s of CPU by its own count, against the 12,000 s aimed at so that two cores land it (about 160 minutes there, against 120). The three loop runs start first. The fast loop's bench cost 2,116 s, because its deck overflowed at two levels before it ran through at the last (failures table). The ten mismatch samples cost 2,257 s, and the faults 2,220 s, 1,539 of it the pump fault's slow model run with its noise budget.
+The first clean-clone CI run of the twelve-finger core took 4,129 s on 8 cores with an empty HOME and 19,278 s of CPU by its own count, and the green run after the CPU table's fix 3,853 s and 18,032 s, against the 12,000 s aimed at so that two cores land it (about 150 minutes there, against 120). The table is from the first run. The three loop runs start first. The fast loop's bench cost 2,116 s, because its deck overflowed at two levels before it ran through at the last (failures table). The ten mismatch samples cost 2,257 s, and the faults 2,220 s, 1,539 of it the pump fault's slow model run with its noise budget.
 
 | Bench, twelve-finger core, CPU s | typ | slow | fast |
 |---|---|---|---|
