@@ -26,8 +26,8 @@ METHOD = "gear"
 # 12 to 85 ns, with trtol=1 at 4 to 67 ns, gear at 2.5 ps at 128 to 140 ns, trap at 2.5 ps
 # with trtol=1 at 396 ns, gear at 2.5 ps with trtol=1 once at 537 ns and once not), and trap
 # with xmu at 0.4 or below ran the whole microsecond in each of five decks. Its damping reads
-# the fast tank 17% low and 1.3 MHz high against gear at 2.5 ps (35 ns runs), and the loop
-# 42.2 ps from phase with 0.9 ps of drift, so it is the last level, not the first.
+# the fast tank 17% low and 1.3 MHz high against gear at 2.5 ps (35 ns runs), and the fast
+# loop at it settled 46.5 mV under the gear runs' lock point (CI run), so it is the last level.
 # Tighter Newton tolerances are not used, because reltol=1e-4 reads the VCO about 2.7 MHz fast.
 DECK_LEVELS = (("trap", 5e-12, ""), ("trap", 5e-12, "trtol=1"), ("gear", 2.5e-12, ""), ("trap", 5e-12, "xmu=0.4"))
 # KLU reads the same waveforms as the default Sparse solver (div_clk edges within 0.1 fs over

@@ -666,7 +666,7 @@ The first clean-clone CI run of the twelve-finger core took 4,129 s on 8 cores w
 | vco bench | The lock search at fast ended 1.8 MHz off after three steps | Runs repeated at tighter tolerance levels read up to 4 MHz higher than level-0 runs at the same vctrl, and the secant mixed them with the tuning curve | After the first guess the secant takes the lock runs alone, all at the level the hardest of them needed, with a fourth step |
 | filter_coil | With the twelve-finger pair the common source resonated at 6.90 GHz (vco bench at typ) and the filtered pushing rose to 3.9 MHz/mA | The wider pair's sources took cs from 65.6 to 92.2 fF at the lock point | 3.87 nH and 17.7 Ω, Q 11 at 8 GHz again |
 | CI | The clean-clone run of the twelve-finger core exited 1 after every configuration passed (kuslo_vco open on its tool item) | tools/bench_cpu.py took every folder with a run.log for a bench run, so each planted fault's own folder and the flow's inner folder read as runs without a CPU figure | Only folders two below a spec folder are bench runs, which tests/test_bench_cpu.py holds, with a run that prints no CPU still failing |
-| loop bench | With the twelve-finger pair the fast loop deck overflowed the varactor's cosh at every undamped setting tried: trap at 5 ps (12 to 85 ns in), with trtol=1 (4 to 67 ns), gear at 2.5 ps (128 to 140 ns), trap at 2.5 ps with trtol=1 (396 ns), and gear at 2.5 ps with trtol=1 (537 ns in the bench's deck, though a copy of the deck before the filter coil's retune ran through) | The larger pair drives a 1.7 V swing at fast, and the varactor model's sub-picosecond inner node rings or its Newton steps run away; where it happens moves with any change of the deck | A last level, trap at 5 ps with xmu=0.4, which ran the whole fast deck in each of five what-if decks (xmu 0.3 and 0.4, with and without trtol=1, on the decks before and after the retune). Its damping reads the fast tank 17% low and 1.3 MHz high against gear at 2.5 ps over 35 ns, and the loop 42.2 ps from phase with 0.9 ps of drift. xmu 0.45 at 5 ps overflowed; at 2.5 ps with trtol=1 it ran through with 4.6% less swing, at twice the CPU |
+| loop bench | With the twelve-finger pair the fast loop deck overflowed the varactor's cosh at every undamped setting tried: trap at 5 ps (12 to 85 ns in), with trtol=1 (4 to 67 ns), gear at 2.5 ps (128 to 140 ns), trap at 2.5 ps with trtol=1 (396 ns), and gear at 2.5 ps with trtol=1 (537 ns in the bench's deck, though a copy of the deck before the filter coil's retune ran through) | The larger pair drives a 1.7 V swing at fast, and the varactor model's sub-picosecond inner node rings or its Newton steps run away; where it happens moves with any change of the deck | A last level, trap at 5 ps with xmu=0.4, which ran the whole fast deck in each of five what-if decks (xmu 0.3 and 0.4, with and without trtol=1, on the decks before and after the retune). Its damping reads the fast tank 17% low and 1.3 MHz high against gear at 2.5 ps over 35 ns, and the fast loop bench at that level reads 23.2 ps from phase, 0.02 ps of drift and its settled vctrl 46.5 mV under the gear runs' lock point (clean-clone CI run). xmu 0.45 at 5 ps overflowed; at 2.5 ps with trtol=1 it ran through with 4.6% less swing, at twice the CPU |
 | pump bench | One mismatch sample at typ stopped with C1 drifting 1.76 µV a cycle while the pump's net charge was 0.03 aC | The hold drove the pump's own charge to zero, but C1 loses charge besides the pump: the VCO's control pin alone takes 2.2 nA there for microseconds as the tap filters take up the varactor nodes' shift, and meters on the VCO, monitor and preset account for 2.3 of the 5.3 nA that the drift asks | The hold steps the offset by the charge that C1's drift asks of the pump, as the loop would, and that sample holds at -14.28 ps with 40 aC a cycle from the pump and -69.98 dBc (the sample's cells from the earlier CI run, rerun by hand) |
 
 ## Start conditions
