@@ -312,6 +312,11 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - a gain figure mixing numerics
      - The bench repeats the easier run of each gain pair at the level the other needed, and writes each tuning point's level to tuning.csv.
      - The vco bench's Kvco at every corner against the model bench's.
+   * - R60
+     - The ±15% ibias range predates the twelve-finger pair: at +15% the core draws 10.21 mW at slow, 1.98 V pair Vgs at fast.
+     - false range
+     - Range narrowed, table withdrawn.
+     - vco bench at 11.5 µA, slow and fast, outside CI.
    * - L1
      - With bands 40 MHz apart (band 6 at 4.029 GHz, band 7 at 3.989 GHz) the search read 126, 131, 128 and 130 on bands 8, 4, 6 and 5, ended on band 5 and compared it with band 6, so band 7, the nearest, was never counted. It happened in 4 of 64 VCO start phases.
      - wrong band (within the cal_fail limit)

@@ -19,7 +19,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices, one file a 
 |---|---|---|
 | vdd, vss | supply | 1.8 V ±5% |
 | ref_in | input | 125 MHz CMOS reference |
-| ibias | input | 10 µA ±15% from the SoC's bias generator, into about 0.7 V, feeds the VCO tail |
+| ibias | input | 10 µA, from -15% to under +15%, from the SoC's bias generator, into about 0.7 V, feeds the VCO tail |
 | pll_en | input | enables the bias and so every block |
 | preset | input | holds vctrl and C1 at vdd/2 with the pump steered off, and bypasses the VCO tail's gate filter so the tail settles during start-up |
 | band0 to band3 | input | bank code, 0 is the highest frequency |

@@ -14,7 +14,7 @@ Kuslo is delivered as two parts. kuslo_pll is the analog macro on one 1.8 V supp
 | Divide ratio | N = 32, fixed |
 | Output | 4.000 GHz differential CML on clk_out_p and clk_out_n |
 | Half-rate output | 2.000 GHz differential CML on clk_half_p and clk_half_n |
-| Bias input | 10 µA ±15% into ibias |
+| Bias input | 10 µA into ibias, from -15% to under +15% |
 
 The figures are given at the three corners below, where every row is held. Each block's shortest bench was also run once at the four crossings that the ranges allow (slow devices and cold, fast devices and hot at 1.71 V, and each device corner against the other passive corner). Their worst figures are in the crossings table further down.
 
@@ -26,20 +26,7 @@ The figures are given at the three corners below, where every row is held. Each 
 
 ### Bias input
 
-The bias cell mirrors ibias into the VCO tail, which carries about 5.2 mA at 10.0 µA, so the VCO's swing, the pair's stress and the core power follow ibias. The pump, divider and buffers take their current from the bias cell's own V/R reference and do not depend on ibias. The core needs ibias within ±15% of 10 µA. Above that, the first row to fail is the core power at slow, which reaches 10 mW at about +16% (11.6 µA), while the pair's Vgs and Vds at the lock point reach 1.95 V at fast at about +26% (12.6 µA). Below it, the swing at slow falls under the 0.7 V differential peak that the first divider needs at about -44% (5.6 µA).
-
-| ibias, µA | Corner | Differential amplitude, V | Pair Vgs and Vds, V | Pair Vgd, V | Core power, mW |
-|---|---|---|---|---|---|
-| 10.0 | fast | 1.469 | 1.648 | 1.469 | 10.29 |
-| 11.5 (+15%) | fast | 1.654 | 1.826 | 1.654 | 11.65 |
-| 13.0 (+30%) | fast | 1.832 | 2.001 | 1.832 | 12.97 |
-| 10.0 | slow | 1.210 | 1.627 | 1.210 | 8.85 |
-| 11.5 (+15%) | slow | 1.354 | 1.745 | 1.355 | 9.91 |
-| 12.0 (+20%) | slow | 1.400 | 1.783 | 1.400 | 10.24 |
-| 8.5 (-15%) | slow | 1.052 | 1.516 | 1.052 | 7.70 |
-| 5.5 (-45%) | slow | 0.690 | 1.311 | 0.690 | 5.21 |
-
-These are single VCO runs at the lock point with only ibias changed (band 3 at 0.8225 V at slow, band 10 at 0.9049 V at fast, trap at 5 ps, bits through 1 kΩ), with vco_core extracted and the bias cell's mended input. Phase noise was not estimated at the scaled currents. The lock point is not the worst case for stress. Over the whole tuning sweep at fast the pair already reaches about 2.0 V of Vgs at 10.0 µA, in band 0 at vdd - 0.4 V, which calibration visits only while it searches.
+The bias cell mirrors ibias into the VCO tail, which carries about 5.2 mA at 10.0 µA, so the VCO's swing, the pair's stress and the core power follow ibias. The pump, divider and buffers take their current from the bias cell's own V/R reference and do not depend on ibias. The core needs ibias at 10 µA, from -15% to under +15%. At +15% the core power at slow fails its 10 mW row and the pair's Vgs and Vds at the fast lock point pass 1.95 V. At -15% the core still swings 0.88 V differential at the slow lock point, above the 0.7 V that the first divider needs (vco bench with 11.5 and 8.5 µA into the pin, outside CI, extracted).
 
 The generator must hold its current into the pin's own voltage, which the bias cell's operating point at 10.0 µA puts at 0.72 V at typ, 0.71 V at slow and 0.73 V at fast, and between 0.67 and 0.77 V at the four crossings (bias bench, `signoff sim` at each corner and crossing, schematic).
 
@@ -261,7 +248,7 @@ The same run also gives these figures, which an integrator will not normally nee
 
 ### Crossings of the corner ranges
 
-Each block's shortest bench was run once at the four crossings (`make crossings`, outside CI, vco_core extracted), and the half_rate bench again after its cell was mended. The table gives the worst figure over the four and where it fell. The design notes give every figure.
+Each block's shortest bench was run once at the four crossings (`make crossings`, outside CI, vco_core extracted), and the half_rate bench again after its cell was mended. The VCO, model and pump rows come from runs made before the single ibias source, the drawn pump and the twelve-finger pair, and not made again. The core power is left out, since the core draws more now (10.39 mW at fast in the results above). The table gives the worst figure over the four and where it fell. The design notes give every figure.
 
 | Crossing | Devices | vdd, V | Temperature, °C | R and C |
 |---|---|---|---|---|
@@ -274,9 +261,8 @@ Each block's shortest bench was run once at the four crossings (`make crossings`
 |---|---|---|---|---|---|
 | Lowest frequency, GHz | 3.836 | slow_low_rc | at most 3.90 | vco bench | extracted |
 | Highest frequency, GHz | 4.185 | fast_high_rc | at least 4.10 | vco bench | extracted |
-| Smallest overlap of adjacent bands, MHz | 105.2 | 75.8 | 123.0 | vco bench | extracted |
+| Smallest overlap of adjacent bands, MHz | 78.5 | slow_cold | at least 1 | vco bench | extracted |
 | VCO phase noise at 1 MHz, dBc/Hz (estimate) | -110.9 | fast_high_rc | at most -106 | vco bench | extracted |
-| VCO core power, mW | 9.75 | 9.02 | 10.39 | vco bench | extracted |
 | Loop bandwidth, MHz | 2.21 and 2.85 | slow_low_rc and fast_high_rc | 2 to 4 | model bench | model |
 | Phase margin, deg | 50.13 | fast_high_rc | at least 50 | model bench | model |
 | Cold-start lock time, µs | 10.98 | slow_low_rc | at most 15 | model bench | model and RTL |
